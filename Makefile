@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile
+# Build, tests and sign-off of the Lufrel transmitter slice
+# ==============================================================================
+
+BUILD   := build
+CMAKE   := $(BUILD)/cmake
+BIN     := $(BUILD)/bin
+CONFIG  := signoff/lufrel.toml
+JOBS    ?= $(shell nproc)
+
+.PHONY: all build unit signoff check lane serializer driver plots clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build:
+	cmake -S . -B $(CMAKE) -DCMAKE_BUILD_TYPE=Release \
+	    -DCMAKE_RUNTIME_OUTPUT_DIRECTORY=$(CURDIR)/$(BIN)
+	cmake --build $(CMAKE) -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit: build
+	ctest --test-dir $(CMAKE) --output-on-failure -j $(JOBS)
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: unit signoff
+
+# ------------------------------------------------------------------------------
+# Single benches at the typical corner
+# ------------------------------------------------------------------------------
+
+lane: build
+	signoff sim $(CONFIG) lane --corner tt
+
+serializer: build
+	signoff sim $(CONFIG) serializer --corner tt
+
+driver: build
+	signoff sim $(CONFIG) driver --corner tt
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+plots: build
+	bash benches/plot_channel.sh $(BUILD)/plots
+
+clean:
+	rm -rf $(BUILD)
