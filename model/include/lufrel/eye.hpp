@@ -1,0 +1,72 @@
+// ==============================================================================
+// eye.hpp
+// PAM4 eye, alignment and slicer on a uniformly sampled waveform
+// ==============================================================================
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <vector>
+
+#include "lufrel/symbols.hpp"
+
+namespace lufrel {
+
+constexpr int kSamplesPerUi = 64;
+constexpr int kEyes         = 3;
+
+// Symbol k owns samples offset + k * samples_per_ui + phase, phase = 0 .. samples_per_ui-1.
+struct SampledWave {
+    const std::vector<double>& samples;
+    int samples_per_ui;
+    long offset;
+};
+
+struct SymbolSpan {
+    std::size_t first = 0;
+    std::size_t end   = 0;
+
+    std::size_t count() const { return end > first ? end - first : 0; }
+};
+
+// Symbols from skip on whose whole UI lies inside the samples.
+SymbolSpan symbols_inside(const SampledWave& wave, std::size_t symbol_count, std::size_t skip);
+
+struct Alignment {
+    long offset        = 0;    // window start of symbol 0 (samples)
+    long peak          = 0;    // correlation peak of symbol 0 (samples)
+    double correlation = 0.0;
+    SymbolSpan span;
+};
+
+// Searches peaks 0 .. max_peak for the largest correlation between the samples
+// and the levels. The window of every symbol is centred on the peak.
+Alignment align_levels(const std::vector<double>& samples, int samples_per_ui,
+                       const std::vector<int>& levels, std::size_t skip,
+                       long max_peak, std::size_t min_symbols);
+
+struct Eye {
+    int phase = 0;
+    std::array<double, kEyes> height{};
+    std::array<double, kEyes> width_ui{};
+    double height_min   = 0.0;
+    double width_min_ui = 0.0;
+    std::vector<std::array<double, kEyes>> height_by_phase;
+};
+
+// Throws std::runtime_error on a level group with no symbol or a span outside the samples.
+Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span);
+
+struct Decisions {
+    std::array<double, 4> mean{};
+    std::array<double, kEyes> threshold{};
+    std::vector<int> level;
+    std::size_t symbols_checked = 0;
+    std::size_t bits_checked    = 0;
+    std::size_t bit_errors      = 0;
+};
+
+Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vector<Symbol>& sent,
+                            const SymbolSpan& span);
+
+}  // namespace lufrel

@@ -1,0 +1,258 @@
+// ==============================================================================
+// eye.cpp
+// PAM4 eye, alignment and slicer on a uniformly sampled waveform
+// ==============================================================================
+#include "lufrel/eye.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+#include <string>
+
+#include "lufrel/gray.hpp"
+
+namespace lufrel {
+
+namespace {
+
+long floor_div(long a, long b) {
+    long q = a / b;
+    if ((a % b != 0) && ((a < 0) != (b < 0)))
+        --q;
+    return q;
+}
+
+std::size_t sample_index(const SampledWave& wave, std::size_t symbol, int phase) {
+    return std::size_t(wave.offset + long(symbol) * wave.samples_per_ui + phase);
+}
+
+void check_span(const SampledWave& wave, std::size_t level_count, const SymbolSpan& span) {
+    if (wave.samples_per_ui < 2)
+        throw std::invalid_argument("eye needs at least two samples per UI");
+    if (span.count() == 0)
+        throw std::runtime_error("no symbol to compare");
+    if (span.end > level_count)
+        throw std::runtime_error("compared span runs past the symbol stream");
+    const SymbolSpan inside = symbols_inside(wave, level_count, span.first);
+    if (inside.first != span.first || inside.end < span.end)
+        throw std::runtime_error("compared span runs outside the sampled waveform");
+}
+
+// Every group must hold a symbol, or a threshold and an eye go undefined.
+void check_groups(const std::vector<int>& levels, const SymbolSpan& span) {
+    std::array<std::size_t, 4> count{};
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        if (levels[k] < 0 || levels[k] > 3)
+            throw std::runtime_error("symbol " + std::to_string(k) + " has level " + std::to_string(levels[k]));
+        ++count[std::size_t(levels[k])];
+    }
+    for (std::size_t level = 0; level < count.size(); ++level)
+        if (count[level] == 0)
+            throw std::runtime_error("level group " + std::to_string(level) + " has no symbol among the " +
+                                     std::to_string(span.count()) + " compared");
+}
+
+// Contiguous run of phases around a start, wrapping across the UI.
+template <typename Predicate>
+std::pair<int, int> run_around(int start, int phases, Predicate inside) {
+    if (!inside(start))
+        return {start, 0};
+    int before = 0;
+    while (before + 1 < phases && inside(((start - before - 1) % phases + phases) % phases))
+        ++before;
+    int after = 0;
+    while (before + after + 1 < phases && inside((start + after + 1) % phases))
+        ++after;
+    return {((start - before) % phases + phases) % phases, before + after + 1};
+}
+
+// Pearson correlation of the levels with the samples at peak + k * samples_per_ui.
+double correlate(const std::vector<double>& samples, int samples_per_ui, const std::vector<int>& levels,
+                 long peak, const SymbolSpan& span) {
+    const auto sample = [&](std::size_t k) { return samples[std::size_t(peak + long(k) * samples_per_ui)]; };
+    double level_mean = 0.0, sample_mean = 0.0;
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        level_mean += levels[k];
+        sample_mean += sample(k);
+    }
+    level_mean /= double(span.count());
+    sample_mean /= double(span.count());
+
+    double cross = 0.0, level_power = 0.0, sample_power = 0.0;
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        const double x = levels[k] - level_mean;
+        const double y = sample(k) - sample_mean;
+        cross += x * y;
+        level_power += x * x;
+        sample_power += y * y;
+    }
+    if (!(level_power > 0.0 && sample_power > 0.0))
+        return -std::numeric_limits<double>::infinity();
+    return cross / std::sqrt(level_power * sample_power);
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Span and alignment
+// ------------------------------------------------------------------------------
+
+SymbolSpan symbols_inside(const SampledWave& wave, std::size_t symbol_count, std::size_t skip) {
+    const long per_ui  = wave.samples_per_ui;
+    const long samples = long(wave.samples.size());
+    const long first   = std::max(long(skip), -floor_div(wave.offset, per_ui));
+    const long end     = std::min(long(symbol_count), floor_div(samples - wave.offset, per_ui));
+    SymbolSpan span;
+    span.first = std::size_t(std::max(first, 0L));
+    span.end   = std::size_t(std::max(end, long(span.first)));
+    return span;
+}
+
+Alignment align_levels(const std::vector<double>& samples, int samples_per_ui,
+                       const std::vector<int>& levels, std::size_t skip,
+                       long max_peak, std::size_t min_symbols) {
+    const int half           = samples_per_ui / 2;
+    const std::size_t needed = std::max<std::size_t>(2, (min_symbols + 1) / 2);
+    const double none        = -std::numeric_limits<double>::infinity();
+    const auto span_at       = [&](long peak) {
+        return symbols_inside({samples, samples_per_ui, peak - half}, levels.size(), skip);
+    };
+
+    // symbol latency, over the symbols inside at each peak
+    std::vector<double> correlation(std::size_t(max_peak + 1), none);
+    for (long peak = 0; peak <= max_peak; ++peak) {
+        const SymbolSpan span = span_at(peak);
+        if (span.count() >= needed)
+            correlation[std::size_t(peak)] = correlate(samples, samples_per_ui, levels, peak, span);
+    }
+    const auto best = std::max_element(correlation.begin(), correlation.end());
+    if (*best == none)
+        throw std::runtime_error("waveform too short or flat to align " + std::to_string(needed) +
+                                 " symbols at any latency up to " + std::to_string(max_peak) + " samples");
+
+    // Refine within a UI either side on one fixed set of symbols, because a set
+    // that changes with the peak moves the correlation by more than the phase does.
+    const long low  = std::max(0L, long(best - correlation.begin()) - samples_per_ui);
+    const long high = std::min(max_peak, long(best - correlation.begin()) + samples_per_ui);
+    SymbolSpan fixed;
+    fixed.first = std::max(span_at(low).first, span_at(high).first);
+    fixed.end   = std::min(span_at(low).end, span_at(high).end);
+    if (fixed.count() >= needed)
+        for (long peak = low; peak <= high; ++peak)
+            correlation[std::size_t(peak)] = correlate(samples, samples_per_ui, levels, peak, fixed);
+
+    // An ideal waveform correlates equally over its whole flat top, so take the
+    // middle of that plateau to keep the eye window centred.
+    const auto refined     = std::max_element(correlation.begin() + low, correlation.begin() + high + 1);
+    const double tolerance = 1e-9;
+    long first             = long(refined - correlation.begin());
+    long last              = first;
+    while (first > low && correlation[std::size_t(first - 1)] >= *refined - tolerance)
+        --first;
+    while (last < high && correlation[std::size_t(last + 1)] >= *refined - tolerance)
+        ++last;
+
+    Alignment alignment;
+    alignment.peak        = (first + last) / 2;
+    alignment.offset      = alignment.peak - half;
+    alignment.correlation = correlation[std::size_t(alignment.peak)];
+    alignment.span        = span_at(alignment.peak);
+    return alignment;
+}
+
+// ------------------------------------------------------------------------------
+// Eye
+// ------------------------------------------------------------------------------
+
+Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span) {
+    check_span(wave, levels.size(), span);
+    check_groups(levels, span);
+    const int phases = wave.samples_per_ui;
+
+    Eye eye;
+    eye.height_by_phase.resize(std::size_t(phases));
+    std::vector<double> worst(static_cast<std::size_t>(phases));
+    double low_all = std::numeric_limits<double>::infinity(), high_all = -low_all;
+
+    for (int phase = 0; phase < phases; ++phase) {
+        std::array<double, 4> low, high;
+        low.fill(std::numeric_limits<double>::infinity());
+        high.fill(-std::numeric_limits<double>::infinity());
+        for (std::size_t k = span.first; k < span.end; ++k) {
+            const double value = wave.samples[sample_index(wave, k, phase)];
+            const auto level   = std::size_t(levels[k]);
+            low[level]         = std::min(low[level], value);
+            high[level]        = std::max(high[level], value);
+            low_all            = std::min(low_all, value);
+            high_all           = std::max(high_all, value);
+        }
+
+        auto& height = eye.height_by_phase[std::size_t(phase)];
+        for (int e = 0; e < kEyes; ++e) {
+            const double top    = *std::min_element(low.begin() + e + 1, low.end());
+            const double bottom = *std::max_element(high.begin(), high.begin() + e + 1);
+            height[std::size_t(e)] = top - bottom;
+        }
+        worst[std::size_t(phase)] = *std::min_element(height.begin(), height.end());
+    }
+
+    // sampling phase
+    const int best       = int(std::max_element(worst.begin(), worst.end()) - worst.begin());
+    const double level   = worst[std::size_t(best)];
+    const double tie     = 1e-9 * (high_all - low_all);
+    const auto plateau   = run_around(best, phases, [&](int p) { return worst[std::size_t(p)] >= level - tie; });
+    eye.phase            = (plateau.first + (plateau.second - 1) / 2) % phases;
+
+    // heights and widths there
+    for (int e = 0; e < kEyes; ++e) {
+        const auto open = run_around(eye.phase, phases, [&](int p) {
+            return eye.height_by_phase[std::size_t(p)][std::size_t(e)] > 0.0;
+        });
+        eye.height[std::size_t(e)]   = eye.height_by_phase[std::size_t(eye.phase)][std::size_t(e)];
+        eye.width_ui[std::size_t(e)] = double(open.second) / phases;
+    }
+    eye.height_min   = *std::min_element(eye.height.begin(), eye.height.end());
+    eye.width_min_ui = *std::min_element(eye.width_ui.begin(), eye.width_ui.end());
+    return eye;
+}
+
+// ------------------------------------------------------------------------------
+// Slicer and bit compare
+// ------------------------------------------------------------------------------
+
+Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vector<Symbol>& sent,
+                            const SymbolSpan& span) {
+    const std::vector<int> levels = levels_of(sent);
+    check_span(wave, levels.size(), span);
+    check_groups(levels, span);
+    if (phase < 0 || phase >= wave.samples_per_ui)
+        throw std::invalid_argument("sampling phase outside the UI");
+
+    Decisions decisions;
+    std::array<std::size_t, 4> count{};
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        decisions.mean[std::size_t(levels[k])] += wave.samples[sample_index(wave, k, phase)];
+        ++count[std::size_t(levels[k])];
+    }
+    for (std::size_t level = 0; level < 4; ++level)
+        decisions.mean[level] /= double(count[level]);
+    for (std::size_t e = 0; e < std::size_t(kEyes); ++e)
+        decisions.threshold[e] = 0.5 * (decisions.mean[e] + decisions.mean[e + 1]);
+
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        const double value = wave.samples[sample_index(wave, k, phase)];
+        int decided        = 0;
+        for (double threshold : decisions.threshold)
+            decided += value > threshold ? 1 : 0;
+        decisions.level.push_back(decided);
+
+        const BitPair bits = bits_from_level(decided);
+        decisions.bit_errors += std::size_t(bits.first != sent[k].first) + std::size_t(bits.second != sent[k].second);
+    }
+    decisions.symbols_checked = span.count();
+    decisions.bits_checked    = 2 * span.count();
+    return decisions;
+}
+
+}  // namespace lufrel

@@ -1,0 +1,77 @@
+// ==============================================================================
+// symbols.cpp
+// PAM4 symbol stream from a PRBS and its text file
+// ==============================================================================
+#include "lufrel/symbols.hpp"
+
+#include <fstream>
+#include <ostream>
+#include <sstream>
+#include <stdexcept>
+
+#include "lufrel/gray.hpp"
+
+namespace lufrel {
+
+std::vector<Symbol> prbs_symbols(Prbs& prbs, std::size_t count) {
+    std::vector<Symbol> symbols(count);
+    for (auto& symbol : symbols) {
+        symbol.first  = prbs.next();
+        symbol.second = prbs.next();
+        symbol.level  = level_from_bits(symbol.first, symbol.second);
+    }
+    return symbols;
+}
+
+std::vector<int> levels_of(const std::vector<Symbol>& symbols) {
+    std::vector<int> levels;
+    levels.reserve(symbols.size());
+    for (const auto& symbol : symbols)
+        levels.push_back(symbol.level);
+    return levels;
+}
+
+void write_symbols(std::ostream& out, const std::vector<Symbol>& symbols, int order, std::uint32_t state) {
+    out << "# prbs" << order << " state " << state << " symbols " << symbols.size()
+        << " order: symbol k = prbs bits 2k (first) and 2k+1 (second), symbol 0 sent first,"
+        << " gray 00=0 01=1 11=2 10=3, columns index level first second\n";
+    for (std::size_t k = 0; k < symbols.size(); ++k)
+        out << k << ' ' << symbols[k].level << ' ' << symbols[k].first << ' ' << symbols[k].second << '\n';
+}
+
+std::vector<Symbol> read_symbols(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open symbols file " + path);
+
+    std::vector<Symbol> symbols;
+    std::string line;
+    std::size_t line_number = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        const auto start = line.find_first_not_of(" \t\r");
+        if (start == std::string::npos || line[start] == '#')
+            continue;
+
+        const std::string where = path + " line " + std::to_string(line_number);
+        std::istringstream fields(line);
+        long index = 0, level = 0, first = 0, second = 0;
+        std::string extra;
+        if (!(fields >> index >> level >> first >> second) || (fields >> extra))
+            throw std::runtime_error(where + ": expected four integers 'index level first second'");
+        if (index != static_cast<long>(symbols.size()))
+            throw std::runtime_error(where + ": index " + std::to_string(index) + " out of sequence");
+        if (level < 0 || level > 3 || first < 0 || first > 1 || second < 0 || second > 1)
+            throw std::runtime_error(where + ": level or bit out of range");
+        if (level_from_bits(int(first), int(second)) != level)
+            throw std::runtime_error(where + ": level does not match the Gray map of its bits");
+        symbols.push_back({int(level), int(first), int(second)});
+    }
+    if (in.bad())
+        throw std::runtime_error("cannot read symbols file " + path);
+    if (symbols.empty())
+        throw std::runtime_error("symbols file " + path + " holds no symbol");
+    return symbols;
+}
+
+}  // namespace lufrel

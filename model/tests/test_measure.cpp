@@ -1,0 +1,370 @@
+// ==============================================================================
+// test_measure.cpp
+// lufrel-measure on synthetic far-end waveforms
+// ==============================================================================
+#include <array>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iomanip>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "lufrel/eye.hpp"
+#include "lufrel/prbs.hpp"
+#include "lufrel/symbols.hpp"
+
+namespace {
+
+constexpr double kUi     = 83.333e-12;
+constexpr double kCommon = 0.35;
+constexpr double kVdd    = 0.7;
+
+struct Setup {
+    std::string tool, cases, scratch;
+};
+
+// ------------------------------------------------------------------------------
+// Waveform builders
+// ------------------------------------------------------------------------------
+
+struct Trace {
+    std::vector<double> time, differential, supply;
+};
+
+std::vector<lufrel::Symbol> prbs7(std::size_t count) {
+    lufrel::Prbs prbs(7, 127);
+    return lufrel::prbs_symbols(prbs, count);
+}
+
+// Levels held flat, with linear edges of 0.2 UI at the start of every UI.
+Trace pam4_steps(const std::vector<lufrel::Symbol>& symbols, const std::array<double, 4>& volts, double delay,
+                 double stop, const std::map<std::size_t, int>& forced = {}) {
+    const double edge = 0.2 * kUi;
+    const auto level  = [&](std::size_t k) {
+        const auto found = forced.find(k);
+        return volts[std::size_t(found == forced.end() ? symbols[k].level : found->second)];
+    };
+
+    Trace trace;
+    const auto add = [&](double t, double v) {
+        if (t <= stop + 1e-18) {
+            trace.time.push_back(t);
+            trace.differential.push_back(v);
+        }
+    };
+    if (delay > 0.0)
+        add(0.0, level(0));
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        const double start = delay + double(k) * kUi;
+        add(start, level(k > 0 ? k - 1 : 0));
+        add(start + edge, level(k));
+    }
+    add(delay + double(symbols.size()) * kUi, level(symbols.size() - 1));
+    if (trace.time.back() < stop)
+        add(stop, trace.differential.back());
+    trace.supply.assign(trace.time.size(), -2.5e-3);
+    return trace;
+}
+
+double pulse(double t) {
+    const double width = 0.5 * kUi, peak = 3.0 * kUi;
+    const auto bump    = [&](double centre) { return std::exp(-std::pow((t - centre) / width, 2)); };
+    return 0.1 * bump(peak) + 0.01 * bump(peak + kUi) - 0.005 * bump(peak - kUi);
+}
+
+// Superposition of one pulse response over the symbols.
+double superposed(const std::vector<lufrel::Symbol>& symbols, double t) {
+    double value = 0.0;
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        const double tau = t - double(k) * kUi;
+        if (tau > -2.0 * kUi && tau < 10.0 * kUi)
+            value += (2.0 * symbols[k].level - 3.0) / 3.0 * pulse(tau);
+    }
+    return value;
+}
+
+// ------------------------------------------------------------------------------
+// Files and runs
+// ------------------------------------------------------------------------------
+
+void write_wave(const std::string& path, const Trace& trace) {
+    std::ofstream out(path);
+    out << " time v(rx_p) v(rx_n) i(vdd)\n" << std::setprecision(17);
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        out << ' ' << trace.time[i] << ' ' << kCommon + 0.5 * trace.differential[i] << ' '
+            << kCommon - 0.5 * trace.differential[i] << ' ' << trace.supply[i] << '\n';
+}
+
+void write_symbols(const std::string& path, const std::vector<lufrel::Symbol>& symbols) {
+    std::ofstream out(path);
+    lufrel::write_symbols(out, symbols, 7, 127);
+}
+
+check::Run measure(const Setup& setup, const std::string& wave, const std::string& symbols,
+                   const std::string& extra = "") {
+    return check::run(setup.tool + " --wave " + wave + " --symbols " + symbols +
+                          " --pos 'v(rx_p)' --neg 'v(rx_n)' --supply 'i(vdd)' --vdd 0.7 --ui 83.333e-12 --skip 8" +
+                          extra,
+                      setup.scratch);
+}
+
+check::Run steps_run(const Setup& setup, const std::array<double, 4>& volts, double delay,
+                     const std::map<std::size_t, int>& forced = {}, const std::string& extra = "") {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, volts, delay, 200.0 * kUi, forced));
+    return measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt", extra);
+}
+
+bool fails(const check::Run& run, const std::string& words) {
+    return run.status == 1 && run.out.empty() && run.err.find(words) != std::string::npos;
+}
+
+// Nothing but figures on stdout, and no word error beside the bit_errors name.
+bool figures_only(const check::Run& run) {
+    std::istringstream lines(run.out);
+    std::string line;
+    std::size_t count = 0;
+    while (std::getline(lines, line)) {
+        ++count;
+        std::string rest = line;
+        const auto name  = rest.find("bit_errors = ");
+        if (name == 0)
+            rest.erase(0, 10);
+        for (auto& c : rest)
+            c = char(std::tolower(static_cast<unsigned char>(c)));
+        if (line.find(" = ") == std::string::npos || rest.find("error") != std::string::npos)
+            return false;
+    }
+    return count == run.figures.size() && count > 0;
+}
+
+const std::array<double, 4> kEven = {-0.15, -0.05, 0.05, 0.15};
+
+// ------------------------------------------------------------------------------
+// Cases
+// ------------------------------------------------------------------------------
+
+// 100 mV between levels. Every eye opens 0.15 UI into its UI, where the edge
+// from the far level has gone 3/4 of the way, and closes 0.05 UI into the next.
+void ideal(const Setup& setup) {
+    const auto run = steps_run(setup, kEven, 0.0);
+    CHECK(run.status == 0);
+    CHECK(check::near(run.figure("eye_height_mv"), 100.0, 1e-3));
+    for (const char* name : {"eye_height_mv_0", "eye_height_mv_1", "eye_height_mv_2"})
+        CHECK(check::near(run.figure(name), 100.0, 1e-3));
+    CHECK(check::near(run.figure("eye_width_ui"), 0.9, 1.01 / 64));
+    CHECK(run.figure("bit_errors") == 0);
+    CHECK(run.figure("symbols_checked") == 191);
+    CHECK(run.figure("bits_checked") == 382);
+    CHECK(figures_only(run));
+}
+
+// 7.3 UI of delay moves the latency by exactly that
+void delay(const Setup& setup) {
+    const auto plain   = steps_run(setup, kEven, 0.0);
+    const auto delayed = steps_run(setup, kEven, 7.3 * kUi);
+    CHECK(plain.status == 0 && delayed.status == 0);
+    CHECK(check::near(delayed.figure("latency_ui") - plain.figure("latency_ui"), 7.3, 1.01 / 64));
+    CHECK(delayed.figure("latency_ui") > 7.3 + 0.15 && delayed.figure("latency_ui") < 8.3);
+    CHECK(check::near(delayed.figure("eye_height_mv"), 100.0, 1e-3));
+    CHECK(delayed.figure("bit_errors") == 0);
+    CHECK(delayed.figure("symbols_checked") >= 180);
+}
+
+// smallest eye on top, then at the bottom
+void unequal(const Setup& setup) {
+    const auto top = steps_run(setup, {-0.15, -0.05, 0.06, 0.15}, 0.0);
+    CHECK(check::near(top.figure("eye_height_mv_0"), 100.0, 1e-3));
+    CHECK(check::near(top.figure("eye_height_mv_1"), 110.0, 1e-3));
+    CHECK(check::near(top.figure("eye_height_mv_2"), 90.0, 1e-3));
+    CHECK(check::near(top.figure("eye_height_mv"), 90.0, 1e-3));
+
+    const auto bottom = steps_run(setup, {-0.15, -0.06, 0.05, 0.15}, 0.0);
+    CHECK(check::near(bottom.figure("eye_height_mv_0"), 90.0, 1e-3));
+    CHECK(check::near(bottom.figure("eye_height_mv_2"), 100.0, 1e-3));
+    CHECK(check::near(bottom.figure("eye_height_mv"), 90.0, 1e-3));
+    CHECK(top.figure("bit_errors") == 0 && bottom.figure("bit_errors") == 0);
+}
+
+// receiver inputs swapped
+void polarity(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
+    const auto run = check::run(setup.tool + " --wave " + setup.scratch + "/wave.txt --symbols " + setup.scratch +
+                                    "/symbols.txt --pos 'v(rx_n)' --neg 'v(rx_p)' --supply 'i(vdd)' --vdd 0.7"
+                                    " --ui 83.333e-12 --skip 8",
+                                setup.scratch);
+    const bool refused = run.status != 0;
+    const bool flagged = run.status == 0 && run.figure("bit_errors") > 20 && run.figure("eye_height_mv") < 0.0;
+    CHECK(refused || flagged);
+}
+
+// symbol 100 sent at the level whose bits both differ
+void corrupted(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    const int wrong    = symbols[100].level ^ 2;
+    const auto run     = steps_run(setup, kEven, 0.0, {{100, wrong}});
+    CHECK(run.status == 0);
+    CHECK(run.figure("bit_errors") == 2);
+    CHECK(run.figure("symbols_checked") == 191);
+    CHECK(run.figure("eye_height_mv") < 0.0);
+}
+
+// 2.5 mA at 0.7 V over the compared symbols, 10 mA while settling
+void energy(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    auto trace         = pam4_steps(symbols, kEven, 0.0, 200.0 * kUi);
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        trace.supply[i] = trace.time[i] < 4.0 * kUi ? -10e-3 : -2.5e-3;
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", trace);
+    const auto run = measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt");
+    CHECK(run.status == 0);
+    CHECK(check::near(run.figure("supply_mw"), 1.75, 1e-6));
+    CHECK(check::near(run.figure("energy_pj_bit"), 1.75e-3 * kUi / 2.0 * 1e12, 1e-6));
+
+    // a current of the wrong sign
+    for (auto& current : trace.supply)
+        current = -current;
+    write_wave(setup.scratch + "/wave.txt", trace);
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt"), "delivers no power"));
+}
+
+// one pulse response, through the library and through the tool
+void pulse_response(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    const auto levels  = lufrel::levels_of(symbols);
+    const double step  = kUi / lufrel::kSamplesPerUi;
+
+    std::vector<double> samples(200 * lufrel::kSamplesPerUi + 1);
+    for (std::size_t n = 0; n < samples.size(); ++n)
+        samples[n] = superposed(symbols, double(n) * step);
+    const lufrel::SampledWave wave{samples, lufrel::kSamplesPerUi, 3 * lufrel::kSamplesPerUi - 32};
+    const auto span = lufrel::symbols_inside(wave, levels.size(), 8);
+    const auto eye  = lufrel::measure_eye(wave, levels, span);
+
+    Trace trace;
+    for (int n = 0; n <= 200 * 50; ++n) {
+        const double t = n * kUi / 50.0;
+        trace.time.push_back(t);
+        trace.differential.push_back(superposed(symbols, t));
+        trace.supply.push_back(-1e-3);
+    }
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", trace);
+    const auto run = measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt");
+
+    std::cerr << "library eye " << eye.height_min * 1e3 << " mV, " << eye.width_min_ui << " UI\n";
+    CHECK(run.status == 0);
+    CHECK(eye.height_min > 0.02);
+    CHECK(std::fabs(run.figure("eye_height_mv") - eye.height_min * 1e3) <= 0.01 * eye.height_min * 1e3);
+    CHECK(std::fabs(run.figure("eye_width_ui") - eye.width_min_ui) <= 0.01 * eye.width_min_ui + 1.0 / 64);
+    CHECK(check::near(run.figure("latency_ui"), double(wave.offset + eye.phase) / lufrel::kSamplesPerUi, 1.01 / 64));
+    CHECK(run.figure("latency_ui") > 2.9 && run.figure("latency_ui") < 3.3);
+    CHECK(run.figure("bit_errors") == 0);
+}
+
+// ------------------------------------------------------------------------------
+// Inputs that must fail
+// ------------------------------------------------------------------------------
+
+void missing_file(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    CHECK(fails(measure(setup, setup.scratch + "/absent.txt", setup.scratch + "/symbols.txt"), "cannot open"));
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/absent.txt"), "cannot open"));
+}
+
+void missing_column(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
+    const auto run = check::run(setup.tool + " --wave " + setup.scratch + "/wave.txt --symbols " + setup.scratch +
+                                    "/symbols.txt --pos 'v(rx_p)' --neg 'v(rx_n)' --supply 'i(vvdd)' --vdd 0.7"
+                                    " --ui 83.333e-12 --skip 8",
+                                setup.scratch);
+    CHECK(fails(run, "column i(vvdd)"));
+}
+
+void garbled(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
+    CHECK(fails(measure(setup, setup.cases + "/wave_non_numeric.txt", setup.scratch + "/symbols.txt"),
+                "not a finite number"));
+    CHECK(fails(measure(setup, setup.cases + "/wave_time_repeats.txt", setup.scratch + "/symbols.txt"),
+                "does not increase"));
+    CHECK(fails(measure(setup, setup.cases + "/wave_ragged.txt", setup.scratch + "/symbols.txt"), "fields"));
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.cases + "/symbols_bad_gray.txt"), "Gray"));
+
+    const auto bad_number = measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt",
+                                    " --min-symbols 14O");
+    CHECK(bad_number.status == 2 && bad_number.out.empty());
+}
+
+// 100 UI of waveform for 148
+void short_wave(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 100.0 * kUi));
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt"),
+                "shorter than the compared span"));
+}
+
+// 5 UI of latency leaves 136 symbols inside 150 UI
+void few_symbols(const Setup& setup) {
+    const auto symbols = prbs7(200);
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 5.0 * kUi, 150.0 * kUi));
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt"), "minimum 140"));
+    const auto relaxed = measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt",
+                                 " --min-symbols 130");
+    CHECK(relaxed.status == 0 && relaxed.figure("symbols_checked") == 136);
+}
+
+// no symbol at level 3
+void empty_group(const Setup& setup) {
+    auto symbols = prbs7(200);
+    for (auto& symbol : symbols)
+        if (symbol.level == 3)
+            symbol = {2, 1, 1};
+    write_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt"), "level group 3"));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const std::map<std::string, std::function<void(const Setup&)>> cases = {
+        {"ideal", ideal},
+        {"delay", delay},
+        {"unequal", unequal},
+        {"polarity", polarity},
+        {"corrupted", corrupted},
+        {"energy", energy},
+        {"pulse", pulse_response},
+        {"missing_file", missing_file},
+        {"missing_column", missing_column},
+        {"garbled", garbled},
+        {"short_wave", short_wave},
+        {"few_symbols", few_symbols},
+        {"empty_group", empty_group},
+    };
+    if (argc != 5 || cases.count(argv[4]) == 0) {
+        std::cerr << "usage: test_measure TOOL CASES_DIR SCRATCH_DIR CASE\n";
+        return 2;
+    }
+    const Setup setup{argv[1], argv[2], argv[3]};
+    cases.at(argv[4])(setup);
+    return check::finish(argv[4]);
+}
