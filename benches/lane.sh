@@ -54,8 +54,9 @@ sel_post="0 1"
 sel_main="0 0"
 segment_tap=(pre post pre post main main main)
 
+first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN { print a + p + b }')
 "$bin/lufrel-stimulus" --symbols "$symbols" --state "$state" --period "$period" \
-    --first-launch "$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN { print a + p + b }')" \
+    --first-launch "$first_launch" \
     --late "$(awk -v a="$launch_late" -v b="$launch_early" 'BEGIN { print a - b }')" \
     --edge "$edge" --vdd "$vdd" --out-deck "$work/data.inc" --out-symbols "$work/symbols.txt"
 
@@ -180,7 +181,8 @@ fi
 [ -s "$work/far.txt" ] || fail "ngspice wrote no waveform; see $work/lane.log"
 
 "$bin/lufrel-measure" --wave "$work/far.txt" --symbols "$work/symbols.txt" \
-    --pos "v(rx_p)" --neg "v(rx_n)" --supply "i(vip)" --vdd "$vdd" --ui "$ui" --skip "$skip"
+    --pos "v(rx_p)" --neg "v(rx_n)" --supply "i(vip)" --vdd "$vdd" --ui "$ui" --skip "$skip" \
+    --origin "$first_launch"
 
 echo "cpu_s = $(tail -n 1 "$work/cpu.txt")"
 echo "trim_code = $code"
