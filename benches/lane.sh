@@ -32,9 +32,9 @@ done
 ui=83.3333e-12
 period=666.667e-12
 ckh_first=200e-12
-ck0_offset=${LANE_CK0_OFFSET:-0}
+ck0_offset=${LANE_CK0_OFFSET:-220e-12}
 launch_early=${LANE_LAUNCH_EARLY:-60e-12}
-launch_late=${LANE_LAUNCH_LATE:-300e-12}
+launch_late=${LANE_LAUNCH_LATE:-480e-12}
 edge=20e-12
 symbols=${LANE_SYMBOLS:-168}
 skip=${LANE_SKIP:-12}
@@ -159,6 +159,7 @@ Rrx_p    rx_p rx_tap 50
 Rrx_n    rx_n rx_tap 50
 Crx_tap  rx_tap 0 10p
 
+.options method=gear
 .tran 1p $stop
 .control
 set wr_vecnames

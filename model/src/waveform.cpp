@@ -84,16 +84,22 @@ Waveform read_wrdata(const std::string& path) {
         if (tokens.size() != wave.names.size())
             throw std::runtime_error(where + ": " + std::to_string(tokens.size()) + " fields, header has " +
                                      std::to_string(wave.names.size()));
-        for (std::size_t i = 0; i < tokens.size(); ++i) {
-            double value = 0.0;
-            if (!parse_number(tokens[i], value))
+        std::vector<double> row(tokens.size());
+        for (std::size_t i = 0; i < tokens.size(); ++i)
+            if (!parse_number(tokens[i], row[i]))
                 throw std::runtime_error(where + ": field '" + tokens[i] + "' is not a finite number");
-            wave.columns[i].push_back(value);
-        }
 
-        const auto& time = wave.columns.front();
-        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
-            throw std::runtime_error(where + ": time " + tokens.front() + " does not increase");
+        // ngspice writes a breakpoint twice, so a repeated time keeps the later row
+        auto& time = wave.columns.front();
+        if (!time.empty() && row.front() < time.back())
+            throw std::runtime_error(where + ": time " + tokens.front() + " goes back");
+        const bool repeated = !time.empty() && row.front() == time.back();
+        for (std::size_t i = 0; i < row.size(); ++i) {
+            if (repeated)
+                wave.columns[i].back() = row[i];
+            else
+                wave.columns[i].push_back(row[i]);
+        }
     }
     if (in.bad())
         throw std::runtime_error("cannot read waveform file " + path);

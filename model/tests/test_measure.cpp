@@ -301,8 +301,8 @@ void garbled(const Setup& setup) {
     write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
     CHECK(fails(measure(setup, setup.cases + "/wave_non_numeric.txt", setup.scratch + "/symbols.txt"),
                 "not a finite number"));
-    CHECK(fails(measure(setup, setup.cases + "/wave_time_repeats.txt", setup.scratch + "/symbols.txt"),
-                "does not increase"));
+    CHECK(fails(measure(setup, setup.cases + "/wave_time_back.txt", setup.scratch + "/symbols.txt"),
+                "goes back"));
     CHECK(fails(measure(setup, setup.cases + "/wave_ragged.txt", setup.scratch + "/symbols.txt"), "fields"));
     CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.cases + "/symbols_bad_gray.txt"), "Gray"));
 

@@ -58,9 +58,23 @@ int main(int argc, char** argv) {
     CHECK(past_end);
     CHECK(missing_column);
 
+    // repeated breakpoint keeps the later row
+    const std::string repeated = scratch + "/repeated.txt";
+    {
+        std::ofstream out(repeated);
+        out << " time v(rx_p)\n"
+            << " 0.0e+00 1.0e-01\n"
+            << " 1.0e-12 2.0e-01\n"
+            << " 1.0e-12 3.0e-01\n"
+            << " 2.0e-12 4.0e-01\n";
+    }
+    const auto twice = lufrel::read_wrdata(repeated);
+    CHECK(twice.time().size() == 3);
+    CHECK(check::near(twice.column("v(rx_p)")[1], 0.3, 1e-15));
+
     // malformed tables
     CHECK(fails_with(cases + "/wave_non_numeric.txt", "not a finite number"));
-    CHECK(fails_with(cases + "/wave_time_repeats.txt", "does not increase"));
+    CHECK(fails_with(cases + "/wave_time_back.txt", "goes back"));
     CHECK(fails_with(cases + "/wave_ragged.txt", "fields"));
     CHECK(fails_with(cases + "/wave_no_header.txt", "header"));
     CHECK(fails_with(scratch + "/absent.txt", "cannot open"));
