@@ -33,12 +33,13 @@ ui=83.3333e-12
 period=666.667e-12
 ckh_first=200e-12
 ck0_offset=${LANE_CK0_OFFSET:-220e-12}
-launch_early=${LANE_LAUNCH_EARLY:-60e-12}
-launch_late=${LANE_LAUNCH_LATE:-480e-12}
+launch_early=${LANE_LAUNCH_EARLY:-45e-12}
+launch_late=${LANE_LAUNCH_LATE:-505e-12}
 edge=20e-12
 symbols=${LANE_SYMBOLS:-168}
 skip=${LANE_SKIP:-12}
 stop=${LANE_STOP:-16.4e-9}
+tstep=${LANE_TSTEP:-1p}
 state=127
 
 # ------------------------------------------------------------------------------
@@ -101,6 +102,25 @@ sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%
 code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
 data_ports=$(for plane in m l; do for latch in 0 1 2 3; do printf 'd%s%d_0 d%s%d_1 ' "$plane" "$latch" "$plane" "$latch"; done; done)
 
+# Every clock starts in its running state, so the operating point sees a valid
+# set of phases and no latch is left open on both sides.
+clock_source() {
+    awk -v name="$1" -v first="$2" -v period="$3" -v edge="$edge" 'BEGIN {
+        while (first >= period) first -= period
+        if (first >= period / 2) form = sprintf("{vdd} 0 %.6g", first - period / 2)
+        else form = sprintf("0 {vdd} %.6g", first)
+        printf "V%s src_%s vss_bench PULSE(%s %.6g %.6g %.6g %.6g)\n", name, name, form, edge, edge, period / 2 - edge, period }'
+}
+phase_period=$(awk -v p="$period" 'BEGIN { print p / 2 }')
+clock_sources=$(
+    clock_source ckh "$ckh_first" "$period"
+    clock_source ckhb "$(awk -v a="$ckh_first" -v p="$period" 'BEGIN { print a + p / 2 }')" "$period"
+    for phase in 0 1 2 3; do
+        clock_source "ck$((phase * 90))" "$(awk -v a="$ckh_first" -v o="$ck0_offset" -v u="$ui" -v k="$phase" \
+            'BEGIN { print a + o + k * u }')" "$phase_period"
+    done
+)
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -120,12 +140,7 @@ Vbench    vdd_bench  0 {vdd}
 Vbenchgnd vss_bench  0 0
 
 * clocks through source resistance and kit buffers
-Vckh   src_ckh   vss_bench PULSE(0 {vdd} $ckh_first $edge $edge {$period/2-$edge} $period)
-Vckhb  src_ckhb  vss_bench PULSE({vdd} 0 $ckh_first $edge $edge {$period/2-$edge} $period)
-Vck0   src_ck0   vss_bench PULSE(0 {vdd} {$ckh_first+$ck0_offset} $edge $edge {$period/4-$edge} {$period/2})
-Vck90  src_ck90  vss_bench PULSE(0 {vdd} {$ckh_first+$ck0_offset+$ui} $edge $edge {$period/4-$edge} {$period/2})
-Vck180 src_ck180 vss_bench PULSE(0 {vdd} {$ckh_first+$ck0_offset+2*$ui} $edge $edge {$period/4-$edge} {$period/2})
-Vck270 src_ck270 vss_bench PULSE(0 {vdd} {$ckh_first+$ck0_offset+3*$ui} $edge $edge {$period/4-$edge} {$period/2})
+$clock_sources
 Rs_ckh   src_ckh   drv_ckh   100
 Rs_ckhb  src_ckhb  drv_ckhb  100
 Rs_ck0   src_ck0   drv_ck0   100
@@ -159,8 +174,12 @@ Rrx_p    rx_p rx_tap 50
 Rrx_n    rx_n rx_tap 50
 Crx_tap  rx_tap 0 10p
 
-.options method=gear
-.tran 1p $stop
+* The kit buffers and the dynamic latch nodes have no DC path at the
+* operating point, so every node gets 1 GOhm to ground. Gmin stepping fails
+* on them after about 90 CPU seconds, so the operating point goes straight to
+* source stepping.
+.options method=gear rshunt=1e9 noopiter gminsteps=0 abstol=1e-10
+.tran $tstep $stop
 .control
 set wr_vecnames
 set wr_singlescale

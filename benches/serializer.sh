@@ -1,0 +1,211 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# serializer.sh
+# Serializer testbench for window margins and symbol order
+# ==============================================================================
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+cells=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+mkdir -p "$run"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+cycles=8           # clk_half cycles simulated
+start_ps=100       # first ckh rise at the source
+ck0_after_ps=220   # ck0 rise after ckh rise
+early_ps=45        # data launch on even cycles, 40 ps at the pins
+late_ps=505        # data launch on odd cycles, 500 ps at the pins
+measure_ps=1400    # settling time before anything is measured
+load_ff=1.75       # 7 tap-select inputs of 0.25 fF on each output
+source_ohm=100
+
+# ------------------------------------------------------------------------------
+# Measurement tool
+# ------------------------------------------------------------------------------
+
+tool=$root/build/bin/window-margin
+[ -x "$tool" ] || { echo "$tool is missing; run 'make build' first" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Data pattern
+# ------------------------------------------------------------------------------
+
+# PRBS7 (x^7 + x^6 + 1) from a fixed non-zero state, 16 bits a cycle.
+lines=(dm0_0 dm1_0 dm2_0 dm3_0 dm0_1 dm1_1 dm2_1 dm3_1 dl0_0 dl1_0 dl2_0 dl3_0 dl0_1 dl1_1 dl2_1 dl3_1)
+state=0x5b
+declare -A bits
+for ((cycle = -1; cycle < cycles; cycle++)); do
+  for line in "${lines[@]}"; do
+    bit=$(( ((state >> 6) ^ (state >> 5)) & 1 ))
+    state=$(( ((state << 1) | bit) & 0x7f ))
+    bits[$line,$cycle]=$bit
+  done
+done
+for line in "${lines[@]}"; do
+  toggles=0
+  for ((cycle = 0; cycle < cycles; cycle++)); do
+    if [ "${bits[$line,$cycle]}" != "${bits[$line,$((cycle - 1))]}" ]; then toggles=$((toggles + 1)); fi
+  done
+  (( toggles > 0 )) || { echo "pattern never toggles $line" >&2; exit 1; }
+done
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+period_ps=$(awk 'BEGIN { printf "%.4f", 1e12 / 1.5e9 }')
+ui_ps=$(awk -v p="$period_ps" 'BEGIN { printf "%.4f", p / 8 }')
+half_ps=$(awk -v p="$period_ps" 'BEGIN { printf "%.4f", p / 2 }')
+stop_ps=$(awk -v s="$start_ps" -v p="$period_ps" -v n="$cycles" 'BEGIN { printf "%.1f", s + n * p + 150 }')
+outputs=(m_pre m_preb m_main m_mainb m_post m_postb l_pre l_preb l_main l_mainb l_post l_postb)
+
+clock() {  # name, first rise in ps, period in ps
+  awk -v n="$1" -v t="$2" -v p="$3" -v r="$source_ohm" 'BEGIN {
+    while (t > p) t -= p
+    if (t > p / 2) form = sprintf("{vdd} 0 %.4fp", t - p / 2); else form = sprintf("0 {vdd} %.4fp", t)
+    printf "Vsrc_%s  src_%s  0  pulse(%s 10p 10p %.4fp %.4fp)\n", n, n, form, p / 2 - 10, p
+    printf "Rsrc_%s  src_%s  drv_%s  %s\n", n, n, n, r }'
+}
+
+data() {  # line
+  local line=$1 cycle before after launch
+  printf 'Vsrc_%s  src_%s  0  pwl(0 %s' "$line" "$line" "$([ "${bits[$line,-1]}" = 1 ] && echo '{vdd}' || echo 0)"
+  for ((cycle = 0; cycle < cycles; cycle++)); do
+    before=${bits[$line,$((cycle - 1))]}
+    after=${bits[$line,$cycle]}
+    if [ "$before" = "$after" ]; then continue; fi
+    launch=$early_ps
+    if (( cycle % 2 )); then launch=$late_ps; fi
+    awk -v s="$start_ps" -v p="$period_ps" -v c="$cycle" -v l="$launch" -v b="$before" -v a="$after" \
+      'BEGIN { t = s + c * p + l; printf " %.4fp %s %.4fp %s", t - 5, (b ? "{vdd}" : 0), t + 5, (a ? "{vdd}" : 0) }'
+  done
+  echo ")"
+  echo "Rsrc_$line  src_$line  drv_$line  $source_ohm"
+}
+
+# deck MODE: full (the testbench), serializer (drivers shorted) or drivers (no serializer)
+deck() {
+  local mode=$1 name
+  echo "* Serializer testbench ($mode)"
+  echo ".include \"$header\""
+  echo ".include \"$cells\""
+  echo ".include \"$root/circuits/parents/serializer.sp\""
+  echo
+  echo "* supplies, the bench drivers have their own"
+  echo "Vip     vdd     0  {vdd}"
+  echo "Vbench  vbench  0  {vdd}"
+  echo
+  echo "* clocks and data, $source_ohm Ohm then a kit buffer"
+  clock ckh  "$start_ps" "$period_ps"
+  clock ckhb "$(awk -v s="$start_ps" -v h="$half_ps" 'BEGIN { print s + h }')" "$period_ps"
+  for phase in 0 1 2 3; do
+    clock "clk$((phase * 90))" "$(awk -v s="$start_ps" -v a="$ck0_after_ps" -v u="$ui_ps" -v k="$phase" \
+      'BEGIN { print s + a + k * u }')" "$half_ps"
+  done
+  for line in "${lines[@]}"; do data "$line"; done
+  for name in ckh ckhb clk0 clk90 clk180 clk270 "${lines[@]}"; do
+    if [ "$mode" = serializer ]; then
+      echo "Rdrv_$name  drv_$name  $name  1"
+    else
+      echo "Xdrv_$name  0 vbench drv_$name $name BUFx4_ASAP7_75t_R"
+    fi
+  done
+
+  if [ "$mode" != drivers ]; then
+    echo
+    echo "* serializer and its tap-select loads"
+    echo "Xser dm0_0 dm0_1 dm1_0 dm1_1 dm2_0 dm2_1 dm3_0 dm3_1 dl0_0 dl0_1 dl1_0 dl1_1 dl2_0 dl2_1 dl3_0 dl3_1"
+    echo "+ ckh ckhb clk0 clk90 clk180 clk270"
+    echo "+ ${outputs[*]}"
+    echo "+ vdd 0 serializer"
+    for name in "${outputs[@]}"; do echo "Cload_$name  $name  0  ${load_ff}f"; done
+  fi
+
+  echo
+  echo "* Held latch nodes and some kit buffer nodes have no DC path, so every"
+  echo "* node gets 1 GOhm to ground, under 1 mV of droop on a held node."
+  echo ".options rshunt=1e9 abstol=1e-10"
+  if [ "$mode" != full ]; then
+    echo ".control"
+    echo "op"
+    echo "set filetype=ascii"
+    echo "write $run/op_$mode.raw"
+    echo ".endc"
+    echo ".end"
+    return
+  fi
+
+  echo ".include \"$run/nodeset.sp\""
+  echo ".tran 5p ${stop_ps}p"
+  echo ".control"
+  echo "set wr_vecnames"
+  echo "set wr_singlescale"
+  echo "run"
+  local vectors="ckh ck0 ck90 ck180 ck270 ${lines[*]}" plane tap input phase
+  for phase in 0 90 180 270; do echo "let ck$phase = v(xser.ck${phase}_buf)"; done
+  for plane in m l; do
+    for tap in pre main post; do
+      for input in 0 1 2 3; do
+        echo "let ${plane}_${tap}_d$input = v(xser.${plane}_${tap}_d$input)"
+        vectors+=" ${plane}_${tap}_d$input"
+      done
+      vectors+=" ${plane}_$tap ${plane}_${tap}b"
+    done
+  done
+  echo "wrdata $run/waves.txt $vectors"
+  echo ".endc"
+  echo ".end"
+}
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+simulate() {  # name
+  TIMEFORMAT='%U %S'
+  { time ngspice -b "$run/$1.sp" > "$run/$1.log" 2>&1; } 2> "$run/$1.cpu" \
+    || { echo "ngspice failed on $1, see $run/$1.log" >&2; exit 1; }
+  if grep -qiE 'error|timestep too small|singular matrix' "$run/$1.log"; then
+    echo "ngspice reported a failure on $1, see $run/$1.log" >&2
+    exit 1
+  fi
+}
+
+# The full deck does not find its operating point from zero, because Newton
+# steps through the kit buffers overflow the device model. The serializer with
+# shorted drivers and the drivers alone both solve at once, and their node
+# voltages seed the full operating point.
+cd "$run"
+for mode in serializer drivers full; do deck "$mode" > "$run/$mode.sp"; done
+simulate serializer
+simulate drivers
+for mode in serializer drivers; do
+  awk '
+    /^No. Variables:/ { count = $3 }
+    /^Variables:/ { part = "names"; next }
+    /^Values:/ { part = "values"; found = 0; next }
+    part == "names" && NF >= 3 { name[$1] = $2; kind[$1] = $3 }
+    part == "values" { for (field = (found == 0 && NF == 2) ? 2 : 1; field <= NF; field++) value[found++] = $field }
+    END {
+      if (found != count) exit 1
+      for (k = 0; k < count; k++) if (kind[k] == "voltage" && name[k] !~ /[#%]/) printf ".nodeset %s=%s\n", name[k], value[k]
+    }' "$run/op_$mode.raw" || { echo "operating point of $mode unreadable" >&2; exit 1; }
+done | awk -F= '!seen[$1]++' > "$run/nodeset.sp"
+simulate full
+[ -s "$run/waves.txt" ] || { echo "ngspice wrote no waveforms" >&2; exit 1; }
+cpu_s=$(cat "$run"/serializer.cpu "$run"/drivers.cpu "$run"/full.cpu | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+"$tool" --start "${measure_ps}e-12" "$run/waves.txt" > "$run/figures.txt" 2> "$run/tool.log" \
+  || { echo "window-margin could not measure, see $run/tool.log" >&2; exit 1; }
+cat "$run/figures.txt"
+echo "load_ff = $load_ff"
+echo "cpu_s = $cpu_s"

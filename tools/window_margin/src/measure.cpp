@@ -1,0 +1,300 @@
+// ==============================================================================
+// measure.cpp
+// Serializer window margins, edges, skew and symbol order
+// ==============================================================================
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+namespace window_margin {
+
+const char* const tap_names[3] = {"pre", "main", "post"};
+
+namespace {
+
+const char* const planes[2] = {"m", "l"};
+const char* const clocks[4] = {"ck0", "ck90", "ck180", "ck270"};
+
+struct Window {
+  double start;
+  double end;
+  int index;  // j of ck(90j)
+};
+
+std::vector<double> rising_times(const std::vector<Crossing>& found) {
+  std::vector<double> times;
+  for (const auto& crossing : found) {
+    if (crossing.rising) times.push_back(crossing.time);
+  }
+  return times;
+}
+
+// Window j is open while ck(90j) is high and ck(90(j+1)) is low. Windows cut by
+// the start or the end of the record are dropped.
+std::vector<Window> find_windows(const Table& table, double start) {
+  const auto& time = table.time();
+  std::vector<Window> windows;
+  for (int index = 0; index < 4; ++index) {
+    const std::string open_name = clocks[index];
+    const std::string close_name = clocks[(index + 1) % 4];
+    const auto& open = table.column(open_name);
+    const auto& close = table.column(close_name);
+    const double open_level = swing(time, open, start, open_name).level(0.5);
+    const double close_level = swing(time, close, start, close_name).level(0.5);
+
+    std::vector<double> events;
+    for (const auto& crossing : crossings(time, open, open_level, start)) events.push_back(crossing.time);
+    for (const auto& crossing : crossings(time, close, close_level, start)) events.push_back(crossing.time);
+    std::sort(events.begin(), events.end());
+
+    bool inside = false;
+    double opened = 0;
+    for (std::size_t event = 0; event + 1 < events.size(); ++event) {
+      const double middle = 0.5 * (events[event] + events[event + 1]);
+      const bool open_now = value_at(time, open, middle) > open_level && value_at(time, close, middle) < close_level;
+      if (open_now && !inside) {
+        inside = true;
+        opened = events[event];
+      } else if (!open_now && inside) {
+        inside = false;
+        windows.push_back({opened, events[event], index});
+      }
+    }
+  }
+  std::sort(windows.begin(), windows.end(), [](const Window& a, const Window& b) { return a.start < b.start; });
+  if (windows.size() < 4) throw Failure("fewer than four complete clock windows after the start time");
+  return windows;
+}
+
+double clock_period(const std::vector<double>& rises, const std::string& name) {
+  if (rises.size() < 2) throw Failure("column " + name + " has fewer than two rising edges");
+  return (rises.back() - rises.front()) / static_cast<double>(rises.size() - 1);
+}
+
+// Most recent entry of a sorted list at or before when, or -1.
+long last_at_or_before(const std::vector<double>& sorted, double when) {
+  const auto upper = std::upper_bound(sorted.begin(), sorted.end(), when);
+  return static_cast<long>(upper - sorted.begin()) - 1;
+}
+
+struct Output {
+  std::string name;
+  int plane;
+  int tap;
+  bool complement;
+};
+
+}  // namespace
+
+Figures measure(const Table& table, double start) {
+  const auto& time = table.time();
+  if (start >= time.back()) throw Failure("the start time lies after the end of the record");
+
+  Figures figures{};
+  const std::vector<Window> windows = find_windows(table, start);
+
+  const auto& ck0 = table.column("ck0");
+  const double ui = clock_period(rising_times(crossings(time, ck0, swing(time, ck0, start, "ck0").level(0.5), start)),
+                                 "ck0") / 4.0;
+
+  // Window margins of every mux4 input
+  figures.margin_before_ui = figures.margin_after_ui = INFINITY;
+  for (int tap = 0; tap < 3; ++tap) figures.tap_margin_before_ui[tap] = figures.tap_margin_after_ui[tap] = INFINITY;
+  for (int plane = 0; plane < 2; ++plane) {
+    for (int tap = 0; tap < 3; ++tap) {
+      for (int input = 0; input < 4; ++input) {
+        const std::string name = std::string(planes[plane]) + "_" + tap_names[tap] + "_d" + std::to_string(input);
+        const auto& data = table.column(name);
+        std::vector<double> changes;
+        for (const auto& crossing : crossings(time, data, swing(time, data, start, name).level(0.5), start)) {
+          changes.push_back(crossing.time);
+        }
+        for (const auto& window : windows) {
+          if (window.index != input) continue;
+          const long before = last_at_or_before(changes, window.end);
+          if (before >= 0) {
+            const double margin = (window.start - changes[static_cast<std::size_t>(before)]) / ui;
+            figures.tap_margin_before_ui[tap] = std::min(figures.tap_margin_before_ui[tap], margin);
+          }
+          const auto after = std::upper_bound(changes.begin(), changes.end(), window.start);
+          if (after != changes.end()) {
+            const double margin = (*after - window.end) / ui;
+            figures.tap_margin_after_ui[tap] = std::min(figures.tap_margin_after_ui[tap], margin);
+          }
+        }
+      }
+    }
+  }
+  for (int tap = 0; tap < 3; ++tap) {
+    if (!std::isfinite(figures.tap_margin_before_ui[tap]) || !std::isfinite(figures.tap_margin_after_ui[tap])) {
+      throw Failure(std::string("no data change near a window of the ") + tap_names[tap] + " muxes");
+    }
+    figures.margin_before_ui = std::min(figures.margin_before_ui, figures.tap_margin_before_ui[tap]);
+    figures.margin_after_ui = std::min(figures.margin_after_ui, figures.tap_margin_after_ui[tap]);
+  }
+
+  // Words taken at each ckh rise and the symbols they carry
+  const auto& ckh = table.column("ckh");
+  const double ckh_level = swing(time, ckh, time.front(), "ckh").level(0.5);
+  const std::vector<double> ckh_rises = rising_times(crossings(time, ckh, ckh_level, time.front()));
+  const double ckh_period = clock_period(ckh_rises, "ckh");
+  std::map<long, int> symbols[2];
+  double earliest_launch = INFINITY;
+  double latest_launch = -INFINITY;
+  for (int plane = 0; plane < 2; ++plane) {
+    for (int lane = 0; lane < 4; ++lane) {
+      for (int half = 0; half < 2; ++half) {
+        const std::string name = std::string("d") + planes[plane] + std::to_string(lane) + "_" + std::to_string(half);
+        const auto& line = table.column(name);
+        const double level = swing(time, line, time.front(), name).level(0.5);
+        for (std::size_t cycle = 0; cycle < ckh_rises.size(); ++cycle) {
+          const long symbol = 8 * static_cast<long>(cycle) + lane + 4 * half;
+          symbols[plane][symbol] = value_at(time, line, ckh_rises[cycle]) > level ? 1 : 0;
+        }
+        for (const auto& crossing : crossings(time, line, level, ckh_rises.front())) {
+          const long rise = last_at_or_before(ckh_rises, crossing.time);
+          const double launch = crossing.time - ckh_rises[static_cast<std::size_t>(rise)];
+          earliest_launch = std::min(earliest_launch, launch);
+          latest_launch = std::max(latest_launch, launch);
+        }
+      }
+    }
+  }
+  if (!std::isfinite(earliest_launch)) throw Failure("no data line switches after the first ckh rise");
+  figures.launch_early_ps = earliest_launch * 1e12;
+  figures.launch_late_ps = latest_launch * 1e12;
+
+  // The word taken at a ckh rise starts in the pre window 0 that opens within
+  // half a ckh period after that rise. Windows are numbered by symbol.
+  std::vector<double> first_windows;
+  for (const auto& window : windows) {
+    if (window.index == 0) first_windows.push_back(window.start);
+  }
+  std::vector<long> window_symbols;
+  for (const auto& window : windows) {
+    long symbol = -1;
+    const long first = last_at_or_before(first_windows, window.start);
+    if (first >= 0) {
+      const double opened = first_windows[static_cast<std::size_t>(first)];
+      const long rise = last_at_or_before(ckh_rises, opened - 1e-15);
+      if (rise >= 0) {
+        const double delay = opened - ckh_rises[static_cast<std::size_t>(rise)];
+        symbol = 8 * rise + (delay <= ckh_period / 2 ? 0 : 4) + window.index;
+      }
+    }
+    window_symbols.push_back(symbol);
+  }
+
+  std::vector<Output> outputs;
+  for (int plane = 0; plane < 2; ++plane) {
+    for (int tap = 0; tap < 3; ++tap) {
+      const std::string name = std::string(planes[plane]) + "_" + tap_names[tap];
+      outputs.push_back({name, plane, tap, false});
+      outputs.push_back({name + "b", plane, tap, true});
+    }
+  }
+  auto expected = [&](const Output& output, std::size_t window) {
+    if (window_symbols[window] < 0) return -1;
+    const auto& stream = symbols[output.plane];
+    const auto found = stream.find(window_symbols[window] - output.tap);
+    if (found == stream.end()) return -1;
+    return output.complement ? 1 - found->second : found->second;
+  };
+
+  // Delay from the window start to the output edge it causes. The same data
+  // change reaches q as a rise and qb as a fall, so rises of q and falls of qb
+  // form one group for the skew and the reverse the other.
+  std::vector<double> group[2];
+  std::map<std::string, double> delay;
+  std::map<std::string, double> threshold;
+  double slowest = 0;
+  for (const auto& output : outputs) {
+    const auto& values = table.column(output.name);
+    const Swing range = swing(time, values, start, output.name);
+    threshold[output.name] = range.level(0.5);
+    const auto found = crossings(time, values, range.level(0.5), start);
+
+    double sum[2] = {0, 0};
+    int count[2] = {0, 0};
+    for (std::size_t window = 1; window < windows.size(); ++window) {
+      const int now = expected(output, window);
+      const int before = expected(output, window - 1);
+      if (now < 0 || before < 0 || now == before) continue;
+      const double opened = windows[window].start;
+      const auto next = std::find_if(found.begin(), found.end(), [&](const Crossing& crossing) {
+        return crossing.time > opened && crossing.rising == (now == 1);
+      });
+      if (next == found.end() || next->time > opened + 2 * ui) continue;
+      sum[now] += next->time - opened;
+      ++count[now];
+    }
+    if (count[0] == 0 || count[1] == 0) throw Failure("output " + output.name + " does not both rise and fall after a window opens");
+    const double falling = sum[0] / count[0];
+    const double rising = sum[1] / count[1];
+    delay[output.name] = 0.5 * (rising + falling);
+    group[output.complement ? 0 : 1].push_back(rising);
+    group[output.complement ? 1 : 0].push_back(falling);
+
+    // 20 % and 80 % points on either side of every 50 % point
+    const double low = range.level(0.2);
+    const double high = range.level(0.8);
+    for (const auto& crossing : found) {
+      const auto upper = std::upper_bound(time.begin(), time.end(), crossing.time);
+      std::size_t back = static_cast<std::size_t>(upper - time.begin()) - 1;
+      std::size_t ahead = back + 1;
+      const double first_level = crossing.rising ? low : high;
+      const double last_level = crossing.rising ? high : low;
+      while (back > 0 && (crossing.rising ? values[back] > first_level : values[back] < first_level)) --back;
+      while (ahead + 1 < time.size() && (crossing.rising ? values[ahead] < last_level : values[ahead] > last_level)) ++ahead;
+      if (back == 0 || ahead + 1 == time.size() || time[back] < start) continue;
+      auto cross = [&](std::size_t left, double level) {
+        const double fraction = (level - values[left]) / (values[left + 1] - values[left]);
+        return time[left] + fraction * (time[left + 1] - time[left]);
+      };
+      slowest = std::max(slowest, cross(ahead - 1, last_level) - cross(back, first_level));
+    }
+  }
+  if (!(slowest > 0)) throw Failure("no complete output edge after the start time");
+  figures.edge_2080_ps = slowest * 1e12;
+  for (const auto& members : group) {
+    const auto [earliest, latest] = std::minmax_element(members.begin(), members.end());
+    figures.tap_skew_ps = std::max(figures.tap_skew_ps, (*latest - *earliest) * 1e12);
+  }
+
+  // Symbol order, read half a UI after each output settles
+  for (std::size_t window = 0; window < windows.size(); ++window) {
+    for (const auto& output : outputs) {
+      const int wanted = expected(output, window);
+      if (wanted < 0) continue;
+      const double when = windows[window].start + delay[output.name] + 0.5 * ui;
+      if (when > time.back()) continue;
+      const int seen = value_at(time, table.column(output.name), when) > threshold[output.name] ? 1 : 0;
+      if (seen != wanted) ++figures.order_errors;
+      ++figures.symbols_checked;
+    }
+  }
+  if (figures.symbols_checked == 0) throw Failure("no output symbol could be checked");
+  return figures;
+}
+
+std::vector<std::pair<std::string, double>> figure_lines(const Figures& figures) {
+  std::vector<std::pair<std::string, double>> lines = {
+      {"margin_before_ui", figures.margin_before_ui},
+      {"margin_after_ui", figures.margin_after_ui},
+  };
+  for (int tap = 0; tap < 3; ++tap) {
+    lines.push_back({std::string("margin_before_") + tap_names[tap] + "_ui", figures.tap_margin_before_ui[tap]});
+    lines.push_back({std::string("margin_after_") + tap_names[tap] + "_ui", figures.tap_margin_after_ui[tap]});
+  }
+  lines.push_back({"edge_2080_ps", figures.edge_2080_ps});
+  lines.push_back({"tap_skew_ps", figures.tap_skew_ps});
+  lines.push_back({"order_errors", figures.order_errors});
+  lines.push_back({"symbols_checked", figures.symbols_checked});
+  lines.push_back({"launch_early_ps", figures.launch_early_ps});
+  lines.push_back({"launch_late_ps", figures.launch_late_ps});
+  return lines;
+}
+
+}  // namespace window_margin
