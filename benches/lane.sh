@@ -39,7 +39,7 @@ edge=20e-12
 symbols=${LANE_SYMBOLS:-168}
 skip=${LANE_SKIP:-12}
 stop=${LANE_STOP:-16.4e-9}
-tstep=${LANE_TSTEP:-1p}
+tstep=${LANE_TSTEP:-5p}
 state=127
 
 # ------------------------------------------------------------------------------
@@ -85,18 +85,17 @@ first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN 
     done
 } > "$work/codes.inc"
 
-{
-    echo "* data through source resistance and kit buffers"
-    for plane in m l; do
-        for latch in 0 1 2 3; do
-            for half in 0 1; do
-                net=d${plane}${latch}_${half}
-                printf 'Rs_%s src_%s drv_%s 100\n' "$net" "$net" "$net"
-                printf 'Xb_%s vss_bench vdd_bench drv_%s %s BUFx4_ASAP7_75t_R\n' "$net" "$net" "$net"
-            done
-        done
-    done
-} > "$work/drivers.inc"
+# Every input is fed through 100 Ohm and a kit buffer. The seed of the
+# operating point takes the buffers out and feeds each pin through the 100 Ohm.
+inputs="$(for plane in m l; do for latch in 0 1 2 3; do printf 'd%s%d_0 d%s%d_1 ' "$plane" "$latch" "$plane" "$latch"; done; done)"
+inputs+="ckh ckhb ck0 ck90 ck180 ck270"
+for net in $inputs; do
+    printf 'Rs_%s src_%s drv_%s 100\n' "$net" "$net" "$net"
+    printf 'Xb_%s vss_bench vdd_bench drv_%s %s BUFx4_ASAP7_75t_R\n' "$net" "$net" "$net"
+done > "$work/drivers.inc"
+for net in $inputs; do
+    printf 'Rs_%s src_%s %s 100\n' "$net" "$net" "$net"
+done > "$work/shorts.inc"
 
 sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%d_0 %ssel%d_1 ' "$group" "$segment" "$group" "$segment"; done; done)
 code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
@@ -125,38 +124,35 @@ clock_sources=$(
 # Deck
 # ------------------------------------------------------------------------------
 
-cat > "$work/lane.sp" <<EOF
-* Lufrel lane: PRBS7 through serializer, drivers, pads, channel and receiver
-.include $header
-.include $netlist
-.include $root/circuits/parents/serializer.sp
-.include $root/circuits/parents/driver_side.sp
-.include $root/circuits/parents/lane_top.sp
-.include $root/benches/channel.sp
+# The whole lane does not find its operating point from zero, because Newton
+# steps through the kit buffers overflow the device model. The lane with its
+# inputs fed straight through the source resistors, and the buffers alone,
+# both solve at once, and their node voltages seed the whole deck.
+deck() {
+    local mode=$1
+    echo "* Lufrel lane ($mode): PRBS7 through serializer, drivers, pads, channel and receiver"
+    echo ".include $header"
+    echo ".include $netlist"
+    if [ "$mode" != drivers ]; then
+        echo ".include $root/circuits/parents/serializer.sp"
+        echo ".include $root/circuits/parents/driver_side.sp"
+        echo ".include $root/circuits/parents/lane_top.sp"
+        echo ".include $root/benches/channel.sp"
+    fi
+    cat <<EOT
 
 * supplies: IP alone on vip, bench drivers apart
 Vip       vdd        0 {vdd}
 Vbench    vdd_bench  0 {vdd}
 Vbenchgnd vss_bench  0 0
 
-* clocks through source resistance and kit buffers
+* clocks and data
 $clock_sources
-Rs_ckh   src_ckh   drv_ckh   100
-Rs_ckhb  src_ckhb  drv_ckhb  100
-Rs_ck0   src_ck0   drv_ck0   100
-Rs_ck90  src_ck90  drv_ck90  100
-Rs_ck180 src_ck180 drv_ck180 100
-Rs_ck270 src_ck270 drv_ck270 100
-Xb_ckh   vss_bench vdd_bench drv_ckh   ckh   BUFx4_ASAP7_75t_R
-Xb_ckhb  vss_bench vdd_bench drv_ckhb  ckhb  BUFx4_ASAP7_75t_R
-Xb_ck0   vss_bench vdd_bench drv_ck0   ck0   BUFx4_ASAP7_75t_R
-Xb_ck90  vss_bench vdd_bench drv_ck90  ck90  BUFx4_ASAP7_75t_R
-Xb_ck180 vss_bench vdd_bench drv_ck180 ck180 BUFx4_ASAP7_75t_R
-Xb_ck270 vss_bench vdd_bench drv_ck270 ck270 BUFx4_ASAP7_75t_R
-
-* data
 .include $work/data.inc
-.include $work/drivers.inc
+.include $work/$([ "$mode" = ip ] && echo shorts.inc || echo drivers.inc)
+EOT
+    if [ "$mode" != drivers ]; then
+        cat <<EOT
 .include $work/codes.inc
 
 * lane
@@ -173,12 +169,23 @@ Cpad_fn  rx_n 0 200f
 Rrx_p    rx_p rx_tap 50
 Rrx_n    rx_n rx_tap 50
 Crx_tap  rx_tap 0 10p
+EOT
+    fi
+    cat <<EOT
 
 * The kit buffers and the dynamic latch nodes have no DC path at the
-* operating point, so every node gets 1 GOhm to ground. Gmin stepping fails
-* on them after about 90 CPU seconds, so the operating point goes straight to
-* source stepping.
-.options method=gear rshunt=1e9 noopiter gminsteps=0 abstol=1e-10
+* operating point, so every node gets 1 GOhm to ground.
+.options method=gear rshunt=1e9 abstol=1e-10
+EOT
+    # Gmin stepping fails on the seeds after about 90 CPU seconds, so they go
+    # straight to source stepping. The whole deck starts from the seed.
+    [ "$mode" = full ] || echo ".options noopiter gminsteps=0"
+    if [ "$mode" != full ]; then
+        printf '.control\nop\nset filetype=ascii\nwrite %s\n.endc\n.end\n' "$work/op_$mode.raw"
+        return
+    fi
+    cat <<EOT
+.include $work/nodeset.inc
 .tran $tstep $stop
 .control
 set wr_vecnames
@@ -187,24 +194,48 @@ run
 wrdata $work/far.txt v(rx_p) v(rx_n) i(vip)
 .endc
 .end
-EOF
+EOT
+}
+
+for mode in ip drivers full; do
+    deck "$mode" > "$work/lane_$mode.sp"
+done
 
 # ------------------------------------------------------------------------------
 # Run and measure
 # ------------------------------------------------------------------------------
 
-TIMEFORMAT=%U
-{ time ngspice -b "$work/lane.sp" > "$work/lane.log" 2>&1; } 2> "$work/cpu.txt" || fail "ngspice failed; see $work/lane.log"
-if grep -Eqi '^(error|fatal)|timestep too small|simulation interrupted|aborted' "$work/lane.log"; then
-    fail "ngspice reported a fault; see $work/lane.log"
-fi
-[ -s "$work/far.txt" ] || fail "ngspice wrote no waveform; see $work/lane.log"
+simulate() {
+    TIMEFORMAT=%U
+    { time ngspice -b "$work/lane_$1.sp" > "$work/lane_$1.log" 2>&1; } 2> "$work/cpu_$1.txt" \
+        || fail "ngspice failed on the $1 deck; see $work/lane_$1.log"
+    if grep -Eqi '^(error|fatal)|timestep too small|simulation interrupted|aborted|singular matrix' "$work/lane_$1.log"; then
+        fail "ngspice reported a fault on the $1 deck; see $work/lane_$1.log"
+    fi
+}
+
+simulate ip
+simulate drivers
+for mode in ip drivers; do
+    awk '
+        /^No. Variables:/ { count = $3 }
+        /^Variables:/ { part = "names"; next }
+        /^Values:/ { part = "values"; found = 0; next }
+        part == "names" && NF >= 3 { name[$1] = $2; kind[$1] = $3 }
+        part == "values" { for (field = (found == 0 && NF == 2) ? 2 : 1; field <= NF; field++) value[found++] = $field }
+        END {
+            if (found != count || count == 0) exit 1
+            for (k = 0; k < count; k++) if (kind[k] == "voltage" && name[k] !~ /[#%]/) printf ".nodeset %s=%s\n", name[k], value[k]
+        }' "$work/op_$mode.raw" || fail "the operating point of the $mode deck is unreadable"
+done | awk -F= '!seen[$1]++' > "$work/nodeset.inc"
+simulate full
+[ -s "$work/far.txt" ] || fail "ngspice wrote no waveform; see $work/lane_full.log"
 
 "$bin/lufrel-measure" --wave "$work/far.txt" --symbols "$work/symbols.txt" \
     --pos "v(rx_p)" --neg "v(rx_n)" --supply "i(vip)" --vdd "$vdd" --ui "$ui" --skip "$skip" \
     --origin "$first_launch"
 
-echo "cpu_s = $(tail -n 1 "$work/cpu.txt")"
+echo "cpu_s = $(cat "$work"/cpu_ip.txt "$work"/cpu_drivers.txt "$work"/cpu_full.txt | awk '{ total += $1 } END { printf "%.1f", total }')"
 echo "trim_code = $code"
 echo "symbols_sent = $symbols"
 echo "prbs_state = $state"

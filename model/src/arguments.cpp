@@ -84,7 +84,7 @@ std::string Arguments::usage(const std::string& program) const {
     for (const auto& name : order_) {
         const auto& option = options_.at(name);
         out << "  --" << std::left << std::setw(int(width) + 2) << name << option.help;
-        if (!option.required)
+        if (!option.required && !option.fallback.empty())
             out << " (default " << option.fallback << ")";
         out << '\n';
     }

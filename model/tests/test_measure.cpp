@@ -147,6 +147,58 @@ bool figures_only(const check::Run& run) {
 
 const std::array<double, 4> kEven = {-0.15, -0.05, 0.05, 0.15};
 
+struct EyeTable {
+    std::string header;
+    std::vector<std::vector<std::array<double, 2>>> blocks;
+    bool parsed = true;
+};
+
+EyeTable read_eye_table(const std::string& path) {
+    std::ifstream in(path);
+    EyeTable table;
+    table.parsed = bool(in);
+    std::string line;
+    bool fresh = true;
+    while (std::getline(in, line)) {
+        if (line.empty()) {
+            fresh = true;
+        } else if (line[0] == '#') {
+            table.parsed = table.parsed && table.header.empty() && table.blocks.empty();
+            table.header = line;
+        } else {
+            if (fresh)
+                table.blocks.emplace_back();
+            fresh = false;
+            std::istringstream fields(line);
+            std::array<double, 2> point{};
+            std::string extra;
+            table.parsed = table.parsed && bool(fields >> point[0] >> point[1]) && !(fields >> extra);
+            table.blocks.back().push_back(point);
+        }
+    }
+    return table;
+}
+
+// Numbers after a name in the header, or NaN where they are missing.
+std::vector<double> header_values(const std::string& header, const std::string& name, std::size_t count) {
+    std::vector<double> values(count, std::nan(""));
+    const auto at = header.find(" " + name + " ");
+    if (at == std::string::npos)
+        return values;
+    std::istringstream fields(header.substr(at + name.size() + 2));
+    for (auto& value : values)
+        fields >> value;
+    return values;
+}
+
+// Value of a block at a phase, or NaN where the block holds no such point.
+double at_phase(const std::vector<std::array<double, 2>>& block, double phase) {
+    for (const auto& point : block)
+        if (std::fabs(point[0] - phase) < 1e-6)
+            return point[1];
+    return std::nan("");
+}
+
 // ------------------------------------------------------------------------------
 // Cases
 // ------------------------------------------------------------------------------
@@ -164,6 +216,35 @@ void ideal(const Setup& setup) {
     CHECK(run.figure("symbols_checked") == 191);
     CHECK(run.figure("bits_checked") == 382);
     CHECK(figures_only(run));
+
+    // eye table: each level at the sampling phase, its neighbours either side
+    const std::string path = setup.scratch + "/eye.txt";
+    std::remove(path.c_str());
+    const auto tabled = steps_run(setup, kEven, 0.0, {}, " --eye-table " + path);
+    CHECK(tabled.status == 0 && tabled.out == run.out);
+    const auto table  = read_eye_table(path);
+    const auto phase  = header_values(table.header, "sample_phase_ui", 1).front();
+    const auto levels = header_values(table.header, "threshold_mv", 3);
+    CHECK(table.parsed);
+    CHECK(check::near(phase, run.figure("sample_phase_ui"), 1e-6));
+    CHECK(phase > 0.2 && phase < 1.0);
+    CHECK(check::near(levels[0], -100.0, 1e-3) && check::near(levels[1], 0.0, 1e-3) &&
+          check::near(levels[2], 100.0, 1e-3));
+    CHECK(table.blocks.size() == 191);
+
+    const auto symbols = prbs7(200);
+    std::size_t matched = 0;
+    for (std::size_t i = 0; i < table.blocks.size(); ++i) {
+        const auto& block   = table.blocks[i];
+        const std::size_t k = 8 + i;
+        const bool full     = block.size() == 129 && check::near(block.front()[0], -0.5, 1e-6) &&
+                          check::near(block.back()[0], 1.5, 1e-6);
+        const bool sampled  = check::near(at_phase(block, phase), 1e3 * kEven[std::size_t(symbols[k].level)], 1e-3);
+        const bool launched = check::near(at_phase(block, 0.0), 1e3 * kEven[std::size_t(symbols[k - 1].level)], 1e-3);
+        const bool next     = check::near(at_phase(block, 1.25), 1e3 * kEven[std::size_t(symbols[k + 1].level)], 1e-3);
+        matched += std::size_t(full && sampled && launched && next);
+    }
+    CHECK(matched == 191);
 }
 
 // 7.3 UI of delay moves the latency by exactly that
@@ -282,6 +363,9 @@ void missing_file(const Setup& setup) {
     CHECK(fails(measure(setup, setup.scratch + "/absent.txt", setup.scratch + "/symbols.txt"), "cannot open"));
     write_wave(setup.scratch + "/wave.txt", pam4_steps(symbols, kEven, 0.0, 200.0 * kUi));
     CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/absent.txt"), "cannot open"));
+    CHECK(fails(measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt",
+                        " --eye-table " + setup.scratch + "/absent/eye.txt"),
+                "cannot write eye table"));
 }
 
 void missing_column(const Setup& setup) {

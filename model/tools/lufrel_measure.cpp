@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <iostream>
 #include <stdexcept>
 #include <string>
@@ -21,7 +22,7 @@ namespace {
 const char* const kProgram = "lufrel-measure";
 
 struct Settings {
-    std::string wave_path, symbols_path, pos, neg, supply;
+    std::string wave_path, symbols_path, pos, neg, supply, eye_table_path;
     double vdd = 0.0, ui = 0.0, origin = 0.0, max_latency_ui = 0.0;
     long skip = 0, min_symbols = 0;
 };
@@ -30,6 +31,50 @@ struct Figure {
     std::string name;
     double value;
 };
+
+// ------------------------------------------------------------------------------
+// Eye table
+// ------------------------------------------------------------------------------
+
+// One block a compared symbol, from half a UI before the launch edge of its UI
+// to half a UI after the next one. Blocks are cut where the waveform ends.
+void write_eye_table(const std::string& path, const lufrel::SampledWave& wave, const lufrel::SymbolSpan& span,
+                     long sample, long phase, const lufrel::Decisions& decisions) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write eye table " + path);
+
+    const long per_ui = wave.samples_per_ui;
+    const long size   = long(wave.samples.size());
+    char line[64];
+    std::snprintf(line, sizeof line, "%.6g", double(phase) / double(per_ui));
+    out << "# symbols " << span.first << " to " << span.end - 1 << ", sample_phase_ui " << line << ", threshold_mv";
+    for (double threshold : decisions.threshold) {
+        std::snprintf(line, sizeof line, " %.6g", threshold * 1e3);
+        out << line;
+    }
+    out << ", columns phase_ui millivolts\n";
+
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        const long edge  = sample + long(k) * per_ui - phase;
+        const long first = std::max(edge - per_ui / 2, 0L);
+        const long last  = std::min(edge + per_ui + per_ui / 2, size - 1);
+        if (k != span.first)
+            out << '\n';
+        for (long n = first; n <= last; ++n) {
+            std::snprintf(line, sizeof line, "%.6f %.4f\n", double(n - edge) / double(per_ui),
+                          wave.samples[std::size_t(n)] * 1e3);
+            out << line;
+        }
+    }
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write eye table " + path);
+}
+
+// ------------------------------------------------------------------------------
+// Figures
+// ------------------------------------------------------------------------------
 
 std::vector<Figure> measure(const Settings& settings) {
     using namespace lufrel;
@@ -95,6 +140,8 @@ std::vector<Figure> measure(const Settings& settings) {
 
     const long sample = alignment.offset + eye.phase;
     const long phase  = ((sample % kSamplesPerUi) + kSamplesPerUi) % kSamplesPerUi;
+    if (!settings.eye_table_path.empty())
+        write_eye_table(settings.eye_table_path, sampled, alignment.span, sample, phase, decisions);
     return {
         {"latency_ui", double(sample) / kSamplesPerUi},
         {"sample_phase_ui", double(phase) / kSamplesPerUi},
@@ -129,6 +176,7 @@ int main(int argc, char** argv) {
     arguments.option("min-symbols", "fewest compared symbols accepted", "140");
     arguments.option("origin", "launch time of symbol 0 (s)", "0");
     arguments.option("max-latency-ui", "latency search range (UI)", "60");
+    arguments.option("eye-table", "eye diagram table to write", "");
 
     // arguments
     Settings settings;
@@ -145,6 +193,7 @@ int main(int argc, char** argv) {
         settings.min_symbols    = arguments.integer("min-symbols");
         settings.origin         = arguments.number("origin");
         settings.max_latency_ui = arguments.number("max-latency-ui");
+        settings.eye_table_path = arguments.text("eye-table");
         if (settings.vdd <= 0.0 || settings.ui <= 0.0)
             throw lufrel::UsageError("--vdd and --ui must be positive");
         if (settings.skip < 0 || settings.min_symbols < 1 || settings.max_latency_ui < 0.0)
