@@ -51,8 +51,11 @@ driver: build
 # Plots
 # ------------------------------------------------------------------------------
 
+LANE_RUN ?= $(BUILD)/signoff/lufrel.sim.lane/spec/lane/tt
+
 plots: build
-	bash benches/plot_channel.sh $(BUILD)/plots
+	CHANNEL_CHECK=$(CURDIR)/$(BIN)/channel-check bash benches/plot_channel.sh $(BUILD)/plots
+	bash benches/plot_eye.sh $(LANE_RUN) doc/plots/lane_eye_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -39,7 +39,7 @@ edge=20e-12
 symbols=${LANE_SYMBOLS:-168}
 skip=${LANE_SKIP:-12}
 stop=${LANE_STOP:-16.4e-9}
-tstep=${LANE_TSTEP:-5p}
+tstep=${LANE_TSTEP:-2p}
 state=127
 
 # ------------------------------------------------------------------------------
@@ -175,7 +175,7 @@ EOT
 
 * The kit buffers and the dynamic latch nodes have no DC path at the
 * operating point, so every node gets 1 GOhm to ground.
-.options method=gear rshunt=1e9 abstol=1e-10
+.options rshunt=1e9 abstol=1e-10
 EOT
     # Gmin stepping fails on the seeds after about 90 CPU seconds, so they go
     # straight to source stepping. The whole deck starts from the seed.
@@ -186,6 +186,9 @@ EOT
     fi
     cat <<EOT
 .include $work/nodeset.inc
+
+* Trapezoidal steps of at most 2 ps keep the eye within 3 % of a 1 ps run.
+* Gear's method at 5 ps read the eye 23 % too open.
 .tran $tstep $stop
 .control
 set wr_vecnames
