@@ -69,19 +69,96 @@ The waveform reader rejected any time that did not increase. ngspice writes a
 breakpoint twice, so the first transistor-free lane failed at 10 ns. A repeated
 time now keeps the later row, and only a time that goes back is refused.
 
-3. Lane bench
+3. Serializer
 =============
 
-3.1 Hard switches stalled the stand-in lane
+3.1 Operating point overflowed through the kit buffers
+------------------------------------------------------
+
+Newton steps through the kit buffer cells drove the device model to NaN. The
+serializer bench failed outright at ff and at tt depending on small changes,
+and neither KLU, gmin nor more steps cured it. The serializer with its inputs
+fed straight through the source resistors solves at once, and so do the
+buffers alone, so the bench solves both first and seeds the whole deck with
+their node voltages. The lane bench does the same.
+
+3.2 Default current tolerance cost five Newton iterations a step
+----------------------------------------------------------------
+
+The first serializer run took 8 CPU minutes, because the default abstol of
+1 pA sits at the models' gate leakage. An abstol of 0.1 nA, far below the
+microamps that switch a node, gives about two iterations a step.
+
+3.3 Slow shared node of the 4:1 mux
+-----------------------------------
+
+The first mux4 passed its shared node through an always-on transmission gate
+to the q driver, which gave 17 ps of rise and fall imbalance and a 26.7 ps edge
+at ss. An inverter now restores that edge before the q and qb split, with
+8-fin pull-up and 5-fin pull-down stacks (14.1 ps at ss).
+
+3.4 Skew figure wrapped at ss
+-----------------------------
+
+At ss the output delay approaches one UI, and measuring the phase from the last
+window start wrapped round. window-margin now measures from each window
+opening to the output edge that it causes.
+
+4. Driver
+=========
+
+4.1 Pad capacitance of 218 fF at the planned sizes
+--------------------------------------------------
+
+With the data and switch transistors sized for a 15 % share of the network at
+the top code, the idle network's device and wire capacitance reached the pad
+almost undivided through the resistors (218 fF). The fins were cut to 14 p
+and 11 n a size unit for the data devices and 4 p and 3 n for the largest
+switch, which gives 118 fF. This still misses the 80 fF budget (section 7 of
+the datasheet).
+
+4.2 Tap-dependent delay of the tap select
+-----------------------------------------
+
+Three tap selects failed before the one kept. An AOI222 added about 5 ps for
+each stack position of its series pmos. A tri-state select with its enables
+next to y, gated from a weak decode, had its enable gates kicked by y (9 ps).
+With the enables at the rails, unselected streams coupled into y through
+floating stack nodes (3 ps). The select kept has its enables next to y, driven
+by local 2-fin decode inverters, and the segment skew is 1.2 ps at tt.
+
+4.3 Segment skew from a load that grows with size
+-------------------------------------------------
+
+The tap select drives a predriver whose load grows with the segment, which
+gave 7 to 9 ps of skew. The predriver's input stage is sized so that every
+size has the same delay (under 1 ps with every segment on the main cursor).
+
+4.4 Operating points fell into slow gmin stepping
+-------------------------------------------------
+
+The driver bench's operating points from zero took about 20 s each in gmin
+stepping or hung at the start of a transient. The bench now gives every node
+a starting guess from its logic state, buffer nodes included.
+
+4.5 An empty source value ran as 0 V
+------------------------------------
+
+A shell error while writing a deck left a source value empty, which ngspice
+took as 0 V. The bench now fails on any output while it writes a deck.
+
+5. Lane bench
+=============
+
+5.1 Hard switches stalled the stand-in lane
 -------------------------------------------
 
 The first behavioural stand-ins used ideal switches and if-then-else sources.
 The time step collapsed at 1.69 ns and again at 13.19 ns, and the run never
 finished. The stand-ins now use smooth tanh steps and a smooth conductance for
-each latch, and the lane integrates with Gear's method. The stand-in lane then
-ran 16.4 ns in 107 CPU seconds.
+each latch, and the stand-in lane runs 16.4 ns in about one CPU minute.
 
-3.2 Operating point spent 90 seconds in gmin stepping
+5.2 Operating point spent 90 seconds in gmin stepping
 -----------------------------------------------------
 
 The first transistor lane started with every 3 GHz phase low, which no running
@@ -90,3 +167,21 @@ nodes before source stepping converged. The operating point took 115 CPU
 seconds. Every clock now starts in its running state, each node has 1 GOhm to
 ground, and gmin stepping is skipped, so the operating point takes 26 CPU
 seconds.
+
+5.3 The final driver cells broke the operating point
+----------------------------------------------------
+
+With the final tap select the whole lane's operating point ended in NaN at the
+kit buffers, as the serializer bench had met (3.1). The lane now seeds its
+operating point from the lane with its inputs fed through the source
+resistors and from the buffers alone, and the whole deck then converges at
+once from the seed.
+
+5.4 Gear's method at 5 ps read the eye 23 % too open
+----------------------------------------------------
+
+The first lane integrated with Gear's method and a 5 ps step to save CPU time.
+The same tt deck read 28.4 mV with it, 23.9 mV at 1 ps with Gear's method and
+23.2 mV at 1 ps with trapezoidal steps, because Gear's method damps the fast
+edges. The lane now takes trapezoidal steps of at most 2 ps (23.9 mV, 3 %
+above the 1 ps run, at about 60 % of its CPU time).

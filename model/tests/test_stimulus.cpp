@@ -78,6 +78,22 @@ int main(int argc, char** argv) {
     CHECK(symbols.size() == 16);
     for (std::size_t k = 0; k < 16 && k < symbols.size(); ++k)
         CHECK(symbols[k].level == table[k][0] && symbols[k].first == table[k][1] && symbols[k].second == table[k][2]);
+    // the line order is a PRBS7 in its own order: first bits then second bits
+    const auto longer = check::run(common + " --symbols 64", scratch);
+    CHECK(longer.status == 0);
+    const auto stream = lufrel::read_symbols(symbols_path);
+    std::vector<int> line;
+    for (const auto& symbol : stream) {
+        line.push_back(symbol.first);
+        line.push_back(symbol.second);
+    }
+    CHECK(line.size() == 128);
+    bool recurrence = line.size() == 128;
+    for (std::size_t n = 7; n < line.size(); ++n)
+        recurrence = recurrence && line[n] == (line[n - 7] ^ line[n - 6]);
+    CHECK(recurrence);
+
+    check::run(common + " --symbols 16 --late 5e-12", scratch);
     const std::string header = check::slurp(symbols_path).substr(0, 40);
     CHECK(header.find("# prbs7 state 127 symbols 16") == 0);
 

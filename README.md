@@ -40,11 +40,11 @@ schematic (no layout is drawn), with the run that made it.
 | Figure | tt | Limit | Run |
 |---|---|---|---|
 | Bit errors, PRBS7 through the lane | 0 of 308 bits | 0, at least 254 bits | `signoff sim signoff/lufrel.toml lane --corner tt` |
-| Far-end eye height, smallest of three | 25.7 mV | at least 15 mV | same |
-| Far-end eye width, smallest of three | 0.39 UI | at least 0.30 UI | same |
-| Energy, IP supply with clock buffers | 0.236 pJ/bit | at most 0.6 pJ/bit | same |
-| Far-end eye height, wire loads doubled | 23.0 mV | at least 15 mV (stretch) | same, wire_scale = 2 |
-| Lane CPU time | 701 s | 15 min (budget) | same |
+| Far-end eye height, smallest of three | 23.9 mV | at least 15 mV | same |
+| Far-end eye width, smallest of three | 0.31 UI | at least 0.30 UI | same |
+| Energy, IP supply with clock buffers | 0.235 pJ/bit | at most 0.6 pJ/bit | same |
+| Far-end eye height, wire loads doubled | 22.9 mV | at least 15 mV (stretch) | same, wire_scale = 2 |
+| Lane CPU time | 1043 s | 900 s (budget) | same |
 | Swing into 100 Ohm, FFE off, code 32 | 0.710 Vppd | at least 0.38 Vppd | `signoff sim signoff/lufrel.toml driver --corner tt` |
 | Level ratio, code 32 | 0.992 | at least 0.95 | same |
 | Output impedance per side, code 32 | 48.9 to 51.1 Ohm | 45 to 55 Ohm | same |
@@ -53,7 +53,12 @@ schematic (no layout is drawn), with the run that made it.
 | Smallest 4:1 window margin before and after | 1.70 and 1.22 UI | at least 0.5 UI (budget) | `signoff sim signoff/lufrel.toml serializer --corner tt` |
 
 The datasheet (doc/datasheet.rst) gives every corner, and signoff/pending lists
-every row that is not met or not built yet. The driver figures are taken at a
+every row that is not met or not built yet. At ss, with the driver held at
+code 32 (61 to 67 Ohm a side), the far-end eye is 7.4 mV by 0.19 UI and misses
+both eye rows. The first cut also misses these budgets of the plan: the eye
+budget of 30 mV and 0.40 UI at tt, the lane CPU time of 15 minutes a corner,
+the lane size of about 1,450 transistors (it has 1,740), the driver
+capacitance of 80 fF (118 fF) and the tap skew of 2 ps at ss (4.1 ps). The driver figures are taken at a
 fixed code, so they do not yet stand for the specification's rows, which are
 measured after calibration.
 
