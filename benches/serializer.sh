@@ -185,16 +185,7 @@ for mode in serializer drivers full; do deck "$mode" > "$run/$mode.sp"; done
 simulate serializer
 simulate drivers
 for mode in serializer drivers; do
-  awk '
-    /^No. Variables:/ { count = $3 }
-    /^Variables:/ { part = "names"; next }
-    /^Values:/ { part = "values"; found = 0; next }
-    part == "names" && NF >= 3 { name[$1] = $2; kind[$1] = $3 }
-    part == "values" { for (field = (found == 0 && NF == 2) ? 2 : 1; field <= NF; field++) value[found++] = $field }
-    END {
-      if (found != count) exit 1
-      for (k = 0; k < count; k++) if (kind[k] == "voltage" && name[k] !~ /[#%]/) printf ".nodeset %s=%s\n", name[k], value[k]
-    }' "$run/op_$mode.raw" || { echo "operating point of $mode unreadable" >&2; exit 1; }
+  awk -f "$root/benches/op_nodeset.awk" "$run/op_$mode.raw" || { echo "operating point of $mode unreadable" >&2; exit 1; }
 done | awk -F= '!seen[$1]++' > "$run/nodeset.sp"
 simulate full
 [ -s "$run/waves.txt" ] || { echo "ngspice wrote no waveforms" >&2; exit 1; }
