@@ -50,9 +50,7 @@ state=127
 # (1, 3) the post-cursor, and 4, 4, 6 (4, 5, 6) the main cursor.
 
 code=${LANE_CODE:-32}
-sel_pre="1 0"
-sel_post="0 1"
-sel_main="0 0"
+declare -A select_bits=([pre]="1 0" [post]="0 1" [main]="0 0")
 segment_tap=(pre post pre post main main main)
 
 first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN { print a + p + b }')
@@ -73,8 +71,7 @@ first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN 
             done
         done
         for segment in 0 1 2 3 4 5 6; do
-            tap=${segment_tap[$segment]}
-            eval "bits=(\$sel_$tap)"
+            read -r -a bits <<< "${select_bits[${segment_tap[$segment]}]}"
             for bit in 0 1; do
                 level=${bits[$bit]}
                 printf 'V%ssel%d_%d src_%ssel%d_%d vss_bench %s\n' "$group" "$segment" "$bit" "$group" "$segment" "$bit" \
