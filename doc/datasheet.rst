@@ -191,8 +191,9 @@ CPU time (s)                           1043      1026      1077      900 (budget
 =====================================  ========  ========  ========  ================
 
 The CPU times above come from runs made while other benches shared the
-machine. In the clean-clone CI run the same lanes took 965 s at tt, 943 s at
-ss and 983 s at ff, with the same figures.
+machine, and CPU time moves with that load. Two clean-clone CI runs of the
+same lanes took 965 s and 1380 s at tt, 943 s and 1342 s at ss, and 983 s and
+1433 s at ff, with the same figures.
 
 At ss the driver stays at code 32, which is 61 to 67 Ohm a side there, and the
 eye misses its rows. The lane has not yet been run at ss with the code that

@@ -44,7 +44,7 @@ schematic (no layout is drawn), with the run that made it.
 | Far-end eye width, smallest of three | 0.31 UI | at least 0.30 UI | same |
 | Energy, IP supply with clock buffers | 0.235 pJ/bit | at most 0.6 pJ/bit | same |
 | Far-end eye height, wire loads doubled | 22.9 mV | at least 15 mV (stretch) | same, wire_scale = 2 |
-| Lane CPU time | 1043 s | 900 s (budget) | same |
+| Lane CPU time | 965 to 1380 s | 900 s (budget) | two clean-clone CI runs |
 | Swing into 100 Ohm, FFE off, code 32 | 0.710 Vppd | at least 0.38 Vppd | `signoff sim signoff/lufrel.toml driver --corner tt` |
 | Level ratio, code 32 | 0.992 | at least 0.95 | same |
 | Output impedance per side, code 32 | 48.9 to 51.1 Ohm | 45 to 55 Ohm | same |
