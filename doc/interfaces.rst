@@ -1,0 +1,196 @@
+.. ============================================================================
+.. interfaces.rst
+.. Interfaces between logic, model and benches
+.. ============================================================================
+
+=====================================
+Lufrel calibration interfaces
+=====================================
+
+The calibration work meets at three interfaces: the ports and registers of the
+logic, the block tables that the link model reads, and the calibration file
+that the lane takes from the model. They are fixed here so that the front
+end, the logic, the model and the benches can be built apart.
+
+1. Logic
+========
+
+1.1 Ports
+---------
+
+The logic top is the module ``lufrel_logic`` in ``rtl/lufrel_logic.sv``. Its
+ports are listed in the following table. Every output is registered.
+
+============================================  =========  =====  ==================================================
+Port                                          Direction  Width  Function
+============================================  =========  =====  ==================================================
+clk_word, clk_half                            in         1      750 MHz and 1.5 GHz, coherent, rising edges aligned
+rst_n                                         in         1      reset, asserted low, released on clk_word
+reg_addr, reg_wdata, reg_write                in         6/16/1 register write on clk_word
+reg_rdata                                     out        16     register read, combinational from reg_addr
+tx_word                                       in         32     mission data when the pattern is data
+rx_word                                       in         32     checker input on clk_word, symbols in tx_word order
+line                                          out        16     latch mux inputs, launched on the clk_half rise
+code_mpu, code_mpd, code_lpu, code_lpd        out        6      trim codes, active high, bit 0 the smallest leg
+msel, lsel                                    out        14     tap selects, bits 2k and 2k+1 are sel0 and sel1 of segment k
+cmp_trim                                      out        7      comparator offset trim, 64 at reset
+sense_sel, sense_swap                         out        2/1    sensed pair and input swap
+cmp_strobe                                    out        1      comparator clock, clk_word/8, high for 4 cycles
+cmp_q, cmp_qb                                 in         1      comparator outputs, each through two flops
+cal_enable                                    out        1      replicas, ladder and comparator on
+cal_done, cal_error                           out        1      sequence finished, or stopped with its cause
+============================================  =========  =====  ==================================================
+
+The port ``rx_word`` is an addition to the plan's table. It carries sliced
+symbols back to the checker, in the link model and in a loopback test.
+
+Line i (i = 0 to 7) is MSB latch mux i/2 input d(i mod 2), and lines 8 to 15
+are the LSB latch muxes in the same order. In each clk_half cycle eight
+symbols s0 to s7 are sent, and latch mux j takes s(j) on d0 and s(j+4) on d1.
+Symbol k of a word takes word bits 2k+1 (first bit) and 2k, and the first
+half of the word (symbols 0 to 7) goes out in the first clk_half cycle.
+
+Segment k (k = 0 to 6) of each group has size 1, 1, 2, 2, 4, 4 and 6
+twentieths. Its select bits (sel0, sel1) are main (0, 0), pre (1, 0) and
+post (0, 1).
+
+1.2 Sensing and comparator
+--------------------------
+
+The sensed pair is chosen by ``sense_sel`` as listed in the following table.
+With ``sense_swap`` low the first node of the pair goes to the comparator's
+``inp`` and the second to ``inn``. With it high they are exchanged.
+
+=========  ================  ================
+sense_sel  First node        Second node
+=========  ================  ================
+0          VDD/2             VDD/2
+1          node A            VDD/2
+2          node B            VDD/2
+3          pad P             pad N
+=========  ================  ================
+
+The comparator gives ``cmp_q`` high and ``cmp_qb`` low when ``inp`` lies above
+``inn`` plus its offset, and the reverse otherwise. A higher ``cmp_trim`` code
+makes ``cmp_q`` more likely (it adds to ``inp``), by about 1.5 mV a code. The
+outputs are sampled at the end of the strobe's high half, after the
+synchronisers, and a decision counts only when they differ.
+
+The replicas take ``code_mpu`` and ``code_mpd``. Replica A has its pull-up on
+and its pull-down off, and replica B has both on.
+
+1.3 Sequence
+------------
+
+The sequence starts when reset is released and again on a write of
+``cal_start``. Each search is a binary search from mid-code. A step waits the
+settling time of register SETTLE after any change of code or sense and then
+takes its decisions. In steps 2 to 4 each decision is taken with
+``sense_swap`` low and high, and a pair that disagrees keeps the bit. A search
+that ends at either end of its range stops in the error state. The steps are
+listed in the following table.
+
+====  =============  =========  ====================================  ==================================
+Step  Name           sense_sel  Code searched                         A decision of inp above inn means
+====  =============  =========  ====================================  ==================================
+0     offset trim    0          cmp_trim, 7 bits                      lower cmp_trim
+1     self-test      3          none, levels 3 and 0, both swaps      must read 1, 0 at level 3 and 0, 1 at level 0
+2     pull-up        1          code_mpu = code_lpu                   lower the pull-up codes
+3     pull-down      2          code_mpd = code_lpd                   raise the pull-down codes
+4     ratio trim     3          offset t - 32 added to both LSB codes lower t
+5     mission        none       none                                  none
+====  =============  =========  ====================================  ==================================
+
+In step 1 every line carries the level and every segment takes the main
+stream. In step 4 the MSB lines are low and the LSB lines high, every LSB
+segment takes the main stream, and MSB segments 0 and 4 (5/20 of the group)
+take the pre stream. In mission mode the selects come from FIR_M and FIR_L.
+
+The error causes in STATUS are listed in the following table.
+
+=====  ===========================================================
+Cause  Meaning
+=====  ===========================================================
+0      none
+1      offset trim ended at a rail
+2      self-test read a wrong decision
+3      pull-up search ended at a rail
+4      pull-down search ended at a rail
+5      ratio trim ended at a rail, or an LSB code would leave 0 to 63
+6      no valid decision (cmp_q equal to cmp_qb) within TIMEOUT strobes
+=====  ===========================================================
+
+1.4 Registers
+-------------
+
+The registers are listed in the following table. Fields not named read 0.
+
+=======  ============  ======  ================================================================
+Address  Name          Access  Fields
+=======  ============  ======  ================================================================
+0x00     CONTROL       rw      [0] cal_start (reads 0), [2:1] pattern: 0 data, 1 PRBS7, 2 PRBS15
+0x01     STATUS        ro      [0] cal_done, [1] cal_error, [5:2] cause, [9:6] step
+0x02     CODES_M       ro      [5:0] code_mpu, [13:8] code_mpd
+0x03     CODES_L       ro      [5:0] code_lpu, [13:8] code_lpd
+0x04     TRIM          ro      [6:0] cmp_trim
+0x05     FIR_M         rw      [13:0] mission msel, reset value: the setting [3 14 3]/20
+0x06     FIR_L         rw      [13:0] mission lsel, same reset value
+0x07     SETTLE        rw      [15:0] clk_word cycles of settling, reset 150 (200 ns)
+0x08     TIMEOUT       rw      [15:0] strobes allowed for one valid decision, reset 16
+0x09     CHECK_ERRORS  ro      [15:0] checker bit errors, saturating, cleared on a pattern change
+0x0A     CHECK_STATUS  ro      [0] locked, [1] all-zero stream
+=======  ============  ======  ================================================================
+
+The reset value of FIR_M and FIR_L puts segments 0 and 2 (3/20) on pre,
+segments 1 and 3 (3/20) on post and segments 4 to 6 (14/20) on main.
+
+2. Block tables
+===============
+
+Bench blocks writes one table a corner, ``blocks.txt`` in its run folder, for
+the link model. Every line is ``name = value`` in SI units, or a table row
+``name index value``. Conductances are taken with VDD/2 across each network.
+The entries are listed in the following table.
+
+==========================  =================================================================
+Entry                       Meaning
+==========================  =================================================================
+corner, vdd, temp           corner name, supply (V), temperature (C)
+ref_ohm                     bench reference resistance used
+load_ohm                    differential load of the level and trim runs
+cmp_offset_v                comparator input offset at trim 64 (V), inp referred
+cmp_trim_step_v             offset change per trim code (V), positive as in section 1.2
+g_rep_pu CODE S             replica pull-up conductance, 64 rows
+g_rep_pd CODE S             replica pull-down conductance, 64 rows
+g_mpu, g_mpd CODE S         one side's MSB group, every segment conducting, 64 rows each
+g_lpu, g_lpd CODE S         one side's LSB group, 64 rows each
+==========================  =================================================================
+
+The second pass, at the codes found, adds the sensed node voltages
+(``node_a_v``, ``node_b_v``, ``trim_diff_v``), the four static levels, the
+serializer's window crossings and skews, and the pulse files. A pulse file
+holds two columns, time (s) and differential voltage (V), sampled every UI/64
+and at least 110 UI long. Its first line names the group, the tap setting,
+the end (near or far) and the codes. Time 0 is the launch of the isolated
+symbol at the serializer pins.
+
+3. Calibration file
+===================
+
+The link model writes ``calibration.txt`` for the lane, one ``name = value``
+a line, listed in the following table.
+
+=========================  ==============================================================
+Name                       Meaning
+=========================  ==============================================================
+code_mpu .. code_lpd       trim codes read from the logic's outputs after the sequence
+cmp_trim                   comparator trim found
+msel, lsel                 mission tap selects as 14-bit decimal numbers
+fir_pre, fir_post          chosen FIR, twentieths of each group
+cal_done, cal_error        the logic's outputs at the end of the sequence
+cause                      error cause from STATUS
+cal_time_us                time from reset release to cal_done, absent when in error
+=========================  ==============================================================
+
+A sequence that stops in error writes no ``cal_time_us``, and the lane does
+not run on its codes.
