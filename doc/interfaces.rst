@@ -19,7 +19,8 @@ end, the logic, the model and the benches can be built apart.
 ---------
 
 The logic top is the module ``lufrel_logic`` in ``rtl/lufrel_logic.sv``. Its
-ports are listed in the following table. Every output is registered.
+ports are listed in the following table. Every output but ``reg_rdata`` is
+registered.
 
 ============================================  =========  =====  ==================================================
 Port                                          Direction  Width  Function
@@ -52,7 +53,13 @@ half of the word (symbols 0 to 7) goes out in the first clk_half cycle.
 
 Segment k (k = 0 to 6) of each group has size 1, 1, 2, 2, 4, 4 and 6
 twentieths. Its select bits (sel0, sel1) are main (0, 0), pre (1, 0) and
-post (0, 1).
+post (0, 1). The pair (1, 1) is never driven: a register write that holds it
+is stored as main for that segment.
+
+At reset the codes are 32, ``cmp_trim`` is 64, ``line``, ``sense_sel``,
+``sense_swap``, ``cmp_strobe``, ``cal_enable``, ``cal_done`` and
+``cal_error`` are 0, and ``msel`` and ``lsel`` hold the reset value of FIR_M
+and FIR_L.
 
 1.2 Sensing and comparator
 --------------------------
@@ -70,11 +77,15 @@ sense_sel  First node        Second node
 3          pad P             pad N
 =========  ================  ================
 
-The comparator gives ``cmp_q`` high and ``cmp_qb`` low when ``inp`` lies above
-``inn`` plus its offset, and the reverse otherwise. A higher ``cmp_trim`` code
-makes ``cmp_q`` more likely (it adds to ``inp``), by about 1.5 mV a code. The
-outputs are sampled at the end of the strobe's high half, after the
-synchronisers, and a decision counts only when they differ.
+A working comparator gives ``cmp_q`` high and ``cmp_qb`` low when
+
+    v(inp) - v(inn) + cmp_offset_v + (cmp_trim - 64) * cmp_trim_step_v > 0
+
+and the reverse otherwise, with ``cmp_trim_step_v`` near +1.5 mV, so a higher
+code makes ``cmp_q`` more likely. The block table gives both figures and the
+output polarity (section 2). The outputs are sampled at the end of the
+strobe's high half, after the synchronisers, and a decision counts only when
+they differ. The offset left after step 0 lies within one trim step.
 
 The replicas take ``code_mpu`` and ``code_mpd``. Replica A has its pull-up on
 and its pull-down off, and replica B has both on.
@@ -83,23 +94,34 @@ and its pull-down off, and replica B has both on.
 ------------
 
 The sequence starts when reset is released and again on a write of
-``cal_start``. Each search is a binary search from mid-code. A step waits the
-settling time of register SETTLE after any change of code or sense and then
-takes its decisions. In steps 2 to 4 each decision is taken with
-``sense_swap`` low and high, and a pair that disagrees keeps the bit. A search
-that ends at either end of its range stops in the error state. The steps are
-listed in the following table.
+``cal_start``. The self-test runs first, at ``cmp_trim`` 64, so that a
+comparator stuck at either level or with swapped outputs stops there with
+cause 2 rather than running the offset trim to a rail. Each search is a
+binary search from mid-code. A step waits the settling time of register
+SETTLE after a change of code or sensed pair, and 16 cycles after a change of
+``sense_swap`` alone, because the swap moves only the comparator's input
+capacitance. In steps 2 to 4 each decision is taken with ``sense_swap`` low
+and high, and the decision taken with the swap high is inverted before the
+two are compared. A pair that disagrees keeps the bit. A search that ends at
+either end of its range stops in the error state. The steps are listed in the
+following table, in the order in which they run.
 
-====  =============  =========  ====================================  ==================================
-Step  Name           sense_sel  Code searched                         A decision of inp above inn means
-====  =============  =========  ====================================  ==================================
-0     offset trim    0          cmp_trim, 7 bits                      lower cmp_trim
-1     self-test      3          none, levels 3 and 0, both swaps      must read 1, 0 at level 3 and 0, 1 at level 0
-2     pull-up        1          code_mpu = code_lpu                   lower the pull-up codes
-3     pull-down      2          code_mpd = code_lpd                   raise the pull-down codes
-4     ratio trim     3          offset t - 32 added to both LSB codes lower t
-5     mission        none       none                                  none
-====  =============  =========  ====================================  ==================================
+====  =============  =========  =====================================  ====================================
+Step  Name           sense_sel  Code searched                          First node above second node means
+====  =============  =========  =====================================  ====================================
+1     self-test      3          none, levels 3 and 0, both swaps       expected at level 3, wrong at level 0
+0     offset trim    0          cmp_trim, 7 bits                       lower cmp_trim
+2     pull-up        1          code_mpu = code_lpu                    lower the pull-up codes
+3     pull-down      2          code_mpd = code_lpd                    raise the pull-down codes
+4     ratio trim     3          t, 4 bits from 8, t - 8 added to both  lower t
+                                LSB codes
+5     mission        none       none                                   none
+====  =============  =========  =====================================  ====================================
+
+The self-test expects ``cmp_q`` high with the swap low and low with it high
+at level 3, and the reverse at level 0. The ratio trim spans -8 to +7 LSB
+codes (about ±0.15 of the level ratio), which keeps a code found near 52 at
+ss inside 0 to 63.
 
 In step 1 every line carries the level and every segment takes the main
 stream. In step 4 the MSB lines are low and the LSB lines high, every LSB
@@ -128,7 +150,7 @@ The registers are listed in the following table. Fields not named read 0.
 =======  ============  ======  ================================================================
 Address  Name          Access  Fields
 =======  ============  ======  ================================================================
-0x00     CONTROL       rw      [0] cal_start (reads 0), [2:1] pattern: 0 data, 1 PRBS7, 2 PRBS15
+0x00     CONTROL       rw      [0] cal_start (reads 0), [2:1] pattern: 0 data, 1 PRBS7, 2 PRBS15, 3 data
 0x01     STATUS        ro      [0] cal_done, [1] cal_error, [5:2] cause, [9:6] step
 0x02     CODES_M       ro      [5:0] code_mpu, [13:8] code_mpd
 0x03     CODES_L       ro      [5:0] code_lpu, [13:8] code_lpd
@@ -141,8 +163,9 @@ Address  Name          Access  Fields
 0x0A     CHECK_STATUS  ro      [0] locked, [1] all-zero stream
 =======  ============  ======  ================================================================
 
-The reset value of FIR_M and FIR_L puts segments 0 and 2 (3/20) on pre,
-segments 1 and 3 (3/20) on post and segments 4 to 6 (14/20) on main.
+The reset value of FIR_M and FIR_L is the setting [-3 14 -3]/20 (0x0099):
+segments 0 and 2 (3/20) on pre, segments 1 and 3 (3/20) on post and segments
+4 to 6 (14/20) on main.
 
 2. Block tables
 ===============
@@ -158,8 +181,10 @@ Entry                       Meaning
 corner, vdd, temp           corner name, supply (V), temperature (C)
 ref_ohm                     bench reference resistance used
 load_ohm                    differential load of the level and trim runs
-cmp_offset_v                comparator input offset at trim 64 (V), inp referred
-cmp_trim_step_v             offset change per trim code (V), positive as in section 1.2
+cmp_offset_v                comparator offset at trim 64 (V) in the expression of section 1.2
+cmp_trim_step_v             change per trim code (V) in the expression of section 1.2
+cmp_polarity                +1 when cmp_q is high and cmp_qb low with inp 50 mV above inn at
+                            trim 64, -1 when reversed, 0 when both are equal
 g_rep_pu CODE S             replica pull-up conductance, 64 rows
 g_rep_pd CODE S             replica pull-down conductance, 64 rows
 g_mpu, g_mpd CODE S         one side's MSB group, every segment conducting, 64 rows each
@@ -193,4 +218,6 @@ cal_time_us                time from reset release to cal_done, absent when in e
 =========================  ==============================================================
 
 A sequence that stops in error writes no ``cal_time_us``, and the lane does
-not run on its codes.
+not run on its codes. The model stops a sequence that has neither finished nor
+stopped in error after 1 ms of logic time, and then writes ``cal_done`` and
+``cal_error`` as 0 and no ``cal_time_us``.
