@@ -94,39 +94,42 @@ and its pull-down off, and replica B has both on.
 ------------
 
 The sequence starts when reset is released and again on a write of
-``cal_start``. The self-test runs first, at ``cmp_trim`` 64, so that a
-comparator stuck at either level or with swapped outputs stops there with
-cause 2 rather than running the offset trim to a rail. Each search is a
-binary search from mid-code. A step waits the settling time of register
-SETTLE after a change of code or sensed pair, and 16 cycles after a change of
-``sense_swap`` alone, because the swap moves only the comparator's input
-capacitance. In steps 2 to 4 each decision is taken with ``sense_swap`` low
-and high, and the decision taken with the swap high is inverted before the
-two are compared. A pair that disagrees keeps the bit. A search that ends at
-either end of its range stops in the error state. The steps are listed in the
-following table, in the order in which they run.
+``cal_start``. Each search is a binary search from mid-code. A step waits the
+settling time of register SETTLE, plus the two cycles that the lines take to
+reach the pins, after a change of code, sensed pair or driver state, and one
+strobe period after a change of ``sense_swap`` alone, because the swap moves
+only the comparator's input capacitance. In steps 2 to 4 each decision is
+taken with ``sense_swap`` low and high, and the decision taken with the swap
+high is inverted before the two are compared. A pair that disagrees keeps the
+bit. A search that ends at either end of its range stops in the error state.
+The steps are listed in the following table.
 
 ====  =============  =========  =====================================  ====================================
 Step  Name           sense_sel  Code searched                          First node above second node means
 ====  =============  =========  =====================================  ====================================
-1     self-test      3          none, levels 3 and 0, both swaps       expected at level 3, wrong at level 0
 0     offset trim    0          cmp_trim, 7 bits                       lower cmp_trim
+1     self-test      3          none, levels 3 and 0, both swaps       expected at level 3, wrong at level 0
 2     pull-up        1          code_mpu = code_lpu                    lower the pull-up codes
 3     pull-down      2          code_mpd = code_lpd                    raise the pull-down codes
-4     ratio trim     3          t, 4 bits from 8, t - 8 added to both  lower t
-                                LSB codes
+4     ratio trim     3          t, 6 bits, t - 32 added to both LSB    lower t
+                                codes
 5     mission        none       none                                   none
 ====  =============  =========  =====================================  ====================================
 
 The self-test expects ``cmp_q`` high with the swap low and low with it high
-at level 3, and the reverse at level 0. The ratio trim spans -8 to +7 LSB
-codes (about ±0.15 of the level ratio), which keeps a code found near 52 at
-ss inside 0 to 63.
+at level 3, and the reverse at level 0. A comparator stuck at either level or
+with swapped outputs runs the offset trim to a rail first and stops there
+with cause 1. During the ratio trim each trial LSB code is held within 0 to
+63, because a code found near 52 at ss would otherwise leave the range on the
+second trial, and cause 5 is raised only when the final t is at a rail or
+puts an LSB code outside 0 to 63.
 
 In step 1 every line carries the level and every segment takes the main
 stream. In step 4 the MSB lines are low and the LSB lines high, every LSB
 segment takes the main stream, and MSB segments 0 and 4 (5/20 of the group)
-take the pre stream. In mission mode the selects come from FIR_M and FIR_L.
+take the pre stream. In steps 0, 2 and 3 the selects hold FIR_M and FIR_L. In
+mission mode the selects come from FIR_M and FIR_L. In the error state
+``cal_enable`` is low, the strobe stops and the codes are held.
 
 The error causes in STATUS are listed in the following table.
 
