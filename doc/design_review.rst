@@ -72,7 +72,7 @@ No  Failing case                                 Severity  Fix                  
 ==  ===========================================  ========  =====================================================  ==========================================================
 18  The RTL launches all 16 lines after the      serious   latch_mux2 takes d0 and d1 on the same clk_half rise   Now: bench serializer and the lane switch their data
     clk_half rise, and a latch mux that takes              (d1 through a master-slave pair). The lines must       at the early end of the window on even cycles and at
-    d1 at the fall sends symbols 4 to 7 of the             arrive 50 ps to 500 ps after the rise at the           the late end on odd cycles (row latch_capture_order).
+    d1 at the fall sends symbols 4 to 7 of the             arrive 40 ps to 500 ps after the rise at the           the late end on odd cycles (row latch_capture_order).
     next group                                             serializer pins                                        Later: the flow's output constraints on that window.
 19  A PRBS written with bit n in word bit n      serious   PRBS bit 2k goes to word bit 2k+1 and PRBS bit 2k+1    Now: the lane's generator follows this order and its
     reaches the line as bits 1, 0, 3, 2, which             to word bit 2k, so the line carries the PRBS in its    unit test checks the recurrence on the line order.
