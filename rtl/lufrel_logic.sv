@@ -36,35 +36,147 @@ module lufrel_logic (
   output logic        cal_error
 );
 
-  // Placeholder body
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n) begin
-      code_mpu   <= 6'd32;
-      code_mpd   <= 6'd32;
-      code_lpu   <= 6'd32;
-      code_lpd   <= 6'd32;
-      msel       <= 14'h0099;
-      lsel       <= 14'h0099;
-      cmp_trim   <= 7'd64;
-      sense_sel  <= 2'd0;
-      sense_swap <= 1'b0;
-      cmp_strobe <= 1'b0;
-      cal_enable <= 1'b0;
-      cal_done   <= 1'b0;
-      cal_error  <= 1'b0;
-    end else begin
-      cmp_strobe <= cmp_q ^ cmp_qb ^ reg_write;
-    end
-  end
+  localparam logic [1:0] PatternPrbs7  = 2'd1;
+  localparam logic [1:0] PatternPrbs15 = 2'd2;
 
-  always_ff @(posedge clk_half or negedge rst_n) begin
-    if (!rst_n) begin
-      line <= '0;
-    end else begin
-      line <= tx_word[15:0] ^ rx_word[15:0];
-    end
-  end
+  // Registers
+  logic        cal_start;
+  logic [1:0]  pattern;
+  logic [13:0] fir_m;
+  logic [13:0] fir_l;
+  logic [15:0] settle;
+  logic [15:0] timeout;
+  logic [3:0]  cause;
+  logic [3:0]  step;
+  logic [15:0] check_errors;
+  logic        check_locked;
+  logic        check_all_zero;
 
-  assign reg_rdata = {reg_wdata[15:6], reg_addr};
+  lufrel_registers u_registers (
+    .clk            (clk_word),
+    .rst_n          (rst_n),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_write      (reg_write),
+    .reg_rdata      (reg_rdata),
+    .cal_done       (cal_done),
+    .cal_error      (cal_error),
+    .cause          (cause),
+    .step           (step),
+    .code_mpu       (code_mpu),
+    .code_mpd       (code_mpd),
+    .code_lpu       (code_lpu),
+    .code_lpd       (code_lpd),
+    .cmp_trim       (cmp_trim),
+    .check_errors   (check_errors),
+    .check_locked   (check_locked),
+    .check_all_zero (check_all_zero),
+    .cal_start      (cal_start),
+    .pattern        (pattern),
+    .fir_m          (fir_m),
+    .fir_l          (fir_l),
+    .settle         (settle),
+    .timeout        (timeout)
+  );
+
+  // PRBS generators and checker
+  logic [31:0] prbs7_word;
+  logic [31:0] prbs15_word;
+
+  lufrel_prbs_gen #(
+    .Order (7)
+  ) u_prbs7 (
+    .clk    (clk_word),
+    .rst_n  (rst_n),
+    .enable (pattern == PatternPrbs7),
+    .word   (prbs7_word)
+  );
+
+  lufrel_prbs_gen #(
+    .Order (15)
+  ) u_prbs15 (
+    .clk    (clk_word),
+    .rst_n  (rst_n),
+    .enable (pattern == PatternPrbs15),
+    .word   (prbs15_word)
+  );
+
+  lufrel_prbs_check u_prbs_check (
+    .clk      (clk_word),
+    .rst_n    (rst_n),
+    .pattern  (pattern),
+    .rx_word  (rx_word),
+    .locked   (check_locked),
+    .all_zero (check_all_zero),
+    .errors   (check_errors)
+  );
+
+  // Comparator synchronisers
+  logic [1:0] cmp_sync;
+
+  lufrel_sync #(
+    .Width (2)
+  ) u_cmp_sync (
+    .clk   (clk_word),
+    .rst_n (rst_n),
+    .d     ({cmp_qb, cmp_q}),
+    .q     (cmp_sync)
+  );
+
+  // Sequencer
+  logic [1:0] drive;
+
+  lufrel_sequencer u_sequencer (
+    .clk        (clk_word),
+    .rst_n      (rst_n),
+    .start      (cal_start),
+    .settle     (settle),
+    .timeout    (timeout),
+    .cmp_q      (cmp_sync[0]),
+    .cmp_qb     (cmp_sync[1]),
+    .code_mpu   (code_mpu),
+    .code_mpd   (code_mpd),
+    .code_lpu   (code_lpu),
+    .code_lpd   (code_lpd),
+    .cmp_trim   (cmp_trim),
+    .sense_sel  (sense_sel),
+    .sense_swap (sense_swap),
+    .cmp_strobe (cmp_strobe),
+    .drive      (drive),
+    .cal_enable (cal_enable),
+    .cal_done   (cal_done),
+    .cal_error  (cal_error),
+    .cause      (cause),
+    .step       (step)
+  );
+
+  // Data path
+  logic [15:0] level_msb;
+  logic [15:0] level_lsb;
+
+  lufrel_tx_path u_tx_path (
+    .clk         (clk_word),
+    .rst_n       (rst_n),
+    .pattern     (pattern),
+    .tx_word     (tx_word),
+    .prbs7_word  (prbs7_word),
+    .prbs15_word (prbs15_word),
+    .drive       (drive),
+    .fir_m       (fir_m),
+    .fir_l       (fir_l),
+    .level_msb   (level_msb),
+    .level_lsb   (level_lsb),
+    .msel        (msel),
+    .lsel        (lsel)
+  );
+
+  lufrel_half_rate u_half_rate (
+    .clk_word  (clk_word),
+    .clk_half  (clk_half),
+    .rst_n     (rst_n),
+    .level_msb (level_msb),
+    .level_lsb (level_lsb),
+    .line      (line)
+  );
 
 endmodule

@@ -1,0 +1,97 @@
+// ==============================================================================
+// lufrel_registers.sv
+// Register block of the logic
+// ==============================================================================
+
+module lufrel_registers (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic [5:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_write,
+  output logic [15:0] reg_rdata,
+
+  input  logic        cal_done,
+  input  logic        cal_error,
+  input  logic [3:0]  cause,
+  input  logic [3:0]  step,
+  input  logic [5:0]  code_mpu,
+  input  logic [5:0]  code_mpd,
+  input  logic [5:0]  code_lpu,
+  input  logic [5:0]  code_lpd,
+  input  logic [6:0]  cmp_trim,
+  input  logic [15:0] check_errors,
+  input  logic        check_locked,
+  input  logic        check_all_zero,
+
+  output logic        cal_start,
+  output logic [1:0]  pattern,
+  output logic [13:0] fir_m,
+  output logic [13:0] fir_l,
+  output logic [15:0] settle,
+  output logic [15:0] timeout
+);
+
+  // Addresses
+  localparam logic [5:0] AddrControl     = 6'h00;
+  localparam logic [5:0] AddrStatus      = 6'h01;
+  localparam logic [5:0] AddrCodesM      = 6'h02;
+  localparam logic [5:0] AddrCodesL      = 6'h03;
+  localparam logic [5:0] AddrTrim        = 6'h04;
+  localparam logic [5:0] AddrFirM        = 6'h05;
+  localparam logic [5:0] AddrFirL        = 6'h06;
+  localparam logic [5:0] AddrSettle      = 6'h07;
+  localparam logic [5:0] AddrTimeout     = 6'h08;
+  localparam logic [5:0] AddrCheckErrors = 6'h09;
+  localparam logic [5:0] AddrCheckStatus = 6'h0a;
+
+  // Reset values
+  localparam logic [13:0] FirReset     = 14'h0099;
+  localparam logic [15:0] SettleReset  = 16'd150;
+  localparam logic [15:0] TimeoutReset = 16'd16;
+
+  // Writes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_start <= 1'b0;
+      pattern   <= 2'd0;
+      fir_m     <= FirReset;
+      fir_l     <= FirReset;
+      settle    <= SettleReset;
+      timeout   <= TimeoutReset;
+    end else begin
+      cal_start <= reg_write && (reg_addr == AddrControl) && reg_wdata[0];
+      if (reg_write) begin
+        case (reg_addr)
+          AddrControl: pattern <= reg_wdata[2:1];
+          AddrFirM:    fir_m   <= reg_wdata[13:0];
+          AddrFirL:    fir_l   <= reg_wdata[13:0];
+          AddrSettle:  settle  <= reg_wdata;
+          AddrTimeout: timeout <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Reads
+  always_comb begin
+    reg_rdata = '0;
+    case (reg_addr)
+      AddrControl:     reg_rdata = {13'b0, pattern, 1'b0};
+      AddrStatus:      reg_rdata = {6'b0, step, cause, cal_error, cal_done};
+      AddrCodesM:      reg_rdata = {2'b0, code_mpd, 2'b0, code_mpu};
+      AddrCodesL:      reg_rdata = {2'b0, code_lpd, 2'b0, code_lpu};
+      AddrTrim:        reg_rdata = {9'b0, cmp_trim};
+      AddrFirM:        reg_rdata = {2'b0, fir_m};
+      AddrFirL:        reg_rdata = {2'b0, fir_l};
+      AddrSettle:      reg_rdata = settle;
+      AddrTimeout:     reg_rdata = timeout;
+      AddrCheckErrors: reg_rdata = check_errors;
+      AddrCheckStatus: reg_rdata = {14'b0, check_all_zero, check_locked};
+      default:         reg_rdata = '0;
+    endcase
+  end
+
+endmodule

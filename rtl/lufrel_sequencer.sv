@@ -1,0 +1,442 @@
+// ==============================================================================
+// lufrel_sequencer.sv
+// Calibration and trim sequencer with time-outs
+// ==============================================================================
+
+module lufrel_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        start,
+  input  logic [15:0] settle,
+  input  logic [15:0] timeout,
+  input  logic        cmp_q,
+  input  logic        cmp_qb,
+
+  output logic [5:0]  code_mpu,
+  output logic [5:0]  code_mpd,
+  output logic [5:0]  code_lpu,
+  output logic [5:0]  code_lpd,
+  output logic [6:0]  cmp_trim,
+  output logic [1:0]  sense_sel,
+  output logic        sense_swap,
+  output logic        cmp_strobe,
+  output logic [1:0]  drive,
+  output logic        cal_enable,
+  output logic        cal_done,
+  output logic        cal_error,
+  output logic [3:0]  cause,
+  output logic [3:0]  step
+);
+
+  // Steps
+  localparam logic [3:0] StepOffset    = 4'd0;
+  localparam logic [3:0] StepSelfTest  = 4'd1;
+  localparam logic [3:0] StepPullUp    = 4'd2;
+  localparam logic [3:0] StepPullDown  = 4'd3;
+  localparam logic [3:0] StepRatio     = 4'd4;
+  localparam logic [3:0] StepMission   = 4'd5;
+
+  // Error causes
+  localparam logic [3:0] CauseNone     = 4'd0;
+  localparam logic [3:0] CauseOffset   = 4'd1;
+  localparam logic [3:0] CauseSelfTest = 4'd2;
+  localparam logic [3:0] CausePullUp   = 4'd3;
+  localparam logic [3:0] CausePullDown = 4'd4;
+  localparam logic [3:0] CauseRatio    = 4'd5;
+  localparam logic [3:0] CauseTimeout  = 4'd6;
+
+  // Sensed pairs
+  localparam logic [1:0] SenseHalf     = 2'd0;
+  localparam logic [1:0] SenseNodeA    = 2'd1;
+  localparam logic [1:0] SenseNodeB    = 2'd2;
+  localparam logic [1:0] SensePads     = 2'd3;
+
+  // Driver states
+  localparam logic [1:0] DriveMission  = 2'd0;
+  localparam logic [1:0] DriveLevel3   = 2'd1;
+  localparam logic [1:0] DriveLevel0   = 2'd2;
+  localparam logic [1:0] DriveTrim     = 2'd3;
+
+  // Mid-codes and the wait after a swap (one strobe period)
+  localparam logic [6:0]  TrimMid      = 7'd64;
+  localparam logic [5:0]  CodeMid      = 6'd32;
+  localparam logic [15:0] SwapSettle   = 16'd8;
+
+  typedef enum logic [2:0] {
+    PhaseStart,
+    PhaseSettle,
+    PhaseDecide,
+    PhaseError,
+    PhaseMission
+  } phase_e;
+
+  // State
+  phase_e      phase_q, phase_d;
+  logic [3:0]  step_d;
+  logic [2:0]  bit_q, bit_d;
+  logic [1:0]  pair_q, pair_d;
+  logic        first_q, first_d;
+  logic [6:0]  trial_q, trial_d;
+  logic [15:0] wait_q, wait_d;
+  logic        short_q, short_d;
+  logic        armed_q, armed_d;
+  logic [15:0] miss_q, miss_d;
+  logic [2:0]  strobe_count_q;
+
+  logic [5:0]  code_mpu_d, code_mpd_d, code_lpu_d, code_lpd_d;
+  logic [6:0]  cmp_trim_d;
+  logic [1:0]  sense_sel_d;
+  logic        sense_swap_d;
+  logic [1:0]  drive_d;
+  logic        cal_enable_d, cal_done_d, cal_error_d;
+  logic [3:0]  cause_d;
+
+  // Strobe timing
+  // The strobe is high while the count is 1 to 4. The first flop of the
+  // synchroniser takes the outputs at the fall, so the decision of that
+  // strobe is seen while the count is 6.
+  logic strobe_rise;
+  logic sample;
+
+  assign strobe_rise = (strobe_count_q == 3'd0);
+  assign sample      = (strobe_count_q == 3'd6);
+
+  // Decision of the first node above the second
+  logic valid;
+  logic above;
+
+  assign valid = cmp_q ^ cmp_qb;
+  assign above = cmp_q ^ sense_swap;
+
+  // Decision of a search bit
+  logic       resolved;
+  logic       lower;
+  logic [6:0] bit_mask;
+  logic [6:0] trial_taken;
+  logic [6:0] search_top;
+
+  always_comb begin
+    resolved = 1'b0;
+    lower    = 1'b0;
+    case (step)
+      StepOffset: begin
+        resolved = 1'b1;
+        lower    = above;
+      end
+      StepPullUp, StepPullDown, StepRatio: begin
+        resolved = sense_swap;
+        // A disagreeing pair keeps the bit
+        if (first_q == above) begin
+          lower = (step == StepPullDown) ? !above : above;
+        end
+      end
+      default: ;
+    endcase
+  end
+
+  assign bit_mask    = 7'd1 << bit_q;
+  assign trial_taken = lower ? (trial_q & ~bit_mask) : trial_q;
+  assign search_top  = (step == StepOffset) ? 7'd127 : 7'd63;
+
+  // Ratio trim offset t - 32 on both LSB codes
+  function automatic logic signed [7:0] lsb_code(logic [5:0] msb_code, logic [5:0] t);
+    return $signed({2'b0, msb_code}) + $signed({2'b0, t}) - 8'sd32;
+  endfunction
+
+  function automatic logic [5:0] clamp_code(logic signed [7:0] code);
+    if (code < 0) begin
+      return 6'd0;
+    end else if (code > 63) begin
+      return 6'd63;
+    end
+    return code[5:0];
+  endfunction
+
+  logic signed [7:0] final_pu;
+  logic signed [7:0] final_pd;
+  logic              final_out_of_range;
+
+  assign final_pu           = lsb_code(code_mpu, trial_taken[5:0]);
+  assign final_pd           = lsb_code(code_mpd, trial_taken[5:0]);
+  assign final_out_of_range = (final_pu < 0) || (final_pu > 63) ||
+                              (final_pd < 0) || (final_pd > 63);
+
+  // Next state
+  always_comb begin
+    phase_d      = phase_q;
+    step_d       = step;
+    bit_d        = bit_q;
+    pair_d       = pair_q;
+    first_d      = first_q;
+    trial_d      = trial_q;
+    wait_d       = wait_q;
+    short_d      = short_q;
+    armed_d      = armed_q;
+    miss_d       = miss_q;
+    sense_sel_d  = sense_sel;
+    sense_swap_d = sense_swap;
+    drive_d      = drive;
+    cal_enable_d = cal_enable;
+    cal_done_d   = cal_done;
+    cal_error_d  = cal_error;
+    cause_d      = cause;
+
+    case (phase_q)
+      PhaseStart: begin
+        phase_d      = PhaseSettle;
+        step_d       = StepOffset;
+        bit_d        = 3'd6;
+        pair_d       = 2'd0;
+        trial_d      = TrimMid;
+        wait_d       = '0;
+        short_d      = 1'b0;
+        sense_sel_d  = SenseHalf;
+        sense_swap_d = 1'b0;
+        drive_d      = DriveMission;
+        cal_enable_d = 1'b1;
+        cal_done_d   = 1'b0;
+        cal_error_d  = 1'b0;
+        cause_d      = CauseNone;
+      end
+
+      PhaseSettle: begin
+        wait_d = wait_q + 16'd1;
+        if (wait_d >= (short_q ? SwapSettle : settle)) begin
+          phase_d = PhaseDecide;
+          armed_d = 1'b0;
+          miss_d  = '0;
+        end
+      end
+
+      PhaseDecide: begin
+        if (strobe_rise) begin
+          armed_d = 1'b1;
+        end
+
+        if (sample && armed_q && !valid) begin
+          miss_d = miss_q + 16'd1;
+          if (miss_d >= timeout) begin
+            phase_d = PhaseError;
+            cause_d = CauseTimeout;
+          end
+        end
+
+        if (sample && armed_q && valid) begin
+          wait_d  = '0;
+          short_d = 1'b0;
+          phase_d = PhaseSettle;
+
+          case (step)
+            StepOffset: ;
+
+            StepSelfTest: begin
+              if (above != !pair_q[1]) begin
+                phase_d = PhaseError;
+                cause_d = CauseSelfTest;
+              end else begin
+                pair_d = pair_q + 2'd1;
+                case (pair_q)
+                  2'd0: begin
+                    sense_swap_d = 1'b1;
+                    short_d      = 1'b1;
+                  end
+                  2'd1: begin
+                    drive_d = DriveLevel0;
+                  end
+                  2'd2: begin
+                    sense_swap_d = 1'b0;
+                    short_d      = 1'b1;
+                  end
+                  default: begin
+                    step_d      = StepPullUp;
+                    bit_d       = 3'd5;
+                    trial_d     = {1'b0, CodeMid};
+                    sense_sel_d = SenseNodeA;
+                    drive_d     = DriveMission;
+                  end
+                endcase
+              end
+            end
+
+            default: begin
+              if (!sense_swap) begin
+                first_d      = above;
+                sense_swap_d = 1'b1;
+                short_d      = 1'b1;
+              end else begin
+                sense_swap_d = 1'b0;
+              end
+            end
+          endcase
+
+          // Binary search
+          if (resolved) begin
+            trial_d = trial_taken;
+
+            if (bit_q != 3'd0) begin
+              bit_d   = bit_q - 3'd1;
+              trial_d = trial_taken | (bit_mask >> 1);
+            end else if ((trial_taken == '0) || (trial_taken == search_top)) begin
+              phase_d = PhaseError;
+              case (step)
+                StepOffset:   cause_d = CauseOffset;
+                StepPullUp:   cause_d = CausePullUp;
+                StepPullDown: cause_d = CausePullDown;
+                default:      cause_d = CauseRatio;
+              endcase
+            end else begin
+              case (step)
+                StepOffset: begin
+                  step_d      = StepSelfTest;
+                  pair_d      = 2'd0;
+                  sense_sel_d = SensePads;
+                  drive_d     = DriveLevel3;
+                end
+                StepPullUp: begin
+                  step_d      = StepPullDown;
+                  bit_d       = 3'd5;
+                  trial_d     = {1'b0, CodeMid};
+                  sense_sel_d = SenseNodeB;
+                end
+                StepPullDown: begin
+                  step_d      = StepRatio;
+                  bit_d       = 3'd5;
+                  trial_d     = {1'b0, CodeMid};
+                  sense_sel_d = SensePads;
+                  drive_d     = DriveTrim;
+                end
+                default: begin
+                  if (final_out_of_range) begin
+                    phase_d = PhaseError;
+                    cause_d = CauseRatio;
+                  end else begin
+                    step_d = StepMission;
+                    phase_d = PhaseMission;
+                  end
+                end
+              endcase
+            end
+          end
+        end
+      end
+
+      default: ;
+    endcase
+
+    // Leaving the sequence
+    if (phase_d == PhaseError) begin
+      cal_error_d  = 1'b1;
+      cal_enable_d = 1'b0;
+      sense_sel_d  = SenseHalf;
+      sense_swap_d = 1'b0;
+      drive_d      = DriveMission;
+    end else if (phase_d == PhaseMission) begin
+      cal_done_d   = 1'b1;
+      cal_enable_d = 1'b0;
+      sense_sel_d  = SenseHalf;
+      sense_swap_d = 1'b0;
+      drive_d      = DriveMission;
+    end
+
+    if (start) begin
+      phase_d = PhaseStart;
+    end
+  end
+
+  // Codes of the search
+  // The finished code of a step is kept when the next step starts its own.
+  logic [6:0] search_code;
+
+  assign search_code = (step_d == step) ? trial_d : trial_taken;
+
+  always_comb begin
+    code_mpu_d = code_mpu;
+    code_mpd_d = code_mpd;
+    code_lpu_d = code_lpu;
+    code_lpd_d = code_lpd;
+    cmp_trim_d = cmp_trim;
+
+    if (phase_q == PhaseStart) begin
+      code_mpu_d = CodeMid;
+      code_mpd_d = CodeMid;
+      code_lpu_d = CodeMid;
+      code_lpd_d = CodeMid;
+      cmp_trim_d = TrimMid;
+    end else if (phase_q == PhaseDecide) begin
+      case (step)
+        StepOffset: begin
+          cmp_trim_d = search_code;
+        end
+        StepPullUp: begin
+          code_mpu_d = search_code[5:0];
+          code_lpu_d = search_code[5:0];
+        end
+        StepPullDown: begin
+          code_mpd_d = search_code[5:0];
+          code_lpd_d = search_code[5:0];
+        end
+        StepRatio: begin
+          code_lpu_d = clamp_code(lsb_code(code_mpu, search_code[5:0]));
+          code_lpd_d = clamp_code(lsb_code(code_mpd, search_code[5:0]));
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_q        <= PhaseStart;
+      step           <= StepOffset;
+      bit_q          <= 3'd6;
+      pair_q         <= 2'd0;
+      first_q        <= 1'b0;
+      trial_q        <= TrimMid;
+      wait_q         <= '0;
+      short_q        <= 1'b0;
+      armed_q        <= 1'b0;
+      miss_q         <= '0;
+      strobe_count_q <= '0;
+      code_mpu       <= CodeMid;
+      code_mpd       <= CodeMid;
+      code_lpu       <= CodeMid;
+      code_lpd       <= CodeMid;
+      cmp_trim       <= TrimMid;
+      sense_sel      <= SenseHalf;
+      sense_swap     <= 1'b0;
+      cmp_strobe     <= 1'b0;
+      drive          <= DriveMission;
+      cal_enable     <= 1'b0;
+      cal_done       <= 1'b0;
+      cal_error      <= 1'b0;
+      cause          <= CauseNone;
+    end else begin
+      phase_q        <= phase_d;
+      step           <= step_d;
+      bit_q          <= bit_d;
+      pair_q         <= pair_d;
+      first_q        <= first_d;
+      trial_q        <= trial_d;
+      wait_q         <= wait_d;
+      short_q        <= short_d;
+      armed_q        <= armed_d;
+      miss_q         <= miss_d;
+      strobe_count_q <= strobe_count_q + 3'd1;
+      code_mpu       <= code_mpu_d;
+      code_mpd       <= code_mpd_d;
+      code_lpu       <= code_lpu_d;
+      code_lpd       <= code_lpd_d;
+      cmp_trim       <= cmp_trim_d;
+      sense_sel      <= sense_sel_d;
+      sense_swap     <= sense_swap_d;
+      cmp_strobe     <= cal_enable && !strobe_count_q[2];
+      drive          <= drive_d;
+      cal_enable     <= cal_enable_d;
+      cal_done       <= cal_done_d;
+      cal_error      <= cal_error_d;
+      cause          <= cause_d;
+    end
+  end
+
+endmodule
