@@ -58,10 +58,14 @@ module lufrel_sequencer (
   localparam logic [1:0] DriveLevel0   = 2'd2;
   localparam logic [1:0] DriveTrim     = 2'd3;
 
-  // Mid-codes and the wait after a swap (one strobe period)
+  // Mid-codes and fixed waits
+  // The lines reach the pins two cycles after the driver state, so the
+  // settling time counts from there. A swap moves no node and waits one
+  // strobe period.
   localparam logic [6:0]  TrimMid      = 7'd64;
   localparam logic [5:0]  CodeMid      = 6'd32;
-  localparam logic [15:0] SwapSettle   = 16'd8;
+  localparam logic [16:0] LineLatency  = 17'd2;
+  localparam logic [16:0] SwapSettle   = 17'd8;
 
   typedef enum logic [2:0] {
     PhaseStart,
@@ -78,7 +82,7 @@ module lufrel_sequencer (
   logic [1:0]  pair_q, pair_d;
   logic        first_q, first_d;
   logic [6:0]  trial_q, trial_d;
-  logic [15:0] wait_q, wait_d;
+  logic [16:0] wait_q, wait_d;
   logic        short_q, short_d;
   logic        armed_q, armed_d;
   logic [15:0] miss_q, miss_d;
@@ -93,7 +97,8 @@ module lufrel_sequencer (
   logic [3:0]  cause_d;
 
   // Strobe timing
-  // The strobe is high while the count is 1 to 4. The first flop of the
+  // The sequence starts when the count wraps, so the strobe keeps whole
+  // pulses through a restart. The strobe is high while the count is 1 to 4. The first flop of the
   // synchroniser takes the outputs at the fall, so the decision of that
   // strobe is seen while the count is 6.
   logic strobe_rise;
@@ -184,25 +189,27 @@ module lufrel_sequencer (
 
     case (phase_q)
       PhaseStart: begin
-        phase_d      = PhaseSettle;
-        step_d       = StepOffset;
-        bit_d        = 3'd6;
-        pair_d       = 2'd0;
-        trial_d      = TrimMid;
-        wait_d       = '0;
-        short_d      = 1'b0;
-        sense_sel_d  = SenseHalf;
-        sense_swap_d = 1'b0;
-        drive_d      = DriveMission;
-        cal_enable_d = 1'b1;
-        cal_done_d   = 1'b0;
-        cal_error_d  = 1'b0;
-        cause_d      = CauseNone;
+        if (strobe_count_q == 3'd7) begin
+          phase_d      = PhaseSettle;
+          step_d       = StepOffset;
+          bit_d        = 3'd6;
+          pair_d       = 2'd0;
+          trial_d      = TrimMid;
+          wait_d       = '0;
+          short_d      = 1'b0;
+          sense_sel_d  = SenseHalf;
+          sense_swap_d = 1'b0;
+          drive_d      = DriveMission;
+          cal_enable_d = 1'b1;
+          cal_done_d   = 1'b0;
+          cal_error_d  = 1'b0;
+          cause_d      = CauseNone;
+        end
       end
 
       PhaseSettle: begin
-        wait_d = wait_q + 16'd1;
-        if (wait_d >= (short_q ? SwapSettle : settle)) begin
+        wait_d = wait_q + 17'd1;
+        if (wait_d >= (short_q ? SwapSettle : {1'b0, settle} + LineLatency)) begin
           phase_d = PhaseDecide;
           armed_d = 1'b0;
           miss_d  = '0;
