@@ -48,6 +48,23 @@ driver: build
 	signoff sim $(CONFIG) driver --corner tt
 
 # ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+.PHONY: rtl-lint rtl-test
+
+RTL := $(sort $(wildcard rtl/*.sv))
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module lufrel_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top lufrel_logic; synth -top lufrel_logic; \
+	    check -assert; select -assert-none t:\$$_DLATCH_* t:\$$dlatch t:\$$adlatch; stat"
+
+rtl-test:
+	bash tests/logic/reset_test.sh $(BUILD)/logic/reset
+	bash tests/logic/self_check.sh $(BUILD)/logic/self_check
+
+# ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
 

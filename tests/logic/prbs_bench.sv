@@ -196,6 +196,13 @@ module prbs_bench;
     check(name, status[0] == expect_locked[0] && status[1] == expect_zero[0] && errors == expect_errors, detail);
   endtask
 
+  // Watchdog, a hung bench gives no figure
+  initial begin
+    #(20_000_000);
+    $display("FAIL watchdog: bench still running after 20 us");
+    $finish;
+  end
+
   initial begin
     int          offset;
     int          mismatches;
@@ -243,10 +250,9 @@ module prbs_bench;
       check("data_gray", mismatches == 0, "mission data not sent in order through the Gray map");
     end
 
-    // Mission tap selects once the sequence has stopped
+    // Mission tap selects, which the offset trim leaves in place
     write_reg(6'h05, 16'h1234);
     write_reg(6'h06, 16'h0abc);
-    wait (cal_error);
     repeat (4) @(posedge clk_word);
     check("fir_selects", msel == 14'h1234 && lsel == 14'h0abc, "mission selects do not follow FIR_M and FIR_L");
     read_reg(6'h05, value);

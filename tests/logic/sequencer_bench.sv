@@ -248,6 +248,13 @@ module sequencer_bench;
     end
   endtask
 
+  // Watchdog, a hung bench gives no figure
+  initial begin
+    #(2_000_000_000);
+    $display("FAIL watchdog: bench still running after 2 ms");
+    $finish;
+  end
+
   initial begin
     int          timeout_cycles;
     logic [15:0] value;
