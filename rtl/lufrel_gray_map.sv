@@ -9,7 +9,7 @@ module lufrel_gray_map (
   output logic [15:0] level_lsb
 );
 
-  // Pairs 00, 01, 11, 10 give levels 0, 1, 2, 3; word bit 2k+1 is sent first
+  // Pairs 00, 01, 11, 10 to levels 0, 1, 2, 3, first bit 2k+1
   always_comb begin
     for (int unsigned k = 0; k < 16; k++) begin
       level_msb[k] = word[2*k+1];

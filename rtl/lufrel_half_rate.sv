@@ -26,8 +26,8 @@ module lufrel_half_rate (
   end
 
   // The clk_half rise between two clk_word rises sees the phase just toggled
-  // and sends symbols 0 to 7; the rise aligned with clk_word sees the old
-  // phase and old word and sends symbols 8 to 15 of it.
+  // and sends symbols 0 to 7. The rise aligned with clk_word still sees the
+  // old phase and the old word, and sends symbols 8 to 15 of it.
   always_ff @(posedge clk_half or negedge rst_n) begin
     if (!rst_n) begin
       half_phase_q <= 1'b0;

@@ -12,8 +12,7 @@ module lufrel_prbs_gen #(
   output logic [31:0] word
 );
 
-  // The recurrence x^Order + x^(Order-1) + 1 gives b[n] = b[n-Order] ^ b[n-Order+1].
-  // history[i] is serial bit i, oldest first; the state holds the last Order bits.
+  // Recurrence of x^Order + x^(Order-1) + 1, oldest bit first
   localparam logic [Order-1:0] Seed = '1;
 
   logic [Order-1:0]    state_q;

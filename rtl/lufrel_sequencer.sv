@@ -97,10 +97,10 @@ module lufrel_sequencer (
   logic [3:0]  cause_d;
 
   // Strobe timing
-  // The sequence starts when the count wraps, so the strobe keeps whole
-  // pulses through a restart. The strobe is high while the count is 1 to 4. The first flop of the
+  // The strobe is high while the count is 1 to 4. The first flop of the
   // synchroniser takes the outputs at the fall, so the decision of that
-  // strobe is seen while the count is 6.
+  // strobe is seen while the count is 6. The sequence starts when the count
+  // wraps, so the strobe keeps whole pulses through a restart.
   logic strobe_rise;
   logic sample;
 
@@ -352,7 +352,8 @@ module lufrel_sequencer (
   end
 
   // Codes of the search
-  // The finished code of a step is kept when the next step starts its own.
+  // The last decision of a step writes its code while the next step loads
+  // its own mid-code.
   logic [6:0] search_code;
 
   assign search_code = (step_d == step) ? trial_d : trial_taken;
