@@ -60,6 +60,7 @@ module sequencer_bench;
   } fault_e;
 
   real    offset_mv;
+  real    trim_step_mv = 1.5;
   int     threshold_a;
   int     threshold_b;
   int     threshold_t;
@@ -68,6 +69,10 @@ module sequencer_bench;
   int     settle_margin = 0;
   int     unsettled_strobes;
   int     strobe_count;
+
+  int      disagreements;
+  logic    plain_above;
+  logic [11:0] plain_codes;
 
   realtime last_change = 0;
   realtime last_swap   = 0;
@@ -102,10 +107,18 @@ module sequencer_bench;
     strobe_count++;
     #10;
     input_mv = sense_swap ? -node_mv() : node_mv();
-    decision = (input_mv + (real'(cmp_trim) - 64.0) * 1.5 - offset_mv) > 0.0;
+    decision = (input_mv + (real'(cmp_trim) - 64.0) * trim_step_mv - offset_mv) > 0.0;
     if ((rise - last_change < settle_cycles * WordPs - 1.0) || (rise - last_swap < 8 * WordPs - 1.0)) begin
       decision = !decision;
       unsettled_strobes++;
+    end else if (sense_sel != 2'd0 && sense_sel != 2'd3) begin
+      // Pairs of settled decisions on the same code that disagree
+      if (!sense_swap) begin
+        plain_above = decision;
+        plain_codes = {code_mpu, code_mpd};
+      end else if (plain_codes == {code_mpu, code_mpd} && plain_above == decision) begin
+        disagreements++;
+      end
     end
     case (fault)
       FaultSilent:      begin cmp_q = 1'b0;      cmp_qb = 1'b0;     end
@@ -215,6 +228,7 @@ module sequencer_bench;
     fault             = f;
     settle_cycles     = 150 + settle_margin;
     unsettled_strobes = 0;
+    disagreements     = 0;
     reset_device();
     wait_sequence(40000);
     @(negedge clk_word);
@@ -222,7 +236,7 @@ module sequencer_bench;
     read_reg(6'h02, codes_m);
     read_reg(6'h03, codes_l);
     read_reg(6'h04, trim);
-    trim_target = 64.0 + offset / 1.5;
+    trim_target = 64.0 + offset / trim_step_mv;
     $sformat(detail, "cycles %0d done %0d error %0d cause %0d step %0d trim %0d (%.1f) mpu %0d mpd %0d lpu %0d lpd %0d",
              cycles, cal_done, cal_error, status[5:2], status[9:6], cmp_trim, trim_target,
              code_mpu, code_mpd, code_lpu, code_lpd);
@@ -269,6 +283,13 @@ module sequencer_bench;
     run_case("offset_plus_64",  64.0, 55, 52, 31, FaultNone, 0, 0);
     run_case("offset_minus_64", -64.0, 14, 17, 34, FaultNone, 0, 0);
     run_case("edge_codes",      88.0,  2, 62, 33, FaultNone, 0, 0);
+
+    // A coarse trim leaves 1.9 mV, so pairs near the flip disagree
+    trim_step_mv = 4.0;
+    run_case("coarse_trim",      1.9, 32, 30, 33, FaultNone, 0, 0);
+    check("coarse_trim", disagreements > 0, "no disagreeing pair");
+    $display("case %-22s %0d disagreeing pairs", "coarse_trim", disagreements);
+    trim_step_mv = 1.5;
 
     // Comparator faults
     run_case("silent",           0.0, 32, 30, 33, FaultSilent,      6, 0);
