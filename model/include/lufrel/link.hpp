@@ -1,0 +1,142 @@
+// ==============================================================================
+// link.hpp
+// Far-end link by pulse superposition, FIR choice and error rate
+// ==============================================================================
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "lufrel/eye.hpp"
+#include "lufrel/segments.hpp"
+#include "lufrel/symbols.hpp"
+
+namespace lufrel {
+
+constexpr double kUnitInterval = 1.0 / 12e9;
+
+// A pulse file's first line names the group (msb or lsb), the end (near or
+// far) and the tap setting, as "pre P post Q" in twentieths or as a bracket
+// [P M Q]. Samples start at time 0, the launch of the isolated symbol.
+struct Pulse {
+    std::string path;
+    std::string group;
+    std::string end;
+    FirSetting setting;
+    std::vector<double> samples;
+};
+
+constexpr double kPulseMinimumUi = 110.0;
+
+// Throws std::runtime_error on a missing or malformed file, a header without
+// group, end or setting, a time step other than UI/64, or fewer than 110 UI.
+Pulse read_pulse(const std::string& path);
+
+// Response of the whole group on the main cursor alone, from a pulse taken at
+// any setting, by solving the three-tap FIR on each phase of the UI.
+std::vector<double> main_response(const Pulse& pulse);
+
+// Main-cursor responses of both groups at the far end, from time 0.
+struct LinkPulses {
+    std::vector<double> msb;
+    std::vector<double> lsb;
+};
+
+// Response of a group to one symbol at a setting, index i at time (i - 64)
+// samples, because the pre-cursor stream runs one UI early.
+std::vector<double> fir_pulse(const std::vector<double>& main, const FirSetting& setting);
+
+// Far-end differential wave from time 0, one symbol every UI launched on the
+// main stream at k UI. Symbols before the stream are level 0, and after it the
+// last eight repeat, as the lane's held latch mux inputs send them.
+std::vector<double> far_end_wave(const LinkPulses& pulses, const FirSetting& msb, const FirSetting& lsb,
+                                 const std::vector<Symbol>& symbols, std::size_t samples);
+
+// ------------------------------------------------------------------------------
+// Lane eye and FIR choice
+// ------------------------------------------------------------------------------
+
+// The lane bench's symbols, span and latency search (benches/lane.sh and
+// lufrel-measure), on the lane's 16.4 ns record from its first launch.
+struct LaneConvention {
+    std::size_t symbols     = 168;
+    std::uint32_t state     = 127;
+    std::size_t skip        = 12;
+    std::size_t min_symbols = 140;
+    double max_latency_ui   = 60.0;
+    std::size_t samples     = 11896;
+};
+
+struct ModelEye {
+    FirSetting setting;
+    Alignment alignment;
+    Eye eye;
+    Decisions decisions;
+
+    long sample() const { return alignment.offset + eye.phase; }
+};
+
+ModelEye lane_eye(const LinkPulses& pulses, const FirSetting& setting, const std::vector<Symbol>& symbols,
+                  const LaneConvention& lane);
+
+// Largest smallest eye height over the 66 settings, ties within 1 uV by width.
+struct FirChoice {
+    ModelEye best;
+    std::vector<ModelEye> tried;
+};
+
+FirChoice choose_fir(const LinkPulses& pulses, const std::vector<Symbol>& symbols, const LaneConvention& lane);
+
+// ------------------------------------------------------------------------------
+// Error rate
+// ------------------------------------------------------------------------------
+
+// Gaussian noise and jitter on the ISI of every symbol of a periodic PRBS15,
+// analytic, with the slicer midway between the level means at the sample.
+struct ErrorRate {
+    double log10_ber     = 0.0;
+    double worst_margin  = 0.0;
+    double noise_rms     = 0.0;
+    double jitter_rms    = 0.0;
+    std::size_t symbols  = 0;
+    std::array<double, 3> threshold{};
+};
+
+// log10 of the Gaussian tail Q(x), finite far beyond where erfc underflows.
+double log10_tail(double x);
+
+ErrorRate estimate_error_rate(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+                              double jitter_rms);
+
+// ------------------------------------------------------------------------------
+// Slicer of the far-end stream
+// ------------------------------------------------------------------------------
+
+// Decides each symbol sent from the cursors at a fixed sample, once every
+// symbol that reaches it has been sent. Symbols before the first are level 0.
+class FarEndSlicer {
+public:
+    FarEndSlicer(const LinkPulses& pulses, long sample, const std::array<double, 3>& threshold);
+
+    // Cursors follow the selects the logic drives.
+    void set_selects(unsigned msel, unsigned lsel);
+    void push(int level);
+    bool pop(int& level);
+
+private:
+    std::vector<double> cursors(const std::vector<double>& main, const FirSetting& setting) const;
+
+    const LinkPulses& pulses_;
+    long sample_;
+    std::array<double, 3> threshold_;
+    unsigned msel_ = ~0u, lsel_ = ~0u;
+    long first_ = 0;
+    std::vector<double> msb_, lsb_;
+    std::vector<int> sent_;
+    std::size_t decided_ = 0;
+};
+
+}  // namespace lufrel

@@ -1,0 +1,435 @@
+// ==============================================================================
+// link.cpp
+// Far-end link by pulse superposition, FIR choice and error rate
+// ==============================================================================
+#include "lufrel/link.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+#include "lufrel/prbs.hpp"
+#include "lufrel/waveform.hpp"
+
+namespace lufrel {
+
+namespace {
+
+constexpr long kUi = kSamplesPerUi;
+
+std::string lower(std::string text) {
+    for (auto& c : text)
+        c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+bool whole_number(const std::string& text, int& value) {
+    if (text.empty())
+        return false;
+    std::size_t used = 0;
+    try {
+        value = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        return false;
+    }
+    return used == text.size();
+}
+
+// Header words: group, end and setting.
+void read_header(const std::string& line, Pulse& pulse) {
+    std::string text = lower(line);
+    const std::string where = pulse.path + " line 1";
+
+    // setting as a bracket, minus signs allowed
+    const auto open = text.find('['), close = text.find(']');
+    bool found = false;
+    if (open != std::string::npos && close != std::string::npos && close > open) {
+        std::istringstream taps(text.substr(open + 1, close - open - 1));
+        double pre = 0, main = 0, post = 0;
+        std::string extra;
+        if (!(taps >> pre >> main >> post) || (taps >> extra))
+            throw std::runtime_error(where + ": tap setting in brackets needs three numbers");
+        pulse.setting = {int(std::lround(std::fabs(pre))), int(std::lround(std::fabs(post)))};
+        if (std::lround(std::fabs(pre) + std::fabs(main) + std::fabs(post)) != kTwentieths)
+            throw std::runtime_error(where + ": tap setting in brackets must add up to 20 twentieths");
+        found = true;
+        text.erase(open, close - open + 1);
+    }
+
+    for (char& c : text)
+        if (c == '=' || c == ',' || c == ':' || c == '#' || c == ';')
+            c = ' ';
+    std::istringstream words(text);
+    std::vector<std::string> word;
+    for (std::string w; words >> w;)
+        word.push_back(w);
+    bool has_pre = false, has_post = false;
+    for (std::size_t i = 0; i < word.size(); ++i) {
+        if (word[i] == "msb" || word[i] == "lsb")
+            pulse.group = word[i];
+        else if (word[i] == "near" || word[i] == "far")
+            pulse.end = word[i];
+        else if ((word[i] == "pre" || word[i] == "post") && i + 1 < word.size()) {
+            int value = 0;
+            if (!whole_number(word[i + 1], value))
+                continue;
+            (word[i] == "pre" ? pulse.setting.pre : pulse.setting.post) = std::abs(value);
+            (word[i] == "pre" ? has_pre : has_post) = true;
+        }
+    }
+    if (pulse.group.empty())
+        throw std::runtime_error(where + ": header names no group (msb or lsb)");
+    if (pulse.end.empty())
+        throw std::runtime_error(where + ": header names no end (near or far)");
+    if (!found && !(has_pre && has_post))
+        throw std::runtime_error(where + ": header gives no tap setting ('pre P post Q' or [P M Q])");
+    if (pulse.setting.pre < 0 || pulse.setting.post < 0 || pulse.setting.main() <= 0)
+        throw std::runtime_error(where + ": tap setting leaves no main cursor");
+}
+
+// Effective sample of a group pulse, zero outside its record.
+double at(const std::vector<double>& g, long index) {
+    return (index >= 0 && index < long(g.size())) ? g[std::size_t(index)] : 0.0;
+}
+
+long ceil_div(long a, long b) {
+    long q = a / b;
+    if ((a % b != 0) && ((a < 0) == (b < 0)))
+        ++q;
+    return q;
+}
+
+// Cursor d of a group at a sample, index i of a FIR pulse at time (i - 64).
+std::vector<double> group_cursors(const std::vector<double>& g, long sample, long first) {
+    std::vector<double> cursors;
+    for (long d = first;; ++d) {
+        const long index = sample + kUi * d + kUi;
+        if (index >= long(g.size()))
+            break;
+        cursors.push_back(at(g, index));
+    }
+    return cursors;
+}
+
+long first_cursor(long sample) { return ceil_div(-sample - kUi, kUi); }
+
+double log_add(double a, double b) {
+    if (a == -std::numeric_limits<double>::infinity())
+        return b;
+    if (b == -std::numeric_limits<double>::infinity())
+        return a;
+    const double high = std::max(a, b), low = std::min(a, b);
+    return high + std::log1p(std::exp(low - high));
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Pulse files
+// ------------------------------------------------------------------------------
+
+Pulse read_pulse(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open pulse file " + path);
+    Pulse pulse;
+    pulse.path = path;
+    std::string line;
+    if (!std::getline(in, line))
+        throw std::runtime_error(path + ": empty pulse file");
+    read_header(line, pulse);
+
+    std::vector<double> time, value;
+    std::size_t line_number = 1;
+    while (std::getline(in, line)) {
+        ++line_number;
+        const auto start = line.find_first_not_of(" \t\r");
+        if (start == std::string::npos || line[start] == '#')
+            continue;
+        std::istringstream fields(line);
+        double t = 0.0, v = 0.0;
+        std::string extra;
+        if (!(fields >> t >> v) || (fields >> extra) || !std::isfinite(t) || !std::isfinite(v))
+            throw std::runtime_error(path + " line " + std::to_string(line_number) +
+                                     ": expected two numbers, time (s) and voltage (V)");
+        if (!time.empty() && !(t > time.back()))
+            throw std::runtime_error(path + " line " + std::to_string(line_number) + ": time does not increase");
+        time.push_back(t);
+        value.push_back(v);
+    }
+    if (time.size() < 2)
+        throw std::runtime_error(path + ": pulse file holds fewer than two samples");
+
+    const double step = kUnitInterval / kSamplesPerUi;
+    for (std::size_t i = 1; i < time.size(); ++i)
+        if (std::fabs(time[i] - time[i - 1] - step) > 0.01 * step)
+            throw std::runtime_error(path + ": sample " + std::to_string(i) + " is not UI/64 after the one before");
+    if (std::fabs(time.front()) > 0.01 * step)
+        throw std::runtime_error(path + ": first sample is not at time 0");
+    const double length_ui = (time.back() - time.front()) / kUnitInterval;
+    if (length_ui < kPulseMinimumUi - 0.01)
+        throw std::runtime_error(path + ": pulse is " + std::to_string(length_ui) + " UI long, fewer than 110");
+
+    // A first sample a rounding error after zero starts the grid.
+    const double shift = time.front();
+    for (auto& t : time)
+        t -= shift;
+    std::size_t count = std::size_t(std::floor(time.back() / step + 1e-6)) + 1;
+    while (count > 1 && double(count - 1) * step > time.back())
+        --count;
+    pulse.samples = resample(time, value, 0.0, step, count);
+    return pulse;
+}
+
+// Every phase of the UI is a tridiagonal system in the main response y:
+// main y[m] - pre y[m+1] - post y[m-1] = x[m], zero beyond the record.
+std::vector<double> main_response(const Pulse& pulse) {
+    const double pre  = double(pulse.setting.pre) / kTwentieths;
+    const double post = double(pulse.setting.post) / kTwentieths;
+    const double main = double(pulse.setting.main()) / kTwentieths;
+    const auto& x     = pulse.samples;
+    std::vector<double> y(x.size(), 0.0);
+
+    for (long phase = 0; phase < kUi; ++phase) {
+        std::vector<std::size_t> index;
+        for (std::size_t i = std::size_t(phase); i < x.size(); i += std::size_t(kUi))
+            index.push_back(i);
+        const std::size_t n = index.size();
+        if (n == 0)
+            continue;
+        std::vector<double> c(n, 0.0), d(n, 0.0);
+        for (std::size_t m = 0; m < n; ++m) {
+            const double pivot = main - (m > 0 ? -post * c[m - 1] : 0.0);
+            if (std::fabs(pivot) < 1e-9)
+                throw std::runtime_error(pulse.path + ": tap setting cannot be removed from the pulse");
+            c[m] = -pre / pivot;
+            d[m] = (x[index[m]] - (m > 0 ? -post * d[m - 1] : 0.0)) / pivot;
+        }
+        for (std::size_t m = n; m-- > 0;) {
+            const double next = m + 1 < n ? y[index[m + 1]] : 0.0;
+            y[index[m]]       = d[m] - c[m] * next;
+        }
+    }
+    return y;
+}
+
+// ------------------------------------------------------------------------------
+// Superposition
+// ------------------------------------------------------------------------------
+
+std::vector<double> fir_pulse(const std::vector<double>& main, const FirSetting& setting) {
+    const double pre = double(setting.pre) / kTwentieths, post = double(setting.post) / kTwentieths;
+    const double cursor = double(setting.main()) / kTwentieths;
+    std::vector<double> g(main.size() + 2 * std::size_t(kUi), 0.0);
+    for (std::size_t i = 0; i < g.size(); ++i) {
+        const long t = long(i) - kUi;
+        g[i]         = cursor * at(main, t) - pre * at(main, t + kUi) - post * at(main, t - kUi);
+    }
+    return g;
+}
+
+std::vector<double> far_end_wave(const LinkPulses& pulses, const FirSetting& msb, const FirSetting& lsb,
+                                 const std::vector<Symbol>& symbols, std::size_t samples) {
+    if (symbols.empty())
+        throw std::invalid_argument("no symbol to send");
+    const auto g_msb  = fir_pulse(pulses.msb, msb);
+    const auto g_lsb  = fir_pulse(pulses.lsb, lsb);
+    const long length = long(std::max(g_msb.size(), g_lsb.size()));
+    const long count  = long(symbols.size());
+    const long cycle  = count % 8 == 0 ? 8 : 1;
+
+    const auto level = [&](long k) {
+        if (k < 0)
+            return 0;
+        if (k < count)
+            return symbols[std::size_t(k)].level;
+        return symbols[std::size_t(count - cycle + (k - count) % cycle)].level;
+    };
+
+    std::vector<double> wave(samples, 0.0);
+    const long first = -(length / kUi) - 2;
+    const long last  = long(samples) / kUi + 2;
+    for (long k = first; k <= last; ++k) {
+        const int l       = level(k);
+        const double a_m  = double(l >> 1) - 0.5;
+        const double a_l  = double(l & 1) - 0.5;
+        const long origin = kUi * k - kUi;
+        const long start  = std::max(0L, origin);
+        const long stop   = std::min(long(samples), origin + length);
+        for (long n = start; n < stop; ++n)
+            wave[std::size_t(n)] += a_m * at(g_msb, n - origin) + a_l * at(g_lsb, n - origin);
+    }
+    return wave;
+}
+
+// ------------------------------------------------------------------------------
+// Lane eye and FIR choice
+// ------------------------------------------------------------------------------
+
+ModelEye lane_eye(const LinkPulses& pulses, const FirSetting& setting, const std::vector<Symbol>& symbols,
+                  const LaneConvention& lane) {
+    const auto levels = levels_of(symbols);
+    const auto wave   = far_end_wave(pulses, setting, setting, symbols, lane.samples);
+    ModelEye result;
+    result.setting   = setting;
+    result.alignment = align_levels(wave, kSamplesPerUi, levels, lane.skip,
+                                    std::lround(lane.max_latency_ui * kSamplesPerUi), lane.min_symbols);
+    if (result.alignment.span.count() < lane.min_symbols)
+        throw std::runtime_error("only " + std::to_string(result.alignment.span.count()) +
+                                 " symbols fall inside the model's record at the latency found");
+    const SampledWave sampled{wave, kSamplesPerUi, result.alignment.offset};
+    result.eye       = measure_eye(sampled, levels, result.alignment.span);
+    result.decisions = slice_and_compare(sampled, result.eye.phase, symbols, result.alignment.span);
+    return result;
+}
+
+FirChoice choose_fir(const LinkPulses& pulses, const std::vector<Symbol>& symbols, const LaneConvention& lane) {
+    FirChoice choice;
+    const double tie = 1e-6;
+    for (const auto& setting : fir_settings()) {
+        choice.tried.push_back(lane_eye(pulses, setting, symbols, lane));
+        const auto& eye = choice.tried.back().eye;
+        const auto& best = choice.best.eye;
+        if (choice.tried.size() == 1 || eye.height_min > best.height_min + tie ||
+            (eye.height_min > best.height_min - tie && eye.width_min_ui > best.width_min_ui))
+            choice.best = choice.tried.back();
+    }
+    return choice;
+}
+
+// ------------------------------------------------------------------------------
+// Error rate
+// ------------------------------------------------------------------------------
+
+double log10_tail(double x) {
+    if (x < 30.0)
+        return std::log10(0.5 * std::erfc(x / std::sqrt(2.0)));
+    // asymptotic series, relative error below 1e-6 here
+    const double ln = -0.5 * x * x - std::log(x * std::sqrt(2.0 * M_PI)) + std::log1p(-1.0 / (x * x) + 3.0 / std::pow(x, 4));
+    return ln / std::log(10.0);
+}
+
+ErrorRate estimate_error_rate(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+                              double jitter_rms) {
+    if (!(noise_rms > 0.0) || !(jitter_rms >= 0.0))
+        throw std::invalid_argument("noise must be positive and jitter not negative");
+    Prbs prbs(15);
+    const auto symbols = prbs_symbols(prbs, prbs.period());
+    const long period  = long(symbols.size());
+    const auto g_msb   = fir_pulse(pulses.msb, setting);
+    const auto g_lsb   = fir_pulse(pulses.lsb, setting);
+    const double dt    = kUnitInterval / kSamplesPerUi;
+
+    // value and slope of every symbol of the periodic stream
+    std::vector<double> value(static_cast<std::size_t>(period), 0.0), slope(static_cast<std::size_t>(period), 0.0);
+    for (int shift = -1; shift <= 1; ++shift) {
+        const long at_sample = sample + shift;
+        const long first     = first_cursor(at_sample);
+        const auto c_msb     = group_cursors(g_msb, at_sample, first);
+        const auto c_lsb     = group_cursors(g_lsb, at_sample, first);
+        for (long k = 0; k < period; ++k) {
+            double v = 0.0;
+            for (std::size_t i = 0; i < std::max(c_msb.size(), c_lsb.size()); ++i) {
+                const long j     = (((k - first - long(i)) % period) + period) % period;
+                const int level  = symbols[std::size_t(j)].level;
+                v += (double(level >> 1) - 0.5) * (i < c_msb.size() ? c_msb[i] : 0.0) +
+                     (double(level & 1) - 0.5) * (i < c_lsb.size() ? c_lsb[i] : 0.0);
+            }
+            if (shift == 0)
+                value[std::size_t(k)] = v;
+            else
+                slope[std::size_t(k)] += double(shift) * v / (2.0 * dt);
+        }
+    }
+
+    // slicer midway between the level means
+    ErrorRate rate;
+    rate.noise_rms  = noise_rms;
+    rate.jitter_rms = jitter_rms;
+    rate.symbols    = std::size_t(period);
+    std::array<double, 4> mean{};
+    std::array<long, 4> count{};
+    for (long k = 0; k < period; ++k) {
+        mean[std::size_t(symbols[std::size_t(k)].level)] += value[std::size_t(k)];
+        ++count[std::size_t(symbols[std::size_t(k)].level)];
+    }
+    for (std::size_t l = 0; l < 4; ++l)
+        mean[l] /= double(count[l]);
+    for (std::size_t e = 0; e < 3; ++e)
+        rate.threshold[e] = 0.5 * (mean[e] + mean[e + 1]);
+
+    // Gray mapping makes each slip to a neighbouring level one bit error.
+    double log_errors = -std::numeric_limits<double>::infinity();
+    rate.worst_margin = std::numeric_limits<double>::infinity();
+    const double ln10 = std::log(10.0);
+    for (long k = 0; k < period; ++k) {
+        const int level    = symbols[std::size_t(k)].level;
+        const double v     = value[std::size_t(k)];
+        const double s     = slope[std::size_t(k)] * jitter_rms;
+        const double sigma = std::sqrt(noise_rms * noise_rms + s * s);
+        if (level > 0) {
+            const double margin = v - rate.threshold[std::size_t(level - 1)];
+            rate.worst_margin   = std::min(rate.worst_margin, margin);
+            log_errors          = log_add(log_errors, log10_tail(margin / sigma) * ln10);
+        }
+        if (level < 3) {
+            const double margin = rate.threshold[std::size_t(level)] - v;
+            rate.worst_margin   = std::min(rate.worst_margin, margin);
+            log_errors          = log_add(log_errors, log10_tail(margin / sigma) * ln10);
+        }
+    }
+    rate.log10_ber = (log_errors - std::log(2.0 * double(period))) / ln10;
+    return rate;
+}
+
+// ------------------------------------------------------------------------------
+// Slicer of the far-end stream
+// ------------------------------------------------------------------------------
+
+FarEndSlicer::FarEndSlicer(const LinkPulses& pulses, long sample, const std::array<double, 3>& threshold)
+    : pulses_(pulses), sample_(sample), threshold_(threshold), first_(first_cursor(sample)) {}
+
+std::vector<double> FarEndSlicer::cursors(const std::vector<double>& main, const FirSetting& setting) const {
+    return group_cursors(fir_pulse(main, setting), sample_, first_);
+}
+
+void FarEndSlicer::set_selects(unsigned msel, unsigned lsel) {
+    if (msel == msel_ && lsel == lsel_)
+        return;
+    msel_ = msel;
+    lsel_ = lsel;
+    msb_  = cursors(pulses_.msb, setting_of(msel));
+    lsb_  = cursors(pulses_.lsb, setting_of(lsel));
+}
+
+void FarEndSlicer::push(int level) {
+    if (level < 0 || level > 3)
+        throw std::invalid_argument("PAM4 level " + std::to_string(level) + " is outside 0 to 3");
+    sent_.push_back(level);
+}
+
+bool FarEndSlicer::pop(int& level) {
+    if (msb_.empty())
+        throw std::logic_error("slicer has no selects yet");
+    const long k = long(decided_);
+    if (k - first_ >= long(sent_.size()))
+        return false;
+    double v = 0.0;
+    for (std::size_t i = 0; i < std::max(msb_.size(), lsb_.size()); ++i) {
+        const long j  = k - first_ - long(i);
+        const int l   = j >= 0 ? sent_[std::size_t(j)] : 0;
+        v += (double(l >> 1) - 0.5) * (i < msb_.size() ? msb_[i] : 0.0) +
+             (double(l & 1) - 0.5) * (i < lsb_.size() ? lsb_[i] : 0.0);
+    }
+    level = 0;
+    for (double threshold : threshold_)
+        level += v > threshold ? 1 : 0;
+    ++decided_;
+    return true;
+}
+
+}  // namespace lufrel

@@ -1,0 +1,238 @@
+// ==============================================================================
+// test_link.cpp
+// Segments, pulses, superposition, FIR choice and error rate
+// ==============================================================================
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "lufrel/link.hpp"
+#include "lufrel/prbs.hpp"
+#include "lufrel/segments.hpp"
+#include "lufrel/symbols.hpp"
+
+namespace {
+
+constexpr int kUi         = lufrel::kSamplesPerUi;
+constexpr std::size_t kPulseSamples = 110 * kUi + 1;
+constexpr double kDt      = lufrel::kUnitInterval / kUi;
+
+// One-UI rectangle after a delay, with no ISI.
+std::vector<double> rectangle(double amplitude, int delay) {
+    std::vector<double> h(kPulseSamples, 0.0);
+    for (int n = delay; n < delay + kUi; ++n)
+        h[std::size_t(n)] = amplitude;
+    return h;
+}
+
+// First-order low-pass answer to a one-UI rectangle, sampled exactly.
+double step(double t, double tau) { return t > 0.0 ? 1.0 - std::exp(-t / tau) : 0.0; }
+
+std::vector<double> first_order(double amplitude, int delay, double tau) {
+    std::vector<double> h(kPulseSamples, 0.0);
+    for (std::size_t n = 0; n < h.size(); ++n) {
+        const double t = (double(n) - delay) * kDt;
+        h[n]           = amplitude * (step(t, tau) - step(t - lufrel::kUnitInterval, tau));
+    }
+    return h;
+}
+
+bool pulse_rejected(const std::string& path, const std::string& words) {
+    try {
+        lufrel::read_pulse(path);
+    } catch (const std::runtime_error& problem) {
+        if (std::string(problem.what()).find(words) != std::string::npos)
+            return true;
+        std::cerr << "message lacks '" << words << "': " << problem.what() << '\n';
+        return false;
+    }
+    std::cerr << path << " was accepted\n";
+    return false;
+}
+
+void write_pulse(const std::string& path, const std::string& header, const std::vector<double>& samples,
+                 double step_scale = 1.0) {
+    std::ofstream out(path);
+    out << header << '\n';
+    for (std::size_t n = 0; n < samples.size(); ++n) {
+        char line[64];
+        std::snprintf(line, sizeof line, "%.12e %.12e\n", double(n) * kDt * step_scale, samples[n]);
+        out << line;
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 3) {
+        std::cerr << "usage: test_link MEASURE SCRATCH\n";
+        return 2;
+    }
+    const std::string measure = argv[1], scratch = argv[2];
+
+    // ------------------------------------------------------------------------
+    // Segments
+    // ------------------------------------------------------------------------
+    const auto settings = lufrel::fir_settings();
+    CHECK(settings.size() == 66);
+    bool round_trip = true;
+    for (const auto& setting : settings)
+        round_trip = round_trip && lufrel::setting_of(lufrel::selects_of(setting)) == setting;
+    CHECK(round_trip);
+    CHECK(lufrel::selects_of({3, 3}) == 0x99u);
+    CHECK(lufrel::selects_of({0, 0}) == 0u);
+    CHECK(lufrel::setting_of(0x2u).post == 1 && lufrel::setting_of(0x2u).pre == 0);
+    CHECK(lufrel::setting_of(0x1000u).pre == 6);
+    bool both = false;
+    try {
+        lufrel::setting_of(0x3u << 4);
+    } catch (const std::invalid_argument&) {
+        both = true;
+    }
+    CHECK(both);
+
+    // ------------------------------------------------------------------------
+    // FIR pulse: pre one UI early, post one UI late, both inverted
+    // ------------------------------------------------------------------------
+    std::vector<double> impulse(kPulseSamples, 0.0);
+    impulse[640] = 1.0;
+    const auto g = lufrel::fir_pulse(impulse, {3, 5});
+    CHECK(check::near(g[640 + kUi], 12.0 / 20, 1e-12));
+    CHECK(check::near(g[640], -3.0 / 20, 1e-12));
+    CHECK(check::near(g[640 + 2 * kUi], -5.0 / 20, 1e-12));
+
+    // a pulse taken at [3 14 3] gives back its main response
+    const auto main_shape = first_order(0.2, 5 * kUi, 30e-12);
+    const auto taken      = lufrel::fir_pulse(main_shape, {3, 3});
+    lufrel::Pulse pulse;
+    pulse.setting = {3, 3};
+    pulse.samples.assign(taken.begin() + kUi, taken.begin() + kUi + long(kPulseSamples));
+    const auto recovered = lufrel::main_response(pulse);
+    double worst = 0.0;
+    for (std::size_t n = 0; n < 100 * kUi; ++n)
+        worst = std::max(worst, std::fabs(recovered[n] - main_shape[n]));
+    CHECK(worst < 1e-9);
+
+    // ------------------------------------------------------------------------
+    // Ideal channel: levels a third of the MSB pulse apart, no ISI
+    // ------------------------------------------------------------------------
+    lufrel::Prbs prbs(7, 127);
+    const auto symbols = lufrel::prbs_symbols(prbs, 168);
+    const lufrel::LaneConvention lane;
+    const lufrel::LinkPulses ideal{rectangle(0.2, 10 * kUi), rectangle(0.1, 10 * kUi)};
+    const auto flat = lufrel::lane_eye(ideal, {0, 0}, symbols, lane);
+    CHECK(check::near(flat.eye.height_min, 0.1, 1e-9));
+    CHECK(flat.decisions.bit_errors == 0);
+    CHECK(check::near(flat.decisions.threshold[0], -0.1, 1e-9));
+    CHECK(check::near(flat.decisions.threshold[2], 0.1, 1e-9));
+    const auto ideal_choice = lufrel::choose_fir(ideal, symbols, lane);
+    CHECK(ideal_choice.tried.size() == 66);
+    CHECK(ideal_choice.best.setting == (lufrel::FirSetting{0, 0}));
+
+    // Error rate on the ideal channel: half the spacing from each threshold,
+    // two tails on inner levels and one on outer, 1.5 a symbol, two bits each.
+    const auto rate = lufrel::estimate_error_rate(ideal, {0, 0}, flat.sample(), 10e-3, 1e-12);
+    CHECK(check::near(rate.log10_ber, std::log10(0.75 * 0.5 * std::erfc(5.0 / std::sqrt(2.0))), 1e-3));
+    CHECK(check::near(rate.worst_margin, 0.05, 1e-9));
+    CHECK(rate.symbols == 32767);
+    CHECK(check::near(lufrel::log10_tail(40.0), -349.4362, 1e-3));
+    CHECK(check::near(lufrel::log10_tail(30.0 - 1e-9), lufrel::log10_tail(30.0 + 1e-9), 1e-5));
+
+    // ------------------------------------------------------------------------
+    // First-order channel against an independent run through the lane's tool
+    // ------------------------------------------------------------------------
+    const double tau = 40e-12;
+    const lufrel::LinkPulses channel{first_order(0.2, 7 * kUi, tau), first_order(0.1, 7 * kUi, tau)};
+    const lufrel::FirSetting fir{2, 4};
+    const auto model = lufrel::lane_eye(channel, fir, symbols, lane);
+
+    // Exact integration of the FIR's PAM4 drive, level 0 before the stream and
+    // the last eight symbols held after it.
+    const auto value = [&](long k) {
+        const auto level = [&](long j) {
+            if (j < 0)
+                return 0;
+            if (j >= long(symbols.size()))
+                j = long(symbols.size()) - 8 + (j - long(symbols.size())) % 8;
+            return symbols[std::size_t(j)].level;
+        };
+        const auto drive = [&](long j) { return 0.2 * ((level(j) >> 1) - 0.5) + 0.1 * ((level(j) & 1) - 0.5); };
+        return (14.0 * drive(k) - 2.0 * drive(k + 1) - 4.0 * drive(k - 1)) / 20.0;
+    };
+    {
+        std::ofstream wave(scratch + "/far.txt");
+        wave << "time v(rx_p) v(rx_n) i(vip)\n";
+        double y           = value(-1);
+        const double decay = std::exp(-kDt / tau);
+        for (std::size_t n = 0; n < lane.samples; ++n) {
+            const long driven = long(n) - 7 * kUi;
+            char line[96];
+            std::snprintf(line, sizeof line, "%.15e %.12e %.12e -1e-3\n", double(n) * kDt, 0.5 * y, -0.5 * y);
+            wave << line;
+            const double x = value(driven >= 0 ? driven / kUi : -1 - (-driven - 1) / kUi);
+            y              = x + (y - x) * decay;
+        }
+        std::ofstream listing(scratch + "/symbols.txt");
+        lufrel::write_symbols(listing, symbols, 7, 127);
+    }
+    char ui[32];
+    std::snprintf(ui, sizeof ui, "%.12g", lufrel::kUnitInterval);
+    const auto run = check::run(measure + " --wave " + scratch + "/far.txt --symbols " + scratch +
+                                    "/symbols.txt --pos 'v(rx_p)' --neg 'v(rx_n)' --supply 'i(vip)' --vdd 0.7 --ui " + ui +
+                                    " --skip 12",
+                                scratch);
+    CHECK(run.status == 0);
+    const double lane_height = run.figure("eye_height_mv") * 1e-3;
+    CHECK(model.eye.height_min > 0.01);
+    CHECK(check::near(model.eye.height_min, lane_height, 0.01 * std::fabs(lane_height)));
+    CHECK(check::near(double(model.sample()) / kUi, run.figure("latency_ui"), 1.0 / kUi + 1e-9));
+
+    // the channel wants post-cursor, and jitter costs margin on its slopes
+    const auto choice = lufrel::choose_fir(channel, symbols, lane);
+    CHECK(choice.best.setting.post > 0);
+    CHECK(choice.best.eye.height_min > choice.tried.front().eye.height_min);
+    const auto still  = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 0.0);
+    const auto shaken = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 5e-12);
+    CHECK(shaken.log10_ber > still.log10_ber);
+
+    // streaming slicer gives back the symbols sent, in order
+    lufrel::FarEndSlicer slicer(channel, choice.best.sample(), choice.best.decisions.threshold);
+    slicer.set_selects(lufrel::selects_of(choice.best.setting), lufrel::selects_of(choice.best.setting));
+    std::size_t decided = 0, wrong = 0;
+    for (const auto& symbol : symbols) {
+        slicer.push(symbol.level);
+        for (int level = 0; slicer.pop(level); ++decided)
+            wrong += std::size_t(level != symbols[decided].level);
+    }
+    CHECK(decided > 150);
+    CHECK(wrong == 0);
+
+    // ------------------------------------------------------------------------
+    // Pulse files
+    // ------------------------------------------------------------------------
+    const auto far = first_order(0.2, 7 * kUi, tau);
+    write_pulse(scratch + "/good.txt", "# group msb setting [-3 14 -3] end far codes 32 32 32 32", taken);
+    const auto read = lufrel::read_pulse(scratch + "/good.txt");
+    CHECK(read.group == "msb" && read.end == "far" && read.setting == (lufrel::FirSetting{3, 3}));
+    write_pulse(scratch + "/words.txt", "# LSB far pre 0 post 0", far);
+    CHECK(lufrel::read_pulse(scratch + "/words.txt").setting == (lufrel::FirSetting{0, 0}));
+    write_pulse(scratch + "/no_group.txt", "# far pre 0 post 0", far);
+    CHECK(pulse_rejected(scratch + "/no_group.txt", "no group"));
+    write_pulse(scratch + "/no_setting.txt", "# msb far", far);
+    CHECK(pulse_rejected(scratch + "/no_setting.txt", "no tap setting"));
+    write_pulse(scratch + "/step.txt", "# msb far pre 0 post 0", far, 2.0);
+    CHECK(pulse_rejected(scratch + "/step.txt", "UI/64"));
+    write_pulse(scratch + "/short.txt", "# msb far pre 0 post 0", std::vector<double>(far.begin(), far.begin() + 100 * kUi));
+    CHECK(pulse_rejected(scratch + "/short.txt", "fewer than 110"));
+    {
+        std::ofstream garbled(scratch + "/garbled.txt");
+        garbled << "# msb far pre 0 post 0\n0 0.1\n5.2e-12 x\n";
+    }
+    CHECK(pulse_rejected(scratch + "/garbled.txt", "two numbers"));
+    CHECK(pulse_rejected(scratch + "/absent.txt", "cannot open"));
+    return check::finish("test_link");
+}
