@@ -1,0 +1,203 @@
+// ==============================================================================
+// lufrel_link.cpp
+// Calibration on the Verilated logic, FIR choice and far-end link
+// ==============================================================================
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "lufrel/analog.hpp"
+#include "lufrel/arguments.hpp"
+#include "lufrel/blocks.hpp"
+#include "lufrel/link.hpp"
+#include "lufrel/loop.hpp"
+#include "lufrel/prbs.hpp"
+#include "lufrel/symbols.hpp"
+
+namespace {
+
+const char* const kProgram = "lufrel-link";
+
+struct Figure {
+    std::string name;
+    double value;
+};
+
+struct Settings {
+    std::string blocks, pulse_msb, pulse_lsb, calibration;
+    lufrel::AnalogSettings analog;
+    bool offset_given  = false;
+    double limit_us    = 0.0;
+    double noise_v     = 0.0;
+    double jitter_s    = 0.0;
+    long loop_words    = 0;
+};
+
+void write_calibration(const std::string& path, const std::vector<Figure>& lines) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write calibration file " + path);
+    for (const auto& line : lines) {
+        char text[96];
+        std::snprintf(text, sizeof text, "%s = %.10g\n", line.name.c_str(), line.value);
+        out << text;
+    }
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write calibration file " + path);
+}
+
+std::vector<Figure> run(const Settings& settings) {
+    using namespace lufrel;
+    std::vector<Figure> figures, calibration;
+    const BlockTable blocks = read_blocks(settings.blocks);
+    AnalogSettings analog_settings = settings.analog;
+    if (!settings.offset_given)
+        analog_settings.cmp_offset_v = blocks.number("cmp_offset_v");
+    AnalogModel analog(blocks, analog_settings);
+
+    // pulses first, so that a bad file stops the run before the logic does
+    const bool link = !settings.pulse_msb.empty();
+    LinkPulses pulses;
+    if (link) {
+        const Pulse msb = read_pulse(settings.pulse_msb), lsb = read_pulse(settings.pulse_lsb);
+        if (msb.group != "msb" || lsb.group != "lsb")
+            throw std::runtime_error("pulse files must hold the msb and the lsb group, in that order");
+        if (msb.end != "far" || lsb.end != "far")
+            throw std::runtime_error("pulse files must be taken at the far end");
+        pulses = {main_response(msb), main_response(lsb)};
+    }
+
+    // calibration from reset
+    LogicLoop loop(analog);
+    loop.reset();
+    const long limit         = std::lround(settings.limit_us * 1e-6 / kWordPeriod);
+    const CalibrationRun cal = loop.calibrate(limit);
+    if (!cal.finished)
+        std::cerr << kProgram << ": the sequence neither finished nor stopped within " << settings.limit_us << " us\n";
+    const Codes& codes = cal.codes;
+    calibration        = {{"code_mpu", double(codes.mpu)}, {"code_mpd", double(codes.mpd)},
+                          {"code_lpu", double(codes.lpu)}, {"code_lpd", double(codes.lpd)},
+                          {"cmp_trim", double(cal.cmp_trim)}};
+    figures            = calibration;
+    figures.push_back({"cal_done", double(cal.done)});
+    figures.push_back({"cal_error", double(cal.error)});
+    figures.push_back({"cause", double(cal.cause)});
+    figures.push_back({"model_strobes", double(cal.strobes)});
+    if (cal.done && !cal.error)
+        figures.push_back({"model_cal_time_us", cal.time_us});
+
+    // sensed nodes at the codes found
+    figures.push_back({"model_residual_offset_mv", analog.residual_offset(cal.cmp_trim) * 1e3});
+    figures.push_back({"model_node_a_mv", (analog.node_a(codes.mpu) - analog.half()) * 1e3});
+    figures.push_back({"model_node_b_mv", (analog.node_b(codes.mpu, codes.mpd) - analog.half()) * 1e3});
+    figures.push_back({"model_trim_diff_mv", analog.trim_differential(codes) * 1e3});
+    figures.push_back({"model_null_code_mpu", double(analog.null_pull_up())});
+    figures.push_back({"model_null_code_mpd", double(analog.null_pull_down(codes.mpu))});
+    figures.push_back({"model_null_ratio", double(analog.null_ratio(codes.mpu, codes.mpd))});
+
+    // FIR on the lane's own symbols, then the error rate and the loop in mission
+    if (link) {
+        const LaneConvention lane;
+        Prbs prbs(7, lane.state);
+        const auto symbols    = prbs_symbols(prbs, lane.symbols);
+        const FirChoice fir   = choose_fir(pulses, symbols, lane);
+        const ModelEye& best  = fir.best;
+        const unsigned select = selects_of(best.setting);
+        const ErrorRate rate  = estimate_error_rate(pulses, best.setting, best.sample(), settings.noise_v, settings.jitter_s);
+        std::cerr << kProgram << ": error rate from " << rate.symbols << " PRBS15 symbols, Gaussian " << rate.noise_rms * 1e3
+                  << " mV rms noise and " << rate.jitter_rms * 1e12 << " ps rms jitter on each symbol's ISI\n";
+        calibration.push_back({"msel", double(select)});
+        calibration.push_back({"lsel", double(select)});
+        calibration.push_back({"fir_pre", double(best.setting.pre)});
+        calibration.push_back({"fir_post", double(best.setting.post)});
+        figures.push_back({"fir_pre", double(best.setting.pre)});
+        figures.push_back({"fir_post", double(best.setting.post)});
+        figures.push_back({"model_eye_height_mv", best.eye.height_min * 1e3});
+        figures.push_back({"model_eye_width_ui", best.eye.width_min_ui});
+        figures.push_back({"model_latency_ui", double(best.sample()) / kSamplesPerUi});
+        figures.push_back({"model_symbols_checked", double(best.decisions.symbols_checked)});
+        figures.push_back({"model_bit_errors", double(best.decisions.bit_errors)});
+        figures.push_back({"model_ber_log10", rate.log10_ber});
+        figures.push_back({"model_ber_margin_mv", rate.worst_margin * 1e3});
+
+        if (cal.done && !cal.error) {
+            FarEndSlicer slicer(pulses, best.sample(), best.decisions.threshold);
+            loop.write(kFirM, select);
+            loop.write(kFirL, select);
+            loop.attach(&slicer);
+            const PatternRun prbs7 = run_pattern(loop, kPatternPrbs7, settings.loop_words);
+            figures.push_back({"checker_locked", double(prbs7.locked)});
+            figures.push_back({"checker_errors", double(prbs7.errors)});
+            figures.push_back({"checker_words", double(settings.loop_words)});
+        }
+    }
+
+    calibration.push_back({"cal_done", double(cal.done)});
+    calibration.push_back({"cal_error", double(cal.error)});
+    calibration.push_back({"cause", double(cal.cause)});
+    if (cal.done && !cal.error)
+        calibration.push_back({"cal_time_us", cal.time_us});
+    if (!settings.calibration.empty())
+        write_calibration(settings.calibration, calibration);
+    return figures;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    lufrel::Arguments arguments;
+    arguments.option("blocks", "block table of the corner");
+    arguments.option("pulse-msb", "far-end pulse file of the MSB group", "");
+    arguments.option("pulse-lsb", "far-end pulse file of the LSB group", "");
+    arguments.option("calibration", "calibration file to write", "");
+    arguments.option("cmp-offset-v", "comparator offset at trim 64 in place of the table's (V)", "");
+    arguments.option("comparator-fault", "none, stuck_low, stuck_high, equal_outputs or swapped_outputs", "none");
+    arguments.option("reference-fault", "none, open or shorted", "none");
+    arguments.option("settle-tau", "time constant of every sensed node (s)", "20e-9");
+    arguments.option("limit-us", "longest sequence simulated (us)", "200");
+    arguments.option("noise-mv", "rms noise of the error-rate estimate (mV)", "1");
+    arguments.option("jitter-ps", "rms jitter of the error-rate estimate (ps)", "1");
+    arguments.option("loop-words", "clk_word cycles of PRBS7 fed back to the checker", "2048");
+
+    Settings settings;
+    try {
+        arguments.parse(argc, argv);
+        settings.blocks      = arguments.text("blocks");
+        settings.pulse_msb   = arguments.text("pulse-msb");
+        settings.pulse_lsb   = arguments.text("pulse-lsb");
+        settings.calibration = arguments.text("calibration");
+        if (settings.pulse_msb.empty() != settings.pulse_lsb.empty())
+            throw lufrel::UsageError("--pulse-msb and --pulse-lsb go together");
+        settings.offset_given = !arguments.text("cmp-offset-v").empty();
+        if (settings.offset_given)
+            settings.analog.cmp_offset_v = arguments.number("cmp-offset-v");
+        settings.analog.comparator   = lufrel::comparator_fault_named(arguments.text("comparator-fault"));
+        settings.analog.reference    = lufrel::reference_fault_named(arguments.text("reference-fault"));
+        settings.analog.settle_tau_s = arguments.number("settle-tau");
+        settings.limit_us            = arguments.number("limit-us");
+        settings.noise_v             = arguments.number("noise-mv") * 1e-3;
+        settings.jitter_s            = arguments.number("jitter-ps") * 1e-12;
+        settings.loop_words          = arguments.integer("loop-words");
+        if (!(settings.limit_us > 0.0) || !(settings.noise_v > 0.0) || settings.jitter_s < 0.0 || settings.loop_words < 1)
+            throw lufrel::UsageError("--limit-us, --noise-mv and --loop-words must be positive, --jitter-ps not negative");
+    } catch (const std::exception& problem) {
+        std::cerr << kProgram << ": " << problem.what() << '\n' << arguments.usage(kProgram);
+        return 2;
+    }
+
+    std::vector<Figure> figures;
+    try {
+        figures = run(settings);
+    } catch (const std::exception& problem) {
+        std::cerr << kProgram << ": " << problem.what() << '\n';
+        return 1;
+    }
+    for (const auto& figure : figures)
+        std::printf("%s = %.6g\n", figure.name.c_str(), figure.value);
+    return 0;
+}
