@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# logic.sh
+# Logic bench around the link model, with the reset test
+# ==============================================================================
+set -euo pipefail
+
+root=$(pwd)
+bin=${LUFREL_BIN:-$root/build/bin}
+work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+tables=${LOGIC_TABLES:-$root/tests/cases/model}
+pulse_msb=${LOGIC_PULSE_MSB:-$tables/pulse_msb_far.txt}
+pulse_lsb=${LOGIC_PULSE_LSB:-$tables/pulse_lsb_far.txt}
+reset_test=$root/tests/logic/reset_test.sh
+
+fail() { echo "logic: $*" >&2; exit 1; }
+[ -x "$bin/lufrel-logic-bench" ] || fail "$bin/lufrel-logic-bench is missing; run 'make build' first"
+[ -f "$reset_test" ] || fail "$reset_test is missing, so the reset test cannot run"
+for file in "$tables"/blocks_tt.txt "$tables"/blocks_ss.txt "$tables"/blocks_ff.txt "$pulse_msb" "$pulse_lsb"; do
+    [ -f "$file" ] || fail "$file is missing"
+done
+
+# ------------------------------------------------------------------------------
+# Reset test in Icarus
+# ------------------------------------------------------------------------------
+
+mkdir -p "$work/reset"
+SIGNOFF_DIR=$work/reset bash "$reset_test" > "$work/reset.log" 2>&1 \
+    || fail "the reset test failed; see $work/reset.log"
+unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$work/reset.log" || true)
+[ "$(printf '%s\n' "$unknowns" | grep -c .)" = 1 ] \
+    || fail "the reset test printed no single 'reset_unknowns = N' line; see $work/reset.log"
+
+# ------------------------------------------------------------------------------
+# Cases around the model
+# ------------------------------------------------------------------------------
+# Calibration at tt, ss and ff with comparator offsets, comparator and
+# reference faults, and the PRBS patterns fed back through the far end.
+
+TIMEFORMAT=%U
+{ time "$bin/lufrel-logic-bench" --tables "$tables" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
+    > "$work/cases.log" 2> "$work/cases.err"; } 2> "$work/cpu.txt" \
+    || fail "the logic cases did not run; see $work/cases.err"
+grep -q '^failures = [0-9]*$' "$work/cases.log" || fail "the logic cases printed no failure count; see $work/cases.log"
+
+cat "$work/cases.log"
+echo "$unknowns"
+synthetic=0
+for file in "$tables"/blocks_tt.txt "$tables"/blocks_ss.txt "$tables"/blocks_ff.txt "$pulse_msb" "$pulse_lsb"; do
+    head -n 1 "$file" | grep -q 'not a simulation' && synthetic=1
+done
+echo "synthetic_tables = $synthetic"
+echo "cpu_s = $(cat "$work/cpu.txt")"
