@@ -79,6 +79,13 @@ void read_header(const std::string& line, Pulse& pulse) {
                 continue;
             (word[i] == "pre" ? pulse.setting.pre : pulse.setting.post) = std::abs(value);
             (word[i] == "pre" ? has_pre : has_post) = true;
+        } else if (word[i] == "codes") {
+            pulse.codes.clear();
+            int value = 0;
+            for (std::size_t j = i + 1; j < word.size() && j <= i + 4 && whole_number(word[j], value); ++j)
+                pulse.codes.push_back(value);
+            if (pulse.codes.size() != 4)
+                throw std::runtime_error(where + ": 'codes' must be followed by the four trim codes");
         }
     }
     if (pulse.group.empty())

@@ -218,8 +218,11 @@ int main(int argc, char** argv) {
     write_pulse(scratch + "/good.txt", "# group msb setting [-3 14 -3] end far codes 32 32 32 32", taken);
     const auto read = lufrel::read_pulse(scratch + "/good.txt");
     CHECK(read.group == "msb" && read.end == "far" && read.setting == (lufrel::FirSetting{3, 3}));
+    CHECK(read.codes == (std::vector<int>{32, 32, 32, 32}));
     write_pulse(scratch + "/words.txt", "# LSB far pre 0 post 0", far);
     CHECK(lufrel::read_pulse(scratch + "/words.txt").setting == (lufrel::FirSetting{0, 0}));
+    write_pulse(scratch + "/few_codes.txt", "# msb far pre 0 post 0 codes 32 32", far);
+    CHECK(pulse_rejected(scratch + "/few_codes.txt", "four trim codes"));
     write_pulse(scratch + "/no_group.txt", "# far pre 0 post 0", far);
     CHECK(pulse_rejected(scratch + "/no_group.txt", "no group"));
     write_pulse(scratch + "/no_setting.txt", "# msb far", far);

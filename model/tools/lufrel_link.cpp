@@ -35,6 +35,7 @@ struct Settings {
     double noise_v     = 0.0;
     double jitter_s    = 0.0;
     long loop_words    = 0;
+    lufrel::LaneConvention lane;
 };
 
 void write_calibration(const std::string& path, const std::vector<Figure>& lines) {
@@ -63,6 +64,7 @@ std::vector<Figure> run(const Settings& settings) {
     // pulses first, so that a bad file stops the run before the logic does
     const bool link = !settings.pulse_msb.empty();
     LinkPulses pulses;
+    std::vector<std::vector<int>> pulse_codes;
     if (link) {
         const Pulse msb = read_pulse(settings.pulse_msb), lsb = read_pulse(settings.pulse_lsb);
         if (msb.group != "msb" || lsb.group != "lsb")
@@ -70,6 +72,7 @@ std::vector<Figure> run(const Settings& settings) {
         if (msb.end != "far" || lsb.end != "far")
             throw std::runtime_error("pulse files must be taken at the far end");
         pulses = {main_response(msb), main_response(lsb)};
+        pulse_codes = {msb.codes, lsb.codes};
     }
 
     // calibration from reset
@@ -102,7 +105,14 @@ std::vector<Figure> run(const Settings& settings) {
 
     // FIR on the lane's own symbols, then the error rate and the loop in mission
     if (link) {
-        const LaneConvention lane;
+        // pulses taken at other codes than those found
+        const std::vector<int> found{codes.mpu, codes.mpd, codes.lpu, codes.lpd};
+        int differ = 0;
+        for (const auto& taken : pulse_codes)
+            differ += taken.empty() ? 1 : int(taken != found);
+        figures.push_back({"pulse_codes_differ", double(differ)});
+
+        const LaneConvention& lane = settings.lane;
         Prbs prbs(7, lane.state);
         const auto symbols    = prbs_symbols(prbs, lane.symbols);
         const FirChoice fir   = choose_fir(pulses, symbols, lane);
@@ -163,6 +173,9 @@ int main(int argc, char** argv) {
     arguments.option("noise-mv", "rms noise of the error-rate estimate (mV)", "1");
     arguments.option("jitter-ps", "rms jitter of the error-rate estimate (ps)", "1");
     arguments.option("loop-words", "clk_word cycles of PRBS7 fed back to the checker", "2048");
+    arguments.option("lane-symbols", "PRBS7 symbols of the lane bench", "168");
+    arguments.option("lane-skip", "symbols the lane bench never compares", "12");
+    arguments.option("lane-samples", "samples of the lane's record from its first launch, UI/64 apart", "11896");
 
     Settings settings;
     try {
@@ -183,6 +196,12 @@ int main(int argc, char** argv) {
         settings.noise_v             = arguments.number("noise-mv") * 1e-3;
         settings.jitter_s            = arguments.number("jitter-ps") * 1e-12;
         settings.loop_words          = arguments.integer("loop-words");
+        if (arguments.integer("lane-symbols") < 1 || arguments.integer("lane-skip") < 0 ||
+            arguments.integer("lane-samples") < 1)
+            throw lufrel::UsageError("--lane-symbols and --lane-samples must be positive, --lane-skip not negative");
+        settings.lane.symbols        = std::size_t(arguments.integer("lane-symbols"));
+        settings.lane.skip           = std::size_t(arguments.integer("lane-skip"));
+        settings.lane.samples        = std::size_t(arguments.integer("lane-samples"));
         if (!(settings.limit_us > 0.0) || !(settings.noise_v > 0.0) || settings.jitter_s < 0.0 || settings.loop_words < 1)
             throw lufrel::UsageError("--limit-us, --noise-mv and --loop-words must be positive, --jitter-ps not negative");
     } catch (const std::exception& problem) {

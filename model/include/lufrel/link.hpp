@@ -20,12 +20,14 @@ constexpr double kUnitInterval = 1.0 / 12e9;
 
 // A pulse file's first line names the group (msb or lsb), the end (near or
 // far) and the tap setting, as "pre P post Q" in twentieths or as a bracket
-// [P M Q]. Samples start at time 0, the launch of the isolated symbol.
+// [P M Q], and may give the four trim codes after the word codes. Samples
+// start at time 0, the launch of the isolated symbol.
 struct Pulse {
     std::string path;
     std::string group;
     std::string end;
     FirSetting setting;
+    std::vector<int> codes;
     std::vector<double> samples;
 };
 

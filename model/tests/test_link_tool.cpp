@@ -1,0 +1,72 @@
+// ==============================================================================
+// test_link_tool.cpp
+// Calibration file and figures of the link tool
+// ==============================================================================
+#include <map>
+#include <sstream>
+#include <string>
+
+#include "check.hpp"
+
+namespace {
+
+std::map<std::string, double> read_calibration(const std::string& path) {
+    std::map<std::string, double> values;
+    std::istringstream lines(check::slurp(path));
+    std::string name, equals;
+    double value = 0.0;
+    while (lines >> name >> equals >> value)
+        values[name] = value;
+    return values;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 4) {
+        std::cerr << "usage: test_link_tool LINK CASES SCRATCH\n";
+        return 2;
+    }
+    const std::string link = argv[1], cases = argv[2], scratch = argv[3];
+    const std::string tables = " --blocks " + cases + "/blocks_tt.txt";
+    const std::string pulses = " --pulse-msb " + cases + "/pulse_msb_far.txt --pulse-lsb " + cases + "/pulse_lsb_far.txt";
+
+    // nominal: codes, FIR and time in the calibration file
+    const auto nominal = check::run(link + tables + pulses + " --calibration " + scratch + "/nominal.txt", scratch);
+    CHECK(nominal.status == 0);
+    const auto file = read_calibration(scratch + "/nominal.txt");
+    const char* names[] = {"code_mpu", "code_mpd", "code_lpu", "code_lpd", "cmp_trim", "msel", "lsel",
+                           "fir_pre", "fir_post", "cal_done", "cal_error", "cause", "cal_time_us"};
+    for (const char* name : names)
+        CHECK(file.count(name) == 1);
+    CHECK(file.size() == 13);
+    CHECK(file.count("code_mpu") && file.at("code_mpu") == 32 && file.at("code_lpd") == 36);
+    CHECK(file.count("cal_done") && file.at("cal_done") == 1 && file.at("cal_error") == 0);
+    CHECK(nominal.figure("model_cal_time_us") > 1.0 && nominal.figure("model_cal_time_us") < 100.0);
+    CHECK(nominal.figure("checker_errors") == 0 && nominal.figure("checker_locked") == 1);
+    CHECK(nominal.figure("model_eye_height_mv") > 0.0);
+    CHECK(nominal.figure("model_ber_log10") < 0.0);
+    CHECK(nominal.figure("pulse_codes_differ") == 0);
+
+    // an offset on the comparator is trimmed out
+    const auto offset = check::run(link + tables + " --cmp-offset-v 0.042", scratch);
+    CHECK(offset.status == 0 && offset.figure("cmp_trim") == 36 && offset.figure("code_mpu") == 32);
+
+    // a sequence in error writes no time, and the tool still exits cleanly
+    const auto stuck = check::run(link + tables + " --comparator-fault stuck_low --calibration " + scratch + "/stuck.txt",
+                                  scratch);
+    CHECK(stuck.status == 0 && stuck.figure("cal_error") == 1 && stuck.figure("cause") == 1);
+    CHECK(stuck.figures.count("model_cal_time_us") == 0);
+    const auto stuck_file = read_calibration(scratch + "/stuck.txt");
+    CHECK(stuck_file.count("cal_time_us") == 0 && stuck_file.count("cal_error") == 1);
+
+    // missing or garbled inputs fail
+    CHECK(check::run(link + " --blocks " + scratch + "/absent.txt", scratch).status == 1);
+    CHECK(check::run(link + tables + " --pulse-msb " + cases + "/pulse_lsb_far.txt --pulse-lsb " + cases +
+                         "/pulse_lsb_far.txt", scratch).status == 1);
+    CHECK(check::run(link + tables + " --pulse-msb " + cases + "/blocks_tt.txt --pulse-lsb " + cases +
+                         "/pulse_lsb_far.txt", scratch).status == 1);
+    CHECK(check::run(link + tables + " --comparator-fault sideways", scratch).status == 2);
+    CHECK(check::run(link + tables + " --pulse-msb " + cases + "/pulse_msb_far.txt", scratch).status == 2);
+    return check::finish("test_link_tool");
+}
