@@ -9,8 +9,8 @@ root=$(pwd)
 bin=${LUFREL_BIN:-$root/build/bin}
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 tables=${LOGIC_TABLES:-$root/tests/cases/model}
-pulse_msb=${LOGIC_PULSE_MSB:-$tables/pulse_msb_far.txt}
-pulse_lsb=${LOGIC_PULSE_LSB:-$tables/pulse_lsb_far.txt}
+pulse_msb=${LOGIC_PULSE_MSB:-$tables/channel_pulse_msb_far.txt}
+pulse_lsb=${LOGIC_PULSE_LSB:-$tables/channel_pulse_lsb_far.txt}
 reset_test=$root/tests/logic/reset_test.sh
 
 fail() { echo "logic: $*" >&2; exit 1; }
@@ -47,7 +47,7 @@ cat "$work/cases.log"
 echo "$unknowns"
 synthetic=0
 for file in "$tables"/blocks_tt.txt "$tables"/blocks_ss.txt "$tables"/blocks_ff.txt "$pulse_msb" "$pulse_lsb"; do
-    head -n 1 "$file" | grep -q 'not a simulation' && synthetic=1
+    head -n 1 "$file" | grep -qE 'not a simulation|stand-in' && synthetic=1
 done
 echo "synthetic_tables = $synthetic"
 echo "cpu_s = $(cat "$work/cpu.txt")"

@@ -36,6 +36,8 @@ struct Settings {
     double jitter_s    = 0.0;
     long loop_words    = 0;
     lufrel::LaneConvention lane;
+    bool fir_fixed = false;
+    lufrel::FirSetting fir;
 };
 
 void write_calibration(const std::string& path, const std::vector<Figure>& lines) {
@@ -115,8 +117,8 @@ std::vector<Figure> run(const Settings& settings) {
         const LaneConvention& lane = settings.lane;
         Prbs prbs(7, lane.state);
         const auto symbols    = prbs_symbols(prbs, lane.symbols);
-        const FirChoice fir   = choose_fir(pulses, symbols, lane);
-        const ModelEye& best  = fir.best;
+        const ModelEye best   = settings.fir_fixed ? lane_eye(pulses, settings.fir, symbols, lane)
+                                                   : choose_fir(pulses, symbols, lane).best;
         const unsigned select = selects_of(best.setting);
         const ErrorRate rate  = estimate_error_rate(pulses, best.setting, best.sample(), settings.noise_v, settings.jitter_s);
         std::cerr << kProgram << ": error rate from " << rate.symbols << " PRBS15 symbols, Gaussian " << rate.noise_rms * 1e3
@@ -173,6 +175,7 @@ int main(int argc, char** argv) {
     arguments.option("noise-mv", "rms noise of the error-rate estimate (mV)", "1");
     arguments.option("jitter-ps", "rms jitter of the error-rate estimate (ps)", "1");
     arguments.option("loop-words", "clk_word cycles of PRBS7 fed back to the checker", "2048");
+    arguments.option("fir", "tap setting 'PRE/POST' in twentieths, or 'choose' for the best of the 66", "choose");
     arguments.option("lane-symbols", "PRBS7 symbols of the lane bench", "168");
     arguments.option("lane-skip", "symbols the lane bench never compares", "12");
     arguments.option("lane-samples", "samples of the lane's record from its first launch, UI/64 apart", "11896");
@@ -200,6 +203,16 @@ int main(int argc, char** argv) {
             arguments.integer("lane-samples") < 1)
             throw lufrel::UsageError("--lane-symbols and --lane-samples must be positive, --lane-skip not negative");
         settings.lane.symbols        = std::size_t(arguments.integer("lane-symbols"));
+        const std::string fir        = arguments.text("fir");
+        if (fir != "choose") {
+            int pre = -1, post = -1;
+            char slash = 0, extra = 0;
+            if (std::sscanf(fir.c_str(), "%d%c%d%c", &pre, &slash, &post, &extra) != 3 || slash != '/' || pre < 0 ||
+                pre > 5 || post < 0 || post > 10)
+                throw lufrel::UsageError("--fir takes PRE/POST, pre 0 to 5 and post 0 to 10 twentieths, or choose");
+            settings.fir_fixed = true;
+            settings.fir       = {pre, post};
+        }
         settings.lane.skip           = std::size_t(arguments.integer("lane-skip"));
         settings.lane.samples        = std::size_t(arguments.integer("lane-samples"));
         if (!(settings.limit_us > 0.0) || !(settings.noise_v > 0.0) || settings.jitter_s < 0.0 || settings.loop_words < 1)
