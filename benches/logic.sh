@@ -24,11 +24,13 @@ done
 # Reset test in Icarus
 # ------------------------------------------------------------------------------
 
-mkdir -p "$work/reset"
-SIGNOFF_DIR=$work/reset bash "$reset_test" > "$work/reset.log" 2>&1 \
-    || fail "the reset test failed; see $work/reset.log"
-unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$work/reset.log" || true)
-[ "$(printf '%s\n' "$unknowns" | grep -c .)" = 1 ] \
+# The test exits 1 when it counts unknown outputs, and then its figure stands.
+TIMEFORMAT=%U
+status=0
+{ time bash "$reset_test" "$work/reset" > "$work/reset.log" 2>&1 || status=$?; } 2> "$work/cpu_reset.txt"
+[ "$status" -le 1 ] || fail "the reset test did not run; see $work/reset.log"
+reset_figures=$(grep -E '^reset_[a-z]+ = [0-9]+$' "$work/reset.log" || true)
+[ "$(printf '%s\n' "$reset_figures" | grep -c '^reset_unknowns = ')" = 1 ] \
     || fail "the reset test printed no single 'reset_unknowns = N' line; see $work/reset.log"
 
 # ------------------------------------------------------------------------------
@@ -37,17 +39,16 @@ unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$work/reset.log" || true)
 # Calibration at tt, ss and ff with comparator offsets, comparator and
 # reference faults, and the PRBS patterns fed back through the far end.
 
-TIMEFORMAT=%U
 { time "$bin/lufrel-logic-bench" --tables "$tables" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
-    > "$work/cases.log" 2> "$work/cases.err"; } 2> "$work/cpu.txt" \
+    > "$work/cases.log" 2> "$work/cases.err"; } 2> "$work/cpu_cases.txt" \
     || fail "the logic cases did not run; see $work/cases.err"
 grep -q '^failures = [0-9]*$' "$work/cases.log" || fail "the logic cases printed no failure count; see $work/cases.log"
 
 cat "$work/cases.log"
-echo "$unknowns"
+echo "$reset_figures"
 synthetic=0
 for file in "$tables"/blocks_tt.txt "$tables"/blocks_ss.txt "$tables"/blocks_ff.txt "$pulse_msb" "$pulse_lsb"; do
     head -n 1 "$file" | grep -qE 'not a simulation|stand-in' && synthetic=1
 done
 echo "synthetic_tables = $synthetic"
-echo "cpu_s = $(cat "$work/cpu.txt")"
+echo "cpu_s = $(cat "$work/cpu_reset.txt" "$work/cpu_cases.txt" | awk '{ total += $1 } END { printf "%.2f", total }')"
