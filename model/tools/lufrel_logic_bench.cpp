@@ -144,6 +144,25 @@ SerialCheck check_serial(const std::vector<int>& bits, int order) {
     return check;
 }
 
+// The order check must pass a stream in the lane's order and catch one whose
+// symbols carry their two bits the other way round.
+void check_the_order_check() {
+    for (int order : {7, 15}) {
+        lufrel::Prbs prbs(order);
+        const auto symbols = lufrel::prbs_symbols(prbs, (std::size_t(1) << order) + 8);
+        std::vector<int> levels, swapped;
+        for (const auto& symbol : symbols) {
+            levels.push_back(symbol.level);
+            swapped.push_back(symbol.level == 1 ? 3 : symbol.level == 3 ? 1 : symbol.level);
+        }
+        const SerialCheck right = check_serial(serial_bits(levels), order);
+        const SerialCheck wrong = check_serial(serial_bits(swapped), order);
+        if (right.mismatches != 0 || !right.periodic || wrong.mismatches == 0)
+            throw std::logic_error("the serial order check does not tell PRBS" + std::to_string(order) +
+                                   " from its bit-swapped stream");
+    }
+}
+
 // ------------------------------------------------------------------------------
 // Cases
 // ------------------------------------------------------------------------------
@@ -335,6 +354,7 @@ int main(int argc, char** argv) {
     // A table or pulse that cannot be read stops the bench, never a case.
     Record record;
     try {
+        check_the_order_check();
         std::map<std::string, Corner> corners;
         calibration_cases(settings, record, corners);
         fault_cases(settings, record, corners.at("tt"));
