@@ -136,6 +136,9 @@ std::vector<Figure> run(const Settings& settings) {
         figures.push_back({"model_bit_errors", double(best.decisions.bit_errors)});
         figures.push_back({"model_ber_log10", rate.log10_ber});
         figures.push_back({"model_ber_margin_mv", rate.worst_margin * 1e3});
+        figures.push_back({"model_ber_noise_mv", rate.noise_rms * 1e3});
+        figures.push_back({"model_ber_jitter_ps", rate.jitter_rms * 1e12});
+        figures.push_back({"model_ber_symbols", double(rate.symbols)});
 
         if (cal.done && !cal.error) {
             FarEndSlicer slicer(pulses, best.sample(), best.decisions.threshold);
