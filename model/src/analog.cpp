@@ -68,6 +68,18 @@ ReferenceFault reference_fault_named(const std::string& name) {
     throw std::invalid_argument("unknown reference fault '" + name + "'");
 }
 
+CircuitFault circuit_fault_named(const std::string& name) {
+    if (name == "none")
+        return CircuitFault::none;
+    if (name == "pads_swapped")
+        return CircuitFault::pads_swapped;
+    if (name == "replica_pull_down_open")
+        return CircuitFault::replica_pull_down_open;
+    if (name == "lsb_group_open")
+        return CircuitFault::lsb_group_open;
+    throw std::invalid_argument("unknown circuit fault '" + name + "'");
+}
+
 // ------------------------------------------------------------------------------
 // Static nodes
 // ------------------------------------------------------------------------------
@@ -114,7 +126,8 @@ double AnalogModel::node_a(int code_pu) const {
 }
 
 double AnalogModel::node_b(int code_pu, int code_pd) const {
-    const double up = conductance(rep_pu_, code_pu), down = conductance(rep_pd_, code_pd);
+    const double up   = conductance(rep_pu_, code_pu);
+    const double down = settings_.circuit == CircuitFault::replica_pull_down_open ? 0.0 : conductance(rep_pd_, code_pd);
     return vdd_ * up / (up + down);
 }
 
@@ -122,7 +135,8 @@ double AnalogModel::pad_differential(const Codes& codes, unsigned msel, unsigned
                                      double lsb_high) const {
     Side p, n;
     add_group(p, n, msel, msb_high, conductance(mpu_, codes.mpu), conductance(mpd_, codes.mpd));
-    add_group(p, n, lsel, lsb_high, conductance(lpu_, codes.lpu), conductance(lpd_, codes.lpd));
+    if (settings_.circuit != CircuitFault::lsb_group_open)
+        add_group(p, n, lsel, lsb_high, conductance(lpu_, codes.lpu), conductance(lpd_, codes.lpd));
     return differential(p, n, vdd_, load_ohm_);
 }
 
@@ -215,7 +229,7 @@ double AnalogModel::sensed(const AnalogInputs& inputs) const {
         difference = now_.b - half();
         break;
     case 3:
-        difference = now_.pads;
+        difference = settings_.circuit == CircuitFault::pads_swapped ? -now_.pads : now_.pads;
         break;
     default:
         throw std::invalid_argument("sense_sel " + std::to_string(inputs.sense_sel) + " is outside 0 to 3");

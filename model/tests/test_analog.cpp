@@ -155,6 +155,21 @@ int main(int argc, char** argv) {
     shorted.reference           = lufrel::reference_fault_named("shorted");
     CHECK(check::near(lufrel::AnalogModel(blocks, open).node_a(0), kVdd, 1e-12));
     CHECK(check::near(lufrel::AnalogModel(blocks, shorted).node_a(63), 0.0, 1e-12));
+    lufrel::AnalogSettings no_pull_down = settings, no_lsb = settings, crossed = settings;
+    no_pull_down.circuit = lufrel::circuit_fault_named("replica_pull_down_open");
+    no_lsb.circuit       = lufrel::circuit_fault_named("lsb_group_open");
+    crossed.circuit      = lufrel::circuit_fault_named("pads_swapped");
+    CHECK(check::near(lufrel::AnalogModel(blocks, no_pull_down).node_b(20, 63), kVdd, 1e-12));
+    CHECK(check::near(lufrel::AnalogModel(blocks, no_lsb).level_differential(equal, 1), -kVdd * 100.0 / (100.0 + 2.0 / 4e-3), 1e-6));
+    lufrel::AnalogModel crossed_model(blocks, crossed);
+    lufrel::AnalogInputs pads = inputs;
+    pads.sense_sel            = 3;
+    pads.msb_high             = 1.0;
+    pads.lsb_high             = 1.0;
+    crossed_model.settle(pads);
+    live.settle(pads);
+    CHECK(check::near(crossed_model.sensed(pads), -live.sensed(pads), 1e-12));
+    CHECK(check::near(live.sensed(pads), kVdd * 100.0 / series, 1e-6));
     bool unknown = false;
     try {
         lufrel::comparator_fault_named("stuck");

@@ -173,6 +173,7 @@ int main(int argc, char** argv) {
     arguments.option("cmp-offset-v", "comparator offset at trim 64 in place of the table's (V)", "");
     arguments.option("comparator-fault", "none, stuck_low, stuck_high, equal_outputs or swapped_outputs", "none");
     arguments.option("reference-fault", "none, open or shorted", "none");
+    arguments.option("circuit-fault", "none, pads_swapped, replica_pull_down_open or lsb_group_open", "none");
     arguments.option("settle-tau", "time constant of every sensed node (s)", "20e-9");
     arguments.option("limit-us", "longest sequence simulated (us)", "200");
     arguments.option("noise-mv", "rms noise of the error-rate estimate (mV)", "1");
@@ -197,6 +198,7 @@ int main(int argc, char** argv) {
             settings.analog.cmp_offset_v = arguments.number("cmp-offset-v");
         settings.analog.comparator   = lufrel::comparator_fault_named(arguments.text("comparator-fault"));
         settings.analog.reference    = lufrel::reference_fault_named(arguments.text("reference-fault"));
+        settings.analog.circuit      = lufrel::circuit_fault_named(arguments.text("circuit-fault"));
         settings.analog.settle_tau_s = arguments.number("settle-tau");
         settings.limit_us            = arguments.number("limit-us");
         settings.noise_v             = arguments.number("noise-mv") * 1e-3;

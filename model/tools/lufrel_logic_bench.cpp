@@ -239,26 +239,35 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
 }
 
 void fault_cases(const Settings& settings, Record& record, const Corner& corner) {
+    using lufrel::CircuitFault;
+    using lufrel::ComparatorFault;
+    using lufrel::ReferenceFault;
     struct Fault {
         const char* name;
-        lufrel::ComparatorFault comparator;
-        lufrel::ReferenceFault reference;
+        ComparatorFault comparator;
+        ReferenceFault reference;
+        CircuitFault circuit;
         int cause;
     };
     // A stuck or swapped comparator drives the offset trim to a rail before
-    // the self-test, and equal outputs give no valid decision.
+    // the self-test, and equal outputs give no valid decision. The circuit
+    // faults reach the other causes, one each.
     const Fault faults[] = {
-        {"comparator stuck at 0", lufrel::ComparatorFault::stuck_low, lufrel::ReferenceFault::none, 1},
-        {"comparator stuck at 1", lufrel::ComparatorFault::stuck_high, lufrel::ReferenceFault::none, 1},
-        {"comparator outputs equal", lufrel::ComparatorFault::equal_outputs, lufrel::ReferenceFault::none, 6},
-        {"comparator outputs swapped", lufrel::ComparatorFault::swapped_outputs, lufrel::ReferenceFault::none, 1},
-        {"reference open", lufrel::ComparatorFault::none, lufrel::ReferenceFault::open, 3},
-        {"reference shorted", lufrel::ComparatorFault::none, lufrel::ReferenceFault::shorted, 3},
+        {"comparator stuck at 0", ComparatorFault::stuck_low, ReferenceFault::none, CircuitFault::none, 1},
+        {"comparator stuck at 1", ComparatorFault::stuck_high, ReferenceFault::none, CircuitFault::none, 1},
+        {"comparator outputs equal", ComparatorFault::equal_outputs, ReferenceFault::none, CircuitFault::none, 6},
+        {"comparator outputs swapped", ComparatorFault::swapped_outputs, ReferenceFault::none, CircuitFault::none, 1},
+        {"reference open", ComparatorFault::none, ReferenceFault::open, CircuitFault::none, 3},
+        {"reference shorted", ComparatorFault::none, ReferenceFault::shorted, CircuitFault::none, 3},
+        {"pads swapped at the sense switch", ComparatorFault::none, ReferenceFault::none, CircuitFault::pads_swapped, 2},
+        {"replica pull-down open", ComparatorFault::none, ReferenceFault::none, CircuitFault::replica_pull_down_open, 4},
+        {"LSB group open", ComparatorFault::none, ReferenceFault::none, CircuitFault::lsb_group_open, 5},
     };
     for (const auto& fault : faults) {
         lufrel::AnalogSettings analog = lufrel::AnalogModel::settings_of(corner.blocks);
         analog.comparator             = fault.comparator;
         analog.reference              = fault.reference;
+        analog.circuit                = fault.circuit;
         const auto run                = calibrate(corner.blocks, analog, settings.limit_us);
         const bool ok = run.finished && run.error && !run.done && run.cause == fault.cause;
         record.add(fault.name, ok,

@@ -12,9 +12,11 @@ namespace lufrel {
 
 enum class ComparatorFault { none, stuck_low, stuck_high, equal_outputs, swapped_outputs };
 enum class ReferenceFault { none, open, shorted };
+enum class CircuitFault { none, pads_swapped, replica_pull_down_open, lsb_group_open };
 
 ComparatorFault comparator_fault_named(const std::string& name);
 ReferenceFault reference_fault_named(const std::string& name);
+CircuitFault circuit_fault_named(const std::string& name);
 
 struct Codes {
     int mpu = 32;
@@ -47,6 +49,7 @@ struct AnalogSettings {
     double settle_tau_s          = 20e-9;
     ComparatorFault comparator   = ComparatorFault::none;
     ReferenceFault reference     = ReferenceFault::none;
+    CircuitFault circuit         = CircuitFault::none;
 };
 
 class AnalogModel {
