@@ -30,14 +30,14 @@ struct Figure {
 struct Settings {
     std::string blocks, pulse_msb, pulse_lsb, calibration;
     lufrel::AnalogSettings analog;
-    bool offset_given  = false;
-    double limit_us    = 0.0;
-    double noise_v     = 0.0;
-    double jitter_s    = 0.0;
-    long loop_words    = 0;
-    lufrel::LaneConvention lane;
-    bool fir_fixed = false;
+    bool offset_given = false;
+    double limit_us   = 0.0;
+    double noise_v    = 0.0;
+    double jitter_s   = 0.0;
+    long loop_words   = 0;
+    bool fir_fixed    = false;
     lufrel::FirSetting fir;
+    lufrel::LaneConvention lane;
 };
 
 void write_calibration(const std::string& path, const std::vector<Figure>& lines) {
