@@ -145,9 +145,12 @@ std::vector<Figure> run(const Settings& settings) {
             loop.write(kFirM, select);
             loop.write(kFirL, select);
             loop.attach(&slicer);
-            const PatternRun prbs7 = run_pattern(loop, kPatternPrbs7, settings.loop_words);
-            figures.push_back({"checker_locked", double(prbs7.locked)});
-            figures.push_back({"checker_errors", double(prbs7.errors)});
+            const PatternRun prbs7  = run_pattern(loop, kPatternPrbs7, settings.loop_words);
+            const PatternRun prbs15 = run_pattern(loop, kPatternPrbs15, settings.loop_words);
+            figures.push_back({"checker_locked", double(prbs7.locked && prbs15.locked)});
+            figures.push_back({"checker_errors", double(prbs7.errors + prbs15.errors)});
+            figures.push_back({"checker_errors_prbs7", double(prbs7.errors)});
+            figures.push_back({"checker_errors_prbs15", double(prbs15.errors)});
             figures.push_back({"checker_words", double(settings.loop_words)});
         }
     }
@@ -178,7 +181,7 @@ int main(int argc, char** argv) {
     arguments.option("limit-us", "longest sequence simulated (us)", "200");
     arguments.option("noise-mv", "rms noise of the error-rate estimate (mV)", "1");
     arguments.option("jitter-ps", "rms jitter of the error-rate estimate (ps)", "1");
-    arguments.option("loop-words", "clk_word cycles of PRBS7 fed back to the checker", "2048");
+    arguments.option("loop-words", "clk_word cycles of PRBS7, then of PRBS15, fed back to the checker", "4200");
     arguments.option("fir", "tap setting 'PRE/POST' in twentieths, or 'choose' for the best of the 66", "choose");
     arguments.option("lane-symbols", "PRBS7 symbols of the lane bench", "168");
     arguments.option("lane-skip", "symbols the lane bench never compares", "12");
