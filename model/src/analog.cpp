@@ -5,6 +5,7 @@
 #include "lufrel/analog.hpp"
 
 #include <cmath>
+#include <cstdlib>
 #include <stdexcept>
 
 #include "lufrel/segments.hpp"
@@ -96,6 +97,7 @@ AnalogModel::AnalogModel(const BlockTable& blocks, const AnalogSettings& setting
       ref_ohm_(blocks.number("ref_ohm")),
       load_ohm_(blocks.number("load_ohm")),
       trim_step_(blocks.number("cmp_trim_step_v")),
+      polarity_(int(std::lround(blocks.number("cmp_polarity")))),
       rep_pu_(blocks.table("g_rep_pu")),
       rep_pd_(blocks.table("g_rep_pd")),
       mpu_(blocks.table("g_mpu")),
@@ -104,6 +106,8 @@ AnalogModel::AnalogModel(const BlockTable& blocks, const AnalogSettings& setting
       lpd_(blocks.table("g_lpd")) {
     if (!(settings.settle_tau_s > 0.0))
         throw std::invalid_argument("settling time constant must be positive");
+    if (double(polarity_) != blocks.number("cmp_polarity") || std::abs(polarity_) > 1)
+        throw std::invalid_argument(blocks.path + ": cmp_polarity must be 1, -1 or 0");
 }
 
 double AnalogModel::conductance(const std::vector<double>& table, int code) {
@@ -250,10 +254,16 @@ ComparatorOutputs AnalogModel::strobe(const AnalogInputs& inputs) const {
     default:
         break;
     }
+    // polarity of the table, then a planted swap
     const bool above = sensed(inputs) + residual_offset(inputs.cmp_trim) > 0.0;
+    ComparatorOutputs outputs{false, false};
+    if (polarity_ > 0)
+        outputs = {above, !above};
+    else if (polarity_ < 0)
+        outputs = {!above, above};
     if (settings_.comparator == ComparatorFault::swapped_outputs)
-        return {!above, above};
-    return {above, !above};
+        return {outputs.qb, outputs.q};
+    return outputs;
 }
 
 }  // namespace lufrel

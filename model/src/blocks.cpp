@@ -14,7 +14,8 @@ namespace lufrel {
 
 namespace {
 
-const char* const kScalars[] = {"vdd", "temp", "ref_ohm", "load_ohm", "cmp_offset_v", "cmp_trim_step_v"};
+const char* const kScalars[] = {"vdd",          "temp",            "ref_ohm",     "load_ohm",
+                                "cmp_offset_v", "cmp_trim_step_v", "cmp_polarity"};
 const char* const kTables[]  = {"g_rep_pu", "g_rep_pd", "g_mpu", "g_mpd", "g_lpu", "g_lpd"};
 
 bool parse_number(const std::string& text, double& value) {
@@ -125,6 +126,9 @@ BlockTable read_blocks(const std::string& path) {
         throw std::runtime_error(path + ": vdd, ref_ohm and load_ohm must be positive");
     if (!(blocks.number("cmp_trim_step_v") > 0.0))
         throw std::runtime_error(path + ": cmp_trim_step_v must be positive (higher trim makes cmp_q more likely)");
+    const double polarity = blocks.number("cmp_polarity");
+    if (polarity != 1.0 && polarity != -1.0 && polarity != 0.0)
+        throw std::runtime_error(path + ": cmp_polarity must be 1, -1 or 0");
     return blocks;
 }
 

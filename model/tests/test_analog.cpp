@@ -36,7 +36,7 @@ std::string write_table(const std::string& path, const std::string& skip_line = 
     out << "# linear test table\n";
     const char* scalars[][2] = {{"corner", "tt"},         {"vdd", "0.7"},          {"temp", "25"},
                                 {"ref_ohm", "50"},        {"load_ohm", "100"},     {"cmp_offset_v", "0.003"},
-                                {"cmp_trim_step_v", "1.5e-3"}};
+                                {"cmp_trim_step_v", "1.5e-3"}, {"cmp_polarity", "1"}};
     for (const auto& scalar : scalars) {
         const std::string line = std::string(scalar[0]) + " = " + scalar[1];
         if (line != skip_line)
@@ -112,6 +112,24 @@ int main(int argc, char** argv) {
     CHECK(live.strobe(inputs).q && !live.strobe(inputs).qb);
     inputs.cmp_trim = 61;
     CHECK(!live.strobe(inputs).q && live.strobe(inputs).qb);
+
+    // outputs reversed (-1) and equal (0) by the table's polarity, in both decisions
+    const auto reversed = lufrel::read_blocks(write_table(scratch + "/reversed.txt", "cmp_polarity = 1", "cmp_polarity = -1\n"));
+    const auto silent   = lufrel::read_blocks(write_table(scratch + "/silent.txt", "cmp_polarity = 1", "cmp_polarity = 0\n"));
+    lufrel::AnalogModel reversed_model(reversed, settings), silent_model(silent, settings);
+    CHECK(live.polarity() == 1 && reversed_model.polarity() == -1 && silent_model.polarity() == 0);
+    reversed_model.settle(inputs);
+    silent_model.settle(inputs);
+    for (int trim : {64, 61}) {
+        inputs.cmp_trim      = trim;
+        const bool above     = trim == 64;
+        const auto normal    = live.strobe(inputs);
+        const auto swapped   = reversed_model.strobe(inputs);
+        const auto equal     = silent_model.strobe(inputs);
+        CHECK(normal.q == above && normal.qb == !above);
+        CHECK(swapped.q == !above && swapped.qb == above);
+        CHECK(!equal.q && !equal.qb);
+    }
 
     // node A below VDD/2 at code 10, against either swap
     inputs.cmp_trim   = 62;
@@ -191,6 +209,9 @@ int main(int argc, char** argv) {
     // malformed tables
     CHECK(rejects(scratch + "/none.txt", "cannot open"));
     CHECK(rejects(write_table(scratch + "/no_ref.txt", "ref_ohm = 50"), "ref_ohm is missing"));
+    CHECK(rejects(write_table(scratch + "/no_polarity.txt", "cmp_polarity = 1"), "cmp_polarity is missing"));
+    CHECK(rejects(write_table(scratch + "/half_polarity.txt", "cmp_polarity = 1", "cmp_polarity = 0.5\n"), "cmp_polarity must be"));
+    CHECK(rejects(write_table(scratch + "/double_polarity.txt", "cmp_polarity = 1", "cmp_polarity = 2\n"), "cmp_polarity must be"));
     CHECK(rejects(write_table(scratch + "/no_row.txt", "g_mpd 17"), "row 17 of g_mpd is missing"));
     CHECK(rejects(write_table(scratch + "/twice.txt", "", "g_lpu 3 1e-3\n"), "given twice"));
     CHECK(rejects(write_table(scratch + "/garbled.txt", "", "g_lpu 64 1e-3\n"), "outside 0 to 63"));

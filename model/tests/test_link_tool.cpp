@@ -2,6 +2,7 @@
 // test_link_tool.cpp
 // Calibration file and figures of the link tool
 // ==============================================================================
+#include <fstream>
 #include <map>
 #include <sstream>
 #include <string>
@@ -18,6 +19,19 @@ std::map<std::string, double> read_calibration(const std::string& path) {
     while (lines >> name >> equals >> value)
         values[name] = value;
     return values;
+}
+
+// The typical table with its comparator polarity replaced.
+std::string table_with_polarity(const std::string& cases, const std::string& scratch, const std::string& polarity) {
+    std::string text        = check::slurp(cases + "/blocks_tt.txt");
+    const std::string entry = "cmp_polarity = 1\n";
+    const auto at           = text.find(entry);
+    if (at == std::string::npos)
+        return cases + "/blocks_tt.txt holds no '" + entry + "'";
+    text.replace(at, entry.size(), "cmp_polarity = " + polarity + "\n");
+    const std::string path = scratch + "/blocks_polarity_" + polarity + ".txt";
+    std::ofstream(path) << text;
+    return path;
 }
 
 }  // namespace
@@ -59,6 +73,23 @@ int main(int argc, char** argv) {
     CHECK(stuck.figures.count("model_cal_time_us") == 0);
     const auto stuck_file = read_calibration(scratch + "/stuck.txt");
     CHECK(stuck_file.count("cal_time_us") == 0 && stuck_file.count("cal_error") == 1);
+
+    // swapped comparator outputs run the offset trim to a rail, and equal ones
+    // give no valid decision, so neither run has a calibration time
+    const struct {
+        const char* polarity;
+        int cause;
+    } comparators[] = {{"-1", 1}, {"0", 6}};
+    for (const auto& comparator : comparators) {
+        const std::string table = table_with_polarity(cases, scratch, comparator.polarity);
+        const std::string file  = scratch + "/polarity_" + comparator.polarity + ".txt";
+        const auto run = check::run(link + " --blocks " + table + pulses + " --calibration " + file, scratch);
+        CHECK(run.status == 0 && run.figure("cal_done") == 0 && run.figure("cal_error") == 1);
+        CHECK(run.figure("cause") == comparator.cause);
+        CHECK(run.figures.count("model_cal_time_us") == 0 && run.figures.count("checker_errors") == 0);
+        const auto written = read_calibration(file);
+        CHECK(written.count("cal_time_us") == 0 && written.count("cal_error") == 1 && written.at("cal_error") == 1);
+    }
 
     // missing or garbled inputs fail
     CHECK(check::run(link + " --blocks " + scratch + "/absent.txt", scratch).status == 1);

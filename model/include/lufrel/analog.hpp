@@ -73,7 +73,9 @@ public:
     int null_ratio(int code_mpu, int code_mpd) const;
 
     // Nodes follow their targets as first-order lags, and the comparator
-    // decides on the strobe's rising edge with its residual offset.
+    // decides on the strobe's rising edge with its residual offset. The
+    // table's polarity gives cmp_q the decision (1), its inverse (-1), or
+    // leaves both outputs low (0).
     void settle(const AnalogInputs& inputs);
     void advance(const AnalogInputs& inputs, double seconds);
     ComparatorOutputs strobe(const AnalogInputs& inputs) const;
@@ -82,6 +84,7 @@ public:
     const AnalogSettings& settings() const { return settings_; }
     double vdd() const { return vdd_; }
     double trim_step() const { return trim_step_; }
+    int polarity() const { return polarity_; }
 
 private:
     struct Targets {
@@ -92,6 +95,7 @@ private:
 
     AnalogSettings settings_;
     double vdd_, ref_ohm_, load_ohm_, trim_step_;
+    int polarity_;
     std::vector<double> rep_pu_, rep_pd_, mpu_, mpd_, lpu_, lpd_;
     Targets now_{0.0, 0.0, 0.0};
 };

@@ -27,7 +27,8 @@ struct BlockTable {
 
 // Throws std::runtime_error naming the file and line on a malformed line, a
 // repeated entry, a table row out of range or missing, a conductance that is
-// not positive, or a required entry that is absent.
+// not positive, a comparator polarity other than 1, -1 or 0, or a required
+// entry that is absent.
 BlockTable read_blocks(const std::string& path);
 
 }  // namespace lufrel
