@@ -204,9 +204,9 @@ void LogicLoop::attach(FarEndSlicer* slicer) {
     decided_.clear();
 }
 
-CalibrationRun LogicLoop::calibrate(long limit) {
+CalibrationRun LogicLoop::calibrate() {
     CalibrationRun run;
-    while (cycles_ - released_ < limit) {
+    while (cycles_ - released_ < kSequenceLimitCycles) {
         const LogicOutputs out = outputs();
         if (out.cal_done || out.cal_error)
             break;
@@ -215,6 +215,7 @@ CalibrationRun LogicLoop::calibrate(long limit) {
     const LogicOutputs out = outputs();
     const unsigned status  = read(kStatus);
     run.finished           = out.cal_done || out.cal_error;
+    run.stopped            = !run.finished;
     run.done               = out.cal_done;
     run.error              = out.cal_error;
     run.cause              = int((status >> 2) & 0xfu);

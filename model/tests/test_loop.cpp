@@ -42,7 +42,7 @@ int main(int argc, char** argv) {
     lufrel::AnalogModel model(blocks, lufrel::AnalogModel::settings_of(blocks));
     lufrel::LogicLoop loop(model);
     loop.reset();
-    const auto run = loop.calibrate(150000);
+    const auto run = loop.calibrate();
     CHECK(run.finished && run.done && !run.error && run.cause == 0);
     CHECK(run.codes.mpu == 32 && run.codes.mpd == 34 && run.codes.lpu == 34 && run.codes.lpd == 36);
     CHECK(run.time_us > 1.0 && run.time_us < 20.0);
@@ -66,7 +66,7 @@ int main(int argc, char** argv) {
     lufrel::AnalogModel second_model(blocks, lufrel::AnalogModel::settings_of(blocks));
     lufrel::LogicLoop second(second_model);
     second.reset();
-    second.calibrate(150000);
+    second.calibrate();
     lufrel::FarEndSlicer wrong(ideal, sample, {-0.1, 0.15, 0.1});
     second.write(lufrel::kFirM, 0);
     second.write(lufrel::kFirL, 0);

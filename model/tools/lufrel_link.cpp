@@ -31,7 +31,6 @@ struct Settings {
     std::string blocks, pulse_msb, pulse_lsb, calibration;
     lufrel::AnalogSettings analog;
     bool offset_given = false;
-    double limit_us   = 0.0;
     double noise_v    = 0.0;
     double jitter_s   = 0.0;
     long loop_words   = 0;
@@ -80,10 +79,10 @@ std::vector<Figure> run(const Settings& settings) {
     // calibration from reset
     LogicLoop loop(analog);
     loop.reset();
-    const long limit         = std::lround(settings.limit_us * 1e-6 / kWordPeriod);
-    const CalibrationRun cal = loop.calibrate(limit);
-    if (!cal.finished)
-        std::cerr << kProgram << ": the sequence neither finished nor stopped within " << settings.limit_us << " us\n";
+    const CalibrationRun cal = loop.calibrate();
+    if (cal.stopped)
+        std::cerr << kProgram << ": the sequence neither finished nor stopped in error within " << kSequenceLimit * 1e6
+                  << " us of logic time, so the model stopped it\n";
     const Codes& codes = cal.codes;
     calibration        = {{"code_mpu", double(codes.mpu)}, {"code_mpd", double(codes.mpd)},
                           {"code_lpu", double(codes.lpu)}, {"code_lpd", double(codes.lpd)},
@@ -93,6 +92,7 @@ std::vector<Figure> run(const Settings& settings) {
     figures.push_back({"cal_error", double(cal.error)});
     figures.push_back({"cause", double(cal.cause)});
     figures.push_back({"model_strobes", double(cal.strobes)});
+    figures.push_back({"model_sequence_stopped", double(cal.stopped)});
     if (cal.done && !cal.error)
         figures.push_back({"model_cal_time_us", cal.time_us});
 
@@ -178,7 +178,6 @@ int main(int argc, char** argv) {
     arguments.option("reference-fault", "none, open or shorted", "none");
     arguments.option("circuit-fault", "none, pads_swapped, replica_pull_down_open or lsb_group_open", "none");
     arguments.option("settle-tau", "time constant of every sensed node (s)", "20e-9");
-    arguments.option("limit-us", "longest sequence simulated (us)", "200");
     arguments.option("noise-mv", "rms noise of the error-rate estimate (mV)", "1");
     arguments.option("jitter-ps", "rms jitter of the error-rate estimate (ps)", "1");
     arguments.option("loop-words", "clk_word cycles of PRBS7, then of PRBS15, fed back to the checker", "4200");
@@ -203,7 +202,6 @@ int main(int argc, char** argv) {
         settings.analog.reference    = lufrel::reference_fault_named(arguments.text("reference-fault"));
         settings.analog.circuit      = lufrel::circuit_fault_named(arguments.text("circuit-fault"));
         settings.analog.settle_tau_s = arguments.number("settle-tau");
-        settings.limit_us            = arguments.number("limit-us");
         settings.noise_v             = arguments.number("noise-mv") * 1e-3;
         settings.jitter_s            = arguments.number("jitter-ps") * 1e-12;
         settings.loop_words          = arguments.integer("loop-words");
@@ -223,8 +221,8 @@ int main(int argc, char** argv) {
         }
         settings.lane.skip           = std::size_t(arguments.integer("lane-skip"));
         settings.lane.samples        = std::size_t(arguments.integer("lane-samples"));
-        if (!(settings.limit_us > 0.0) || !(settings.noise_v > 0.0) || settings.jitter_s < 0.0 || settings.loop_words < 1)
-            throw lufrel::UsageError("--limit-us, --noise-mv and --loop-words must be positive, --jitter-ps not negative");
+        if (!(settings.noise_v > 0.0) || settings.jitter_s < 0.0 || settings.loop_words < 1)
+            throw lufrel::UsageError("--noise-mv and --loop-words must be positive, --jitter-ps not negative");
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n' << arguments.usage(kProgram);
         return 2;

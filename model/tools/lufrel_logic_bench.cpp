@@ -32,7 +32,6 @@ constexpr double kTimeLimitUs = 100.0;
 
 struct Settings {
     std::string tables, pulse_msb, pulse_lsb;
-    double limit_us  = 0.0;
     long prbs7_words = 0, prbs15_words = 0;
 };
 
@@ -172,12 +171,11 @@ struct Corner {
     lufrel::CalibrationRun offset_free;
 };
 
-lufrel::CalibrationRun calibrate(const lufrel::BlockTable& blocks, const lufrel::AnalogSettings& settings,
-                                 double limit_us) {
+lufrel::CalibrationRun calibrate(const lufrel::BlockTable& blocks, const lufrel::AnalogSettings& settings) {
     lufrel::AnalogModel model(blocks, settings);
     lufrel::LogicLoop loop(model);
     loop.reset();
-    return loop.calibrate(std::lround(limit_us * 1e-6 / lufrel::kWordPeriod));
+    return loop.calibrate();
 }
 
 std::string codes_text(const lufrel::CalibrationRun& run) {
@@ -214,7 +212,7 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
         const lufrel::AnalogModel model(corner.blocks, analog);
 
         // nominal, offset-free
-        corner.offset_free = calibrate(corner.blocks, analog, settings.limit_us);
+        corner.offset_free = calibrate(corner.blocks, analog);
         std::string detail;
         const bool nominal = converged(model, corner.offset_free, corner.offset_free, detail);
         record.add(std::string("nominal ") + name, nominal, detail);
@@ -225,7 +223,7 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
             lufrel::AnalogSettings shifted = analog;
             shifted.cmp_offset_v           = offset_mv * 1e-3;
             const lufrel::AnalogModel offset_model(corner.blocks, shifted);
-            const auto run = calibrate(corner.blocks, shifted, settings.limit_us);
+            const auto run = calibrate(corner.blocks, shifted);
             const bool ok  = converged(offset_model, run, corner.offset_free, detail);
             detail += text(", residual %.2f mV", offset_model.residual_offset(run.cmp_trim) * 1e3);
             record.add(text("offset %+.0f mV %s", offset_mv, name), ok, detail);
@@ -238,7 +236,7 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
     record.figure("offset_code_spread_max", spread);
 }
 
-void fault_cases(const Settings& settings, Record& record, const Corner& corner) {
+void fault_cases(Record& record, const Corner& corner) {
     using lufrel::CircuitFault;
     using lufrel::ComparatorFault;
     using lufrel::ReferenceFault;
@@ -268,10 +266,10 @@ void fault_cases(const Settings& settings, Record& record, const Corner& corner)
         analog.comparator             = fault.comparator;
         analog.reference              = fault.reference;
         analog.circuit                = fault.circuit;
-        const auto run                = calibrate(corner.blocks, analog, settings.limit_us);
+        const auto run                = calibrate(corner.blocks, analog);
         const bool ok = run.finished && run.error && !run.done && run.cause == fault.cause;
         record.add(fault.name, ok,
-                   (run.finished ? codes_text(run) : text("no end within %.0f us", settings.limit_us)) +
+                   (run.finished ? codes_text(run) : text("stopped by the model after %.0f us", run.time_us)) +
                        text(", expected cause %d", fault.cause));
     }
 }
@@ -292,7 +290,7 @@ void pattern_cases(const Settings& settings, Record& record, const Corner& corne
     AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
     LogicLoop loop(model);
     loop.reset();
-    const CalibrationRun cal = loop.calibrate(std::lround(settings.limit_us * 1e-6 / kWordPeriod));
+    const CalibrationRun cal = loop.calibrate();
     FarEndSlicer slicer(pulses, fir.best.sample(), fir.best.decisions.threshold);
     const unsigned select = selects_of(fir.best.setting);
     loop.write(kFirM, select);
@@ -340,7 +338,6 @@ int main(int argc, char** argv) {
     arguments.option("tables", "folder of blocks_tt.txt, blocks_ss.txt and blocks_ff.txt");
     arguments.option("pulse-msb", "far-end pulse file of the MSB group");
     arguments.option("pulse-lsb", "far-end pulse file of the LSB group");
-    arguments.option("limit-us", "longest sequence simulated before a case counts as never ending (us)", "200");
     arguments.option("prbs7-words", "clk_word cycles of each PRBS7 case", "512");
     arguments.option("prbs15-words", "clk_word cycles of the PRBS15 case, two periods and more", "4200");
 
@@ -350,11 +347,10 @@ int main(int argc, char** argv) {
         settings.tables       = arguments.text("tables");
         settings.pulse_msb    = arguments.text("pulse-msb");
         settings.pulse_lsb    = arguments.text("pulse-lsb");
-        settings.limit_us     = arguments.number("limit-us");
         settings.prbs7_words  = arguments.integer("prbs7-words");
         settings.prbs15_words = arguments.integer("prbs15-words");
-        if (!(settings.limit_us > kTimeLimitUs) || settings.prbs7_words < 64 || settings.prbs15_words < 4200)
-            throw lufrel::UsageError("--limit-us must exceed 100, PRBS7 needs 64 words and PRBS15 4200");
+        if (settings.prbs7_words < 64 || settings.prbs15_words < 4200)
+            throw lufrel::UsageError("PRBS7 needs 64 words and PRBS15 4200");
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n' << arguments.usage(kProgram);
         return 2;
@@ -366,7 +362,7 @@ int main(int argc, char** argv) {
         check_the_order_check();
         std::map<std::string, Corner> corners;
         calibration_cases(settings, record, corners);
-        fault_cases(settings, record, corners.at("tt"));
+        fault_cases(record, corners.at("tt"));
         pattern_cases(settings, record, corners.at("tt"));
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n';

@@ -16,6 +16,11 @@ namespace lufrel {
 
 constexpr double kWordPeriod = 1.0 / 750e6;
 
+// A sequence that has neither finished nor stopped in error after 1 ms of
+// logic time is stopped by the model, with cal_done and cal_error low.
+constexpr double kSequenceLimit     = 1e-3;
+constexpr long kSequenceLimitCycles = 750000;
+
 // Register addresses of the logic
 enum Register : int {
     kControl     = 0x00,
@@ -49,6 +54,7 @@ struct LogicOutputs {
 
 struct CalibrationRun {
     bool finished   = false;
+    bool stopped    = false;
     bool done       = false;
     bool error      = false;
     int cause       = 0;
@@ -74,9 +80,9 @@ public:
     unsigned read(int address);
     LogicOutputs outputs() const;
 
-    // Runs from the last reset or start until cal_done or cal_error, at most
-    // limit clk_word cycles.
-    CalibrationRun calibrate(long limit);
+    // Runs from the last reset or start until cal_done or cal_error, or
+    // until the model's time limit stops it.
+    CalibrationRun calibrate();
     void start();
 
     // Symbols the lines sent, in time order, as level indices.
