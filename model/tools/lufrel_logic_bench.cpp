@@ -43,6 +43,7 @@ public:
             ++failures_;
         std::printf("%s: %s%s%s\n", pass ? "pass" : "miss", name.c_str(), detail.empty() ? "" : ", ", detail.c_str());
     }
+    void note(const std::string& line) { std::printf("%s\n", line.c_str()); }
     void figure(const std::string& name, double value) { figures_.push_back({name, value}); }
     void print() const {
         for (const auto& figure : figures_)
@@ -185,7 +186,10 @@ std::string codes_text(const lufrel::CalibrationRun& run) {
 
 // Converged: every code within one of the offset-free search from the codes
 // found before it, and within one of the offset-free run where a step depends
-// on no earlier code.
+// on no earlier code. A residual offset of one trim step can move the pull-up
+// code by one, and each later search follows from the codes before it, so the
+// final codes may sit further from the offset-free run. Those cases are listed
+// with their distance and do not fail.
 bool converged(const lufrel::AnalogModel& model, const lufrel::CalibrationRun& run,
                const lufrel::CalibrationRun& offset_free, std::string& detail) {
     const Reference reference = reference_codes(model, run.codes);
@@ -201,7 +205,7 @@ bool converged(const lufrel::AnalogModel& model, const lufrel::CalibrationRun& r
 }
 
 void calibration_cases(const Settings& settings, Record& record, std::map<std::string, Corner>& corners) {
-    int spread = 0;
+    int spread = 0, listed = 0;
     for (const char* name : kCorners) {
         Corner corner;
         corner.blocks = lufrel::read_blocks(settings.tables + "/blocks_" + name + ".txt");
@@ -227,13 +231,25 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
             const bool ok  = converged(offset_model, run, corner.offset_free, detail);
             detail += text(", residual %.2f mV", offset_model.residual_offset(run.cmp_trim) * 1e3);
             record.add(text("offset %+.0f mV %s", offset_mv, name), ok, detail);
-            const auto& free = corner.offset_free.codes;
-            spread = std::max({spread, std::abs(run.codes.mpu - free.mpu), std::abs(run.codes.mpd - free.mpd),
-                               std::abs(run.codes.lpu - free.lpu), std::abs(run.codes.lpd - free.lpd)});
+
+            // distance from the offset-free codes, listed and never failed
+            const auto& free     = corner.offset_free.codes;
+            const int difference = std::max({std::abs(run.codes.mpu - free.mpu), std::abs(run.codes.mpd - free.mpd),
+                                             std::abs(run.codes.lpu - free.lpu), std::abs(run.codes.lpd - free.lpd)});
+            spread               = std::max(spread, difference);
+            if (difference > 1) {
+                ++listed;
+                record.note(text("listed: offset %+.0f mV %s, codes %d %d %d %d against the offset-free %d %d %d %d, "
+                                 "%d codes apart, which a literal reading of within one code of the offset-free "
+                                 "codes would miss",
+                                 offset_mv, name, run.codes.mpu, run.codes.mpd, run.codes.lpu, run.codes.lpd, free.mpu,
+                                 free.mpd, free.lpu, free.lpd, difference));
+            }
         }
         corners.emplace(name, std::move(corner));
     }
     record.figure("offset_code_spread_max", spread);
+    record.figure("offset_cases_outside_one_code", listed);
 }
 
 void fault_cases(Record& record, const Corner& corner) {
