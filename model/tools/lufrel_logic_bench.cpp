@@ -288,6 +288,21 @@ void fault_cases(Record& record, const Corner& corner) {
                    (run.finished ? codes_text(run) : text("stopped by the model after %.0f us", run.time_us)) +
                        text(", expected cause %d", fault.cause));
     }
+
+    // the table's own polarity, as the front-end bench measures it
+    const struct {
+        int polarity;
+        int cause;
+    } polarities[] = {{-1, 1}, {0, 6}};
+    for (const auto& comparator : polarities) {
+        lufrel::BlockTable blocks         = corner.blocks;
+        blocks.scalars.at("cmp_polarity") = comparator.polarity;
+        const auto run                    = calibrate(blocks, lufrel::AnalogModel::settings_of(blocks));
+        const bool ok                     = run.finished && run.error && !run.done && run.cause == comparator.cause;
+        record.add(text("comparator polarity %d in the table", comparator.polarity), ok,
+                   (run.finished ? codes_text(run) : text("stopped by the model after %.0f us", run.time_us)) +
+                       text(", expected cause %d", comparator.cause));
+    }
 }
 
 void pattern_cases(const Settings& settings, Record& record, const Corner& corner) {
