@@ -12,45 +12,52 @@
 * Network values
 * ------------------------------------------------------------------------------
 * size counts twentieths of the LSB group. One size unit is 3000 Ohm for a
-* whole network at code 32, transistors included. The base leg gives 0.60 of
-* that conductance and each code step 0.79/63 more.
+* whole network at code 32, transistors included. Between data drain and pad
+* the base leg gives 0.456 of the code-32 conductance and each code step 0.017
+* more. The data device is not trimmed, so the whole network spans 0.49 to
+* 1.43 of its code-32 conductance at tt, which the ss and ff corners need.
 .param leg_ohm    = {3000/size}
-.param base_share = 0.60
-.param step_share = {0.79/63}
+.param base_share = 0.456
+.param step_share = 0.017
+.param mid_share  = {base_share + 32*step_share}
 
-* Effective resistance of one slvt fin in these networks at tt, set so that
-* the impedance at code 32 centers on 50 Ohm over the four levels. The
-* resistors leave it out for the data and switch devices alike.
-.param up_fin_ohm = 7500
-.param dn_fin_ohm = 5730
+* Resistance of one slvt fin in these networks at tt with VDD/2 across
+* (data devices at full gate drive, switches in deep triode). The resistors
+* leave it out.
+.param up_fin_ohm = 6850
+.param dn_fin_ohm = 5160
+.param up_sw_ohm  = 7630
+.param dn_sw_ohm  = 5630
 
 * ------------------------------------------------------------------------------
 * Device sizes
 * ------------------------------------------------------------------------------
-* Data devices: 14 pmos and 11 nmos fins a unit, about 20 % of the network at
-* the top code. More fins flatten the impedance over the levels, but every fin
-* adds to the pad capacitance through the idle network.
-.param up_fins = {nint(14*size)}
-.param dn_fins = {nint(11*size)}
+* Data devices: 20 pmos and 15 nmos fins a unit, 16 % of the network at the
+* top code, the switches another 18 %. A switch fin costs more pad
+* capacitance than a data fin, because an enabled switch shows its whole
+* gate to the pad.
+.param up_fins = {nint(20*size)}
+.param dn_fins = {nint(15*size)}
 
-* Trim switches: 4 pmos and 3 nmos fins a unit on leg 5, halved on each lower
-* leg down to one fin.
-.param up_sw0 = {max(1, nint(4*size/32))}
-.param up_sw1 = {max(1, nint(4*size/16))}
-.param up_sw2 = {max(1, nint(4*size/8))}
-.param up_sw3 = {max(1, nint(4*size/4))}
-.param up_sw4 = {max(1, nint(4*size/2))}
-.param up_sw5 = {max(1, nint(4*size))}
-.param dn_sw0 = {max(1, nint(3*size/32))}
-.param dn_sw1 = {max(1, nint(3*size/16))}
-.param dn_sw2 = {max(1, nint(3*size/8))}
-.param dn_sw3 = {max(1, nint(3*size/4))}
-.param dn_sw4 = {max(1, nint(3*size/2))}
-.param dn_sw5 = {max(1, nint(3*size))}
+* Trim switches: 5 pmos and 3.75 nmos fins a unit on leg 5, halved on each
+* lower leg down to one fin. Fewer fins widen the impedance spread over the
+* levels at ss, more add pad capacitance.
+.param up_sw0 = {max(1, nint(5*size/32))}
+.param up_sw1 = {max(1, nint(5*size/16))}
+.param up_sw2 = {max(1, nint(5*size/8))}
+.param up_sw3 = {max(1, nint(5*size/4))}
+.param up_sw4 = {max(1, nint(5*size/2))}
+.param up_sw5 = {max(1, nint(5*size))}
+.param dn_sw0 = {max(1, nint(3.75*size/32))}
+.param dn_sw1 = {max(1, nint(3.75*size/16))}
+.param dn_sw2 = {max(1, nint(3.75*size/8))}
+.param dn_sw3 = {max(1, nint(3.75*size/4))}
+.param dn_sw4 = {max(1, nint(3.75*size/2))}
+.param dn_sw5 = {max(1, nint(3.75*size))}
 
-* Network resistance from the data drain at code 32, transistors taken out.
-.param up_unit = {(leg_ohm - up_fin_ohm/up_fins)*(base_share + 32*step_share)}
-.param dn_unit = {(leg_ohm - dn_fin_ohm/dn_fins)*(base_share + 32*step_share)}
+* Network resistance from the data drain at code 32, data device taken out.
+.param up_unit = {(leg_ohm - up_fin_ohm/up_fins)*mid_share}
+.param dn_unit = {(leg_ohm - dn_fin_ohm/dn_fins)*mid_share}
 
 * ------------------------------------------------------------------------------
 * Pull-up network
@@ -75,12 +82,12 @@ Nup_sw5 up pu_en5 up_leg5 vdd pmos_slvt l=21n nfin={up_sw5}
 + asej={up_sw5*ja} adej={up_sw5*ja} psej={up_sw5*jp+jq} pdej={up_sw5*jp+jq}
 
 * trim legs, switch resistance taken out
-Rup_trim0 up_leg0 pad {(up_unit/step_share/1  - up_fin_ohm/up_sw0)*res_scale}
-Rup_trim1 up_leg1 pad {(up_unit/step_share/2  - up_fin_ohm/up_sw1)*res_scale}
-Rup_trim2 up_leg2 pad {(up_unit/step_share/4  - up_fin_ohm/up_sw2)*res_scale}
-Rup_trim3 up_leg3 pad {(up_unit/step_share/8  - up_fin_ohm/up_sw3)*res_scale}
-Rup_trim4 up_leg4 pad {(up_unit/step_share/16 - up_fin_ohm/up_sw4)*res_scale}
-Rup_trim5 up_leg5 pad {(up_unit/step_share/32 - up_fin_ohm/up_sw5)*res_scale}
+Rup_trim0 up_leg0 pad {(up_unit/step_share/1  - up_sw_ohm/up_sw0)*res_scale}
+Rup_trim1 up_leg1 pad {(up_unit/step_share/2  - up_sw_ohm/up_sw1)*res_scale}
+Rup_trim2 up_leg2 pad {(up_unit/step_share/4  - up_sw_ohm/up_sw2)*res_scale}
+Rup_trim3 up_leg3 pad {(up_unit/step_share/8  - up_sw_ohm/up_sw3)*res_scale}
+Rup_trim4 up_leg4 pad {(up_unit/step_share/16 - up_sw_ohm/up_sw4)*res_scale}
+Rup_trim5 up_leg5 pad {(up_unit/step_share/32 - up_sw_ohm/up_sw5)*res_scale}
 
 * ------------------------------------------------------------------------------
 * Pull-down network
@@ -105,12 +112,33 @@ Ndn_sw5 dn pd_en5 dn_leg5 vss nmos_slvt l=21n nfin={dn_sw5}
 + asej={dn_sw5*ja} adej={dn_sw5*ja} psej={dn_sw5*jp+jq} pdej={dn_sw5*jp+jq}
 
 * trim legs, switch resistance taken out
-Rdn_trim0 dn_leg0 pad {(dn_unit/step_share/1  - dn_fin_ohm/dn_sw0)*res_scale}
-Rdn_trim1 dn_leg1 pad {(dn_unit/step_share/2  - dn_fin_ohm/dn_sw1)*res_scale}
-Rdn_trim2 dn_leg2 pad {(dn_unit/step_share/4  - dn_fin_ohm/dn_sw2)*res_scale}
-Rdn_trim3 dn_leg3 pad {(dn_unit/step_share/8  - dn_fin_ohm/dn_sw3)*res_scale}
-Rdn_trim4 dn_leg4 pad {(dn_unit/step_share/16 - dn_fin_ohm/dn_sw4)*res_scale}
-Rdn_trim5 dn_leg5 pad {(dn_unit/step_share/32 - dn_fin_ohm/dn_sw5)*res_scale}
+Rdn_trim0 dn_leg0 pad {(dn_unit/step_share/1  - dn_sw_ohm/dn_sw0)*res_scale}
+Rdn_trim1 dn_leg1 pad {(dn_unit/step_share/2  - dn_sw_ohm/dn_sw1)*res_scale}
+Rdn_trim2 dn_leg2 pad {(dn_unit/step_share/4  - dn_sw_ohm/dn_sw2)*res_scale}
+Rdn_trim3 dn_leg3 pad {(dn_unit/step_share/8  - dn_sw_ohm/dn_sw3)*res_scale}
+Rdn_trim4 dn_leg4 pad {(dn_unit/step_share/16 - dn_sw_ohm/dn_sw4)*res_scale}
+Rdn_trim5 dn_leg5 pad {(dn_unit/step_share/32 - dn_sw_ohm/dn_sw5)*res_scale}
+
+* ------------------------------------------------------------------------------
+* Code line decoupling
+* ------------------------------------------------------------------------------
+* Each data edge swings the switch channels by about 0.4 V and kicks the
+* static code lines through the switch gates. Without these capacitors the
+* MSB leg 5 line rose 0.24 V at tt and settled with a 40 ps time constant,
+* so the switches lost gate drive after every edge. 1 fF a switch fin holds
+* the kick near 20 mV, which the code inverters remove in about 0.6 ns.
+Cdec_pu0 pu_en0 vss {up_sw0*1f*cap_scale}
+Cdec_pu1 pu_en1 vss {up_sw1*1f*cap_scale}
+Cdec_pu2 pu_en2 vss {up_sw2*1f*cap_scale}
+Cdec_pu3 pu_en3 vss {up_sw3*1f*cap_scale}
+Cdec_pu4 pu_en4 vss {up_sw4*1f*cap_scale}
+Cdec_pu5 pu_en5 vss {up_sw5*1f*cap_scale}
+Cdec_pd0 pd_en0 vss {dn_sw0*1f*cap_scale}
+Cdec_pd1 pd_en1 vss {dn_sw1*1f*cap_scale}
+Cdec_pd2 pd_en2 vss {dn_sw2*1f*cap_scale}
+Cdec_pd3 pd_en3 vss {dn_sw3*1f*cap_scale}
+Cdec_pd4 pd_en4 vss {dn_sw4*1f*cap_scale}
+Cdec_pd5 pd_en5 vss {dn_sw5*1f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Wire loads
