@@ -16,8 +16,8 @@
 * so that conductance against code tracks one side over every corner.
 .param size       = 60
 .param leg_ohm    = {3000/size}
-.param base_share = 0.456
-.param step_share = 0.017
+.param base_share = 0.408
+.param step_share = 0.0185
 .param mid_share  = {base_share + 32*step_share}
 .param up_fin_ohm = 6850
 .param dn_fin_ohm = 5160

@@ -13,12 +13,13 @@
 * ------------------------------------------------------------------------------
 * size counts twentieths of the LSB group. One size unit is 3000 Ohm for a
 * whole network at code 32, transistors included. Between data drain and pad
-* the base leg gives 0.456 of the code-32 conductance and each code step 0.017
-* more. The data device is not trimmed, so the whole network spans 0.49 to
-* 1.43 of its code-32 conductance at tt, which the ss and ff corners need.
+* the base leg gives 0.408 of the code-32 conductance and each code step
+* 0.0185 more. The data device is not trimmed, so the whole network spans
+* 0.44 to 1.47 of its code-32 conductance at tt, which ss needs because the
+* transistor share grows there.
 .param leg_ohm    = {3000/size}
-.param base_share = 0.456
-.param step_share = 0.017
+.param base_share = 0.408
+.param step_share = 0.0185
 .param mid_share  = {base_share + 32*step_share}
 
 * Resistance of one slvt fin in these networks at tt with VDD/2 across
@@ -32,8 +33,8 @@
 * ------------------------------------------------------------------------------
 * Device sizes
 * ------------------------------------------------------------------------------
-* Data devices: 20 pmos and 15 nmos fins a unit, 16 % of the network at the
-* top code, the switches another 18 %. A switch fin costs more pad
+* Data devices: 20 pmos and 15 nmos fins a unit, 17 % of the network at the
+* top code, the switches another 21 %. A switch fin costs more pad
 * capacitance than a data fin, because an enabled switch shows its whole
 * gate to the pad.
 .param up_fins = {nint(20*size)}
@@ -125,20 +126,21 @@ Rdn_trim5 dn_leg5 pad {(dn_unit/step_share/32 - dn_sw_ohm/dn_sw5)*res_scale}
 * Each data edge swings the switch channels by about 0.4 V and kicks the
 * static code lines through the switch gates. Without these capacitors the
 * MSB leg 5 line rose 0.24 V at tt and settled with a 40 ps time constant,
-* so the switches lost gate drive after every edge. 1 fF a switch fin holds
-* the kick near 20 mV, which the code inverters remove in about 0.6 ns.
-Cdec_pu0 pu_en0 vss {up_sw0*1f*cap_scale}
-Cdec_pu1 pu_en1 vss {up_sw1*1f*cap_scale}
-Cdec_pu2 pu_en2 vss {up_sw2*1f*cap_scale}
-Cdec_pu3 pu_en3 vss {up_sw3*1f*cap_scale}
-Cdec_pu4 pu_en4 vss {up_sw4*1f*cap_scale}
-Cdec_pu5 pu_en5 vss {up_sw5*1f*cap_scale}
-Cdec_pd0 pd_en0 vss {dn_sw0*1f*cap_scale}
-Cdec_pd1 pd_en1 vss {dn_sw1*1f*cap_scale}
-Cdec_pd2 pd_en2 vss {dn_sw2*1f*cap_scale}
-Cdec_pd3 pd_en3 vss {dn_sw3*1f*cap_scale}
-Cdec_pd4 pd_en4 vss {dn_sw4*1f*cap_scale}
-Cdec_pd5 pd_en5 vss {dn_sw5*1f*cap_scale}
+* so the switches lost gate drive after every edge and the level impedance
+* read up to 1.5 Ohm apart on the two sides. 4 fF a switch fin holds the
+* kick near 6 mV, which the code inverters remove in about 2 ns.
+Cdec_pu0 pu_en0 vss {up_sw0*4f*cap_scale}
+Cdec_pu1 pu_en1 vss {up_sw1*4f*cap_scale}
+Cdec_pu2 pu_en2 vss {up_sw2*4f*cap_scale}
+Cdec_pu3 pu_en3 vss {up_sw3*4f*cap_scale}
+Cdec_pu4 pu_en4 vss {up_sw4*4f*cap_scale}
+Cdec_pu5 pu_en5 vss {up_sw5*4f*cap_scale}
+Cdec_pd0 pd_en0 vss {dn_sw0*4f*cap_scale}
+Cdec_pd1 pd_en1 vss {dn_sw1*4f*cap_scale}
+Cdec_pd2 pd_en2 vss {dn_sw2*4f*cap_scale}
+Cdec_pd3 pd_en3 vss {dn_sw3*4f*cap_scale}
+Cdec_pd4 pd_en4 vss {dn_sw4*4f*cap_scale}
+Cdec_pd5 pd_en5 vss {dn_sw5*4f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Wire loads
