@@ -13,7 +13,9 @@
 * ------------------------------------------------------------------------------
 * The equations and fin resistances are those of sst_segment at size 60,
 * the 14 segments of one side (MSB 2 2 4 4 8 8 12, LSB 1 1 2 2 4 4 6) merged,
-* so that conductance against code tracks one side over every corner.
+* so that conductance against code tracks one side over every corner. A
+* change to the segment's shares, fin resistances or sizes must be made
+* here too.
 .param size       = 60
 .param leg_ohm    = {3000/size}
 .param base_share = 0.408
