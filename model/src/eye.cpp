@@ -53,6 +53,20 @@ void check_groups(const std::vector<int>& levels, const SymbolSpan& span) {
                                      std::to_string(span.count()) + " compared");
 }
 
+// Mean of each level group at one phase; check_groups has found every group filled.
+std::array<double, 4> level_means(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span,
+                                  int phase) {
+    std::array<double, 4> mean{};
+    std::array<std::size_t, 4> count{};
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        mean[std::size_t(levels[k])] += wave.samples[sample_index(wave, k, phase)];
+        ++count[std::size_t(levels[k])];
+    }
+    for (std::size_t level = 0; level < mean.size(); ++level)
+        mean[level] /= double(count[level]);
+    return mean;
+}
+
 // Contiguous run of phases around a start, wrapping across the UI.
 template <typename Predicate>
 std::pair<int, int> run_around(int start, int phases, Predicate inside) {
@@ -172,6 +186,7 @@ Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const S
 
     Eye eye;
     eye.height_by_phase.resize(std::size_t(phases));
+    std::vector<std::array<double, kEyes>> bottom(static_cast<std::size_t>(phases)), top(bottom);
     std::vector<double> worst(static_cast<std::size_t>(phases));
     double low_all = std::numeric_limits<double>::infinity(), high_all = -low_all;
 
@@ -188,13 +203,13 @@ Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const S
             high_all           = std::max(high_all, value);
         }
 
-        auto& height = eye.height_by_phase[std::size_t(phase)];
-        for (int e = 0; e < kEyes; ++e) {
-            const double top    = *std::min_element(low.begin() + e + 1, low.end());
-            const double bottom = *std::max_element(high.begin(), high.begin() + e + 1);
-            height[std::size_t(e)] = top - bottom;
+        const auto p = std::size_t(phase);
+        for (std::size_t e = 0; e < std::size_t(kEyes); ++e) {
+            top[p][e]                 = *std::min_element(low.begin() + long(e) + 1, low.end());
+            bottom[p][e]              = *std::max_element(high.begin(), high.begin() + long(e) + 1);
+            eye.height_by_phase[p][e] = top[p][e] - bottom[p][e];
         }
-        worst[std::size_t(phase)] = *std::min_element(height.begin(), height.end());
+        worst[p] = *std::min_element(eye.height_by_phase[p].begin(), eye.height_by_phase[p].end());
     }
 
     // sampling phase
@@ -204,16 +219,24 @@ Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const S
     const auto plateau   = run_around(best, phases, [&](int p) { return worst[std::size_t(p)] >= level - tie; });
     eye.phase            = (plateau.first + (plateau.second - 1) / 2) % phases;
 
-    // heights and widths there
-    for (int e = 0; e < kEyes; ++e) {
-        const auto open = run_around(eye.phase, phases, [&](int p) {
-            return eye.height_by_phase[std::size_t(p)][std::size_t(e)] > 0.0;
+    // thresholds, heights and widths there
+    const auto mean = level_means(wave, levels, span, eye.phase);
+    for (std::size_t e = 0; e < std::size_t(kEyes); ++e) {
+        const double threshold = 0.5 * (mean[e] + mean[e + 1]);
+        const auto held        = run_around(eye.phase, phases, [&](int p) {
+            return bottom[std::size_t(p)][e] < threshold && threshold < top[std::size_t(p)][e];
         });
-        eye.height[std::size_t(e)]   = eye.height_by_phase[std::size_t(eye.phase)][std::size_t(e)];
-        eye.width_ui[std::size_t(e)] = double(open.second) / phases;
+        const auto gap = run_around(eye.phase, phases, [&](int p) {
+            return eye.height_by_phase[std::size_t(p)][e] > 0.0;
+        });
+        eye.threshold[e]        = threshold;
+        eye.height[e]           = eye.height_by_phase[std::size_t(eye.phase)][e];
+        eye.width_ui[e]         = double(held.second) / phases;
+        eye.width_any_gap_ui[e] = double(gap.second) / phases;
     }
-    eye.height_min   = *std::min_element(eye.height.begin(), eye.height.end());
-    eye.width_min_ui = *std::min_element(eye.width_ui.begin(), eye.width_ui.end());
+    eye.height_min           = *std::min_element(eye.height.begin(), eye.height.end());
+    eye.width_min_ui         = *std::min_element(eye.width_ui.begin(), eye.width_ui.end());
+    eye.width_any_gap_min_ui = *std::min_element(eye.width_any_gap_ui.begin(), eye.width_any_gap_ui.end());
     return eye;
 }
 
@@ -230,13 +253,7 @@ Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vecto
         throw std::invalid_argument("sampling phase outside the UI");
 
     Decisions decisions;
-    std::array<std::size_t, 4> count{};
-    for (std::size_t k = span.first; k < span.end; ++k) {
-        decisions.mean[std::size_t(levels[k])] += wave.samples[sample_index(wave, k, phase)];
-        ++count[std::size_t(levels[k])];
-    }
-    for (std::size_t level = 0; level < 4; ++level)
-        decisions.mean[level] /= double(count[level]);
+    decisions.mean = level_means(wave, levels, span, phase);
     for (std::size_t e = 0; e < std::size_t(kEyes); ++e)
         decisions.threshold[e] = 0.5 * (decisions.mean[e] + decisions.mean[e + 1]);
 

@@ -2,6 +2,8 @@
 // test_eye.cpp
 // Eye phase, heights, widths and alignment on synthetic samples
 // ==============================================================================
+#include <array>
+#include <cstdlib>
 #include <stdexcept>
 #include <vector>
 
@@ -32,6 +34,21 @@ std::vector<double> closed_outside(const std::vector<int>& levels, const OpenRun
                 if (levels[k] == e + 1 && !open[e].holds(phase))
                     value = e * kSpacing - 0.01;
             samples[k * kPhases + std::size_t(phase)] = value;
+        }
+    return samples;
+}
+
+// Levels that spread by 3 mV a phase either side of phase 32, each moving
+// with its own tilt, so that a tilted eye's gap slides off its threshold.
+std::vector<double> tilted(const std::vector<int>& levels, const std::array<double, 4>& tilt) {
+    const double spread = 0.003;
+    std::vector<double> samples(levels.size() * kPhases);
+    for (std::size_t k = 0; k < levels.size(); ++k)
+        for (int phase = 0; phase < kPhases; ++phase) {
+            const int x       = phase - 32;
+            const double side = k % 2 == 0 ? 1.0 : -1.0;
+            samples[k * kPhases + std::size_t(phase)] =
+                levels[k] * kSpacing + tilt[std::size_t(levels[k])] * x + side * spread * std::abs(x);
         }
     return samples;
 }
@@ -69,6 +86,43 @@ int main() {
         CHECK(check::near(eye.width_ui[0], 20.0 / 64, 1e-12));
         CHECK(check::near(eye.width_ui[2], 40.0 / 64, 1e-12));
         CHECK(check::near(eye.width_min_ui, 20.0 / 64, 1e-12));
+    }
+
+    // Tilted top eye. Both its levels move up 1.2 mV a phase, so its gap slides
+    // off the 250 mV threshold after 11 phases either side, while a gap stays
+    // open for 16. The middle eye, whose upper level alone tilts, holds its
+    // threshold from 11 phases before the sampling phase to 16 after.
+    {
+        const double tilt  = 0.0012;
+        const auto samples = tilted(levels, {0.0, 0.0, tilt, tilt});
+        const auto eye     = lufrel::measure_eye({samples, kPhases, 0}, levels, span);
+        CHECK(eye.phase == 32);
+        CHECK(check::near(eye.threshold[0], 0.05, 1e-12));
+        CHECK(check::near(eye.threshold[2], 0.25, 1e-12));
+        CHECK(check::near(eye.height_min, kSpacing, 1e-12));
+        CHECK(check::near(eye.width_ui[0], 33.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_ui[1], 28.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_ui[2], 23.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_min_ui, 23.0 / 64, 1e-12));
+
+        // any gap, wherever it lies, reads the top eye 10 phases wider
+        CHECK(check::near(eye.width_any_gap_ui[1], 34.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_any_gap_ui[2], 33.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_any_gap_min_ui, 33.0 / 64, 1e-12));
+        CHECK(eye.width_any_gap_min_ui - eye.width_min_ui > 9.5 / 64);
+    }
+
+    // the same eye upside down, narrowest at the bottom
+    {
+        const double tilt  = 0.0012;
+        const auto samples = tilted(levels, {-tilt, -tilt, 0.0, 0.0});
+        const auto eye     = lufrel::measure_eye({samples, kPhases, 0}, levels, span);
+        CHECK(eye.phase == 32);
+        CHECK(check::near(eye.width_ui[0], 23.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_ui[1], 28.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_ui[2], 33.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_min_ui, 23.0 / 64, 1e-12));
+        CHECK(check::near(eye.width_any_gap_min_ui, 33.0 / 64, 1e-12));
     }
 
     // run across the UI boundary

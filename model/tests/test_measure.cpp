@@ -203,15 +203,22 @@ double at_phase(const std::vector<std::array<double, 2>>& block, double phase) {
 // Cases
 // ------------------------------------------------------------------------------
 
-// 100 mV between levels. Every eye opens 0.15 UI into its UI, where the edge
+// 100 mV between levels. Every gap opens 0.15 UI into its UI, where the edge
 // from the far level has gone 3/4 of the way, and closes 0.05 UI into the next.
+// The middle threshold stays inside for that whole 0.9 UI. An outer eye's
+// lower level falls past its threshold only 1/6 UI into the UI, after 5/6 of
+// the edge from the top level, and rises past it 1/30 UI into the next.
 void ideal(const Setup& setup) {
     const auto run = steps_run(setup, kEven, 0.0);
     CHECK(run.status == 0);
     CHECK(check::near(run.figure("eye_height_mv"), 100.0, 1e-3));
     for (const char* name : {"eye_height_mv_0", "eye_height_mv_1", "eye_height_mv_2"})
         CHECK(check::near(run.figure(name), 100.0, 1e-3));
-    CHECK(check::near(run.figure("eye_width_ui"), 0.9, 1.01 / 64));
+    CHECK(check::near(run.figure("eye_width_ui_0"), 13.0 / 15, 1.01 / 64));
+    CHECK(check::near(run.figure("eye_width_ui_1"), 0.9, 1.01 / 64));
+    CHECK(check::near(run.figure("eye_width_ui_2"), 13.0 / 15, 1.01 / 64));
+    CHECK(check::near(run.figure("eye_width_ui"), 13.0 / 15, 1.01 / 64));
+    CHECK(check::near(run.figure("eye_width_gap_ui"), 0.9, 1.01 / 64));
     CHECK(run.figure("bit_errors") == 0);
     CHECK(run.figure("symbols_checked") == 191);
     CHECK(run.figure("bits_checked") == 382);

@@ -147,6 +147,7 @@ std::vector<Figure> measure(const Settings& settings) {
         {"sample_phase_ui", double(phase) / kSamplesPerUi},
         {"eye_height_mv", eye.height_min * 1e3},
         {"eye_width_ui", eye.width_min_ui},
+        {"eye_width_gap_ui", eye.width_any_gap_min_ui},
         {"eye_height_mv_0", eye.height[0] * 1e3},
         {"eye_height_mv_1", eye.height[1] * 1e3},
         {"eye_height_mv_2", eye.height[2] * 1e3},

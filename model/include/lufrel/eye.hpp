@@ -45,12 +45,18 @@ Alignment align_levels(const std::vector<double>& samples, int samples_per_ui,
                        const std::vector<int>& levels, std::size_t skip,
                        long max_peak, std::size_t min_symbols);
 
+// Width holds each eye's threshold, fixed midway between the adjacent level
+// means at the sampling phase, inside that eye's opening. The width with any
+// opening left, wherever it lies, is kept beside it for comparison.
 struct Eye {
     int phase = 0;
+    std::array<double, kEyes> threshold{};
     std::array<double, kEyes> height{};
     std::array<double, kEyes> width_ui{};
-    double height_min   = 0.0;
-    double width_min_ui = 0.0;
+    std::array<double, kEyes> width_any_gap_ui{};
+    double height_min           = 0.0;
+    double width_min_ui         = 0.0;
+    double width_any_gap_min_ui = 0.0;
     std::vector<std::array<double, kEyes>> height_by_phase;
 };
 
