@@ -13,7 +13,10 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 ref_scale=${SIGNOFF_REF_SCALE:-1.0}
 
+point=$(basename "$work")
+
 fail() { echo "lane: $*" >&2; exit 1; }
+say()  { echo "lane: $point: $*" >&2; }
 for tool in lufrel-stimulus lufrel-measure; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing; run 'make build' first"
 done
@@ -53,6 +56,7 @@ code=${LANE_CODE:-32}
 declare -A select_bits=([pre]="1 0" [post]="0 1" [main]="0 0")
 segment_tap=(pre post pre post main main main)
 
+say "stimulus of $symbols PRBS7 symbols, every trim code at $code"
 first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN { print a + p + b }')
 "$bin/lufrel-stimulus" --symbols "$symbols" --state "$state" --period "$period" \
     --first-launch "$first_launch" \
@@ -206,22 +210,25 @@ done
 # ------------------------------------------------------------------------------
 
 simulate() {
+    say "$2"
     TIMEFORMAT=%U
     { time ngspice -b "$work/lane_$1.sp" > "$work/lane_$1.log" 2>&1; } 2> "$work/cpu_$1.txt" \
         || fail "ngspice failed on the $1 deck; see $work/lane_$1.log"
     if grep -Eqi '^(error|fatal)|timestep too small|simulation interrupted|aborted|singular matrix' "$work/lane_$1.log"; then
         fail "ngspice reported a fault on the $1 deck; see $work/lane_$1.log"
     fi
+    say "$1 deck done in $(cat "$work/cpu_$1.txt") CPU s"
 }
 
-simulate ip
-simulate drivers
+simulate ip "operating point of the lane, inputs fed through their source resistors"
+simulate drivers "operating point of the bench buffers"
 for mode in ip drivers; do
     awk -f "$root/benches/op_nodeset.awk" "$work/op_$mode.raw" || fail "the operating point of the $mode deck is unreadable"
 done | awk -F= '!seen[$1]++' > "$work/nodeset.inc"
-simulate full
+simulate full "transient to $(awk -v t="$stop" 'BEGIN { print t * 1e9 }') ns with steps of at most $tstep, the part that takes most of the time"
 [ -s "$work/far.txt" ] || fail "ngspice wrote no waveform; see $work/lane_full.log"
 
+say "far-end eye, bit compare and energy"
 "$bin/lufrel-measure" --wave "$work/far.txt" --symbols "$work/symbols.txt" \
     --pos "v(rx_p)" --neg "v(rx_n)" --supply "i(vip)" --vdd "$vdd" --ui "$ui" --skip "$skip" \
     --origin "$first_launch"
