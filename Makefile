@@ -38,8 +38,10 @@ check: unit signoff
 # Single benches at the typical corner
 # ------------------------------------------------------------------------------
 
+# The lane prints each step, then a table of its figures. It ends well when
+# it ran with no bit error and every row left open stands in signoff/pending.
 lane: build
-	signoff sim $(CONFIG) lane --corner tt
+	bash benches/show_lane.sh $(CONFIG) tt
 
 serializer: build
 	signoff sim $(CONFIG) serializer --corner tt

@@ -73,6 +73,14 @@ make lane      # whole transistor lane at tt (and at tt with doubled wire loads)
 make check     # build, unit tests, then the whole sign-off
 ```
 
+`make lane` takes about 20 minutes, since its two runs go in parallel and
+each needs some 17 CPU minutes. It names each step of each run as it starts,
+passes on all that `signoff sim` prints, and ends with a table of the figures
+the lane printed. The rows whose parts are not built yet (model_agreement and
+ami_agreement) have no value, and it lists them apart. It fails when a run
+does not finish, when a bit is wrong, or when a row is missed that
+signoff/pending does not hold open.
+
 `make serializer` and `make driver` run those block benches at tt, and
 `make plots` redraws the channel plots and the far-end eye from the last lane
 run (it needs gnuplot and ImageMagick).
