@@ -51,6 +51,16 @@ module lufrel_registers (
   localparam logic [15:0] SettleReset  = 16'd150;
   localparam logic [15:0] TimeoutReset = 16'd16;
 
+  // A segment never takes pre and post at once, so (1, 1) is stored as main.
+  function automatic logic [13:0] legal_selects(logic [13:0] value);
+    logic [13:0] selects;
+    selects = value;
+    for (int segment = 0; segment < 7; segment++) begin
+      if (value[2*segment +: 2] == 2'b11) selects[2*segment +: 2] = 2'b00;
+    end
+    return selects;
+  endfunction
+
   // Writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -65,8 +75,8 @@ module lufrel_registers (
       if (reg_write) begin
         case (reg_addr)
           AddrControl: pattern <= reg_wdata[2:1];
-          AddrFirM:    fir_m   <= reg_wdata[13:0];
-          AddrFirL:    fir_l   <= reg_wdata[13:0];
+          AddrFirM:    fir_m   <= legal_selects(reg_wdata[13:0]);
+          AddrFirL:    fir_l   <= legal_selects(reg_wdata[13:0]);
           AddrSettle:  settle  <= reg_wdata;
           AddrTimeout: timeout <= reg_wdata;
           default: ;

@@ -212,6 +212,14 @@ module prbs_bench;
     rst_n <= 1'b1;
     repeat (20) @(posedge clk_word);
 
+    // Tap selects: reset setting, and a pair (1, 1) stored as main
+    read_reg(6'h05, value);
+    check("fir_m reset", value == 16'h0099, $sformatf("read %h", value));
+    write_reg(6'h06, 16'h3ff9);
+    read_reg(6'h06, value);
+    check("fir_l pair 11", value == 16'h0009, $sformatf("read %h", value));
+    write_reg(6'h06, 16'h0099);
+
     // Gray mapping and symbol order of mission data
     begin
       int first_bit;
@@ -251,12 +259,12 @@ module prbs_bench;
     end
 
     // Mission tap selects, which the offset trim leaves in place
-    write_reg(6'h05, 16'h1234);
-    write_reg(6'h06, 16'h0abc);
+    write_reg(6'h05, 16'h1218);
+    write_reg(6'h06, 16'h0a61);
     repeat (4) @(posedge clk_word);
-    check("fir_selects", msel == 14'h1234 && lsel == 14'h0abc, "mission selects do not follow FIR_M and FIR_L");
+    check("fir_selects", msel == 14'h1218 && lsel == 14'h0a61, "mission selects do not follow FIR_M and FIR_L");
     read_reg(6'h05, value);
-    check("fir_read", value == 16'h1234, "FIR_M read back wrong");
+    check("fir_read", value == 16'h1218, "FIR_M read back wrong");
 
     // Generators against the independent serial generator
     check_pattern("prbs7", 2'd1, 7);
