@@ -78,3 +78,73 @@ No  Failing case                                 Severity  Fix                  
     reaches the line as bits 1, 0, 3, 2, which             to word bit 2k, so the line carries the PRBS in its    unit test checks the recurrence on the line order.
     an outside PRBS checker rejects                        own order                                              Later: the logic bench against an independent PRBS.
 ==  ===========================================  ========  =====================================================  ==========================================================
+
+3. Findings on the first lane
+=============================
+
+After the first lane landed, its netlists, benches, measurement code and
+waveforms were read and a linear estimate of the channel's eye was made apart
+from the project's tools. The plan was then revised for the calibration work.
+The table below lists the ten findings of that review.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+20  Trim shares set on the resistors alone       serious   Shares set on the whole network with transistors,      sst_segment spans 0.437 to 1.467 of the code-32
+    span 0.643 to 1.297 of code 32, so ss                  code 0 at most 0.58 and code 63 at least 1.42 of       conductance at tt (scratch network runs). Bench blocks
+    calibrates at a rail                                   code 32 at tt                                          prints each code found, its distance from each end and
+                                                                                                                  the impedance at four levels.
+21  Eye width counted wherever a gap remains,    serious   Width held at a fixed slicer threshold midway between  model.eye: a tilted eye that the old definition reads
+    even past the slicer threshold                         the adjacent level means                               10 phases too wide, in both orders.
+22  Taps read from ideal pulse sources, so a     serious   Taps from isolated symbols sent through the            Bench blocks (tap_error), and the seam-latch fault.
+    seam-latch fault cannot move tap_error                 transistor serializer and both driver sides
+23  Serializer bench loads each 4:1 output with  serious   Real next stage as the load, worst window and each     Bench serializer rows mux4_edge, tap_skew and the window
+    1.75 fF and averages its windows                       edge reported on its own                               margins.
+24  Far-end crossings group by 4:1 window, 7 to  serious   Window timing fixed at its cause, every segment chain  Bench serializer prints each window's crossings and
+    12 ps apart; segment chains at fan-out 20              scaled at a fixed fan-out                              their spread; bench driver prints the segment skew.
+25  The specification's FIR leaves the worst     serious   The model chooses the FIR on its own eye over the 66   lufrel-link prints the chosen FIR and its eye; model.link
+    PRBS15 eye closed on this channel                      settings; tap_error stays at [-3 14 -3]/20             tests the choice on an ideal channel.
+26  Measured benches exceed their CPU budgets    serious   Budgets reset from measured figures; one isolated-     Every bench prints cpu_s.
+                                                           symbol run gives taps and pulses
+27  A tap run with one driver side leaves six    serious   Both sides in the tap run                              Bench blocks.
+    serializer outputs unloaded
+28  Level 2 at ss near 55 Ohm at code 32         minor     Impedance measured at the code found, every level and  Impedance rows at ss.
+                                                           corner
+29  Swapped comparator outputs stop the offset   minor     calibration_time prints no figure for a sequence       Logic bench case with the table's comparator polarity
+    trim first                                             that stops in error                                    at -1.
+==  ===========================================  ========  =====================================================  ==========================================================
+
+4. Findings on the calibration interfaces
+=========================================
+
+The interfaces between the logic, the link model and the benches were written
+into the plan's terms and reviewed once by a reviewer who read only the
+requirements, the plan and the change. The table below lists its ten
+findings.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+30  A comparator with swapped outputs gives the  serious   The table carries the output polarity, and the model   test_analog rejects a table without it; logic bench
+    same offset and trim step, so the model              decides with it                                        cases with polarity -1 and 0.
+    calibrates as if it worked
+31  Ratio-trim trials leave 0 to 63 at ss (52    serious   Trial codes are held within 0 to 63, and only a final  Sequencer bench case with codes near the top of the
+    plus 16 is 68) although the answer lies                code at a rail is an error                             range.
+    inside
+32  Stuck and swapped comparators rail the       minor     None. The offset trim stops with cause 1, and the      Logic bench cases stuck at 0, stuck at 1 and swapped.
+    offset trim before the self-test                       calibration time is not printed
+33  The offset left after trim reaches one trim  minor     Stated as one trim step; the logic bench prints the    Logic bench figure offset_code_spread_max (3 codes at
+    step (1.5 mV), which biases kept bits                  spread of the codes over offsets                       ±64 mV at ss and ff, listed).
+34  Decisions with the swap high read inverted   minor     The swap-high decision is inverted before the pair is  Sequencer bench offset cases.
+    as written                                             compared
+35  Settling after every swap takes the          minor     One strobe period after a swap alone                   Sequence time 6.2 us in the logic bench.
+    sequence to 10 us
+36  Reset values of the outputs not listed       minor     Listed, reg_rdata excepted from the registered         Reset test in Icarus (reset_unknowns).
+                                                           outputs
+37  Select pair (1, 1) and pattern 3 undefined   minor     (1, 1) stored as main, pattern 3 sends data, reset     Icarus register check in prbs_bench.
+                                                           setting 0x0099
+38  A sequence that neither ends nor errs has no minor     The model stops it after 1 ms                          model.time_limit with the search time-out fault.
+    end in the calibration file
+39  110 UI of transistor pulse costs about 530   minor     A short transistor run, then the linear channel from   Bench blocks cpu_s.
+    CPU s a run                                            the driver's own source
+==  ===========================================  ========  =====================================================  ==========================================================
