@@ -3,9 +3,9 @@
 .. Lufrel transmitter slice datasheet
 .. ============================================================================
 
-================================
+=================================
 Lufrel PAM4 transmitter datasheet
-================================
+=================================
 
 1. Design
 =========
@@ -96,15 +96,15 @@ trim legs of 1.25 % a step, each behind a static switch.
 The segment assignment for the FFE setting [-0.15 0.70 -0.15] is given in the
 following table. Both groups use the same assignment.
 
-=======  =========  =======================  ==================
-Segment  Size       Tap                      Select (sel0 sel1)
-=======  =========  =======================  ==================
-0        1/20       pre-cursor (inverted)    1 0
-1        1/20       post-cursor (inverted)   0 1
-2        2/20       pre-cursor (inverted)    1 0
-3        2/20       post-cursor (inverted)   0 1
-4, 5, 6  4, 4, 6/20 main                     0 0
-=======  =========  =======================  ==================
+=======  ==========  =======================  ==================
+Segment  Size        Tap                      Select (sel0 sel1)
+=======  ==========  =======================  ==================
+0        1/20        pre-cursor (inverted)    1 0
+1        1/20        post-cursor (inverted)   0 1
+2        2/20        pre-cursor (inverted)    1 0
+3        2/20        post-cursor (inverted)   0 1
+4, 5, 6  4, 4, 6/20  main                     0 0
+=======  ==========  =======================  ==================
 
 Trim codes are active high with bit 0 first. The driver side inverts the
 pull-up codes once for its seven segments, because the pull-up switches are

@@ -126,7 +126,7 @@ findings.
 No  Failing case                                 Severity  Fix                                                    Covered by
 ==  ===========================================  ========  =====================================================  ==========================================================
 30  A comparator with swapped outputs gives the  serious   The table carries the output polarity, and the model   test_analog rejects a table without it; logic bench
-    same offset and trim step, so the model              decides with it                                        cases with polarity -1 and 0.
+    same offset and trim step, so the model                decides with it                                        cases with polarity -1 and 0.
     calibrates as if it worked
 31  Ratio-trim trials leave 0 to 63 at ss (52    serious   Trial codes are held within 0 to 63, and only a final  Sequencer bench case with codes near the top of the
     plus 16 is 68) although the answer lies                code at a rail is an error                             range.
@@ -143,8 +143,8 @@ No  Failing case                                 Severity  Fix                  
                                                            outputs
 37  Select pair (1, 1) and pattern 3 undefined   minor     (1, 1) stored as main, pattern 3 sends data, reset     Icarus register check in prbs_bench.
                                                            setting 0x0099
-38  A sequence that neither ends nor errs has no minor     The model stops it after 1 ms                          model.time_limit with the search time-out fault.
-    end in the calibration file
+38  A sequence that neither ends nor errs        minor     The model stops it after 1 ms                          model.time_limit with the search time-out fault.
+    has no end in the calibration file
 39  110 UI of transistor pulse costs about 530   minor     A short transistor run, then the linear channel from   Bench blocks cpu_s.
     CPU s a run                                            the driver's own source
 ==  ===========================================  ========  =====================================================  ==========================================================

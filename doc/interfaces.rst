@@ -22,25 +22,25 @@ The logic top is the module ``lufrel_logic`` in ``rtl/lufrel_logic.sv``. Its
 ports are listed in the following table. Every output but ``reg_rdata`` is
 registered.
 
-============================================  =========  =====  ==================================================
-Port                                          Direction  Width  Function
-============================================  =========  =====  ==================================================
-clk_word, clk_half                            in         1      750 MHz and 1.5 GHz, coherent, rising edges aligned
-rst_n                                         in         1      reset, asserted low, released on clk_word
-reg_addr, reg_wdata, reg_write                in         6/16/1 register write on clk_word
-reg_rdata                                     out        16     register read, combinational from reg_addr
-tx_word                                       in         32     mission data when the pattern is data
-rx_word                                       in         32     checker input on clk_word, symbols in tx_word order
-line                                          out        16     latch mux inputs, launched on the clk_half rise
-code_mpu, code_mpd, code_lpu, code_lpd        out        6      trim codes, active high, bit 0 the smallest leg
-msel, lsel                                    out        14     tap selects, bits 2k and 2k+1 are sel0 and sel1 of segment k
-cmp_trim                                      out        7      comparator offset trim, 64 at reset
-sense_sel, sense_swap                         out        2/1    sensed pair and input swap
-cmp_strobe                                    out        1      comparator clock, clk_word/8, high for 4 cycles
-cmp_q, cmp_qb                                 in         1      comparator outputs, each through two flops
-cal_enable                                    out        1      replicas, ladder and comparator on
-cal_done, cal_error                           out        1      sequence finished, or stopped with its cause
-============================================  =========  =====  ==================================================
+========================================  =========  ========  ==============================================================
+Port                                      Direction  Width     Function
+========================================  =========  ========  ==============================================================
+clk_word, clk_half                        in         1         750 MHz and 1.5 GHz, coherent, rising edges aligned
+rst_n                                     in         1         reset, asserted low, released on clk_word
+reg_addr, reg_wdata, reg_write            in         6, 16, 1  register write on clk_word
+reg_rdata                                 out        16        register read, combinational from reg_addr
+tx_word                                   in         32        mission data when the pattern is data
+rx_word                                   in         32        checker input on clk_word, symbols in tx_word order
+line                                      out        16        latch mux inputs, launched on the clk_half rise
+code_mpu, code_mpd, code_lpu, code_lpd    out        6         trim codes, active high, bit 0 the smallest leg
+msel, lsel                                out        14        tap selects, bits 2k and 2k+1 are sel0 and sel1 of segment k
+cmp_trim                                  out        7         comparator offset trim, 64 at reset
+sense_sel, sense_swap                     out        2, 1      sensed pair and input swap
+cmp_strobe                                out        1         comparator clock, clk_word/8, high for 4 cycles
+cmp_q, cmp_qb                             in         1         comparator outputs, each through two flops
+cal_enable                                out        1         replicas, ladder and comparator on
+cal_done, cal_error                       out        1         sequence finished, or stopped with its cause
+========================================  =========  ========  ==============================================================
 
 The port ``rx_word`` is an addition to the plan's table. It carries sliced
 symbols back to the checker, in the link model and in a loopback test.
