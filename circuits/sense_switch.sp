@@ -1,0 +1,116 @@
+* ==============================================================================
+* sense_switch.sp
+* Comparator input select and swap
+* ==============================================================================
+
+.subckt sense_switch node_a node_b half pad_p pad_n sel0 sel1 swap inp inn vdd vss
+
+.param ja=1.08e-15 jp=54e-9 jq=80e-9
+
+* The first node is half, node_a, node_b or pad_p for sel 0 to 3, and the
+* second node is half, or pad_n for sel 3. swap exchanges the two on the way
+* to inp and inn. Every gate is static during a decision.
+
+* ------------------------------------------------------------------------------
+* Select decode
+* ------------------------------------------------------------------------------
+* 1 fin each: static, every gate here drives at most two switch gates
+Nsel0b_p sel0b sel0  vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nsel0b_n sel0b sel0  vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nsel1b_p sel1b sel1  vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nsel1b_n sel1b sel1  vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nswapb_p swapb swap  vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nswapb_n swapb swap  vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nswapt_p swapt swapb vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nswapt_n swapt swapb vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+
+* one-hot selects from NOR gates, pick k high for sel = k
+Npk0_a pk0m  sel0  vdd  vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk0_b pk0   sel1  pk0m vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk0_a pk0   sel0  vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk0_b pk0   sel1  vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk1_a pk1m  sel0b vdd  vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk1_b pk1   sel1  pk1m vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk1_a pk1   sel0b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk1_b pk1   sel1  vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk2_a pk2m  sel0  vdd  vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk2_b pk2   sel1b pk2m vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk2_a pk2   sel0  vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk2_b pk2   sel1b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk3_a pk3m  sel0b vdd  vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk3_b pk3   sel1b pk3m vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk3_a pk3   sel0b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nnk3_b pk3   sel1b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+
+* complements of the picks
+Npk0b_p pk0b pk0 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk0b_n pk0b pk0 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk1b_p pk1b pk1 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk1b_n pk1b pk1 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk2b_p pk2b pk2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk2b_n pk2b pk2 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk3b_p pk3b pk3 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Npk3b_n pk3b pk3 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+
+* ------------------------------------------------------------------------------
+* First node
+* ------------------------------------------------------------------------------
+* 2 fins each: a few kOhm into about 2 fF of comparator input settles in
+* picoseconds, far inside the 200 ns step
+Nf0_n first half   pk0  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf0_p first half   pk0b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf1_n first node_a pk1  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf1_p first node_a pk1b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf2_n first node_b pk2  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf2_p first node_b pk2b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 1 fin each: the pads carry mission data, so their switches add the least
+* junction and gate capacitance
+Nf3_n first pad_p  pk3  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nf3_p first pad_p  pk3b vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+
+* ------------------------------------------------------------------------------
+* Second node
+* ------------------------------------------------------------------------------
+* 2 fins: half for sel 0 to 2
+Ns0_n second half  pk3b vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Ns0_p second half  pk3  vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 1 fin: same as the pad_p switch
+Ns3_n second pad_n pk3  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Ns3_p second pad_n pk3b vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+
+* ------------------------------------------------------------------------------
+* Swap
+* ------------------------------------------------------------------------------
+* 2 fins each: all four alike, so both polarities see the same path
+Nsw_fp_n inp first  swapb vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fp_p inp first  swapt vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sn_n inn second swapb vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sn_p inn second swapt vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sp_n inp second swapt vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sp_p inp second swapb vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fn_n inn first  swapt vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fn_p inn first  swapb vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+
+* ------------------------------------------------------------------------------
+* Wire load
+* ------------------------------------------------------------------------------
+Cw_sel0b  sel0b  vss {0.15f*wire_scale}
+Cw_sel1b  sel1b  vss {0.15f*wire_scale}
+Cw_swapb  swapb  vss {0.15f*wire_scale}
+Cw_swapt  swapt  vss {0.15f*wire_scale}
+Cw_pk0m   pk0m   vss {0.15f*wire_scale}
+Cw_pk1m   pk1m   vss {0.15f*wire_scale}
+Cw_pk2m   pk2m   vss {0.15f*wire_scale}
+Cw_pk3m   pk3m   vss {0.15f*wire_scale}
+Cw_pk0    pk0    vss {0.15f*wire_scale}
+Cw_pk1    pk1    vss {0.15f*wire_scale}
+Cw_pk2    pk2    vss {0.15f*wire_scale}
+Cw_pk3    pk3    vss {0.15f*wire_scale}
+Cw_pk0b   pk0b   vss {0.15f*wire_scale}
+Cw_pk1b   pk1b   vss {0.15f*wire_scale}
+Cw_pk2b   pk2b   vss {0.15f*wire_scale}
+Cw_pk3b   pk3b   vss {0.15f*wire_scale}
+Cw_first  first  vss {0.15f*wire_scale}
+Cw_second second vss {0.15f*wire_scale}
+
+.ends sense_switch
