@@ -57,39 +57,39 @@ Npk3b_n pk3b pk3 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*j
 * ------------------------------------------------------------------------------
 * 2 fins each: a few kOhm into about 2 fF of comparator input settles in
 * picoseconds, far inside the 200 ns step
-Nf0_n first half   pk0  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nf0_p first half   pk0b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nf1_n first node_a pk1  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nf1_p first node_a pk1b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nf2_n first node_b pk2  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nf2_p first node_b pk2b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf0_n    first  pk0   half   vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf0_p    first  pk0b  half   vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf1_n    first  pk1   node_a vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf1_p    first  pk1b  node_a vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf2_n    first  pk2   node_b vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nf2_p    first  pk2b  node_b vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 * 1 fin each: the pads carry mission data, so their switches add the least
 * junction and gate capacitance
-Nf3_n first pad_p  pk3  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nf3_p first pad_p  pk3b vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nf3_n    first  pk3   pad_p  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nf3_p    first  pk3b  pad_p  vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Second node
 * ------------------------------------------------------------------------------
 * 2 fins: half for sel 0 to 2
-Ns0_n second half  pk3b vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Ns0_p second half  pk3  vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Ns0_n    second pk3b  half   vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Ns0_p    second pk3   half   vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 * 1 fin: same as the pad_p switch
-Ns3_n second pad_n pk3  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Ns3_p second pad_n pk3b vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Ns3_n    second pk3   pad_n  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Ns3_p    second pk3b  pad_n  vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Swap
 * ------------------------------------------------------------------------------
 * 2 fins each: all four alike, so both polarities see the same path
-Nsw_fp_n inp first  swapb vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_fp_p inp first  swapt vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_sn_n inn second swapb vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_sn_p inn second swapt vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_sp_n inp second swapt vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_sp_p inp second swapb vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_fn_n inn first  swapt vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsw_fn_p inn first  swapb vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fp_n inp    swapb first  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fp_p inp    swapt first  vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sn_n inn    swapb second vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sn_p inn    swapt second vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sp_n inp    swapt second vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_sp_p inp    swapb second vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fn_n inn    swapt first  vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsw_fn_p inn    swapb first  vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Wire load

@@ -22,10 +22,10 @@ Nck2_n ck  ckb vss vss nmos_lvt l=21n nfin=3 asej={3*ja} adej={3*ja} psej={3*jp+
 * ------------------------------------------------------------------------------
 * 4 fins: tail current about that of the input pair at 0.33 V common mode
 Ntail   tail ck   vss  vss nmos_lvt  l=21n nfin=4 asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
-* 7 fins: slvt, so 0.33 V of common mode at ss still leaves overdrive, and
-* seven times the trim device so that a trim code moves about 1.5 mV
-Nin_p   x    inp  tail vss nmos_slvt l=21n nfin=7 asej={7*ja} adej={7*ja} psej={7*jp+jq} pdej={7*jp+jq}
-Nin_n   y    inn  tail vss nmos_slvt l=21n nfin=7 asej={7*ja} adej={7*ja} psej={7*jp+jq} pdej={7*jp+jq}
+* 6 fins: slvt, so 0.33 V of common mode at ss still leaves overdrive, and
+* six times the trim device, which sets the trim range
+Nin_p   x    inp  tail vss nmos_slvt l=21n nfin=6 asej={6*ja} adej={6*ja} psej={6*jp+jq} pdej={6*jp+jq}
+Nin_n   y    inn  tail vss nmos_slvt l=21n nfin=6 asej={6*ja} adej={6*ja} psej={6*jp+jq} pdej={6*jp+jq}
 * 2 fins: latch pair, small beside the input pair to keep its offset share low
 Nlat_nx on   op   x    vss nmos_lvt  l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 Nlat_ny op   on   y    vss nmos_lvt  l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
@@ -46,9 +46,12 @@ Npre_op op   ck   vdd  vdd pmos_lvt  l=21n nfin=1 asej={1*ja} adej={1*ja} psej={
 * opposite directions about VDD/2 by two resistor ladders of the code. A
 * voltage trim keeps the step proportional to the input pair's own gain over
 * the corners, where a capacitor trim would follow the discharge time instead.
-* 1 fin each: one seventh of the input pair, 2*VDD/128 of gate swing a code
-Ntrim_x x    dac_x tail vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Ntrim_y y    dac_y tail vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+* 1 fin lvt each, 2*VDD/128 of gate swing a code. The higher threshold keeps
+* the pair nearly off about VDD/2, so the step is smallest near mid-code
+* (about 0.8 mV, under the 1 mV residual that the search may leave) and grows
+* to 2 mV at the ends, for about +-95 mV in all.
+Ntrim_x x    dac_x tail vss nmos_lvt  l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Ntrim_y y    dac_y tail vss nmos_lvt  l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
 * code buffers, complement then true
 * 4 and 3 fins: equal pull-up and pull-down resistance, about 1.6 kOhm, so the
@@ -117,9 +120,9 @@ Ry_b5   yl5 tb5   {2*r2r}
 Ry_s5   yl5 dac_y {r2r}
 Ry_b6   dac_y tb6 {2*r2r}
 
-* 50 fF: holds the trim gates against kickback, 12 ns time constant
-Cdac_x  dac_x vss {50f*cap_scale}
-Cdac_y  dac_y vss {50f*cap_scale}
+* 10 fF: holds the trim gates against kickback and settles in 2.5 ns
+Cdac_x  dac_x vss {10f*cap_scale}
+Cdac_y  dac_y vss {10f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Output latch
