@@ -78,6 +78,13 @@ Ns0_p    second pk3   half   vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} 
 Ns3_n    second pk3   pad_n  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 Ns3_p    second pk3b  pad_n  vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
+* dummies
+* 2 fins each, always off: the second node carries about the same switch
+* junctions and overlaps as the first, so the kickback moves both alike and
+* the swap does not move the offset
+Nsd_n    second vss   second vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsd_p    second vdd   second vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+
 * ------------------------------------------------------------------------------
 * Swap
 * ------------------------------------------------------------------------------
