@@ -134,8 +134,9 @@ set_level() {
 
 # One strobe from the operating point, read after the decision. dec is 1 for
 # cmp_q high and cmp_qb low, 0 for the reverse. A run that stops on its time
-# step is repeated once with a shorter largest step. A run that still stops,
-# or outputs that do not differ, count as a failure and read as 0.
+# step, or whose operating point fails, is repeated once at a tolerance of
+# 1e-4 with a shorter largest step. A run that still stops, or outputs that do
+# not differ, count as a failure and read as 0.
 decide() {
     cat <<EOF
 let dec = -1
@@ -145,7 +146,9 @@ while attempt < 2
     tran 10p ${SAMPLE_NS}n 0 20p
   else
     let retries = retries + 1
+    option reltol=1e-4
     tran 10p ${SAMPLE_NS}n 0 7p
+    option reltol=1e-5
   end
   let qv = -1
   let qbv = -1

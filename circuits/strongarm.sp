@@ -48,7 +48,7 @@ Npre_op op   ck   vdd  vdd pmos_lvt  l=21n nfin=1 asej={1*ja} adej={1*ja} psej={
 * the corners, where a capacitor trim would follow the discharge time instead.
 * 1 fin lvt each, 2*VDD/128 of gate swing a code. The higher threshold keeps
 * the pair nearly off about VDD/2, so the step is smallest near mid-code
-* (about 0.8 mV, under the 1 mV residual that the search may leave) and grows
+* (about 0.8 mV, so the search leaves under 1 mV of offset) and grows
 * to 2 mV at the ends, for about +-95 mV in all.
 Ntrim_x x    dac_x tail vss nmos_lvt  l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 Ntrim_y y    dac_y tail vss nmos_lvt  l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
