@@ -1,0 +1,518 @@
+#!/usr/bin/env bash
+# ==============================================================================
+# blocks.sh
+# Block tables, codes and driver figures at one corner
+# ==============================================================================
+set -euo pipefail
+
+root=$(pwd)
+bin=${LUFREL_BIN:-$root/build/bin}
+work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
+ref_scale=${SIGNOFF_REF_SCALE:?SIGNOFF_REF_SCALE is not set}
+part=${1:-blocks}
+
+fail() { echo "blocks: $*" >&2; exit 1; }
+[ "$part" = blocks ] || fail "part '$part' is not built; only 'blocks' is"
+tool=$bin/lufrel-driver
+[ -x "$tool" ] || fail "$tool is missing; run 'make build' first"
+for file in circuits/parents/serializer.sp circuits/parents/driver_side.sp circuits/parents/lane_top.sp \
+            benches/channel.sp benches/op_nodeset.awk; do
+    [ -f "$file" ] || fail "$file is missing"
+done
+for cell in sst_segment tap_select predriver latch_mux2 retime_latch mux4 clock_buffer BUFx4_ASAP7_75t_R; do
+    grep -qi "^\.subckt $cell " "$netlist" || fail "cell $cell is not in $netlist"
+done
+mkdir -p "$work"
+
+# ------------------------------------------------------------------------------
+# Bench values
+# ------------------------------------------------------------------------------
+# Bench parts never scale with the corner. The reference alone follows
+# ref_scale, within its 1 % tolerance.
+
+ref_ohm=$(awk -v s="$ref_scale" 'BEGIN { printf "%.6g", 50 * s }')
+load_ohm=50            # each pad to the centre tap, 100 Ohm differential
+tap_pf=10
+pad_ff=200
+step_ua=200            # impedance step current
+code_tie_ohm=1000      # static codes and selects
+stream_source_ohm=200  # streams into the kit buffers of the level deck
+lane_source_ohm=100    # clocks and data into the kit buffers of the tap run
+buffer=BUFx4_ASAP7_75t_R
+edge=20e-12
+
+ui=83.3333e-12
+period=666.667e-12
+ckh_first=200e-12
+ck0_offset=220e-12
+launch=45e-12
+tstep=2p
+
+# The isolated MSB symbol sits in window 3 and the LSB symbol in window 2 of
+# the next group, so both cross the retimed seam on their way out.
+msb_symbol=3
+lsb_symbol=10
+symbols=24
+
+sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%d_0 %ssel%d_1 ' "$group" "$segment" "$group" "$segment"; done; done)
+code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
+
+simulate() {
+    local name=$1
+    TIMEFORMAT=%U
+    { time ngspice -b "$work/$name.sp" > "$work/$name.log" 2> "$work/$name.err"; } 2> "$work/cpu_$name.txt" \
+        || fail "ngspice failed on the $name deck; see $work/$name.log"
+    if grep -Eqi '^(error|fatal)|timestep too small|simulation interrupted|aborted|singular matrix|no convergence' \
+        "$work/$name.log" "$work/$name.err"; then
+        fail "ngspice reported a fault on the $name deck; see $work/$name.log"
+    fi
+}
+
+figure() {
+    awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"
+}
+
+echo "ref_ohm = $ref_ohm"
+echo "load_ohm = $(( 2 * load_ohm ))"
+echo "pad_cap_ff = $pad_ff"
+echo "rx_load_ohm = 50"
+echo "rx_tap_pf = $tap_pf"
+
+# ==============================================================================
+# First pass: conductance tables
+# ==============================================================================
+# Each leg group of one side is built from its segments with every data
+# device on, and its pad held at VDD/2, so VDD/2 lies across every network.
+# One loop walks the 64 codes on all groups at once.
+
+group_sizes() {
+    case $1 in
+        m) echo "2 2 4 4 8 8 12" ;;
+        l) echo "1 1 2 2 4 4 6" ;;
+    esac
+}
+
+replica=$root/circuits/replica_leg.sp
+networks="g_mpu,g_mpd,g_lpu,g_lpd"
+[ -f "$replica" ] && networks="$networks,g_rep_pu,g_rep_pd"
+
+{
+    echo "* Lufrel leg groups: conductance against code"
+    echo ".include $header"
+    echo ".include $netlist"
+    [ -f "$replica" ] && echo ".include $replica"
+    echo ".option abstol=1e-10"
+    echo
+    echo "Vip   vdd  0 {vdd}"
+    echo "Vhalf half 0 {vdd/2}"
+    echo "Von   on   0 {vdd}"
+    echo "Voff  off  0 0"
+    echo
+    echo "* codes, static through $code_tie_ohm Ohm; the pull-up switches take the inverted code"
+    for bit in 0 1 2 3 4 5; do
+        echo "Vpu$bit src_pu$bit 0 0"
+        echo "Rpu$bit src_pu$bit pu_en$bit $code_tie_ohm"
+        echo "Vpd$bit src_pd$bit 0 0"
+        echo "Rpd$bit src_pd$bit pd_en$bit $code_tie_ohm"
+        echo "Vrpu$bit src_rpu$bit 0 0"
+        echo "Rrpu$bit src_rpu$bit rep_pu$bit $code_tie_ohm"
+    done
+    enables="pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5"
+    for group in m l; do
+        for net in pu pd; do
+            gate=$([ $net = pu ] && echo off || echo on)
+            echo
+            echo "* ${group}${net} group, data gates $gate"
+            # the sense source carries the network current from its + node
+            if [ $net = pu ]; then
+                echo "Vsense_$group$net pad_$group$net half 0"
+            else
+                echo "Vsense_$group$net half pad_$group$net 0"
+            fi
+            k=0
+            for size in $(group_sizes $group); do
+                echo "X$group${net}$k $gate pad_$group$net $enables vdd 0 sst_segment size=$size"
+                k=$(( k + 1 ))
+            done
+        done
+    done
+    if [ -f "$replica" ]; then
+        # The replica's pull-up codes are active high, as the logic drives them.
+        echo
+        echo "* replica, pull-up alone and pull-down alone"
+        echo "Vsense_rpu pad_rpu half 0"
+        echo "Xrep_pu pad_rpu on off rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+        echo "Vsense_rpd half pad_rpd 0"
+        echo "Xrep_pd pad_rpd off on rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+    fi
+    echo
+    echo ".control"
+    echo "set num_threads=1"
+    echo "let code = 0"
+    echo "let high = $vdd"
+    echo "while code < 64"
+    echo "  let rest = code"
+    echo "  let bit = 0"
+    echo "  while bit < 6"
+    echo "    let value = rest - 2 * floor(rest / 2)"
+    echo "    let rest = floor(rest / 2)"
+    echo "    let low_active = (1 - value) * high"
+    echo "    let high_active = value * high"
+    echo "    alter vpu\$&bit dc = \$&low_active"
+    echo "    alter vpd\$&bit dc = \$&high_active"
+    echo "    alter vrpu\$&bit dc = \$&high_active"
+    echo "    let bit = bit + 1"
+    echo "  end"
+    echo "  op"
+    # Current into each network, positive when it conducts.
+    senses="mpu mpd lpu lpd"
+    [ -f "$replica" ] && senses="$senses rpu rpd"
+    line='  echo "@@g $&code'
+    for sense in $senses; do
+        echo "  let i_$sense = i(vsense_$sense)"
+        line="$line \$&i_$sense"
+    done
+    echo "$line\""
+    echo "  let code = code + 1"
+    echo "end"
+    echo ".endc"
+    echo ".end"
+} > "$work/tables.sp"
+[ -n "${BLOCKS_SKIP_TABLES:-}" ] || simulate tables
+"$tool" tables --log "$work/tables.log" --networks "$networks" --volts "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+    --corner "$corner" --vdd "$vdd" --temp "$temp" --ref-ohm "$ref_ohm" --load-ohm $(( 2 * load_ohm )) \
+    --out "$work/blocks.txt" > "$work/tables.txt" || fail "cannot build the conductance tables"
+cat "$work/tables.txt"
+[ -f "$replica" ] || echo "replica_rows = 0"
+
+# ==============================================================================
+# Codes
+# ==============================================================================
+# The link model, when present, finds the codes through the logic. Without it
+# the codes that null each target are read from the tables.
+
+model=$bin/lufrel-link
+if [ -x "$model" ]; then
+    "$model" --blocks "$work/blocks.txt" --out "$work/calibration.txt" > "$work/model.txt" \
+        || fail "the link model failed; see $work/model.txt"
+    cp "$work/calibration.txt" "$work/codes.txt"
+    echo "codes_source = model"
+else
+    "$tool" codes --blocks "$work/blocks.txt" --out "$work/codes.txt" > "$work/codes_table.txt" \
+        || fail "cannot find the codes on the tables"
+    cat "$work/codes_table.txt"
+    echo "codes_source = table"
+fi
+read -r code_mpu code_mpd code_lpu code_lpd <<< "$("$tool" show-codes --codes "$work/codes.txt")" \
+    || fail "cannot read the codes"
+declare -A code=([mpu]=$code_mpu [mpd]=$code_mpd [lpu]=$code_lpu [lpd]=$code_lpd)
+for group in mpu mpd lpu lpd; do
+    echo "code_$group = ${code[$group]}"
+    echo "code_${group}_spare = $(( ${code[$group]} < 63 - ${code[$group]} ? ${code[$group]} : 63 - ${code[$group]} ))"
+done
+
+# Static codes and tap selects, each a DC level through its tie resistance.
+# Segments 0 and 2 take the pre-cursor, 1 and 3 the post-cursor, 4 to 6 the main.
+statics() {
+    local mode=$1 group net bit segment level
+    local -a bits
+    echo "* static codes and selects ($mode)"
+    for group in m l; do
+        for net in pu pd; do
+            for bit in 0 1 2 3 4 5; do
+                level=$(( (${code[$group$net]} >> bit) & 1 ))
+                echo "V$group$net$bit src_$group$net$bit 0 $([ $level = 1 ] && echo "{vdd}" || echo 0)"
+                echo "R$group$net$bit src_$group$net$bit $group$net$bit $code_tie_ohm"
+            done
+        done
+        for segment in 0 1 2 3 4 5 6; do
+            case $mode:$segment in
+                ffe:0|ffe:2) bits=(1 0) ;;
+                ffe:1|ffe:3) bits=(0 1) ;;
+                *)           bits=(0 0) ;;
+            esac
+            for bit in 0 1; do
+                echo "V${group}sel${segment}_$bit src_${group}sel${segment}_$bit 0 $([ "${bits[$bit]}" = 1 ] && echo "{vdd}" || echo 0)"
+                echo "R${group}sel${segment}_$bit src_${group}sel${segment}_$bit ${group}sel${segment}_$bit $code_tie_ohm"
+            done
+        done
+    done
+}
+
+# ==============================================================================
+# Driver levels, impedance and return loss at the codes
+# ==============================================================================
+# Both sides take their six streams through kit buffers. At each level an
+# operating point gives the pad voltages, and an AC sweep then feeds 1 A into
+# pad P and draws it from pad N. Its 1 MHz point gives each side's impedance,
+# and the band from 0.1 to 6 GHz the differential return loss with the pads.
+# The load reaches each pad through a 1 H choke, which holds the DC level and
+# leaves the driver and pads alone in the sweep.
+#
+# Side N at level k is side P's netlist at level 3 - k, so levels 0 and 1 take
+# each side through all four of its states. Levels 2 and 3 are their mirror,
+# which halves the cold operating points (about 6 CPU s each).
+
+streams="m_main m_pre m_post l_main l_pre l_post"
+
+# Logic value of one stream of one side at a level. Pre and post streams come
+# inverted and side N takes the complement.
+stream_bit() {
+    local side=$1 stream=$2 level=$3 bit
+    case $stream in m_*) bit=$(( level >> 1 )) ;; *) bit=$(( level & 1 )) ;; esac
+    case $stream in *_pre|*_post) bit=$(( 1 - bit )) ;; esac
+    [ "$side" = n ] && bit=$(( 1 - bit ))
+    echo $bit
+}
+
+{
+    echo "* Lufrel driver sides: levels, impedance and return loss"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/circuits/parents/driver_side.sp"
+    echo ".option abstol=1e-10 rshunt=1e9"
+    # Gmin stepping takes about 30 CPU s a cold operating point here, source
+    # stepping about 4 s.
+    echo ".option noopiter gminsteps=0"
+    echo
+    echo "Vip    vdd       0 {vdd}"
+    echo "Vbench vdd_bench 0 {vdd}"
+    for side in p n; do
+        echo
+        echo "* side $side"
+        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side\n" \
+            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports"
+        for stream in $streams; do
+            echo "Vsrc_${side}_$stream src_${side}_$stream 0 0"
+            echo "Rsrc_${side}_$stream src_${side}_$stream buf_${side}_$stream $stream_source_ohm"
+            echo "Xbuf_${side}_$stream 0 vdd_bench buf_${side}_$stream ${side}_$stream $buffer"
+        done
+    done
+    echo
+    statics main
+    echo
+    echo "* pads, load through the choke and sweep sources"
+    echo "Cpad_p   pad_p  0      ${pad_ff}f"
+    echo "Cpad_n   pad_n  0      ${pad_ff}f"
+    echo "Lload_p  pad_p  load_p 1"
+    echo "Lload_n  pad_n  load_n 1"
+    echo "Rload_p  load_p ctap   $load_ohm"
+    echo "Rload_n  load_n ctap   $load_ohm"
+    echo "Cctap    ctap   0      ${tap_pf}p"
+    echo "Isweep_p 0      pad_p  dc 0 ac 1"
+    echo "Isweep_n pad_n  0      dc 0 ac 1"
+    echo
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_vecnames"
+    echo "set wr_singlescale"
+    echo "save pad_p pad_n ctap"
+    for level in 0 1; do
+        for side in p n; do
+            for stream in $streams; do
+                echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream $level)" -v v="$vdd" 'BEGIN { print b * v }')"
+            done
+        done
+        echo "op"
+        echo "echo \"@@plain $level \$&v(pad_p) \$&v(pad_n) \$&v(ctap)\""
+        echo "ac dec 10 1e6 6e9"
+        echo "let zp_re = real(v(pad_p))"
+        echo "let zp_im = imag(v(pad_p))"
+        echo "let zn_re = -real(v(pad_n))"
+        echo "let zn_im = -imag(v(pad_n))"
+        echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
+    done
+    echo ".endc"
+    echo ".end"
+} > "$work/levels.sp"
+simulate levels
+"$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
+    --reference-ohm $(( 2 * load_ohm )) > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
+cat "$work/levels.txt"
+
+# ==============================================================================
+# Isolated symbols through the serializer, both sides and the channel
+# ==============================================================================
+# The lane deck runs from a seeded operating point, as bench lane does: the
+# lane with its inputs fed straight through the source resistors, and the
+# kit buffers alone, each solve at once and seed the whole deck. Ammeters
+# between each driver side and its pad give the current that, with the pad
+# voltage, makes each side's source for the linear channel run.
+
+first_launch=$(awk -v a="$ckh_first" -v p="$period" -v b="$launch" 'BEGIN { print a + p + b }')
+"$tool" stimulus --symbols $symbols --msb-symbol $msb_symbol --lsb-symbol $lsb_symbol --period $period \
+    --first-launch "$first_launch" --edge $edge --vdd "$vdd" --out-deck "$work/data.inc" > "$work/launch.txt" \
+    || fail "cannot write the isolated-symbol stimulus"
+msb_launch=$(figure msb_launch_s "$work/launch.txt")
+lsb_launch=$(figure lsb_launch_s "$work/launch.txt")
+spacing=$(awk -v m=$msb_symbol -v l=$lsb_symbol -v u=$ui 'BEGIN { print (l - m) * u }')
+
+statics ffe > "$work/codes.inc"
+
+inputs="$(for plane in m l; do for latch in 0 1 2 3; do printf 'd%s%d_0 d%s%d_1 ' "$plane" "$latch" "$plane" "$latch"; done; done)"
+data_ports=${inputs% }
+inputs+="ckh ckhb ck0 ck90 ck180 ck270"
+for net in $inputs; do
+    printf 'Rs_%s src_%s drv_%s %s\n' "$net" "$net" "$net" $lane_source_ohm
+    printf 'Xb_%s 0 vdd_bench drv_%s %s %s\n' "$net" "$net" "$net" $buffer
+done > "$work/drivers.inc"
+for net in $inputs; do
+    printf 'Rs_%s src_%s %s %s\n' "$net" "$net" "$net" $lane_source_ohm
+done > "$work/shorts.inc"
+
+# Every clock starts in its running state, so the operating point sees a valid
+# set of phases and no latch is left open on both sides.
+clock_source() {
+    awk -v name="$1" -v first="$2" -v period="$3" -v edge="$edge" 'BEGIN {
+        while (first >= period) first -= period
+        if (first >= period / 2) form = sprintf("{vdd} 0 %.6g", first - period / 2)
+        else form = sprintf("0 {vdd} %.6g", first)
+        printf "V%s src_%s 0 PULSE(%s %.6g %.6g %.6g %.6g)\n", name, name, form, edge, edge, period / 2 - edge, period }'
+}
+{
+    clock_source ckh "$ckh_first" "$period"
+    clock_source ckhb "$(awk -v a="$ckh_first" -v p="$period" 'BEGIN { print a + p / 2 }')" "$period"
+    for phase in 0 1 2 3; do
+        clock_source "ck$((phase * 90))" "$(awk -v a="$ckh_first" -v o="$ck0_offset" -v u="$ui" -v k="$phase" \
+            'BEGIN { print a + o + k * u }')" "$(awk -v p="$period" 'BEGIN { print p / 2 }')"
+    done
+} > "$work/clocks.inc"
+sed -i 's/ vss_bench / 0 /' "$work/data.inc"
+
+# The run ends once the LSB symbol has left the driver, which its source
+# needs, and the MSB symbol's far-end cursors have arrived.
+stop=$(awk -v l="$lsb_launch" -v u="$ui" 'BEGIN { printf "%.6g", l + 30 * u }')
+
+lane_deck() {
+    local mode=$1
+    echo "* Lufrel lane ($mode): isolated symbols through serializer, drivers, pads and channel"
+    echo ".include $header"
+    echo ".include $netlist"
+    if [ "$mode" != buffers ]; then
+        echo ".include $root/circuits/parents/serializer.sp"
+        echo ".include $root/circuits/parents/driver_side.sp"
+        echo ".include $root/circuits/parents/lane_top.sp"
+        echo ".include $root/benches/channel.sp"
+    fi
+    echo
+    echo "Vip    vdd       0 {vdd}"
+    echo "Vbench vdd_bench 0 {vdd}"
+    echo ".include $work/clocks.inc"
+    echo ".include $work/data.inc"
+    echo ".include $work/$([ "$mode" = ip ] && echo shorts.inc || echo drivers.inc)"
+    if [ "$mode" != buffers ]; then
+        echo ".include $work/codes.inc"
+        echo
+        echo "Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270"
+        echo "+ $sel_ports"
+        echo "+ $code_ports side_p side_n vdd 0 lane_top"
+        echo
+        echo "* ammeters, pads, channel and receiver (bench parts, never scaled)"
+        echo "Vout_p   side_p padp   0"
+        echo "Vout_n   side_n padn   0"
+        echo "Cpad_np  padp   0      ${pad_ff}f"
+        echo "Cpad_nn  padn   0      ${pad_ff}f"
+        echo "Xchannel padp   padn   rx_p rx_n 0 channel"
+        echo "Cpad_fp  rx_p   0      ${pad_ff}f"
+        echo "Cpad_fn  rx_n   0      ${pad_ff}f"
+        echo "Rrx_p    rx_p   rx_tap 50"
+        echo "Rrx_n    rx_n   rx_tap 50"
+        echo "Crx_tap  rx_tap 0      ${tap_pf}p"
+    fi
+    echo
+    # The kit buffers and the dynamic latch nodes have no DC path at the
+    # operating point, so every node gets 1 GOhm to ground.
+    echo ".options rshunt=1e9 abstol=1e-10"
+    if [ "$mode" != full ]; then
+        echo ".options noopiter gminsteps=0"
+        printf '.control\nset num_threads=1\nop\nset filetype=ascii\nwrite %s\n.endc\n.end\n' "$work/op_$mode.raw"
+        return
+    fi
+    echo ".include $work/nodeset.inc"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_vecnames"
+    echo "set wr_singlescale"
+    echo "tran $tstep $stop"
+    echo "wrdata $work/tap.txt v(padp) v(padn) i(vout_p) i(vout_n) v(rx_p) v(rx_n)"
+    echo ".endc"
+    echo ".end"
+}
+for mode in ip buffers full; do
+    lane_deck $mode > "$work/lane_$mode.sp"
+done
+simulate lane_ip
+simulate lane_buffers
+for mode in ip buffers; do
+    awk -f "$root/benches/op_nodeset.awk" "$work/op_$mode.raw" || fail "the operating point of the $mode deck is unreadable"
+done | awk -F= '!seen[$1]++' > "$work/nodeset.inc"
+simulate lane_full
+[ -s "$work/tap.txt" ] || fail "the lane deck wrote no waveform; see $work/lane_full.log"
+
+# ==============================================================================
+# Far end: the channel alone, driven by each side's source
+# ==============================================================================
+# The channel takes about 100 UI to settle, too long for the transistor run.
+# Each side's open-circuit source is taken from the run through its level-0
+# impedance, and each group's part of it drives the linear channel alone, with
+# pads and receiver, for 114 UI. A third copy, driven by the whole source,
+# must reproduce the transistor pads and far end over the transistor run.
+
+zout_p=$(figure zout_p_level0_ohm "$work/levels.txt")
+zout_n=$(figure zout_n_level0_ohm "$work/levels.txt")
+"$tool" thevenin --wave "$work/tap.txt" --ohm-p "$zout_p" --ohm-n "$zout_n" --spacing "$spacing" --ui $ui \
+    --out "$work/sources.inc" > "$work/thevenin.txt" || fail "cannot take the driver sources from the lane run"
+source_start=$(figure source_start_s "$work/thevenin.txt")
+linear_stop=$(awk -v l="$lsb_launch" -v u="$ui" 'BEGIN { printf "%.6g", l + 114 * u }')
+{
+    echo "* Lufrel channel alone, driven by the driver sources of the lane run"
+    echo ".include $root/benches/channel.sp"
+    echo ".include $work/sources.inc"
+    for copy in full msb lsb; do
+        echo
+        echo "* copy $copy"
+        echo "Rth_${copy}_p  th_${copy}_p   near_${copy}_p $zout_p"
+        echo "Rth_${copy}_n  th_${copy}_n   near_${copy}_n $zout_n"
+        echo "Cpad_${copy}_np near_${copy}_p 0 ${pad_ff}f"
+        echo "Cpad_${copy}_nn near_${copy}_n 0 ${pad_ff}f"
+        echo "Xchannel_$copy near_${copy}_p near_${copy}_n far_${copy}_p far_${copy}_n 0 channel"
+        echo "Cpad_${copy}_fp far_${copy}_p 0 ${pad_ff}f"
+        echo "Cpad_${copy}_fn far_${copy}_n 0 ${pad_ff}f"
+        echo "Rrx_${copy}_p   far_${copy}_p rx_tap_$copy 50"
+        echo "Rrx_${copy}_n   far_${copy}_n rx_tap_$copy 50"
+        echo "Crx_tap_$copy   rx_tap_$copy 0 ${tap_pf}p"
+    done
+    echo
+    echo ".control"
+    echo "set num_threads=1"
+    echo "set wr_vecnames"
+    echo "set wr_singlescale"
+    echo "tran 1p $linear_stop"
+    printf 'wrdata %s' "$work/linear.txt"
+    for copy in full msb lsb; do
+        printf ' v(near_%s_p) v(near_%s_n) v(far_%s_p) v(far_%s_n)' $copy $copy $copy $copy
+    done
+    echo
+    echo ".endc"
+    echo ".end"
+} > "$work/linear.sp"
+simulate linear
+"$tool" pulses --transistor "$work/tap.txt" --linear "$work/linear.txt" --msb-launch "$msb_launch" \
+    --lsb-launch "$lsb_launch" --spacing "$spacing" --source-start "$source_start" --ui $ui \
+    --codes "$work/codes.txt" --out-dir "$work" > "$work/pulses.txt" || fail "cannot read the taps and pulses"
+cat "$work/pulses.txt"
+
+# ==============================================================================
+# CPU time
+# ==============================================================================
+
+for step in tables levels lane_ip lane_buffers lane_full linear; do
+    echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
+done
+"$tool" cpu --files "$(for step in tables levels lane_ip lane_buffers lane_full linear; do printf '%s ' "$work/cpu_$step.txt"; done)" \
+    || fail "cannot add the CPU times"
