@@ -39,7 +39,6 @@ ref_ohm=$(awk -v s="$ref_scale" 'BEGIN { printf "%.6g", 50 * s }')
 load_ohm=50            # each pad to the centre tap, 100 Ohm differential
 tap_pf=10
 pad_ff=200
-step_ua=200            # impedance step current
 code_tie_ohm=1000      # static codes and selects
 stream_source_ohm=200  # streams into the kit buffers of the level deck
 lane_source_ohm=100    # clocks and data into the kit buffers of the tap run
@@ -97,21 +96,21 @@ group_sizes() {
     esac
 }
 
-replica=$root/circuits/replica_leg.sp
+replica=0
+grep -qi '^\.subckt replica_leg ' "$netlist" && replica=1
 networks="g_mpu,g_mpd,g_lpu,g_lpd"
-[ -f "$replica" ] && networks="$networks,g_rep_pu,g_rep_pd"
+[ $replica = 1 ] && networks="$networks,g_rep_pu,g_rep_pd"
 
 {
     echo "* Lufrel leg groups: conductance against code"
     echo ".include $header"
     echo ".include $netlist"
-    [ -f "$replica" ] && echo ".include $replica"
     echo ".option abstol=1e-10"
     echo
     echo "Vip   vdd  0 {vdd}"
     echo "Vhalf half 0 {vdd/2}"
-    echo "Von   on   0 {vdd}"
-    echo "Voff  off  0 0"
+    echo "Vhigh high 0 {vdd}"
+    echo "Vlow  low  0 0"
     echo
     echo "* codes, static through $code_tie_ohm Ohm; the pull-up switches take the inverted code"
     for bit in 0 1 2 3 4 5; do
@@ -125,7 +124,7 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     enables="pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5"
     for group in m l; do
         for net in pu pd; do
-            gate=$([ $net = pu ] && echo off || echo on)
+            gate=$([ $net = pu ] && echo low || echo high)
             echo
             echo "* ${group}${net} group, data gates $gate"
             # the sense source carries the network current from its + node
@@ -141,14 +140,14 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
             done
         done
     done
-    if [ -f "$replica" ]; then
+    if [ $replica = 1 ]; then
         # The replica's pull-up codes are active high, as the logic drives them.
         echo
         echo "* replica, pull-up alone and pull-down alone"
         echo "Vsense_rpu pad_rpu half 0"
-        echo "Xrep_pu pad_rpu on off rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+        echo "Xrep_pu pad_rpu high low rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
         echo "Vsense_rpd half pad_rpd 0"
-        echo "Xrep_pd pad_rpd off on rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+        echo "Xrep_pd pad_rpd low high rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
     fi
     echo
     echo ".control"
@@ -171,7 +170,7 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     echo "  op"
     # Current into each network, positive when it conducts.
     senses="mpu mpd lpu lpd"
-    [ -f "$replica" ] && senses="$senses rpu rpd"
+    [ $replica = 1 ] && senses="$senses rpu rpd"
     line='  echo "@@g $&code'
     for sense in $senses; do
         echo "  let i_$sense = i(vsense_$sense)"
@@ -188,18 +187,24 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     --corner "$corner" --vdd "$vdd" --temp "$temp" --ref-ohm "$ref_ohm" --load-ohm $(( 2 * load_ohm )) \
     --out "$work/blocks.txt" > "$work/tables.txt" || fail "cannot build the conductance tables"
 cat "$work/tables.txt"
-[ -f "$replica" ] || echo "replica_rows = 0"
+echo "replica_rows = $(( replica * 64 ))"
 
 # ==============================================================================
 # Codes
 # ==============================================================================
-# The link model, when present, finds the codes through the logic. Without it
-# the codes that null each target are read from the tables.
+# The link model finds the codes through the logic once the table holds the
+# replica and the comparator. Until then the codes that null each target are
+# read from the tables themselves.
 
 model=$bin/lufrel-link
-if [ -x "$model" ]; then
-    "$model" --blocks "$work/blocks.txt" --out "$work/calibration.txt" > "$work/model.txt" \
-        || fail "the link model failed; see $work/model.txt"
+model_ready=0
+if [ -x "$model" ] && grep -q '^g_rep_pu ' "$work/blocks.txt" && grep -q '^cmp_offset_v ' "$work/blocks.txt"; then
+    model_ready=1
+fi
+if [ $model_ready = 1 ]; then
+    "$model" --blocks "$work/blocks.txt" --calibration "$work/calibration.txt" > "$work/model_codes.txt" \
+        || fail "the link model failed; see $work/model_codes.txt"
+    cat "$work/model_codes.txt"
     cp "$work/calibration.txt" "$work/codes.txt"
     echo "codes_source = model"
 else
@@ -344,12 +349,15 @@ cat "$work/levels.txt"
 # between each driver side and its pad give the current that, with the pad
 # voltage, makes each side's source for the linear channel run.
 
-first_launch=$(awk -v a="$ckh_first" -v p="$period" -v b="$launch" 'BEGIN { print a + p + b }')
+# The symbols are launched from the first clk_half cycle, because the run
+# costs about 60 CPU s a ns. The serializer flushes its power-up state within
+# about 0.4 ns, long before the MSB symbol reaches the pads.
+first_launch=$(awk -v a="$ckh_first" -v b="$launch" 'BEGIN { print a + b }')
 "$tool" stimulus --symbols $symbols --msb-symbol $msb_symbol --lsb-symbol $lsb_symbol --period $period \
     --first-launch "$first_launch" --edge $edge --vdd "$vdd" --out-deck "$work/data.inc" > "$work/launch.txt" \
     || fail "cannot write the isolated-symbol stimulus"
-msb_launch=$(figure msb_launch_s "$work/launch.txt")
-lsb_launch=$(figure lsb_launch_s "$work/launch.txt")
+msb_origin=$(figure msb_origin_s "$work/launch.txt")
+lsb_origin=$(figure lsb_origin_s "$work/launch.txt")
 spacing=$(awk -v m=$msb_symbol -v l=$lsb_symbol -v u=$ui 'BEGIN { print (l - m) * u }')
 
 statics ffe > "$work/codes.inc"
@@ -386,7 +394,7 @@ sed -i 's/ vss_bench / 0 /' "$work/data.inc"
 
 # The run ends once the LSB symbol has left the driver, which its source
 # needs, and the MSB symbol's far-end cursors have arrived.
-stop=$(awk -v l="$lsb_launch" -v u="$ui" 'BEGIN { printf "%.6g", l + 30 * u }')
+stop=$(awk -v l="$lsb_origin" -v u="$ui" 'BEGIN { printf "%.6g", l + 20 * u }')
 
 lane_deck() {
     local mode=$1
@@ -468,7 +476,7 @@ zout_n=$(figure zout_n_level0_ohm "$work/levels.txt")
 "$tool" thevenin --wave "$work/tap.txt" --ohm-p "$zout_p" --ohm-n "$zout_n" --spacing "$spacing" --ui $ui \
     --out "$work/sources.inc" > "$work/thevenin.txt" || fail "cannot take the driver sources from the lane run"
 source_start=$(figure source_start_s "$work/thevenin.txt")
-linear_stop=$(awk -v l="$lsb_launch" -v u="$ui" 'BEGIN { printf "%.6g", l + 114 * u }')
+linear_stop=$(awk -v l="$lsb_origin" -v u="$ui" 'BEGIN { printf "%.6g", l + 114 * u }')
 {
     echo "* Lufrel channel alone, driven by the driver sources of the lane run"
     echo ".include $root/benches/channel.sp"
@@ -502,10 +510,17 @@ linear_stop=$(awk -v l="$lsb_launch" -v u="$ui" 'BEGIN { printf "%.6g", l + 114 
     echo ".end"
 } > "$work/linear.sp"
 simulate linear
-"$tool" pulses --transistor "$work/tap.txt" --linear "$work/linear.txt" --msb-launch "$msb_launch" \
-    --lsb-launch "$lsb_launch" --spacing "$spacing" --source-start "$source_start" --ui $ui \
+"$tool" pulses --transistor "$work/tap.txt" --linear "$work/linear.txt" --msb-origin "$msb_origin" \
+    --lsb-origin "$lsb_origin" --spacing "$spacing" --source-start "$source_start" --ui $ui \
     --codes "$work/codes.txt" --out-dir "$work" > "$work/pulses.txt" || fail "cannot read the taps and pulses"
 cat "$work/pulses.txt"
+
+# Link model on the far-end pulses
+if [ $model_ready = 1 ]; then
+    "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" --pulse-lsb "$work/pulse_lsb_far.txt" \
+        > "$work/model_link.txt" || fail "the link model failed on the pulses; see $work/model_link.txt"
+    grep -vxF -f "$work/model_codes.txt" "$work/model_link.txt" || true
+fi
 
 # ==============================================================================
 # CPU time

@@ -110,9 +110,15 @@ int stimulus(int argc, char** argv) {
     lufrel::write_stimulus(deck, symbols, timing);
     write_file(arguments.text("out-deck"), deck.str());
 
-    const auto launch = [&](long symbol) { return lufrel::launch_time(timing, std::size_t(symbol / 8)); };
-    print("msb_launch_s", launch(msb), "%.9g");
-    print("lsb_launch_s", launch(lsb), "%.9g");
+    // Symbol k of the stream leaves the serializer k UI after symbol 0, so its
+    // pulse is timed from its cycle's launch plus its place in the cycle.
+    const double ui   = timing.period / lufrel::kSymbolsPerCycle;
+    const auto origin = [&](long symbol) {
+        return lufrel::launch_time(timing, std::size_t(symbol / lufrel::kSymbolsPerCycle)) +
+               double(symbol % lufrel::kSymbolsPerCycle) * ui;
+    };
+    print("msb_origin_s", origin(msb), "%.9g");
+    print("lsb_origin_s", origin(lsb), "%.9g");
     return 0;
 }
 
@@ -353,29 +359,44 @@ struct Split {
     double baseline_p = 0.0, baseline_n = 0.0, start = 0.0, split = 0.0;
 };
 
-// The MSB symbol's pre-cursor is the first deviation of the differential
-// source. The LSB symbol follows spacing later, so the split lies half a UI
-// before its own first deviation.
+// The run starts with the serializer flushing its power-up state, so the MSB
+// symbol is the first deviation of the differential source from its final
+// value after at least kQuietUi of quiet. The LSB symbol follows spacing
+// later, and the split lies half a UI before its own first deviation.
+constexpr double kQuietUi     = 4.0;
+constexpr double kDeviation   = 0.05;
+
 Split split_groups(const std::vector<double>& time, const std::vector<double>& open_p,
                    const std::vector<double>& open_n, double spacing, double ui) {
     std::vector<double> difference(time.size());
     for (std::size_t k = 0; k < time.size(); ++k)
         difference[k] = open_p[k] - open_n[k];
-    const double early = time.front() + ui;
-    const double base  = lufrel::mean_over(time, difference, early, early + ui);
-    double largest     = 0.0;
+    const double final_value = lufrel::mean_over(time, difference, time.back() - ui, time.back());
+    double largest = 0.0;
     for (double value : difference)
-        largest = std::max(largest, std::fabs(value - base));
-    std::size_t first = 0;
-    while (first < time.size() && std::fabs(difference[first] - base) < 0.1 * largest)
-        ++first;
-    if (largest == 0.0 || first == time.size())
+        largest = std::max(largest, std::fabs(value - final_value));
+    if (largest == 0.0)
         throw std::runtime_error("the driver source never leaves its background");
+
+    double quiet_since = INFINITY;
+    std::size_t first  = time.size();
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        const bool quiet = std::fabs(difference[k] - final_value) < kDeviation * largest;
+        if (quiet && !std::isfinite(quiet_since))
+            quiet_since = time[k];
+        if (!quiet) {
+            if (std::isfinite(quiet_since) && time[k] - quiet_since >= kQuietUi * ui) {
+                first = k;
+                break;
+            }
+            quiet_since = INFINITY;
+        }
+    }
+    if (first == time.size())
+        throw std::runtime_error("no symbol follows a quiet background in the transistor run");
     Split split;
     split.start = time[first];
     split.split = split.start + spacing - 0.5 * ui;
-    if (split.start - 2.0 * ui < time.front())
-        throw std::runtime_error("the transistor run holds no quiet background before the MSB symbol");
     if (split.split + 4.0 * ui > time.back())
         throw std::runtime_error("the transistor run ends before the LSB symbol has passed");
     split.baseline_p = lufrel::mean_over(time, open_p, split.start - 2.0 * ui, split.start - ui);
@@ -416,7 +437,7 @@ int thevenin(int argc, char** argv) {
     std::ostringstream out;
     out << "* driver sources from the transistor run, split at " << number(split.split) << " s\n";
     const std::vector<std::pair<std::string, std::pair<double, double>>> copies = {
-        {"full", {-INFINITY, INFINITY}}, {"msb", {-INFINITY, split.split}}, {"lsb", {split.split, INFINITY}}};
+        {"full", {-INFINITY, INFINITY}}, {"msb", {split.start - ui, split.split}}, {"lsb", {split.split, INFINITY}}};
     for (const auto& [copy, span] : copies) {
         out << pwl_source("Vth_" + copy + "_p", "th_" + copy + "_p", time,
                           lufrel::window(time, open_p, split.baseline_p, span.first, span.second));
@@ -464,8 +485,8 @@ int pulses(int argc, char** argv) {
     lufrel::Arguments arguments;
     arguments.option("transistor", "transistor run: pads, currents and far end");
     arguments.option("linear", "linear channel run of the three source copies");
-    arguments.option("msb-launch", "launch of the MSB symbol at the serializer pins (s)");
-    arguments.option("lsb-launch", "launch of the LSB symbol at the serializer pins (s)");
+    arguments.option("msb-origin", "time 0 of the MSB symbol (s)");
+    arguments.option("lsb-origin", "time 0 of the LSB symbol (s)");
     arguments.option("spacing", "time from the MSB symbol to the LSB symbol at the pads (s)");
     arguments.option("source-start", "first deviation of the driver source (s)");
     arguments.option("ui", "unit interval (s)");
@@ -476,37 +497,42 @@ int pulses(int argc, char** argv) {
     const auto transistor = lufrel::read_wrdata(arguments.text("transistor"));
     const auto linear     = lufrel::read_wrdata(arguments.text("linear"));
     const double ui = arguments.number("ui"), step = ui / kPulseSamplesPerUi;
-    const double msb_launch = arguments.number("msb-launch"), lsb_launch = arguments.number("lsb-launch");
+    const double msb_launch = arguments.number("msb-origin"), lsb_launch = arguments.number("lsb-origin");
     const double start = arguments.number("source-start");
     const double end   = std::min(transistor.time().back(), linear.time().back());
     const auto found   = read_codes(arguments.text("codes"));
 
-    // overlap of the linear run with the transistor run
+    // Overlap of the linear run with the transistor run, against each end's
+    // MSB peak in the linear run.
     const double from = transistor.time().front();
     const auto near_t = difference(transistor, "v(padp)", "v(padn)", step, from, end);
     const auto near_l = difference(linear, "v(near_full_p)", "v(near_full_n)", step, from, end);
     const auto far_t  = difference(transistor, "v(rx_p)", "v(rx_n)", step, from, end);
     const auto far_l  = difference(linear, "v(far_full_p)", "v(far_full_n)", step, from, end);
-    const double near_peak =
-        std::fabs(near_t.value[std::size_t((lufrel::peak_time(near_t.time, near_t.value, near_t.value.front(), start,
-                                                               end) - from) / step + 0.5)] - near_t.value.front());
-    const double far_peak =
-        std::fabs(far_t.value[std::size_t((lufrel::peak_time(far_t.time, far_t.value, far_t.value.front(), start,
-                                                             end) - from) / step + 0.5)] - far_t.value.front());
-    const double near_error = lufrel::largest_difference(near_t.time, near_t.value, near_l.value, start, end) / near_peak;
-    const double far_error  = lufrel::largest_difference(far_t.time, far_t.value, far_l.value, start, end) / far_peak;
+    const auto near_msb = difference(linear, "v(near_msb_p)", "v(near_msb_n)", step, from, end);
+    const auto far_msb  = difference(linear, "v(far_msb_p)", "v(far_msb_n)", step, from, end);
+    const auto near_lsb = difference(linear, "v(near_lsb_p)", "v(near_lsb_n)", step, from, end);
+    const auto peak = [&](const Record& record) {
+        const double base = record.value.front();
+        const double when = lufrel::peak_time(record.time, record.value, base, from, end);
+        return std::fabs(record.value[std::size_t((when - from) / step + 0.5)] - base);
+    };
+    const double near_error = lufrel::largest_difference(near_t.time, near_t.value, near_l.value, from, end) / peak(near_msb);
+    const double far_error  = lufrel::largest_difference(far_t.time, far_t.value, far_l.value, from, end) / peak(far_msb);
     print("near_overlap_error", near_error, "%.4f");
     print("far_overlap_error", far_error, "%.4f");
-    print("overlap_span_ui", (end - start) / ui, "%.1f");
+    print("overlap_span_ui", (end - from) / ui, "%.1f");
     if (!(far_error <= kOverlapLimit) || !(near_error <= kOverlapLimit))
         throw std::runtime_error("the linear channel run does not reproduce the transistor run");
 
-    // MSB taps straight from the transistor pads. The LSB taps take the MSB
-    // symbol's tail, from the linear run, out of the transistor pads.
-    const auto msb_near_l = difference(linear, "v(near_msb_p)", "v(near_msb_n)", step, from, end);
-    Record lsb_only       = near_t;
-    for (std::size_t k = 0; k < lsb_only.value.size(); ++k)
-        lsb_only.value[k] -= msb_near_l.value[k] - msb_near_l.value.front();
+    // Each group's taps come from the transistor pads, less the linear run's
+    // response to everything else in the source (the serializer's power-up
+    // flush and the other symbol).
+    Record msb_only = near_t, lsb_only = near_t;
+    for (std::size_t k = 0; k < near_t.value.size(); ++k) {
+        msb_only.value[k] -= near_l.value[k] - near_msb.value[k];
+        lsb_only.value[k] -= near_l.value[k] - near_lsb.value[k];
+    }
     const double spacing = arguments.number("spacing");
     const lufrel::Taps target{-0.15, 0.70, -0.15};
     const auto cut = [&](const Record& record, double a, double b) {
@@ -518,7 +544,7 @@ int pulses(int argc, char** argv) {
             }
         return part;
     };
-    const auto msb_part = cut(near_t, start - 2.0 * ui, start + spacing - 1.0 * ui);
+    const auto msb_part = cut(msb_only, start - 2.0 * ui, start + spacing - 1.0 * ui);
     const auto lsb_part = cut(lsb_only, start + spacing - 2.0 * ui, end);
     const auto msb_taps = lufrel::pulse_taps(msb_part.time, msb_part.value, start - 1.0 * ui, ui);
     const auto lsb_taps = lufrel::pulse_taps(lsb_part.time, lsb_part.value, start + spacing - 1.0 * ui, ui);
@@ -542,8 +568,10 @@ int pulses(int argc, char** argv) {
             const auto record = difference(linear, "v(" + end_name + "_" + group + "_p)",
                                            "v(" + end_name + "_" + group + "_n)", step, launch, launch + length);
             write_pulse(arguments.text("out-dir") + "/pulse_" + group + "_" + end_name + ".txt",
-                        "group " + group + ", taps -3 14 -3 twentieths (deconvolve for one tap), end " + end_name +
-                            ", " + codes_text + " (mpu mpd lpu lpd), background level 0 removed, time 0 at launch",
+                        "group " + group + " setting [-3 14 -3] end " + end_name + " " + codes_text +
+                            " (mpu mpd lpu lpd), response to one symbol at this setting, level 0 background "
+                            "removed, transistor driver source into the linear channel, time 0 at the "
+                            "symbol's launch (its cycle's launch plus its place in the cycle in UI)",
                         record);
         }
     }
