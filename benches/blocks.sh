@@ -106,6 +106,9 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     echo ".include $header"
     echo ".include $netlist"
     echo ".option abstol=1e-10"
+    # Gmin stepping on the replica's merged devices takes about 1 CPU s a code,
+    # source stepping a third of that.
+    echo ".option noopiter gminsteps=0"
     echo
     echo "Vip   vdd  0 {vdd}"
     echo "Vhalf half 0 {vdd/2}"
@@ -118,8 +121,6 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
         echo "Rpu$bit src_pu$bit pu_en$bit $code_tie_ohm"
         echo "Vpd$bit src_pd$bit 0 0"
         echo "Rpd$bit src_pd$bit pd_en$bit $code_tie_ohm"
-        echo "Vrpu$bit src_rpu$bit 0 0"
-        echo "Rrpu$bit src_rpu$bit rep_pu$bit $code_tie_ohm"
     done
     enables="pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5"
     for group in m l; do
@@ -141,13 +142,13 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
         done
     done
     if [ $replica = 1 ]; then
-        # The replica's pull-up codes are active high, as the logic drives them.
+        # The replica's pull-up switches are pmos too, so they take the inverted code.
         echo
         echo "* replica, pull-up alone and pull-down alone"
         echo "Vsense_rpu pad_rpu half 0"
-        echo "Xrep_pu pad_rpu high low rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+        echo "Xrep_pu pad_rpu high low pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
         echo "Vsense_rpd half pad_rpd 0"
-        echo "Xrep_pd pad_rpd low high rep_pu0 rep_pu1 rep_pu2 rep_pu3 rep_pu4 rep_pu5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+        echo "Xrep_pd pad_rpd low high pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
     fi
     echo
     echo ".control"
@@ -164,7 +165,6 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     echo "    let high_active = value * high"
     echo "    alter vpu\$&bit dc = \$&low_active"
     echo "    alter vpd\$&bit dc = \$&high_active"
-    echo "    alter vrpu\$&bit dc = \$&high_active"
     echo "    let bit = bit + 1"
     echo "  end"
     echo "  op"
