@@ -332,6 +332,12 @@ stream_bit() {
         echo "let zn_im = -imag(v(pad_n))"
         echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
     done
+    # ratio-trim state: the level 1 streams with MSB segments 0 and 4 on the
+    # pre stream
+    echo "alter vmsel0_0 dc = $vdd"
+    echo "alter vmsel4_0 dc = $vdd"
+    echo "op"
+    echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
     echo ".endc"
     echo ".end"
 } > "$work/levels.sp"

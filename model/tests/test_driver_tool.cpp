@@ -33,10 +33,12 @@ int main(int argc, char** argv) {
     CHECK(check::near(run.figure("zout_n_level1_ohm"), 47.0, 1e-3));
     CHECK(check::near(run.figure("return_loss_level0_db"), 20.0 * std::log10(5.0), 0.01));
     CHECK(check::near(run.figure("return_loss_db"), 20.0 * std::log10(3.0), 0.01));
+    CHECK(check::near(run.figure("trim_diff_v"), 0.0014, 1e-7));
 
     // garbled, short and misplaced inputs fail
     CHECK(driver("levels_garbled.log", "ac_level").status != 0);
     CHECK(driver("levels_one.log", "ac_level").status != 0);
+    CHECK(driver("levels_no_trim.log", "ac_level").status != 0);
     CHECK(driver("levels.log", "ac_late/ac_level").status != 0);
     CHECK(driver("levels.log", "no_such_sweep").status != 0);
     CHECK(driver("no_such.log", "ac_level").status != 0);

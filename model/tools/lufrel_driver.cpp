@@ -284,7 +284,8 @@ constexpr double kImpedanceHz = 1.5e6;
 
 int driver(int argc, char** argv) {
     lufrel::Arguments arguments;
-    arguments.option("log", "ngspice log with @@plain level, pad P, pad N and centre tap at levels 0 and 1");
+    arguments.option("log", "ngspice log with @@plain level, pad P, pad N and centre tap at levels 0 and 1, "
+                            "and @@trim pad P and pad N in the ratio-trim state");
     arguments.option("ac", "path prefix of the AC sweeps (PREFIX0.txt and PREFIX1.txt)");
     arguments.option("reference-ohm", "differential reference of the return loss (Ohm)", "100");
     arguments.option("low", "lowest frequency of the return-loss band (Hz)", "1e8");
@@ -341,6 +342,14 @@ int driver(int argc, char** argv) {
     print("zout_min_ohm", *std::min_element(impedance.begin(), impedance.end()), "%.3f");
     print("zout_max_ohm", *std::max_element(impedance.begin(), impedance.end()), "%.3f");
     print("return_loss_db", worst_loss, "%.2f");
+
+    // ratio-trim state, pad P less pad N
+    const auto trim = lufrel::tagged_rows(arguments.text("log"), "@@trim", 2);
+    if (trim.size() != 1)
+        throw std::runtime_error("one ratio-trim state is needed");
+    const double trim_difference = trim[0][0] - trim[0][1];
+    print("trim_diff_v", trim_difference, "%.6f");
+    extra << "trim_diff_v = " << number(trim_difference) << '\n';
 
     if (!arguments.text("blocks").empty()) {
         std::ofstream out(arguments.text("blocks"), std::ios::app);
