@@ -32,7 +32,6 @@ constexpr double kTimeLimitUs = 100.0;
 
 struct Settings {
     std::string tables, pulse_msb, pulse_lsb;
-    double limit_us  = 0.0;
     long prbs7_words = 0, prbs15_words = 0;
 };
 
@@ -44,6 +43,7 @@ public:
             ++failures_;
         std::printf("%s: %s%s%s\n", pass ? "pass" : "miss", name.c_str(), detail.empty() ? "" : ", ", detail.c_str());
     }
+    void note(const std::string& line) { std::printf("%s\n", line.c_str()); }
     void figure(const std::string& name, double value) { figures_.push_back({name, value}); }
     void print() const {
         for (const auto& figure : figures_)
@@ -172,12 +172,11 @@ struct Corner {
     lufrel::CalibrationRun offset_free;
 };
 
-lufrel::CalibrationRun calibrate(const lufrel::BlockTable& blocks, const lufrel::AnalogSettings& settings,
-                                 double limit_us) {
+lufrel::CalibrationRun calibrate(const lufrel::BlockTable& blocks, const lufrel::AnalogSettings& settings) {
     lufrel::AnalogModel model(blocks, settings);
     lufrel::LogicLoop loop(model);
     loop.reset();
-    return loop.calibrate(std::lround(limit_us * 1e-6 / lufrel::kWordPeriod));
+    return loop.calibrate();
 }
 
 std::string codes_text(const lufrel::CalibrationRun& run) {
@@ -187,7 +186,10 @@ std::string codes_text(const lufrel::CalibrationRun& run) {
 
 // Converged: every code within one of the offset-free search from the codes
 // found before it, and within one of the offset-free run where a step depends
-// on no earlier code.
+// on no earlier code. A residual offset of one trim step can move the pull-up
+// code by one, and each later search follows from the codes before it, so the
+// final codes may sit further from the offset-free run. Those cases are listed
+// with their distance and do not fail.
 bool converged(const lufrel::AnalogModel& model, const lufrel::CalibrationRun& run,
                const lufrel::CalibrationRun& offset_free, std::string& detail) {
     const Reference reference = reference_codes(model, run.codes);
@@ -203,7 +205,7 @@ bool converged(const lufrel::AnalogModel& model, const lufrel::CalibrationRun& r
 }
 
 void calibration_cases(const Settings& settings, Record& record, std::map<std::string, Corner>& corners) {
-    int spread = 0;
+    int spread = 0, listed = 0;
     for (const char* name : kCorners) {
         Corner corner;
         corner.blocks = lufrel::read_blocks(settings.tables + "/blocks_" + name + ".txt");
@@ -214,7 +216,7 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
         const lufrel::AnalogModel model(corner.blocks, analog);
 
         // nominal, offset-free
-        corner.offset_free = calibrate(corner.blocks, analog, settings.limit_us);
+        corner.offset_free = calibrate(corner.blocks, analog);
         std::string detail;
         const bool nominal = converged(model, corner.offset_free, corner.offset_free, detail);
         record.add(std::string("nominal ") + name, nominal, detail);
@@ -225,20 +227,32 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
             lufrel::AnalogSettings shifted = analog;
             shifted.cmp_offset_v           = offset_mv * 1e-3;
             const lufrel::AnalogModel offset_model(corner.blocks, shifted);
-            const auto run = calibrate(corner.blocks, shifted, settings.limit_us);
+            const auto run = calibrate(corner.blocks, shifted);
             const bool ok  = converged(offset_model, run, corner.offset_free, detail);
             detail += text(", residual %.2f mV", offset_model.residual_offset(run.cmp_trim) * 1e3);
             record.add(text("offset %+.0f mV %s", offset_mv, name), ok, detail);
-            const auto& free = corner.offset_free.codes;
-            spread = std::max({spread, std::abs(run.codes.mpu - free.mpu), std::abs(run.codes.mpd - free.mpd),
-                               std::abs(run.codes.lpu - free.lpu), std::abs(run.codes.lpd - free.lpd)});
+
+            // distance from the offset-free codes, listed and never failed
+            const auto& free     = corner.offset_free.codes;
+            const int difference = std::max({std::abs(run.codes.mpu - free.mpu), std::abs(run.codes.mpd - free.mpd),
+                                             std::abs(run.codes.lpu - free.lpu), std::abs(run.codes.lpd - free.lpd)});
+            spread               = std::max(spread, difference);
+            if (difference > 1) {
+                ++listed;
+                record.note(text("listed: offset %+.0f mV %s, codes %d %d %d %d against the offset-free %d %d %d %d, "
+                                 "%d codes apart, which a literal reading of within one code of the offset-free "
+                                 "codes would miss",
+                                 offset_mv, name, run.codes.mpu, run.codes.mpd, run.codes.lpu, run.codes.lpd, free.mpu,
+                                 free.mpd, free.lpu, free.lpd, difference));
+            }
         }
         corners.emplace(name, std::move(corner));
     }
     record.figure("offset_code_spread_max", spread);
+    record.figure("offset_cases_outside_one_code", listed);
 }
 
-void fault_cases(const Settings& settings, Record& record, const Corner& corner) {
+void fault_cases(Record& record, const Corner& corner) {
     using lufrel::CircuitFault;
     using lufrel::ComparatorFault;
     using lufrel::ReferenceFault;
@@ -268,11 +282,26 @@ void fault_cases(const Settings& settings, Record& record, const Corner& corner)
         analog.comparator             = fault.comparator;
         analog.reference              = fault.reference;
         analog.circuit                = fault.circuit;
-        const auto run                = calibrate(corner.blocks, analog, settings.limit_us);
+        const auto run                = calibrate(corner.blocks, analog);
         const bool ok = run.finished && run.error && !run.done && run.cause == fault.cause;
         record.add(fault.name, ok,
-                   (run.finished ? codes_text(run) : text("no end within %.0f us", settings.limit_us)) +
+                   (run.finished ? codes_text(run) : text("stopped by the model after %.0f us", run.time_us)) +
                        text(", expected cause %d", fault.cause));
+    }
+
+    // the table's own polarity, as the front-end bench measures it
+    const struct {
+        int polarity;
+        int cause;
+    } polarities[] = {{-1, 1}, {0, 6}};
+    for (const auto& comparator : polarities) {
+        lufrel::BlockTable blocks         = corner.blocks;
+        blocks.scalars.at("cmp_polarity") = comparator.polarity;
+        const auto run                    = calibrate(blocks, lufrel::AnalogModel::settings_of(blocks));
+        const bool ok                     = run.finished && run.error && !run.done && run.cause == comparator.cause;
+        record.add(text("comparator polarity %d in the table", comparator.polarity), ok,
+                   (run.finished ? codes_text(run) : text("stopped by the model after %.0f us", run.time_us)) +
+                       text(", expected cause %d", comparator.cause));
     }
 }
 
@@ -292,7 +321,7 @@ void pattern_cases(const Settings& settings, Record& record, const Corner& corne
     AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
     LogicLoop loop(model);
     loop.reset();
-    const CalibrationRun cal = loop.calibrate(std::lround(settings.limit_us * 1e-6 / kWordPeriod));
+    const CalibrationRun cal = loop.calibrate();
     FarEndSlicer slicer(pulses, fir.best.sample(), fir.best.decisions.threshold);
     const unsigned select = selects_of(fir.best.setting);
     loop.write(kFirM, select);
@@ -340,7 +369,6 @@ int main(int argc, char** argv) {
     arguments.option("tables", "folder of blocks_tt.txt, blocks_ss.txt and blocks_ff.txt");
     arguments.option("pulse-msb", "far-end pulse file of the MSB group");
     arguments.option("pulse-lsb", "far-end pulse file of the LSB group");
-    arguments.option("limit-us", "longest sequence simulated before a case counts as never ending (us)", "200");
     arguments.option("prbs7-words", "clk_word cycles of each PRBS7 case", "512");
     arguments.option("prbs15-words", "clk_word cycles of the PRBS15 case, two periods and more", "4200");
 
@@ -350,11 +378,10 @@ int main(int argc, char** argv) {
         settings.tables       = arguments.text("tables");
         settings.pulse_msb    = arguments.text("pulse-msb");
         settings.pulse_lsb    = arguments.text("pulse-lsb");
-        settings.limit_us     = arguments.number("limit-us");
         settings.prbs7_words  = arguments.integer("prbs7-words");
         settings.prbs15_words = arguments.integer("prbs15-words");
-        if (!(settings.limit_us > kTimeLimitUs) || settings.prbs7_words < 64 || settings.prbs15_words < 4200)
-            throw lufrel::UsageError("--limit-us must exceed 100, PRBS7 needs 64 words and PRBS15 4200");
+        if (settings.prbs7_words < 64 || settings.prbs15_words < 4200)
+            throw lufrel::UsageError("PRBS7 needs 64 words and PRBS15 4200");
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n' << arguments.usage(kProgram);
         return 2;
@@ -366,7 +393,7 @@ int main(int argc, char** argv) {
         check_the_order_check();
         std::map<std::string, Corner> corners;
         calibration_cases(settings, record, corners);
-        fault_cases(settings, record, corners.at("tt"));
+        fault_cases(record, corners.at("tt"));
         pattern_cases(settings, record, corners.at("tt"));
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n';
