@@ -348,7 +348,7 @@ int driver(int argc, char** argv) {
     if (trim.size() != 1)
         throw std::runtime_error("one ratio-trim state is needed");
     const double trim_difference = trim[0][0] - trim[0][1];
-    print("trim_diff_v", trim_difference, "%.6f");
+    print("trim_diff_v", trim_difference, "%.6g");
     extra << "trim_diff_v = " << number(trim_difference) << '\n';
 
     if (!arguments.text("blocks").empty()) {
