@@ -78,7 +78,7 @@ figure() {
 
 echo "ref_ohm = $ref_ohm"
 echo "load_ohm = $(( 2 * load_ohm ))"
-echo "pad_cap_ff = $pad_ff"
+echo "pad_cap_bench_ff = $pad_ff"
 echo "rx_load_ohm = 50"
 echo "rx_tap_pf = $tap_pf"
 
@@ -343,7 +343,7 @@ stream_bit() {
 } > "$work/levels.sp"
 simulate levels
 "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
-    --reference-ohm $(( 2 * load_ohm )) > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
+    --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
 cat "$work/levels.txt"
 
 # ==============================================================================

@@ -201,6 +201,12 @@ double return_loss_db(std::complex<double> z, double reference_ohm) {
     return -20.0 * std::log10(size);
 }
 
+double shunt_capacitance(std::complex<double> z, double hz) {
+    if (!(hz > 0.0) || std::abs(z) == 0.0 || !std::isfinite(z.real()) || !std::isfinite(z.imag()))
+        throw std::invalid_argument("capacitance needs a positive frequency and a finite, non-zero impedance");
+    return (1.0 / z).imag() / (2.0 * M_PI * hz);
+}
+
 double worst_return_loss_db(const std::vector<double>& frequency, const std::vector<std::complex<double>>& z,
                             double reference_ohm, double low_hz, double high_hz) {
     if (frequency.size() != z.size())

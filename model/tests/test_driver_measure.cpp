@@ -132,6 +132,13 @@ void levels_and_loss() {
     CHECK(check::near(return_loss_db({100.0, 100.0}, 100.0), -20.0 * std::log10(std::sqrt(0.2)), 1e-9));
     CHECK(std::isinf(return_loss_db({100.0, 0.0}, 100.0)));
 
+    // 300 fF beside 50 Ohm, read at 1 and 6 GHz
+    for (double hz : {1e9, 6e9}) {
+        const std::complex<double> z = 1.0 / std::complex<double>(1.0 / 50.0, 2.0 * M_PI * hz * 300e-15);
+        CHECK(check::near(shunt_capacitance(z, hz), 300e-15, 1e-20));
+    }
+    CHECK(throws([] { shunt_capacitance({50.0, 0.0}, 0.0); }));
+
     // worst in the band in both orders, the point outside the band ignored
     const std::vector<double> frequency = {5e7, 1e8, 3e9, 6e9};
     const std::vector<std::complex<double>> rising  = {{10, 0}, {100, 0}, {150, 0}, {50, 0}};

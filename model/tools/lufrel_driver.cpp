@@ -290,6 +290,7 @@ int driver(int argc, char** argv) {
     arguments.option("reference-ohm", "differential reference of the return loss (Ohm)", "100");
     arguments.option("low", "lowest frequency of the return-loss band (Hz)", "1e8");
     arguments.option("high", "highest frequency of the return-loss band (Hz)", "6e9");
+    arguments.option("pad-ff", "bench pad capacitance at each pad, taken out of the driver's (fF)", "200");
     arguments.option("blocks", "blocks table to extend with the levels", "");
     arguments.parse(argc, argv);
 
@@ -306,7 +307,7 @@ int driver(int argc, char** argv) {
     // Side N at level k is side P at level 3 - k, so levels 2 and 3 mirror 1 and 0.
     std::array<double, 4> difference{};
     std::vector<double> impedance;
-    double worst_loss = INFINITY;
+    double worst_loss = INFINITY, largest_cap = -INFINITY;
     std::ostringstream extra;
     for (int level = 0; level < 2; ++level) {
         difference[level]     = plain[level][1] - plain[level][2];
@@ -320,8 +321,15 @@ int driver(int argc, char** argv) {
         if (!(zp_re.front() > 0.0) || !(zn_re.front() > 0.0))
             throw std::runtime_error("a side shows no positive resistance at level " + std::to_string(level));
         std::vector<std::complex<double>> z;
-        for (std::size_t k = 0; k < frequency.size(); ++k)
+        for (std::size_t k = 0; k < frequency.size(); ++k) {
             z.emplace_back(zp_re[k] + zn_re[k], zp_im[k] + zn_im[k]);
+            if (frequency[k] < arguments.number("low") * (1.0 - 1e-6) ||
+                frequency[k] > arguments.number("high") * (1.0 + 1e-6))
+                continue;
+            for (const auto& side : {std::complex<double>(zp_re[k], zp_im[k]), std::complex<double>(zn_re[k], zn_im[k])})
+                largest_cap = std::max(largest_cap, lufrel::shunt_capacitance(side, frequency[k]) -
+                                                        arguments.number("pad-ff") * 1e-15);
+        }
         const double loss = lufrel::worst_return_loss_db(frequency, z, arguments.number("reference-ohm"),
                                                          arguments.number("low"), arguments.number("high"));
         worst_loss = std::min(worst_loss, loss);
@@ -342,6 +350,7 @@ int driver(int argc, char** argv) {
     print("zout_min_ohm", *std::min_element(impedance.begin(), impedance.end()), "%.3f");
     print("zout_max_ohm", *std::max_element(impedance.begin(), impedance.end()), "%.3f");
     print("return_loss_db", worst_loss, "%.2f");
+    print("pad_cap_ff", largest_cap * 1e15, "%.1f");
 
     // ratio-trim state, pad P less pad N
     const auto trim = lufrel::tagged_rows(arguments.text("log"), "@@trim", 2);

@@ -71,6 +71,9 @@ double level_ratio(const std::array<double, 4>& levels);
 // Return loss (dB, positive) of impedance z against reference_ohm.
 double return_loss_db(std::complex<double> z, double reference_ohm);
 
+// Shunt capacitance of a port of impedance z at hz, from its admittance.
+double shunt_capacitance(std::complex<double> z, double hz);
+
 // Worst (smallest) return loss over low_hz to high_hz, both inclusive within
 // one part in 1e6. Throws when no point lies in the band.
 double worst_return_loss_db(const std::vector<double>& frequency, const std::vector<std::complex<double>>& z,
