@@ -50,7 +50,9 @@ period=666.667e-12
 ckh_first=200e-12
 ck0_offset=220e-12
 launch=45e-12
-tstep=2p
+# Steps of 2 ps read the LSB taps 0.01 off a 1 ps run at tt, and the MSB
+# taps within 0.001.
+tstep=1p
 
 # The isolated MSB symbol sits in window 3 and the LSB symbol in window 2 of
 # the next group, so both cross the retimed seam on their way out.
@@ -108,7 +110,7 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     echo ".option abstol=1e-10"
     # Gmin stepping on the replica's merged devices takes about 1 CPU s a code,
     # source stepping a third of that.
-    echo ".option noopiter gminsteps=0"
+    [ $replica = 1 ] && echo ".option noopiter gminsteps=0"
     echo
     echo "Vip   vdd  0 {vdd}"
     echo "Vhalf half 0 {vdd/2}"
@@ -356,7 +358,7 @@ cat "$work/levels.txt"
 # voltage, makes each side's source for the linear channel run.
 
 # The symbols are launched from the first clk_half cycle, because the run
-# costs about 60 CPU s a ns. The serializer flushes its power-up state within
+# costs about 100 CPU s a ns. The serializer flushes its power-up state within
 # about 0.4 ns, long before the MSB symbol reaches the pads.
 first_launch=$(awk -v a="$ckh_first" -v b="$launch" 'BEGIN { print a + b }')
 "$tool" stimulus --symbols $symbols --msb-symbol $msb_symbol --lsb-symbol $lsb_symbol --period $period \
@@ -400,7 +402,7 @@ sed -i 's/ vss_bench / 0 /' "$work/data.inc"
 
 # The run ends once the LSB symbol has left the driver, which its source
 # needs, and the MSB symbol's far-end cursors have arrived.
-stop=$(awk -v l="$lsb_origin" -v u="$ui" 'BEGIN { printf "%.6g", l + 20 * u }')
+stop=$(awk -v l="$lsb_origin" -v u="$ui" 'BEGIN { printf "%.6g", l + 17 * u }')
 
 lane_deck() {
     local mode=$1
