@@ -184,7 +184,7 @@ networks="g_mpu,g_mpd,g_lpu,g_lpd"
     echo ".endc"
     echo ".end"
 } > "$work/tables.sp"
-[ -n "${BLOCKS_SKIP_TABLES:-}" ] || simulate tables
+simulate tables
 "$tool" tables --log "$work/tables.log" --networks "$networks" --volts "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
     --corner "$corner" --vdd "$vdd" --temp "$temp" --ref-ohm "$ref_ohm" --load-ohm $(( 2 * load_ohm )) \
     --out "$work/blocks.txt" > "$work/tables.txt" || fail "cannot build the conductance tables"
