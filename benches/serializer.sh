@@ -21,8 +21,16 @@ ck0_after_ps=220   # ck0 rise after ckh rise
 early_ps=45        # data launch on even cycles, 40 ps at the pins
 late_ps=505        # data launch on odd cycles, 500 ps at the pins
 measure_ps=1400    # settling time before anything is measured
-load_ff=1.75       # 7 tap-select inputs of 0.25 fF on each output
 source_ohm=100
+gate_ff=1.39       # sst_segment data gates a size unit, 14 pmos and 11 nmos fins
+
+# Next stage of each 4:1 output: the seven segments of one group on one side,
+# at the setting [3 14 3]/20 (segments 0 and 2 pre, 1 and 3 post, 4 to 6 main).
+msb_sizes=(2 2 4 4 8 8 12)
+lsb_sizes=(1 1 2 2 4 4 6)
+segment_tap=(pre post pre post main main main)
+declare -A select_bits=([pre]="1 0" [post]="0 1" [main]="0 0")
+levels=(low high)
 
 # ------------------------------------------------------------------------------
 # Measurement tool
@@ -30,6 +38,21 @@ source_ohm=100
 
 tool=$root/build/bin/window-margin
 [ -x "$tool" ] || { echo "$tool is missing; run 'make build' first" >&2; exit 1; }
+
+# A cell that takes a size is given the segment's size.
+takes_size() {  # cell
+  awk -v cell="$1" '
+    inside && substr($1, 1, 1) != "+" { inside = 0 }
+    tolower($1) == ".subckt" { inside = (tolower($2) == cell) }
+    inside && /size/ { found = 1 }
+    END { exit !found }' "$cells"
+}
+size_tap_select=no
+size_predriver=no
+if takes_size tap_select; then size_tap_select=yes; fi
+if takes_size predriver; then size_predriver=yes; fi
+grep -qi '^\.subckt tap_select ' "$cells" || { echo "tap_select is not in $cells" >&2; exit 1; }
+grep -qi '^\.subckt predriver ' "$cells" || { echo "predriver is not in $cells" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Data pattern
@@ -88,6 +111,43 @@ data() {  # line
   echo "Rsrc_$line  src_$line  drv_$line  $source_ohm"
 }
 
+# Tap selects, predrivers and data-gate capacitors of both driver sides. Side
+# p takes the true main and the complement pre and post streams, side n the rest.
+loads() {
+  local side plane segment size tap bit0 bit1 main pre post node size_text
+  echo
+  echo "* next stage: tap selects at [3 14 3]/20, predrivers, data gates of ${gate_ff} fF a size unit"
+  echo "Vselect_high  src_select_high  0  {vdd}"
+  echo "Rselect_high  src_select_high  select_high  1k"
+  echo "Vselect_low   src_select_low   0  0"
+  echo "Rselect_low   src_select_low   select_low   1k"
+  for side in p n; do
+    for plane in m l; do
+      if [ "$side" = p ]; then
+        main=${plane}_main pre=${plane}_preb post=${plane}_postb
+      else
+        main=${plane}_mainb pre=${plane}_pre post=${plane}_post
+      fi
+      for segment in 0 1 2 3 4 5 6; do
+        if [ "$plane" = m ]; then size=${msb_sizes[$segment]}; else size=${lsb_sizes[$segment]}; fi
+        tap=${segment_tap[$segment]}
+        read -r bit0 bit1 <<< "${select_bits[$tap]}"
+        node=${side}_${plane}${segment}
+        size_text=""
+        if [ "$size_tap_select" = yes ]; then size_text=" size=$size"; fi
+        echo "Xselect_$node  $main $pre $post select_${levels[$bit0]} select_${levels[$bit1]}" \
+          "tap_$node vdd 0 tap_select$size_text"
+        size_text=""
+        if [ "$size_predriver" = yes ]; then size_text=" size=$size"; fi
+        echo "Xpredriver_$node  tap_$node gate_$node vdd 0 predriver$size_text"
+        echo "Cw_tap_$node   tap_$node   0  {0.15f*wire_scale}"
+        echo "Cw_gate_$node  gate_$node  0  {0.15f*wire_scale}"
+        echo "Cgate_$node    gate_$node  0  $(awk -v g="$gate_ff" -v s="$size" 'BEGIN { printf "%.4gf", g * s }')"
+      done
+    done
+  done
+}
+
 # deck MODE: full (the testbench), serializer (drivers shorted) or drivers (no serializer)
 deck() {
   local mode=$1 name
@@ -118,12 +178,13 @@ deck() {
 
   if [ "$mode" != drivers ]; then
     echo
-    echo "* serializer and its tap-select loads"
+    echo "* serializer"
     echo "Xser dm0_0 dm0_1 dm1_0 dm1_1 dm2_0 dm2_1 dm3_0 dm3_1 dl0_0 dl0_1 dl1_0 dl1_1 dl2_0 dl2_1 dl3_0 dl3_1"
     echo "+ ckh ckhb clk0 clk90 clk180 clk270"
     echo "+ ${outputs[*]}"
     echo "+ vdd 0 serializer"
-    for name in "${outputs[@]}"; do echo "Cload_$name  $name  0  ${load_ff}f"; done
+    for name in "${outputs[@]}"; do echo "Cw_$name  $name  0  {0.15f*wire_scale}"; done
+    loads
   fi
 
   echo
@@ -146,8 +207,9 @@ deck() {
   echo "set wr_vecnames"
   echo "set wr_singlescale"
   echo "run"
-  local vectors="ckh ck0 ck90 ck180 ck270 ${lines[*]}" plane tap input phase
+  local vectors="ckh ck0 ck90 ck180 ck270 ck0_source ${lines[*]}" plane tap input phase
   for phase in 0 90 180 270; do echo "let ck$phase = v(xser.ck${phase}_buf)"; done
+  echo "let ck0_source = v(src_clk0)"
   for plane in m l; do
     for tap in pre main post; do
       for input in 0 1 2 3; do
@@ -198,5 +260,8 @@ cpu_s=$(cat "$run"/serializer.cpu "$run"/drivers.cpu "$run"/full.cpu | awk '{ to
 "$tool" --start "${measure_ps}e-12" "$run/waves.txt" > "$run/figures.txt" 2> "$run/tool.log" \
   || { echo "window-margin could not measure, see $run/tool.log" >&2; exit 1; }
 cat "$run/figures.txt"
-echo "load_ff = $load_ff"
+echo "load_gate_ff_per_size = $gate_ff"
+echo "load_segments_per_output = 7"
+echo "load_tap_select_sized = $([ "$size_tap_select" = yes ] && echo 1 || echo 0)"
+echo "load_predriver_sized = $([ "$size_predriver" = yes ] && echo 1 || echo 0)"
 echo "cpu_s = $cpu_s"

@@ -1,6 +1,6 @@
 // ==============================================================================
 // measure.cpp
-// Serializer window margins, edges, skew and symbol order
+// Serializer window margins, edges, crossings, skew and order
 // ==============================================================================
 #include "measure.hpp"
 
@@ -102,6 +102,9 @@ Figures measure(const Table& table, double start) {
   // Window margins of every mux4 input
   figures.margin_before_ui = figures.margin_after_ui = INFINITY;
   for (int tap = 0; tap < 3; ++tap) figures.tap_margin_before_ui[tap] = figures.tap_margin_after_ui[tap] = INFINITY;
+  for (int index = 0; index < 4; ++index) {
+    figures.window_margin_before_ui[index] = figures.window_margin_after_ui[index] = INFINITY;
+  }
   for (int plane = 0; plane < 2; ++plane) {
     for (int tap = 0; tap < 3; ++tap) {
       for (int input = 0; input < 4; ++input) {
@@ -117,11 +120,13 @@ Figures measure(const Table& table, double start) {
           if (before >= 0) {
             const double margin = (window.start - changes[static_cast<std::size_t>(before)]) / ui;
             figures.tap_margin_before_ui[tap] = std::min(figures.tap_margin_before_ui[tap], margin);
+            figures.window_margin_before_ui[input] = std::min(figures.window_margin_before_ui[input], margin);
           }
           const auto after = std::upper_bound(changes.begin(), changes.end(), window.start);
           if (after != changes.end()) {
             const double margin = (*after - window.end) / ui;
             figures.tap_margin_after_ui[tap] = std::min(figures.tap_margin_after_ui[tap], margin);
+            figures.window_margin_after_ui[input] = std::min(figures.window_margin_after_ui[input], margin);
           }
         }
       }
@@ -203,21 +208,35 @@ Figures measure(const Table& table, double start) {
     return output.complement ? 1 - found->second : found->second;
   };
 
-  // Delay from the window start to the output edge it causes. The same data
-  // change reaches q as a rise and qb as a fall, so rises of q and falls of qb
-  // form one group for the skew and the reverse the other.
-  std::vector<double> group[2];
-  std::map<std::string, double> delay;
+  // Ideal grid: rises of the bench's ck0 before any buffer, one UI a window
+  const auto& grid_clock = table.column("ck0_source");
+  const double grid_level = swing(time, grid_clock, time.front(), "ck0_source").level(0.5);
+  const std::vector<double> grid_rises = rising_times(crossings(time, grid_clock, grid_level, time.front()));
+  if (grid_rises.size() < 2) throw Failure("column ck0_source has fewer than two rising edges");
+  auto ideal_open = [&](const Window& window) {
+    double best = -INFINITY;
+    for (const double rise : grid_rises) {
+      const double candidate = rise + window.index * ui;
+      if (candidate <= window.start && candidate > best) best = candidate;
+    }
+    if (!std::isfinite(best)) throw Failure("a window opens before the first ck0_source rise");
+    return best;
+  };
+
+  // Output crossing caused by each window, against the ideal grid, every
+  // window, polarity and direction kept apart
+  std::vector<std::vector<double>> crossing_of(outputs.size(), std::vector<double>(windows.size(), NAN));
+  std::vector<double> bucket[4][2][2];
+  std::map<std::string, double> latest_delay;
   std::map<std::string, double> threshold;
-  double slowest = 0;
-  for (const auto& output : outputs) {
+  for (std::size_t which = 0; which < outputs.size(); ++which) {
+    const auto& output = outputs[which];
     const auto& values = table.column(output.name);
     const Swing range = swing(time, values, start, output.name);
     threshold[output.name] = range.level(0.5);
     const auto found = crossings(time, values, range.level(0.5), start);
 
-    double sum[2] = {0, 0};
-    int count[2] = {0, 0};
+    latest_delay[output.name] = 0;
     for (std::size_t window = 1; window < windows.size(); ++window) {
       const int now = expected(output, window);
       const int before = expected(output, window - 1);
@@ -227,15 +246,11 @@ Figures measure(const Table& table, double start) {
         return crossing.time > opened && crossing.rising == (now == 1);
       });
       if (next == found.end() || next->time > opened + 2 * ui) continue;
-      sum[now] += next->time - opened;
-      ++count[now];
+      const double offset = next->time - ideal_open(windows[window]);
+      crossing_of[which][window] = next->time;
+      bucket[windows[window].index][output.complement ? 1 : 0][now].push_back(offset);
+      latest_delay[output.name] = std::max(latest_delay[output.name], next->time - opened);
     }
-    if (count[0] == 0 || count[1] == 0) throw Failure("output " + output.name + " does not both rise and fall after a window opens");
-    const double falling = sum[0] / count[0];
-    const double rising = sum[1] / count[1];
-    delay[output.name] = 0.5 * (rising + falling);
-    group[output.complement ? 0 : 1].push_back(rising);
-    group[output.complement ? 1 : 0].push_back(falling);
 
     // 20 % and 80 % points on either side of every 50 % point
     const double low = range.level(0.2);
@@ -253,22 +268,59 @@ Figures measure(const Table& table, double start) {
         const double fraction = (level - values[left]) / (values[left + 1] - values[left]);
         return time[left] + fraction * (time[left + 1] - time[left]);
       };
-      slowest = std::max(slowest, cross(ahead - 1, last_level) - cross(back, first_level));
+      double& slowest = figures.edge_ps[output.complement ? 1 : 0][crossing.rising ? 1 : 0];
+      slowest = std::max(slowest, (cross(ahead - 1, last_level) - cross(back, first_level)) * 1e12);
     }
   }
-  if (!(slowest > 0)) throw Failure("no complete output edge after the start time");
-  figures.edge_2080_ps = slowest * 1e12;
-  for (const auto& members : group) {
-    const auto [earliest, latest] = std::minmax_element(members.begin(), members.end());
-    figures.tap_skew_ps = std::max(figures.tap_skew_ps, (*latest - *earliest) * 1e12);
+
+  const char* const polarity_names[2] = {"q", "qb"};
+  const char* const direction_names[2] = {"falling", "rising"};
+  for (int polarity = 0; polarity < 2; ++polarity) {
+    for (int direction = 0; direction < 2; ++direction) {
+      if (!(figures.edge_ps[polarity][direction] > 0)) {
+        throw Failure(std::string("no complete ") + direction_names[direction] + " " + polarity_names[polarity] +
+                      " edge after the start time");
+      }
+      figures.edge_2080_ps = std::max(figures.edge_2080_ps, figures.edge_ps[polarity][direction]);
+      double earliest = INFINITY;
+      double latest = -INFINITY;
+      for (int index = 0; index < 4; ++index) {
+        const auto& offsets = bucket[index][polarity][direction];
+        if (offsets.empty()) {
+          throw Failure(std::string("no ") + direction_names[direction] + " " + polarity_names[polarity] +
+                        " crossing in window " + std::to_string(index));
+        }
+        const auto [early, late] = std::minmax_element(offsets.begin(), offsets.end());
+        figures.crossing_early_ps[index][polarity][direction] = *early * 1e12;
+        figures.crossing_late_ps[index][polarity][direction] = *late * 1e12;
+        earliest = std::min(earliest, *early);
+        latest = std::max(latest, *late);
+      }
+      figures.crossing_spread_ps = std::max(figures.crossing_spread_ps, (latest - earliest) * 1e12);
+    }
   }
 
-  // Symbol order, read half a UI after each output settles
+  // Skew among the outputs that switch the same way in the same window
+  for (std::size_t window = 0; window < windows.size(); ++window) {
+    for (int direction = 0; direction < 2; ++direction) {
+      double earliest = INFINITY;
+      double latest = -INFINITY;
+      for (std::size_t which = 0; which < outputs.size(); ++which) {
+        const double when = crossing_of[which][window];
+        if (std::isnan(when) || expected(outputs[which], window) != direction) continue;
+        earliest = std::min(earliest, when);
+        latest = std::max(latest, when);
+      }
+      if (latest > earliest) figures.tap_skew_ps = std::max(figures.tap_skew_ps, (latest - earliest) * 1e12);
+    }
+  }
+
+  // Symbol order, read half a UI after the latest output crossing
   for (std::size_t window = 0; window < windows.size(); ++window) {
     for (const auto& output : outputs) {
       const int wanted = expected(output, window);
       if (wanted < 0) continue;
-      const double when = windows[window].start + delay[output.name] + 0.5 * ui;
+      const double when = windows[window].start + latest_delay[output.name] + 0.5 * ui;
       if (when > time.back()) continue;
       const int seen = value_at(time, table.column(output.name), when) > threshold[output.name] ? 1 : 0;
       if (seen != wanted) ++figures.order_errors;
@@ -288,7 +340,32 @@ std::vector<std::pair<std::string, double>> figure_lines(const Figures& figures)
     lines.push_back({std::string("margin_before_") + tap_names[tap] + "_ui", figures.tap_margin_before_ui[tap]});
     lines.push_back({std::string("margin_after_") + tap_names[tap] + "_ui", figures.tap_margin_after_ui[tap]});
   }
+  for (int index = 0; index < 4; ++index) {
+    const std::string window = "w" + std::to_string(index);
+    lines.push_back({"margin_before_" + window + "_ui", figures.window_margin_before_ui[index]});
+    lines.push_back({"margin_after_" + window + "_ui", figures.window_margin_after_ui[index]});
+  }
+
+  const char* const polarity_names[2] = {"q", "qb"};
+  const char* const direction_names[2] = {"fall", "rise"};
   lines.push_back({"edge_2080_ps", figures.edge_2080_ps});
+  for (int polarity = 0; polarity < 2; ++polarity) {
+    for (int direction = 1; direction >= 0; --direction) {
+      lines.push_back({std::string("edge_") + polarity_names[polarity] + "_" + direction_names[direction] + "_ps",
+                       figures.edge_ps[polarity][direction]});
+    }
+  }
+  for (int index = 0; index < 4; ++index) {
+    for (int polarity = 0; polarity < 2; ++polarity) {
+      for (int direction = 1; direction >= 0; --direction) {
+        const std::string name = "crossing_w" + std::to_string(index) + "_" + polarity_names[polarity] + "_" +
+                                 direction_names[direction];
+        lines.push_back({name + "_early_ps", figures.crossing_early_ps[index][polarity][direction]});
+        lines.push_back({name + "_late_ps", figures.crossing_late_ps[index][polarity][direction]});
+      }
+    }
+  }
+  lines.push_back({"crossing_spread_ps", figures.crossing_spread_ps});
   lines.push_back({"tap_skew_ps", figures.tap_skew_ps});
   lines.push_back({"order_errors", figures.order_errors});
   lines.push_back({"symbols_checked", figures.symbols_checked});

@@ -36,15 +36,17 @@ const char* const taps[3] = {"pre", "main", "post"};
 struct Event {
   double time;  // 50 % point
   double level;
+  double ramp = 0;  // 0-100 %, the signal's own when zero
 };
 
 // Piecewise-linear signal from level changes with a given 0-100 % ramp.
-std::vector<double> render(double initial, std::vector<Event> events, double ramp) {
+std::vector<double> render(double initial, std::vector<Event> events, double signal_ramp) {
   std::sort(events.begin(), events.end(), [](const Event& a, const Event& b) { return a.time < b.time; });
   std::vector<double> values;
   for (double time = 0; time <= record + step / 2; time += step) {
     double value = initial;
     for (const auto& event : events) {
+      const double ramp = event.ramp > 0 ? event.ramp : signal_ramp;
       const double begin = event.time - ramp / 2;
       if (time <= begin) break;
       const double fraction = std::min(1.0, (time - begin) / ramp);
@@ -74,6 +76,9 @@ struct Options {
   std::map<std::string, double> input_shift;   // in UI, later change
   std::map<std::string, double> output_delay;  // in seconds, added
   std::map<std::string, double> output_ramp;   // 0-100 % ramp in seconds
+  std::map<std::string, double> rise_ramp;     // same, rising edges only
+  double window_rise_delay[4] = {0, 0, 0, 0};  // added to rising outputs
+  double window_fall_delay[4] = {0, 0, 0, 0};  // added to falling outputs
   std::string flipped_output;                  // one window shows the wrong bit
   double margin_before = 1.2;                  // UI
 };
@@ -96,6 +101,7 @@ Columns synthesize(const Options& options) {
   const double clock_ramp = 10 * ps;
   const double data_ramp = 10 * ps;
   const double quarter = 4 * ui;
+  const double source_lead = 20 * ps;
   columns.add("ckh", render(0, square(first_rise, half_period), clock_ramp));
   const char* clocks[4] = {"ck0", "ck90", "ck180", "ck270"};
   for (int phase = 0; phase < 4; ++phase) {
@@ -108,6 +114,10 @@ Columns synthesize(const Options& options) {
       if (event.time > 0) kept.push_back(event);
     }
     columns.add(clocks[phase], render(initial, kept, clock_ramp));
+    if (phase == 0) {
+      for (auto& event : kept) event.time -= source_lead;
+      columns.add("ck0_source", render(initial, kept, clock_ramp));
+    }
   }
 
   // Words: word c is launched after ckh rise c and taken at rise c + 1.
@@ -158,7 +168,9 @@ Columns synthesize(const Options& options) {
         const std::string name = std::string(planes[plane]) + "_" + taps[tap] + (complement ? "b" : "");
         const double delay = 40 * ps + (options.output_delay.count(name) ? options.output_delay.at(name) : 0);
         const double ramp = options.output_ramp.count(name) ? options.output_ramp.at(name) : 30 * ps;
+        const double rise_ramp = options.rise_ramp.count(name) ? options.rise_ramp.at(name) : ramp;
         std::vector<Event> events;
+        int last = -1;
         for (int group = -1; group < groups; ++group) {
           for (int window = 0; window < 4; ++window) {
             const double opens = first_rise + ck0_after + group * quarter + window * ui;
@@ -166,7 +178,9 @@ Columns synthesize(const Options& options) {
             int bit = bit_of(plane, symbol);
             if (name == options.flipped_output && group == 8 && window == 2) bit = 1 - bit;
             if (complement) bit = 1 - bit;
-            events.push_back({opens + delay, bit ? supply : 0});
+            const double extra = bit ? options.window_rise_delay[window] : options.window_fall_delay[window];
+            if (bit != last) events.push_back({opens + delay + extra, bit ? supply : 0, bit ? rise_ramp : ramp});
+            last = bit;
           }
         }
         columns.add(name, render(0, events, ramp));
@@ -267,6 +281,19 @@ int main(int argc, char** argv) {
       expect_near(result, std::string("margin_after_") + tap + "_ui", 1.8, 0.01);
     }
     expect_near(result, "edge_2080_ps", 18.0, 0.3);
+    for (const char* edge : {"q_rise", "q_fall", "qb_rise", "qb_fall"}) {
+      expect_near(result, std::string("edge_") + edge + "_ps", 18.0, 0.3);
+      for (int window = 0; window < 4; ++window) {
+        const std::string name = "crossing_w" + std::to_string(window) + "_" + edge;
+        expect_near(result, name + "_early_ps", 60.0, 0.2);
+        expect_near(result, name + "_late_ps", 60.0, 0.2);
+      }
+    }
+    for (int window = 0; window < 4; ++window) {
+      expect_near(result, "margin_before_w" + std::to_string(window) + "_ui", 1.2, 0.01);
+      expect_near(result, "margin_after_w" + std::to_string(window) + "_ui", 1.8, 0.01);
+    }
+    expect_near(result, "crossing_spread_ps", 0.0, 0.2);
     expect_near(result, "tap_skew_ps", 0.0, 0.1);
     expect_near(result, "order_errors", 0, 0);
     expect_near(result, "launch_early_ps", 50.0, 0.5);
@@ -293,6 +320,39 @@ int main(int argc, char** argv) {
     expect_near(result, "margin_after_post_ui", pre_first ? 1.4 : 1.8, 0.01);
     expect_near(result, "margin_before_main_ui", 1.2, 0.01);
     expect_near(result, "edge_2080_ps", 24.0, 0.3);
+
+  } else if (test == "late_rise_first" || test == "late_fall_first") {
+    // Window 1 rises late and window 3 falls early, then the reverse.
+    const bool rise_first = test == "late_rise_first";
+    Options options;
+    options.window_rise_delay[rise_first ? 1 : 3] = rise_first ? 5 * ps : -3 * ps;
+    options.window_fall_delay[rise_first ? 3 : 1] = rise_first ? -3 * ps : 5 * ps;
+    options.rise_ramp["m_post"] = rise_first ? 40 * ps : 30 * ps;
+    options.output_ramp["l_preb"] = rise_first ? 30 * ps : 36 * ps;
+    options.rise_ramp["l_preb"] = 30 * ps;
+    write(synthesize(options), waves);
+    const Result result = run(tool, waves, scratch);
+    if (result.status != 0) std::cerr << result.messages, ++failures;
+    for (const char* polarity : {"q", "qb"}) {
+      const std::string p = polarity;
+      expect_near(result, "crossing_w1_" + p + "_rise_late_ps", rise_first ? 65.0 : 60.0, 0.2);
+      expect_near(result, "crossing_w1_" + p + "_fall_late_ps", rise_first ? 60.0 : 65.0, 0.2);
+      expect_near(result, "crossing_w3_" + p + "_rise_early_ps", rise_first ? 60.0 : 57.0, 0.2);
+      expect_near(result, "crossing_w3_" + p + "_fall_early_ps", rise_first ? 57.0 : 60.0, 0.2);
+      expect_near(result, "crossing_w0_" + p + "_rise_late_ps", 60.0, 0.2);
+      expect_near(result, "crossing_w2_" + p + "_fall_early_ps", 60.0, 0.2);
+    }
+    expect_near(result, "crossing_spread_ps", 5.0, 0.2);
+    expect_near(result, "edge_q_rise_ps", rise_first ? 24.0 : 18.0, 0.3);
+    expect_near(result, "edge_qb_fall_ps", rise_first ? 18.0 : 21.6, 0.3);
+    expect_near(result, "edge_q_fall_ps", 18.0, 0.3);
+    expect_near(result, "edge_qb_rise_ps", 18.0, 0.3);
+    expect_near(result, "edge_2080_ps", rise_first ? 24.0 : 21.6, 0.3);
+    expect_near(result, "tap_skew_ps", 0.0, 0.1);
+
+  } else if (test == "missing_source_clock") {
+    write(synthesize(Options{}), waves, "ck0_source");
+    expect_failure(run(tool, waves, scratch), "column ck0_source is missing");
 
   } else if (test == "skew_and_order") {
     // qb of the main tap 3 ps late and one wrong post symbol
