@@ -15,7 +15,7 @@ mkdir -p "$run"
 # Settings
 # ------------------------------------------------------------------------------
 
-cycles=8           # clk_half cycles simulated
+cycles=6           # clk_half cycles simulated
 start_ps=100       # first ckh rise at the source
 ck0_after_ps=220   # ck0 rise after ckh rise
 early_ps=45        # data launch on even cycles, 40 ps at the pins

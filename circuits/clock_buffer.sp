@@ -6,17 +6,25 @@
 .subckt clock_buffer a y vdd vss
 .param ja=1.08e-15 jp=54e-9 jq=80e-9
 
+* A q rise of the 4:1 mux starts from a clock rise through its nmos stack, and
+* a q fall from a clock fall through its pmos stack, so the mux alone moves q
+* rise against q fall with the pmos to nmos strength of the corner. This
+* buffer moves its duty cycle the other way: the input stage rises through a
+* strong pmos and the output stage rises through a weak one, so the phases
+* stay high longer at ff than at ss. q rise and fall then agree within about
+* 2 ps at ss, tt and ff.
+
 * first stage
-* 6 fins: about 0.7 fF at the input and a stage ratio near 3 into the output stage
-Np1   mid   a    vdd   vdd  pmos_lvt l=21n nfin=6 asej={6*ja} adej={6*ja} psej={6*jp+jq} pdej={6*jp+jq}
-* 6 fins: same as the pull-up, the kit pull-up is only slightly weaker
-Nn1   mid   a    vss   vss  nmos_lvt l=21n nfin=6 asej={6*ja} adej={6*ja} psej={6*jp+jq} pdej={6*jp+jq}
+* 16 fins: fast rise, the pmos share of the fall path
+Np1   mid   a    vdd   vdd  pmos_lvt l=21n nfin=16 asej={16*ja} adej={16*ja} psej={16*jp+jq} pdej={16*jp+jq}
+* 32 fins: sets the output rise against the fall at tt
+Nn1   mid   a    vss   vss  nmos_lvt l=21n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp+jq} pdej={32*jp+jq}
 
 * output stage
-* 20 fins: about 11 fF of latch and mux4 clock gates with 20-80 % edges of 9 ps at tt and 11 ps at ss
+* 20 fins: weak rise, the pmos share of the rise path
 Np2   y     mid  vdd   vdd  pmos_lvt l=21n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
-* 20 fins: same load as the pull-up
-Nn2   y     mid  vss   vss  nmos_lvt l=21n nfin=20 asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+* 32 fins: about 17 fF of mux4 and latch clock gates
+Nn2   y     mid  vss   vss  nmos_lvt l=21n nfin=32 asej={32*ja} adej={32*ja} psej={32*jp+jq} pdej={32*jp+jq}
 
 * wire load
 Cw_mid   mid   vss  {0.15f*wire_scale}

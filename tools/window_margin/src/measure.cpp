@@ -276,6 +276,8 @@ Figures measure(const Table& table, double start) {
   const char* const polarity_names[2] = {"q", "qb"};
   const char* const direction_names[2] = {"falling", "rising"};
   for (int polarity = 0; polarity < 2; ++polarity) {
+    double both_earliest = INFINITY;
+    double both_latest = -INFINITY;
     for (int direction = 0; direction < 2; ++direction) {
       if (!(figures.edge_ps[polarity][direction] > 0)) {
         throw Failure(std::string("no complete ") + direction_names[direction] + " " + polarity_names[polarity] +
@@ -297,23 +299,38 @@ Figures measure(const Table& table, double start) {
         latest = std::max(latest, *late);
       }
       figures.crossing_spread_ps = std::max(figures.crossing_spread_ps, (latest - earliest) * 1e12);
+      both_earliest = std::min(both_earliest, earliest);
+      both_latest = std::max(both_latest, latest);
     }
+    figures.crossing_both_edges_ps = std::max(figures.crossing_both_edges_ps, (both_latest - both_earliest) * 1e12);
   }
 
-  // Skew among the outputs that switch the same way in the same window
+  // Skew in each window: between streams of one polarity switching the same
+  // way, and between the true and complement outputs of one stream, which
+  // follow the same edge of x
   for (std::size_t window = 0; window < windows.size(); ++window) {
-    for (int direction = 0; direction < 2; ++direction) {
-      double earliest = INFINITY;
-      double latest = -INFINITY;
-      for (std::size_t which = 0; which < outputs.size(); ++which) {
-        const double when = crossing_of[which][window];
-        if (std::isnan(when) || expected(outputs[which], window) != direction) continue;
-        earliest = std::min(earliest, when);
-        latest = std::max(latest, when);
+    for (int polarity = 0; polarity < 2; ++polarity) {
+      for (int direction = 0; direction < 2; ++direction) {
+        double earliest = INFINITY;
+        double latest = -INFINITY;
+        for (std::size_t which = 0; which < outputs.size(); ++which) {
+          const double when = crossing_of[which][window];
+          if (std::isnan(when) || outputs[which].complement != (polarity == 1)) continue;
+          if (expected(outputs[which], window) != direction) continue;
+          earliest = std::min(earliest, when);
+          latest = std::max(latest, when);
+        }
+        if (latest > earliest) figures.stream_skew_ps = std::max(figures.stream_skew_ps, (latest - earliest) * 1e12);
       }
-      if (latest > earliest) figures.tap_skew_ps = std::max(figures.tap_skew_ps, (latest - earliest) * 1e12);
+    }
+    for (std::size_t which = 0; which + 1 < outputs.size(); which += 2) {
+      const double true_when = crossing_of[which][window];
+      const double complement_when = crossing_of[which + 1][window];
+      if (std::isnan(true_when) || std::isnan(complement_when)) continue;
+      figures.complement_skew_ps = std::max(figures.complement_skew_ps, std::fabs(true_when - complement_when) * 1e12);
     }
   }
+  figures.tap_skew_ps = std::max(figures.stream_skew_ps, figures.complement_skew_ps);
 
   // Symbol order, read half a UI after the latest output crossing
   for (std::size_t window = 0; window < windows.size(); ++window) {
@@ -366,6 +383,9 @@ std::vector<std::pair<std::string, double>> figure_lines(const Figures& figures)
     }
   }
   lines.push_back({"crossing_spread_ps", figures.crossing_spread_ps});
+  lines.push_back({"crossing_both_edges_ps", figures.crossing_both_edges_ps});
+  lines.push_back({"stream_skew_ps", figures.stream_skew_ps});
+  lines.push_back({"complement_skew_ps", figures.complement_skew_ps});
   lines.push_back({"tap_skew_ps", figures.tap_skew_ps});
   lines.push_back({"order_errors", figures.order_errors});
   lines.push_back({"symbols_checked", figures.symbols_checked});

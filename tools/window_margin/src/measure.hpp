@@ -24,7 +24,10 @@ struct Figures {
   double edge_ps[2][2];
   double crossing_early_ps[4][2][2];
   double crossing_late_ps[4][2][2];
-  double crossing_spread_ps;
+  double crossing_spread_ps;      // each polarity and direction apart
+  double crossing_both_edges_ps;  // rising and falling of one polarity together
+  double stream_skew_ps;
+  double complement_skew_ps;
   double tap_skew_ps;
   int order_errors;
   int symbols_checked;

@@ -294,6 +294,7 @@ int main(int argc, char** argv) {
       expect_near(result, "margin_after_w" + std::to_string(window) + "_ui", 1.8, 0.01);
     }
     expect_near(result, "crossing_spread_ps", 0.0, 0.2);
+    expect_near(result, "crossing_both_edges_ps", 0.0, 0.2);
     expect_near(result, "tap_skew_ps", 0.0, 0.1);
     expect_near(result, "order_errors", 0, 0);
     expect_near(result, "launch_early_ps", 50.0, 0.5);
@@ -348,7 +349,10 @@ int main(int argc, char** argv) {
     expect_near(result, "edge_q_fall_ps", 18.0, 0.3);
     expect_near(result, "edge_qb_rise_ps", 18.0, 0.3);
     expect_near(result, "edge_2080_ps", rise_first ? 24.0 : 21.6, 0.3);
-    expect_near(result, "tap_skew_ps", 0.0, 0.1);
+    expect_near(result, "crossing_both_edges_ps", 8.0, 0.2);
+    expect_near(result, "stream_skew_ps", 0.0, 0.1);
+    expect_near(result, "complement_skew_ps", 5.0, 0.1);
+    expect_near(result, "tap_skew_ps", 5.0, 0.1);
 
   } else if (test == "missing_source_clock") {
     write(synthesize(Options{}), waves, "ck0_source");
@@ -362,8 +366,23 @@ int main(int argc, char** argv) {
     write(synthesize(options), waves);
     const Result result = run(tool, waves, scratch);
     if (result.status != 0) std::cerr << result.messages, ++failures;
+    expect_near(result, "stream_skew_ps", 3.0, 0.1);
+    expect_near(result, "complement_skew_ps", 3.0, 0.1);
     expect_near(result, "tap_skew_ps", 3.0, 0.1);
     expect_near(result, "order_errors", 1, 0);
+
+  } else if (test == "stream_skew") {
+    // Both outputs of the LSB pre-cursor stream 2.5 ps late
+    Options options;
+    options.output_delay["l_pre"] = 2.5 * ps;
+    options.output_delay["l_preb"] = 2.5 * ps;
+    write(synthesize(options), waves);
+    const Result result = run(tool, waves, scratch);
+    if (result.status != 0) std::cerr << result.messages, ++failures;
+    expect_near(result, "stream_skew_ps", 2.5, 0.1);
+    expect_near(result, "complement_skew_ps", 0.0, 0.1);
+    expect_near(result, "tap_skew_ps", 2.5, 0.1);
+    expect_near(result, "crossing_spread_ps", 2.5, 0.2);
 
   } else if (test == "missing_file") {
     expect_failure(run(tool, scratch + "/absent.txt", scratch), "cannot open");
