@@ -19,11 +19,11 @@
 * node beside the data device, which the middle clock device joins to it.
 
 * branch 0
-* 12 fins slvt: x settles within a UI at ss, so the previous symbol moves a crossing by under 2 ps
+* 12 fins slvt: the previous symbol moves a crossing by about 1.5 ps at ss
 Np0d  p0d    d0     vdd    vdd  pmos_slvt l=21n nfin=12 asej={12*ja} adej={12*ja} psej={12*jp+jq} pdej={12*jp+jq}
 Np0b  p0c    ck180  p0d    vdd  pmos_slvt l=21n nfin=12 asej={12*ja} adej={12*ja} psej={12*jp+jq} pdej={12*jp+jq}
 Np0a  x      ck90   p0c    vdd  pmos_slvt l=21n nfin=12 asej={12*ja} adej={12*ja} psej={12*jp+jq} pdej={12*jp+jq}
-* 9 fins slvt: x falls as fast as it rises, q rise and fall within 2 ps at ss
+* 9 fins slvt: x falls as fast as it rises
 Nn0a  x      ck0    n0c    vss  nmos_slvt l=21n nfin=9  asej={9*ja} adej={9*ja} psej={9*jp+jq} pdej={9*jp+jq}
 Nn0b  n0c    ck270  n0d    vss  nmos_slvt l=21n nfin=9  asej={9*ja} adej={9*ja} psej={9*jp+jq} pdej={9*jp+jq}
 Nn0d  n0d    d0     vss    vss  nmos_slvt l=21n nfin=9  asej={9*ja} adej={9*ja} psej={9*jp+jq} pdej={9*jp+jq}
@@ -71,7 +71,7 @@ Nnw   w      x      vss    vss  nmos_slvt l=21n nfin=3  asej={3*ja} adej={3*ja} 
 * 4 fins: q delay matched to the transmission gate path at ss
 Npu   u      w      vdd    vdd  pmos_slvt l=21n nfin=4  asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
 Nnu   u      w      vss    vss  nmos_slvt l=21n nfin=4  asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
-* 2 fins: pairs with the 4-fin inverter for q and qb within 1 ps
+* 2 fins: pairs with the 4-fin inverter for q and qb within 2 ps
 Ntn   v      vdd    w      vss  nmos_slvt l=21n nfin=2  asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 Ntp   v      vss    w      vdd  pmos_slvt l=21n nfin=2  asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 
