@@ -7,21 +7,21 @@
 
 .param ja=1.08e-15 jp=54e-9 jq=80e-9
 
-* The output stage scales with the segment, so its delay into the data gates
-* (25 fins a size unit) is the same for every size. The input stage is sized
-* so that its own delay plus that of the tap select driving it is also the
-* same for every size: each segment settles at the delay of the size 12
-* segment at its best input size, and smaller segments take the larger of
-* the two input sizes that give that delay.
-.param in_fins = {24*(1 + sqrt(1 - size/13))}
+* size counts twentieths of the LSB group, as in the segment driven. Both
+* stages grow with size at a fixed fan-out, plus an offset that carries the
+* fixed wire load of the small segments, so the chain from the tap select to
+* the data gates has the same delay for every size. Each entry was set on the
+* driver bench so that every stage agrees within 0.7 ps at tt.
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* in_fins: 47 fins at size 1 down to 31 at size 12, split 4 to 3 so that
-* rising and falling gates match within 1 ps at tt and ss
-.param in_p = {nint(0.57*in_fins)}
-.param in_n = {nint(0.43*in_fins)}
+* about 1.8 pmos and 1.4 nmos fins a size unit: fan-out near 3 into the
+* output stage, rising and falling middle edges matched
+.param in_p  = {size == 1 ? 4 : size == 2 ? 5 : size == 4 ? 9 : size == 6 ? 11
++ : size == 8 ? 15 : size == 12 ? 22 : nint(1.75*size + 1)}
+.param in_n  = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 7 : size == 6 ? 9
++ : size == 8 ? 12 : size == 12 ? 17 : nint(1.35*size + 1)}
 Nin_p mid a vdd vdd pmos_slvt l=21n nfin={in_p}
 + asej={in_p*ja} adej={in_p*ja} psej={in_p*jp+jq} pdej={in_p*jp+jq}
 Nin_n mid a vss vss nmos_slvt l=21n nfin={in_n}
@@ -30,9 +30,10 @@ Nin_n mid a vss vss nmos_slvt l=21n nfin={in_n}
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* 5 fins a size unit: fanout 5 into the data gates
-.param out_p = {nint(3*size)}
-.param out_n = {nint(2*size)}
+* 4.5 pmos and 3.6 nmos fins a size unit: fan-out near 3 into the data gates
+* (25 fins a size unit), rising and falling gate edges matched
+.param out_p = {nint(4.5*size + 0.7)}
+.param out_n = {nint(3.6*size + 0.4)}
 Nout_p y mid vdd vdd pmos_slvt l=21n nfin={out_p}
 + asej={out_p*ja} adej={out_p*ja} psej={out_p*jp+jq} pdej={out_p*jp+jq}
 Nout_n y mid vss vss nmos_slvt l=21n nfin={out_n}

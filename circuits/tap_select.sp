@@ -3,7 +3,7 @@
 * Static 3:1 tap select with inverted output
 * ==============================================================================
 
-.subckt tap_select main pre post sel0 sel1 y vdd vss
+.subckt tap_select main pre post sel0 sel1 y vdd vss size=1
 
 .param ja=1.08e-15 jp=54e-9 jq=80e-9
 
@@ -11,6 +11,23 @@
 * Each stream has its own tri-state inverter of the same shape, so the delay
 * does not depend on which stream a segment takes. The enables sit next to y
 * so that an unselected stream never reaches it.
+
+* ------------------------------------------------------------------------------
+* Branch sizes
+* ------------------------------------------------------------------------------
+* size counts twentieths of the LSB group, as in the segment driven. Fins grow
+* with size plus an offset that carries the fixed wire load of the small
+* segments. Each entry was set on the driver bench so that the tap node of
+* every size switches within 0.7 ps of the others at tt. The data devices take
+* a fin more than their enables where whole fins would miss that.
+.param data_p = {size == 1 ? 4 : size == 2 ? 5 : size == 4 ? 7 : size == 6 ? 9
++ : size == 8 ? 11 : size == 12 ? 16 : nint(1.1*size + 2.6)}
+.param en_p   = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 6 : size == 6 ? 8
++ : size == 8 ? 10 : size == 12 ? 15 : nint(1.1*size + 1.6)}
+.param data_n = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 5 : size == 6 ? 7
++ : size == 8 ? 9 : size == 12 ? 12 : nint(0.8*size + 2.2)}
+.param en_n   = {size == 1 ? 2 : size == 2 ? 3 : size == 4 ? 5 : size == 6 ? 7
++ : size == 8 ? 8 : size == 12 ? 12 : nint(0.9*size + 1.2)}
 
 * ------------------------------------------------------------------------------
 * Enable decode
@@ -40,40 +57,38 @@ Npost_off_n post_off sel1 vss vss nmos_slvt l=21n nfin=2
 * ------------------------------------------------------------------------------
 * Main branch
 * ------------------------------------------------------------------------------
-* 5 fins: the pmos pair matches the nmos pair
-Nmain_p main_up main vdd vdd pmos_slvt l=21n nfin=5
-+ asej={5*ja} adej={5*ja} psej={5*jp+jq} pdej={5*jp+jq}
-Nmain_p_enable y main_off main_up vdd pmos_slvt l=21n nfin=5
-+ asej={5*ja} adej={5*ja} psej={5*jp+jq} pdej={5*jp+jq}
-* 4 fins: the pair drives the largest predriver input in about 10 ps
-Nmain_n_enable y main_en main_down vss nmos_slvt l=21n nfin=4
-+ asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
-Nmain_n main_down main vss vss nmos_slvt l=21n nfin=4
-+ asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
+Nmain_p main_up main vdd vdd pmos_slvt l=21n nfin={data_p}
++ asej={data_p*ja} adej={data_p*ja} psej={data_p*jp+jq} pdej={data_p*jp+jq}
+Nmain_p_enable y main_off main_up vdd pmos_slvt l=21n nfin={en_p}
++ asej={en_p*ja} adej={en_p*ja} psej={en_p*jp+jq} pdej={en_p*jp+jq}
+Nmain_n_enable y main_en main_down vss nmos_slvt l=21n nfin={en_n}
++ asej={en_n*ja} adej={en_n*ja} psej={en_n*jp+jq} pdej={en_n*jp+jq}
+Nmain_n main_down main vss vss nmos_slvt l=21n nfin={data_n}
++ asej={data_n*ja} adej={data_n*ja} psej={data_n*jp+jq} pdej={data_n*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Pre branch
 * ------------------------------------------------------------------------------
-Npre_p pre_up pre vdd vdd pmos_slvt l=21n nfin=5
-+ asej={5*ja} adej={5*ja} psej={5*jp+jq} pdej={5*jp+jq}
-Npre_p_enable y pre_off pre_up vdd pmos_slvt l=21n nfin=5
-+ asej={5*ja} adej={5*ja} psej={5*jp+jq} pdej={5*jp+jq}
-Npre_n_enable y sel0 pre_down vss nmos_slvt l=21n nfin=4
-+ asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
-Npre_n pre_down pre vss vss nmos_slvt l=21n nfin=4
-+ asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
+Npre_p pre_up pre vdd vdd pmos_slvt l=21n nfin={data_p}
++ asej={data_p*ja} adej={data_p*ja} psej={data_p*jp+jq} pdej={data_p*jp+jq}
+Npre_p_enable y pre_off pre_up vdd pmos_slvt l=21n nfin={en_p}
++ asej={en_p*ja} adej={en_p*ja} psej={en_p*jp+jq} pdej={en_p*jp+jq}
+Npre_n_enable y sel0 pre_down vss nmos_slvt l=21n nfin={en_n}
++ asej={en_n*ja} adej={en_n*ja} psej={en_n*jp+jq} pdej={en_n*jp+jq}
+Npre_n pre_down pre vss vss nmos_slvt l=21n nfin={data_n}
++ asej={data_n*ja} adej={data_n*ja} psej={data_n*jp+jq} pdej={data_n*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Post branch
 * ------------------------------------------------------------------------------
-Npost_p post_up post vdd vdd pmos_slvt l=21n nfin=5
-+ asej={5*ja} adej={5*ja} psej={5*jp+jq} pdej={5*jp+jq}
-Npost_p_enable y post_off post_up vdd pmos_slvt l=21n nfin=5
-+ asej={5*ja} adej={5*ja} psej={5*jp+jq} pdej={5*jp+jq}
-Npost_n_enable y sel1 post_down vss nmos_slvt l=21n nfin=4
-+ asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
-Npost_n post_down post vss vss nmos_slvt l=21n nfin=4
-+ asej={4*ja} adej={4*ja} psej={4*jp+jq} pdej={4*jp+jq}
+Npost_p post_up post vdd vdd pmos_slvt l=21n nfin={data_p}
++ asej={data_p*ja} adej={data_p*ja} psej={data_p*jp+jq} pdej={data_p*jp+jq}
+Npost_p_enable y post_off post_up vdd pmos_slvt l=21n nfin={en_p}
++ asej={en_p*ja} adej={en_p*ja} psej={en_p*jp+jq} pdej={en_p*jp+jq}
+Npost_n_enable y sel1 post_down vss nmos_slvt l=21n nfin={en_n}
++ asej={en_n*ja} adej={en_n*ja} psej={en_n*jp+jq} pdej={en_n*jp+jq}
+Npost_n post_down post vss vss nmos_slvt l=21n nfin={data_n}
++ asej={data_n*ja} adej={data_n*ja} psej={data_n*jp+jq} pdej={data_n*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Wire loads

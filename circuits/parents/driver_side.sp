@@ -75,38 +75,39 @@ Nlpu_n5_n lpu_n5 lpu5 vss vss nmos_slvt l=21n nfin=2
 * MSB segments
 * ------------------------------------------------------------------------------
 * Sizes count twentieths of the LSB group, so the MSB group has twice its
-* conductance.
-Xm0_select m_main m_pre m_post msel0_0 msel0_1 m0_tap vdd vss tap_select
+* conductance. Tap select and predriver take the size of their segment, so
+* that every segment has the same delay from its stream to its data gates.
+Xm0_select m_main m_pre m_post msel0_0 msel0_1 m0_tap vdd vss tap_select size=2
 Xm0_predriver m0_tap m0_gate vdd vss predriver size=2
 Xm0_segment m0_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=2
 
-Xm1_select m_main m_pre m_post msel1_0 msel1_1 m1_tap vdd vss tap_select
+Xm1_select m_main m_pre m_post msel1_0 msel1_1 m1_tap vdd vss tap_select size=2
 Xm1_predriver m1_tap m1_gate vdd vss predriver size=2
 Xm1_segment m1_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=2
 
-Xm2_select m_main m_pre m_post msel2_0 msel2_1 m2_tap vdd vss tap_select
+Xm2_select m_main m_pre m_post msel2_0 msel2_1 m2_tap vdd vss tap_select size=4
 Xm2_predriver m2_tap m2_gate vdd vss predriver size=4
 Xm2_segment m2_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=4
 
-Xm3_select m_main m_pre m_post msel3_0 msel3_1 m3_tap vdd vss tap_select
+Xm3_select m_main m_pre m_post msel3_0 msel3_1 m3_tap vdd vss tap_select size=4
 Xm3_predriver m3_tap m3_gate vdd vss predriver size=4
 Xm3_segment m3_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=4
 
-Xm4_select m_main m_pre m_post msel4_0 msel4_1 m4_tap vdd vss tap_select
+Xm4_select m_main m_pre m_post msel4_0 msel4_1 m4_tap vdd vss tap_select size=8
 Xm4_predriver m4_tap m4_gate vdd vss predriver size=8
 Xm4_segment m4_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=8
 
-Xm5_select m_main m_pre m_post msel5_0 msel5_1 m5_tap vdd vss tap_select
+Xm5_select m_main m_pre m_post msel5_0 msel5_1 m5_tap vdd vss tap_select size=8
 Xm5_predriver m5_tap m5_gate vdd vss predriver size=8
 Xm5_segment m5_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=8
 
-Xm6_select m_main m_pre m_post msel6_0 msel6_1 m6_tap vdd vss tap_select
+Xm6_select m_main m_pre m_post msel6_0 msel6_1 m6_tap vdd vss tap_select size=12
 Xm6_predriver m6_tap m6_gate vdd vss predriver size=12
 Xm6_segment m6_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 + mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss sst_segment size=12
@@ -114,37 +115,37 @@ Xm6_segment m6_gate pad mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
 * ------------------------------------------------------------------------------
 * LSB segments
 * ------------------------------------------------------------------------------
-Xl0_select l_main l_pre l_post lsel0_0 lsel0_1 l0_tap vdd vss tap_select
+Xl0_select l_main l_pre l_post lsel0_0 lsel0_1 l0_tap vdd vss tap_select size=1
 Xl0_predriver l0_tap l0_gate vdd vss predriver size=1
 Xl0_segment l0_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=1
 
-Xl1_select l_main l_pre l_post lsel1_0 lsel1_1 l1_tap vdd vss tap_select
+Xl1_select l_main l_pre l_post lsel1_0 lsel1_1 l1_tap vdd vss tap_select size=1
 Xl1_predriver l1_tap l1_gate vdd vss predriver size=1
 Xl1_segment l1_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=1
 
-Xl2_select l_main l_pre l_post lsel2_0 lsel2_1 l2_tap vdd vss tap_select
+Xl2_select l_main l_pre l_post lsel2_0 lsel2_1 l2_tap vdd vss tap_select size=2
 Xl2_predriver l2_tap l2_gate vdd vss predriver size=2
 Xl2_segment l2_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=2
 
-Xl3_select l_main l_pre l_post lsel3_0 lsel3_1 l3_tap vdd vss tap_select
+Xl3_select l_main l_pre l_post lsel3_0 lsel3_1 l3_tap vdd vss tap_select size=2
 Xl3_predriver l3_tap l3_gate vdd vss predriver size=2
 Xl3_segment l3_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=2
 
-Xl4_select l_main l_pre l_post lsel4_0 lsel4_1 l4_tap vdd vss tap_select
+Xl4_select l_main l_pre l_post lsel4_0 lsel4_1 l4_tap vdd vss tap_select size=4
 Xl4_predriver l4_tap l4_gate vdd vss predriver size=4
 Xl4_segment l4_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=4
 
-Xl5_select l_main l_pre l_post lsel5_0 lsel5_1 l5_tap vdd vss tap_select
+Xl5_select l_main l_pre l_post lsel5_0 lsel5_1 l5_tap vdd vss tap_select size=4
 Xl5_predriver l5_tap l5_gate vdd vss predriver size=4
 Xl5_segment l5_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=4
 
-Xl6_select l_main l_pre l_post lsel6_0 lsel6_1 l6_tap vdd vss tap_select
+Xl6_select l_main l_pre l_post lsel6_0 lsel6_1 l6_tap vdd vss tap_select size=6
 Xl6_predriver l6_tap l6_gate vdd vss predriver size=6
 Xl6_segment l6_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=6
