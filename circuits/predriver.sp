@@ -8,16 +8,17 @@
 .param ja=1.08e-15 jp=54e-9 jq=80e-9
 
 * size counts twentieths of the LSB group, as in the segment driven. Both
-* stages grow with size at a fixed fan-out, plus an offset that carries the
-* fixed wire load of the small segments, so the chain from the tap select to
-* the data gates has the same delay for every size. Each entry was set on the
-* driver bench so that every stage agrees within 0.7 ps at tt.
+* stages grow with size at a fixed fan-out, plus an offset for the fixed wire
+* load, which weighs most on the small segments. The input stage entries were
+* set on the driver bench together with the tap select's, so that the chain of
+* every size has the same delay from its stream to its data gates within
+* 1.1 ps at tt.
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-* about 1.8 pmos and 1.4 nmos fins a size unit: fan-out near 3 into the
-* output stage, rising and falling middle edges matched
+* about 1.8 pmos and 1.4 nmos fins a size unit: fan-out near 2.5 into the
+* output stage, rising and falling chain delays matched
 .param in_p  = {size == 1 ? 4 : size == 2 ? 5 : size == 4 ? 9 : size == 6 ? 11
 + : size == 8 ? 15 : size == 12 ? 22 : nint(1.75*size + 1)}
 .param in_n  = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 7 : size == 6 ? 9
