@@ -151,6 +151,27 @@ Xl6_segment l6_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 + lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss sst_segment size=6
 
 * ------------------------------------------------------------------------------
+* LSB stream loads
+* ------------------------------------------------------------------------------
+* The LSB selects add up to half the size of the MSB selects, so each LSB
+* stream would carry about 2 fF less than its MSB stream and switch earlier at
+* the 4:1 mux. These gates make up the difference (1.67 fF for 16 fins a pair
+* at tt). Without them the far-end eye at tt closed from 24.5 mV to 19.4 mV.
+* 20 fins: LSB stream load within 0.3 fF of the MSB one, selected or not
+Nload_l_main_p vdd l_main vdd vdd pmos_slvt l=21n nfin=20
++ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+Nload_l_main_n vss l_main vss vss nmos_slvt l=21n nfin=20
++ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+Nload_l_pre_p vdd l_pre vdd vdd pmos_slvt l=21n nfin=20
++ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+Nload_l_pre_n vss l_pre vss vss nmos_slvt l=21n nfin=20
++ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+Nload_l_post_p vdd l_post vdd vdd pmos_slvt l=21n nfin=20
++ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+Nload_l_post_n vss l_post vss vss nmos_slvt l=21n nfin=20
++ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 Cw_mpu_n0   mpu_n0   vss {0.15f*wire_scale}
