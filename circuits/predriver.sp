@@ -19,7 +19,7 @@
 * ------------------------------------------------------------------------------
 * about 1.8 pmos and 1.4 nmos fins a size unit: fan-out near 2.5 into the
 * output stage, rising and falling chain delays matched
-.param in_p  = {size == 1 ? 4 : size == 2 ? 5 : size == 4 ? 9 : size == 6 ? 11
+.param in_p  = {size == 1 ? 3 : size == 2 ? 5 : size == 4 ? 9 : size == 6 ? 11
 + : size == 8 ? 15 : size == 12 ? 22 : nint(1.75*size + 1)}
 .param in_n  = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 7 : size == 6 ? 9
 + : size == 8 ? 12 : size == 12 ? 17 : nint(1.35*size + 1)}
@@ -32,8 +32,9 @@ Nin_n mid a vss vss nmos_slvt l=21n nfin={in_n}
 * Output stage
 * ------------------------------------------------------------------------------
 * 4.5 pmos and 3.6 nmos fins a size unit: fan-out near 3 into the data gates
-* (25 fins a size unit), rising and falling gate edges matched
-.param out_p = {nint(4.5*size + 0.7)}
+* (25 fins a size unit), rising and falling gate edges matched. Size 1 takes
+* a pmos fin less, which slows its gate rise to offset its fast input stage.
+.param out_p = {size == 1 ? 4 : nint(4.5*size + 0.7)}
 .param out_n = {nint(3.6*size + 0.4)}
 Nout_p y mid vdd vdd pmos_slvt l=21n nfin={out_p}
 + asej={out_p*ja} adej={out_p*ja} psej={out_p*jp+jq} pdej={out_p*jp+jq}

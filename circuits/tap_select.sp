@@ -25,7 +25,7 @@
 + : size == 8 ? 11 : size == 12 ? 16 : nint(1.1*size + 2.6)}
 .param en_p   = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 6 : size == 6 ? 8
 + : size == 8 ? 10 : size == 12 ? 15 : nint(1.1*size + 1.6)}
-.param data_n = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 5 : size == 6 ? 7
+.param data_n = {size == 1 ? 4 : size == 2 ? 4 : size == 4 ? 5 : size == 6 ? 7
 + : size == 8 ? 9 : size == 12 ? 12 : nint(0.8*size + 2.2)}
 .param en_n   = {size == 1 ? 2 : size == 2 ? 3 : size == 4 ? 5 : size == 6 ? 7
 + : size == 8 ? 8 : size == 12 ? 12 : nint(0.9*size + 1.2)}

@@ -155,21 +155,23 @@ Xl6_segment l6_gate pad lpu_n0 lpu_n1 lpu_n2 lpu_n3 lpu_n4 lpu_n5
 * ------------------------------------------------------------------------------
 * The LSB selects add up to half the size of the MSB selects, so each LSB
 * stream would carry about 2 fF less than its MSB stream and switch earlier at
-* the 4:1 mux. These gates make up the difference (1.67 fF for 16 fins a pair
-* at tt). Without them the far-end eye at tt closed from 24.5 mV to 19.4 mV.
-* 20 fins: LSB stream load within 0.3 fF of the MSB one, selected or not
-Nload_l_main_p vdd l_main vdd vdd pmos_slvt l=21n nfin=20
-+ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
-Nload_l_main_n vss l_main vss vss nmos_slvt l=21n nfin=20
-+ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
-Nload_l_pre_p vdd l_pre vdd vdd pmos_slvt l=21n nfin=20
-+ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
-Nload_l_pre_n vss l_pre vss vss nmos_slvt l=21n nfin=20
-+ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
-Nload_l_post_p vdd l_post vdd vdd pmos_slvt l=21n nfin=20
-+ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
-Nload_l_post_n vss l_post vss vss nmos_slvt l=21n nfin=20
-+ asej={20*ja} adej={20*ja} psej={20*jp+jq} pdej={20*jp+jq}
+* the 4:1 mux. A load inverter on each LSB stream makes up the difference.
+* Without them the far-end eye at tt closed from 24.5 mV to 19.4 mV. Gates
+* tied as capacitors at the rails left a singular matrix at ff.
+* 16 fins: LSB stream load within 0.3 fF of the MSB one at tt, selected or not
+.param load_fins = 16
+Nload_l_main_p l_main_load l_main vdd vdd pmos_slvt l=21n nfin={load_fins}
++ asej={load_fins*ja} adej={load_fins*ja} psej={load_fins*jp+jq} pdej={load_fins*jp+jq}
+Nload_l_main_n l_main_load l_main vss vss nmos_slvt l=21n nfin={load_fins}
++ asej={load_fins*ja} adej={load_fins*ja} psej={load_fins*jp+jq} pdej={load_fins*jp+jq}
+Nload_l_pre_p l_pre_load l_pre vdd vdd pmos_slvt l=21n nfin={load_fins}
++ asej={load_fins*ja} adej={load_fins*ja} psej={load_fins*jp+jq} pdej={load_fins*jp+jq}
+Nload_l_pre_n l_pre_load l_pre vss vss nmos_slvt l=21n nfin={load_fins}
++ asej={load_fins*ja} adej={load_fins*ja} psej={load_fins*jp+jq} pdej={load_fins*jp+jq}
+Nload_l_post_p l_post_load l_post vdd vdd pmos_slvt l=21n nfin={load_fins}
++ asej={load_fins*ja} adej={load_fins*ja} psej={load_fins*jp+jq} pdej={load_fins*jp+jq}
+Nload_l_post_n l_post_load l_post vss vss nmos_slvt l=21n nfin={load_fins}
++ asej={load_fins*ja} adej={load_fins*ja} psej={load_fins*jp+jq} pdej={load_fins*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -214,5 +216,8 @@ Cw_l5_tap   l5_tap   vss {0.15f*wire_scale}
 Cw_l5_gate  l5_gate  vss {0.15f*wire_scale}
 Cw_l6_tap   l6_tap   vss {0.15f*wire_scale}
 Cw_l6_gate  l6_gate  vss {0.15f*wire_scale}
+Cw_l_main_load l_main_load vss {0.15f*wire_scale}
+Cw_l_pre_load  l_pre_load  vss {0.15f*wire_scale}
+Cw_l_post_load l_post_load vss {0.15f*wire_scale}
 
 .ends driver_side
