@@ -12,7 +12,7 @@
 * load, which weighs most on the small segments. The input stage entries were
 * set on the driver bench together with the tap select's, so that the chain of
 * every size has the same delay from its stream to its data gates within
-* 1.1 ps at tt.
+* about 2 ps at every corner.
 
 * ------------------------------------------------------------------------------
 * Input stage
@@ -31,10 +31,9 @@ Nin_n mid a vss vss nmos_slvt l=21n nfin={in_n}
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* 4.5 pmos and 3.6 nmos fins a size unit: fan-out near 3 into the data gates
-* (25 fins a size unit), rising and falling gate edges matched. Size 1 takes
-* a pmos fin less, which slows its gate rise to offset its fast input stage.
-.param out_p = {size == 1 ? 4 : nint(4.5*size + 0.7)}
+* 4.5 pmos and 3.6 nmos fins a size unit: fan-out near 4 into the data gates
+* (35 fins a size unit), rising and falling gate edges matched
+.param out_p = {nint(4.5*size + 0.7)}
 .param out_n = {nint(3.6*size + 0.4)}
 Nout_p y mid vdd vdd pmos_slvt l=21n nfin={out_p}
 + asej={out_p*ja} adej={out_p*ja} psej={out_p*jp+jq} pdej={out_p*jp+jq}

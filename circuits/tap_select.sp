@@ -19,8 +19,8 @@
 * with size plus an offset for the fixed wire load, which weighs most on the
 * small segments. The entries were set on the driver bench together with the
 * predriver's, so that the chain of every size has the same delay from its
-* stream to its data gates within 1.1 ps at tt. An enable takes a fin less
-* than its data device where whole fins would miss that.
+* stream to its data gates within about 2 ps at every corner. An enable takes
+* a fin less than its data device where whole fins would miss that.
 .param data_p = {size == 1 ? 4 : size == 2 ? 5 : size == 4 ? 7 : size == 6 ? 9
 + : size == 8 ? 11 : size == 12 ? 16 : nint(1.1*size + 2.6)}
 .param en_p   = {size == 1 ? 3 : size == 2 ? 4 : size == 4 ? 6 : size == 6 ? 8
