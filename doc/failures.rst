@@ -185,3 +185,105 @@ The same tt deck read 28.4 mV with it, 23.9 mV at 1 ps with Gear's method and
 23.2 mV at 1 ps with trapezoidal steps, because Gear's method damps the fast
 edges. The lane now takes trapezoidal steps of at most 2 ps (23.9 mV, 3 %
 above the 1 ps run, at about 60 % of its CPU time).
+
+6. Calibration work
+===================
+
+The failures below were met while building the calibration loops, the front
+end and bench blocks, and while repairing the first lane's timing.
+
+6.1 Trim range set on the resistors alone
+-----------------------------------------
+
+The first trim shares were resistor shares, so the untrimmed data device and
+switches held the whole network to 0.643 to 1.297 of its code-32 conductance
+at tt, and ss needed code 62 or 63. The shares are now set on the whole
+network with the fin resistances taken out of the resistors, which spans
+0.437 to 1.467 at tt. Widening the range with the first lane's fins made the
+switches dominant (51 % of the network at the top code) and spread the tt
+levels over 50.4 to 55.4 Ohm, so the data devices went to 20/15 fins and the
+switches to 5/3.75 fins a size unit.
+
+6.2 Switch gates kicked the code lines
+--------------------------------------
+
+At each data edge the MSB leg-5 code line rose 0.24 V and recovered with a
+40 ps time constant through the 2-fin code inverters, so the switches lost
+gate drive and P and N read up to 2.2 Ohm apart on mirror states. Each code
+line now carries 4 fF of decoupling for every switch fin, which holds the
+kick near 6 mV and the sides within 0.2 Ohm.
+
+6.3 4:1 mux crossings moved with the data
+-----------------------------------------
+
+Under its real load the 4:1 mux's crossings moved by up to 11.3 ps with the
+data pattern at tt, and the tap skew read 14.7 ps. The floating middle nodes
+of each stack carried the previous group's data into the next window. Eight
+1-fin devices now clear those nodes while both clock devices hold them off
+the output, and the stacks are slvt. The tap skew is 1.0 to 1.8 ps.
+
+6.4 Fixed wire load slowed the small segments
+---------------------------------------------
+
+Scaling the tap select and pre-driver at one fin a size unit gave 20 ps of
+segment skew at tt, because the fixed 0.15 fF wire load is about three fin
+gates and dominates a size-1 segment. The size tables add a fin offset for
+the small sizes.
+
+6.5 Unequal loads on the MSB and LSB streams
+--------------------------------------------
+
+The LSB tap selects loaded their 4:1 outputs about 2 fF less than the MSB
+ones, which moved the LSB crossings and cost 4.5 mV of the tt far-end eye.
+Each LSB stream now drives a 16-fin load inverter. Gate-only load devices,
+tried first, left a singular matrix at ff.
+
+6.6 Comparator latch with hysteresis
+------------------------------------
+
+A NAND output latch on the comparator nodes gave over 2 mV of hysteresis,
+because its gate load on the two nodes depended on the last decision.
+Inverters now sit between the comparator nodes and a NOR latch. The trim
+ladders read 3 mV apart at code 64 until their 1-fin code buffers were made
+4/3 fins with equal pull-up and pull-down strength.
+
+6.7 Sense switch gates netlisted on the source
+----------------------------------------------
+
+The first sense switch had the gate and source of its pass gates exchanged,
+which the comparator bench showed as a fixed input offset. The pass gates now
+take their selects on the gate.
+
+6.8 Operating points of the driver and table decks
+--------------------------------------------------
+
+Gmin stepping took about 30 CPU s for each operating point of the driver
+decks and 1 CPU s a code in the replica table deck. Both now go straight to
+source stepping, which takes 1.5 to 6 s.
+
+6.9 Serializer start-up step in the isolated-symbol run
+-------------------------------------------------------
+
+The lane's seeded operating point is not the level-0 state, so the serializer
+flushes it 0.25 to 0.4 ns into the run and leaves a near-end step whose
+skin-effect tail lasts the whole run. The split of the pad waveform now looks
+for the first symbol after 4 UI of quiet, and the taps subtract the linear
+response to that step.
+
+6.10 Strobe stretched by a restart
+----------------------------------
+
+A write of cal_start during a sequence stretched one comparator strobe to 8
+cycles high. A sequence now starts only when the free-running strobe count
+wraps. Verilator also found a loop in the ratio-trim range check, which read
+the trial code that it fed, and the search decision moved to its own block.
+
+6.11 Lane eye narrower at the slicer threshold
+----------------------------------------------
+
+With the width held at each eye's slicer threshold, the first lane reads 0.19
+UI at tt where the old definition read 0.31 UI. At ss a hand-set code of 62
+(about 50 Ohm) raised the eye height from 7.4 to 9.7 mV but gave a width of 0
+and one bit error, because the worst level-1 symbols land 45 mV below their
+mean while level 0 tops out 35 mV above its own. Impedance alone does not
+open the ss eye, and the FIR that the model chooses is the planned fix.
