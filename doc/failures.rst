@@ -7,8 +7,8 @@
 Lufrel design failures
 =======================
 
-Each failure below was met while building the first lane. It states what
-failed, why, and what was changed.
+Each failure below states what failed, why, and what was changed. Sections 1
+to 5 were met while building the first lane.
 
 1. Channel model
 ================
@@ -250,9 +250,8 @@ ladders read 3 mV apart at code 64 until their 1-fin code buffers were made
 6.7 Sense switch gates netlisted on the source
 ----------------------------------------------
 
-The first sense switch had the gate and source of its pass gates exchanged,
-which the comparator bench showed as a fixed input offset. The pass gates now
-take their selects on the gate.
+The first sense switch had the gate and source of its pass gates exchanged in
+the netlist. The pass gates now take their selects on the gate.
 
 6.8 Operating points of the driver and table decks
 --------------------------------------------------
