@@ -7,6 +7,7 @@
 set -u -o pipefail
 
 ROOT=$PWD
+TABLE=
 SOURCE_OHM=200
 CODE_OHM=1000
 PAD_OHM=50
@@ -20,6 +21,10 @@ SAMPLE_NS=2.5
 CHECK_MV=1
 CHECK_CM="0.33 0.37"
 KICK_STROBES=4
+POLARITY_MV=50
+TABLE_WINDOW_MV=8
+TABLE_HALVINGS=7
+STEP_GUESS_MV=1.2
 
 fail() {
     echo "frontend.sh: $*" >&2
@@ -29,6 +34,14 @@ fail() {
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
+
+# With --table FILE the bench measures only the comparator entries of the
+# block table and appends them to FILE.
+if [ $# -gt 0 ]; then
+    [ $# = 2 ] && [ "$1" = --table ] && [ -n "$2" ] || fail "usage: frontend.sh [--table FILE]"
+    TABLE=$2
+    touch "$TABLE" 2> /dev/null || fail "cannot write $TABLE"
+fi
 
 [ -n "${SIGNOFF_HEADER:-}" ] && [ -s "$SIGNOFF_HEADER" ] || fail "SIGNOFF_HEADER is not a readable file"
 [ -n "${SIGNOFF_NETLIST:-}" ] && [ -s "$SIGNOFF_NETLIST" ] || fail "SIGNOFF_NETLIST is not a readable file"
@@ -62,9 +75,14 @@ Lufrel calibration front end
 .include $SIGNOFF_NETLIST
 .include $PARENT
 
-* Decisions within 0.1 mV of the flip need a relative tolerance of 1e-5. At
-* 1e-3 most runs stop on their time step during the latch regeneration.
-.options abstol=1e-10 reltol=1e-5
+* Flip points move by 1.4 mV from a relative tolerance of 1e-4 to 1e-6 and
+* by under 0.03 mV from 1e-6 to 1e-7. The trapezoidal rule stops on its time
+* step in the latch regeneration at ff, and gear does not. The comparator
+* tail and the stack nodes of the select gates have only leakage to hold
+* them with the strobe low, and at ff the operating point fails on them
+* without a shunt. 10 GOhm on every node moves no node sensed by more than
+* 0.02 mV, and 1 GOhm moved the comparator inputs by 0.17 mV.
+.options abstol=1e-10 reltol=1e-6 method=gear rshunt=1e10
 
 * supplies
 Vip    vdd       0 {vdd}
@@ -134,21 +152,20 @@ set_level() {
 
 # One strobe from the operating point, read after the decision. dec is 1 for
 # cmp_q high and cmp_qb low, 0 for the reverse. A run that stops on its time
-# step, or whose operating point fails, is repeated once at a tolerance of
-# 1e-4 with a shorter largest step. A run that still stops, or outputs that do
-# not differ, count as a failure and read as 0.
+# step, or whose operating point fails, is repeated once with a shorter
+# largest step. A run that still stops, or outputs that do
+# not differ, count as a failure and read as 0. seen keeps -1 for them.
 decide() {
     cat <<EOF
 let dec = -1
+let ran = 0
 let attempt = 0
 while attempt < 2
   if attempt = 0
     tran 10p ${SAMPLE_NS}n 0 20p
   else
     let retries = retries + 1
-    option reltol=1e-4
-    tran 10p ${SAMPLE_NS}n 0 7p
-    option reltol=1e-5
+    tran 5p ${SAMPLE_NS}n 0 5p
   end
   let qv = -1
   let qbv = -1
@@ -156,6 +173,7 @@ while attempt < 2
   meas tran qbv find v(cmp_qb) at=$(awk -v t=$SAMPLE_NS 'BEGIN { printf "%.4g", t - 0.05 }')n
   if qv > -1
     let attempt = 2
+    let ran = 1
     if qv > $VDD/2
       if qbv < $VDD/2
         let dec = 1
@@ -170,6 +188,10 @@ while attempt < 2
   end
   destroy all
 end
+let seen = dec
+if ran = 0
+  let stops = stops + 1
+end
 if dec < 0
   let fails = fails + 1
   let dec = 0
@@ -178,19 +200,25 @@ let decisions = decisions + 1
 EOF
 }
 
-# Differential input at which the decision flips, searched over +-$1 mV in
-# $2 halvings, pads P and N about the common mode in cm, swap low. Leaves the
-# flip point in flip (V).
+# Differential input at which the decision flips, searched over +-$1 mV
+# about the vector named in $3 (0 when absent) in $2 halvings, pads P and N
+# about the common mode in cm, swap low. A reversed output polarity in pol
+# turns each decision. Leaves the flip point in flip (V), and counts in edges
+# a flip point in the last step at either end of the window.
 offset_search() {
+    local centre=${3:-0}
     cat <<EOF
-let lo = -$1e-3
-let hi = $1e-3
+let lo = $centre - $1e-3
+let hi = $centre + $1e-3
 let step = 0
 while step < $2
   let mid = (lo + hi)/2
   alter vsrc_pad_p dc = cm + mid/2
   alter vsrc_pad_n dc = cm - mid/2
 $(decide | sed 's/^/  /')
+  if pol < 0
+    let dec = 1 - dec
+  end
   if dec = 1
     let hi = mid
   else
@@ -199,6 +227,9 @@ $(decide | sed 's/^/  /')
   let step = step + 1
 end
 let flip = (lo + hi)/2
+if abs(flip - ($centre)) > $1e-3 - 2*(hi - lo)
+  let edges = edges + 1
+end
 EOF
 }
 
@@ -215,15 +246,18 @@ node_at() {
 # Control
 # ------------------------------------------------------------------------------
 
-deck_control() {
-    local cm d swap expect
-    local kick_end=$(awk -v p=$STROBE_PERIOD_NS -v k=$KICK_STROBES 'BEGIN { printf "%.5g", p * k }')
+control_vectors() {
     cat <<EOF
 .control
 set num_threads=1
 let fails = 0
+let stops = 0
+let edges = 0
 let decisions = 0
 let retries = 0
+let ran = 0
+let seen = 0
+let pol = 1
 let attempt = 0
 let dec = 0
 let bit = 0
@@ -242,7 +276,19 @@ let at = 0
 let swapped = 0
 let keep = 0
 let kick = 0
+let centre = 0
+let flip_64 = 0
+let flip_48 = 0
+let flip_80 = 0
+let offset = 0
+let trim_step = 0
 EOF
+}
+
+deck_control() {
+    local cm d swap expect
+    local kick_end=$(awk -v p=$STROBE_PERIOD_NS -v k=$KICK_STROBES 'BEGIN { printf "%.5g", p * k }')
+    control_vectors
 
     echo
     echo "* ladder tap against VDD/2"
@@ -383,6 +429,61 @@ EOF
     echo "echo @@ decisions \$&decisions"
     echo "echo @@ retried_runs \$&retries"
     echo "echo @@ failed_decisions \$&fails"
+    echo "echo @@ window_edges \$&edges"
+    echo "echo @@ done 1"
+    echo ".endc"
+}
+
+# Comparator entries of the block table, through the pads at VDD/2 common
+# mode. The flips at codes 48 and 80 are searched about the flip at 64 moved
+# by 16 codes of a first guess of the step, and a flip found at a window's end
+# fails the run.
+table_control() {
+    control_vectors
+    echo
+    echo "* output polarity: inp $POLARITY_MV mV above inn at trim 64"
+    set_level sense_sel0 "$VDD"
+    set_level sense_sel1 "$VDD"
+    echo "let code = 64"
+    set_code cmp_trim code 7
+    echo "alter vsrc_pad_p dc = cm + ${POLARITY_MV}e-3/2"
+    echo "alter vsrc_pad_n dc = cm - ${POLARITY_MV}e-3/2"
+    decide
+    echo "let pol = 0"
+    echo "if seen = 1"
+    echo "  let pol = 1"
+    echo "end"
+    echo "if seen = 0"
+    echo "  let pol = -1"
+    echo "end"
+    echo "let fails = 0"
+    echo "echo @@ polarity \$&pol"
+
+    echo
+    echo "* flips at trim 64, 48 and 80"
+    echo "if pol = 0"
+    echo "else"
+    {
+        offset_search $TABLE_WINDOW_MV $TABLE_HALVINGS
+        echo "let flip_64 = flip"
+        for code in 48 80; do
+            echo "let code = $code"
+            set_code cmp_trim code 7
+            echo "let centre = flip_64 - ($code - 64)*${STEP_GUESS_MV}e-3"
+            offset_search $TABLE_WINDOW_MV $TABLE_HALVINGS centre
+            echo "let flip_$code = flip"
+        done
+        echo "let offset = -flip_64"
+        echo "let trim_step = (flip_48 - flip_80)/32"
+        echo "echo @@ offset_v \$&offset"
+        echo "echo @@ trim_step_v \$&trim_step"
+    } | sed 's/^/  /'
+    echo "end"
+    echo "echo @@ decisions \$&decisions"
+    echo "echo @@ retried_runs \$&retries"
+    echo "echo @@ failed_decisions \$&fails"
+    echo "echo @@ window_edges \$&edges"
+    echo "echo @@ stopped_runs \$&stops"
     echo "echo @@ done 1"
     echo ".endc"
 }
@@ -423,17 +524,24 @@ search_nodes() {
 # Run
 # ------------------------------------------------------------------------------
 
-deck=$SIGNOFF_DIR/frontend.sp
-log=$SIGNOFF_DIR/frontend.log
+run=$SIGNOFF_DIR
+name=frontend
+if [ -n "$TABLE" ]; then
+    run=$SIGNOFF_DIR/frontend_table
+    name=frontend_table
+    mkdir -p "$run" || fail "cannot create $run"
+fi
+deck=$run/$name.sp
+log=$run/$name.log
 {
     deck_netlist
     echo
-    deck_control
+    if [ -n "$TABLE" ]; then table_control; else deck_control; fi
     echo ".end"
-} > "$deck" 2> "$SIGNOFF_DIR/deck.err" || fail "cannot write the deck"
-[ -s "$SIGNOFF_DIR/deck.err" ] && fail "writing the deck failed: $(head -1 "$SIGNOFF_DIR/deck.err")"
+} > "$deck" 2> "$run/deck.err" || fail "cannot write the deck"
+[ -s "$run/deck.err" ] && fail "writing the deck failed: $(head -1 "$run/deck.err")"
 
-(cd "$SIGNOFF_DIR" && ngspice -b frontend.sp > frontend.log 2>&1) || fail "ngspice failed, see $log"
+(cd "$run" && ngspice -b $name.sp > $name.log 2>&1) || fail "ngspice failed, see $log"
 if grep -qiE 'fatal|simulation interrupted|incomplete or empty netlist|unable to find definition|no such vector|rhs .* invalid' "$log"; then
     fail "ngspice reported a failure, see $log"
 fi
@@ -451,11 +559,35 @@ value() {
     echo "$found"
 }
 
+times > "$run/times.txt"
+cpu=$(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$run/times.txt")
+[[ $cpu =~ $number ]] || fail "cannot read the CPU time"
+
+# A comparator whose outputs do not differ has a polarity of 0 and no offset.
+if [ -n "$TABLE" ]; then
+    [ "$(value stopped_runs)" = 0 ] || fail "runs stopped on their time step, see $log"
+    polarity=$(value polarity)
+    if [ "$polarity" = 0 ]; then
+        echo "cmp_polarity = 0" | tee -a "$TABLE"
+        fail "the comparator outputs are equal at 50 mV, so offset and step are not measured"
+    fi
+fi
 failed=$(value failed_decisions)
 [ "$failed" = 0 ] || fail "$failed decisions stopped or gave equal outputs, see $log"
-times > "$SIGNOFF_DIR/times.txt"
-cpu=$(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt")
-[[ $cpu =~ $number ]] || fail "cannot read the CPU time"
+edges=$(value window_edges)
+[ "$edges" = 0 ] || fail "$edges flip points lie at the end of their search window, see $log"
+
+if [ -n "$TABLE" ]; then
+    {
+        echo "cmp_offset_v = $(value offset_v)"
+        echo "cmp_trim_step_v = $(value trim_step_v)"
+        echo "cmp_polarity = $polarity"
+    } > "$run/entries.txt"
+    cat "$run/entries.txt" >> "$TABLE" || fail "cannot append to $TABLE"
+    cat "$run/entries.txt"
+    echo "decisions = $(value decisions), retried_runs = $(value retried_runs), cpu_s = $cpu" > "$run/summary.txt"
+    exit 0
+fi
 
 echo "vdd_v = $VDD"
 echo "ref_ohm = $(awk -v r=$REF_OHM -v s="$REF_SCALE" 'BEGIN { printf "%.2f", r * s }')"
