@@ -125,11 +125,26 @@ Xfront cal_enable cmp_strobe sense_sel0 sense_sel1 sense_swap
 + cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6
 + mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5
 + pad_p pad_n ref cmp_q cmp_qb vdd 0 cal_frontend
-
-* The output latch starts from a held state. Left free, the operating point
-* finds it balanced at VDD/2, and it resolves with a step that stops the run.
-.ic v(xfront.xcmp.lq)=0 v(xfront.xcmp.lqb)={vdd}
 EOF
+    [ "${1:-}" = seed ] && return
+    cat <<EOF
+
+* Every operating point starts from the seed, with the output latch in a
+* held state. Left free, the operating point finds the latch balanced at
+* VDD/2, and without the seed it takes gmin stepping, two thirds of the CPU.
+.include nodeset.inc
+EOF
+}
+
+# Node voltages of the seed's operating point as starting guesses, the
+# output latch holding cmp_q low.
+seed_nodes() {
+    awk -v vdd="$VDD" '
+        $2 != "=" || $1 ~ /#/ { next }
+        $1 ~ /^xfront\.xcmp\.lq$/ || $1 == "cmp_q" { $3 = 0 }
+        $1 ~ /^xfront\.xcmp\.(lqb|lqm|lqbm)$/ || $1 == "cmp_qb" { $3 = vdd }
+        { printf ".nodeset v(%s)=%s\n", $1, $3; k++ }
+        END { if (k < 20) exit 1 }' "$1"
 }
 
 # ------------------------------------------------------------------------------
@@ -540,6 +555,24 @@ log=$run/$name.log
     echo ".end"
 } > "$deck" 2> "$run/deck.err" || fail "cannot write the deck"
 [ -s "$run/deck.err" ] && fail "writing the deck failed: $(head -1 "$run/deck.err")"
+
+# seed: pads at VDD/2, trim 64, every other code 0
+{
+    deck_netlist seed
+    echo ".control"
+    echo "set num_threads=1"
+    set_level sense_sel0 "$VDD"
+    set_level sense_sel1 "$VDD"
+    set_level cmp_trim6 "$VDD"
+    echo "op"
+    echo "print all > seed.txt"
+    echo ".endc"
+    echo ".end"
+} > "$run/seed.sp" || fail "cannot write the seed deck"
+rm -f "$run/seed.txt"
+(cd "$run" && ngspice -b seed.sp > seed.log 2>&1) || fail "ngspice failed on the seed, see $run/seed.log"
+grep -qiE 'fatal|simulation interrupted|could not be simulated' "$run/seed.log" && fail "the seed failed, see $run/seed.log"
+seed_nodes "$run/seed.txt" > "$run/nodeset.inc" || fail "no node voltages in $run/seed.txt"
 
 (cd "$run" && ngspice -b $name.sp > $name.log 2>&1) || fail "ngspice failed, see $log"
 if grep -qiE 'fatal|simulation interrupted|incomplete or empty netlist|unable to find definition|no such vector|rhs .* invalid' "$log"; then
