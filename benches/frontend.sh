@@ -80,8 +80,8 @@ Lufrel calibration front end
 * step in the latch regeneration at ff, and gear does not. The comparator
 * tail and the stack nodes of the select gates have only leakage to hold
 * them with the strobe low, and at ff the operating point fails on them
-* without a shunt. 10 GOhm on every node moves no node sensed by more than
-* 0.02 mV, and 1 GOhm moved the comparator inputs by 0.17 mV.
+* without a shunt. 10 GOhm on every node moves the ladder tap by 0.03 mV,
+* and 1 GOhm moved it by 0.17 mV.
 .options abstol=1e-10 reltol=1e-6 method=gear rshunt=1e10
 
 * supplies
