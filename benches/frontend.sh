@@ -22,8 +22,10 @@ CHECK_MV=1
 CHECK_CM="0.33 0.37"
 KICK_STROBES=4
 POLARITY_MV=50
-TABLE_WINDOW_MV=8
-TABLE_HALVINGS=7
+OFFSET_WINDOW_MV=64
+OFFSET_HALVINGS=10
+STEP_WINDOW_MV=8
+STEP_HALVINGS=6
 STEP_GUESS_MV=1.2
 
 fail() {
@@ -80,7 +82,7 @@ Lufrel calibration front end
 * step in the latch regeneration at ff, and gear does not. The comparator
 * tail and the stack nodes of the select gates have only leakage to hold
 * them with the strobe low, and at ff the operating point fails on them
-* without a shunt. 10 GOhm on every node moves the ladder tap by 0.03 mV,
+* without a shunt. 10 GOhm on every node moves the ladder tap by 0.04 mV,
 * and 1 GOhm moved it by 0.17 mV.
 .options abstol=1e-10 reltol=1e-6 method=gear rshunt=1e10
 
@@ -479,13 +481,13 @@ table_control() {
     echo "if pol = 0"
     echo "else"
     {
-        offset_search $TABLE_WINDOW_MV $TABLE_HALVINGS
+        offset_search $OFFSET_WINDOW_MV $OFFSET_HALVINGS
         echo "let flip_64 = flip"
         for code in 48 80; do
             echo "let code = $code"
             set_code cmp_trim code 7
             echo "let centre = flip_64 - ($code - 64)*${STEP_GUESS_MV}e-3"
-            offset_search $TABLE_WINDOW_MV $TABLE_HALVINGS centre
+            offset_search $STEP_WINDOW_MV $STEP_HALVINGS centre
             echo "let flip_$code = flip"
         done
         echo "let offset = -flip_64"
