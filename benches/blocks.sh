@@ -191,6 +191,16 @@ simulate tables
 cat "$work/tables.txt"
 echo "replica_rows = $(( replica * 64 ))"
 
+# Comparator entries from the front end. Equal outputs leave the table with a
+# polarity of 0 and no offset, so the codes then come from the tables alone.
+if bash "$root/benches/frontend.sh" --table "$work/blocks.txt" > "$work/comparator.txt" 2> "$work/comparator.err"; then
+    cat "$work/comparator.txt"
+elif grep -q '^cmp_polarity = 0' "$work/blocks.txt"; then
+    echo "cmp_polarity = 0"
+else
+    fail "the comparator entries could not be measured; see $work/comparator.err"
+fi
+
 # ==============================================================================
 # Codes
 # ==============================================================================

@@ -102,7 +102,7 @@ BlockTable read_blocks(const std::string& path) {
         }
         if (mark[std::size_t(index)])
             throw std::runtime_error(where + ": row " + std::to_string(index) + " of " + name + " given twice");
-        if (!(value > 0.0))
+        if (name.rfind("g_", 0) == 0 && !(value > 0.0))
             throw std::runtime_error(where + ": conductance of " + name + " must be positive");
         mark[std::size_t(index)] = true;
         rows[std::size_t(index)] = value;

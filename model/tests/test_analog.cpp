@@ -206,6 +206,10 @@ int main(int argc, char** argv) {
         CHECK(std::abs(plan.null_pull_down(plan.null_pull_up()) - std::stoi(corner[1])) <= 3);
     }
 
+    // second-pass rows such as the differential levels may be negative
+    const auto levels = lufrel::read_blocks(write_table(scratch + "/levels.txt", "", "level_v 0 -0.35\nlevel_v 3 0.35\n"));
+    CHECK(levels.table("level_v")[0] == -0.35);
+
     // malformed tables
     CHECK(rejects(scratch + "/none.txt", "cannot open"));
     CHECK(rejects(write_table(scratch + "/no_ref.txt", "ref_ohm = 50"), "ref_ohm is missing"));
