@@ -50,6 +50,17 @@ driver: build
 	signoff sim $(CONFIG) driver --corner tt
 
 # ------------------------------------------------------------------------------
+# Crossed corners, outside check
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# one run at a time. Each run's print goes to build/crossed/NAME.log.
+.PHONY: crossed
+
+crossed: build
+	bash benches/crossed.sh $(CONFIG) $(BUILD)/crossed
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
