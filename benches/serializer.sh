@@ -54,6 +54,11 @@ if takes_size predriver; then size_predriver=yes; fi
 grep -qi '^\.subckt tap_select ' "$cells" || { echo "tap_select is not in $cells" >&2; exit 1; }
 grep -qi '^\.subckt predriver ' "$cells" || { echo "predriver is not in $cells" >&2; exit 1; }
 
+# The driver side hangs one load inverter on each LSB stream, so that the LSB
+# streams carry the load of the MSB streams. Its size comes from the parent.
+load_fins=$(awk '$1 == ".param" && $2 == "load_fins" && $3 == "=" { print $4 }' "$root/circuits/parents/driver_side.sp")
+[[ $load_fins =~ ^[0-9]+$ ]] || { echo "load_fins is not in circuits/parents/driver_side.sp" >&2; exit 1; }
+
 # ------------------------------------------------------------------------------
 # Data pattern
 # ------------------------------------------------------------------------------
@@ -111,10 +116,11 @@ data() {  # line
   echo "Rsrc_$line  src_$line  drv_$line  $source_ohm"
 }
 
-# Tap selects, predrivers and data-gate capacitors of both driver sides. Side
-# p takes the true main and the complement pre and post streams, side n the rest.
+# Tap selects, predrivers and data-gate capacitors of both driver sides, and
+# the LSB stream load inverters. Side p takes the true main and the complement
+# pre and post streams, side n the rest.
 loads() {
-  local side plane segment size tap bit0 bit1 main pre post node size_text
+  local side plane segment size tap bit0 bit1 main pre post node size_text stream
   echo
   echo "* next stage: tap selects at [3 14 3]/20, predrivers, data gates of ${gate_ff} fF a size unit"
   echo "Vselect_high  src_select_high  0  {vdd}"
@@ -144,6 +150,16 @@ loads() {
         echo "Cw_gate_$node  gate_$node  0  {0.15f*wire_scale}"
         echo "Cgate_$node    gate_$node  0  $(awk -v g="$gate_ff" -v s="$size" 'BEGIN { printf "%.4gf", g * s }')"
       done
+      if [ "$plane" = l ]; then
+        for stream in "$main" "$pre" "$post"; do
+          node=${side}_$stream
+          echo "Nload_${node}_p  load_$node  $stream  vdd  vdd  pmos_slvt l=21n nfin=$load_fins" \
+            "asej={$load_fins*1.08e-15} adej={$load_fins*1.08e-15} psej={$load_fins*54e-9+80e-9} pdej={$load_fins*54e-9+80e-9}"
+          echo "Nload_${node}_n  load_$node  $stream  0    0    nmos_slvt l=21n nfin=$load_fins" \
+            "asej={$load_fins*1.08e-15} adej={$load_fins*1.08e-15} psej={$load_fins*54e-9+80e-9} pdej={$load_fins*54e-9+80e-9}"
+          echo "Cw_load_$node  load_$node  0  {0.15f*wire_scale}"
+        done
+      fi
     done
   done
 }
@@ -262,6 +278,7 @@ cpu_s=$(cat "$run"/serializer.cpu "$run"/drivers.cpu "$run"/full.cpu | awk '{ to
 cat "$run/figures.txt"
 echo "load_gate_ff_per_size = $gate_ff"
 echo "load_segments_per_output = 7"
+echo "load_lsb_inverter_fins = $load_fins"
 echo "load_tap_select_sized = $([ "$size_tap_select" = yes ] && echo 1 || echo 0)"
 echo "load_predriver_sized = $([ "$size_predriver" = yes ] && echo 1 || echo 0)"
 echo "cpu_s = $cpu_s"
