@@ -34,6 +34,7 @@ benches=(serializer driver blocks frontend)
 # ------------------------------------------------------------------------------
 
 mkdir -p "$out"
+[ ${#only[@]} -gt 0 ] || : > "$out/summary.txt"
 failed=0
 TIMEFORMAT="cpu_s = %U user %S system, wall %R"
 
@@ -66,7 +67,7 @@ for bench in "${benches[@]}"; do
             status=1
         fi
 
-        echo "$name: exit $status"
+        echo "$name: exit $status" | tee -a "$out/summary.txt"
         [ $status = 0 ] || failed=1
     done
 done
