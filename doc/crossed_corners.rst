@@ -3,15 +3,15 @@
 .. Shortest benches at the crossed corners
 .. ============================================================================
 
-=========================
+======================
 Lufrel crossed corners
-=========================
+======================
 
 1. Crossings
 ============
 
-The locked corners tt, ss and ff pair slow transistors with a low supply, heat
-and high passives, and fast transistors with a high supply, cold and low
+The locked corner ss pairs slow transistors with a low supply, heat and high
+passives, and ff pairs fast transistors with a high supply, cold and low
 passives. The specification's ranges (0.70 V ±5 %, 0 to 105 °C, resistors
 ±20 %, capacitors ±10 %) also allow the crossings listed in the following
 table. Each is a locked corner with some of its settings changed, and every
