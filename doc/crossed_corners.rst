@@ -159,8 +159,9 @@ now places the driver side's load inverters, with the fin count read from the
 driver side, and the same crossings read 0.94 ps and 0.89 ps of tap skew and
 2.65 ps and 1.85 ps of crossing spread. The locked ss and ff corners with the
 corrected bench are the passive crossings of section 2 (crossing spread
-3.83 ps and 2.16 ps, tap skew 1.95 ps and 0.96 ps). The locked tt corner was
-not run again.
+3.83 ps and 2.16 ps, tap skew 1.95 ps and 0.96 ps). A run at the locked tt
+corner with the corrected bench read 1.80 ps of crossing spread and 0.79 ps
+of tap skew (``signoff sim signoff/lufrel.toml serializer --corner tt``).
 
 6.2 Front end operating points at ss_cold
 -----------------------------------------
@@ -178,6 +179,14 @@ nodes within one code, so every row was met. The shunt clears the failure, so
 those nodes lack a usable path to the rest of the circuit where off devices
 leak least. A shunt of 1 GOhm draws under 0.4 nA from any node. The option is
 not yet in bench frontend.
+
+A scratch run with the same option at ff_slow_passives also completed with no
+failed operating point (residual offset 0.30 mV, kickback 0.22 mV, both nodes
+within one code), but 4 of its 8 checked decisions were wrong. All four are
+the decisions at 0.33 V common mode, where every decision took the sign
+opposite to the input at either swap, while all four at 0.37 V were right.
+The shunt therefore clears the operating points at this ff crossing too, and the
+wrong decisions at ff remain open.
 
 6.3 Residual offset after the trim search
 -----------------------------------------
