@@ -107,9 +107,9 @@ The pad capacitance misses its budget at every crossing, as it does at the
 locked corners. At ss_fast_passives the highest impedance and the return loss
 keep the smallest margins of the table, 0.7 Ohm and 0.31 dB. The impedance
 also moves most from level to level there (49.9 to 54.3 Ohm), where the low
-resistors leave the slow transistors a larger share of each network. The rows calibration_time,
-ami_pulse and error_rate of bench blocks print no figure yet, as at the
-locked corners.
+resistors leave the slow transistors a larger share of each network. The
+rows calibration_time, ami_pulse and error_rate of bench blocks print no
+figure yet, as at the locked corners.
 
 5. Calibration front end
 ========================
@@ -117,16 +117,15 @@ locked corners.
 Bench frontend ran last, while its behaviour at ff is still being mended. It
 completed at ff_hot_low and ss_fast_passives. At ss_cold and ff_slow_passives
 signoff stopped it at its 10-minute limit, so none of its rows was judged
-there. Its
-figures are listed in the following table (bench frontend). Where the bench
-was stopped, the table gives what its deck had printed by then, which judges
-nothing, in brackets.
+there. Its figures are listed in the following table (bench frontend). Where
+the bench was stopped, the table gives in brackets what its deck had printed
+by then, which judges nothing.
 
 =====================================  ==============  ==============  ================  ================  =============
 Figure                                 ss_cold         ff_hot_low      ss_fast_passives  ff_slow_passives  Limit
 =====================================  ==============  ==============  ================  ================  =============
 Outcome                                stopped         completed       completed         stopped
-Operating points that failed           60              0               0                 39
+Operating points that failed           60              0               0                 45
 Wrong decisions at +-1 mV              (0 of 8)        0 of 8          0 of 8            (1 of 8)          at most 0
 Residual offset (mV)                   (0.08)          0.89            0.14              (0.11)            -1 to 1
 Ladder kickback (mV)                   not reached     0.25            0.20              (0)               at most 0.5
@@ -140,7 +139,7 @@ a singular matrix at the sense switch dummies and at the comparator's output
 latch, and the deck goes on from unsolved states. At ff_slow_passives the
 decisions go on after failed operating points as well, and the figures it
 printed before the stop include a zero kickback and zero node voltages,
-which are failed measures rather than results. Section 6.2 gives the cause
+which read as failed measures rather than results. Section 6.2 gives the cause
 at ss_cold and a change that clears it.
 
 6. Findings
@@ -169,9 +168,9 @@ of tap skew (``signoff sim signoff/lufrel.toml serializer --corner tt``).
 At ss_cold ngspice finds the matrix singular at the sense switch dummies,
 whose drain and source share one node under an off gate, and at the
 comparator's output latch. The plain operating point of the ladder check
-fails through gmin and source stepping in 54 CPU s. With
-a shunt of 1 GOhm from every node to ground (``.options rshunt=1e9``), as the
-serializer bench already uses, the same operating point solves in 1.2 CPU s,
+fails through gmin and source stepping in 54 CPU s. With a shunt of 1 GOhm
+from every node to ground (``.options rshunt=1e9``), as the serializer bench
+already uses, the same operating point solves in 1.2 CPU s,
 and a scratch run of bench frontend with that one option at ss_cold completed
 with no failed operating point in 199 CPU s. It gave 0 wrong decisions of 8,
 a residual offset of 0.30 mV, a ladder kickback of 0.15 mV and both sensed
@@ -185,8 +184,8 @@ failed operating point (residual offset 0.30 mV, kickback 0.22 mV, both nodes
 within one code), but 4 of its 8 checked decisions were wrong. All four are
 the decisions at 0.33 V common mode, where every decision took the sign
 opposite to the input at either swap, while all four at 0.37 V were right.
-The shunt therefore clears the operating points at this ff crossing too, and the
-wrong decisions at ff remain open.
+The shunt therefore clears the operating points at this ff crossing too,
+and the wrong decisions at ff remain open.
 
 6.3 Residual offset after the trim search
 -----------------------------------------
@@ -196,6 +195,6 @@ yet flip, so it stops below the flip and leaves up to one trim step of
 offset. The trim step is 1.0 to 1.3 mV over the crossings, more than the
 1 mV limit on the residual offset. At ff_hot_low the search stopped at code
 63 with a residual of 0.89 mV, where code 64 gave -0.17 mV. The row holds
-there by 0.11 mV, and it holds at any corner only where the offset happens
-to fall close above a code.
+there by 0.11 mV. It holds only where the flip lies within 1 mV of the code
+below it, and a corner where the flip lies further from that code misses it.
 
