@@ -54,7 +54,8 @@ driver: build
 # ------------------------------------------------------------------------------
 
 # Each block's shortest bench at the crossings of the specification's ranges,
-# one run at a time. Each run's print goes to build/crossed/NAME.log.
+# one run at a time. Each run's print goes to build/crossed/NAME.log, and the
+# target fails when any run misses a row or stops.
 .PHONY: crossed
 
 crossed: build
