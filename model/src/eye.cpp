@@ -179,7 +179,11 @@ Alignment align_levels(const std::vector<double>& samples, int samples_per_ui,
 // Eye
 // ------------------------------------------------------------------------------
 
-Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span) {
+namespace {
+
+// Eye at a phase, or at the middle of the widest plateau of the smallest
+// opening when the phase is negative.
+Eye eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int fixed_phase) {
     check_span(wave, levels.size(), span);
     check_groups(levels, span);
     const int phases = wave.samples_per_ui;
@@ -213,11 +217,15 @@ Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const S
     }
 
     // sampling phase
-    const int best       = int(std::max_element(worst.begin(), worst.end()) - worst.begin());
-    const double level   = worst[std::size_t(best)];
-    const double tie     = 1e-9 * (high_all - low_all);
-    const auto plateau   = run_around(best, phases, [&](int p) { return worst[std::size_t(p)] >= level - tie; });
-    eye.phase            = (plateau.first + (plateau.second - 1) / 2) % phases;
+    if (fixed_phase >= 0) {
+        eye.phase = fixed_phase;
+    } else {
+        const int best     = int(std::max_element(worst.begin(), worst.end()) - worst.begin());
+        const double level = worst[std::size_t(best)];
+        const double tie   = 1e-9 * (high_all - low_all);
+        const auto plateau = run_around(best, phases, [&](int p) { return worst[std::size_t(p)] >= level - tie; });
+        eye.phase          = (plateau.first + (plateau.second - 1) / 2) % phases;
+    }
 
     // thresholds, heights and widths there
     const auto mean = level_means(wave, levels, span, eye.phase);
@@ -238,6 +246,18 @@ Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const S
     eye.width_min_ui         = *std::min_element(eye.width_ui.begin(), eye.width_ui.end());
     eye.width_any_gap_min_ui = *std::min_element(eye.width_any_gap_ui.begin(), eye.width_any_gap_ui.end());
     return eye;
+}
+
+}  // namespace
+
+Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span) {
+    return eye_at(wave, levels, span, -1);
+}
+
+Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int phase) {
+    if (phase < 0 || phase >= wave.samples_per_ui)
+        throw std::invalid_argument("sampling phase " + std::to_string(phase) + " outside the UI");
+    return eye_at(wave, levels, span, phase);
 }
 
 // ------------------------------------------------------------------------------

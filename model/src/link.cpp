@@ -309,6 +309,42 @@ FirChoice choose_fir(const LinkPulses& pulses, const std::vector<Symbol>& symbol
 }
 
 // ------------------------------------------------------------------------------
+// Model against the lane
+// ------------------------------------------------------------------------------
+
+LaneComparison compare_with_lane(const LinkPulses& pulses, const FirSetting& msb, const FirSetting& lsb,
+                                 const std::vector<Symbol>& symbols, const LaneConvention& lane,
+                                 const Alignment& lane_alignment, int lane_phase) {
+    const auto levels = levels_of(symbols);
+    const auto wave   = far_end_wave(pulses, msb, lsb, symbols, lane.samples);
+
+    // at the lane's alignment and phase
+    LaneComparison comparison;
+    const SampledWave at_lane{wave, kSamplesPerUi, lane_alignment.offset};
+    comparison.at_lane   = measure_eye_at(at_lane, levels, lane_alignment.span, lane_phase);
+    comparison.decisions = slice_and_compare(at_lane, lane_phase, symbols, lane_alignment.span);
+
+    // the model's own
+    comparison.own_alignment = align_levels(wave, kSamplesPerUi, levels, lane.skip,
+                                            std::lround(lane.max_latency_ui * kSamplesPerUi), lane.min_symbols);
+    if (comparison.own_alignment.span.count() < lane.min_symbols)
+        throw std::runtime_error("only " + std::to_string(comparison.own_alignment.span.count()) +
+                                 " symbols fall inside the model's record at the latency found");
+    comparison.own = measure_eye({wave, kSamplesPerUi, comparison.own_alignment.offset}, levels,
+                                 comparison.own_alignment.span);
+    return comparison;
+}
+
+double eye_error_pct(double model_height, double lane_height) {
+    if (!std::isfinite(model_height) || !std::isfinite(lane_height))
+        throw std::invalid_argument("eye height is not a finite number");
+    if (!(lane_height > 0.0))
+        throw std::invalid_argument("the lane's eye is closed (" + std::to_string(lane_height * 1e3) +
+                                    " mV), so the model's error against it has no meaning");
+    return std::fabs(model_height - lane_height) / lane_height * 100.0;
+}
+
+// ------------------------------------------------------------------------------
 // Error rate
 // ------------------------------------------------------------------------------
 

@@ -1,12 +1,13 @@
 // ==============================================================================
 // test_link.cpp
-// Segments, pulses, superposition, FIR choice and error rate
+// Segments, pulses, superposition, FIR choice, lane agreement, error rate
 // ==============================================================================
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "check.hpp"
@@ -210,6 +211,119 @@ int main(int argc, char** argv) {
     }
     CHECK(decided > 150);
     CHECK(wrong == 0);
+
+    // ------------------------------------------------------------------------
+    // Model against the lane
+    // ------------------------------------------------------------------------
+    // error arithmetic, unequal heights in both orders
+    CHECK(check::near(lufrel::eye_error_pct(12e-3, 10e-3), 20.0, 1e-9));
+    CHECK(check::near(lufrel::eye_error_pct(10e-3, 20e-3), 50.0, 1e-9));
+    CHECK(check::near(lufrel::eye_error_pct(20e-3, 10e-3), 100.0, 1e-9));
+    int refused = 0;
+    for (const auto& heights : {std::pair<double, double>{10e-3, 0.0}, {10e-3, -5e-3}, {std::nan(""), 10e-3},
+                                {10e-3, std::nan("")}}) {
+        try {
+            lufrel::eye_error_pct(heights.first, heights.second);
+        } catch (const std::invalid_argument&) {
+            ++refused;
+        }
+    }
+    CHECK(refused == 4);
+
+    // eye at a given phase: the chosen phase gives the same eye, another one
+    // its own opening and thresholds
+    {
+        const auto levels = lufrel::levels_of(symbols);
+        const auto wave   = lufrel::far_end_wave(channel, fir, fir, symbols, lane.samples);
+        const lufrel::SampledWave sampled{wave, kUi, model.alignment.offset};
+        const auto same  = lufrel::measure_eye_at(sampled, levels, model.alignment.span, model.eye.phase);
+        const int later  = (model.eye.phase + 12) % kUi;
+        const auto moved = lufrel::measure_eye_at(sampled, levels, model.alignment.span, later);
+        CHECK(same.height_min == model.eye.height_min && same.width_min_ui == model.eye.width_min_ui);
+        CHECK(check::near(moved.height[1], model.eye.height_by_phase[std::size_t(later)][1], 1e-15));
+        CHECK(moved.height_min < model.eye.height_min - 1e-3);
+        bool outside = false;
+        try {
+            lufrel::measure_eye_at(sampled, levels, model.alignment.span, kUi);
+        } catch (const std::invalid_argument&) {
+            outside = true;
+        }
+        CHECK(outside);
+    }
+
+    // through the lane's tool: the model of the integrated channel agrees at
+    // the lane's own latency and phase
+    const auto fir_selects = std::to_string(lufrel::selects_of(fir));
+    write_pulse(scratch + "/model_msb.txt", "# group msb setting [0 20 0] end far codes 30 31 32 33",
+                first_order(0.2, 7 * kUi, tau));
+    write_pulse(scratch + "/model_lsb.txt", "# group lsb setting [0 20 0] end far codes 30 31 32 33",
+                first_order(0.1, 7 * kUi, tau));
+    const auto lane_run = [&](const std::string& wave, const std::string& msb, const std::string& options) {
+        return check::run(measure + " --wave " + scratch + "/" + wave + " --symbols " + scratch +
+                              "/symbols.txt --pos 'v(rx_p)' --neg 'v(rx_n)' --supply 'i(vip)' --vdd 0.7 --ui " + ui +
+                              " --skip 12 --pulse-msb " + scratch + "/" + msb + " --pulse-lsb " + scratch +
+                              "/model_lsb.txt " + options,
+                          scratch);
+    };
+    const std::string agreed = "--msel " + fir_selects + " --lsel " + fir_selects + " --codes '30 31 32 33'";
+    const auto compared      = lane_run("far.txt", "model_msb.txt", agreed);
+    CHECK(compared.status == 0);
+    CHECK(compared.figure("eye_height_mv") == run.figure("eye_height_mv"));
+    CHECK(check::near(compared.figure("model_eye_height_mv"), compared.figure("eye_height_mv"),
+                      0.01 * compared.figure("eye_height_mv")));
+    CHECK(compared.figure("model_eye_error_pct") < 1.0);
+    CHECK(check::near(compared.figure("model_latency_shift_ui"), 0.0, 1.01 / kUi));
+    CHECK(compared.figure("model_bit_errors") == 0);
+
+    // an MSB pulse of twice the size
+    {
+        auto doubled = first_order(0.4, 7 * kUi, tau);
+        write_pulse(scratch + "/model_msb_double.txt", "# group msb setting [0 20 0] end far codes 30 31 32 33",
+                    doubled);
+    }
+    const auto wrong_size = lane_run("far.txt", "model_msb_double.txt", agreed);
+    CHECK(wrong_size.status == 0 && wrong_size.figure("model_eye_error_pct") > 40.0);
+
+    // the wrong FIR on the model
+    const auto wrong_fir = lane_run("far.txt", "model_msb.txt", "--msel 0 --lsel 0 --codes '30 31 32 33'");
+    CHECK(wrong_fir.status == 0 &&
+          wrong_fir.figure("model_eye_error_pct") > compared.figure("model_eye_error_pct") + 5.0);
+
+    // inputs that must fail
+    const auto failed = [](const check::Run& result, const std::string& words) {
+        return result.status == 1 && result.out.empty() && result.err.find(words) != std::string::npos;
+    };
+    CHECK(failed(lane_run("far.txt", "absent.txt", agreed), "cannot open"));
+    CHECK(failed(lane_run("far.txt", "model_msb.txt", "--msel 48 --lsel 0 --codes '30 31 32 33'"), "sel"));
+    CHECK(failed(lane_run("far.txt", "model_msb.txt",
+                          "--msel " + fir_selects + " --lsel " + fir_selects + " --codes '30 31 32 34'"),
+                 "other codes"));
+    CHECK(lane_run("far.txt", "model_msb.txt", "--msel 0 --lsel 0").status == 2);
+    CHECK(lane_run("far.txt", "model_msb.txt", "--msel 0 --lsel 0 --codes '30 31 3x 33'").status == 2);
+    write_pulse(scratch + "/model_near.txt", "# group msb setting [0 20 0] end near codes 30 31 32 33",
+                first_order(0.2, 7 * kUi, tau));
+    CHECK(failed(lane_run("far.txt", "model_near.txt", agreed), "far end"));
+
+    // a closed lane eye leaves the error out and fails after the other figures
+    {
+        std::ifstream in(scratch + "/far.txt");
+        std::ofstream out(scratch + "/far_closed.txt");
+        std::string line;
+        std::getline(in, line);
+        out << line << '\n';
+        for (std::size_t n = 0; std::getline(in, line); ++n) {
+            double t = 0, p = 0, q = 0, i = 0;
+            std::sscanf(line.c_str(), "%lf %lf %lf %lf", &t, &p, &q, &i);
+            const double noise = (n / kUi) % 5 == 3 ? 0.2 : 0.0;
+            char text[96];
+            std::snprintf(text, sizeof text, "%.15e %.12e %.12e %g\n", t, p + noise, q - noise, i);
+            out << text;
+        }
+    }
+    const auto closed = lane_run("far_closed.txt", "model_msb.txt", agreed);
+    CHECK(closed.status == 1 && closed.err.find("closed") != std::string::npos);
+    CHECK(closed.figure("eye_height_mv") < 0.0 && closed.figures.count("model_eye_height_mv") == 1);
+    CHECK(closed.figures.count("model_eye_error_pct") == 0);
 
     // ------------------------------------------------------------------------
     // Pulse files

@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -14,6 +15,8 @@
 #include "lufrel/arguments.hpp"
 #include "lufrel/energy.hpp"
 #include "lufrel/eye.hpp"
+#include "lufrel/link.hpp"
+#include "lufrel/segments.hpp"
 #include "lufrel/symbols.hpp"
 #include "lufrel/waveform.hpp"
 
@@ -25,12 +28,42 @@ struct Settings {
     std::string wave_path, symbols_path, pos, neg, supply, eye_table_path;
     double vdd = 0.0, ui = 0.0, origin = 0.0, max_latency_ui = 0.0;
     long skip = 0, min_symbols = 0;
+    std::string pulse_msb, pulse_lsb;
+    unsigned msel = 0, lsel = 0;
+    std::vector<int> codes;
 };
 
 struct Figure {
     std::string name;
     double value;
 };
+
+// A figure that cannot be taken leaves a problem, and the others still print.
+struct Result {
+    std::vector<Figure> figures;
+    std::string problem;
+};
+
+// ------------------------------------------------------------------------------
+// Link model
+// ------------------------------------------------------------------------------
+
+// Both pulses must come from the far end at the codes the lane ran.
+lufrel::LinkPulses read_link_pulses(const Settings& settings) {
+    using namespace lufrel;
+    const Pulse msb = read_pulse(settings.pulse_msb), lsb = read_pulse(settings.pulse_lsb);
+    for (const Pulse* pulse : {&msb, &lsb}) {
+        if (pulse->end != "far")
+            throw std::runtime_error(pulse->path + ": pulse taken at the " + pulse->end + " end, not the far end");
+        if (pulse->codes != settings.codes)
+            throw std::runtime_error(pulse->path + ": pulse names other codes than the lane's (" +
+                                     std::to_string(settings.codes[0]) + " " + std::to_string(settings.codes[1]) + " " +
+                                     std::to_string(settings.codes[2]) + " " + std::to_string(settings.codes[3]) + ")");
+    }
+    if (msb.group != "msb" || lsb.group != "lsb")
+        throw std::runtime_error("pulse files must hold the msb and the lsb group, in that order");
+    return {main_response(msb), main_response(lsb)};
+}
 
 // ------------------------------------------------------------------------------
 // Eye table
@@ -76,8 +109,11 @@ void write_eye_table(const std::string& path, const lufrel::SampledWave& wave, c
 // Figures
 // ------------------------------------------------------------------------------
 
-std::vector<Figure> measure(const Settings& settings) {
+Result measure(const Settings& settings) {
     using namespace lufrel;
+    const bool model       = !settings.pulse_msb.empty();
+    const LinkPulses pulses = model ? read_link_pulses(settings) : LinkPulses{};
+    const FirSetting msb_setting = setting_of(settings.msel), lsb_setting = setting_of(settings.lsel);
     const auto symbols = read_symbols(settings.symbols_path);
     const auto levels  = levels_of(symbols);
     const Waveform wave = read_wrdata(settings.wave_path);
@@ -142,7 +178,8 @@ std::vector<Figure> measure(const Settings& settings) {
     const long phase  = ((sample % kSamplesPerUi) + kSamplesPerUi) % kSamplesPerUi;
     if (!settings.eye_table_path.empty())
         write_eye_table(settings.eye_table_path, sampled, alignment.span, sample, phase, decisions);
-    return {
+    Result result;
+    result.figures = {
         {"latency_ui", double(sample) / kSamplesPerUi},
         {"sample_phase_ui", double(phase) / kSamplesPerUi},
         {"eye_height_mv", eye.height_min * 1e3},
@@ -160,6 +197,41 @@ std::vector<Figure> measure(const Settings& settings) {
         {"supply_mw", power * 1e3},
         {"energy_pj_bit", power / bit_rate * 1e12},
     };
+    if (!model)
+        return result;
+
+    // model on the same symbols and record, read at this alignment and phase
+    LaneConvention lane;
+    lane.symbols        = symbols.size();
+    lane.skip           = std::size_t(settings.skip);
+    lane.min_symbols    = std::size_t(settings.min_symbols);
+    lane.max_latency_ui = settings.max_latency_ui;
+    lane.samples        = count;
+    const LaneComparison comparison =
+        compare_with_lane(pulses, msb_setting, lsb_setting, symbols, lane, alignment, eye.phase);
+    const auto& model_eye = comparison.at_lane;
+    std::cerr << kProgram << ": model at the lane's latency and phase, FIR " << msb_setting.pre << "/"
+              << msb_setting.post << " MSB and " << lsb_setting.pre << "/" << lsb_setting.post
+              << " LSB, thresholds " << comparison.decisions.threshold[0] * 1e3 << ' '
+              << comparison.decisions.threshold[1] * 1e3 << ' ' << comparison.decisions.threshold[2] * 1e3 << " mV\n";
+    result.figures.insert(result.figures.end(), {
+        {"model_eye_height_mv", model_eye.height_min * 1e3},
+        {"model_eye_width_ui", model_eye.width_min_ui},
+        {"model_eye_height_mv_0", model_eye.height[0] * 1e3},
+        {"model_eye_height_mv_1", model_eye.height[1] * 1e3},
+        {"model_eye_height_mv_2", model_eye.height[2] * 1e3},
+        {"model_bit_errors", double(comparison.decisions.bit_errors)},
+        {"model_own_latency_ui", double(comparison.own_sample()) / kSamplesPerUi},
+        {"model_own_eye_height_mv", comparison.own.height_min * 1e3},
+        {"model_own_eye_width_ui", comparison.own.width_min_ui},
+        {"model_latency_shift_ui", double(comparison.own_sample() - sample) / kSamplesPerUi},
+    });
+    try {
+        result.figures.push_back({"model_eye_error_pct", eye_error_pct(model_eye.height_min, eye.height_min)});
+    } catch (const std::invalid_argument& problem) {
+        result.problem = problem.what();
+    }
+    return result;
 }
 
 }  // namespace
@@ -178,6 +250,11 @@ int main(int argc, char** argv) {
     arguments.option("origin", "launch time of symbol 0 (s)", "0");
     arguments.option("max-latency-ui", "latency search range (UI)", "60");
     arguments.option("eye-table", "eye diagram table to write", "");
+    arguments.option("pulse-msb", "far-end pulse file of the MSB group, for the link model's eye", "");
+    arguments.option("pulse-lsb", "far-end pulse file of the LSB group", "");
+    arguments.option("msel", "MSB tap selects the lane ran, 14-bit decimal", "");
+    arguments.option("lsel", "LSB tap selects the lane ran, 14-bit decimal", "");
+    arguments.option("codes", "trim codes the lane ran, 'MPU MPD LPU LPD'", "");
 
     // arguments
     Settings settings;
@@ -199,20 +276,54 @@ int main(int argc, char** argv) {
             throw lufrel::UsageError("--vdd and --ui must be positive");
         if (settings.skip < 0 || settings.min_symbols < 1 || settings.max_latency_ui < 0.0)
             throw lufrel::UsageError("--skip and --max-latency-ui must not be negative, --min-symbols must be positive");
+
+        // link model options go together
+        settings.pulse_msb = arguments.text("pulse-msb");
+        settings.pulse_lsb = arguments.text("pulse-lsb");
+        const bool model   = !settings.pulse_msb.empty();
+        for (const char* name : {"pulse-lsb", "msel", "lsel", "codes"})
+            if (arguments.text(name).empty() == model)
+                throw lufrel::UsageError("--pulse-msb, --pulse-lsb, --msel, --lsel and --codes go together");
+        if (model) {
+            for (const char* name : {"msel", "lsel"}) {
+                const long selects = arguments.integer(name);
+                if (selects < 0 || selects >= (1L << 14))
+                    throw lufrel::UsageError(std::string("--") + name + " must lie within 0 to 16383");
+            }
+            settings.msel = unsigned(arguments.integer("msel"));
+            settings.lsel = unsigned(arguments.integer("lsel"));
+            std::istringstream words(arguments.text("codes"));
+            int code = 0;
+            while (words >> code)
+                settings.codes.push_back(code);
+            if (!words.eof() || settings.codes.size() != 4)
+                throw lufrel::UsageError("--codes takes four whole numbers, MPU MPD LPU LPD");
+            for (int value : settings.codes)
+                if (value < 0 || value > 63)
+                    throw lufrel::UsageError("--codes must lie within 0 to 63");
+        }
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n' << arguments.usage(kProgram);
         return 2;
     }
 
     // figures only once every step has passed
-    std::vector<Figure> figures;
+    Result result;
     try {
-        figures = measure(settings);
+        result = measure(settings);
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n';
         return 1;
     }
-    for (const auto& figure : figures)
+    for (const auto& figure : result.figures)
         std::printf("%s = %.6g\n", figure.name.c_str(), figure.value);
+
+    // The model's error has no meaning on a closed lane eye, so it is left
+    // out, and the run fails after every other figure.
+    if (!result.problem.empty()) {
+        std::fflush(stdout);
+        std::cerr << kProgram << ": " << result.problem << '\n';
+        return 1;
+    }
     return 0;
 }

@@ -63,6 +63,9 @@ struct Eye {
 // Throws std::runtime_error on a level group with no symbol or a span outside the samples.
 Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span);
 
+// Same eye at a sampling phase given from elsewhere, 0 .. samples_per_ui-1.
+Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int phase);
+
 struct Decisions {
     std::array<double, 4> mean{};
     std::array<double, kEyes> threshold{};

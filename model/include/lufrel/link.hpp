@@ -93,6 +93,30 @@ struct FirChoice {
 FirChoice choose_fir(const LinkPulses& pulses, const std::vector<Symbol>& symbols, const LaneConvention& lane);
 
 // ------------------------------------------------------------------------------
+// Model against the lane
+// ------------------------------------------------------------------------------
+
+// Model eye on the lane's symbols and record length, read at the lane's own
+// alignment and sampling phase, beside the alignment and eye the model finds
+// on its own wave.
+struct LaneComparison {
+    Eye at_lane;
+    Decisions decisions;
+    Alignment own_alignment;
+    Eye own;
+
+    long own_sample() const { return own_alignment.offset + own.phase; }
+};
+
+LaneComparison compare_with_lane(const LinkPulses& pulses, const FirSetting& msb, const FirSetting& lsb,
+                                 const std::vector<Symbol>& symbols, const LaneConvention& lane,
+                                 const Alignment& lane_alignment, int lane_phase);
+
+// |model - lane| / lane in percent. Throws std::invalid_argument on a lane eye
+// that is not open or a height that is not finite.
+double eye_error_pct(double model_height, double lane_height);
+
+// ------------------------------------------------------------------------------
 // Error rate
 // ------------------------------------------------------------------------------
 
