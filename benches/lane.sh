@@ -12,11 +12,16 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 ref_scale=${SIGNOFF_REF_SCALE:-1.0}
+part=${1:-lane}
 
 point=$(basename "$work")
 
 fail() { echo "lane: $*" >&2; exit 1; }
 say()  { echo "lane: $point: $*" >&2; }
+case $part in
+    lane|model) ;;
+    *) fail "part '$part' is unknown; 'lane' runs on LANE_CALIBRATION or fixed codes, 'model' runs bench blocks and the link model first" ;;
+esac
 for tool in lufrel-stimulus lufrel-measure; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing; run 'make build' first"
 done
@@ -45,39 +50,113 @@ stop=${LANE_STOP:-16.4e-9}
 tstep=${LANE_TSTEP:-2p}
 state=127
 
-# ------------------------------------------------------------------------------
-# Fixed trim codes and tap selects
-# ------------------------------------------------------------------------------
-# The calibration loops do not exist yet, so every group runs at code 32.
-# Segments of 1 and 2 twentieths (0, 2) take the pre-cursor, the other 1 and 2
-# (1, 3) the post-cursor, and 4, 4, 6 (4, 5, 6) the main cursor.
+samples=$(awk -v t="$stop" -v a="$ckh_first" -v p="$period" -v b="$launch_early" -v u="$ui" \
+    'BEGIN { printf "%d", (t - (a + p + b)) / (u / 64) + 1 }')
 
-code=${LANE_CODE:-32}
-declare -A select_bits=([pre]="1 0" [post]="0 1" [main]="0 0")
-segment_tap=(pre post pre post main main main)
+# ------------------------------------------------------------------------------
+# Block benches and link model at this corner
+# ------------------------------------------------------------------------------
+# Benches share no results, so the model part runs bench blocks in a folder
+# of its own. The link model then calibrates on its tables and chooses the
+# FIR on this lane's own symbols and record.
 
-say "stimulus of $symbols PRBS7 symbols, every trim code at $code"
+calibration=${LANE_CALIBRATION:-}
+pulse_msb=${LANE_PULSE_MSB:-}
+pulse_lsb=${LANE_PULSE_LSB:-}
+if [ "$part" = model ]; then
+    [ -x "$bin/lufrel-link" ] || fail "$bin/lufrel-link is missing; run 'make build' first"
+    blocks=$work/blocks
+    mkdir -p "$blocks"
+    say "bench blocks in $blocks: tables, codes, driver and isolated-symbol pulses"
+    TIMEFORMAT=%U
+    { time SIGNOFF_DIR=$blocks bash "$root/benches/blocks.sh" blocks > "$blocks/figures.txt" 2> "$blocks/stderr.txt"; } \
+        2> "$work/cpu_blocks.txt" || { cat "$blocks/stderr.txt" >&2; fail "bench blocks failed; see $blocks/figures.txt"; }
+    say "bench blocks done in $(cat "$work/cpu_blocks.txt") CPU s"
+    pulse_msb=$blocks/pulse_msb_far.txt
+    pulse_lsb=$blocks/pulse_lsb_far.txt
+    calibration=$work/calibration.txt
+    say "link model: calibration on the logic and FIR on the lane's $symbols symbols"
+    "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
+        --calibration "$calibration" --lane-symbols "$symbols" --lane-skip "$skip" --lane-samples "$samples" \
+        > "$work/link.txt" || fail "the link model failed; see $work/link.txt"
+fi
+if [ -n "$pulse_msb$pulse_lsb" ] && { [ -z "$pulse_msb" ] || [ -z "$pulse_lsb" ] || [ -z "$calibration" ]; }; then
+    fail "LANE_PULSE_MSB and LANE_PULSE_LSB go together, and with LANE_CALIBRATION"
+fi
+
+# ------------------------------------------------------------------------------
+# Trim codes and tap selects
+# ------------------------------------------------------------------------------
+# The lane runs on the codes and FIR of the calibration file, and refuses a
+# sequence that did not finish. Without a file every group runs at code
+# LANE_CODE and the selects at [3 14 3] twentieths: segments 0 and 2 on the
+# pre-cursor, 1 and 3 on the post-cursor, 4 to 6 on the main cursor.
+
+declare -A code
+if [ -n "$calibration" ]; then
+    [ -f "$calibration" ] || fail "calibration file $calibration is missing"
+    entry() {
+        awk -v name="$1" '$1 == name && $2 == "=" && NF == 3 { print $3; count++ } END { exit count != 1 }' "$calibration" \
+            || fail "calibration file $calibration holds no single entry $1"
+    }
+    for name in code_mpu code_mpd code_lpu code_lpd cmp_trim msel lsel fir_pre fir_post cal_done cal_error cause; do
+        value=$(entry $name)
+        [[ $value =~ ^[0-9]+$ ]] || fail "calibration file $calibration: $name = $value is not a whole number"
+        declare "cal_$name=$((10#$value))"
+    done
+    [ "$cal_cal_done" = 1 ] && [ "$cal_cal_error" = 0 ] \
+        || fail "calibration file $calibration: the sequence did not finish (cal_done $cal_cal_done, cal_error $cal_cal_error, cause $cal_cause), so the lane does not run on its codes"
+    cal_time_us=$(entry cal_time_us)
+    [[ $cal_time_us =~ ^[0-9.]+([eE][-+]?[0-9]+)?$ ]] || fail "calibration file $calibration: cal_time_us = $cal_time_us is not a number"
+    for group in mpu mpd lpu lpd; do
+        name=cal_code_$group
+        (( ${!name} <= 63 )) || fail "calibration file $calibration: code_$group = ${!name} lies outside 0 to 63"
+        code[$group]=${!name}
+    done
+    msel=$cal_msel
+    lsel=$cal_lsel
+    fir_pre=$cal_fir_pre
+    fir_post=$cal_fir_post
+    source=model
+else
+    for group in mpu mpd lpu lpd; do
+        code[$group]=${LANE_CODE:-32}
+    done
+    msel=153
+    lsel=153
+    fir_pre=3
+    fir_post=3
+    source=fixed
+fi
+for selects in $msel $lsel; do
+    (( selects < 16384 )) || fail "tap selects $selects hold bits above 13"
+    for segment in 0 1 2 3 4 5 6; do
+        (( (selects >> (2 * segment) & 3) != 3 )) || fail "tap selects $selects put segment $segment on pre and post at once"
+    done
+done
+
+say "stimulus of $symbols PRBS7 symbols, codes ${code[mpu]} ${code[mpd]} ${code[lpu]} ${code[lpd]} and selects $msel $lsel ($source)"
 first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN { print a + p + b }')
 "$bin/lufrel-stimulus" --symbols "$symbols" --state "$state" --period "$period" \
     --first-launch "$first_launch" \
     --late "$(awk -v a="$launch_late" -v b="$launch_early" 'BEGIN { print a - b }')" \
     --edge "$edge" --vdd "$vdd" --out-deck "$work/data.inc" --out-symbols "$work/symbols.txt"
 
+declare -A selects=([m]=$msel [l]=$lsel)
 {
     echo "* static codes and selects"
     for group in m l; do
         for net in pu pd; do
             for bit in 0 1 2 3 4 5; do
-                level=$(( (code >> bit) & 1 ))
+                level=$(( (${code[$group$net]} >> bit) & 1 ))
                 printf 'V%s%s%d src_%s%s%d vss_bench %s\n' "$group" "$net" "$bit" "$group" "$net" "$bit" \
                     "$([ $level = 1 ] && echo "{vdd}" || echo 0)"
                 printf 'R%s%s%d src_%s%s%d %s%s%d 1k\n' "$group" "$net" "$bit" "$group" "$net" "$bit" "$group" "$net" "$bit"
             done
         done
         for segment in 0 1 2 3 4 5 6; do
-            read -r -a bits <<< "${select_bits[${segment_tap[$segment]}]}"
             for bit in 0 1; do
-                level=${bits[$bit]}
+                level=$(( (${selects[$group]} >> (2 * segment + bit)) & 1 ))
                 printf 'V%ssel%d_%d src_%ssel%d_%d vss_bench %s\n' "$group" "$segment" "$bit" "$group" "$segment" "$bit" \
                     "$([ "$level" = 1 ] && echo "{vdd}" || echo 0)"
                 printf 'R%ssel%d_%d src_%ssel%d_%d %ssel%d_%d 1k\n' "$group" "$segment" "$bit" "$group" "$segment" "$bit" "$group" "$segment" "$bit"
@@ -228,13 +307,33 @@ done | awk -F= '!seen[$1]++' > "$work/nodeset.inc"
 simulate full "transient to $(awk -v t="$stop" 'BEGIN { print t * 1e9 }') ns with steps of at most $tstep, the part that takes most of the time"
 [ -s "$work/far.txt" ] || fail "ngspice wrote no waveform; see $work/lane_full.log"
 
-say "far-end eye, bit compare and energy"
+# The model's eye is read on the same symbols, record, latency and sampling
+# phase as the lane's. A closed lane eye leaves its error out and fails the
+# run after the other figures.
+model_options=()
+if [ -n "$pulse_msb" ]; then
+    model_options=(--pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" --msel "$msel" --lsel "$lsel"
+                   --codes "${code[mpu]} ${code[mpd]} ${code[lpu]} ${code[lpd]}")
+    say "far-end eye, bit compare, energy and the link model's eye"
+else
+    say "far-end eye, bit compare and energy"
+fi
+measured=0
 "$bin/lufrel-measure" --wave "$work/far.txt" --symbols "$work/symbols.txt" \
     --pos "v(rx_p)" --neg "v(rx_n)" --supply "i(vip)" --vdd "$vdd" --ui "$ui" --skip "$skip" \
-    --origin "$first_launch"
+    --origin "$first_launch" "${model_options[@]}" || measured=$?
 
 echo "cpu_s = $(cat "$work"/cpu_ip.txt "$work"/cpu_drivers.txt "$work"/cpu_full.txt | awk '{ total += $1 } END { printf "%.1f", total }')"
-echo "trim_code = $code"
+[ "$part" = model ] && echo "cpu_blocks_s = $(cat "$work/cpu_blocks.txt")"
+echo "codes_from_model = $([ $source = model ] && echo 1 || echo 0)"
+for group in mpu mpd lpu lpd; do
+    echo "code_$group = ${code[$group]}"
+done
+echo "msel = $msel"
+echo "lsel = $lsel"
+echo "fir_pre = $fir_pre"
+echo "fir_post = $fir_post"
+[ $source = model ] && echo "cal_time_us = $cal_time_us"
 echo "symbols_sent = $symbols"
 echo "prbs_state = $state"
 echo "launch_early_ps = $(awk -v t="$launch_early" 'BEGIN { print t * 1e12 }')"
@@ -242,3 +341,4 @@ echo "launch_late_ps = $(awk -v t="$launch_late" 'BEGIN { print t * 1e12 }')"
 echo "rx_load_ohm = 50"
 echo "rx_tap_pf = 10"
 echo "pad_cap_ff = 200"
+[ $measured = 0 ] || fail "the far-end measurement failed; see the lines above"
