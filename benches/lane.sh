@@ -325,7 +325,7 @@ measured=0
 
 echo "cpu_s = $(cat "$work"/cpu_ip.txt "$work"/cpu_drivers.txt "$work"/cpu_full.txt | awk '{ total += $1 } END { printf "%.1f", total }')"
 [ "$part" = model ] && echo "cpu_blocks_s = $(cat "$work/cpu_blocks.txt")"
-echo "codes_from_model = $([ $source = model ] && echo 1 || echo 0)"
+echo "codes_source = $source"
 for group in mpu mpd lpu lpd; do
     echo "code_$group = ${code[$group]}"
 done
