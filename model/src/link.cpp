@@ -192,6 +192,15 @@ Pulse read_pulse(const std::string& path) {
     return pulse;
 }
 
+double pulse_tail(const std::vector<double>& samples) {
+    if (samples.size() < std::size_t(kUi))
+        throw std::invalid_argument("pulse record is shorter than one UI");
+    double sum = 0.0;
+    for (auto i = samples.size() - std::size_t(kUi); i < samples.size(); ++i)
+        sum += samples[i];
+    return sum / double(kUi);
+}
+
 // Every phase of the UI is a tridiagonal system in the main response y:
 // main y[m] - pre y[m+1] - post y[m-1] = x[m], zero beyond the record.
 std::vector<double> main_response(const Pulse& pulse) {

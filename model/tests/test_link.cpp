@@ -275,6 +275,31 @@ int main(int argc, char** argv) {
     CHECK(check::near(compared.figure("model_latency_shift_ui"), 0.0, 1.01 / kUi));
     CHECK(compared.figure("model_bit_errors") == 0);
 
+    CHECK(check::near(compared.figure("model_pulse_tail_msb_mv"), 0.0, 1e-9));
+
+    // a pulse record that ends on a step: the mean of its last UI
+    {
+        auto stepped = first_order(0.1, 7 * kUi, tau);
+        for (std::size_t n = stepped.size() - 3 * kUi / 2; n < stepped.size(); ++n)
+            stepped[n] += n < stepped.size() - kUi / 2 ? -1e-3 : -3e-3;
+        CHECK(check::near(lufrel::pulse_tail(stepped), -2e-3, 1e-9));
+        write_pulse(scratch + "/model_lsb_step.txt", "# group lsb setting [0 20 0] end far codes 30 31 32 33", stepped);
+        const auto step_run = check::run(measure + " --wave " + scratch + "/far.txt --symbols " + scratch +
+                                             "/symbols.txt --pos 'v(rx_p)' --neg 'v(rx_n)' --supply 'i(vip)' --vdd 0.7 --ui " +
+                                             ui + " --skip 12 --pulse-msb " + scratch + "/model_msb.txt --pulse-lsb " +
+                                             scratch + "/model_lsb_step.txt " + agreed,
+                                         scratch);
+        CHECK(check::near(step_run.figure("model_pulse_tail_lsb_mv"), -2.0, 1e-6));
+        CHECK(check::near(step_run.figure("model_pulse_tail_msb_mv"), 0.0, 1e-9));
+        bool short_record = false;
+        try {
+            lufrel::pulse_tail(std::vector<double>(kUi - 1, 0.0));
+        } catch (const std::invalid_argument&) {
+            short_record = true;
+        }
+        CHECK(short_record);
+    }
+
     // an MSB pulse of twice the size
     {
         auto doubled = first_order(0.4, 7 * kUi, tau);

@@ -49,7 +49,12 @@ struct Result {
 // ------------------------------------------------------------------------------
 
 // Both pulses must come from the far end at the codes the lane ran.
-lufrel::LinkPulses read_link_pulses(const Settings& settings) {
+struct ModelPulses {
+    lufrel::LinkPulses main;
+    double tail_msb = 0.0, tail_lsb = 0.0;
+};
+
+ModelPulses read_link_pulses(const Settings& settings) {
     using namespace lufrel;
     const Pulse msb = read_pulse(settings.pulse_msb), lsb = read_pulse(settings.pulse_lsb);
     for (const Pulse* pulse : {&msb, &lsb}) {
@@ -62,7 +67,7 @@ lufrel::LinkPulses read_link_pulses(const Settings& settings) {
     }
     if (msb.group != "msb" || lsb.group != "lsb")
         throw std::runtime_error("pulse files must hold the msb and the lsb group, in that order");
-    return {main_response(msb), main_response(lsb)};
+    return {{main_response(msb), main_response(lsb)}, pulse_tail(msb.samples), pulse_tail(lsb.samples)};
 }
 
 // ------------------------------------------------------------------------------
@@ -112,7 +117,7 @@ void write_eye_table(const std::string& path, const lufrel::SampledWave& wave, c
 Result measure(const Settings& settings) {
     using namespace lufrel;
     const bool model       = !settings.pulse_msb.empty();
-    const LinkPulses pulses = model ? read_link_pulses(settings) : LinkPulses{};
+    const ModelPulses pulses = model ? read_link_pulses(settings) : ModelPulses{};
     const FirSetting msb_setting = setting_of(settings.msel), lsb_setting = setting_of(settings.lsel);
     const auto symbols = read_symbols(settings.symbols_path);
     const auto levels  = levels_of(symbols);
@@ -208,7 +213,7 @@ Result measure(const Settings& settings) {
     lane.max_latency_ui = settings.max_latency_ui;
     lane.samples        = count;
     const LaneComparison comparison =
-        compare_with_lane(pulses, msb_setting, lsb_setting, symbols, lane, alignment, eye.phase);
+        compare_with_lane(pulses.main, msb_setting, lsb_setting, symbols, lane, alignment, eye.phase);
     const auto& model_eye = comparison.at_lane;
     std::cerr << kProgram << ": model at the lane's latency and phase, FIR " << msb_setting.pre << "/"
               << msb_setting.post << " MSB and " << lsb_setting.pre << "/" << lsb_setting.post
@@ -225,6 +230,8 @@ Result measure(const Settings& settings) {
         {"model_own_eye_height_mv", comparison.own.height_min * 1e3},
         {"model_own_eye_width_ui", comparison.own.width_min_ui},
         {"model_latency_shift_ui", double(comparison.own_sample() - sample) / kSamplesPerUi},
+        {"model_pulse_tail_msb_mv", pulses.tail_msb * 1e3},
+        {"model_pulse_tail_lsb_mv", pulses.tail_lsb * 1e3},
     });
     try {
         result.figures.push_back({"model_eye_error_pct", eye_error_pct(model_eye.height_min, eye.height_min)});

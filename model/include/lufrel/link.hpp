@@ -37,6 +37,10 @@ constexpr double kPulseMinimumUi = 110.0;
 // group, end or setting, a time step other than UI/64, or fewer than 110 UI.
 Pulse read_pulse(const std::string& path);
 
+// Mean of the last UI of a pulse record, which is 0 once the channel has
+// settled. A run cut short before its source settles leaves a step here.
+double pulse_tail(const std::vector<double>& samples);
+
 // Response of the whole group on the main cursor alone, from a pulse taken at
 // any setting, by solving the three-tap FIR on each phase of the UI.
 std::vector<double> main_response(const Pulse& pulse);
