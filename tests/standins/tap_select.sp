@@ -4,7 +4,8 @@
 * ==============================================================================
 
 * Inverting, as the transistor select. sel0 takes pre, sel1 post, neither main.
-.subckt tap_select main pre post sel0 sel1 y vdd vss
+* The size of its segment is taken and not used.
+.subckt tap_select main pre post sel0 sel1 y vdd vss size=1
 Bpre    take_pre  vss V = 0.5*(1 + tanh((v(sel0,vss) - v(vdd,vss)/2)/0.02))
 Bpost   take_post vss V = 0.5*(1 + tanh((v(sel1,vss) - v(vdd,vss)/2)/0.02))
 Bselect choice vss V = v(vdd,vss) - v(take_pre)*v(pre,vss) - v(take_post)*v(post,vss)
