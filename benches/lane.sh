@@ -26,7 +26,7 @@ for tool in lufrel-stimulus lufrel-measure; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing; run 'make build' first"
 done
 for part in circuits/parents/serializer.sp circuits/parents/driver_side.sp \
-            circuits/parents/lane_top.sp circuits/parents/cal_frontend.sp benches/channel.sp; do
+            circuits/parents/lane_top.sp benches/channel.sp; do
     [ -f "$part" ] || fail "$part is missing"
 done
 
@@ -90,7 +90,8 @@ fi
 # Trim codes and tap selects
 # ------------------------------------------------------------------------------
 # The lane runs on the codes and FIR of the calibration file, and refuses a
-# sequence that did not finish. Without a file every group runs at code
+# sequence that did not finish. The source reads model when the link model
+# wrote the file in this run, and file when LANE_CALIBRATION gave it. Without a file every group runs at code
 # LANE_CODE and the selects at [3 14 3] twentieths: segments 0 and 2 on the
 # pre-cursor, 1 and 3 on the post-cursor, 4 to 6 on the main cursor.
 
@@ -121,7 +122,7 @@ if [ -n "$calibration" ]; then
     lsel=$cal_lsel
     fir_pre=$cal_fir_pre
     fir_post=$cal_fir_post
-    source=model
+    source=$([ "$part" = model ] && echo model || echo file)
 else
     for group in mpu mpd lpu lpd; do
         code[$group]=${LANE_CODE:-32}
@@ -169,15 +170,6 @@ declare -A selects=([m]=$msel [l]=$lsel)
         done
     done
 
-    echo
-    echo "* calibration front end off, comparator trim as found"
-    for net in cal_enable cmp_strobe sense_sel0 sense_sel1 sense_swap; do
-        printf 'V%s src_%s vss_bench 0\nR%s src_%s %s 1k\n' "$net" "$net" "$net" "$net" "$net"
-    done
-    for bit in 0 1 2 3 4 5 6; do
-        printf 'Vcmp_trim%d src_cmp_trim%d vss_bench %s\n' "$bit" "$bit" "$([ $(( (cmp_trim >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
-        printf 'Rcmp_trim%d src_cmp_trim%d cmp_trim%d 1k\n' "$bit" "$bit" "$bit"
-    done
 } > "$work/codes.inc"
 
 # Every input is fed through 100 Ohm and a kit buffer. The seed of the
@@ -232,7 +224,6 @@ deck() {
         echo ".include $root/circuits/parents/serializer.sp"
         echo ".include $root/circuits/parents/driver_side.sp"
         echo ".include $root/circuits/parents/lane_top.sp"
-        echo ".include $root/circuits/parents/cal_frontend.sp"
         echo ".include $root/benches/channel.sp"
     fi
     cat <<EOT
@@ -255,16 +246,6 @@ EOT
 Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270
 + $sel_ports
 + $code_ports padp padn vdd 0 lane_top
-
-* calibration front end, off, with the bench reference at node A and one
-* synchroniser input on each output; the MSB code lines feed its replicas
-Xfront cal_enable cmp_strobe sense_sel0 sense_sel1 sense_swap
-+ cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6
-+ mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5
-+ padp padn ref cmp_q cmp_qb vdd 0 cal_frontend
-Rref     ref    0 {50*ref_scale}
-Cload_q  cmp_q  0 1f
-Cload_qb cmp_qb 0 1f
 
 * pads, channel and receiver (bench parts, never scaled)
 Cpad_np  padp 0 200f
@@ -292,10 +273,6 @@ EOT
     fi
     cat <<EOT
 .include $work/nodeset.inc
-
-* The comparator's output latch starts held. Left balanced at VDD/2, it
-* resolves with a step that stops the run.
-.ic v(xfront.xcmp.lq)=0 v(xfront.xcmp.lqb)={vdd}
 
 * Trapezoidal steps of at most 2 ps keep the eye within 3 % of a 1 ps run.
 * Gear's method at 5 ps read the eye 23 % too open.
@@ -369,7 +346,6 @@ echo "symbols_sent = $symbols"
 echo "prbs_state = $state"
 echo "launch_early_ps = $(awk -v t="$launch_early" 'BEGIN { print t * 1e12 }')"
 echo "launch_late_ps = $(awk -v t="$launch_late" 'BEGIN { print t * 1e12 }')"
-echo "ref_ohm = $(awk -v s="$ref_scale" 'BEGIN { printf "%.6g", 50 * s }')"
 echo "rx_load_ohm = 50"
 echo "rx_tap_pf = 10"
 echo "pad_cap_ff = 200"

@@ -19,9 +19,7 @@ cat > "$work/header.spice" <<EOT
 .param vdd=0.7
 .param res_scale=1.0 cap_scale=1.0 wire_scale=1.0 ref_scale=1.0
 EOT
-# The calibration front end sits in the lane switched off, so its own cells
-# join the stand-ins.
-cat "$root"/tests/standins/*.sp "$root"/circuits/{replica_leg,ref_ladder,sense_switch,strongarm}.sp > "$work/cells.spice"
+cat "$root"/tests/standins/*.sp > "$work/cells.spice"
 
 cd "$root"
 SPICE_USERINIT_DIR="$work/init" SIGNOFF_DIR="$work" SIGNOFF_HEADER="$work/header.spice" \

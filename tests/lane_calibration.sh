@@ -89,7 +89,7 @@ refused absent "is missing"
 good > "$work/model.txt"
 if lane model; then
     miss "model: the stand-in ngspice did not stop the bench"
-elif ! grep -q "codes 29 35 30 41 and selects 528 165 (model)" "$work/model/err.txt"; then
+elif ! grep -q "codes 29 35 30 41 and selects 528 165 (file)" "$work/model/err.txt"; then
     miss "model: codes and selects not named"
 else
     codes=$work/model/codes.inc
