@@ -287,8 +287,8 @@ stream_bit() {
     echo $bit
 }
 
-{
-    echo "* Lufrel driver sides: levels, impedance and return loss"
+driver_netlist() {
+    echo "* Lufrel driver sides: $1"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $root/circuits/parents/driver_side.sp"
@@ -324,6 +324,10 @@ stream_bit() {
     echo "Isweep_p 0      pad_p  dc 0 ac 1"
     echo "Isweep_n pad_n  0      dc 0 ac 1"
     echo
+}
+
+{
+    driver_netlist "levels, impedance and return loss"
     echo ".control"
     echo "set num_threads=1"
     echo "set wr_vecnames"
@@ -344,6 +348,21 @@ stream_bit() {
         echo "let zn_im = -imag(v(pad_n))"
         echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
     done
+    echo ".endc"
+    echo ".end"
+} > "$work/levels.sp"
+
+# The ratio-trim state runs as a deck of its own: after the sweeps its
+# operating point stalled at ff, where it solves from a cold start.
+{
+    driver_netlist "ratio-trim state"
+    echo ".control"
+    echo "set num_threads=1"
+    for side in p n; do
+        for stream in $streams; do
+            echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream 1)" -v v="$vdd" 'BEGIN { print b * v }')"
+        done
+    done
     # ratio-trim state: the level 1 streams with MSB segments 0 and 4 on the
     # pre stream
     echo "alter vmsel0_0 dc = $vdd"
@@ -352,8 +371,10 @@ stream_bit() {
     echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
     echo ".endc"
     echo ".end"
-} > "$work/levels.sp"
+} > "$work/trim.sp"
 simulate levels
+simulate trim
+grep '^@@trim ' "$work/trim.log" >> "$work/levels.log" || fail "the ratio-trim deck printed no pad levels; see $work/trim.log"
 "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
     --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
 cat "$work/levels.txt"
