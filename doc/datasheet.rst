@@ -14,11 +14,12 @@ Lufrel is a 12 GBd PAM4 transmitter slice (24 Gb/s) on the ASAP7 predictive
 FinFET models at 0.70 V ±5 % and 0 to 105 °C. A transistor serializer takes
 sixteen 1.5 Gb/s lines from the logic and gives six 12 GBd tap streams, each
 in true and complement form. A segmented SST driver with separate MSB and LSB
-groups sums the three taps at each pad. All figures in this datasheet come
-from the transistor schematic in ngspice with estimated wire loads and
-junction areas. No layout is drawn. The calibration loops, the link model and
-the IBIS-AMI views are not built yet, so every trim code is held at 32, the
-nominal code, and the FFE at [3 14 3] twentieths in both groups.
+groups sums the three taps at each pad. A StrongARM comparator senses two
+replicas of the driver against the bench reference and the pads, and the
+logic's sequencer finds the trim codes from its decisions. All transistor
+figures in this datasheet come from the schematic in ngspice with estimated
+wire loads and junction areas, and no layout is drawn. Figures marked model
+come from the link model around the Verilated logic.
 
 2. Data path and clocks
 =======================
@@ -63,24 +64,33 @@ seam copy passes at least three latches. The main stream lags the pre-cursor
 stream by one UI and the post-cursor stream by two.
 
 The serializer bench switches the data at the early end of the window on even
-cycles and at the late end on odd cycles. Its figures are listed in the
-following table (bench serializer, one run a corner).
+cycles and at the late end on odd cycles, and loads each 4:1 output with its
+real next stage: the seven tap selects and pre-drivers of one side's group,
+with the LSB streams' load inverters. It reports the worst window and each
+edge on its own. Its figures are listed in the following table (bench
+serializer, one run a corner; the ss and ff columns come from the runs of
+doc/crossed_corners.rst with the passives reversed, which the serializer does
+not contain, and tt from ``signoff sim signoff/lufrel.toml serializer --corner tt``).
 
-=====================================  =======  =======  =======  ==========
-Figure                                 tt       ss       ff       Budget
-=====================================  =======  =======  =======  ==========
-Smallest margin before a window (UI)   1.70     1.56     1.78     0.5
-Smallest margin after a window (UI)    1.22     1.29     1.18     0.5
-Slowest mux4 edge, 20-80 % (ps)        10.0     14.1     8.4      25
-Tap skew (ps)                          1.9      4.1      1.6      2
-Symbols out of order                   0        0        0        0
-Symbols checked                        540      540      540
-CPU time (s)                           169      179      170      240
-=====================================  =======  =======  =======  ==========
+=======================================  =======  =======  =======  ==========
+Figure                                   tt       ss       ff       Budget
+=======================================  =======  =======  =======  ==========
+Smallest margin before a window (UI)     1.69     1.55     1.75     0.5
+Smallest margin after a window (UI)      1.27     1.36     1.21     0.5
+Slowest mux4 edge, 20-80 % (ps)          13.9     19.3     12.7     25
+Tap skew (ps)                            0.79     1.95     0.96     2
+Window-to-window crossing spread (ps)    1.80     3.83     2.16     2
+Symbols out of order                     0        0        0        0
+=======================================  =======  =======  =======  ==========
 
-The serializer holds 572 transistors: 8 latch_mux2 (22 each), 28 retime_latch
-(6 each), 6 mux4 (34 each) and 6 clock_buffer (4 each). Its latches are
-dynamic, because no latch holds for more than 333 ps.
+The crossing spread misses at ss and ff. The 4:1 output crossing moves by up
+to 3 ps with the symbol two before, and at ss the buffered phases stay high
+about 5 ps longer than low, so a rising crossing leads a falling one.
+
+The serializer holds 620 transistors: 8 latch_mux2 (22 each), 28 retime_latch
+(6 each), 6 mux4 (42 each, with eight 1-fin resets that clear the floating
+stack nodes) and 6 clock_buffer (4 each). Its latches are dynamic, because no
+latch holds for more than 333 ps.
 
 3. Driver
 =========
@@ -88,13 +98,17 @@ dynamic, because no latch holds for more than 333 ps.
 Each side has 14 segments, 7 in the MSB group and 7 in the LSB group, sized 1,
 1, 2, 2, 4, 4 and 6 twentieths of their group. The MSB group has twice the
 conductance of the LSB group (75 Ohm and 150 Ohm a side at the nominal code).
-A segment is a static 3:1 tap select, a two-stage predriver and a split output
-stage whose pull-up and pull-down each drive their own resistor network. Each
-network is a base resistor of 0.60 of the nominal conductance and six binary
-trim legs of 1.25 % a step, each behind a static switch.
+A segment is a static 3:1 tap select and a two-stage predriver, both scaled
+with the segment, and a split output stage whose pull-up and pull-down each
+drive their own network. A network is a base resistor and six binary trim
+legs, each behind a static switch. The shares are set on the whole network
+with its transistors, which spans 0.437 to 1.467 of the code-32 conductance at
+tt. Each LSB stream carries a 16-fin load inverter, so that both groups load
+their 4:1 outputs alike.
 
 The segment assignment for the FFE setting [-0.15 0.70 -0.15] is given in the
-following table. Both groups use the same assignment.
+following table. Both groups use the same assignment, which is the reset value
+of the logic's FIR registers.
 
 =======  ==========  =======================  ==================
 Segment  Size        Tap                      Select (sel0 sel1)
@@ -110,27 +124,33 @@ Trim codes are active high with bit 0 first. The driver side inverts the
 pull-up codes once for its seven segments, because the pull-up switches are
 pmos.
 
-The driver bench measures one P and one N side into 50 Ohm a side, with the
-200 fF pads, at code 32. Its figures are listed in the following table (bench
-driver, one run a corner).
+Bench blocks measures the driver at the codes that the logic finds on the
+link model, with both sides, the 200 fF pads and 50 Ohm a side. The taps are
+read from the near-end response to isolated MSB and LSB symbols sent through
+the transistor serializer and both sides. Its figures are listed in the
+following table (``signoff sim signoff/lufrel.toml blocks --corner X``, one
+run a corner).
 
-=====================================  ===============  ===============  ===============
-Figure                                 tt               ss               ff
-=====================================  ===============  ===============  ===============
-Swing into 100 Ohm, FFE off (Vppd)     0.710            0.597            0.829
-Level ratio                            0.992            0.991            0.992
-Output impedance a side (Ohm)          48.9 to 51.1     60.8 to 67.1     38.6 to 40.1
-Taps (pre, main, post)                 -0.151, 0.706,   -0.152, 0.708,   -0.151, 0.705,
-                                       -0.142           -0.140           -0.144
-Driver capacitance at a pad (fF)       118              118              122
-Segment skew (ps)                      1.2              3.7              1.5
-CPU time (s)                           87               96               91
-=====================================  ===============  ===============  ===============
+============================================  =============  =============  ============
+Figure                                        tt             ss             Limit
+============================================  =============  =============  ============
+Codes found, pull-up and pull-down (model)    31, 31         51, 47         8 spare
+Calibration and trim time (model, us)         6.2            6.2            100
+Swing into 100 Ohm, FFE off (Vppd)            0.700          0.669          0.38
+Level ratio                                   0.989          0.983          0.95
+Output impedance a side (Ohm)                 50.5 to 52.6   50.2 to 53.8   45 to 55
+Return loss, 0.1 to 6 GHz (dB)                10.6           10.5           10
+Largest tap error                             0.010          0.011          0.03
+Driver capacitance at a pad (fF)              129            133            80 (budget)
+CPU time (s)                                  432            415            360 (budget)
+============================================  =============  =============  ============
 
-The impedance at ss and ff is off because the code stays at 32. Scratch runs
-of the same bench gave 49.8 to 56.1 Ohm at ss with code 55 and 48.3 to 49.2
-Ohm at ff with code 14. The driver capacitance misses its 80 fF budget. Each
-driver side holds 584 transistors.
+The ff column of this run stalled in the ratio-trim operating point and is
+given by the run named in section 7. The driver capacitance misses its budget,
+because an enabled trim switch shows its gate to the pad and the leg nets add
+27 fF of wire, and the return loss keeps about 0.5 dB of margin. Each driver
+side holds 590 transistors. Bench driver, at code 32, reads a segment skew of
+1.65, 1.75 and 2.01 ps at tt, ss and ff against a budget of 2 ps.
 
 4. Channel and bench
 ====================
@@ -162,7 +182,47 @@ Clock and data sources             100 Ohm and a kit BUFx4 cell on a bench suppl
 Static codes and selects           DC levels through 1 kOhm
 =================================  =============================================
 
-5. Lane
+5. Calibration
+==============
+
+The calibration front end holds two merged replicas of one side, a VDD/2
+ladder decoupled by 0.5 pF, the sense switch and a StrongARM comparator with a
+7-bit offset trim (an R-2R ladder on a second input pair, about 1.2 mV a code
+near mid-code and ±95 mV over the range). The logic's sequencer trims the
+comparator, tests it on the pads, searches the pull-up and pull-down codes on
+the replicas and trims the LSB codes in the ratio-trim state, as section 1.3
+of doc/interfaces.rst states. The front end bench's figures are listed in the
+following table (``signoff sim signoff/lufrel.toml frontend --corner X``, one
+run a corner).
+
+========================================  =======  =======  =======  ==========
+Figure                                    tt       ss       ff       Limit
+========================================  =======  =======  =======  ==========
+Offset at trim 64 (mV)                    0.08     0.11     0.08
+Trim step, codes 48 to 80 (mV)            1.16     1.12     1.26
+Offset left after trim (mV)               0.08     0.11     0.08     ±1
+Wrong decisions at ±1 mV, of 8            0        0        0        0
+Kickback on the ladder tap (mV)           0.21     0.17     0.28     0.5
+Node A within one code of its flip        yes      yes      yes      yes
+Node B within one code of its flip        yes      yes      yes      yes
+CPU time (s)                              188      156      229
+========================================  =======  =======  =======  ==========
+
+The offset left after trim can reach one trim step (1.06 to 1.41 mV near
+mid-code at ff), because the search stops on the code below the flip. The
+figures above are met only because the offset at code 64 lies near zero.
+
+The logic and its bench close the loops around the link model with synthetic
+tables of the plan's figures at tt, ss and ff (``signoff sim
+signoff/lufrel.toml logic``). Its 35 cases pass: nominal calibration at each
+corner, comparator offsets up to ±64 mV, a comparator stuck at either level,
+with swapped or equal outputs, the reference open and shorted, and PRBS7 to
+PRBS15 and back with the checker and an independent serial check. The whole
+sequence takes 4,648 clk_word cycles (6.2 us, model). At ±64 mV the final
+codes at ss and ff lie up to 3 codes from the offset-free codes, although each
+search lies within one code of its own null, and the bench lists these cases.
+
+6. Lane
 =======
 
 The lane bench sends 168 PRBS7 symbols (start state 127) through every block,
@@ -170,38 +230,39 @@ the pads, the channel and the receiver, and compares at least 140 symbols
 after 12 symbols of settling. It starts from a settled operating point and
 integrates with trapezoidal steps of at most 2 ps. The eye is read at the
 far-end receiver input with 64 phases a UI. Eye height is the smallest of the
-three eyes at the phase where that smallest is largest, and eye width the
-smallest run of open phases. Energy is taken from the IP supply alone, clock
-buffers included.
+three eyes at the phase where that smallest is largest. Eye width is the
+smallest run of phases around that phase over which each eye's slicer
+threshold, held midway between its two level means, stays inside the eye.
+Energy is taken from the IP supply alone, clock buffers included. The lane
+still holds every code at 32 and the FFE at [3 14 3] twentieths.
 
-The lane figures are listed in the following table (bench lane, one run a
-corner, signoff sim).
+The lane figures are listed in the following table (``signoff sim
+signoff/lufrel.toml lane --corner X``, one run a corner, on the circuits of
+this datasheet).
 
 =====================================  ========  ========  ========  ================
 Figure                                 tt        ss        ff        Limit
 =====================================  ========  ========  ========  ================
 Bit errors                             0         0         0         0
 Bits checked                           308       308       310       at least 254
-Eye height (mV)                        23.9      7.4       31.1      at least 15
-Eye width (UI)                         0.31      0.19      0.36      at least 0.30
-Energy (pJ/bit)                        0.235     0.180     0.315     at most 0.6 (tt)
-Eye height, wire loads doubled (mV)    22.9      closed    29.4      at least 15
-Bit errors, wire loads doubled         0         8         0
-CPU time (s)                           1043      1026      1077      900 (budget)
+Eye height (mV)                        38.2      31.0      43.9      at least 15
+Eye width (UI)                         0.22      0.27      0.20      at least 0.30
+Energy (pJ/bit)                        0.241     0.184     0.322     at most 0.6 (tt)
+Eye height, wire loads doubled (mV)    39.9      30.3      45.6      at least 15
+CPU time (s)                           see note  1128      see note  900 (budget)
 =====================================  ========  ========  ========  ================
 
-The CPU times above come from runs made while other benches shared the
-machine, and CPU time moves with that load. Two clean-clone CI runs of the
-same lanes took 965 s and 1380 s at tt, 943 s and 1342 s at ss, and 983 s and
-1433 s at ff, with the same figures.
+The eye width misses at every corner with this setting. A scratch tt lane on
+the model's FIR [0 15 5] read 64.8 mV and 0.48 UI with no bit error, 7.9 %
+above the model's eye height. A scratch ss lane on table codes and the FIR
+[0 17 3] had 2 bit errors in 308 where the model read an open eye, and the
+far-end LSB pulse of bench blocks ends on a step of -0.6 mV at tt and -1.5 mV
+at ss, so the lane does not take the model's FIR yet. The CPU times move with
+the load that other benches put on the machine, and the CI log gives each
+run's. The far-end eye at tt is drawn in doc/plots/lane_eye_tt.png from the
+first lane.
 
-At ss the driver stays at code 32, which is 61 to 67 Ohm a side there, and the
-eye misses its rows. The lane has not yet been run at ss with the code that
-calibration would find. The 1,740 transistors of the lane cost more
-CPU time than the plan's 1,450 would. The far-end eye at tt is drawn in
-doc/plots/lane_eye_tt.png.
-
-6. Open items
+7. Open items
 =============
 
 Every row of the specification that is not met, and every part that is not

@@ -15,52 +15,58 @@ through pads and the project's own channel model in ngspice.
 
 ## 1. Block diagram
 
-The blocks left of the dashed line are logic, which is not built yet. The lane
-bench feeds their outputs from its own sources.
+The logic left of the dashed line is SystemVerilog in `rtl/`. It runs in the
+link model and in Icarus, and the transistor benches feed its outputs from
+their own sources.
 
 ```
  tx_word[31:0]   |  16 lines      8 lanes         24 retimed copies    6 streams, q and qb
  750 MHz         |  1.5 GHz       3 Gb/s          3 Gb/s               12 GBd
  --------------- | ---------> latch_mux2 x8 ---> retime_latch x28 ---> mux4 x6 --------+
  PRBS, Gray map, |  (RTL 2:1)   (ckh, ckhb)      (ck0..ck270)         (ck0..ck270)     |
- registers, loops|                                                                     v
-                 |      pad P <--- sst_segment <--- predriver <--- tap_select   x14 a side
-                 |      pad N <--- (7 MSB + 7 LSB segments, trim codes, tap selects)
-                 |        |
-                 |        +---> 200 fF pads ---> channel (8 dB at 6 GHz) ---> receiver, 50 Ohm a side
+ registers,      |                                                                     v
+ sequencer       |      pad P <--- sst_segment <--- predriver <--- tap_select   x14 a side
+    ^            |      pad N <--- (7 MSB + 7 LSB segments, trim codes, tap selects)
+    |            |        |
+    |            |        +---> 200 fF pads ---> channel (8 dB at 6 GHz) ---> receiver, 50 Ohm a side
+    +-- cmp_q <--|-- strongarm <-- sense_switch <-- ref_ladder, replica_leg x2, pads
 ```
 
 ## 2. Results
 
-The table below gives the figures of the first lane with every trim code held
-at 32 and the FFE at [3 14 3] twentieths in both groups, because the
-calibration loops do not exist yet. Every figure comes from the transistor
-schematic (no layout is drawn), with the run that made it.
+The logic finds the trim codes on the link model, which bench blocks builds at
+each corner from its own transistor runs. Bench blocks then measures the
+driver at those codes. The lane itself still runs with every trim code at 32
+and the FFE at [3 14 3] twentieths, because the model and the transistor lane
+do not agree yet at ss. The table below gives the typical figures. Each comes
+from the transistor schematic unless it says model, and no layout is drawn.
 
 | Figure | tt | Limit | Run |
 |---|---|---|---|
 | Bit errors, PRBS7 through the lane | 0 of 308 bits | 0, at least 254 bits | `signoff sim signoff/lufrel.toml lane --corner tt` |
-| Far-end eye height, smallest of three | 23.9 mV | at least 15 mV | same |
-| Far-end eye width, smallest of three | 0.31 UI | at least 0.30 UI | same |
-| Energy, IP supply with clock buffers | 0.235 pJ/bit | at most 0.6 pJ/bit | same |
-| Far-end eye height, wire loads doubled | 22.9 mV | at least 15 mV (stretch) | same, wire_scale = 2 |
-| Lane CPU time | 965 to 1380 s | 900 s (budget) | two clean-clone CI runs |
-| Swing into 100 Ohm, FFE off, code 32 | 0.710 Vppd | at least 0.38 Vppd | `signoff sim signoff/lufrel.toml driver --corner tt` |
-| Level ratio, code 32 | 0.992 | at least 0.95 | same |
-| Output impedance per side, code 32 | 48.9 to 51.1 Ohm | 45 to 55 Ohm | same |
-| Taps from the near-end pulse response | −0.151, 0.706, −0.142 | within 0.03 of −0.15, 0.70, −0.15 | same |
-| Driver capacitance at each pad | 118 fF | at most 80 fF (budget) | same |
-| Smallest 4:1 window margin before and after | 1.70 and 1.22 UI | at least 0.5 UI (budget) | `signoff sim signoff/lufrel.toml serializer --corner tt` |
+| Far-end eye height, smallest of three | 38.2 mV | at least 15 mV | same |
+| Far-end eye width at the slicer thresholds | 0.22 UI | at least 0.30 UI | same |
+| Energy, IP supply with clock buffers | 0.241 pJ/bit | at most 0.6 pJ/bit | same |
+| Far-end eye height, wire loads doubled | 39.9 mV | at least 15 mV (stretch) | same, wire_scale = 2 |
+| Codes found by the logic (model) | 31, 31, 31, 31 | about 32, 8 to spare | `signoff sim signoff/lufrel.toml blocks --corner tt` |
+| Calibration and trim time (model) | 6.2 us | at most 100 us | same |
+| Swing into 100 Ohm, FFE off | 0.700 Vppd | at least 0.38 Vppd | same |
+| Level ratio | 0.989 | at least 0.95 | same |
+| Output impedance per side, four levels | 50.5 to 52.6 Ohm | 45 to 55 Ohm | same |
+| Differential return loss, 0.1 to 6 GHz | 10.6 dB | at least 10 dB | same |
+| Largest tap error at [-3 14 -3]/20 | 0.010 | at most 0.03 | same |
+| Driver capacitance at each pad | 129 fF | at most 80 fF (budget) | same |
+| FIR chosen by the model, its eye (model) | [0 16 4]/20, 61.3 mV | | same |
+| Logic bench failures of 35 cases | 0 | 0 | `signoff sim signoff/lufrel.toml logic` |
 
-The datasheet (doc/datasheet.rst) gives every corner, and signoff/pending lists
-every row that is not met or not built yet. At ss, with the driver held at
-code 32 (61 to 67 Ohm a side), the far-end eye is 7.4 mV by 0.19 UI and misses
-both eye rows. The first cut also misses these budgets of the plan: the eye
-budget of 30 mV and 0.40 UI at tt, the lane CPU time of 15 minutes a corner,
-the lane size of about 1,450 transistors (it has 1,740), the driver
-capacitance of 80 fF (118 fF) and the tap skew of 2 ps at ss (4.1 ps). The driver figures are taken at a
-fixed code, so they do not yet stand for the specification's rows, which are
-measured after calibration.
+The datasheet (doc/datasheet.rst) gives the other corners, and signoff/pending
+lists every row that is not met or not built yet, with its best figure. The
+eye width misses at every corner with the fixed FIR (0.20 to 0.27 UI). A
+scratch tt lane with the FIR that the model chose read 0.48 UI, but at ss the
+model still reads an open eye where such a lane had bit errors, so the lane
+bench keeps the fixed setting. The driver capacitance, the window crossing
+spread at ss and ff, the segment skew at ff and the lane's size and CPU time
+miss budgets of the plan.
 
 ## 3. Use
 
@@ -83,13 +89,19 @@ signoff/pending does not hold open.
 
 `make serializer` and `make driver` run those block benches at tt, and
 `make plots` redraws the channel plots and the far-end eye from the last lane
-run (it needs gnuplot and ImageMagick).
+run (it needs gnuplot and ImageMagick). `make crossed` runs the shortest bench
+of each block at the crossed corners (doc/crossed_corners.rst), and
+`make rtl-lint` and `make rtl-test` check the logic in Verilator, Yosys and
+Icarus.
 
 The project needs these tools beside a C++17 compiler, CMake and GNU Make:
 
 | Tool | Use |
 |---|---|
 | ngspice 45 with OSDI | every transistor and channel simulation |
+| Verilator 5 | the logic inside the link model |
+| Icarus Verilog 13 | the logic's reset test and self-checks |
+| Yosys with read_slang | the logic's synthesis check |
 | ASAP7 kit in `$PDK_ROOT` | BSIM-CMG models and the kit buffer cells of the benches |
 | `signoff` | the project's sign-off |
 
@@ -103,10 +115,11 @@ failed item stands in signoff/pending with its reason.
 | Folder | Contents |
 |---|---|
 | circuits/ | one leaf block a file, hand-written SPICE |
-| circuits/parents/ | serializer, driver side and lane top, included by the benches |
-| benches/ | lane, serializer and driver benches, the channel model and its check |
-| model/ | C++ pattern, stimulus, eye, slicer and energy library with its tools |
+| circuits/parents/ | serializer, driver side, calibration front end and lane top, included by the benches |
+| rtl/ | the logic: PRBS, checker, Gray map, registers, sequencer, 2:1 stage |
+| benches/ | lane, blocks, serializer, driver, front-end and logic benches, the channel model and its check |
+| model/ | C++ link model around the Verilated logic, measurement library and tools |
 | tools/ | channel and window-margin measurement tools |
-| tests/ | behavioural stand-ins and the lane test on them |
+| tests/ | behavioural stand-ins, logic benches, planted faults and test inputs |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design failures and plots |
