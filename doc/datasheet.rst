@@ -129,24 +129,24 @@ link model, with both sides, the 200 fF pads and 50 Ohm a side. The taps are
 read from the near-end response to isolated MSB and LSB symbols sent through
 the transistor serializer and both sides. Its figures are listed in the
 following table (``signoff sim signoff/lufrel.toml blocks --corner X``, one
-run a corner).
+run a corner; ff from a run after the ratio-trim state moved to a deck of
+its own).
 
-============================================  =============  =============  ============
-Figure                                        tt             ss             Limit
-============================================  =============  =============  ============
-Codes found, pull-up and pull-down (model)    31, 31         51, 47         8 spare
-Calibration and trim time (model, us)         6.2            6.2            100
-Swing into 100 Ohm, FFE off (Vppd)            0.700          0.669          0.38
-Level ratio                                   0.989          0.983          0.95
-Output impedance a side (Ohm)                 50.5 to 52.6   50.2 to 53.8   45 to 55
-Return loss, 0.1 to 6 GHz (dB)                10.6           10.5           10
-Largest tap error                             0.010          0.011          0.03
-Driver capacitance at a pad (fF)              129            133            80 (budget)
-CPU time (s)                                  432            415            360 (budget)
-============================================  =============  =============  ============
+============================================  =============  =============  =============  ============
+Figure                                        tt             ss             ff             Limit
+============================================  =============  =============  =============  ============
+Codes found, pull-up and pull-down (model)    31, 31         51, 47         19, 19         8 spare
+Calibration and trim time (model, us)         6.2            6.2            6.2            100
+Swing into 100 Ohm, FFE off (Vppd)            0.700          0.669          0.733          0.38
+Level ratio                                   0.989          0.983          0.993          0.95
+Output impedance a side (Ohm)                 50.5 to 52.6   50.2 to 53.8   50.2 to 52.0   45 to 55
+Return loss, 0.1 to 6 GHz (dB)                10.6           10.5           10.5           10
+Largest tap error                             0.010          0.011          0.010          0.03
+Driver capacitance at a pad (fF)              129            133            134            80 (budget)
+CPU time (s)                                  432            415            405            360 (budget)
+============================================  =============  =============  =============  ============
 
-The ff column of this run stalled in the ratio-trim operating point and is
-given by the run named in section 7. The driver capacitance misses its budget,
+The driver capacitance misses its budget,
 because an enabled trim switch shows its gate to the pad and the leg nets add
 27 fF of wire, and the return loss keeps about 0.5 dB of margin. Each driver
 side holds 590 transistors. Bench driver, at code 32, reads a segment skew of
