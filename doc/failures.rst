@@ -286,3 +286,35 @@ UI at tt where the old definition read 0.31 UI. At ss a hand-set code of 62
 and one bit error, because the worst level-1 symbols land 45 mV below their
 mean while level 0 tops out 35 mV above its own. Impedance alone does not
 open the ss eye, and the FIR that the model chooses is the planned fix.
+
+6.12 Serializer bench without the LSB stream loads
+--------------------------------------------------
+
+The serializer bench loaded each 4:1 output with the tap selects and
+pre-drivers of its group but not with the 16-fin load inverter that the driver
+side puts on each LSB stream, so the LSB streams switched 2.4 to 3 ps before
+the MSB streams and the bench read a tap skew of 2.06 to 4.39 ps. The bench
+now reads the load inverter's fins from the driver side and adds it, and the
+tap skew reads 0.79, 1.95 and 0.96 ps at tt, ss and ff. A wider output stage
+for the MSB 4:1 muxes, tried against the old bench, only made up for the
+missing load and was not taken.
+
+6.13 Front end decisions at ff
+------------------------------
+
+At ff about a third of the front end's decisions stopped on their time step or
+on a singular operating point, and the offset left after trim read 1.55 mV
+through the pads. The comparator's tail and stacked select nodes have only
+leakage to hold them while the strobe is low, and a retry at reltol 1e-4 moved
+the flip point by more than 1 mV. The bench now integrates with Gear's method
+at reltol 1e-6, gives every node a 10 GOhm shunt, and starts each operating
+point from one solved at the start of the run. The offset left after trim
+reads 0.08 mV at ff.
+
+6.14 Ratio-trim operating point stalled at ff
+---------------------------------------------
+
+In bench blocks the ratio-trim state's operating point, taken after the level
+sweeps in the same ngspice run, did not finish within the bench's 15 minutes
+at ff with the codes that the logic found (19). The same operating point
+solves from a cold start in a deck of its own, which bench blocks now runs.
