@@ -68,18 +68,17 @@ cycles and at the late end on odd cycles, and loads each 4:1 output with its
 real next stage: the seven tap selects and pre-drivers of one side's group,
 with the LSB streams' load inverters. It reports the worst window and each
 edge on its own. Its figures are listed in the following table (bench
-serializer, one run a corner; the ss and ff columns come from the runs of
-doc/crossed_corners.rst with the passives reversed, which the serializer does
-not contain, and tt from ``signoff sim signoff/lufrel.toml serializer --corner tt``).
+serializer in the clean-clone CI run of ``bash .ci/run``, one run a corner).
 
 =======================================  =======  =======  =======  ==========
 Figure                                   tt       ss       ff       Budget
 =======================================  =======  =======  =======  ==========
 Smallest margin before a window (UI)     1.69     1.55     1.75     0.5
 Smallest margin after a window (UI)      1.27     1.36     1.21     0.5
-Slowest mux4 edge, 20-80 % (ps)          13.9     19.3     12.7     25
+Slowest mux4 edge, 20-80 % (ps)          14.4     19.3     12.7     25
 Tap skew (ps)                            0.79     1.95     0.96     2
 Window-to-window crossing spread (ps)    1.80     3.83     2.16     2
+CPU time (s)                             213      245      258      240 (budget)
 Symbols out of order                     0        0        0        0
 =======================================  =======  =======  =======  ==========
 
@@ -128,9 +127,8 @@ Bench blocks measures the driver at the codes that the logic finds on the
 link model, with both sides, the 200 fF pads and 50 Ohm a side. The taps are
 read from the near-end response to isolated MSB and LSB symbols sent through
 the transistor serializer and both sides. Its figures are listed in the
-following table (``signoff sim signoff/lufrel.toml blocks --corner X``, one
-run a corner; ff from a run after the ratio-trim state moved to a deck of
-its own).
+following table (bench blocks in the clean-clone CI run of ``bash .ci/run``,
+one run a corner).
 
 ============================================  =============  =============  =============  ============
 Figure                                        tt             ss             ff             Limit
@@ -143,11 +141,10 @@ Output impedance a side (Ohm)                 50.5 to 52.6   50.2 to 53.8   50.2
 Return loss, 0.1 to 6 GHz (dB)                10.6           10.5           10.5           10
 Largest tap error                             0.010          0.011          0.010          0.03
 Driver capacitance at a pad (fF)              129            133            134            80 (budget)
-CPU time (s)                                  432            415            405            360 (budget)
+CPU time in the CI run (s)                    288            290            319            360 (budget)
 ============================================  =============  =============  =============  ============
 
-The driver capacitance misses its budget,
-because an enabled trim switch shows its gate to the pad and the leg nets add
+The driver capacitance misses its budget, because an enabled trim switch shows its gate to the pad and the leg nets add
 27 fF of wire, and the return loss keeps about 0.5 dB of margin. Each driver
 side holds 590 transistors. Bench driver, at code 32, reads a segment skew of
 1.65, 1.75 and 2.01 ps at tt, ss and ff against a budget of 2 ps.
@@ -237,8 +234,8 @@ Energy is taken from the IP supply alone, clock buffers included. The lane
 still holds every code at 32 and the FFE at [3 14 3] twentieths.
 
 The lane figures are listed in the following table (``signoff sim
-signoff/lufrel.toml lane --corner X``, one run a corner, on the circuits of
-this datasheet).
+signoff/lufrel.toml lane``, one run a corner, in the clean-clone CI run of
+``bash .ci/run``).
 
 =====================================  ========  ========  ========  ================
 Figure                                 tt        ss        ff        Limit
@@ -249,7 +246,7 @@ Eye height (mV)                        38.2      31.0      43.9      at least 15
 Eye width (UI)                         0.22      0.27      0.20      at least 0.30
 Energy (pJ/bit)                        0.241     0.184     0.322     at most 0.6 (tt)
 Eye height, wire loads doubled (mV)    39.9      30.3      45.6      at least 15
-CPU time (s)                           see note  1128      see note  900 (budget)
+CPU time (s)                           1022      982       1099      900 (budget)
 =====================================  ========  ========  ========  ================
 
 The eye width misses at every corner with this setting. A scratch tt lane on
@@ -258,8 +255,7 @@ above the model's eye height. A scratch ss lane on table codes and the FIR
 [0 17 3] had 2 bit errors in 308 where the model read an open eye, and the
 far-end LSB pulse of bench blocks ends on a step of -0.6 mV at tt and -1.5 mV
 at ss, so the lane does not take the model's FIR yet. The CPU times move with
-the load that other benches put on the machine, and the CI log gives each
-run's. The far-end eye at tt is drawn in doc/plots/lane_eye_tt.png from the
+the load that other benches put on the machine. The far-end eye at tt is drawn in doc/plots/lane_eye_tt.png from the
 first lane.
 
 7. Open items
