@@ -145,8 +145,8 @@ No  Failing case                                 Severity  Fix                  
                                                            outputs
 37  Select pair (1, 1) and pattern 3 undefined   minor     (1, 1) stored as main, pattern 3 sends data, reset     Icarus register check in prbs_bench.
                                                            setting 0x0099
-38  A sequence that neither ends nor errs        minor     The model stops it after 1 ms                          model.time_limit with the search time-out fault.
-    has no end in the calibration file
+38  A sequence that neither ends nor errs        minor     The model stops it after 1 ms                          The search_timeout fault: the logic bench's equal-
+    has no end in the calibration file                                                                            output cases stop at the 1 ms limit.
 39  110 UI of transistor pulse costs about 530   minor     A short transistor run, then the linear channel from   Bench blocks cpu_s.
     CPU s a run                                            the driver's own source
 ==  ===========================================  ========  =====================================================  ==========================================================
