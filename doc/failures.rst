@@ -318,3 +318,13 @@ In bench blocks the ratio-trim state's operating point, taken after the level
 sweeps in the same ngspice run, did not finish within the bench's 15 minutes
 at ff with the codes that the logic found (19). The same operating point
 solves from a cold start in a deck of its own, which bench blocks now runs.
+
+6.15 The planted search time-out could not be built
+---------------------------------------------------
+
+The first clean-clone sign-off ended in SIGNOFF FAIL at its fault check. The
+build had made a patched copy of the logic for a unit test of the model's
+1 ms limit, and in sign-off's copy, where the fault was already planted, that
+patch no longer applied and the build stopped. The build now makes no
+patched copy. The 1 ms limit is shown where sign-off plants the fault: the
+logic bench's two equal-output cases stop there.
