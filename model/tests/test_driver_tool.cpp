@@ -4,6 +4,7 @@
 // ==============================================================================
 #include <cmath>
 #include <fstream>
+#include <iterator>
 #include <string>
 
 #include "check.hpp"
@@ -47,6 +48,54 @@ int main(int argc, char** argv) {
     CHECK(check::run(tool + " thevenin --wave " + cases + "/tap_missing_current.txt --ohm-p 50 --ohm-n 50" +
                          " --spacing 583e-12 --ui 83.3e-12 --out " + scratch + "/sources.inc", scratch)
               .status != 0);
+
+    // Sources from a run with no pad current are the pads themselves. A quiet
+    // background of 0.1 V a side, the MSB symbol at 1.0 ns (pad P up 0.2 V for
+    // one UI), the LSB symbol 7 UI later (pad N up 0.1 V), and an error of
+    // 2 mV on pad P from 2.0 ns to the end at 2.5 ns. Each copy holds its
+    // symbol, and the LSB copy is back on the background at the end instead of
+    // the 2 mV error.
+    {
+        const double ui = 83.3e-12, msb = 1.0e-9, lsb = msb + 7.0 * ui;
+        std::ofstream wave(scratch + "/tap_known.txt");
+        wave << "time v(padp) v(padn) i(vout_p) i(vout_n)\n";
+        for (int k = 0; k <= 2500; ++k) {
+            const double t = k * 1e-12;
+            double p = 0.1, n = 0.1;
+            if (t >= msb && t < msb + ui)
+                p += 0.2;
+            if (t >= lsb && t < lsb + ui)
+                n += 0.1;
+            if (t >= 2.0e-9)
+                p += 0.002;
+            wave << t << ' ' << p << ' ' << n << " 0 0\n";
+        }
+    }
+    run = check::run(tool + " thevenin --wave " + scratch + "/tap_known.txt --ohm-p 50 --ohm-n 50" +
+                         " --spacing 583.1e-12 --ui 83.3e-12 --out " + scratch + "/sources_known.inc",
+                     scratch);
+    CHECK(run.status == 0);
+    CHECK(check::near(run.figure("source_start_s"), 1.0e-9, 1.01e-12));
+    CHECK(check::near(run.figure("source_split_s"), 1.0e-9 + 583.1e-12 - 41.65e-12, 1.01e-12));
+    CHECK(check::near(run.figure("source_lsb_end_s"), 2.5e-9 - 41.65e-12, 1.01e-12));
+    CHECK(check::near(run.figure("source_msb_end_s") - 1.0e-9, run.figure("source_lsb_end_s") - run.figure("source_split_s") - 41.65e-12, 1.01e-12));
+    {
+        // last point of each LSB PWL: the background, not the 2 mV error
+        std::ifstream in(scratch + "/sources_known.inc");
+        std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+        const auto last_value = [&](const std::string& name) {
+            const auto from = text.find(name + " ");
+            const auto to   = text.find(')', from);
+            if (from == std::string::npos || to == std::string::npos)
+                return double(NAN);
+            const auto space = text.rfind(' ', to);
+            return std::stod(text.substr(space + 1, to - space - 1));
+        };
+        CHECK(check::near(last_value("Vth_lsb_p"), 0.1, 1e-9));
+        CHECK(check::near(last_value("Vth_msb_p"), 0.1, 1e-9));
+        CHECK(check::near(last_value("Vth_full_p"), 0.102, 1e-9));
+        CHECK(text.find("0.3") != std::string::npos);  // the MSB symbol on pad P
+    }
 
     // CPU times add, and a file without a number fails
     std::ofstream(scratch + "/first.txt") << "12.5\n";

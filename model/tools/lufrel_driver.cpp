@@ -452,10 +452,19 @@ int thevenin(int argc, char** argv) {
     const double ui   = arguments.number("ui");
     const auto split  = split_groups(time, open_p, open_n, arguments.number("spacing"), ui);
 
+    // Each group's source holds its symbol for the same span, from half a UI
+    // before its first deviation to half a UI before the run ends. Past it the
+    // driver sits at level 0, and what is left of the source is the error of
+    // the level-0 impedance against the pad's reflections (a few mV). Held
+    // to the end of the linear run, that error would end a pulse on a step,
+    // which the model adds up over every symbol.
+    const double span_length = time.back() - 0.5 * ui - split.split;
+    const double msb_end     = split.start - 0.5 * ui + span_length;
+    const double lsb_end     = split.split + span_length;
     std::ostringstream out;
     out << "* driver sources from the transistor run, split at " << number(split.split) << " s\n";
     const std::vector<std::pair<std::string, std::pair<double, double>>> copies = {
-        {"full", {-INFINITY, INFINITY}}, {"msb", {split.start - ui, split.split}}, {"lsb", {split.split, INFINITY}}};
+        {"full", {-INFINITY, INFINITY}}, {"msb", {split.start - ui, msb_end}}, {"lsb", {split.split, lsb_end}}};
     for (const auto& [copy, span] : copies) {
         out << pwl_source("Vth_" + copy + "_p", "th_" + copy + "_p", time,
                           lufrel::window(time, open_p, split.baseline_p, span.first, span.second));
@@ -465,6 +474,8 @@ int thevenin(int argc, char** argv) {
     write_file(arguments.text("out"), out.str());
     print("source_start_s", split.start, "%.9g");
     print("source_split_s", split.split, "%.9g");
+    print("source_msb_end_s", msb_end, "%.9g");
+    print("source_lsb_end_s", lsb_end, "%.9g");
     print("run_end_s", time.back(), "%.9g");
     return 0;
 }
