@@ -25,9 +25,9 @@ esac
 for tool in lufrel-stimulus lufrel-measure; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing; run 'make build' first"
 done
-for part in circuits/parents/serializer.sp circuits/parents/driver_side.sp \
-            circuits/parents/lane_top.sp benches/channel.sp; do
-    [ -f "$part" ] || fail "$part is missing"
+for file in circuits/parents/serializer.sp circuits/parents/driver_side.sp \
+            circuits/parents/lane_top.sp circuits/parents/cal_frontend.sp benches/channel.sp; do
+    [ -f "$file" ] || fail "$file is missing"
 done
 
 # ------------------------------------------------------------------------------
@@ -170,7 +170,11 @@ declare -A selects=([m]=$msel [l]=$lsel)
         done
     done
 
+    for bit in 0 1 2 3 4 5 6; do
+        printf 'Vcmp_trim%d cmp_trim%d vss_bench %s\n' "$bit" "$bit" "$([ $(( (cmp_trim >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
+    done
 } > "$work/codes.inc"
+cmp_trim_ports=$(for bit in 0 1 2 3 4 5 6; do printf 'cmp_trim%d ' $bit; done)
 
 # Every input is fed through 100 Ohm and a kit buffer. The seed of the
 # operating point takes the buffers out and feeds each pin through the 100 Ohm.
@@ -225,6 +229,7 @@ deck() {
         echo ".include $root/circuits/parents/driver_side.sp"
         echo ".include $root/circuits/parents/lane_top.sp"
         echo ".include $root/benches/channel.sp"
+        echo ".include $root/circuits/parents/cal_frontend.sp"
     fi
     cat <<EOT
 
@@ -246,6 +251,14 @@ EOT
 Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270
 + $sel_ports
 + $code_ports padp padn vdd 0 lane_top
+
+* calibration front end, switched off as in mission mode: enable, strobe and
+* sense selects low, the comparator trim and the replica codes as calibration
+* left them. Its sense switch hangs on the pads and its leakage is in i(vip).
+Xfrontend 0 0 0 0 0 $cmp_trim_ports
++ mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5
++ padp padn ref cmp_q cmp_qb vdd 0 cal_frontend
+Rref ref 0 {50*ref_scale}
 
 * pads, channel and receiver (bench parts, never scaled)
 Cpad_np  padp 0 200f

@@ -43,7 +43,7 @@ follow() {
     done
 }
 
-echo "show_lane.sh: signoff sim $config lane --corner $corner; each run takes about 20 CPU minutes, and the runs go in parallel" >&2
+echo "show_lane.sh: signoff sim $config lane --corner $corner; each run takes about 25 CPU minutes (bench blocks, the link model, then the lane), and the runs go in parallel" >&2
 { signoff sim "$config" lane --corner "$corner"; echo $? > "$scratch/status"; } 2>&1 | tee "$scratch/signoff.out" &
 runner=$!
 
@@ -78,8 +78,8 @@ done
 echo
 echo "Lane results from the transistor schematic (signoff sim $config lane --corner $corner):"
 echo
-printf '%-20s %-13s %-11s %-10s %-14s %-14s %-5s %s\n' \
-    "run" "bit errors" "eye height" "eye width" "width any gap" "energy" "code" "CPU"
+printf '%-20s %-13s %-11s %-10s %-14s %-14s %-13s %-8s %-12s %s\n' \
+    "run" "bit errors" "eye height" "eye width" "width any gap" "energy" "codes" "FIR" "model error" "CPU"
 for folder in "${points[@]}"; do
     log=${folder}command.log
     point=$(basename "$folder")
@@ -90,13 +90,17 @@ for folder in "${points[@]}"; do
         problems+=("$point: the lane printed no bit compare, see $log")
         continue
     fi
+    codes="$(figure "$log" code_mpu)/$(figure "$log" code_mpd)/$(figure "$log" code_lpu)/$(figure "$log" code_lpd)"
+    fir="$(figure "$log" fir_pre)/$(figure "$log" fir_post)"
     awk -v point="$point" -v errors="$errors" -v bits="$bits" \
         -v height="$(figure "$log" eye_height_mv)" -v width="$(figure "$log" eye_width_ui)" \
         -v gap="$(figure "$log" eye_width_gap_ui)" -v energy="$(figure "$log" energy_pj_bit)" \
-        -v code="$(figure "$log" trim_code)" -v cpu="$(figure "$log" cpu_s)" 'BEGIN {
-        printf "%-20s %-13s %-11s %-10s %-14s %-14s %-5s %s\n", point, errors " of " bits,
+        -v codes="$codes" -v fir="$fir" -v model="$(figure "$log" model_eye_error_pct)" \
+        -v cpu="$(figure "$log" cpu_s)" -v blocks="$(figure "$log" cpu_blocks_s)" 'BEGIN {
+        printf "%-20s %-13s %-11s %-10s %-14s %-14s %-13s %-8s %-12s %s\n", point, errors " of " bits,
             sprintf("%.1f mV", height), sprintf("%.2f UI", width), gap == "" ? "-" : sprintf("%.2f UI", gap),
-            sprintf("%.3f pJ/bit", energy), code, sprintf("%.0f s", cpu) }'
+            sprintf("%.3f pJ/bit", energy), codes, fir, model == "" ? "-" : sprintf("%.1f %%", model),
+            blocks == "" ? sprintf("%.0f s", cpu) : sprintf("%.0f s + %.0f s blocks", cpu, blocks) }'
     [[ $errors == 0 ]] || problems+=("$point: $errors bit errors in $bits")
 done
 

@@ -328,3 +328,27 @@ build had made a patched copy of the logic for a unit test of the model's
 patch no longer applied and the build stopped. The build now makes no
 patched copy. The 1 ms limit is shown where sign-off plants the fault: the
 logic bench's two equal-output cases stop there.
+
+6.16 The far-end LSB pulse ended on a step
+------------------------------------------
+
+The link model read a closed eye at ff (−10.8 mV) and an error rate of
+10^-1.9 on the pulses of bench blocks, while the lane at the same corner was
+open. The far-end LSB pulse ended on a step of −0.6 mV at tt, −0.5 mV at ss
+and +2.1 mV at ff, and the model adds a step up over every symbol before the
+one it reads. The LSB source for the linear channel ran to the end of the
+transistor run and was then held, and there it carried the error of the
+level-0 impedance against the pad's reflections, a few mV. Each group's
+source now holds its symbol over the same span, which ends half a UI before
+the transistor run does, and falls back to the background after it. Replayed
+on the pulses of the last clean-clone CI run, the LSB pulse ends within 0.01
+mV, and the model's eye reads 64.4, 61.0 and 67.7 mV at tt, ss and ff.
+
+6.17 Bench lane ran on fixed codes in its model part
+----------------------------------------------------
+
+Bench lane started in its model part still ran every code at 32 with the
+selects at [3 14 3], and said so (source fixed). The loop that checks the
+parent netlists used the same shell variable as the part's name, so the part
+read as a file name by the time the script chose it. The loop has a name of
+its own.
