@@ -8,9 +8,9 @@ set -euo pipefail
 root=$(pwd)
 bin=${LUFREL_BIN:-$root/build/bin}
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-tables=${LOGIC_TABLES:-$root/tests/cases/model}
-pulse_msb=${LOGIC_PULSE_MSB:-$tables/channel_pulse_msb_far.txt}
-pulse_lsb=${LOGIC_PULSE_LSB:-$tables/channel_pulse_lsb_far.txt}
+tables=${LOGIC_TABLES:-$root/tests/cases/model/transistor}
+pulse_msb=${LOGIC_PULSE_MSB:-$tables/pulse_msb_far.txt}
+pulse_lsb=${LOGIC_PULSE_LSB:-$tables/pulse_lsb_far.txt}
 reset_test=$root/tests/logic/reset_test.sh
 
 fail() { echo "logic: $*" >&2; exit 1; }
