@@ -73,7 +73,7 @@ width=$(awk '$1 == "eye_width_ui" { print $3 }' <<< "$figures")
 gnuplot <<PLOT
 set terminal pngcairo size 640,400 font "Sans,10"
 set output "$scratch/eye.png"
-set title "Far-end eye, transistor lane, $corner corner (schematic)"
+set title "Far-end eye, transistor lane, $corner corner (schematic)" noenhanced
 set xlabel "Phase from launch edge (UI)"
 set ylabel "Far-end differential voltage (mV)"
 set xrange [-0.5:1.5]

@@ -35,19 +35,20 @@ their own sources.
 ## 2. Results
 
 The logic finds the trim codes on the link model, which bench blocks builds at
-each corner from its own transistor runs. Bench blocks then measures the
-driver at those codes. The lane itself still runs with every trim code at 32
-and the FFE at [3 14 3] twentieths, because the model and the transistor lane
-do not agree yet at ss. The table below gives the typical figures. Each comes
-from the transistor schematic unless it says model, and no layout is drawn.
+each corner from its own transistor runs, and the model chooses the FIR on its
+own far-end eye. Bench blocks measures the driver at those codes, and bench
+lane runs the whole transistor lane at the codes, tap selects and FIR found.
+The table below gives the typical figures. Each comes from the transistor
+schematic unless it says model, and no layout is drawn.
 
 | Figure | tt | Limit | Run |
 |---|---|---|---|
-| Bit errors, PRBS7 through the lane | 0 of 308 bits | 0, at least 254 bits | `signoff sim signoff/lufrel.toml lane --corner tt` |
-| Far-end eye height, smallest of three | 38.2 mV | at least 15 mV | same |
-| Far-end eye width at the slicer thresholds | 0.22 UI | at least 0.30 UI | same |
-| Energy, IP supply with clock buffers | 0.241 pJ/bit | at most 0.6 pJ/bit | same |
-| Far-end eye height, wire loads doubled | 39.9 mV | at least 15 mV (stretch) | same, wire_scale = 2 |
+| Bit errors, PRBS7 through the lane | 0 of 310 bits | 0, at least 254 bits | `signoff sim signoff/lufrel.toml lane --corner tt` |
+| Far-end eye height, smallest of three | 63.3 mV | at least 15 mV | same |
+| Far-end eye width at the slicer thresholds | 0.44 UI | at least 0.30 UI | same |
+| Model's eye height against the lane's (model) | 1.6 % | at most 20 % | same |
+| Energy, IP supply with clock buffers | 0.232 pJ/bit | at most 0.6 pJ/bit | same |
+| FIR chosen by the model | [0 16 4]/20 | | same |
 | Codes found by the logic (model) | 31, 31, 31, 31 | about 32, 8 to spare | `signoff sim signoff/lufrel.toml blocks --corner tt` |
 | Calibration and trim time (model) | 6.2 us | at most 100 us | same |
 | Swing into 100 Ohm, FFE off | 0.700 Vppd | at least 0.38 Vppd | same |
@@ -55,18 +56,14 @@ from the transistor schematic unless it says model, and no layout is drawn.
 | Output impedance per side, four levels | 50.5 to 52.6 Ohm | 45 to 55 Ohm | same |
 | Differential return loss, 0.1 to 6 GHz | 10.6 dB | at least 10 dB | same |
 | Largest tap error at [-3 14 -3]/20 | 0.010 | at most 0.03 | same |
+| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-15.9 | at most 10^-12 (stretch) | same |
 | Driver capacitance at each pad | 129 fF | at most 80 fF (budget) | same |
-| FIR chosen by the model, its eye (model) | [0 16 4]/20, 61.3 mV | | same |
 | Logic bench failures of 35 cases | 0 | 0 | `signoff sim signoff/lufrel.toml logic` |
 
 The datasheet (doc/datasheet.rst) gives the other corners, and signoff/pending
 lists every row that is not met or not built yet, with its best figure. The
-eye width misses at every corner with the fixed FIR (0.20 to 0.27 UI). A
-scratch tt lane with the FIR that the model chose read 0.48 UI, but at ss the
-model still reads an open eye where such a lane had bit errors, so the lane
-bench keeps the fixed setting. The driver capacitance, the window crossing
-spread at ss and ff, the segment skew at ff and the lane's size and CPU time
-miss budgets of the plan.
+driver capacitance, the window crossing spread at ss and ff, the segment skew
+at ff and the lane's size and CPU time miss budgets of the plan.
 
 ## 3. Use
 
@@ -79,13 +76,13 @@ make lane      # whole transistor lane at tt (and at tt with doubled wire loads)
 make check     # build, unit tests, then the whole sign-off
 ```
 
-`make lane` takes about 20 minutes, since its two runs go in parallel and
-each needs some 17 CPU minutes. It names each step of each run as it starts,
-passes on all that `signoff sim` prints, and ends with a table of the figures
-the lane printed. The rows whose parts are not built yet (model_agreement and
-ami_agreement) have no value, and it lists them apart. It fails when a run
-does not finish, when a bit is wrong, or when a row is missed that
-signoff/pending does not hold open.
+`make lane` takes about 30 minutes, since its two runs go in parallel and
+each needs some 28 CPU minutes: bench blocks and the link model first, then
+the lane itself. It names each step of each run as it starts, passes on all
+that `signoff sim` prints, and ends with a table of the figures the lane
+printed. The row whose part is not built yet (ami_agreement) has no value,
+and it lists it apart. It fails when a run does not finish, when a bit is
+wrong, or when a row is missed that signoff/pending does not hold open.
 
 `make serializer` and `make driver` run those block benches at tt, and
 `make plots` redraws the channel plots and the far-end eye from the last lane
