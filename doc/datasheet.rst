@@ -209,9 +209,10 @@ The offset left after trim can reach one trim step (1.06 to 1.41 mV near
 mid-code at ff), because the search stops on the code below the flip. The
 figures above are met only because the offset at code 64 lies near zero.
 
-The logic and its bench close the loops around the link model with synthetic
-tables of the plan's figures at tt, ss and ff (``signoff sim
-signoff/lufrel.toml logic``). Its 35 cases pass: nominal calibration at each
+The logic and its bench close the loops around the link model with the
+transistor tables and far-end pulses that bench blocks wrote at tt, ss and ff
+(tests/cases/model/transistor, collected by its own script from the runs that
+its first lines name; ``signoff sim signoff/lufrel.toml logic``). Its 35 cases pass: nominal calibration at each
 corner, comparator offsets up to ±64 mV, a comparator stuck at either level,
 with swapped or equal outputs, the reference open and shorted, and PRBS7 to
 PRBS15 and back with the checker and an independent serial check. The whole
@@ -222,41 +223,51 @@ search lies within one code of its own null, and the bench lists these cases.
 6. Lane
 =======
 
-The lane bench sends 168 PRBS7 symbols (start state 127) through every block,
-the pads, the channel and the receiver, and compares at least 140 symbols
-after 12 symbols of settling. It starts from a settled operating point and
-integrates with trapezoidal steps of at most 2 ps. The eye is read at the
-far-end receiver input with 64 phases a UI. Eye height is the smallest of the
-three eyes at the phase where that smallest is largest. Eye width is the
-smallest run of phases around that phase over which each eye's slicer
-threshold, held midway between its two level means, stays inside the eye.
-Energy is taken from the IP supply alone, clock buffers included. The lane
-still holds every code at 32 and the FFE at [3 14 3] twentieths.
+The lane bench first runs the steps of bench blocks in a folder of its own:
+the conductance tables, the comparator entries, the logic on the link model,
+the driver at the codes found and the isolated-symbol run that gives the
+far-end pulses. The link model then chooses the FIR on its own far-end eye of
+the lane's symbols. The lane sends 168 PRBS7 symbols (start state 127) through
+every block, the pads, the channel and the receiver, at the codes, tap
+selects and FIR found, with the calibration front end in the deck and switched
+off. It compares at least 140 symbols after 12 symbols of settling, starts
+from a settled operating point and integrates with trapezoidal steps of at
+most 2 ps. The eye is read at the far-end receiver input with 64 phases a UI.
+Eye height is the smallest of the three eyes at the phase where that smallest
+is largest. Eye width is the smallest run of phases around that phase over
+which each eye's slicer threshold, held midway between its two level means,
+stays inside the eye. The model reads its eye on the same symbols, record,
+latency and sampling phase. Energy is taken from the IP supply alone, clock
+buffers and the front end's leakage included.
 
 The lane figures are listed in the following table (``signoff sim
-signoff/lufrel.toml lane``, one run a corner, in the clean-clone CI run of
-``bash .ci/run``).
+signoff/lufrel.toml lane --corner X --at wire_scale=1.0``, one run a corner,
+and the same with wire_scale=2.0 for the doubled wire loads). Figures come
+from the transistor schematic unless they say model.
 
-=====================================  ========  ========  ========  ================
-Figure                                 tt        ss        ff        Limit
-=====================================  ========  ========  ========  ================
-Bit errors                             0         0         0         0
-Bits checked                           308       308       310       at least 254
-Eye height (mV)                        38.2      31.0      43.9      at least 15
-Eye width (UI)                         0.22      0.27      0.20      at least 0.30
-Energy (pJ/bit)                        0.241     0.184     0.322     at most 0.6 (tt)
-Eye height, wire loads doubled (mV)    39.9      30.3      45.6      at least 15
-CPU time (s)                           1022      982       1099      900 (budget)
-=====================================  ========  ========  ========  ================
+=====================================  ============  ============  ============  ================
+Figure                                 tt            ss            ff            Limit
+=====================================  ============  ============  ============  ================
+Codes found (model)                    31 31 31 31   51 47 51 47   19 19 19 19
+FIR chosen (model), twentieths         [0 16 4]      [0 15 5]      [0 16 4]
+Bit errors                             0             0             0             0
+Bits checked                           310           308           310           at least 254
+Eye height (mV)                        63.3          55.1          67.2          at least 15
+Eye width (UI)                         0.44          0.45          0.42          at least 0.30
+Eye height (model, mV)                 64.3          59.0          67.5
+Model against the lane (%)             1.6           7.1           0.5           at most 20
+Energy (pJ/bit)                        0.232         0.211         0.266         at most 0.6 (tt)
+Eye height, wire loads doubled (mV)    62.8          53.6          66.8          at least 15
+Model against the lane, doubled (%)    0.8           11.1          0.0           at most 20
+CPU time of the lane deck (s)          1369          1320          1374          900 (budget)
+CPU time of the block steps (s)        390           338           395
+=====================================  ============  ============  ============  ================
 
-The eye width misses at every corner with this setting. A scratch tt lane on
-the model's FIR [0 15 5] read 64.8 mV and 0.48 UI with no bit error, 7.9 %
-above the model's eye height. A scratch ss lane on table codes and the FIR
-[0 17 3] had 2 bit errors in 308 where the model read an open eye, and the
-far-end LSB pulse of bench blocks ends on a step of -0.6 mV at tt and -1.5 mV
-at ss, so the lane does not take the model's FIR yet. The CPU times move with
-the load that other benches put on the machine. The far-end eye at tt is drawn in doc/plots/lane_eye_tt.png from the
-first lane.
+The eye meets the plan's target of 30 mV and 0.40 UI at every corner. The
+model reads the ss eye 7 to 11 % more open than the lane, where the serializer's
+window crossings spread most (section 2.3). The CPU times move with the load
+that other benches put on the machine, and six lanes ran at once here. The
+far-end eye at tt is drawn in doc/plots/lane_eye_tt.png.
 
 7. Open items
 =============
