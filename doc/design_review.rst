@@ -96,9 +96,11 @@ No  Failing case                                 Severity  Fix                  
                                                                                                                   the impedance at four levels.
 21  Eye width counted wherever a gap remains,    serious   Width held at a fixed slicer threshold midway between  model.eye: a tilted eye that the old definition reads
     even past the slicer threshold                         the adjacent level means                               10 phases too wide, in both orders.
-22  Taps read from ideal pulse sources, so a     serious   Taps from isolated symbols sent through the            Bench blocks (tap_error). The seam-latch fault still
-    seam-latch fault cannot move tap_error                 transistor serializer and both driver sides            does not move it (0.0107), because a value held 4 UI
-                                                                                                                  passes a latch of either phase; listed open.
+22  Taps read from ideal pulse sources, so a     serious   Taps from isolated symbols sent through the            Bench blocks (tap_error). The fault seam_path_latch_phase
+    seam-latch fault cannot move tap_error                 transistor serializer and both driver sides            (lane-3 pre-cursor latch on the early latch's phase)
+                                                                                                                  moves it to 0.143 at tt. A post-cursor seam latch on the
+                                                                                                                  complement phase still reads 0.0107, because a value held
+                                                                                                                  4 UI passes a latch of either phase; listed open.
 23  Serializer bench loads each 4:1 output with  serious   Real next stage as the load, worst window and each     Bench serializer rows mux4_edge, tap_skew and the window
     1.75 fF and averages its windows                       edge reported on its own                               margins.
 24  Far-end crossings group by 4:1 window, 7 to  serious   Window timing fixed at its cause, every segment chain  Bench serializer prints each window's crossings and
