@@ -213,7 +213,17 @@ model_ready=0
 if [ -x "$model" ] && grep -q '^g_rep_pu ' "$work/blocks.txt" && grep -q '^cmp_offset_v ' "$work/blocks.txt"; then
     model_ready=1
 fi
-if [ $model_ready = 1 ]; then
+
+# BLOCKS_HELD_CODES names the calibration file of another run, whose codes the
+# driver is then measured at. Such a run writes no calibration file and no
+# model figures, so neither the lane nor a sign-off row can take it for its own.
+held=${BLOCKS_HELD_CODES:-}
+if [ -n "$held" ]; then
+    "$tool" held-codes --calibration "$held" --out "$work/codes.txt" || fail "cannot hold the codes of $held"
+    echo "blocks: codes held from $held" >&2
+    echo "codes_source = held"
+    model_ready=0
+elif [ $model_ready = 1 ]; then
     "$model" --blocks "$work/blocks.txt" --calibration "$work/calibration.txt" > "$work/model_codes.txt" \
         || fail "the link model failed; see $work/model_codes.txt"
     cat "$work/model_codes.txt"

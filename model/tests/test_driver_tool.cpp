@@ -44,6 +44,44 @@ int main(int argc, char** argv) {
     CHECK(driver("levels.log", "no_such_sweep").status != 0);
     CHECK(driver("no_such.log", "ac_level").status != 0);
 
+    // held codes: a whole calibration file gives its four codes in order, and
+    // a garbled, failed, truncated or missing one fails
+    const auto held = [&](const std::string& file) {
+        return check::run(tool + " held-codes --calibration " + cases + "/" + file + " --out " + scratch +
+                              "/held_codes.txt", scratch);
+    };
+    CHECK(held("held_good.txt").status == 0);
+    run = check::run(tool + " show-codes --codes " + scratch + "/held_codes.txt", scratch);
+    CHECK(run.status == 0);
+    CHECK(run.out == "31 30 33 29\n");
+    CHECK(held("held_garbled.txt").status != 0);
+    CHECK(held("held_failed.txt").status != 0);
+    CHECK(held("held_truncated.txt").status != 0);
+    CHECK(held("no_such_calibration.txt").status != 0);
+
+    // drift is the later run less the earlier, and a figure missing from either fails
+    {
+        std::ofstream(scratch + "/cold.txt") << "zout_min_ohm = 50.5\nzout_max_ohm = 52.6\nlevel_ratio = 0.989\n"
+                                                "swing_vppd = 0.700\n";
+        std::ofstream(scratch + "/hot.txt") << "zout_min_ohm = 53.0\nzout_max_ohm = 54.1\nlevel_ratio = 0.975\n"
+                                               "swing_vppd = 0.690\n";
+        std::ofstream(scratch + "/hot_short.txt") << "zout_min_ohm = 53.0\nlevel_ratio = 0.975\n";
+    }
+    const auto drift = [&](const std::string& before, const std::string& after) {
+        return check::run(tool + " drift --before " + scratch + "/" + before + " --after " + scratch + "/" + after,
+                          scratch);
+    };
+    run = drift("cold.txt", "hot.txt");
+    CHECK(run.status == 0);
+    CHECK(check::near(run.figure("zout_min_drift_ohm"), 2.5, 1e-6));
+    CHECK(check::near(run.figure("zout_max_drift_ohm"), 1.5, 1e-6));
+    CHECK(check::near(run.figure("level_ratio_drift"), -0.014, 1e-6));
+    CHECK(check::near(run.figure("swing_drift_vppd"), -0.010, 1e-6));
+    run = drift("hot.txt", "cold.txt");
+    CHECK(check::near(run.figure("zout_min_drift_ohm"), -2.5, 1e-6));
+    CHECK(drift("cold.txt", "hot_short.txt").status != 0);
+    CHECK(drift("cold.txt", "no_such.txt").status != 0);
+
     // a transistor run without its pad current gives no driver source
     CHECK(check::run(tool + " thevenin --wave " + cases + "/tap_missing_current.txt --ohm-p 50 --ohm-n 50" +
                          " --spacing 583e-12 --ui 83.3e-12 --out " + scratch + "/sources.inc", scratch)

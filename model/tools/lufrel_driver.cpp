@@ -274,6 +274,45 @@ int show_codes(int argc, char** argv) {
     return 0;
 }
 
+// A held calibration file must be whole: every line a name and a number, and
+// a sequence that finished without error, so a truncated or failed file never
+// passes for codes.
+int held_codes(int argc, char** argv) {
+    lufrel::Arguments arguments;
+    arguments.option("calibration", "calibration file of an earlier run, as the link model writes it");
+    arguments.option("out", "codes file to write");
+    arguments.parse(argc, argv);
+
+    const std::string path = arguments.text("calibration");
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+    std::map<std::string, double> values;
+    std::string line;
+    for (int row = 1; std::getline(in, line); ++row) {
+        if (line.empty())
+            continue;
+        std::istringstream fields(line);
+        std::string name, equals, extra;
+        double value = 0.0;
+        if (!(fields >> name >> equals >> value) || equals != "=" || (fields >> extra) || !std::isfinite(value))
+            throw std::runtime_error(path + " line " + std::to_string(row) + " is not 'name = number'");
+        values[name] = value;
+    }
+    for (const char* name : {"cal_done", "cal_error"})
+        if (values.count(name) == 0)
+            throw std::runtime_error(path + " gives no " + std::string(name));
+    if (values["cal_done"] != 1.0 || values["cal_error"] != 0.0)
+        throw std::runtime_error(path + " holds a sequence that did not finish without error");
+
+    const auto held = read_codes(path);
+    std::ostringstream out;
+    out << "code_mpu = " << held.mpu << "\ncode_mpd = " << held.mpd << "\ncode_lpu = " << held.lpu
+        << "\ncode_lpd = " << held.lpd << '\n';
+    write_file(arguments.text("out"), out.str());
+    return 0;
+}
+
 // ------------------------------------------------------------------------------
 // driver: swing, level ratio, impedance and return loss
 // ------------------------------------------------------------------------------
@@ -632,13 +671,37 @@ int cpu(int argc, char** argv) {
     return 0;
 }
 
+// ------------------------------------------------------------------------------
+// drift: driver figures of one run against another
+// ------------------------------------------------------------------------------
+
+int drift(int argc, char** argv) {
+    lufrel::Arguments arguments;
+    arguments.option("before", "figures of the run the codes were found in");
+    arguments.option("after", "figures of the run at the same codes and another temperature");
+    arguments.parse(argc, argv);
+
+    const auto before = read_values(arguments.text("before"));
+    const auto after  = read_values(arguments.text("after"));
+    const auto change = [&](const std::string& name) {
+        if (before.count(name) == 0 || after.count(name) == 0)
+            throw std::runtime_error("both runs must print " + name);
+        return after.at(name) - before.at(name);
+    };
+    print("zout_min_drift_ohm", change("zout_min_ohm"), "%.3f");
+    print("zout_max_drift_ohm", change("zout_max_ohm"), "%.3f");
+    print("level_ratio_drift", change("level_ratio"), "%.4f");
+    print("swing_drift_vppd", change("swing_vppd"), "%.4f");
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     const std::map<std::string, std::function<int(int, char**)>> commands = {
-        {"stimulus", stimulus}, {"tables", tables},         {"codes", codes},     {"show-codes", show_codes},
-        {"driver", driver},     {"thevenin", thevenin},     {"pulses", pulses},
-        {"cpu", cpu}};
+        {"stimulus", stimulus}, {"tables", tables},     {"codes", codes},   {"show-codes", show_codes},
+        {"held-codes", held_codes}, {"driver", driver}, {"thevenin", thevenin}, {"pulses", pulses},
+        {"drift", drift},       {"cpu", cpu}};
     if (argc < 2 || commands.count(argv[1]) == 0) {
         std::cerr << kProgram << ": the first argument must be one of";
         for (const auto& entry : commands)
