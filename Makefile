@@ -87,6 +87,7 @@ LANE_RUN ?= $(BUILD)/signoff/lufrel.sim.lane/spec/lane/tt
 plots: build
 	CHANNEL_CHECK=$(CURDIR)/$(BIN)/channel-check bash benches/plot_channel.sh $(BUILD)/plots
 	bash benches/plot_eye.sh $(LANE_RUN) doc/plots/lane_eye_tt.png
+	bash benches/plot_bathtub.sh tests/cases/model/transistor tt doc/plots/bathtub_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -365,77 +365,180 @@ double log10_tail(double x) {
     return ln / std::log(10.0);
 }
 
-ErrorRate estimate_error_rate(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
-                              double jitter_rms) {
-    if (!(noise_rms > 0.0) || !(jitter_rms >= 0.0))
-        throw std::invalid_argument("noise must be positive and jitter not negative");
-    Prbs prbs(15);
-    const auto symbols = prbs_symbols(prbs, prbs.period());
-    const long period  = long(symbols.size());
-    const auto g_msb   = fir_pulse(pulses.msb, setting);
-    const auto g_lsb   = fir_pulse(pulses.lsb, setting);
-    const double dt    = kUnitInterval / kSamplesPerUi;
+namespace {
 
-    // value and slope of every symbol of the periodic stream
-    std::vector<double> value(static_cast<std::size_t>(period), 0.0), slope(static_cast<std::size_t>(period), 0.0);
-    for (int shift = -1; shift <= 1; ++shift) {
-        const long at_sample = sample + shift;
-        const long first     = first_cursor(at_sample);
-        const auto c_msb     = group_cursors(g_msb, at_sample, first);
-        const auto c_lsb     = group_cursors(g_lsb, at_sample, first);
-        for (long k = 0; k < period; ++k) {
-            double v = 0.0;
-            for (std::size_t i = 0; i < std::max(c_msb.size(), c_lsb.size()); ++i) {
-                const long j     = (((k - first - long(i)) % period) + period) % period;
-                const int level  = symbols[std::size_t(j)].level;
-                v += (double(level >> 1) - 0.5) * (i < c_msb.size() ? c_msb[i] : 0.0) +
-                     (double(level & 1) - 0.5) * (i < c_lsb.size() ? c_lsb[i] : 0.0);
-            }
-            if (shift == 0)
-                value[std::size_t(k)] = v;
-            else
-                slope[std::size_t(k)] += double(shift) * v / (2.0 * dt);
+// Far-end value of every symbol of a periodic stream at one sample.
+std::vector<double> stream_values(const std::vector<double>& g_msb, const std::vector<double>& g_lsb,
+                                  const std::vector<Symbol>& symbols, long sample) {
+    const long period = long(symbols.size());
+    const long first  = first_cursor(sample);
+    auto c_msb        = group_cursors(g_msb, sample, first);
+    auto c_lsb        = group_cursors(g_lsb, sample, first);
+    const std::size_t cursors = std::max(c_msb.size(), c_lsb.size());
+    c_msb.resize(cursors, 0.0);
+    c_lsb.resize(cursors, 0.0);
+
+    std::vector<double> drive_msb(symbols.size()), drive_lsb(symbols.size());
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        drive_msb[k] = double(symbols[k].level >> 1) - 0.5;
+        drive_lsb[k] = double(symbols[k].level & 1) - 0.5;
+    }
+    std::vector<double> value(std::size_t(period), 0.0);
+    for (long k = 0; k < period; ++k) {
+        long j   = (((k - first) % period) + period) % period;
+        double v = 0.0;
+        for (std::size_t i = 0; i < cursors; ++i) {
+            v += drive_msb[std::size_t(j)] * c_msb[i] + drive_lsb[std::size_t(j)] * c_lsb[i];
+            j = (j == 0) ? period - 1 : j - 1;
+        }
+        value[std::size_t(k)] = v;
+    }
+    return value;
+}
+
+// Values at samples from - 1 to + 1 give each symbol's value and slope.
+struct StreamSample {
+    std::vector<double> value;
+    std::vector<double> slope;
+};
+
+StreamSample stream_sample(const std::vector<double>& before, const std::vector<double>& at,
+                           const std::vector<double>& after) {
+    const double dt = kUnitInterval / kSamplesPerUi;
+    StreamSample sampled{at, std::vector<double>(at.size(), 0.0)};
+    for (std::size_t k = 0; k < at.size(); ++k)
+        sampled.slope[k] = (after[k] - before[k]) / (2.0 * dt);
+    return sampled;
+}
+
+// Gray mapping makes each slip to a neighbouring level one bit error, so the
+// tails of every symbol add up and divide by two bits a symbol.
+double log10_stream_errors(const std::vector<Symbol>& symbols, const StreamSample& sampled,
+                           const std::array<double, 3>& threshold, double noise_rms, double jitter_rms,
+                           double* worst_margin) {
+    double log_errors = -std::numeric_limits<double>::infinity();
+    double worst      = std::numeric_limits<double>::infinity();
+    const double ln10 = std::log(10.0);
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        const int level    = symbols[k].level;
+        const double v     = sampled.value[k];
+        const double s     = sampled.slope[k] * jitter_rms;
+        const double sigma = std::sqrt(noise_rms * noise_rms + s * s);
+        if (level > 0) {
+            const double margin = v - threshold[std::size_t(level - 1)];
+            worst               = std::min(worst, margin);
+            log_errors          = log_add(log_errors, log10_tail(margin / sigma) * ln10);
+        }
+        if (level < 3) {
+            const double margin = threshold[std::size_t(level)] - v;
+            worst               = std::min(worst, margin);
+            log_errors          = log_add(log_errors, log10_tail(margin / sigma) * ln10);
         }
     }
+    if (worst_margin)
+        *worst_margin = worst;
+    return (log_errors - std::log(2.0 * double(symbols.size()))) / ln10;
+}
+
+std::vector<Symbol> prbs15_period() {
+    Prbs prbs(15);
+    return prbs_symbols(prbs, prbs.period());
+}
+
+void check_noise(double noise_rms, double jitter_rms) {
+    if (!(noise_rms > 0.0) || !(jitter_rms >= 0.0))
+        throw std::invalid_argument("noise must be positive and jitter not negative");
+}
+
+}  // namespace
+
+ErrorRate estimate_error_rate(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+                              double jitter_rms) {
+    check_noise(noise_rms, jitter_rms);
+    const auto symbols = prbs15_period();
+    const auto g_msb   = fir_pulse(pulses.msb, setting);
+    const auto g_lsb   = fir_pulse(pulses.lsb, setting);
+    const auto sampled = stream_sample(stream_values(g_msb, g_lsb, symbols, sample - 1),
+                                       stream_values(g_msb, g_lsb, symbols, sample),
+                                       stream_values(g_msb, g_lsb, symbols, sample + 1));
 
     // slicer midway between the level means
     ErrorRate rate;
     rate.noise_rms  = noise_rms;
     rate.jitter_rms = jitter_rms;
-    rate.symbols    = std::size_t(period);
+    rate.symbols    = symbols.size();
     std::array<double, 4> mean{};
     std::array<long, 4> count{};
-    for (long k = 0; k < period; ++k) {
-        mean[std::size_t(symbols[std::size_t(k)].level)] += value[std::size_t(k)];
-        ++count[std::size_t(symbols[std::size_t(k)].level)];
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        mean[std::size_t(symbols[k].level)] += sampled.value[k];
+        ++count[std::size_t(symbols[k].level)];
     }
     for (std::size_t l = 0; l < 4; ++l)
         mean[l] /= double(count[l]);
     for (std::size_t e = 0; e < 3; ++e)
         rate.threshold[e] = 0.5 * (mean[e] + mean[e + 1]);
 
-    // Gray mapping makes each slip to a neighbouring level one bit error.
-    double log_errors = -std::numeric_limits<double>::infinity();
-    rate.worst_margin = std::numeric_limits<double>::infinity();
-    const double ln10 = std::log(10.0);
-    for (long k = 0; k < period; ++k) {
-        const int level    = symbols[std::size_t(k)].level;
-        const double v     = value[std::size_t(k)];
-        const double s     = slope[std::size_t(k)] * jitter_rms;
-        const double sigma = std::sqrt(noise_rms * noise_rms + s * s);
-        if (level > 0) {
-            const double margin = v - rate.threshold[std::size_t(level - 1)];
-            rate.worst_margin   = std::min(rate.worst_margin, margin);
-            log_errors          = log_add(log_errors, log10_tail(margin / sigma) * ln10);
-        }
-        if (level < 3) {
-            const double margin = rate.threshold[std::size_t(level)] - v;
-            rate.worst_margin   = std::min(rate.worst_margin, margin);
-            log_errors          = log_add(log_errors, log10_tail(margin / sigma) * ln10);
-        }
-    }
-    rate.log10_ber = (log_errors - std::log(2.0 * double(period))) / ln10;
+    rate.log10_ber = log10_stream_errors(symbols, sampled, rate.threshold, noise_rms, jitter_rms, &rate.worst_margin);
     return rate;
+}
+
+Bathtub estimate_bathtub(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+                         double jitter_rms, double slicer_span, int slicer_steps) {
+    check_noise(noise_rms, jitter_rms);
+    if (!(slicer_span > 0.0) || slicer_steps < 1)
+        throw std::invalid_argument("the slicer span must be positive and hold at least one step");
+    const ErrorRate centre = estimate_error_rate(pulses, setting, sample, noise_rms, jitter_rms);
+    const auto symbols     = prbs15_period();
+    const auto g_msb       = fir_pulse(pulses.msb, setting);
+    const auto g_lsb       = fir_pulse(pulses.lsb, setting);
+
+    // values from half a UI and one sample before the sampling phase to as far after
+    const long half = kUi / 2;
+    std::vector<std::vector<double>> values;
+    for (long offset = -half - 1; offset <= half + 1; ++offset)
+        values.push_back(stream_values(g_msb, g_lsb, symbols, sample + offset));
+
+    // phase, thresholds held at the sampling phase's as a receiver holds them
+    Bathtub bathtub;
+    bathtub.centre = centre;
+    for (long offset = -half; offset <= half; ++offset) {
+        const std::size_t i = std::size_t(offset + half + 1);
+        const auto sampled  = stream_sample(values[i - 1], values[i], values[i + 1]);
+        bathtub.phase.push_back({double(offset) / double(kUi),
+                                 log10_stream_errors(symbols, sampled, centre.threshold, noise_rms, jitter_rms,
+                                                     nullptr)});
+    }
+
+    // every threshold moved by the same offset at the sampling phase
+    const std::size_t at = std::size_t(half + 1);
+    const auto sampled   = stream_sample(values[at - 1], values[at], values[at + 1]);
+    for (int step = -slicer_steps; step <= slicer_steps; ++step) {
+        const double offset = slicer_span * double(step) / double(slicer_steps);
+        std::array<double, 3> moved = centre.threshold;
+        for (auto& threshold : moved)
+            threshold += offset;
+        bathtub.slicer.push_back(
+            {offset, log10_stream_errors(symbols, sampled, moved, noise_rms, jitter_rms, nullptr)});
+    }
+    return bathtub;
+}
+
+double bathtub_width(const std::vector<BathtubPoint>& points, double log10_limit) {
+    if (points.size() < 2)
+        throw std::invalid_argument("a bathtub needs at least two points");
+    std::size_t centre = 0;
+    for (std::size_t i = 1; i < points.size(); ++i)
+        if (std::fabs(points[i].offset) < std::fabs(points[centre].offset))
+            centre = i;
+    if (!(points[centre].log10_ber <= log10_limit))
+        return 0.0;
+    std::size_t low = centre, high = centre;
+    while (low > 0 && points[low - 1].log10_ber <= log10_limit)
+        --low;
+    while (high + 1 < points.size() && points[high + 1].log10_ber <= log10_limit)
+        ++high;
+    const double step = (points.back().offset - points.front().offset) / double(points.size() - 1);
+    return points[high].offset - points[low].offset + step;
 }
 
 // ------------------------------------------------------------------------------

@@ -200,6 +200,61 @@ int main(int argc, char** argv) {
     const auto shaken = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 5e-12);
     CHECK(shaken.log10_ber > still.log10_ber);
 
+    // Slicer bathtub on the ideal channel: an offset d leaves each threshold
+    // with one tail at 50 mV + d and one at 50 mV - d, three of each in four
+    // symbols, so 3/8 (Q(6) + Q(4)) at 10 mV against 10 mV rms noise.
+    const auto ideal_tub = lufrel::estimate_bathtub(ideal, {0, 0}, flat.sample(), 10e-3, 0.0, 30e-3, 60);
+    const auto q         = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
+    CHECK(ideal_tub.slicer.size() == 121);
+    CHECK(check::near(ideal_tub.slicer[60].log10_ber, std::log10(0.75 * q(5.0)), 1e-3));
+    CHECK(check::near(ideal_tub.slicer[80].offset, 10e-3, 1e-12));
+    CHECK(check::near(ideal_tub.slicer[80].log10_ber, std::log10(0.375 * (q(6.0) + q(4.0))), 1e-3));
+    CHECK(check::near(ideal_tub.slicer[40].log10_ber, ideal_tub.slicer[80].log10_ber, 1e-3));
+
+    // Phase bathtub on the first-order channel: the sampling phase reads the
+    // error rate above, the floor lies near it, and both edges of the UI rise.
+    const auto tub = lufrel::estimate_bathtub(channel, choice.best.setting, choice.best.sample(), 5e-3, 1e-12,
+                                              30e-3, 60);
+    const auto centre = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 1e-12);
+    CHECK(tub.phase.size() == std::size_t(kUi + 1));
+    CHECK(check::near(tub.phase[kUi / 2].offset, 0.0, 1e-12));
+    CHECK(check::near(tub.phase[kUi / 2].log10_ber, centre.log10_ber, 1e-9));
+    std::size_t floor = 0;
+    for (std::size_t i = 1; i < tub.phase.size(); ++i)
+        if (tub.phase[i].log10_ber < tub.phase[floor].log10_ber)
+            floor = i;
+    CHECK(std::fabs(tub.phase[floor].offset) <= 0.125);
+    CHECK(floor >= std::size_t(kUi / 8) && floor + std::size_t(kUi / 8) < tub.phase.size());
+    CHECK(tub.phase.front().log10_ber > tub.phase[floor].log10_ber + 3.0);
+    CHECK(tub.phase.back().log10_ber > tub.phase[floor].log10_ber + 3.0);
+    CHECK(tub.phase[floor - kUi / 8].log10_ber > tub.phase[floor].log10_ber + 1.0);
+    CHECK(tub.phase[floor + kUi / 8].log10_ber > tub.phase[floor].log10_ber + 1.0);
+
+    // The first-order eye closes faster after the sampling phase than before
+    // it, where the next symbol's edge arrives.
+    CHECK(tub.phase[kUi / 2 + kUi / 8].log10_ber > tub.phase[kUi / 2 - kUi / 8].log10_ber + 3.0);
+
+    // widths at 1e-12, the same in both orders, none when the centre misses
+    const std::vector<lufrel::BathtubPoint> tub_points{{-2, -5}, {-1, -13}, {0, -14}, {1, -12.5}, {2, -11}, {3, -13}};
+    const std::vector<lufrel::BathtubPoint> tub_mirror{{-3, -13}, {-2, -11}, {-1, -12.5}, {0, -14}, {1, -13}, {2, -5}};
+    CHECK(check::near(lufrel::bathtub_width(tub_points, -12.0), 3.0, 1e-12));
+    CHECK(check::near(lufrel::bathtub_width(tub_mirror, -12.0), 3.0, 1e-12));
+    CHECK(check::near(lufrel::bathtub_width({{-1, -13}, {0, -11}, {1, -13}}, -12.0), 0.0, 1e-12));
+    bool thrown = false;
+    try {
+        lufrel::bathtub_width({{0, -14}}, -12.0);
+    } catch (const std::invalid_argument&) {
+        thrown = true;
+    }
+    CHECK(thrown);
+    thrown = false;
+    try {
+        lufrel::estimate_bathtub(channel, choice.best.setting, choice.best.sample(), 5e-3, 1e-12, 0.0, 60);
+    } catch (const std::invalid_argument&) {
+        thrown = true;
+    }
+    CHECK(thrown);
+
     // streaming slicer gives back the symbols sent, in order
     lufrel::FarEndSlicer slicer(channel, choice.best.sample(), choice.best.decisions.threshold);
     slicer.set_selects(lufrel::selects_of(choice.best.setting), lufrel::selects_of(choice.best.setting));

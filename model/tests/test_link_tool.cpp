@@ -62,6 +62,39 @@ int main(int argc, char** argv) {
     CHECK(nominal.figure("model_ber_log10") < 0.0);
     CHECK(nominal.figure("pulse_codes_differ") == 0);
 
+    // the error rate states its method on stderr, and the bathtub needs the pulses
+    CHECK(nominal.err.find("model_ber_log10 is an estimate") != std::string::npos);
+    CHECK(nominal.figures.count("model_bathtub_width_ui") == 0);
+    CHECK(check::run(link + tables + " --bathtub " + scratch + "/no_pulses.txt", scratch).status != 0);
+
+    // bathtub: 65 phases and 121 slicer offsets, the chosen phase at the error rate printed
+    const auto tub = check::run(link + tables + pulses + " --bathtub " + scratch + "/bathtub.txt", scratch);
+    CHECK(tub.status == 0);
+    CHECK(tub.figure("model_bathtub_width_ui") > 0.0 && tub.figure("model_bathtub_width_ui") < 1.0);
+    CHECK(tub.figure("model_bathtub_slicer_mv") > 0.0);
+    {
+        std::istringstream lines(check::slurp(scratch + "/bathtub.txt"));
+        std::string line;
+        int block = 0, blanks = 0, phases = 0, offsets = 0;
+        double at_centre = 1.0;
+        while (std::getline(lines, line)) {
+            if (line.empty()) {
+                block += int(++blanks == 2);
+                continue;
+            }
+            blanks = 0;
+            if (line[0] == '#')
+                continue;
+            double offset = 0.0, value = 0.0;
+            std::istringstream(line) >> offset >> value;
+            if (block == 0 && ++phases && offset == 0.0)
+                at_centre = value;
+            offsets += int(block == 1);
+        }
+        CHECK(phases == 65 && offsets == 121);
+        CHECK(check::near(at_centre, tub.figure("model_ber_log10"), 1e-3));
+    }
+
     // an offset on the comparator is trimmed out
     const auto offset = check::run(link + tables + " --cmp-offset-v 0.042", scratch);
     CHECK(offset.status == 0 && offset.figure("cmp_trim") == 36 && offset.figure("code_mpu") == 32);

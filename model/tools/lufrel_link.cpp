@@ -27,8 +27,14 @@ struct Figure {
     double value;
 };
 
+// Bathtub widths are read at an error rate of 1e-12, over slicer offsets of
+// up to 30 mV in 0.5 mV steps.
+constexpr double kBathtubLimit = -12.0;
+constexpr double kSlicerSpan   = 30e-3;
+constexpr int kSlicerSteps     = 60;
+
 struct Settings {
-    std::string blocks, pulse_msb, pulse_lsb, calibration;
+    std::string blocks, pulse_msb, pulse_lsb, calibration, bathtub;
     lufrel::AnalogSettings analog;
     bool offset_given = false;
     double noise_v    = 0.0;
@@ -51,6 +57,32 @@ void write_calibration(const std::string& path, const std::vector<Figure>& lines
     out.close();
     if (!out)
         throw std::runtime_error("cannot write calibration file " + path);
+}
+
+// Two blocks for gnuplot's index, phase first and slicer offset second.
+void write_bathtub(const std::string& path, const lufrel::Bathtub& bathtub, const lufrel::FirSetting& setting) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write bathtub file " + path);
+    char text[160];
+    std::snprintf(text, sizeof text,
+                  "# model estimate, Gaussian tails of %.3g mV rms noise and %.3g ps rms jitter on the ISI of %zu "
+                  "PRBS15 symbols, FIR [%d %d %d]/20\n",
+                  bathtub.centre.noise_rms * 1e3, bathtub.centre.jitter_rms * 1e12, bathtub.centre.symbols,
+                  -setting.pre, setting.main(), -setting.post);
+    out << text << "# phase_ui log10_ber\n";
+    for (const auto& point : bathtub.phase) {
+        std::snprintf(text, sizeof text, "%.6f %.4f\n", point.offset, point.log10_ber);
+        out << text;
+    }
+    out << "\n\n# slicer_offset_mv log10_ber\n";
+    for (const auto& point : bathtub.slicer) {
+        std::snprintf(text, sizeof text, "%.3f %.4f\n", point.offset * 1e3, point.log10_ber);
+        out << text;
+    }
+    out.close();
+    if (!out)
+        throw std::runtime_error("cannot write bathtub file " + path);
 }
 
 std::vector<Figure> run(const Settings& settings) {
@@ -121,8 +153,9 @@ std::vector<Figure> run(const Settings& settings) {
                                                    : choose_fir(pulses, symbols, lane).best;
         const unsigned select = selects_of(best.setting);
         const ErrorRate rate  = estimate_error_rate(pulses, best.setting, best.sample(), settings.noise_v, settings.jitter_s);
-        std::cerr << kProgram << ": error rate from " << rate.symbols << " PRBS15 symbols, Gaussian " << rate.noise_rms * 1e3
-                  << " mV rms noise and " << rate.jitter_rms * 1e12 << " ps rms jitter on each symbol's ISI\n";
+        std::cerr << kProgram << ": model_ber_log10 is an estimate, no count of errors: the Gaussian tails of "
+                  << rate.noise_rms * 1e3 << " mV rms noise and " << rate.jitter_rms * 1e12
+                  << " ps rms jitter on the ISI of each of " << rate.symbols << " PRBS15 symbols (statistical eye)\n";
         calibration.push_back({"msel", double(select)});
         calibration.push_back({"lsel", double(select)});
         calibration.push_back({"fir_pre", double(best.setting.pre)});
@@ -139,6 +172,14 @@ std::vector<Figure> run(const Settings& settings) {
         figures.push_back({"model_ber_noise_mv", rate.noise_rms * 1e3});
         figures.push_back({"model_ber_jitter_ps", rate.jitter_rms * 1e12});
         figures.push_back({"model_ber_symbols", double(rate.symbols)});
+
+        if (!settings.bathtub.empty()) {
+            const Bathtub bathtub = estimate_bathtub(pulses, best.setting, best.sample(), settings.noise_v,
+                                                     settings.jitter_s, kSlicerSpan, kSlicerSteps);
+            write_bathtub(settings.bathtub, bathtub, best.setting);
+            figures.push_back({"model_bathtub_width_ui", bathtub_width(bathtub.phase, kBathtubLimit)});
+            figures.push_back({"model_bathtub_slicer_mv", bathtub_width(bathtub.slicer, kBathtubLimit) * 1e3});
+        }
 
         if (cal.done && !cal.error) {
             FarEndSlicer slicer(pulses, best.sample(), best.decisions.threshold);
@@ -173,6 +214,7 @@ int main(int argc, char** argv) {
     arguments.option("pulse-msb", "far-end pulse file of the MSB group", "");
     arguments.option("pulse-lsb", "far-end pulse file of the LSB group", "");
     arguments.option("calibration", "calibration file to write", "");
+    arguments.option("bathtub", "bathtub table to write, with the pulses", "");
     arguments.option("cmp-offset-v", "comparator offset at trim 64 in place of the table's (V)", "");
     arguments.option("comparator-fault", "none, stuck_low, stuck_high, equal_outputs or swapped_outputs", "none");
     arguments.option("reference-fault", "none, open or shorted", "none");
@@ -193,6 +235,9 @@ int main(int argc, char** argv) {
         settings.pulse_msb   = arguments.text("pulse-msb");
         settings.pulse_lsb   = arguments.text("pulse-lsb");
         settings.calibration = arguments.text("calibration");
+        settings.bathtub     = arguments.text("bathtub");
+        if (!settings.bathtub.empty() && settings.pulse_msb.empty())
+            throw lufrel::UsageError("--bathtub needs the pulses");
         if (settings.pulse_msb.empty() != settings.pulse_lsb.empty())
             throw lufrel::UsageError("--pulse-msb and --pulse-lsb go together");
         settings.offset_given = !arguments.text("cmp-offset-v").empty();

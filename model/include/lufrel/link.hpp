@@ -124,8 +124,11 @@ double eye_error_pct(double model_height, double lane_height);
 // Error rate
 // ------------------------------------------------------------------------------
 
-// Gaussian noise and jitter on the ISI of every symbol of a periodic PRBS15,
-// analytic, with the slicer midway between the level means at the sample.
+// An estimate, not a count of errors. Each of the 32767 symbols of one PRBS15
+// period takes its value from the ISI of the whole period, and adds the
+// Gaussian tail beyond each neighbouring threshold of rms noise and of rms
+// jitter times the symbol's slope. The slicer lies midway between the level
+// means at the sample.
 struct ErrorRate {
     double log10_ber     = 0.0;
     double worst_margin  = 0.0;
@@ -140,6 +143,27 @@ double log10_tail(double x);
 
 ErrorRate estimate_error_rate(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
                               double jitter_rms);
+
+// Error rate against sampling phase across the UI, with the thresholds of the
+// sampling phase, and against an offset added to every threshold at the
+// sampling phase, from -span to +span in 2 * steps equal steps.
+struct BathtubPoint {
+    double offset;
+    double log10_ber;
+};
+
+struct Bathtub {
+    ErrorRate centre;
+    std::vector<BathtubPoint> phase;   // offset in UI
+    std::vector<BathtubPoint> slicer;  // offset in V
+};
+
+Bathtub estimate_bathtub(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+                         double jitter_rms, double slicer_span, int slicer_steps);
+
+// Run of offsets around 0 whose error rate is at most the limit, each offset
+// counted as one step wide. 0 when the offset nearest 0 exceeds it.
+double bathtub_width(const std::vector<BathtubPoint>& points, double log10_limit);
 
 // ------------------------------------------------------------------------------
 // Slicer of the far-end stream
