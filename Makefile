@@ -62,6 +62,18 @@ crossed: build
 	bash benches/crossed.sh $(CONFIG) $(BUILD)/crossed
 
 # ------------------------------------------------------------------------------
+# Temperature drift, outside check
+# ------------------------------------------------------------------------------
+
+# Bench blocks at tt, 0 and 105 C, at each supply end, on the codes found and
+# on the codes found at the other temperature, two runs at a time. The table
+# goes to build/sweep_temperature/table.txt, failed runs included.
+.PHONY: sweep-temperature
+
+sweep-temperature: build
+	bash benches/sweep_temperature.sh $(CONFIG) $(BUILD)/sweep_temperature
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 

@@ -193,7 +193,11 @@ echo "replica_rows = $(( replica * 64 ))"
 
 # Comparator entries from the front end. Equal outputs leave the table with a
 # polarity of 0 and no offset, so the codes then come from the tables alone.
-if bash "$root/benches/frontend.sh" --table "$work/blocks.txt" > "$work/comparator.txt" 2> "$work/comparator.err"; then
+# Held codes (below) take no comparator, because the link model does not run.
+held=${BLOCKS_HELD_CODES:-}
+if [ -n "$held" ]; then
+    echo "blocks: no comparator entries with held codes" >&2
+elif bash "$root/benches/frontend.sh" --table "$work/blocks.txt" > "$work/comparator.txt" 2> "$work/comparator.err"; then
     cat "$work/comparator.txt"
 elif grep -q '^cmp_polarity = 0' "$work/blocks.txt"; then
     echo "cmp_polarity = 0"
@@ -217,7 +221,6 @@ fi
 # BLOCKS_HELD_CODES names the calibration file of another run, whose codes the
 # driver is then measured at. Such a run writes no calibration file and no
 # model figures, so neither the lane nor a sign-off row can take it for its own.
-held=${BLOCKS_HELD_CODES:-}
 if [ -n "$held" ]; then
     "$tool" held-codes --calibration "$held" --out "$work/codes.txt" || fail "cannot hold the codes of $held"
     echo "blocks: codes held from $held" >&2
