@@ -570,7 +570,8 @@ cat "$work/pulses.txt"
 # Link model on the far-end pulses
 if [ $model_ready = 1 ]; then
     "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" --pulse-lsb "$work/pulse_lsb_far.txt" \
-        > "$work/model_link.txt" || fail "the link model failed on the pulses; see $work/model_link.txt"
+        --bathtub "$work/bathtub.txt" > "$work/model_link.txt" \
+        || fail "the link model failed on the pulses; see $work/model_link.txt"
     grep -vxF -f "$work/model_codes.txt" "$work/model_link.txt" || true
 fi
 
