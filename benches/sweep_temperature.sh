@@ -125,6 +125,16 @@ failed=0
                 "$(value level_ratio_drift "$drift")"
         done
     done
+
+    # stopped runs with the bench's own reason
+    stopped=$(grep -l 'the command of bench blocks exited' "$out"/*.log 2> /dev/null)
+    if [ -n "$stopped" ]; then
+        echo
+        echo "Runs that stopped:"
+        for log in $stopped; do
+            echo "$(basename "$log" .log): $(grep -o -m 1 'blocks: [^;]*' "$log")"
+        done
+    fi
 } > "$table"
 cat "$table"
 exit $failed
