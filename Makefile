@@ -62,6 +62,18 @@ crossed: build
 	bash benches/crossed.sh $(CONFIG) $(BUILD)/crossed
 
 # ------------------------------------------------------------------------------
+# Temperature drift, outside check
+# ------------------------------------------------------------------------------
+
+# Bench blocks at tt, 0 and 105 C, at each supply end, on the codes found and
+# on the codes found at the other temperature, two runs at a time. The table
+# goes to build/sweep_temperature/table.txt, failed runs included.
+.PHONY: sweep-temperature
+
+sweep-temperature: build
+	bash benches/sweep_temperature.sh $(CONFIG) $(BUILD)/sweep_temperature
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
@@ -87,6 +99,7 @@ LANE_RUN ?= $(BUILD)/signoff/lufrel.sim.lane/spec/lane/tt
 plots: build
 	CHANNEL_CHECK=$(CURDIR)/$(BIN)/channel-check bash benches/plot_channel.sh $(BUILD)/plots
 	bash benches/plot_eye.sh $(LANE_RUN) doc/plots/lane_eye_tt.png
+	bash benches/plot_bathtub.sh tests/cases/model/transistor tt doc/plots/bathtub_tt.png
 
 clean:
 	rm -rf $(BUILD)

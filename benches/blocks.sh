@@ -193,7 +193,11 @@ echo "replica_rows = $(( replica * 64 ))"
 
 # Comparator entries from the front end. Equal outputs leave the table with a
 # polarity of 0 and no offset, so the codes then come from the tables alone.
-if bash "$root/benches/frontend.sh" --table "$work/blocks.txt" > "$work/comparator.txt" 2> "$work/comparator.err"; then
+# Held codes (below) take no comparator, because the link model does not run.
+held=${BLOCKS_HELD_CODES:-}
+if [ -n "$held" ]; then
+    echo "blocks: no comparator entries with held codes" >&2
+elif bash "$root/benches/frontend.sh" --table "$work/blocks.txt" > "$work/comparator.txt" 2> "$work/comparator.err"; then
     cat "$work/comparator.txt"
 elif grep -q '^cmp_polarity = 0' "$work/blocks.txt"; then
     echo "cmp_polarity = 0"
@@ -213,7 +217,16 @@ model_ready=0
 if [ -x "$model" ] && grep -q '^g_rep_pu ' "$work/blocks.txt" && grep -q '^cmp_offset_v ' "$work/blocks.txt"; then
     model_ready=1
 fi
-if [ $model_ready = 1 ]; then
+
+# BLOCKS_HELD_CODES names the calibration file of another run, whose codes the
+# driver is then measured at. Such a run writes no calibration file and no
+# model figures, so neither the lane nor a sign-off row can take it for its own.
+if [ -n "$held" ]; then
+    "$tool" held-codes --calibration "$held" --out "$work/codes.txt" || fail "cannot hold the codes of $held"
+    echo "blocks: codes held from $held" >&2
+    echo "codes_source = held"
+    model_ready=0
+elif [ $model_ready = 1 ]; then
     "$model" --blocks "$work/blocks.txt" --calibration "$work/calibration.txt" > "$work/model_codes.txt" \
         || fail "the link model failed; see $work/model_codes.txt"
     cat "$work/model_codes.txt"
@@ -557,7 +570,8 @@ cat "$work/pulses.txt"
 # Link model on the far-end pulses
 if [ $model_ready = 1 ]; then
     "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" --pulse-lsb "$work/pulse_lsb_far.txt" \
-        > "$work/model_link.txt" || fail "the link model failed on the pulses; see $work/model_link.txt"
+        --bathtub "$work/bathtub.txt" > "$work/model_link.txt" \
+        || fail "the link model failed on the pulses; see $work/model_link.txt"
     grep -vxF -f "$work/model_codes.txt" "$work/model_link.txt" || true
 fi
 
