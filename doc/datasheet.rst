@@ -149,6 +149,23 @@ The driver capacitance misses its budget, because an enabled trim switch shows i
 side holds 590 transistors. Bench driver, at code 32, reads a segment skew of
 1.65, 1.75 and 2.01 ps at tt, ss and ff against a budget of 2 ps.
 
+The impedance drifts with temperature when the codes are held, as listed in
+the following table (``make sweep-temperature``: bench blocks at tt, codes
+found at one temperature and held at the other, transistor schematic).
+
+=========  ==============  ===========  ======================  ======================  ===========
+Supply     Codes held      From, to     Impedance found (Ohm)   Impedance held (Ohm)    Ratio drift
+=========  ==============  ===========  ======================  ======================  ===========
+0.665 V    31 31 31 31     0, 105 °C    50.4 to 52.6            52.5 to 55.5            0.0000
+0.665 V    35 34 35 34     105, 0 °C    50.1 to 52.7            47.3 to 49.9            +0.0003
+0.735 V    33 32 33 32     105, 0 °C    50.3 to 52.8            47.7 to 50.3            +0.0006
+=========  ==============  ===========  ======================  ======================  ===========
+
+Codes held from 0 °C read up to 55.5 Ohm at 105 °C, over the 55 Ohm limit, so
+a part that warms by 100 °C after calibration must calibrate again. The run at
+0 °C and 0.735 V stopped on the front end's operating point, so that
+direction is missing at the high supply.
+
 4. Channel and bench
 ====================
 
@@ -268,6 +285,16 @@ model reads the ss eye 7 to 11 % more open than the lane, where the serializer's
 window crossings spread most (section 2.3). The CPU times move with the load
 that other benches put on the machine, and six lanes ran at once here. The
 far-end eye at tt is drawn in doc/plots/lane_eye_tt.png.
+
+The link model estimates the error rate from its statistical eye: the
+Gaussian tails of 1 mV rms noise and 1 ps rms jitter on the intersymbol
+interference of each of 32,767 PRBS15 symbols, at the FIR it chose. Bench
+blocks printed 10^-15.9, 10^-27.2 and 10^-18.8 at tt, ss and ff on its own
+pulses, against the stretch target of 10^-12. The bathtub at tt is drawn in
+doc/plots/bathtub_tt.png from the committed tt tables and pulses. It is 0.156
+UI wide in phase and 17 mV wide in slicer offset at 10^-12, and its lowest
+point lies 0.06 UI after the sampling phase that the model chose for the
+largest eye height.
 
 7. Open items
 =============
