@@ -266,7 +266,7 @@ from the transistor schematic unless they say model.
 Figure                                 tt            ss            ff            Limit
 =====================================  ============  ============  ============  ================
 Codes found (model)                    31 31 31 31   51 47 51 47   19 19 19 19
-FIR chosen (model), twentieths         [0 16 4]      [0 15 5]      [0 16 4]
+FIR chosen (model), twentieths         [0 16 -4]     [0 15 -5]     [0 16 -4]
 Bit errors                             0             0             0             0
 Bits checked                           310           308           310           at least 254
 Eye height (mV)                        63.3          55.1          67.2          at least 15

@@ -348,7 +348,7 @@ mV, and the model's eye reads 64.4, 61.0 and 67.7 mV at tt, ss and ff.
 ----------------------------------------------------
 
 Bench lane started in its model part still ran every code at 32 with the
-selects at [3 14 3], and said so (source fixed). The loop that checks the
+selects at [-3 14 -3], and said so (source fixed). The loop that checks the
 parent netlists used the same shell variable as the part's name, so the part
 read as a file name by the time the script chose it. The loop has a name of
 its own.

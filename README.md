@@ -48,7 +48,7 @@ schematic unless it says model, and no layout is drawn.
 | Far-end eye width at the slicer thresholds | 0.44 UI | at least 0.30 UI | same |
 | Model's eye height against the lane's (model) | 1.6 % | at most 20 % | same |
 | Energy, IP supply with clock buffers | 0.232 pJ/bit | at most 0.6 pJ/bit | same |
-| FIR chosen by the model | [0 16 4]/20 | | same |
+| FIR chosen by the model | [0 16 -4]/20 | | same |
 | Codes found by the logic (model) | 31, 31, 31, 31 | about 32, 8 to spare | `signoff sim signoff/lufrel.toml blocks --corner tt` |
 | Calibration and trim time (model) | 6.2 us | at most 100 us | same |
 | Swing into 100 Ohm, FFE off | 0.700 Vppd | at least 0.38 Vppd | same |
