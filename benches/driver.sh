@@ -228,7 +228,7 @@ for level in 1 2 3; do
 done
 streams="m_main m_pre m_post l_main l_pre l_post"
 
-# Selects of segment k (sizes 1 1 2 2 4 4 6 twentieths) for FFE [3 14 3]:
+# Selects of segment k (sizes 1 1 2 2 4 4 6 twentieths) for FFE [-3 14 -3]:
 # segments 0 and 2 take pre, 1 and 3 take post, the rest main.
 select_bits() {
     local mode=$1 k=$2

@@ -92,7 +92,7 @@ fi
 # The lane runs on the codes and FIR of the calibration file, and refuses a
 # sequence that did not finish. The source reads model when the link model
 # wrote the file in this run, and file when LANE_CALIBRATION gave it. Without a file every group runs at code
-# LANE_CODE and the selects at [3 14 3] twentieths: segments 0 and 2 on the
+# LANE_CODE and the selects at [-3 14 -3] twentieths: segments 0 and 2 on the
 # pre-cursor, 1 and 3 on the post-cursor, 4 to 6 on the main cursor.
 
 declare -A code

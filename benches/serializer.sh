@@ -25,7 +25,7 @@ source_ohm=100
 gate_ff=1.39       # sst_segment data gates a size unit, 14 pmos and 11 nmos fins
 
 # Next stage of each 4:1 output: the seven segments of one group on one side,
-# at the setting [3 14 3]/20 (segments 0 and 2 pre, 1 and 3 post, 4 to 6 main).
+# at the setting [-3 14 -3]/20 (segments 0 and 2 pre, 1 and 3 post, 4 to 6 main).
 msb_sizes=(2 2 4 4 8 8 12)
 lsb_sizes=(1 1 2 2 4 4 6)
 segment_tap=(pre post pre post main main main)
@@ -122,7 +122,7 @@ data() {  # line
 loads() {
   local side plane segment size tap bit0 bit1 main pre post node size_text stream
   echo
-  echo "* next stage: tap selects at [3 14 3]/20, predrivers, data gates of ${gate_ff} fF a size unit"
+  echo "* next stage: tap selects at [-3 14 -3]/20, predrivers, data gates of ${gate_ff} fF a size unit"
   echo "Vselect_high  src_select_high  0  {vdd}"
   echo "Rselect_high  src_select_high  select_high  1k"
   echo "Vselect_low   src_select_low   0  0"

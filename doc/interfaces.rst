@@ -158,7 +158,7 @@ Address  Name          Access  Fields
 0x02     CODES_M       ro      [5:0] code_mpu, [13:8] code_mpd
 0x03     CODES_L       ro      [5:0] code_lpu, [13:8] code_lpd
 0x04     TRIM          ro      [6:0] cmp_trim
-0x05     FIR_M         rw      [13:0] mission msel, reset value: the setting [3 14 3]/20
+0x05     FIR_M         rw      [13:0] mission msel, reset value: the setting [-3 14 -3]/20
 0x06     FIR_L         rw      [13:0] mission lsel, same reset value
 0x07     SETTLE        rw      [15:0] clk_word cycles of settling, reset 150 (200 ns)
 0x08     TIMEOUT       rw      [15:0] strobes allowed for one valid decision, reset 16

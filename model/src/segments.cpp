@@ -43,7 +43,7 @@ std::vector<FirSetting> fir_settings() {
 unsigned selects_of(const FirSetting& setting) {
     // Three choices a segment, counted with segment 0 as the fastest digit and
     // main, post and pre as digits 0, 1 and 2, so the smaller segments are
-    // tried on a tap first and [3 14 3] comes out as the reset value of FIR_M.
+    // tried on a tap first and [-3 14 -3] comes out as the reset value of FIR_M.
     unsigned assignments = 1;
     for (int segment = 0; segment < kSegments; ++segment)
         assignments *= 3;

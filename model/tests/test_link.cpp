@@ -106,7 +106,7 @@ int main(int argc, char** argv) {
     CHECK(check::near(g[640], -3.0 / 20, 1e-12));
     CHECK(check::near(g[640 + 2 * kUi], -5.0 / 20, 1e-12));
 
-    // a pulse taken at [3 14 3] gives back its main response
+    // a pulse taken at [-3 14 -3] gives back its main response
     const auto main_shape = first_order(0.2, 5 * kUi, 30e-12);
     const auto taken      = lufrel::fir_pulse(main_shape, {3, 3});
     lufrel::Pulse pulse;
