@@ -62,6 +62,23 @@ crossed: build
 	bash benches/crossed.sh $(CONFIG) $(BUILD)/crossed
 
 # ------------------------------------------------------------------------------
+# Doubled wire loads, outside check
+# ------------------------------------------------------------------------------
+
+# Each bench at wire_scale 1 and 2 at tt, ss and ff, two runs at a time. Each
+# run's print goes to build/sweep_wires/BENCH_CORNER_WIRE.log and the table to
+# build/sweep_wires/summary.txt. SWEEP_RUNS names folders of earlier runs to
+# add to the table. The target fails when any run did not finish.
+.PHONY: sweep-wires
+
+BENCHES    ?= serializer driver frontend blocks lane
+SWEEP_RUNS ?=
+
+sweep-wires: build
+	bash benches/sweep_wires.sh --config $(CONFIG) --out $(BUILD)/sweep_wires \
+	    $(foreach run,$(SWEEP_RUNS),--runs-from $(run)) $(BENCHES)
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 
