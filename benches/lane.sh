@@ -74,6 +74,13 @@ if [ "$part" = model ]; then
     say "bench blocks done in $(cat "$work/cpu_blocks.txt") CPU s"
     [ -f "$blocks/calibration.txt" ] \
         || fail "bench blocks wrote no calibration file, so the logic has not run on the model ($(grep '^codes_source' "$blocks/figures.txt" || echo 'no codes_source printed'))"
+    # The driver figures of the block steps, for the rows that this lane's
+    # own operating point holds (return loss with the wire loads doubled)
+    for name in swing_vppd level_ratio zout_min_ohm zout_max_ohm return_loss_db tap_error pad_cap_ff; do
+        value=$(awk -v name=$name '$1 == name && $2 == "=" && NF == 3 { print $3; count++ } END { exit count != 1 }' \
+            "$blocks/figures.txt") || fail "bench blocks printed no single $name; see $blocks/figures.txt"
+        echo "$name = $value"
+    done
     pulse_msb=$blocks/pulse_msb_far.txt
     pulse_lsb=$blocks/pulse_lsb_far.txt
     calibration=$work/calibration.txt
