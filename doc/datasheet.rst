@@ -296,7 +296,37 @@ UI wide in phase and 17 mV wide in slicer offset at 10^-12, and its lowest
 point lies 0.06 UI after the sampling phase that the model chose for the
 largest eye height.
 
-7. Open items
+7. Doubled wire loads
+=====================
+
+Nothing analog is drawn on this kit, so every local wire load is doubled
+(wire_scale 2) as the layout step. The margins that move are listed in the
+following table (``make sweep-wires``: benches serializer, driver, frontend
+and blocks at each corner and wire scale, with the six lane runs of section
+6). Every figure comes from the transistor schematic, and the codes from the
+logic on the model.
+
+====================================  ===========  ===========  ===========  ============
+Figure, wire_scale 1 and 2            tt           ss           ff           Limit
+====================================  ===========  ===========  ===========  ============
+Far-end eye height (mV)               63.3, 62.8   55.1, 53.6   67.2, 66.8   15
+Far-end eye width (UI)                0.44, 0.44   0.45, 0.45   0.42, 0.42   0.30
+Return loss (dB)                      10.6, 10.3   10.5, 10.1   10.5, 10.1   10
+Driver capacitance at a pad (fF)      129, 148     133, 153     134, 156     80 (budget)
+Tap error                             0.010, 0.012 0.011, 0.013 0.010, 0.011 0.03
+Window crossing spread (ps)           1.80, 1.83   3.83, 4.75   2.16, 2.04   2 (budget)
+Tap skew (ps)                         0.79, 0.87   1.95, 2.77   0.96, 0.98   2 (budget)
+Segment skew (ps)                     1.65, 3.07   1.75, 4.57   2.01, 2.07   2 (budget)
+Slowest 4:1 edge (ps)                 14.4, 15.0   19.3, 20.0   12.7, 13.0   25 (budget)
+====================================  ===========  ===========  ===========  ============
+
+The codes found, the impedance at the four levels, the level ratio and the
+front end's figures do not move with the wire loads. The lane and its return
+loss hold at every corner, but the return loss keeps only 0.09 dB at ff, about
+5 fF of pad capacitance. The segment and tap skews more than double at ss,
+where the longer data-gate nets slow the larger segments most.
+
+8. Open items
 =============
 
 Every row of the specification that is not met, and every part that is not
