@@ -323,8 +323,8 @@ Slowest 4:1 edge (ps)                 14.4, 15.0   19.3, 20.0   12.7, 13.0   25 
 The codes found, the impedance at the four levels, the level ratio and the
 front end's figures do not move with the wire loads. The lane and its return
 loss hold at every corner, but the return loss keeps only 0.09 dB at ff, about
-5 fF of pad capacitance. The segment and tap skews more than double at ss,
-where the longer data-gate nets slow the larger segments most.
+5 fF of pad capacitance. The segment skew more than doubles at tt and ss, and
+its cause at doubled wires has not been traced yet.
 
 8. Open items
 =============
