@@ -42,6 +42,15 @@ Npk3_b pk3   sel1b pk3m vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={
 Nnk3_a pk3   sel0b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 Nnk3_b pk3   sel1b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
+* stack clamps
+* 1 fin each: pull the stack node low while the upper input turns its pmos
+* off. Held by leakage alone there, the node made the operating point fail
+* at ss and 0 C. The pick is then low, so the clamp draws no current.
+Nclamp0 pk0m sel0  vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nclamp1 pk1m sel0b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nclamp2 pk2m sel0  vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nclamp3 pk3m sel0b vss  vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+
 * complements of the picks
 Npk0b_p pk0b pk0 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 Npk0b_n pk0b pk0 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
@@ -79,11 +88,16 @@ Ns3_n    second pk3   pad_n  vss nmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} 
 Ns3_p    second pk3b  pad_n  vdd pmos_slvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
 * dummies
-* 2 fins each, always off: the second node carries about the same switch
-* junctions and overlaps as the first, so the kickback moves both alike and
-* the swap does not move the offset
-Nsd_n    second vss   second vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nsd_p    second vdd   second vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 2 fins each, always off: with Ns0 and Ns3 their drains give the second node
+* the switch junctions and overlaps of the first, so the kickback moves both
+* alike and the swap does not move the offset. Their sources sit on half, as
+* those of Nf0 and Ns0 do, so they carry no current while half is selected.
+* With drain and source both on the second node, the operating point found
+* the matrix singular at their inner nodes at ss and 0 C.
+Nsd0_n   second vss   half   vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsd1_n   second vss   half   vss nmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsd0_p   second vdd   half   vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+Nsd1_p   second vdd   half   vdd pmos_slvt l=21n nfin=2 asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Swap
