@@ -352,3 +352,13 @@ selects at [-3 14 -3], and said so (source fixed). The loop that checks the
 parent netlists used the same shell variable as the part's name, so the part
 read as a file name by the time the script chose it. The loop has a name of
 its own.
+
+6.18 Front end operating points at slow and cold
+------------------------------------------------
+
+Bench frontend did not finish at ss, 0 °C within its 10 minutes, and bench
+blocks stopped on the same operating point at tt, 0 °C and 0.735 V. The sense
+switch's select decoder left its NOR stack nodes held by leakage alone, and
+its dummies had drain and source on one node. Clamps now hold the stack
+nodes, and the dummies run from the second node to the VDD/2 tap. All four
+crossings and the locked corners complete with every front end row met.
