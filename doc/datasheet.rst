@@ -158,13 +158,14 @@ Supply     Codes held      From, to     Impedance found (Ohm)   Impedance held (
 =========  ==============  ===========  ======================  ======================  ===========
 0.665 V    31 31 31 31     0, 105 °C    50.4 to 52.6            52.5 to 55.5            0.0000
 0.665 V    35 34 35 34     105, 0 °C    50.1 to 52.7            47.3 to 49.9            +0.0003
-0.735 V    33 32 33 32     105, 0 °C    50.3 to 52.8            47.7 to 50.3            +0.0006
+0.735 V    30 30 30 30     0, 105 °C    50.2 to 52.4            52.6 to 54.9            -0.0006
+0.735 V    33 32 33 32     105, 0 °C    50.3 to 52.8            47.6 to 50.3            +0.0006
 =========  ==============  ===========  ======================  ======================  ===========
 
-Codes held from 0 °C read up to 55.5 Ohm at 105 °C, over the 55 Ohm limit, so
-a part that warms by 100 °C after calibration must calibrate again. The run at
-0 °C and 0.735 V stopped on the front end's operating point, so that
-direction is missing at the high supply.
+Held codes move the impedance by 2.0 to 2.9 Ohm over the 105 °C span, and the
+level ratio by at most 0.0006. Codes held from 0 °C read up to 55.5 Ohm at
+105 °C and 0.665 V, over the 55 Ohm limit, so a part that warms by 100 °C
+after calibration must calibrate again.
 
 4. Channel and bench
 ====================
