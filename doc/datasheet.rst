@@ -141,7 +141,8 @@ Output impedance a side (Ohm)                 50.5 to 52.6   50.2 to 53.8   50.2
 Return loss, 0.1 to 6 GHz (dB)                10.6           10.5           10.5           10
 Largest tap error                             0.010          0.011          0.010          0.03
 Driver capacitance at a pad (fF)              129            133            134            80 (budget)
-CPU time in the CI run (s)                    288            290            319            360 (budget)
+Error rate, 1 ps and 1 mV rms (model, log10)  -15.9          -27.2          -18.8          -12 (stretch)
+CPU time in the CI run (s)                    370            355            381            360 (budget)
 ============================================  =============  =============  =============  ============
 
 The driver capacitance misses its budget, because an enabled trim switch shows its gate to the pad and the leg nets add
@@ -207,8 +208,8 @@ near mid-code and ±95 mV over the range). The logic's sequencer trims the
 comparator, tests it on the pads, searches the pull-up and pull-down codes on
 the replicas and trims the LSB codes in the ratio-trim state, as section 1.3
 of doc/interfaces.rst states. The front end bench's figures are listed in the
-following table (``signoff sim signoff/lufrel.toml frontend --corner X``, one
-run a corner).
+following table (bench frontend in the clean-clone CI run of ``bash .ci/run``,
+one run a corner).
 
 ========================================  =======  =======  =======  ==========
 Figure                                    tt       ss       ff       Limit
@@ -220,7 +221,7 @@ Wrong decisions at ±1 mV, of 8            0        0        0        0
 Kickback on the ladder tap (mV)           0.21     0.17     0.28     0.5
 Node A within one code of its flip        yes      yes      yes      yes
 Node B within one code of its flip        yes      yes      yes      yes
-CPU time (s)                              188      156      229
+CPU time (s)                              181      111      124
 ========================================  =======  =======  =======  ==========
 
 The offset left after trim can reach one trim step (1.06 to 1.41 mV near
@@ -258,10 +259,10 @@ stays inside the eye. The model reads its eye on the same symbols, record,
 latency and sampling phase. Energy is taken from the IP supply alone, clock
 buffers and the front end's leakage included.
 
-The lane figures are listed in the following table (``signoff sim
-signoff/lufrel.toml lane --corner X --at wire_scale=1.0``, one run a corner,
-and the same with wire_scale=2.0 for the doubled wire loads). Figures come
-from the transistor schematic unless they say model.
+The lane figures are listed in the following table (bench lane in the
+clean-clone CI run of ``bash .ci/run``, one run a corner at each wire scale;
+``signoff sim signoff/lufrel.toml lane --corner X`` printed the same figures
+before it). Figures come from the transistor schematic unless they say model.
 
 =====================================  ============  ============  ============  ================
 Figure                                 tt            ss            ff            Limit
@@ -277,14 +278,14 @@ Model against the lane (%)             1.6           7.1           0.5          
 Energy (pJ/bit)                        0.232         0.211         0.266         at most 0.6 (tt)
 Eye height, wire loads doubled (mV)    62.8          53.6          66.8          at least 15
 Model against the lane, doubled (%)    0.8           11.1          0.0           at most 20
-CPU time of the lane deck (s)          1369          1320          1374          900 (budget)
-CPU time of the block steps (s)        390           338           395
+CPU time of the lane deck (s)          1214          1144          1261          900 (budget)
+CPU time of the block steps (s)        425           400           446
 =====================================  ============  ============  ============  ================
 
 The eye meets the plan's target of 30 mV and 0.40 UI at every corner. The
 model reads the ss eye 7 to 11 % more open than the lane, where the serializer's
 window crossings spread most (section 2.3). The CPU times move with the load
-that other benches put on the machine, and six lanes ran at once here. The
+that other benches put on the machine, and eight benches ran at once there. The
 far-end eye at tt is drawn in doc/plots/lane_eye_tt.png.
 
 The link model estimates the error rate from its statistical eye: the
