@@ -286,7 +286,8 @@ The eye meets the plan's target of 30 mV and 0.40 UI at every corner. The
 model reads the ss eye 7 to 11 % more open than the lane, where the serializer's
 window crossings spread most (section 2.3). The CPU times move with the load
 that other benches put on the machine, and eight benches ran at once there. The
-far-end eye at tt is drawn in doc/plots/lane_eye_tt.png.
+far-end eyes of the CI run are drawn in doc/plots/lane_eye_tt.png,
+lane_eye_ss.png and lane_eye_ff.png (``benches/plot_eye.sh`` on each run).
 
 The link model estimates the error rate from its statistical eye: the
 Gaussian tails of 1 mV rms noise and 1 ps rms jitter on the intersymbol
