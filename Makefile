@@ -111,11 +111,14 @@ rtl-test:
 # Plots
 # ------------------------------------------------------------------------------
 
-LANE_RUN ?= $(BUILD)/signoff/lufrel.sim.lane/spec/lane/tt
+# LANE_RUNS holds one lane run a corner, as the whole sign-off leaves them.
+LANE_RUNS ?= $(BUILD)/signoff/lufrel/spec/lane
 
 plots: build
 	CHANNEL_CHECK=$(CURDIR)/$(BIN)/channel-check bash benches/plot_channel.sh $(BUILD)/plots
-	bash benches/plot_eye.sh $(LANE_RUN) doc/plots/lane_eye_tt.png
+	for corner in tt ss ff; do \
+	    bash benches/plot_eye.sh $(LANE_RUNS)/$$corner doc/plots/lane_eye_$$corner.png || exit 1; \
+	done
 	bash benches/plot_bathtub.sh tests/cases/model/transistor tt doc/plots/bathtub_tt.png
 
 clean:

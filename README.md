@@ -85,8 +85,9 @@ and it lists it apart. It fails when a run does not finish, when a bit is
 wrong, or when a row is missed that signoff/pending does not hold open.
 
 `make serializer` and `make driver` run those block benches at tt, and
-`make plots` redraws the channel plots and the far-end eye from the last lane
-run (it needs gnuplot and ImageMagick). `make crossed` runs the shortest bench
+`make plots` redraws the channel plots, the far-end eye at each corner from
+the last whole sign-off and the model's bathtub (it needs gnuplot and
+ImageMagick). `make crossed` runs the shortest bench
 of each block at the crossed corners (doc/crossed_corners.rst), `make
 sweep-wires` runs every bench at both wire scales and corners, `make
 sweep-temperature` measures the driver with codes held between 0 and 105 °C,
