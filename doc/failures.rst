@@ -362,3 +362,14 @@ switch's select decoder left its NOR stack nodes held by leakage alone, and
 its dummies had drain and source on one node. Clamps now hold the stack
 nodes, and the dummies run from the second node to the VDD/2 tap. All four
 crossings and the locked corners complete with every front end row met.
+
+6.19 Codes held across temperature leave the impedance range
+------------------------------------------------------------
+
+With the codes found at 0 °C held at 105 °C and 0.665 V, the highest output
+impedance read 55.5 Ohm against the 55 Ohm limit (``make sweep-temperature``,
+bench blocks at tt). The trim network's resistance rises by 2.0 to 2.9 Ohm
+over the 105 °C span, and one calibration at the cold end leaves too little
+room for it. Codes found at the temperature of use stay within 50.1 to 52.8
+Ohm, so the datasheet asks for calibration again after the part has warmed.
+The circuit is unchanged.
