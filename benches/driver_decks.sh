@@ -14,6 +14,10 @@ stream_source_ohm=200  # streams into the kit buffers of the level deck
 buffer=BUFx4_ASAP7_75t_R
 streams="m_main m_pre m_post l_main l_pre l_post"
 
+# Bench mismatch replaces part_key, which gives a deck's instance of a block
+# the key of its place in the part, so that it draws as the part does.
+part_key() { :; }
+
 sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%d_0 %ssel%d_1 ' "$group" "$segment" "$group" "$segment"; done; done)
 code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
 
@@ -87,7 +91,7 @@ measure_tables() {
                 fi
                 k=0
                 for size in $(group_sizes $group); do
-                    echo "X$group${net}$k $gate pad_$group$net $enables vdd 0 sst_segment size=$size"
+                    echo "X$group${net}$k $gate pad_$group$net $enables vdd 0 sst_segment size=$size$(part_key "x$group$net$k")"
                     k=$(( k + 1 ))
                 done
             done
@@ -97,9 +101,9 @@ measure_tables() {
             echo
             echo "* replica, pull-up alone and pull-down alone"
             echo "Vsense_rpu pad_rpu half 0"
-            echo "Xrep_pu pad_rpu high low pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+            echo "Xrep_pu pad_rpu high low pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg$(part_key xrep_pu)"
             echo "Vsense_rpd half pad_rpd 0"
-            echo "Xrep_pd pad_rpd low high pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+            echo "Xrep_pd pad_rpd low high pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg$(part_key xrep_pd)"
         fi
         echo
         echo ".control"
@@ -234,8 +238,8 @@ driver_netlist() {
     for side in p n; do
         echo
         echo "* side $side"
-        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side\n" \
-            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports"
+        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side%s\n" \
+            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports" "$(part_key "xside_$side")"
         for stream in $streams; do
             echo "Vsrc_${side}_$stream src_${side}_$stream 0 0"
             echo "Rsrc_${side}_$stream src_${side}_$stream buf_${side}_$stream $stream_source_ohm"

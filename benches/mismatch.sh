@@ -62,65 +62,152 @@ echo "workers = $workers"
 # ==============================================================================
 # Threshold draws
 # ==============================================================================
-# Every device of the IP's cells and parents takes delvtrand from ngspice's
-# agauss in its own instance line, so that each instance draws its own value
-# when the deck is expanded, from the seed that .option seed gives ahead of the
-# corner header (the first seed option wins). The kit buffers are bench parts
-# and draw nothing. Each deck appends its expanded listing, which holds every
-# value drawn, for the spread check. Every deck draws afresh in its own order
-# of expansion, so the leg groups of the tables deck and of the level deck
-# take different values, as the replicas and the driver legs do on silicon.
+# Each device draws its threshold from the key of its place in the part, its
+# name and the seed, so that it keeps one value in every deck of a seed. The
+# part is the lane and the front end as bench lane calls them (xlane and
+# xfrontend). benches/part_draws.awk writes the seeded copy of each netlist,
+# in which every call passes its child the key of its place. A deck that
+# calls a block under another name gives it the key of its place in the part:
+# a parent with one place takes that key as its default (bench serializer's
+# xser, the front end bench's xfront), and the decks of driver_decks.sh pass
+# it through part_key. The kit buffers are bench parts and draw nothing.
 
-draw_netlist() {
-    local source=$1 listing=$2
-    awk -v sigma="$vt_sigma_mv" '
-        tolower($1) == ".subckt" { kit = ($2 ~ /_ASAP7_/) }
-        tolower($1) == ".ends"   { kit = 0 }
-        /^[Nn]/ && !kit          { $0 = $0 " delvtrand={agauss(0," sigma "e-3,1)}"; drawn++ }
-        { print }
-        END { if (!drawn) exit 1 }' "$source" || return 1
+draws=$root/benches/part_draws.awk
+[ -f "$draws" ] || fail "$draws is missing"
+sigma_v=$(awk -v s=$vt_sigma_mv 'BEGIN { print s / 1000 }')
+single_places="lane_top=xlane serializer=xlane.xserializer cal_frontend=xfrontend"
+
+# Places of the blocks that the decks call. The tables deck builds side P's
+# leg groups from its segments, each segment twice (data gates low for the
+# pull-up, high for the pull-down), and measures replica A's pull-up and
+# replica B's pull-down.
+declare -A part_of=([xlane]=xlane [xfrontend]=xfrontend [xfront]=xfrontend [xser]=xlane.xserializer
+                    [xside_p]=xlane.xside_p [xside_n]=xlane.xside_n
+                    [xrep_pu]=xfrontend.xreplica_a [xrep_pd]=xfrontend.xreplica_b)
+for group in m l; do
+    for segment in 0 1 2 3 4 5 6; do
+        part_of[x${group}pu$segment]=xlane.xside_p.x$group${segment}_segment
+        part_of[x${group}pd$segment]=xlane.xside_p.x$group${segment}_segment
+    done
+done
+declare -A key_of
+for instance in "${!part_of[@]}"; do
+    key_of[$instance]=$(awk -v mode=key -v path="${part_of[$instance]}" -f "$draws") \
+        && [[ ${key_of[$instance]} =~ ^[0-9]+$ ]] || fail "no key for ${part_of[$instance]}"
+done
+part_map=$(for instance in "${!part_of[@]}"; do printf '%s=%s ' "$instance" "${part_of[$instance]}"; done)
+
+part_key() {
+    local instance=${1,,}
+    [ -n "${key_of[$instance]:-}" ] || { echo "mismatch: $instance has no place in the part" >&2; return 1; }
+    printf ' key=%s' "${key_of[$instance]}"
+}
+
+# Seeded cells, with the draw functions ahead of them and, given a file, the
+# expanded listing of every deck that includes them appended to it. Cells
+# named in $3 are copied undrawn.
+draw_cells() {
+    local source=$1 listing=$2 bare=${3:-}
+    awk -v mode=netlist -v sigma="$sigma_v" -v places="$single_places" -v bare="$bare" -v with_functions=1 \
+        -f "$draws" "$source" || return 1
     if [ -n "$listing" ]; then
         printf '.control\nlisting expand >> %s\n.endc\n' "$listing"
     fi
 }
 
+draw_parent() {
+    awk -v mode=netlist -v sigma="$sigma_v" -v places="$single_places" -f "$draws" "$1"
+}
+
 seed_header() {
-    echo ".option seed=$1"
+    echo ".param lufrel_seed=$1"
     cat "$corner_header"
 }
 
-# Draw check: two instances of one cell, twice at one seed and once at the
-# next, must repeat with the seed and differ between instances and seeds.
+# Devices of expanded listings under their places in the part, each once,
+# with the count of devices and of those drawn under two names.
+part_listing() {
+    awk -v mode=listing -v map="$part_map" -v report="$2" -f "$draws" "$1"
+}
+
+# ------------------------------------------------------------------------------
+# Draw check
+# ------------------------------------------------------------------------------
+# The lane deck calls the lane and the front end as bench lane does. The bench
+# deck calls the blocks as the decks of this bench do: side P, a segment and
+# both replicas as in the tables and level decks, the serializer as bench
+# serializer and the front end as its bench. Each device of the bench deck
+# must take the lane deck's value at seed 1, and another value at seed 2.
+
 check=$run/draw_check
-mkdir -p "$check"
-draw_netlist "$corner_netlist" "" > "$check/cells.sp" || fail "no device to draw in $corner_netlist"
-for pass in first second other; do
-    seed=1
-    [ $pass = other ] && seed=2
-    seed_header $seed > "$check/header_$pass.spice"
-    {
-        echo "* Lufrel draw check ($pass)"
-        echo ".include $check/header_$pass.spice"
-        echo ".include $check/cells.sp"
-        echo "Vip  vdd 0 {vdd}"
-        echo "Vin  in  0 {vdd/2}"
-        echo "Xone in  one vdd 0 predriver"
-        echo "Xtwo in  two vdd 0 predriver"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "listing expand > $check/listing_$pass.txt"
-        echo "op"
-        echo "print v(one) v(two)"
-        echo ".endc"
-        echo ".end"
-    } > "$check/check_$pass.sp"
-    TIMEFORMAT=%U
-    { time ngspice -b "$check/check_$pass.sp" > "$check/check_$pass.log" 2>&1; } 2> "$check/cpu_$pass.txt" \
-        || fail "ngspice failed on the draw check"
-    grep -q '^v(two) = ' "$check/check_$pass.log" || fail "the draw check did not run; see $check/check_$pass.log"
+rm -rf "$check"
+mkdir -p "$check/parents"
+draw_cells "$corner_netlist" "" > "$check/cells.sp" || fail "cannot seed $corner_netlist"
+for parent in "$root"/circuits/parents/*.sp; do
+    draw_parent "$parent" > "$check/parents/$(basename "$parent")" || fail "cannot seed $parent"
 done
-"$bin/lufrel-mismatch" repeat --first "$check/listing_first.txt" --second "$check/listing_second.txt" \
-    --other "$check/listing_other.txt" || fail "the draw check failed; see $check"
+data_ports=$(for plane in m l; do for latch in 0 1 2 3; do printf 'd%s%d_0 d%s%d_1 ' "$plane" "$latch" "$plane" "$latch"; done; done)
+stream_ports="m_main m_pre m_post l_main l_pre l_post"
+front_ports="0 0 0 0 0 $(for bit in 0 1 2 3 4 5 6; do printf 'cmp_trim%d ' $bit; done)"
+front_ports+="$(for net in mpu mpd; do for bit in 0 1 2 3 4 5; do printf '%s%d ' $net $bit; done; done)padp padn ref cmp_q cmp_qb"
+segment_ports="$(for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s_en%d ' $net $bit; done; done)"
+probe=xlane.xside_p.xm4_segment.$(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "sst_segment") }
+    inside && /^[Nn]/ { print tolower($1); exit }' "$check/cells.sp")
+check_deck() {
+    local deck=$1 seed=$2
+    echo "* Lufrel draw check: $deck deck, seed $seed"
+    echo ".include $check/header_$seed.spice"
+    echo ".include $check/cells.sp"
+    for parent in serializer driver_side lane_top cal_frontend; do
+        echo ".include $check/parents/$parent.sp"
+    done
+    echo "Vip vdd 0 {vdd}"
+    if [ "$deck" = lane ]; then
+        echo "Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270 $sel_ports $code_ports padp padn vdd 0 lane_top"
+        echo "Xfrontend $front_ports vdd 0 cal_frontend"
+    else
+        echo "Xside_p $stream_ports pad_p $sel_ports$code_ports vdd 0 driver_side$(part_key xside_p)"
+        echo "Xmpu4 gate pad_mpu $segment_ports vdd 0 sst_segment size=8$(part_key xmpu4)"
+        echo "Xrep_pu pad_rpu high low $segment_ports vdd 0 replica_leg$(part_key xrep_pu)"
+        echo "Xrep_pd pad_rpd low high $segment_ports vdd 0 replica_leg$(part_key xrep_pd)"
+        echo "Xser $data_ports ckh ckhb ck0 ck90 ck180 ck270 m_pre m_preb m_main m_mainb m_post m_postb l_pre l_preb l_main l_mainb l_post l_postb vdd 0 serializer"
+        echo "Xfront $front_ports vdd 0 cal_frontend"
+    fi
+    echo ".control"
+    echo "set num_threads=1"
+    echo "listing expand > $check/listing_${deck}_$seed.txt"
+    # the value the device model holds, against the listing
+    [ "$deck" = lane ] && echo "print @n.$probe[delvtrand]"
+    # With no analysis ngspice ends in an error, so the deck quits.
+    echo "quit 0"
+    echo ".endc"
+    echo ".end"
+}
+TIMEFORMAT=%U
+for run_name in lane_1 bench_1 lane_2; do
+    seed_header "${run_name#*_}" > "$check/header_${run_name#*_}.spice"
+    check_deck "${run_name%_*}" "${run_name#*_}" > "$check/$run_name.sp"
+    { time ngspice -b "$check/$run_name.sp" > "$check/$run_name.log" 2>&1; } 2> "$check/cpu_$run_name.txt" \
+        || fail "ngspice failed on the draw check; see $check/$run_name.log"
+    if grep -Eqi '^(error|fatal)|unable to find definition|unknown parameter' "$check/$run_name.log"; then
+        fail "ngspice reported a fault on the draw check; see $check/$run_name.log"
+    fi
+    part_listing "$check/listing_$run_name.txt" "$check/count_$run_name.txt" > "$check/part_$run_name.txt" \
+        || fail "the draws of the $run_name check deck do not hold one value a device"
+done
+held=$(awk -v name="@n.$probe[delvtrand]" '$1 == name && $2 == "=" { print $3 }' "$check/lane_1.log")
+listed=$(awk -v name="n.$probe" '$3 == name { print $5 }' "$check/part_lane_1.txt")
+awk -v a="$held" -v b="$listed" 'BEGIN { exit !(a != "" && b != "" && b != 0 && (a - b) ^ 2 <= 1e-18 * b ^ 2) }' \
+    || fail "device $probe holds delvtrand '$held' against '$listed' listed"
+# the bench deck's devices, in one order, from each run
+for run_name in lane_1 bench_1 lane_2; do
+    awk 'FNR == 1 { file++ } file == 1 { wanted[$3] = 1; next } $3 in wanted' \
+        "$check/part_bench_1.txt" "$check/part_$run_name.txt" | sort -k3,3 > "$check/compared_$run_name.txt"
+done
+"$bin/lufrel-mismatch" repeat --first "$check/compared_lane_1.txt" --second "$check/compared_bench_1.txt" \
+    --other "$check/compared_lane_2.txt" || fail "the draw check failed; see $check"
+grep -q '^draw_shared_devices = [1-9]' "$check/count_bench_1.txt" \
+    || fail "no device of the bench check deck is called under two names; see $check"
 
 # ==============================================================================
 # Seeds
@@ -139,10 +226,25 @@ run_seed() {
     rm -rf "$work"
     mkdir -p "$parents"
     seed_header "$seed" > "$header"
-    draw_netlist "$corner_netlist" "$listing" > "$netlist" || fail "no device to draw in $corner_netlist"
+    draw_cells "$corner_netlist" "$work/listing_decks.txt" > "$netlist" || fail "cannot seed $corner_netlist"
     for parent in "$root"/circuits/parents/*.sp; do
-        draw_netlist "$parent" "" > "$parents/$(basename "$parent")" || cp "$parent" "$parents/"
+        draw_parent "$parent" > "$parents/$(basename "$parent")" || fail "cannot seed $parent"
     done
+
+    # Bench serializer reads the serializer from the tree it runs in, so it
+    # runs in a copy of the project tree whose parents are the seeded ones.
+    # It calls the tap selects and predrivers of its load under names of its
+    # own, which have no place in the part, so they draw nothing there.
+    mkdir -p "$work/tree/circuits"
+    for entry in "$root"/* "$root"/circuits/*; do
+        case ${entry#"$root"/} in
+            circuits|circuits/parents) ;;
+            *) ln -s "$entry" "$work/tree/${entry#"$root"/}" ;;
+        esac
+    done
+    ln -s "$parents" "$work/tree/circuits/parents"
+    draw_cells "$corner_netlist" "$work/listing_decks.txt" "tap_select predriver" > "$work/cells_serializer.sp" \
+        || fail "cannot seed $corner_netlist"
 
     # leg groups, replicas and comparator
     measure_tables > "$work/tables_figures.txt"
@@ -150,11 +252,11 @@ run_seed() {
 
     # serializer windows, a short run
     TIMEFORMAT=%U
-    { time SIGNOFF_DIR="$work/serializer" SIGNOFF_HEADER="$header" SIGNOFF_NETLIST="$netlist" \
-        bash "$root/benches/serializer.sh" --cycles $serializer_cycles > "$work/serializer.txt" \
-        2> "$work/serializer.err"; } 2> "$work/cpu_serializer.txt" \
+    { time (cd "$work/tree" && SIGNOFF_DIR="$work/serializer" SIGNOFF_HEADER="$header" \
+        SIGNOFF_NETLIST="$work/cells_serializer.sp" bash "$root/benches/serializer.sh" --cycles $serializer_cycles \
+        > "$work/serializer.txt" 2> "$work/serializer.err"); } 2> "$work/cpu_serializer.txt" \
         || fail "the serializer run of seed $seed failed; see $work/serializer.err"
-    grep -E '^(crossing_w|crossing_spread|crossing_both|stream_skew|complement_skew|tap_skew|edge_2080)' \
+    grep -E '^(crossing_|stream_skew|complement_skew|tap_skew|edge_2080)' \
         "$work/serializer.txt" > "$work/windows.txt" || fail "the serializer run of seed $seed printed no crossing"
 
     # codes through the logic, and the eye with this seed's windows
@@ -167,7 +269,12 @@ run_seed() {
     read_codes "$work/calibration.txt"
     measure_levels "0 1 2 3" > "$work/levels_figures.txt"
 
-    # spread of the draws, and the seed's figures
+    # one value a device in every deck, the spread of the draws, and the
+    # seed's figures
+    part_listing "$work/listing_decks.txt" "$work/draw_count.txt" > "$listing" \
+        || fail "the decks of seed $seed do not give each device one value"
+    grep -q '^draw_shared_devices = [1-9]' "$work/draw_count.txt" \
+        || fail "no device of seed $seed is drawn in two decks"
     "$bin/lufrel-mismatch" draws --listing "$listing" --sigma-mv $vt_sigma_mv > "$work/draws.txt" \
         || fail "the draws of seed $seed do not match the sigma set"
     [ -s "$work/frontend_table/summary.txt" ] || fail "the comparator run of seed $seed left no summary"
@@ -180,7 +287,7 @@ run_seed() {
             "$work/model.txt"
         grep -E '^(zout_|level[0-9]_v|level_ratio|swing_vppd|trim_diff_v)' "$work/levels_figures.txt"
         grep -E '^(crossing_spread|crossing_both|stream_skew|complement_skew|tap_skew|edge_2080)' "$work/windows.txt"
-        cat "$work/draws.txt"
+        cat "$work/draws.txt" "$work/draw_count.txt"
         for step in $steps; do
             echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
         done
