@@ -223,23 +223,39 @@ stream_bit() {
     echo $bit
 }
 
+# A deck of both sides. With "undrawn" it takes the netlists without draws
+# that bench mismatch gives in nominal_netlist and nominal_parents, and with a
+# nodeset file it starts from those node voltages.
 driver_netlist() {
-    echo "* Lufrel driver sides: $1"
+    local title=$1 kind=${2:-} nodeset=${3:-} cells=$netlist sides=$parents/driver_side.sp key
+    if [ "$kind" = undrawn ]; then
+        cells=$nominal_netlist
+        sides=$nominal_parents/driver_side.sp
+    fi
+    echo "* Lufrel driver sides: $title"
     echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $parents/driver_side.sp"
+    echo ".include $cells"
+    echo ".include $sides"
     echo ".option abstol=1e-10 rshunt=1e9"
-    # Gmin stepping takes about 30 CPU s a cold operating point here, source
-    # stepping about 4 s.
-    echo ".option noopiter gminsteps=0"
+    if [ -n "$nodeset" ]; then
+        # From node voltages this close, Newton's first pass solves at once.
+        echo ".option gminsteps=0"
+        echo ".include $nodeset"
+    else
+        # Gmin stepping takes about 30 CPU s a cold operating point here, source
+        # stepping about 4 s.
+        echo ".option noopiter gminsteps=0"
+    fi
     echo
     echo "Vip    vdd       0 {vdd}"
     echo "Vbench vdd_bench 0 {vdd}"
     for side in p n; do
         echo
         echo "* side $side"
+        key=""
+        [ "$kind" = undrawn ] || key=$(part_key "xside_$side")
         printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side%s\n" \
-            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports" "$(part_key "xside_$side")"
+            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports" "$key"
         for stream in $streams; do
             echo "Vsrc_${side}_$stream src_${side}_$stream 0 0"
             echo "Rsrc_${side}_$stream src_${side}_$stream buf_${side}_$stream $stream_source_ohm"
@@ -262,11 +278,56 @@ driver_netlist() {
     echo
 }
 
+# Streams and selects of a state: a level, or the ratio-trim state, which is
+# level 1 with MSB segments 0 and 4 on the pre stream.
+state_sources() {
+    local state=$1 level=$1 side stream
+    [ "$state" = trim ] && level=1
+    for side in p n; do
+        for stream in $streams; do
+            echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream $level)" -v v="$vdd" 'BEGIN { print b * v }')"
+        done
+    done
+    if [ "$state" = trim ]; then
+        echo "alter vmsel0_0 dc = $vdd"
+        echo "alter vmsel4_0 dc = $vdd"
+    fi
+}
+
+# AC sweep of a level, its operating point kept as a plot of its own
+level_sweep() {
+    local level=$1
+    echo "ac dec 10 1e6 6e9"
+    echo "let zp_re = real(v(pad_p))"
+    echo "let zp_im = imag(v(pad_p))"
+    echo "let zn_re = -real(v(pad_n))"
+    echo "let zn_im = -imag(v(pad_n))"
+    echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
+    echo "setplot previous"
+    echo "echo \"@@plain $level \$&v(pad_p) \$&v(pad_n) \$&v(ctap)\""
+}
+
 measure_levels() {
     local levels=${1:-0 1}
+    if [ -n "${nominal_netlist:-}" ]; then
+        seeded_levels "$levels"
+    else
+        cold_levels "$levels"
+    fi
+    grep '^@@trim ' "$work/trim.log" >> "$work/levels.log" || fail "the ratio-trim deck printed no pad levels; see $work/trim.log"
+    "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
+        --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
+    cat "$work/levels.txt"
+}
+
+# Every level from a cold start in one deck. A separate op would repeat the
+# sweep's cold start, 6 to 17 CPU s. The ratio-trim state runs as a deck of
+# its own: after the sweeps its operating point stalled at ff, where it solves
+# from a cold start.
+cold_levels() {
+    local levels=$1 level
     {
         driver_netlist "levels, impedance and return loss"
-        # A separate op would repeat the sweep's cold start, 6 to 17 CPU s.
         echo ".option keepopinfo"
         echo ".control"
         echo "set num_threads=1"
@@ -274,39 +335,17 @@ measure_levels() {
         echo "set wr_singlescale"
         echo "save pad_p pad_n ctap"
         for level in $levels; do
-            for side in p n; do
-                for stream in $streams; do
-                    echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream $level)" -v v="$vdd" 'BEGIN { print b * v }')"
-                done
-            done
-            echo "ac dec 10 1e6 6e9"
-            echo "let zp_re = real(v(pad_p))"
-            echo "let zp_im = imag(v(pad_p))"
-            echo "let zn_re = -real(v(pad_n))"
-            echo "let zn_im = -imag(v(pad_n))"
-            echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
-            echo "setplot previous"
-            echo "echo \"@@plain $level \$&v(pad_p) \$&v(pad_n) \$&v(ctap)\""
+            state_sources "$level"
+            level_sweep "$level"
         done
         echo ".endc"
         echo ".end"
     } > "$work/levels.sp"
-
-    # The ratio-trim state runs as a deck of its own: after the sweeps its
-    # operating point stalled at ff, where it solves from a cold start.
     {
         driver_netlist "ratio-trim state"
         echo ".control"
         echo "set num_threads=1"
-        for side in p n; do
-            for stream in $streams; do
-                echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream 1)" -v v="$vdd" 'BEGIN { print b * v }')"
-            done
-        done
-        # ratio-trim state: the level 1 streams with MSB segments 0 and 4 on the
-        # pre stream
-        echo "alter vmsel0_0 dc = $vdd"
-        echo "alter vmsel4_0 dc = $vdd"
+        state_sources trim
         echo "op"
         echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
         echo ".endc"
@@ -314,8 +353,60 @@ measure_levels() {
     } > "$work/trim.sp"
     simulate levels
     simulate trim
-    grep '^@@trim ' "$work/trim.log" >> "$work/levels.log" || fail "the ratio-trim deck printed no pad levels; see $work/trim.log"
-    "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
-        --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
-    cat "$work/levels.txt"
+}
+
+# With threshold draws the cold start fails on some seeds: source stepping
+# stops and the transient operating point gives nan, where gmin stepping
+# takes about 50 CPU s. So the deck without draws finds each state's
+# operating point from a cold start, and each state's drawn deck starts from
+# it.
+seeded_levels() {
+    local levels=$1 state
+    {
+        driver_netlist "operating points without draws" undrawn
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set filetype=ascii"
+        for state in $levels trim; do
+            state_sources "$state"
+            echo "op"
+            echo "write $work/op_$state.raw"
+        done
+        echo ".endc"
+        echo ".end"
+    } > "$work/undrawn.sp"
+    simulate undrawn
+
+    : > "$work/levels.log"
+    for state in $levels trim; do
+        awk -f "$root/benches/op_nodeset.awk" "$work/op_$state.raw" > "$work/nodeset_$state.sp" \
+            || fail "the operating point of state $state is unreadable; see $work/undrawn.log"
+        {
+            driver_netlist "state $state from its undrawn operating point" drawn "$work/nodeset_$state.sp"
+            [ "$state" = trim ] || echo ".option keepopinfo"
+            echo ".control"
+            echo "set num_threads=1"
+            echo "set wr_vecnames"
+            echo "set wr_singlescale"
+            state_sources "$state"
+            if [ "$state" = trim ]; then
+                echo "op"
+                echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
+            else
+                echo "save pad_p pad_n ctap"
+                level_sweep "$state"
+            fi
+            echo ".endc"
+            echo ".end"
+        } > "$work/$([ "$state" = trim ] && echo trim || echo "level$state").sp"
+        if [ "$state" != trim ]; then
+            simulate "level$state"
+            grep '^@@plain ' "$work/level$state.log" >> "$work/levels.log" \
+                || fail "the level $state deck printed no pad levels; see $work/level$state.log"
+        fi
+    done
+    simulate trim
+    awk '{ total += $1 } END { if (NR) printf "%.3f\n", total; else exit 1 }' \
+        $(for state in $levels; do printf '%s ' "$work/cpu_level$state.txt"; done) > "$work/cpu_levels.txt" \
+        || fail "cannot add the CPU times of the level decks"
 }

@@ -265,9 +265,11 @@ run_seed() {
         --calibration "$work/calibration.txt" > "$work/model.txt" 2> "$work/model.err"; } 2> "$work/cpu_model.txt" \
         || fail "the link model failed on seed $seed; see $work/model.err"
 
-    # levels, impedance and trim state at the codes found
+    # levels, impedance and trim state at the codes found, each state from
+    # its operating point without draws
     read_codes "$work/calibration.txt"
-    measure_levels "0 1 2 3" > "$work/levels_figures.txt"
+    nominal_netlist=$corner_netlist nominal_parents=$root/circuits/parents \
+        measure_levels "0 1 2 3" > "$work/levels_figures.txt"
 
     # one value a device in every deck, the spread of the draws, and the
     # seed's figures
@@ -295,7 +297,7 @@ run_seed() {
     } > "$work/figures.txt"
 }
 
-steps="tables comparator serializer model levels trim"
+steps="tables comparator serializer model undrawn levels trim"
 for seed in $seeds; do
     while [ "$(jobs -rp | wc -l)" -ge "$workers" ]; do
         wait -n || true

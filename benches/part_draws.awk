@@ -1,16 +1,7 @@
 # ==============================================================================
 # part_draws.awk
-# Threshold draws keyed by each device's place in the part
+# Threshold draws keyed by place in the part
 # ==============================================================================
-# mode=netlist  every subcircuit takes a key, every call passes its child the
-#               key of its place, and every device draws from the key, its
-#               name and the seed (sigma in volts, places, bare)
-# mode=key      prints the key of one place in the part (path)
-# mode=listing  renames the devices of expanded listings to their places in
-#               the part (map) and fails on a device with two values
-#
-# A key is exact integer arithmetic modulo a prime below 2^26, so that awk
-# and ngspice's parameter expressions (doubles both) give the same key.
 
 BEGIN {
     prime = 67108859
@@ -47,6 +38,8 @@ BEGIN {
 # ------------------------------------------------------------------------------
 # Keys
 # ------------------------------------------------------------------------------
+# A key is exact integer arithmetic modulo a prime below 2^26, so that awk and
+# ngspice's parameter expressions, doubles both, give the same key.
 
 function modulo(x) {
     return x - prime * int(x / prime)
@@ -79,8 +72,15 @@ function key_of(place,    count, part, k, key) {
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
-# Lines are gathered into whole statements, continuations included, and the
-# additions go at the end of each statement.
+# Every subcircuit takes a key, every call passes its child the key of its
+# place, and every device draws sigma (volts) times a Gaussian number made
+# from its subcircuit's key, its name and the seed. A subcircuit named in
+# places takes the key of its one place in the part as its default, and one
+# named in bare is copied as it is. Lines are gathered into whole statements,
+# continuations included, and the additions go at the end of each statement.
+# Ngspice expands a .func in place, so the key's two rounds of mixing are
+# parameters of their own: nested in one expression they took 5 ms an
+# instance, chained well under 1 ms.
 
 function functions() {
     print "* threshold draws: keys, uniform numbers and Box-Muller"
