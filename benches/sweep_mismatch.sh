@@ -14,6 +14,20 @@ bin=${LUFREL_BIN:-$root/build/bin}
 fail() { echo "sweep_mismatch: $*" >&2; exit 1; }
 [ -x "$bin/lufrel-mismatch" ] || fail "$bin/lufrel-mismatch is missing; run 'make build' first"
 workers=3
+
+# MISMATCH_SEEDS replaces the fifty seeds, for a trial of the sweep.
+seeds=${MISMATCH_SEEDS:-$(seq -s ' ' 1 50)}
+[[ $seeds =~ ^[0-9\ ]+$ ]] && [ -n "${seeds// /}" ] || fail "MISMATCH_SEEDS '$seeds' is not a list of seeds"
+read -r -a seed_list <<< "$seeds"
+
+# Runs of 12 seeds, the last taking a remainder of one or two, so that each
+# stays within the bench's time-out and each round of three seeds is full.
+batches=()
+for ((at = 0; at < ${#seed_list[@]}; at += size)); do
+    size=12
+    (( ${#seed_list[@]} - at - size <= 2 )) && size=$(( ${#seed_list[@]} - at ))
+    batches+=("${seed_list[*]:at:size}")
+done
 rm -rf "${out:?}"
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
@@ -26,24 +40,33 @@ log=$out/runs.log
 # The record is written again after each run, so that it holds the runs
 # done so far.
 write_record() {
-    local runs=$1 last=$2 seed first
+    local runs=$1 seed batch spans=""
     ran=()
     failed=()
-    for seed in $(seq 1 "$last"); do
-        first=$(( seed > 48 ? 37 : (seed - 1) / 12 * 12 + 1 ))
-        folder[$seed]=$out/seeds$first/spec/mismatch/tt
-        if [ -s "${folder[$seed]}/seed$seed/figures.txt" ]; then ran+=("$seed"); else failed+=("$seed"); fi
+    for batch in "${batches[@]:0:runs}"; do
+        for seed in $batch; do
+            if [ -s "${folder[$seed]}/seed$seed/figures.txt" ]; then ran+=("$seed"); else failed+=("$seed"); fi
+        done
+    done
+    for batch in "${batches[@]}"; do
+        read -r -a span <<< "$batch"
+        if [ ${#span[@]} -gt 1 ] && (( span[-1] - span[0] + 1 == ${#span[@]} )); then
+            spans+="${spans:+, }${span[0]} to ${span[-1]}"
+        else
+            spans+="${spans:+, }${batch// /, }"
+        fi
     done
     local columns="level_ratio zout_min_ohm zout_max_ohm model_eye_width_ui model_eye_height_mv tap_skew_ps complement_skew_ps crossing_spread_ps cmp_offset_v cmp_trim code_mpu code_mpd code_lpu code_lpd cpu_s"
     {
-        echo "Mismatch sweep of 50 seeds at tt"
+        echo "Mismatch sweep of ${#seed_list[@]} seeds at tt"
         echo
-        echo "The runs were 'make sweep-mismatch', four runs of 'signoff sim $config mismatch --corner tt'"
-        echo "on seeds 1 to 12, 13 to 24, 25 to 36 and 37 to 50, $workers seeds at a time, on commit"
-        echo "$(git rev-parse --short HEAD). $runs of the four runs are done. The first started $started and the"
-        echo "last ended $(date -u '+%Y-%m-%d %H:%M UTC'), $SECONDS s of wall time. Each seed draws a threshold"
-        echo "shift of 15 mV sigma on every device of the transistor schematic, and the link model gives the eye"
-        echo "width on the tt pulses with that seed's serializer windows. The runs exited with$statuses, where 1"
+        echo "The runs were 'make sweep-mismatch', ${#batches[@]} runs of 'signoff sim $config mismatch --corner tt'"
+        echo "on seeds $spans, $workers seeds at a time, on commit"
+        echo "$(git rev-parse --short HEAD). $runs of the ${#batches[@]} runs are done. The first started $started and the"
+        echo "last ended $(date -u '+%Y-%m-%d %H:%M UTC'), $SECONDS s of wall time. Each seed draws one threshold"
+        echo "shift of 15 mV sigma for every device of the transistor schematic, which keeps it in every deck of the"
+        echo "seed, and the link model gives the eye width on the tt pulses with that seed's serializer windows."
+        echo "The runs exited with$statuses, where 1"
         echo "means a missed row or a failed bench. ${#ran[@]} seeds finished and ${#failed[@]} failed${failed:+ (${failed[*]})}."
         for seed in "${failed[@]}"; do
             echo "Seed $seed: $(tail -n 1 "${folder[$seed]}/seed$seed.err" 2>/dev/null | sed "s#$root/##g" || echo 'no record of its end')"
@@ -77,25 +100,27 @@ write_record() {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# Four runs of 12, 12, 12 and 14 seeds, one after another, so that each
-# stays within the bench's time-out and each round of three seeds is full. signoff sim exits 1 when a row misses as well as when
-# the bench fails. The bench runs every seed before it fails on one, so the
-# seeds that ran are read from their folders either way.
+# The runs go one after another. signoff sim exits 1 when a row misses as
+# well as when the bench fails. The bench runs every seed before it fails on
+# one, so the seeds that ran are read from their folders either way.
 
 started=$(date -u '+%Y-%m-%d %H:%M UTC')
 SECONDS=0
 : > "$log"
 statuses=""
 runs=0
-for first in 1 13 25 37; do
-    last=$(( first == 37 ? 50 : first + 11 ))
-    batch=$(seq -s ' ' "$first" "$last")
+declare -A folder
+for batch in "${batches[@]}"; do
+    first=${batch%% *}
+    for seed in $batch; do
+        folder[$seed]=$out/seeds$first/spec/mismatch/tt
+    done
     echo "MISMATCH_SEEDS=\"$batch\" MISMATCH_WORKERS=$workers signoff sim $config mismatch --corner tt --out $out/seeds$first" >> "$log"
     MISMATCH_SEEDS="$batch" MISMATCH_WORKERS=$workers signoff sim "$config" mismatch --corner tt \
         --out "$out/seeds$first" >> "$log" 2>&1
     statuses+=" $?"
     runs=$(( runs + 1 ))
-    write_record $runs "$last"
+    write_record $runs
 done
 cat "$record"
 [ ${#ran[@]} -gt 0 ] || fail "no seed finished; see $log"
