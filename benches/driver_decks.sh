@@ -14,6 +14,10 @@ stream_source_ohm=200  # streams into the kit buffers of the level deck
 buffer=BUFx4_ASAP7_75t_R
 streams="m_main m_pre m_post l_main l_pre l_post"
 
+# Bench mismatch replaces part_key, which gives a deck's instance of a block
+# the key of its place in the part, so that it draws as the part does.
+part_key() { :; }
+
 sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%d_0 %ssel%d_1 ' "$group" "$segment" "$group" "$segment"; done; done)
 code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
 
@@ -87,7 +91,7 @@ measure_tables() {
                 fi
                 k=0
                 for size in $(group_sizes $group); do
-                    echo "X$group${net}$k $gate pad_$group$net $enables vdd 0 sst_segment size=$size"
+                    echo "X$group${net}$k $gate pad_$group$net $enables vdd 0 sst_segment size=$size$(part_key "x$group$net$k")"
                     k=$(( k + 1 ))
                 done
             done
@@ -97,9 +101,9 @@ measure_tables() {
             echo
             echo "* replica, pull-up alone and pull-down alone"
             echo "Vsense_rpu pad_rpu half 0"
-            echo "Xrep_pu pad_rpu high low pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+            echo "Xrep_pu pad_rpu high low pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg$(part_key xrep_pu)"
             echo "Vsense_rpd half pad_rpd 0"
-            echo "Xrep_pd pad_rpd low high pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg"
+            echo "Xrep_pd pad_rpd low high pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5 vdd 0 replica_leg$(part_key xrep_pd)"
         fi
         echo
         echo ".control"
@@ -219,23 +223,39 @@ stream_bit() {
     echo $bit
 }
 
+# A deck of both sides. With "undrawn" it takes the netlists without draws
+# that bench mismatch gives in nominal_netlist and nominal_parents, and with a
+# nodeset file it starts from those node voltages.
 driver_netlist() {
-    echo "* Lufrel driver sides: $1"
+    local title=$1 kind=${2:-} nodeset=${3:-} cells=$netlist sides=$parents/driver_side.sp key
+    if [ "$kind" = undrawn ]; then
+        cells=$nominal_netlist
+        sides=$nominal_parents/driver_side.sp
+    fi
+    echo "* Lufrel driver sides: $title"
     echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $parents/driver_side.sp"
+    echo ".include $cells"
+    echo ".include $sides"
     echo ".option abstol=1e-10 rshunt=1e9"
-    # Gmin stepping takes about 30 CPU s a cold operating point here, source
-    # stepping about 4 s.
-    echo ".option noopiter gminsteps=0"
+    if [ -n "$nodeset" ]; then
+        # From node voltages this close, Newton's first pass solves at once.
+        echo ".option gminsteps=0"
+        echo ".include $nodeset"
+    else
+        # Gmin stepping takes about 30 CPU s a cold operating point here, source
+        # stepping about 4 s.
+        echo ".option noopiter gminsteps=0"
+    fi
     echo
     echo "Vip    vdd       0 {vdd}"
     echo "Vbench vdd_bench 0 {vdd}"
     for side in p n; do
         echo
         echo "* side $side"
-        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side\n" \
-            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports"
+        key=""
+        [ "$kind" = undrawn ] || key=$(part_key "xside_$side")
+        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side%s\n" \
+            $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports" "$key"
         for stream in $streams; do
             echo "Vsrc_${side}_$stream src_${side}_$stream 0 0"
             echo "Rsrc_${side}_$stream src_${side}_$stream buf_${side}_$stream $stream_source_ohm"
@@ -258,11 +278,56 @@ driver_netlist() {
     echo
 }
 
+# Streams and selects of a state: a level, or the ratio-trim state, which is
+# level 1 with MSB segments 0 and 4 on the pre stream.
+state_sources() {
+    local state=$1 level=$1 side stream
+    [ "$state" = trim ] && level=1
+    for side in p n; do
+        for stream in $streams; do
+            echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream $level)" -v v="$vdd" 'BEGIN { print b * v }')"
+        done
+    done
+    if [ "$state" = trim ]; then
+        echo "alter vmsel0_0 dc = $vdd"
+        echo "alter vmsel4_0 dc = $vdd"
+    fi
+}
+
+# AC sweep of a level, its operating point kept as a plot of its own
+level_sweep() {
+    local level=$1
+    echo "ac dec 10 1e6 6e9"
+    echo "let zp_re = real(v(pad_p))"
+    echo "let zp_im = imag(v(pad_p))"
+    echo "let zn_re = -real(v(pad_n))"
+    echo "let zn_im = -imag(v(pad_n))"
+    echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
+    echo "setplot previous"
+    echo "echo \"@@plain $level \$&v(pad_p) \$&v(pad_n) \$&v(ctap)\""
+}
+
 measure_levels() {
     local levels=${1:-0 1}
+    if [ -n "${nominal_netlist:-}" ]; then
+        seeded_levels "$levels"
+    else
+        cold_levels "$levels"
+    fi
+    grep '^@@trim ' "$work/trim.log" >> "$work/levels.log" || fail "the ratio-trim deck printed no pad levels; see $work/trim.log"
+    "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
+        --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
+    cat "$work/levels.txt"
+}
+
+# Every level from a cold start in one deck. A separate op would repeat the
+# sweep's cold start, 6 to 17 CPU s. The ratio-trim state runs as a deck of
+# its own: after the sweeps its operating point stalled at ff, where it solves
+# from a cold start.
+cold_levels() {
+    local levels=$1 level
     {
         driver_netlist "levels, impedance and return loss"
-        # A separate op would repeat the sweep's cold start, 6 to 17 CPU s.
         echo ".option keepopinfo"
         echo ".control"
         echo "set num_threads=1"
@@ -270,39 +335,17 @@ measure_levels() {
         echo "set wr_singlescale"
         echo "save pad_p pad_n ctap"
         for level in $levels; do
-            for side in p n; do
-                for stream in $streams; do
-                    echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream $level)" -v v="$vdd" 'BEGIN { print b * v }')"
-                done
-            done
-            echo "ac dec 10 1e6 6e9"
-            echo "let zp_re = real(v(pad_p))"
-            echo "let zp_im = imag(v(pad_p))"
-            echo "let zn_re = -real(v(pad_n))"
-            echo "let zn_im = -imag(v(pad_n))"
-            echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
-            echo "setplot previous"
-            echo "echo \"@@plain $level \$&v(pad_p) \$&v(pad_n) \$&v(ctap)\""
+            state_sources "$level"
+            level_sweep "$level"
         done
         echo ".endc"
         echo ".end"
     } > "$work/levels.sp"
-
-    # The ratio-trim state runs as a deck of its own: after the sweeps its
-    # operating point stalled at ff, where it solves from a cold start.
     {
         driver_netlist "ratio-trim state"
         echo ".control"
         echo "set num_threads=1"
-        for side in p n; do
-            for stream in $streams; do
-                echo "alter vsrc_${side}_$stream dc = $(awk -v b="$(stream_bit $side $stream 1)" -v v="$vdd" 'BEGIN { print b * v }')"
-            done
-        done
-        # ratio-trim state: the level 1 streams with MSB segments 0 and 4 on the
-        # pre stream
-        echo "alter vmsel0_0 dc = $vdd"
-        echo "alter vmsel4_0 dc = $vdd"
+        state_sources trim
         echo "op"
         echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
         echo ".endc"
@@ -310,8 +353,60 @@ measure_levels() {
     } > "$work/trim.sp"
     simulate levels
     simulate trim
-    grep '^@@trim ' "$work/trim.log" >> "$work/levels.log" || fail "the ratio-trim deck printed no pad levels; see $work/trim.log"
-    "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
-        --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
-    cat "$work/levels.txt"
+}
+
+# With threshold draws the cold start fails on some seeds: source stepping
+# stops and the transient operating point gives nan, where gmin stepping
+# takes about 50 CPU s. So the deck without draws finds each state's
+# operating point from a cold start, and each state's drawn deck starts from
+# it.
+seeded_levels() {
+    local levels=$1 state
+    {
+        driver_netlist "operating points without draws" undrawn
+        echo ".control"
+        echo "set num_threads=1"
+        echo "set filetype=ascii"
+        for state in $levels trim; do
+            state_sources "$state"
+            echo "op"
+            echo "write $work/op_$state.raw"
+        done
+        echo ".endc"
+        echo ".end"
+    } > "$work/undrawn.sp"
+    simulate undrawn
+
+    : > "$work/levels.log"
+    for state in $levels trim; do
+        awk -f "$root/benches/op_nodeset.awk" "$work/op_$state.raw" > "$work/nodeset_$state.sp" \
+            || fail "the operating point of state $state is unreadable; see $work/undrawn.log"
+        {
+            driver_netlist "state $state from its undrawn operating point" drawn "$work/nodeset_$state.sp"
+            [ "$state" = trim ] || echo ".option keepopinfo"
+            echo ".control"
+            echo "set num_threads=1"
+            echo "set wr_vecnames"
+            echo "set wr_singlescale"
+            state_sources "$state"
+            if [ "$state" = trim ]; then
+                echo "op"
+                echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
+            else
+                echo "save pad_p pad_n ctap"
+                level_sweep "$state"
+            fi
+            echo ".endc"
+            echo ".end"
+        } > "$work/$([ "$state" = trim ] && echo trim || echo "level$state").sp"
+        if [ "$state" != trim ]; then
+            simulate "level$state"
+            grep '^@@plain ' "$work/level$state.log" >> "$work/levels.log" \
+                || fail "the level $state deck printed no pad levels; see $work/level$state.log"
+        fi
+    done
+    simulate trim
+    awk '{ total += $1 } END { if (NR) printf "%.3f\n", total; else exit 1 }' \
+        $(for state in $levels; do printf '%s ' "$work/cpu_level$state.txt"; done) > "$work/cpu_levels.txt" \
+        || fail "cannot add the CPU times of the level decks"
 }
