@@ -11,6 +11,8 @@
 namespace window_margin {
 
 const char* const tap_names[3] = {"pre", "main", "post"};
+const char* const output_names[12] = {"m_pre", "m_preb", "m_main", "m_mainb", "m_post", "m_postb",
+                                      "l_pre", "l_preb", "l_main", "l_mainb", "l_post", "l_postb"};
 
 namespace {
 
@@ -227,6 +229,7 @@ Figures measure(const Table& table, double start) {
   // window, polarity and direction kept apart
   std::vector<std::vector<double>> crossing_of(outputs.size(), std::vector<double>(windows.size(), NAN));
   std::vector<double> bucket[4][2][2];
+  std::vector<std::vector<double>> output_bucket(outputs.size() * 8);
   std::map<std::string, double> latest_delay;
   std::map<std::string, double> threshold;
   for (std::size_t which = 0; which < outputs.size(); ++which) {
@@ -249,6 +252,7 @@ Figures measure(const Table& table, double start) {
       const double offset = next->time - ideal_open(windows[window]);
       crossing_of[which][window] = next->time;
       bucket[windows[window].index][output.complement ? 1 : 0][now].push_back(offset);
+      output_bucket[which * 8 + static_cast<std::size_t>(windows[window].index * 2 + now)].push_back(offset);
       latest_delay[output.name] = std::max(latest_delay[output.name], next->time - opened);
     }
 
@@ -303,6 +307,25 @@ Figures measure(const Table& table, double start) {
       both_latest = std::max(both_latest, latest);
     }
     figures.crossing_both_edges_ps = std::max(figures.crossing_both_edges_ps, (both_latest - both_earliest) * 1e12);
+  }
+
+  // Mean crossing of each output by window and direction. A record too short
+  // for one leaves it out, counted, for its reader to refuse.
+  for (std::size_t which = 0; which < outputs.size(); ++which) {
+    for (int index = 0; index < 4; ++index) {
+      for (int direction = 0; direction < 2; ++direction) {
+        const auto& offsets = output_bucket[which * 8 + static_cast<std::size_t>(index * 2 + direction)];
+        double& mean = figures.output_crossing_ps[which][index][direction];
+        if (offsets.empty()) {
+          mean = NAN;
+          ++figures.output_crossings_missing;
+          continue;
+        }
+        double sum = 0;
+        for (const double offset : offsets) sum += offset;
+        mean = sum / static_cast<double>(offsets.size()) * 1e12;
+      }
+    }
   }
 
   // Skew in each window: between streams of one polarity switching the same
@@ -382,6 +405,17 @@ std::vector<std::pair<std::string, double>> figure_lines(const Figures& figures)
       }
     }
   }
+  for (int which = 0; which < 12; ++which) {
+    for (int index = 0; index < 4; ++index) {
+      for (int direction = 1; direction >= 0; --direction) {
+        if (std::isnan(figures.output_crossing_ps[which][index][direction])) continue;
+        lines.push_back({std::string("crossing_") + output_names[which] + "_w" + std::to_string(index) + "_" +
+                             direction_names[direction] + "_ps",
+                         figures.output_crossing_ps[which][index][direction]});
+      }
+    }
+  }
+  lines.push_back({"crossing_cells_missing", figures.output_crossings_missing});
   lines.push_back({"crossing_spread_ps", figures.crossing_spread_ps});
   lines.push_back({"crossing_both_edges_ps", figures.crossing_both_edges_ps});
   lines.push_back({"stream_skew_ps", figures.stream_skew_ps});

@@ -24,6 +24,8 @@ struct Figures {
   double edge_ps[2][2];
   double crossing_early_ps[4][2][2];
   double crossing_late_ps[4][2][2];
+  double output_crossing_ps[12][4][2];  // mean of each output, in output_names order, NaN if none
+  int output_crossings_missing;
   double crossing_spread_ps;      // each polarity and direction apart
   double crossing_both_edges_ps;  // rising and falling of one polarity together
   double stream_skew_ps;
@@ -36,6 +38,7 @@ struct Figures {
 };
 
 extern const char* const tap_names[3];
+extern const char* const output_names[12];
 
 // Everything from start (seconds) on. Output crossings are taken against the
 // ideal grid of the column ck0_source, the bench's own ck0 before any buffer.

@@ -72,6 +72,9 @@ std::vector<Event> square(double rise, double period) {
   return kept;
 }
 
+// Seed whose bits give every output a crossing each way in every window
+constexpr unsigned every_crossing = 1;
+
 struct Options {
   std::map<std::string, double> input_shift;   // in UI, later change
   std::map<std::string, double> output_delay;  // in seconds, added
@@ -81,6 +84,7 @@ struct Options {
   double window_fall_delay[4] = {0, 0, 0, 0};  // added to falling outputs
   std::string flipped_output;                  // one window shows the wrong bit
   double margin_before = 1.2;                  // UI
+  unsigned seed = 12345;                       // data bits
 };
 
 struct Columns {
@@ -121,7 +125,7 @@ Columns synthesize(const Options& options) {
   }
 
   // Words: word c is launched after ckh rise c and taken at rise c + 1.
-  unsigned state = 12345;
+  unsigned state = options.seed;
   auto next_bit = [&state]() {
     state = state * 1103515245u + 12345u;
     return static_cast<int>((state >> 16) & 1u);
@@ -215,10 +219,12 @@ struct Result {
   std::string messages;
 };
 
-Result run(const std::string& tool, const std::string& waves, const std::string& scratch) {
+Result run(const std::string& tool, const std::string& waves, const std::string& scratch,
+           const std::string& start = "1.0e-9") {
   const std::string out = scratch + "/stdout.txt";
   const std::string err = scratch + "/stderr.txt";
-  const std::string command = "\"" + tool + "\" --start 1.0e-9 \"" + waves + "\" > \"" + out + "\" 2> \"" + err + "\"";
+  const std::string command =
+      "\"" + tool + "\" --start " + start + " \"" + waves + "\" > \"" + out + "\" 2> \"" + err + "\"";
   const int status = std::system(command.c_str());
   Result result{status, {}, {}};
   std::ifstream lines(out);
@@ -233,6 +239,13 @@ Result run(const std::string& tool, const std::string& waves, const std::string&
 }
 
 int failures = 0;
+
+const char* const outputs[12] = {"m_pre", "m_preb", "m_main", "m_mainb", "m_post", "m_postb",
+                                 "l_pre", "l_preb", "l_main", "l_mainb", "l_post", "l_postb"};
+
+std::string output_line(int which, int window, bool rising) {
+  return std::string("crossing_") + outputs[which] + "_w" + std::to_string(window) + (rising ? "_rise_ps" : "_fall_ps");
+}
 
 void expect_near(const Result& result, const std::string& name, double wanted, double tolerance) {
   const auto found = result.figures.find(name);
@@ -271,7 +284,9 @@ int main(int argc, char** argv) {
   const std::string waves = scratch + "/waves.txt";
 
   if (test == "known_answer") {
-    write(synthesize(Options{}), waves);
+    Options options;
+    options.seed = every_crossing;
+    write(synthesize(options), waves);
     const Result result = run(tool, waves, scratch);
     if (result.status != 0) std::cerr << result.messages, ++failures;
     expect_near(result, "margin_before_ui", 1.2, 0.01);
@@ -295,6 +310,13 @@ int main(int argc, char** argv) {
     }
     expect_near(result, "crossing_spread_ps", 0.0, 0.2);
     expect_near(result, "crossing_both_edges_ps", 0.0, 0.2);
+    for (int which = 0; which < 12; ++which) {
+      for (int window = 0; window < 4; ++window) {
+        expect_near(result, output_line(which, window, true), 60.0, 0.2);
+        expect_near(result, output_line(which, window, false), 60.0, 0.2);
+      }
+    }
+    expect_near(result, "crossing_cells_missing", 0, 0);
     expect_near(result, "tap_skew_ps", 0.0, 0.1);
     expect_near(result, "order_errors", 0, 0);
     expect_near(result, "launch_early_ps", 50.0, 0.5);
@@ -326,6 +348,7 @@ int main(int argc, char** argv) {
     // Window 1 rises late and window 3 falls early, then the reverse.
     const bool rise_first = test == "late_rise_first";
     Options options;
+    options.seed = every_crossing;
     options.window_rise_delay[rise_first ? 1 : 3] = rise_first ? 5 * ps : -3 * ps;
     options.window_fall_delay[rise_first ? 3 : 1] = rise_first ? -3 * ps : 5 * ps;
     options.rise_ramp["m_post"] = rise_first ? 40 * ps : 30 * ps;
@@ -342,6 +365,14 @@ int main(int argc, char** argv) {
       expect_near(result, "crossing_w3_" + p + "_fall_early_ps", rise_first ? 57.0 : 60.0, 0.2);
       expect_near(result, "crossing_w0_" + p + "_rise_late_ps", 60.0, 0.2);
       expect_near(result, "crossing_w2_" + p + "_fall_early_ps", 60.0, 0.2);
+    }
+    for (int which = 0; which < 12; ++which) {
+      expect_near(result, output_line(which, 1, true), rise_first ? 65.0 : 60.0, 0.2);
+      expect_near(result, output_line(which, 1, false), rise_first ? 60.0 : 65.0, 0.2);
+      expect_near(result, output_line(which, 3, true), rise_first ? 60.0 : 57.0, 0.2);
+      expect_near(result, output_line(which, 3, false), rise_first ? 57.0 : 60.0, 0.2);
+      expect_near(result, output_line(which, 0, true), 60.0, 0.2);
+      expect_near(result, output_line(which, 2, false), 60.0, 0.2);
     }
     expect_near(result, "crossing_spread_ps", 5.0, 0.2);
     expect_near(result, "edge_q_rise_ps", rise_first ? 24.0 : 18.0, 0.3);
@@ -383,6 +414,49 @@ int main(int argc, char** argv) {
     expect_near(result, "complement_skew_ps", 0.0, 0.1);
     expect_near(result, "tap_skew_ps", 2.5, 0.1);
     expect_near(result, "crossing_spread_ps", 2.5, 0.2);
+
+  } else if (test == "output_crossings") {
+    // Each output its own delay, and window 2 rising 4 ps late
+    Options options;
+    options.seed = every_crossing;
+    const double delay_ps[12] = {1.0, 2.0, -1.0, 0.5, 3.0, -2.0, 0.0, 1.5, -0.5, 2.5, -1.5, 4.0};
+    for (int which = 0; which < 12; ++which) options.output_delay[outputs[which]] = delay_ps[which] * ps;
+    options.window_rise_delay[2] = 4 * ps;
+    write(synthesize(options), waves);
+    const Result result = run(tool, waves, scratch);
+    if (result.status != 0) std::cerr << result.messages, ++failures;
+    for (int which = 0; which < 12; ++which) {
+      for (int window = 0; window < 4; ++window) {
+        expect_near(result, output_line(which, window, true), 60.0 + delay_ps[which] + (window == 2 ? 4.0 : 0.0), 0.2);
+        expect_near(result, output_line(which, window, false), 60.0 + delay_ps[which], 0.2);
+      }
+    }
+    expect_near(result, "crossing_cells_missing", 0, 0);
+
+  } else if (test == "short_record") {
+    // A start near the end of the record leaves some outputs without a
+    // crossing in some window, which are counted and not printed.
+    Options options;
+    options.seed = every_crossing;
+    write(synthesize(options), waves);
+    const Result result = run(tool, waves, scratch, "3.6e-9");
+    if (result.status != 0) std::cerr << result.messages, ++failures;
+    int printed = 0;
+    for (int which = 0; which < 12; ++which) {
+      for (int window = 0; window < 4; ++window) {
+        printed += static_cast<int>(result.figures.count(output_line(which, window, true)));
+        printed += static_cast<int>(result.figures.count(output_line(which, window, false)));
+      }
+    }
+    const auto missing = result.figures.find("crossing_cells_missing");
+    if (missing == result.figures.end() || missing->second < 1 || printed + missing->second != 96) {
+      std::cerr << "missing crossings not counted: " << printed << " printed\n";
+      ++failures;
+    }
+
+  } else if (test == "missing_output") {
+    write(synthesize(Options{}), waves, "m_postb");
+    expect_failure(run(tool, waves, scratch), "column m_postb is missing");
 
   } else if (test == "missing_file") {
     expect_failure(run(tool, scratch + "/absent.txt", scratch), "cannot open");
