@@ -194,23 +194,31 @@ Eye eye_at(const SampledWave& wave, const std::vector<int>& levels, const Symbol
     std::vector<double> worst(static_cast<std::size_t>(phases));
     double low_all = std::numeric_limits<double>::infinity(), high_all = -low_all;
 
+    // Symbol by symbol, so that the samples are read in order.
+    std::vector<std::array<double, 4>> low(static_cast<std::size_t>(phases)), high(low);
     for (int phase = 0; phase < phases; ++phase) {
-        std::array<double, 4> low, high;
-        low.fill(std::numeric_limits<double>::infinity());
-        high.fill(-std::numeric_limits<double>::infinity());
-        for (std::size_t k = span.first; k < span.end; ++k) {
-            const double value = wave.samples[sample_index(wave, k, phase)];
-            const auto level   = std::size_t(levels[k]);
-            low[level]         = std::min(low[level], value);
-            high[level]        = std::max(high[level], value);
-            low_all            = std::min(low_all, value);
-            high_all           = std::max(high_all, value);
+        low[std::size_t(phase)].fill(std::numeric_limits<double>::infinity());
+        high[std::size_t(phase)].fill(-std::numeric_limits<double>::infinity());
+    }
+    for (std::size_t k = span.first; k < span.end; ++k) {
+        const double* values = wave.samples.data() + sample_index(wave, k, 0);
+        const auto level     = std::size_t(levels[k]);
+        for (int phase = 0; phase < phases; ++phase) {
+            const double value  = values[phase];
+            double& lowest      = low[std::size_t(phase)][level];
+            double& highest     = high[std::size_t(phase)][level];
+            lowest              = std::min(lowest, value);
+            highest             = std::max(highest, value);
+            low_all             = std::min(low_all, value);
+            high_all            = std::max(high_all, value);
         }
+    }
 
+    for (int phase = 0; phase < phases; ++phase) {
         const auto p = std::size_t(phase);
         for (std::size_t e = 0; e < std::size_t(kEyes); ++e) {
-            top[p][e]                 = *std::min_element(low.begin() + long(e) + 1, low.end());
-            bottom[p][e]              = *std::max_element(high.begin(), high.begin() + long(e) + 1);
+            top[p][e]                 = *std::min_element(low[p].begin() + long(e) + 1, low[p].end());
+            bottom[p][e]              = *std::max_element(high[p].begin(), high[p].begin() + long(e) + 1);
             eye.height_by_phase[p][e] = top[p][e] - bottom[p][e];
         }
         worst[p] = *std::min_element(eye.height_by_phase[p].begin(), eye.height_by_phase[p].end());

@@ -2,6 +2,8 @@
 // test_link.cpp
 // Segments, pulses, superposition, FIR choice, lane agreement, error rate
 // ==============================================================================
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -42,6 +44,27 @@ std::vector<double> first_order(double amplitude, int delay, double tau) {
     return h;
 }
 
+// A shape within one UI of its peak at 10.5 UI, zero elsewhere, so that no
+// symbol reaches another's sampling instant.
+template <typename Shape>
+std::vector<double> isolated(Shape shape) {
+    std::vector<double> h(kPulseSamples, 0.0);
+    const long peak = 10 * kUi + kUi / 2;
+    for (long n = peak - kUi / 2 + 1; n < peak + kUi / 2; ++n)
+        h[std::size_t(n)] = shape(double(n - peak));
+    return h;
+}
+
+double q_tail(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
+
+// Count of each level in one PRBS15 period.
+std::array<double, 4> level_counts() {
+    std::array<double, 4> count{};
+    for (const auto& symbol : lufrel::prbs15_period())
+        count[std::size_t(symbol.level)] += 1.0;
+    return count;
+}
+
 bool pulse_rejected(const std::string& path, const std::string& words) {
     try {
         lufrel::read_pulse(path);
@@ -69,11 +92,11 @@ void write_pulse(const std::string& path, const std::string& header, const std::
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 3) {
-        std::cerr << "usage: test_link MEASURE SCRATCH\n";
+    if (argc != 4) {
+        std::cerr << "usage: test_link MEASURE CASES SCRATCH\n";
         return 2;
     }
-    const std::string measure = argv[1], scratch = argv[2];
+    const std::string measure = argv[1], cases = argv[2], scratch = argv[3];
 
     // ------------------------------------------------------------------------
     // Segments
@@ -130,13 +153,15 @@ int main(int argc, char** argv) {
     CHECK(flat.decisions.bit_errors == 0);
     CHECK(check::near(flat.decisions.threshold[0], -0.1, 1e-9));
     CHECK(check::near(flat.decisions.threshold[2], 0.1, 1e-9));
-    const auto ideal_choice = lufrel::choose_fir(ideal, symbols, lane);
+    const lufrel::PeriodicLink ideal_traffic(ideal, lufrel::prbs15_period());
+    const auto ideal_choice = lufrel::choose_fir(ideal_traffic);
     CHECK(ideal_choice.tried.size() == 66);
     CHECK(ideal_choice.best.setting == (lufrel::FirSetting{0, 0}));
+    CHECK(check::near(ideal_choice.best.eye.height_min, 0.1, 1e-6));
 
     // Error rate on the ideal channel: half the spacing from each threshold,
     // two tails on inner levels and one on outer, 1.5 a symbol, two bits each.
-    const auto rate = lufrel::estimate_error_rate(ideal, {0, 0}, flat.sample(), 10e-3, 1e-12);
+    const auto rate = lufrel::estimate_error_rate(ideal_traffic, {0, 0}, flat.sample(), 10e-3, 1e-12);
     CHECK(check::near(rate.log10_ber, std::log10(0.75 * 0.5 * std::erfc(5.0 / std::sqrt(2.0))), 1e-3));
     CHECK(check::near(rate.worst_margin, 0.05, 1e-9));
     CHECK(rate.symbols == 32767);
@@ -193,17 +218,161 @@ int main(int argc, char** argv) {
     CHECK(check::near(double(model.sample()) / kUi, run.figure("latency_ui"), 1.0 / kUi + 1e-9));
 
     // the channel wants post-cursor, and jitter costs margin on its slopes
-    const auto choice = lufrel::choose_fir(channel, symbols, lane);
+    const lufrel::PeriodicLink traffic(channel, lufrel::prbs15_period());
+    const auto choice = lufrel::choose_fir(traffic);
     CHECK(choice.best.setting.post > 0);
     CHECK(choice.best.eye.height_min > choice.tried.front().eye.height_min);
-    const auto still  = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 0.0);
-    const auto shaken = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 5e-12);
+    const auto still  = lufrel::estimate_error_rate(traffic, choice.best.setting, choice.best.sample(), 5e-3, 0.0);
+    const auto shaken = lufrel::estimate_error_rate(traffic, choice.best.setting, choice.best.sample(), 5e-3, 5e-12);
     CHECK(shaken.log10_ber > still.log10_ber);
+
+    // ------------------------------------------------------------------------
+    // Periodic traffic against a sum of pulses
+    // ------------------------------------------------------------------------
+    // Each symbol's value at a sample is the sum of every symbol's FIR pulse
+    // over the whole period, the period repeating.
+    {
+        const auto period = lufrel::prbs15_period();
+        const lufrel::FirSetting fir_traffic{1, 3};
+        const auto g_msb  = lufrel::fir_pulse(channel.msb, fir_traffic);
+        const auto g_lsb  = lufrel::fir_pulse(channel.lsb, fir_traffic);
+        const long count  = long(period.size());
+        const long sample = 7 * kUi + 40;
+        const auto wave   = traffic.wave(fir_traffic, 0, std::size_t(count * kUi));
+        double largest    = 0.0;
+        for (long k : {0L, 1L, 500L, count - 1}) {
+            double v = 0.0;
+            for (long j = -(sample / kUi) - 2; j < long(g_msb.size()) / kUi + 2; ++j) {
+                const long index = sample + kUi + kUi * j;
+                const int level  = period[std::size_t(((k - j) % count + count) % count)].level;
+                const bool inside = index >= 0 && index < long(g_msb.size());
+                const double g_m  = inside ? g_msb[std::size_t(index)] : 0.0;
+                const double g_l  = inside ? g_lsb[std::size_t(index)] : 0.0;
+                v += ((level >> 1) - 0.5) * g_m + ((level & 1) - 0.5) * g_l;
+            }
+            largest = std::max(largest, std::fabs(v - wave[std::size_t(k * kUi + sample) % wave.size()]));
+        }
+        CHECK(largest < 1e-6);
+        CHECK(traffic.peak(fir_traffic) > 7 * kUi && traffic.peak(fir_traffic) < 9 * kUi);
+    }
+
+    // ------------------------------------------------------------------------
+    // FIR chosen on traffic, not on the lane's record
+    // ------------------------------------------------------------------------
+    // On the transistor pulses at tt the record's best setting, [0 16 -4]/20,
+    // is not the best over a PRBS15 period, [0 15 -5]/20.
+    {
+        const auto msb = lufrel::read_pulse(cases + "/transistor/pulse_msb_far.txt");
+        const auto lsb = lufrel::read_pulse(cases + "/transistor/pulse_lsb_far.txt");
+        const lufrel::LinkPulses transistor{lufrel::main_response(msb), lufrel::main_response(lsb)};
+        lufrel::ModelEye record_best;
+        bool first = true;
+        for (const auto& setting : lufrel::fir_settings()) {
+            const auto eye = lufrel::lane_eye(transistor, setting, symbols, lane);
+            if (first || eye.eye.height_min > record_best.eye.height_min + 1e-6 ||
+                (eye.eye.height_min > record_best.eye.height_min - 1e-6 &&
+                 eye.eye.width_min_ui > record_best.eye.width_min_ui))
+                record_best = eye;
+            first = false;
+        }
+        CHECK(record_best.setting == (lufrel::FirSetting{0, 4}));
+
+        const lufrel::PeriodicLink transistor_traffic(transistor, lufrel::prbs15_period());
+        const auto traffic_choice = lufrel::choose_fir(transistor_traffic);
+        CHECK(traffic_choice.best.setting == (lufrel::FirSetting{0, 5}));
+        CHECK(check::near(traffic_choice.best.eye.height_min, 47.17e-3, 0.01e-3));
+        CHECK(check::near(traffic_choice.best.eye.width_min_ui, 0.375, 1e-9));
+        const auto record_on_traffic = lufrel::periodic_eye(transistor_traffic, record_best.setting);
+        CHECK(check::near(record_on_traffic.eye.height_min, 39.93e-3, 0.01e-3));
+        CHECK(check::near(record_on_traffic.eye.width_min_ui, 0.25, 1e-9));
+        double highest = 0.0;
+        for (const auto& tried : traffic_choice.tried)
+            highest = std::max(highest, tried.eye.height_min);
+        CHECK(check::near(highest, traffic_choice.best.eye.height_min, 1e-9));
+
+        // The chosen eye is read at its sample, centred in its window, and its
+        // height there is the smallest opening over the period's symbols.
+        const auto& best  = traffic_choice.best;
+        CHECK(best.eye.phase == kUi / 2);
+        const auto wave   = transistor_traffic.wave(best.setting, 0, transistor_traffic.symbols() * std::size_t(kUi));
+        std::array<double, 4> low, high;
+        low.fill(1.0);
+        high.fill(-1.0);
+        for (std::size_t k = 0; k < transistor_traffic.symbols(); ++k) {
+            const double v    = wave[(k * std::size_t(kUi) + std::size_t(best.sample())) % wave.size()];
+            const auto level  = std::size_t(transistor_traffic.levels()[k]);
+            low[level]        = std::min(low[level], v);
+            high[level]       = std::max(high[level], v);
+        }
+        const double opening = std::min({low[1] - high[0], low[2] - high[1], low[3] - high[2]});
+        CHECK(check::near(opening, best.eye.height_min, 1e-6));
+    }
+
+    // ------------------------------------------------------------------------
+    // Error rate averaged over the timing of each sample
+    // ------------------------------------------------------------------------
+    // A linear edge a + b t about each sample, the LSB half the MSB: each tail
+    // has margin half the LSB step and slope b |l - 1.5|, so its average over
+    // Gaussian jitter is Q(m / sqrt(sn^2 + (b |l - 1.5| sj)^2)).
+    const auto counts = level_counts();
+    {
+        const double step = 0.1, slope = 10e-3 / 1e-12;  // V, V/s on the LSB
+        const double dt   = lufrel::kUnitInterval / kUi;
+        const lufrel::LinkPulses edge{isolated([&](double x) { return 2 * (step + slope * dt * x); }),
+                                      isolated([&](double x) { return step + slope * dt * x; })};
+        const lufrel::PeriodicLink edge_traffic(edge, lufrel::prbs15_period());
+        const long sample = 10 * kUi + kUi / 2;
+        const double noise = 5e-3, jitter = 1e-12;
+        const auto linear  = lufrel::estimate_error_rate(edge_traffic, {0, 0}, sample, noise, jitter);
+        const auto tail    = [&](double factor) {
+            return q_tail(0.5 * step / std::sqrt(noise * noise + std::pow(factor * slope * jitter, 2)));
+        };
+        const double wanted = (counts[0] * tail(1.5) + counts[1] * 2 * tail(0.5) + counts[2] * 2 * tail(0.5) +
+                               counts[3] * tail(1.5)) /
+                              (2.0 * 32767);
+        CHECK(check::near(linear.log10_ber, std::log10(wanted), 2e-3));
+        CHECK(check::near(linear.worst_margin, 0.5 * step, 1e-6));
+        CHECK(check::near(linear.threshold[2], step, 1e-6));
+        const auto still_edge = lufrel::estimate_error_rate(edge_traffic, {0, 0}, sample, noise, 0.0);
+        CHECK(check::near(still_edge.log10_ber, std::log10(1.5 * q_tail(0.5 * step / noise) / 2.0), 2e-3));
+    }
+
+    // A peak at each sample: the slope method sees no slope and takes the
+    // noise alone, while the peak falls away either side. The average over
+    // the timing offset must match a fine numeric average of the same shape.
+    {
+        const double step = 0.1, noise = 8e-3, jitter = 3e-12;
+        const double dt   = lufrel::kUnitInterval / kUi;
+        const auto bump   = [](double x) { return std::pow(std::cos(M_PI * x / kUi), 2); };
+        const lufrel::LinkPulses peak{isolated([&](double x) { return 2 * step * bump(x); }),
+                                      isolated([&](double x) { return step * bump(x); })};
+        const lufrel::PeriodicLink peak_traffic(peak, lufrel::prbs15_period());
+        const long sample = 10 * kUi + kUi / 2;
+        const auto curved = lufrel::estimate_error_rate(peak_traffic, {0, 0}, sample, noise, jitter);
+
+        // margins against thresholds at -step, 0 and step, for levels 0 to 3
+        double sum = 0.0;
+        const int points = 200000;
+        const double span = 12.0;
+        for (int i = -points; i <= points; ++i) {
+            const double u      = span * double(i) / points;
+            const double weight = std::exp(-0.5 * u * u) / std::sqrt(2 * M_PI) * span / points * (std::abs(i) == points ? 0.5 : 1.0);
+            const double c      = bump(u * jitter / dt) * step;
+            const double outer  = q_tail((1.5 * c - step) / noise);
+            const double inner  = q_tail(0.5 * c / noise) + q_tail((step - 0.5 * c) / noise);
+            sum += weight * ((counts[0] + counts[3]) * outer + (counts[1] + counts[2]) * inner);
+        }
+        const double brute = std::log10(sum / (2.0 * 32767));
+        const double slope_method =
+            std::log10(((counts[0] + counts[3]) + 2 * (counts[1] + counts[2])) * q_tail(0.5 * step / noise) / (2.0 * 32767));
+        CHECK(check::near(curved.log10_ber, brute, 0.01));
+        CHECK(curved.log10_ber > slope_method + 1.0);
+    }
 
     // Slicer bathtub on the ideal channel: an offset d leaves each threshold
     // with one tail at 50 mV + d and one at 50 mV - d, three of each in four
     // symbols, so 3/8 (Q(6) + Q(4)) at 10 mV against 10 mV rms noise.
-    const auto ideal_tub = lufrel::estimate_bathtub(ideal, {0, 0}, flat.sample(), 10e-3, 0.0, 30e-3, 60);
+    const auto ideal_tub = lufrel::estimate_bathtub(ideal_traffic, {0, 0}, flat.sample(), 10e-3, 0.0, 30e-3, 60);
     const auto q         = [](double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); };
     CHECK(ideal_tub.slicer.size() == 121);
     CHECK(check::near(ideal_tub.slicer[60].log10_ber, std::log10(0.75 * q(5.0)), 1e-3));
@@ -213,9 +382,9 @@ int main(int argc, char** argv) {
 
     // Phase bathtub on the first-order channel: the sampling phase reads the
     // error rate above, the floor lies near it, and both edges of the UI rise.
-    const auto tub = lufrel::estimate_bathtub(channel, choice.best.setting, choice.best.sample(), 5e-3, 1e-12,
-                                              30e-3, 60);
-    const auto centre = lufrel::estimate_error_rate(channel, choice.best.setting, choice.best.sample(), 5e-3, 1e-12);
+    const auto tub = lufrel::estimate_bathtub(traffic, choice.best.setting, choice.best.sample(), 5e-3, 1e-12,
+                                              30e-3, 2);
+    const auto centre = lufrel::estimate_error_rate(traffic, choice.best.setting, choice.best.sample(), 5e-3, 1e-12);
     CHECK(tub.phase.size() == std::size_t(kUi + 1));
     CHECK(check::near(tub.phase[kUi / 2].offset, 0.0, 1e-12));
     CHECK(check::near(tub.phase[kUi / 2].log10_ber, centre.log10_ber, 1e-9));
@@ -249,14 +418,14 @@ int main(int argc, char** argv) {
     CHECK(thrown);
     thrown = false;
     try {
-        lufrel::estimate_bathtub(channel, choice.best.setting, choice.best.sample(), 5e-3, 1e-12, 0.0, 60);
+        lufrel::estimate_bathtub(traffic, choice.best.setting, choice.best.sample(), 5e-3, 1e-12, 0.0, 60);
     } catch (const std::invalid_argument&) {
         thrown = true;
     }
     CHECK(thrown);
 
     // streaming slicer gives back the symbols sent, in order
-    lufrel::FarEndSlicer slicer(channel, choice.best.sample(), choice.best.decisions.threshold);
+    lufrel::FarEndSlicer slicer(channel, choice.best.sample(), choice.best.eye.threshold);
     slicer.set_selects(lufrel::selects_of(choice.best.setting), lufrel::selects_of(choice.best.setting));
     std::size_t decided = 0, wrong = 0;
     for (const auto& symbol : symbols) {

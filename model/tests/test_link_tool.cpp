@@ -44,6 +44,8 @@ int main(int argc, char** argv) {
     const std::string link = argv[1], cases = argv[2], scratch = argv[3];
     const std::string tables = " --blocks " + cases + "/blocks_tt.txt";
     const std::string pulses = " --pulse-msb " + cases + "/pulse_msb_far.txt --pulse-lsb " + cases + "/pulse_lsb_far.txt";
+    const std::string transistor = " --blocks " + cases + "/transistor/blocks_tt.txt --pulse-msb " + cases +
+                                   "/transistor/pulse_msb_far.txt --pulse-lsb " + cases + "/transistor/pulse_lsb_far.txt";
 
     // nominal: codes, FIR and time in the calibration file
     const auto nominal = check::run(link + tables + pulses + " --calibration " + scratch + "/nominal.txt", scratch);
@@ -74,15 +76,23 @@ int main(int argc, char** argv) {
     CHECK(nominal.figure("model_eye_height_mv") > 0.0);
     CHECK(nominal.figure("model_ber_log10") < 0.0);
     CHECK(nominal.figure("pulse_codes_differ") == 0);
+    CHECK(nominal.figure("model_prbs15_eye_height_mv") > 0.0 && nominal.figure("model_prbs15_symbols") == 32767);
+    CHECK(nominal.figure("fir_pre") == file.at("fir_pre") && nominal.figure("fir_post") == file.at("fir_post"));
 
     // the error rate states its method on stderr, and the bathtub needs the pulses
     CHECK(nominal.err.find("model_ber_log10 is an estimate") != std::string::npos);
     CHECK(nominal.figures.count("model_bathtub_width_ui") == 0);
     CHECK(check::run(link + tables + " --bathtub " + scratch + "/no_pulses.txt", scratch).status != 0);
 
-    // bathtub: 65 phases and 121 slicer offsets, the chosen phase at the error rate printed
-    const auto tub = check::run(link + tables + pulses + " --bathtub " + scratch + "/bathtub.txt", scratch);
+    // Bathtub on the transistor pulses: 65 phases and 121 slicer offsets, the
+    // chosen phase at the error rate printed. The FIR is the PRBS15 choice,
+    // [0 15 -5]/20, not the record's [0 16 -4]/20.
+    const auto tub = check::run(link + transistor + " --bathtub " + scratch + "/bathtub.txt", scratch);
     CHECK(tub.status == 0);
+    CHECK(tub.figure("fir_pre") == 0 && tub.figure("fir_post") == 5);
+    CHECK(check::near(tub.figure("model_prbs15_eye_height_mv"), 47.17, 0.01));
+    CHECK(check::near(tub.figure("model_prbs15_eye_width_ui"), 0.375, 1e-9));
+    CHECK(check::near(tub.figure("model_eye_height_mv"), 63.15, 0.01));
     CHECK(tub.figure("model_bathtub_width_ui") > 0.0 && tub.figure("model_bathtub_width_ui") < 1.0);
     CHECK(tub.figure("model_bathtub_slicer_mv") > 0.0);
     {
@@ -107,6 +117,38 @@ int main(int argc, char** argv) {
         CHECK(phases == 65 && offsets == 121);
         CHECK(check::near(at_centre, tub.figure("model_ber_log10"), 1e-3));
     }
+
+    // Serializer timing: a table whose outputs all cross alike moves nothing,
+    // windows 1 and 3 late by 6 ps run four periods and close the eye, and a
+    // table with an entry missing fails.
+    const char* const outputs[12] = {"m_pre", "m_preb", "m_main", "m_mainb", "m_post", "m_postb",
+                                     "l_pre", "l_preb", "l_main", "l_mainb", "l_post", "l_postb"};
+    const auto write_table = [&](const std::string& name, double odd_windows_ps, const std::string& left_out) {
+        std::ofstream out(scratch + "/" + name);
+        out << "crossing_spread_ps = 1.5\ncrossing_cells_missing = 0\n";
+        for (const char* output : outputs)
+            for (int window = 0; window < 4; ++window)
+                for (const char* direction : {"rise", "fall"}) {
+                    const std::string line = std::string("crossing_") + output + "_w" + std::to_string(window) + "_" +
+                                             direction + "_ps";
+                    if (line != left_out)
+                        out << line << " = " << 87.0 + (window % 2 ? odd_windows_ps : 0.0) << "\n";
+                }
+        return " --serializer " + scratch + "/" + name;
+    };
+    const auto alike = check::run(link + transistor + write_table("alike.txt", 0.0, ""), scratch);
+    CHECK(alike.status == 0 && alike.figure("model_prbs15_symbols") == 32767);
+    CHECK(alike.figure("model_prbs15_eye_height_mv") == tub.figure("model_prbs15_eye_height_mv"));
+    CHECK(alike.figure("model_window_shift_w1_ps") == 0.0);
+    const auto skewed = check::run(link + transistor + " --fir 0/5" + write_table("skewed.txt", 6.0, ""), scratch);
+    CHECK(skewed.status == 0 && skewed.figure("model_prbs15_symbols") == 4 * 32767);
+    CHECK(check::near(skewed.figure("model_window_shift_w1_ps"), 3.0, 1e-6));
+    CHECK(check::near(skewed.figure("model_window_shift_w2_ps"), -3.0, 1e-6));
+    CHECK(skewed.figure("model_prbs15_eye_width_ui") < tub.figure("model_prbs15_eye_width_ui") - 0.05);
+    CHECK(skewed.figure("model_eye_width_ui") < tub.figure("model_eye_width_ui"));
+    CHECK(skewed.figure("model_ber_log10") > tub.figure("model_ber_log10"));
+    const auto short_table = check::run(link + transistor + write_table("short.txt", 0.0, "crossing_l_mainb_w3_fall_ps"), scratch);
+    CHECK(short_table.status == 1 && short_table.err.find("crossing_l_mainb_w3_fall_ps") != std::string::npos);
 
     // an offset on the comparator is trimmed out
     const auto offset = check::run(link + tables + " --cmp-offset-v 0.042", scratch);

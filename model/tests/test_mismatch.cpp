@@ -1,6 +1,6 @@
 // ==============================================================================
 // test_mismatch.cpp
-// Window shifts, threshold draws and seed extremes
+// Threshold draws and seed extremes
 // ==============================================================================
 #include <cmath>
 #include <fstream>
@@ -10,33 +10,9 @@
 #include <vector>
 
 #include "check.hpp"
-#include "lufrel/link.hpp"
 #include "lufrel/mismatch.hpp"
-#include "lufrel/prbs.hpp"
 
 namespace {
-
-constexpr int kUi     = lufrel::kSamplesPerUi;
-constexpr double kDt  = lufrel::kUnitInterval / kUi;
-
-// Raised-cosine edges 40 samples long around a one-UI pulse, with a tail
-// over the next two UI.
-std::vector<double> smooth_pulse(double amplitude, double tail) {
-    std::vector<double> h(110 * kUi + 1, 0.0);
-    const double delay = 6.0 * kUi, edge = 40.0;
-    for (std::size_t n = 0; n < h.size(); ++n) {
-        const double t  = double(n) - delay;
-        const auto ramp = [&](double x) {
-            if (x <= -edge / 2)
-                return 0.0;
-            if (x >= edge / 2)
-                return 1.0;
-            return 0.5 - 0.5 * std::cos(M_PI * (x + edge / 2) / edge);
-        };
-        h[n] = amplitude * (ramp(t) - ramp(t - kUi) + tail * (ramp(t - kUi) - ramp(t - 3 * kUi)));
-    }
-    return h;
-}
 
 void write_text(const std::string& path, const std::string& text) {
     std::ofstream out(path);
@@ -53,16 +29,6 @@ bool throws(Call call) {
     return false;
 }
 
-std::map<std::string, double> crossings(const std::vector<double>& window_ps) {
-    std::map<std::string, double> figures{{"crossing_spread_ps", 9.0}, {"edge_2080_ps", 10.0}};
-    const char* const kinds[] = {"q_rise_early", "q_rise_late", "q_fall_early", "q_fall_late",
-                                 "qb_rise_early", "qb_rise_late", "qb_fall_early", "qb_fall_late"};
-    for (std::size_t w = 0; w < window_ps.size(); ++w)
-        for (int k = 0; k < 8; ++k)
-            figures["crossing_w" + std::to_string(w) + "_" + kinds[k] + "_ps"] = window_ps[w] + (k % 2 ? 0.5 : -0.5);
-    return figures;
-}
-
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -71,87 +37,6 @@ int main(int argc, char** argv) {
         return 2;
     }
     const std::string scratch = argv[1];
-
-    // ------------------------------------------------------------------------
-    // Window shifts from the serializer crossings
-    // ------------------------------------------------------------------------
-    const auto shift = lufrel::window_shift_of(crossings({70.0, 68.0, 69.0, 67.0}));
-    CHECK(check::near(shift[0], 1.5e-12, 1e-18));
-    CHECK(check::near(shift[1], -0.5e-12, 1e-18));
-    CHECK(check::near(shift[2], 0.5e-12, 1e-18));
-    CHECK(check::near(shift[3], -1.5e-12, 1e-18));
-    auto short_window = crossings({70.0, 68.0, 69.0, 67.0});
-    short_window.erase("crossing_w2_qb_fall_late_ps");
-    CHECK(throws([&] { lufrel::window_shift_of(short_window); }));
-    CHECK(throws([&] { lufrel::window_shift_of(crossings({70.0, 68.0, 69.0})); }));
-
-    // ------------------------------------------------------------------------
-    // Superposition with shifted windows
-    // ------------------------------------------------------------------------
-    const lufrel::LinkPulses pulses{smooth_pulse(0.2, 0.02), smooth_pulse(0.1, 0.01)};
-    lufrel::Prbs prbs(7, 127);
-    const auto symbols        = lufrel::prbs_symbols(prbs, 168);
-    const lufrel::FirSetting fir{0, 2};
-    const std::size_t samples = 11896;
-    const auto still          = lufrel::far_end_wave(pulses, fir, fir, symbols, samples);
-
-    // every window 16 samples late: the wave 16 samples late
-    const double sixteen = 16 * kDt;
-    const auto late      = lufrel::far_end_wave(pulses, fir, fir, symbols, samples, {sixteen, sixteen, sixteen, sixteen});
-    bool delayed = true;
-    for (std::size_t n = 16; n < samples; ++n)
-        delayed = delayed && check::near(late[n], still[n - 16], 1e-9);
-    CHECK(delayed);
-
-    // half a sample late: the mean of two neighbours
-    const double half  = 0.5 * kDt;
-    const auto between = lufrel::far_end_wave(pulses, fir, fir, symbols, samples, {half, half, half, half});
-    bool mean = true;
-    for (std::size_t n = 1; n < samples; ++n)
-        mean = mean && check::near(between[n], 0.5 * (still[n] + still[n - 1]), 1e-9);
-    CHECK(mean);
-
-    // window 1 alone 8 samples early moves the changes at its start
-    const auto early = lufrel::far_end_wave(pulses, fir, fir, symbols, samples, {0.0, -8 * kDt, 0.0, 0.0});
-    double moved = 0.0;
-    for (std::size_t n = 0; n < samples; ++n)
-        moved = std::max(moved, std::fabs(early[n] - still[n]));
-    CHECK(moved > 0.01);
-    CHECK(throws([&] { lufrel::far_end_wave(pulses, fir, fir, symbols, samples, {0.0, lufrel::kUnitInterval, 0.0, 0.0}); }));
-
-    // ------------------------------------------------------------------------
-    // Eye width against window timing
-    // ------------------------------------------------------------------------
-    // Without ISI, windows 0 and 2 late and 1 and 3 early by s close the eye
-    // by 2 s, and a shift common to all windows moves it whole.
-    const lufrel::LinkPulses clean{smooth_pulse(0.2, 0.0), smooth_pulse(0.1, 0.0)};
-    lufrel::LaneConvention lane;
-    const auto nominal = lufrel::lane_eye(clean, {0, 0}, symbols, lane).eye.width_min_ui;
-    lane.shift         = {5e-12, 5e-12, 5e-12, 5e-12};
-    const auto common  = lufrel::lane_eye(clean, {0, 0}, symbols, lane).eye.width_min_ui;
-    lane.shift         = {6e-12, -6e-12, 6e-12, -6e-12};
-    const auto apart   = lufrel::lane_eye(clean, {0, 0}, symbols, lane).eye.width_min_ui;
-    CHECK(nominal > 0.6);
-    CHECK(check::near(common, nominal, 1.0 / kUi + 1e-9));
-    CHECK(check::near(nominal - apart, 12e-12 / lufrel::kUnitInterval, 2.0 / kUi));
-
-    // two seeds, windows 2 ps and 6 ps apart, lose 4 ps and 12 ps of width
-    lane.shift         = {2e-12, -2e-12, 2e-12, -2e-12};
-    const auto seed_two = lufrel::lane_eye(clean, {0, 0}, symbols, lane).eye.width_min_ui;
-    lane.shift         = {-6e-12, 6e-12, -6e-12, 6e-12};
-    const auto seed_six = lufrel::lane_eye(clean, {0, 0}, symbols, lane).eye.width_min_ui;
-    CHECK(check::near(nominal - seed_two, 4e-12 / lufrel::kUnitInterval, 2.0 / kUi));
-    CHECK(check::near(nominal - seed_six, 12e-12 / lufrel::kUnitInterval, 2.0 / kUi));
-    CHECK(seed_two - seed_six > 6e-12 / lufrel::kUnitInterval);
-
-    // two seeds with different window edges on a channel with ISI
-    const auto width = [&](const lufrel::WindowShift& shift) {
-        lane.shift = shift;
-        return lufrel::lane_eye(pulses, {0, 0}, symbols, lane).eye.width_min_ui;
-    };
-    const double seed_a = width({1e-12, -2e-12, 2e-12, -1e-12}), seed_b = width({6e-12, -6e-12, 6e-12, -6e-12});
-    CHECK(seed_a < width({}) + 1e-9);
-    CHECK(seed_b < seed_a - 4.0 / kUi);
 
     // ------------------------------------------------------------------------
     // Figure files and extremes over seeds

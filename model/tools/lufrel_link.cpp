@@ -4,6 +4,7 @@
 // ==============================================================================
 #include <cmath>
 #include <cstdio>
+#include <ctime>
 #include <fstream>
 #include <iostream>
 #include <stdexcept>
@@ -80,16 +81,17 @@ void write_trace(const std::string& path, const lufrel::CalibrationRun& run) {
 }
 
 // Two blocks for gnuplot's index, phase first and slicer offset second.
-void write_bathtub(const std::string& path, const lufrel::Bathtub& bathtub, const lufrel::FirSetting& setting) {
+void write_bathtub(const std::string& path, const lufrel::Bathtub& bathtub, const lufrel::FirSetting& setting,
+                   bool timed) {
     std::ofstream out(path);
     if (!out)
         throw std::runtime_error("cannot write bathtub file " + path);
-    char text[160];
+    char text[240];
     std::snprintf(text, sizeof text,
-                  "# model estimate, Gaussian tails of %.3g mV rms noise and %.3g ps rms jitter on the ISI of %zu "
-                  "PRBS15 symbols, FIR [%d %d %d]/20\n",
+                  "# model estimate, Gaussian tails of %.3g mV rms noise averaged over %.3g ps rms Gaussian jitter, "
+                  "on the ISI of %zu symbols of periodic PRBS15%s, FIR [%d %d %d]/20\n",
                   bathtub.centre.noise_rms * 1e3, bathtub.centre.jitter_rms * 1e12, bathtub.centre.symbols,
-                  -setting.pre, setting.main(), -setting.post);
+                  timed ? " with the serializer's crossing offsets" : "", -setting.pre, setting.main(), -setting.post);
     out << text << "# phase_ui log10_ber\n";
     for (const auto& point : bathtub.phase) {
         std::snprintf(text, sizeof text, "%.6f %.4f\n", point.offset, point.log10_ber);
@@ -170,7 +172,7 @@ std::vector<Figure> run(const Settings& settings) {
         figures.push_back({"model_ratio_code" + tail, double(analog.null_ratio(codes.mpu, codes.mpd, shift))});
     }
 
-    // FIR on the lane's own symbols, then the error rate and the loop in mission
+    // FIR on traffic, the lane's record, the error rate and the loop in mission
     if (link) {
         // pulses taken at other codes than those found
         const std::vector<int> found{codes.mpu, codes.mpd, codes.lpu, codes.lpd};
@@ -179,33 +181,45 @@ std::vector<Figure> run(const Settings& settings) {
             differ += taken.empty() ? 1 : int(taken != found);
         figures.push_back({"pulse_codes_differ", double(differ)});
 
+        // FIR and sampling phase on a whole PRBS15 period, then the lane's record at that FIR
         LaneConvention lane = settings.lane;
         if (!settings.serializer.empty()) {
-            lane.shift = window_shift_of(read_figures(settings.serializer));
+            lane.timing = serializer_timing_of(read_figures(settings.serializer));
             for (int window = 0; window < kWindows; ++window)
                 figures.push_back({"model_window_shift_w" + std::to_string(window) + "_ps",
-                                   lane.shift[std::size_t(window)] * 1e12});
+                                   lane.timing.window_mean(window) * 1e12});
         }
+        const std::clock_t start = std::clock();
+        const PeriodicLink traffic(pulses, prbs15_period(), lane.timing);
+        const PeriodicEye chosen = settings.fir_fixed ? periodic_eye(traffic, settings.fir) : choose_fir(traffic).best;
+        const double choice_s    = double(std::clock() - start) / CLOCKS_PER_SEC;
         Prbs prbs(7, lane.state);
         const auto symbols    = prbs_symbols(prbs, lane.symbols);
-        const ModelEye best   = settings.fir_fixed ? lane_eye(pulses, settings.fir, symbols, lane)
-                                                   : choose_fir(pulses, symbols, lane).best;
-        const unsigned select = selects_of(best.setting);
-        const ErrorRate rate  = estimate_error_rate(pulses, best.setting, best.sample(), settings.noise_v, settings.jitter_s);
+        const ModelEye record = lane_eye(pulses, chosen.setting, symbols, lane);
+        const unsigned select = selects_of(chosen.setting);
+        const ErrorRate rate  = estimate_error_rate(traffic, chosen.setting, chosen.sample(), settings.noise_v,
+                                                    settings.jitter_s);
         std::cerr << kProgram << ": model_ber_log10 is an estimate, no count of errors: the Gaussian tails of "
-                  << rate.noise_rms * 1e3 << " mV rms noise and " << rate.jitter_rms * 1e12
-                  << " ps rms jitter on the ISI of each of " << rate.symbols << " PRBS15 symbols (statistical eye)\n";
+                  << rate.noise_rms * 1e3 << " mV rms noise, averaged over " << rate.jitter_rms * 1e12
+                  << " ps rms Gaussian jitter of each sampling instant, on the ISI of each of " << rate.symbols
+                  << " symbols of periodic PRBS15"
+                  << (settings.serializer.empty() ? "" : " with the serializer's crossing offsets") << '\n';
         calibration.push_back({"msel", double(select)});
         calibration.push_back({"lsel", double(select)});
-        calibration.push_back({"fir_pre", double(best.setting.pre)});
-        calibration.push_back({"fir_post", double(best.setting.post)});
-        figures.push_back({"fir_pre", double(best.setting.pre)});
-        figures.push_back({"fir_post", double(best.setting.post)});
-        figures.push_back({"model_eye_height_mv", best.eye.height_min * 1e3});
-        figures.push_back({"model_eye_width_ui", best.eye.width_min_ui});
-        figures.push_back({"model_latency_ui", double(best.sample()) / kSamplesPerUi});
-        figures.push_back({"model_symbols_checked", double(best.decisions.symbols_checked)});
-        figures.push_back({"model_bit_errors", double(best.decisions.bit_errors)});
+        calibration.push_back({"fir_pre", double(chosen.setting.pre)});
+        calibration.push_back({"fir_post", double(chosen.setting.post)});
+        figures.push_back({"fir_pre", double(chosen.setting.pre)});
+        figures.push_back({"fir_post", double(chosen.setting.post)});
+        figures.push_back({"model_eye_height_mv", record.eye.height_min * 1e3});
+        figures.push_back({"model_eye_width_ui", record.eye.width_min_ui});
+        figures.push_back({"model_latency_ui", double(record.sample()) / kSamplesPerUi});
+        figures.push_back({"model_symbols_checked", double(record.decisions.symbols_checked)});
+        figures.push_back({"model_bit_errors", double(record.decisions.bit_errors)});
+        figures.push_back({"model_prbs15_eye_height_mv", chosen.eye.height_min * 1e3});
+        figures.push_back({"model_prbs15_eye_width_ui", chosen.eye.width_min_ui});
+        figures.push_back({"model_prbs15_latency_ui", double(chosen.sample()) / kSamplesPerUi});
+        figures.push_back({"model_prbs15_symbols", double(traffic.symbols())});
+        figures.push_back({"model_fir_choice_cpu_s", choice_s});
         figures.push_back({"model_ber_log10", rate.log10_ber});
         figures.push_back({"model_ber_margin_mv", rate.worst_margin * 1e3});
         figures.push_back({"model_ber_noise_mv", rate.noise_rms * 1e3});
@@ -213,15 +227,15 @@ std::vector<Figure> run(const Settings& settings) {
         figures.push_back({"model_ber_symbols", double(rate.symbols)});
 
         if (!settings.bathtub.empty()) {
-            const Bathtub bathtub = estimate_bathtub(pulses, best.setting, best.sample(), settings.noise_v,
+            const Bathtub bathtub = estimate_bathtub(traffic, chosen.setting, chosen.sample(), settings.noise_v,
                                                      settings.jitter_s, kSlicerSpan, kSlicerSteps);
-            write_bathtub(settings.bathtub, bathtub, best.setting);
+            write_bathtub(settings.bathtub, bathtub, chosen.setting, !settings.serializer.empty());
             figures.push_back({"model_bathtub_width_ui", bathtub_width(bathtub.phase, kBathtubLimit)});
             figures.push_back({"model_bathtub_slicer_mv", bathtub_width(bathtub.slicer, kBathtubLimit) * 1e3});
         }
 
         if (cal.done && !cal.error) {
-            FarEndSlicer slicer(pulses, best.sample(), best.decisions.threshold);
+            FarEndSlicer slicer(pulses, chosen.sample(), chosen.eye.threshold);
             loop.write(kFirM, select);
             loop.write(kFirL, select);
             loop.attach(&slicer);
@@ -267,7 +281,7 @@ int main(int argc, char** argv) {
     arguments.option("lane-symbols", "PRBS7 symbols of the lane bench", "168");
     arguments.option("lane-skip", "symbols the lane bench never compares", "12");
     arguments.option("lane-samples", "samples of the lane's record from its first launch, UI/64 apart", "11896");
-    arguments.option("serializer", "serializer figures whose window crossings shift each window's symbols", "");
+    arguments.option("serializer", "serializer figures whose output crossings time each tap stream's edges", "");
 
     Settings settings;
     try {

@@ -311,18 +311,16 @@ void pattern_cases(const Settings& settings, Record& record, const Corner& corne
     if (msb.group != "msb" || lsb.group != "lsb" || msb.end != "far" || lsb.end != "far")
         throw std::runtime_error("pulse files must be the far-end msb and lsb groups, in that order");
     const LinkPulses pulses{main_response(msb), main_response(lsb)};
-    const LaneConvention lane;
-    Prbs prbs(7, lane.state);
-    const FirChoice fir = choose_fir(pulses, prbs_symbols(prbs, lane.symbols), lane);
+    const FirChoice fir = choose_fir(PeriodicLink(pulses, prbs15_period()));
     record.figure("fir_pre", fir.best.setting.pre);
     record.figure("fir_post", fir.best.setting.post);
-    record.figure("model_eye_height_mv", fir.best.eye.height_min * 1e3);
+    record.figure("model_prbs15_eye_height_mv", fir.best.eye.height_min * 1e3);
 
     AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
     LogicLoop loop(model);
     loop.reset();
     const CalibrationRun cal = loop.calibrate();
-    FarEndSlicer slicer(pulses, fir.best.sample(), fir.best.decisions.threshold);
+    FarEndSlicer slicer(pulses, fir.best.sample(), fir.best.eye.threshold);
     const unsigned select = selects_of(fir.best.setting);
     loop.write(kFirM, select);
     loop.write(kFirL, select);

@@ -56,26 +56,57 @@ struct LinkPulses {
 // samples, because the pre-cursor stream runs one UI early.
 std::vector<double> fir_pulse(const std::vector<double>& main, const FirSetting& setting);
 
-// Time shift of each 4:1 window's symbols (s), later when positive. Symbol k
-// goes out in window k mod 4.
-constexpr int kWindows = 4;
-using WindowShift = std::array<double, kWindows>;
+// ------------------------------------------------------------------------------
+// Serializer timing
+// ------------------------------------------------------------------------------
 
-// Shift of each window from its crossings in the serializer figures
-// (crossing_wW_*_ps, the eight of every window), less the mean of the four,
-// so that a delay common to all windows moves no symbol. Throws
-// std::runtime_error on a window with fewer than eight crossings.
-WindowShift window_shift_of(const std::map<std::string, double>& serializer_figures);
+// Crossing offset (s) of each 4:1 mux output against the ideal UI grid, by
+// plane (0 MSB, 1 LSB), tap (0 pre, 1 main, 2 post), output (0 q, 1 qb),
+// window and direction (0 falling, 1 rising), less the mean of all 96, so
+// that a delay common to every output moves no symbol. Later when positive.
+constexpr int kWindows = 4;
+
+class SerializerTiming {
+public:
+    double at(int plane, int tap, int output, int window, int direction) const {
+        return offset_[index(plane, tap, output, window, direction)];
+    }
+    void set(int plane, int tap, int output, int window, int direction, double value) {
+        offset_[index(plane, tap, output, window, direction)] = value;
+    }
+    bool zero() const;
+
+    // Mean of a window over its 24 outputs and directions.
+    double window_mean(int window) const;
+
+private:
+    static std::size_t index(int plane, int tap, int output, int window, int direction);
+    std::array<double, 2 * 3 * 2 * kWindows * 2> offset_{};
+};
+
+// From the serializer figures crossing_<output>_w<W>_<rise|fall>_ps, output
+// m_pre, m_preb, ... l_postb. Throws std::runtime_error on a missing or
+// non-finite entry, or an offset of half a UI or more after the mean is taken.
+SerializerTiming serializer_timing_of(const std::map<std::string, double>& serializer_figures);
+
+// The main stream sends symbol k in the serializer's window (k + 1) mod 4,
+// the pre-cursor stream sending symbol k + 1 there, as the 4:1 muxes take
+// them (the pre-cursor mux's inputs d0 to d3 carry symbols 0 to 3 of a group).
+int window_of_slot(long slot);
 
 // Far-end differential wave from time 0, one symbol every UI launched on the
 // main stream at k UI. Symbols before the stream are level 0, and after it the
-// last eight repeat, as the lane's held latch mux inputs send them.
+// last eight repeat, as the lane's held latch mux inputs send them. With a
+// timing table each tap stream changes at its own outputs' crossings, half of
+// its step at the q output's and half at the qb output's, as the driver's P
+// side takes the true main and complement pre and post streams and the N
+// side the others.
 std::vector<double> far_end_wave(const LinkPulses& pulses, const FirSetting& msb, const FirSetting& lsb,
                                  const std::vector<Symbol>& symbols, std::size_t samples,
-                                 const WindowShift& shift = {});
+                                 const SerializerTiming& timing = {});
 
 // ------------------------------------------------------------------------------
-// Lane eye and FIR choice
+// Lane eye
 // ------------------------------------------------------------------------------
 
 // The lane bench's symbols, span and latency search (benches/lane.sh and
@@ -87,7 +118,7 @@ struct LaneConvention {
     std::size_t min_symbols = 140;
     double max_latency_ui   = 60.0;
     std::size_t samples     = 11896;
-    WindowShift shift{};
+    SerializerTiming timing{};
 };
 
 struct ModelEye {
@@ -102,13 +133,64 @@ struct ModelEye {
 ModelEye lane_eye(const LinkPulses& pulses, const FirSetting& setting, const std::vector<Symbol>& symbols,
                   const LaneConvention& lane);
 
-// Largest smallest eye height over the 66 settings, ties within 1 uV by width.
-struct FirChoice {
-    ModelEye best;
-    std::vector<ModelEye> tried;
+// ------------------------------------------------------------------------------
+// Periodic traffic and FIR choice
+// ------------------------------------------------------------------------------
+
+// One period of PRBS15 from the generator's reset state, 32767 symbols.
+std::vector<Symbol> prbs15_period();
+
+// Far-end response of each of the six tap streams to a symbol period sent
+// over and over, so that every symbol sees the ISI of the whole period. Sample
+// n lies n samples after symbol 0 leaves on the main stream, and the wave
+// repeats after symbols() UI. With a timing table the period runs four times,
+// because a period of odd length starts each run in another window.
+class PeriodicLink {
+public:
+    PeriodicLink(const LinkPulses& pulses, const std::vector<Symbol>& period, const SerializerTiming& timing = {});
+
+    std::size_t symbols() const { return levels_.size(); }
+    const std::vector<int>& levels() const { return levels_; }
+
+    // count samples from sample first on, wrapping over the period, or as
+    // many as the vector holds
+    std::vector<double> wave(const FirSetting& setting, long first, std::size_t count) const;
+    void wave(const FirSetting& setting, long first, std::vector<double>& samples) const;
+
+    // Sample of the largest far-end response to one symbol at a setting.
+    long peak(const FirSetting& setting) const;
+
+private:
+    const std::vector<float>& stream(int plane, int tap, long& shift) const;
+
+    LinkPulses pulses_;
+    std::vector<int> levels_;
+    bool timed_ = false;
+    std::array<std::vector<float>, 6> streams_;  // single precision halves the memory of four periods
 };
 
-FirChoice choose_fir(const LinkPulses& pulses, const std::vector<Symbol>& symbols, const LaneConvention& lane);
+// Eye over every symbol of the period, with eye.hpp's definitions. The phase
+// of the largest smallest height is chosen in a window centred on the main
+// cursor's peak, and the window is then centred on it, so that the width runs
+// the same distance either way before it wraps.
+struct PeriodicEye {
+    FirSetting setting;
+    long window = 0;  // start of symbol 0's window (samples)
+    Eye eye;
+
+    long sample() const { return window + eye.phase; }
+};
+
+PeriodicEye periodic_eye(const PeriodicLink& link, const FirSetting& setting);
+
+// Largest smallest eye height over the 66 settings, ties within 1 uV by width.
+// Each tried eye is read in the window centred on the main cursor's peak.
+struct FirChoice {
+    PeriodicEye best;
+    std::vector<PeriodicEye> tried;
+};
+
+FirChoice choose_fir(const PeriodicLink& link);
 
 // ------------------------------------------------------------------------------
 // Model against the lane
@@ -138,11 +220,12 @@ double eye_error_pct(double model_height, double lane_height);
 // Error rate
 // ------------------------------------------------------------------------------
 
-// An estimate, not a count of errors. Each of the 32767 symbols of one PRBS15
-// period takes its value from the ISI of the whole period, and adds the
-// Gaussian tail beyond each neighbouring threshold of rms noise and of rms
-// jitter times the symbol's slope. The slicer lies midway between the level
-// means at the sample.
+// An estimate, not a count of errors. Each symbol of the periodic wave takes
+// its value from the ISI of the whole period and the serializer timing, and
+// adds the Gaussian tail of rms noise beyond each neighbouring threshold,
+// averaged over a Gaussian offset of rms jitter of its sampling instant, on
+// the wave interpolated between samples. The slicer lies midway between the
+// level means at the sample. Gray mapping makes each slip one bit error.
 struct ErrorRate {
     double log10_ber     = 0.0;
     double worst_margin  = 0.0;
@@ -155,7 +238,7 @@ struct ErrorRate {
 // log10 of the Gaussian tail Q(x), finite far beyond where erfc underflows.
 double log10_tail(double x);
 
-ErrorRate estimate_error_rate(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+ErrorRate estimate_error_rate(const PeriodicLink& link, const FirSetting& setting, long sample, double noise_rms,
                               double jitter_rms);
 
 // Error rate against sampling phase across the UI, with the thresholds of the
@@ -172,7 +255,7 @@ struct Bathtub {
     std::vector<BathtubPoint> slicer;  // offset in V
 };
 
-Bathtub estimate_bathtub(const LinkPulses& pulses, const FirSetting& setting, long sample, double noise_rms,
+Bathtub estimate_bathtub(const PeriodicLink& link, const FirSetting& setting, long sample, double noise_rms,
                          double jitter_rms, double slicer_span, int slicer_steps);
 
 // Run of offsets around 0 whose error rate is at most the limit, each offset
