@@ -164,15 +164,17 @@ flow: build
 # Plots
 # ------------------------------------------------------------------------------
 
-# LANE_RUNS holds one lane run a corner, as the whole sign-off leaves them.
+# LANE_RUNS holds one lane run a corner, as the whole sign-off leaves them,
+# and BLOCKS_RUN the bench blocks run at tt.
 LANE_RUNS ?= $(BUILD)/signoff/lufrel/spec/lane
+BLOCKS_RUN ?= $(BUILD)/signoff/lufrel/spec/blocks/tt
 
 plots: build
 	CHANNEL_CHECK=$(CURDIR)/$(BIN)/channel-check bash benches/plot_channel.sh $(BUILD)/plots
 	for corner in tt ss ff; do \
 	    bash benches/plot_eye.sh $(LANE_RUNS)/$$corner doc/plots/lane_eye_$$corner.png || exit 1; \
 	done
-	bash benches/plot_bathtub.sh tests/cases/model/transistor tt doc/plots/bathtub_tt.png
+	bash benches/plot_bathtub.sh $(BLOCKS_RUN) doc/plots/bathtub_tt.png
 	bash benches/plot_training.sh tests/cases/model/transistor tt doc/plots/training_tt.png
 
 # The datasheet's table of rows, from the table that a whole sign-off run

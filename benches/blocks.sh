@@ -21,7 +21,7 @@ fail() { echo "blocks: $*" >&2; exit 1; }
 tool=$bin/lufrel-driver
 [ -x "$tool" ] || fail "$tool is missing; run 'make build' first"
 for file in circuits/parents/serializer.sp circuits/parents/driver_side.sp circuits/parents/lane_top.sp \
-            benches/channel.sp benches/op_nodeset.awk; do
+            benches/channel.sp benches/op_nodeset.awk benches/serializer.sh; do
     [ -f "$file" ] || fail "$file is missing"
 done
 for cell in sst_segment tap_select predriver latch_mux2 retime_latch mux4 clock_buffer BUFx4_ASAP7_75t_R; do
@@ -53,6 +53,11 @@ tstep=1p
 msb_symbol=3
 lsb_symbol=10
 symbols=24
+
+# The serializer bench's record gives every 4:1 output a rising and a falling
+# crossing in each window only from nine clk_half cycles on, and the model
+# refuses a timing table with a crossing missing.
+serializer_cycles=9
 
 # leg, comparator and level decks shared with bench mismatch
 parents=$root/circuits/parents
@@ -299,11 +304,29 @@ simulate linear
     --codes "$work/codes.txt" --out-dir "$work" > "$work/pulses.txt" || fail "cannot read the taps and pulses"
 cat "$work/pulses.txt"
 
-# Link model on the far-end pulses
+# ==============================================================================
+# Serializer timing, and the link model on the far-end pulses
+# ==============================================================================
+# The model times each tap stream's edges from the crossings of the serializer
+# bench's outputs, by window and edge, at this corner.
+
 if [ $model_ready = 1 ]; then
-    "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" --pulse-lsb "$work/pulse_lsb_far.txt" \
-        --bathtub "$work/bathtub.txt" > "$work/model_link.txt" \
-        || fail "the link model failed on the pulses; see $work/model_link.txt"
+    TIMEFORMAT=%U
+    { time SIGNOFF_DIR="$work/serializer" SIGNOFF_HEADER="$header" SIGNOFF_NETLIST="$netlist" \
+        bash "$root/benches/serializer.sh" --cycles $serializer_cycles > "$work/serializer.txt" \
+        2> "$work/serializer.err"; } 2> "$work/cpu_serializer.txt" \
+        || fail "the serializer run failed; see $work/serializer.err"
+    grep '^crossing_' "$work/serializer.txt" > "$work/serializer_crossings.txt" \
+        || fail "the serializer run printed no crossing; see $work/serializer.txt"
+    echo "serializer_cycles = $serializer_cycles"
+    grep '^crossing_cells_missing = ' "$work/serializer.txt" \
+        || fail "the serializer run printed no count of missing crossings; see $work/serializer.txt"
+
+    { time "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" \
+        --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" \
+        > "$work/model_link.txt" 2> "$work/model_link.err"; } 2> "$work/cpu_model.txt" \
+        || fail "the link model failed on the pulses; see $work/model_link.err"
+    cat "$work/model_link.err" >&2
     grep -vxF -f "$work/model_codes.txt" "$work/model_link.txt" || true
 
     # AMI library, loaded as a simulator loads it, on the same pulses and FIR
@@ -321,8 +344,10 @@ fi
 # CPU time
 # ==============================================================================
 
-for step in tables levels lane_ip lane_buffers lane_full linear; do
+steps="tables levels lane_ip lane_buffers lane_full linear"
+[ $model_ready = 1 ] && steps+=" serializer model"
+for step in $steps; do
     echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
 done
-"$tool" cpu --files "$(for step in tables levels lane_ip lane_buffers lane_full linear; do printf '%s ' "$work/cpu_$step.txt"; done)" \
+"$tool" cpu --files "$(for step in $steps; do printf '%s ' "$work/cpu_$step.txt"; done)" \
     || fail "cannot add the CPU times"

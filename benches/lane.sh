@@ -84,10 +84,19 @@ if [ "$part" = model ]; then
     pulse_msb=$blocks/pulse_msb_far.txt
     pulse_lsb=$blocks/pulse_lsb_far.txt
     calibration=$work/calibration.txt
-    say "link model: calibration on the logic and FIR on the lane's $symbols symbols"
+    # The serializer crossings of the block steps time the model's tap
+    # streams, as in bench blocks, so that the FIR is the one blocks chose.
+    [ -s "$blocks/serializer_crossings.txt" ] || fail "bench blocks left no serializer crossings in $blocks"
+    say "link model: calibration on the logic, FIR on a PRBS15 period with the serializer's timing"
     "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
+        --serializer "$blocks/serializer_crossings.txt" \
         --calibration "$calibration" --lane-symbols "$symbols" --lane-skip "$skip" --lane-samples "$samples" \
         > "$work/link.txt" || fail "the link model failed; see $work/link.txt"
+    for name in model_prbs15_eye_height_mv model_prbs15_eye_width_ui; do
+        value=$(awk -v name=$name '$1 == name && $2 == "=" && NF == 3 { print $3; count++ } END { exit count != 1 }' \
+            "$work/link.txt") || fail "the link model printed no single $name; see $work/link.txt"
+        echo "$name = $value"
+    done
 fi
 if [ -n "$pulse_msb$pulse_lsb" ] && { [ -z "$pulse_msb" ] || [ -z "$pulse_lsb" ] || [ -z "$calibration" ]; }; then
     fail "LANE_PULSE_MSB and LANE_PULSE_LSB go together, and with LANE_CALIBRATION"

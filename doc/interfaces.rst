@@ -196,11 +196,11 @@ g_lpu, g_lpd CODE S         one side's LSB group, 64 rows each
 
 The second pass, at the codes found, adds the sensed node voltages
 (``node_a_v``, ``node_b_v``, ``trim_diff_v``), the four static levels, the
-serializer's window crossings and skews, and the pulse files. A pulse file
-holds two columns, time (s) and differential voltage (V), sampled every UI/64
-and at least 110 UI long. Its first line names the group, the tap setting,
-the end (near or far) and the codes. Time 0 is the launch of the isolated
-symbol at the serializer pins.
+mean crossing of each serializer output by window and edge, and the pulse
+files. A pulse file holds two columns, time (s) and differential voltage (V),
+sampled every UI/64 and at least 110 UI long. Its first line names the group,
+the tap setting, the end (near or far) and the codes. Time 0 is the launch of
+the isolated symbol at the serializer pins.
 
 3. Calibration file
 ===================

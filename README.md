@@ -36,7 +36,7 @@ their own sources.
 
 The logic finds the trim codes on the link model, which bench blocks builds at
 each corner from its own transistor runs, and the model chooses the FIR on its
-own far-end eye. Bench blocks measures the driver at those codes, and bench
+own far-end eye over a whole PRBS15 period, with the serializer's timing. Bench blocks measures the driver at those codes, and bench
 lane runs the whole transistor lane at the codes, tap selects and FIR found.
 The table below gives the typical figures. Each comes from the transistor
 schematic unless it says model, and no layout is drawn.
