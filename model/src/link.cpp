@@ -486,8 +486,10 @@ PeriodicLink::PeriodicLink(const LinkPulses& pulses, const std::vector<Symbol>& 
                 return double((levels_[std::size_t(k)] >> bit) & 1) - 0.5;
             };
 
-            // Each step, less its settled value, from its first sample on. Its
-            // class is its output, window and direction.
+            // Each step, less its settled value, from its first sample on, its
+            // class being its output, window and direction. Past the record a
+            // step has settled, and an offset leaves only the settled value's
+            // small change across the UI, which is dropped.
             struct Shape {
                 long start;
                 std::vector<double> rest;
