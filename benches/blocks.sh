@@ -54,10 +54,10 @@ msb_symbol=3
 lsb_symbol=10
 symbols=24
 
-# The serializer bench's record gives every 4:1 output a rising and a falling
-# crossing in each window only from nine clk_half cycles on, and the model
-# refuses a timing table with a crossing missing.
-serializer_cycles=9
+# The model refuses a timing table with a crossing missing, and the serializer
+# bench's short record gives every 4:1 output a rising and a falling crossing
+# in each window from five clk_half cycles on.
+serializer_cycles=5
 
 # leg, comparator and level decks shared with bench mismatch
 parents=$root/circuits/parents

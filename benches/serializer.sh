@@ -83,6 +83,21 @@ for ((cycle = -1; cycle < cycles; cycle++)); do
     bits[$line,$cycle]=$bit
   done
 done
+
+# A short record sends 0101 0101 and 1010 1010 on alternate cycles instead.
+# The PRBS7 leaves some output without a rise or a fall in some window until
+# nine cycles, and the link model needs every one. Each window opens on both
+# edges of every output within two of these cycles, and only from the fifth
+# cycle on do two whole ones reach the outputs after the settling time.
+if (( $# > 0 )); then
+  (( cycles >= 5 )) || { echo "a short record needs at least five cycles" >&2; exit 1; }
+  for ((cycle = -1; cycle < cycles; cycle++)); do
+    for line in "${lines[@]}"; do
+      symbol=${line:2:1}
+      bits[$line,$cycle]=$(( (symbol + cycle + 2) % 2 ))
+    done
+  done
+fi
 for line in "${lines[@]}"; do
   toggles=0
   for ((cycle = 0; cycle < cycles; cycle++)); do
