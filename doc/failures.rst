@@ -432,3 +432,67 @@ sets NUM_CORES and OMP_NUM_THREADS to 1 in a bench's environment and nproc
 follows OMP_NUM_THREADS. The flow script now passes the machine's core count
 from getconf as the flow's NUM_CORES, and the flow took 990 s on eight threads
 in the next CI run.
+
+6.26 The FIR was chosen on a record too short for the channel
+-------------------------------------------------------------
+
+The link model chose the FIR on the lane's 168 PRBS7 symbols, which never
+exercise the channel's 100 UI memory. At tt it took [0 16 -4]/20, which reads
+0.44 UI on that record and 0.25 UI over a whole PRBS15 period. The model now
+chooses the FIR and the sampling phase on its far-end eye over a PRBS15
+period and prints that eye beside the record's. A known-answer test in
+test_link builds a pulse whose record and PRBS15 choices differ.
+
+6.27 The error rate took the jitter through the slope alone
+-----------------------------------------------------------
+
+The estimate multiplied the jitter by each symbol's slope at the sampling
+point and added it to the noise. Near a peak of the wave the slope is small
+and the curvature large, so the estimate flattered the rate there by many
+decades. The noise tail is now averaged over the Gaussian timing offset of
+each sample. A first version summed a trapezoid over the interpolated wave
+and was 1.8 % off at 10^-41. Gauss-Legendre points in each sample interval
+mended it.
+
+6.28 Rise and fall of the 4:1 mux came from opposite phases
+-----------------------------------------------------------
+
+The pull-up of each mux4 branch opened on the fall of the phase two windows
+on and the pull-down on the rise of the window's own phase, so every error
+in the phases' duty cycle moved a rising output against a falling one. At ss
+the rising crossings led the falling ones by about 6 ps, and the crossing
+spread of both edges together read 8.7 ps while the row that kept the edges
+apart read 3.8 ps. Both stacks of a window now open on the rise of one phase,
+the pull-up through that phase's local complement.
+
+6.29 The serializer's short record left crossings out
+-----------------------------------------------------
+
+The link model reads the timing of each 4:1 output by window and edge. With
+the PRBS7 data of bench serializer, a three-cycle record left 60 of the 96
+window and edge cells of the twelve outputs without a crossing at tt, and the
+record needed nine cycles to fill them. The short record now sends
+0101 0101 and 1010 1010 on alternate clk_half cycles, which fills every
+cell in five cycles at 188 CPU s at tt, against 380 s for nine.
+
+6.30 Mismatch was drawn afresh in every deck
+--------------------------------------------
+
+Each deck of bench mismatch drew its thresholds with agauss in its own order
+of expansion, so the ratio trim was found on one draw of the driver legs and
+the level ratio read on another. Every device now takes its threshold from a
+hash of the seed and its place in the part, computed in the netlist's own
+expressions, so each deck of a seed sees the same part. The draw check runs
+the lane deck and a deck of the separate blocks at one seed and requires the
+same value on every device both hold.
+
+6.31 A drawn driver state stalled in source stepping
+----------------------------------------------------
+
+On rare draws the cold operating point of a driver deck stalled in ngspice's
+dynamic source stepping, and the transient operating point after it gave
+nan. It stopped sweep seed 25 on the ratio-trim state after 486 CPU s and,
+with the new draws, seed 38 on level 1. No single cell type was at fault, and
+gmin stepping solved both in about 50 s. Every drawn state now starts from the
+same state's operating point without draws, which converged directly on all
+100 states of seeds 1 to 50 tried.
