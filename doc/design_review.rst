@@ -152,3 +152,37 @@ No  Failing case                                 Severity  Fix                  
 39  110 UI of transistor pulse costs about 530   minor     A short transistor run, then the linear channel from   Bench blocks cpu_s.
     CPU s a run                                            the driver's own source
 ==  ===========================================  ========  =====================================================  ==========================================================
+
+5. Findings on the lane on traffic
+==================================
+
+The calibrated lane, its views and the logic's flow were read again after a
+clean-clone CI run, and the project's own model was run on that run's
+transistor pulses. The findings below on traffic, timing and mismatch are
+numbered as in the review of the calibrated lane (Design review of the
+transmitter plan, section 5), so their numbers repeat those of section 4 for
+other cases. The table below lists them with the run or test that covers
+each.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+30  The FIR chosen on the lane's 168 PRBS7       serious   The model chooses the FIR and the sampling phase on    Rows prbs15_eye_height and prbs15_eye_width in bench
+    symbols reads 0.25 UI over a PRBS15                    its far-end eye over a whole PRBS15 period, and the    blocks at every corner; test_link's known answer whose
+    period at tt                                           lane runs its record with that FIR                     record and PRBS15 choices differ.
+33  Rising and falling 4:1 crossings differ by   serious   Both stacks of a window open on the rise of one        Rows window_crossing_both_edges at 50 % duty and at 47
+    about 6 ps at ss, hidden by a spread row               phase, the pull-up through its local complement        and 53 % in bench serializer at every corner; mux4_edge,
+    that keeps the edges apart                                                                                    the window margins and latch_capture_order rerun.
+34  Mismatch drawn afresh in every deck, so      serious   One threshold a device and seed, keyed by its place    The draw check at the start of bench mismatch (the lane
+    the trim is found on other legs than the               in the part, in every deck; the model applies each     deck and a deck of the separate blocks agree at one seed
+    level ratio is read on                                 seed's window, tap, P-to-N and edge timing             and differ at the next), ctest part_draws, the mismatch
+                                                                                                                  rows, and make sweep-mismatch.
+37  The error rate took the jitter through the   minor     The noise tail is averaged over each sample's timing   test_link's linear edge against its closed form and
+    slope and no serializer timing                         offset, and each tap stream's window and edge          curved edge against a numeric average; the error_rate
+                                                           offsets from the serializer are applied                row on bench blocks' own serializer timing.
+44  A 3 % duty error moves one edge of the 4:1   serious   As finding 33                                          Bench serializer's 47 % and 53 % duty runs, the error
+    mux by 10 ps                                                                                                  entered at the clock sources ahead of the kit buffers.
+==  ===========================================  ========  =====================================================  ==========================================================
+
+Findings 31, 32, 35, 36, 38 to 43, 45 and 46 of that review are not built
+yet and stand in signoff/pending.
