@@ -15,19 +15,36 @@
 * Clock buffers
 * ------------------------------------------------------------------------------
 
+* The quarter-rate phases go through phase splitters, whose complements serve
+* the 4:1 muxes alone. The retiming latches take the opposite phase as their
+* complement, since the duty cycle moves only their margins.
 Xbuf_ckh    ckh    ckh_buf    vdd vss clock_buffer
 Xbuf_ckhb   ckhb   ckhb_buf   vdd vss clock_buffer
-Xbuf_ck0    ck0    ck0_buf    vdd vss clock_buffer
-Xbuf_ck90   ck90   ck90_buf   vdd vss clock_buffer
-Xbuf_ck180  ck180  ck180_buf  vdd vss clock_buffer
-Xbuf_ck270  ck270  ck270_buf  vdd vss clock_buffer
+Xbuf_ck0    ck0    ck0_buf    ck0b_buf    vdd vss phase_splitter
+Xbuf_ck90   ck90   ck90_buf   ck90b_buf   vdd vss phase_splitter
+Xbuf_ck180  ck180  ck180_buf  ck180b_buf  vdd vss phase_splitter
+Xbuf_ck270  ck270  ck270_buf  ck270b_buf  vdd vss phase_splitter
 
-Cw_ckh_buf    ckh_buf    vss  {0.15f*wire_scale}
-Cw_ckhb_buf   ckhb_buf   vss  {0.15f*wire_scale}
-Cw_ck0_buf    ck0_buf    vss  {0.15f*wire_scale}
-Cw_ck90_buf   ck90_buf   vss  {0.15f*wire_scale}
-Cw_ck180_buf  ck180_buf  vss  {0.15f*wire_scale}
-Cw_ck270_buf  ck270_buf  vss  {0.15f*wire_scale}
+* The phases ck90 and ck270 also clock the early latches, 8 latch gate fins
+* more than ck0 and ck180, which held their windows 0.5 ps late. A dummy
+* inverter of 4 and 4 fins loads ck0 and ck180 alike.
+Ndummy_ck0_p    dummy_ck0    ck0_buf    vdd  vdd  pmos_lvt l=21n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
+Ndummy_ck0_n    dummy_ck0    ck0_buf    vss  vss  nmos_lvt l=21n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
+Ndummy_ck180_p  dummy_ck180  ck180_buf  vdd  vdd  pmos_lvt l=21n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
+Ndummy_ck180_n  dummy_ck180  ck180_buf  vss  vss  nmos_lvt l=21n nfin=4 asej={4*1.08e-15} adej={4*1.08e-15} psej={4*54e-9+80e-9} pdej={4*54e-9+80e-9}
+Cw_dummy_ck0    dummy_ck0    vss  {0.15f*wire_scale}
+Cw_dummy_ck180  dummy_ck180  vss  {0.15f*wire_scale}
+
+Cw_ckh_buf     ckh_buf     vss  {0.15f*wire_scale}
+Cw_ckhb_buf    ckhb_buf    vss  {0.15f*wire_scale}
+Cw_ck0_buf     ck0_buf     vss  {0.15f*wire_scale}
+Cw_ck90_buf    ck90_buf    vss  {0.15f*wire_scale}
+Cw_ck180_buf   ck180_buf   vss  {0.15f*wire_scale}
+Cw_ck270_buf   ck270_buf   vss  {0.15f*wire_scale}
+Cw_ck0b_buf    ck0b_buf    vss  {0.15f*wire_scale}
+Cw_ck90b_buf   ck90b_buf   vss  {0.15f*wire_scale}
+Cw_ck180b_buf  ck180b_buf  vss  {0.15f*wire_scale}
+Cw_ck270b_buf  ck270b_buf  vss  {0.15f*wire_scale}
 
 * ------------------------------------------------------------------------------
 * MSB plane
@@ -68,9 +85,9 @@ Xret_m_main0   m_pre_d3    ck180_buf ck0_buf   m_main_d0   vdd vss retime_latch
 Xret_m_post1   m_main_d0   ck270_buf ck90_buf  m_post_d1   vdd vss retime_latch
 
 * 4:1 muxes
-Xmux_m_pre   m_pre_d0  m_pre_d1  m_pre_d2  m_pre_d3  ck0_buf ck90_buf ck180_buf ck270_buf m_pre  m_preb  vdd vss mux4
-Xmux_m_main  m_main_d0 m_main_d1 m_main_d2 m_main_d3 ck0_buf ck90_buf ck180_buf ck270_buf m_main m_mainb vdd vss mux4
-Xmux_m_post  m_post_d0 m_post_d1 m_post_d2 m_post_d3 ck0_buf ck90_buf ck180_buf ck270_buf m_post m_postb vdd vss mux4
+Xmux_m_pre   m_pre_d0  m_pre_d1  m_pre_d2  m_pre_d3  ck0_buf ck90_buf ck180_buf ck270_buf ck0b_buf ck90b_buf ck180b_buf ck270b_buf m_pre  m_preb  vdd vss mux4
+Xmux_m_main  m_main_d0 m_main_d1 m_main_d2 m_main_d3 ck0_buf ck90_buf ck180_buf ck270_buf ck0b_buf ck90b_buf ck180b_buf ck270b_buf m_main m_mainb vdd vss mux4
+Xmux_m_post  m_post_d0 m_post_d1 m_post_d2 m_post_d3 ck0_buf ck90_buf ck180_buf ck270_buf ck0b_buf ck90b_buf ck180b_buf ck270b_buf m_post m_postb vdd vss mux4
 
 Cw_m_lane0      m_lane0      vss  {0.15f*wire_scale}
 Cw_m_lane1      m_lane1      vss  {0.15f*wire_scale}
@@ -124,9 +141,9 @@ Xret_l_main0   l_pre_d3    ck180_buf ck0_buf   l_main_d0   vdd vss retime_latch
 Xret_l_post1   l_main_d0   ck270_buf ck90_buf  l_post_d1   vdd vss retime_latch
 
 * 4:1 muxes
-Xmux_l_pre   l_pre_d0  l_pre_d1  l_pre_d2  l_pre_d3  ck0_buf ck90_buf ck180_buf ck270_buf l_pre  l_preb  vdd vss mux4
-Xmux_l_main  l_main_d0 l_main_d1 l_main_d2 l_main_d3 ck0_buf ck90_buf ck180_buf ck270_buf l_main l_mainb vdd vss mux4
-Xmux_l_post  l_post_d0 l_post_d1 l_post_d2 l_post_d3 ck0_buf ck90_buf ck180_buf ck270_buf l_post l_postb vdd vss mux4
+Xmux_l_pre   l_pre_d0  l_pre_d1  l_pre_d2  l_pre_d3  ck0_buf ck90_buf ck180_buf ck270_buf ck0b_buf ck90b_buf ck180b_buf ck270b_buf l_pre  l_preb  vdd vss mux4
+Xmux_l_main  l_main_d0 l_main_d1 l_main_d2 l_main_d3 ck0_buf ck90_buf ck180_buf ck270_buf ck0b_buf ck90b_buf ck180b_buf ck270b_buf l_main l_mainb vdd vss mux4
+Xmux_l_post  l_post_d0 l_post_d1 l_post_d2 l_post_d3 ck0_buf ck90_buf ck180_buf ck270_buf ck0b_buf ck90b_buf ck180b_buf ck270b_buf l_post l_postb vdd vss mux4
 
 Cw_l_lane0      l_lane0      vss  {0.15f*wire_scale}
 Cw_l_lane1      l_lane1      vss  {0.15f*wire_scale}
