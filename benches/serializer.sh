@@ -13,12 +13,15 @@ mkdir -p "$run"
 
 # --cycles N runs a shorter record for the window crossings and skews alone,
 # as bench mismatch does. Below six cycles the margins are cut short by the
-# record's end and mean nothing.
+# record's end and mean nothing. Without it the bench also runs the four
+# quarter-rate phases at each duty cycle of duty_cases, on a short record.
 cycles=6           # clk_half cycles simulated
+duty_cases=(47 53)
 if [ $# -gt 0 ]; then
   [ $# = 2 ] && [ "$1" = --cycles ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 3 )) \
     || { echo "usage: serializer.sh [--cycles N], N at least 3" >&2; exit 1; }
   cycles=$2
+  duty_cases=()
 fi
 
 # ------------------------------------------------------------------------------
@@ -30,6 +33,7 @@ ck0_after_ps=220   # ck0 rise after ckh rise
 early_ps=45        # data launch on even cycles, 40 ps at the pins
 late_ps=505        # data launch on odd cycles, 500 ps at the pins
 measure_ps=1400    # settling time before anything is measured
+duty_cycles=3      # clk_half cycles of a duty case, enough for its crossings
 source_ohm=100
 gate_ff=1.39       # sst_segment data gates a size unit, 14 pmos and 11 nmos fins
 
@@ -98,21 +102,28 @@ done
 period_ps=$(awk 'BEGIN { printf "%.4f", 1e12 / 1.5e9 }')
 ui_ps=$(awk -v p="$period_ps" 'BEGIN { printf "%.4f", p / 8 }')
 half_ps=$(awk -v p="$period_ps" 'BEGIN { printf "%.4f", p / 2 }')
-stop_ps=$(awk -v s="$start_ps" -v p="$period_ps" -v n="$cycles" 'BEGIN { printf "%.1f", s + n * p + 150 }')
 outputs=(m_pre m_preb m_main m_mainb m_post m_postb l_pre l_preb l_main l_mainb l_post l_postb)
 
-clock() {  # name, first rise in ps, period in ps
-  awk -v n="$1" -v t="$2" -v p="$3" -v r="$source_ohm" 'BEGIN {
+# Settings of one deck, changed for each duty case
+duty=50            # high time of each quarter-rate phase at its source, percent
+record=$cycles     # clk_half cycles in the deck
+folder=$run        # where the deck writes its waveforms
+
+# A clock's rise stays where it is at every duty cycle, and its fall moves.
+clock() {  # name, first rise in ps, period in ps, high time in percent
+  awk -v n="$1" -v t="$2" -v p="$3" -v d="$4" -v r="$source_ohm" 'BEGIN {
     while (t > p) t -= p
-    if (t > p / 2) form = sprintf("{vdd} 0 %.4fp", t - p / 2); else form = sprintf("0 {vdd} %.4fp", t)
-    printf "Vsrc_%s  src_%s  0  pulse(%s 10p 10p %.4fp %.4fp)\n", n, n, form, p / 2 - 10, p
+    high = p * d / 100
+    if (t > p - high) form = sprintf("{vdd} 0 %.4fp", t - (p - high)); else form = sprintf("0 {vdd} %.4fp", t)
+    width = (t > p - high) ? p - high - 10 : high - 10
+    printf "Vsrc_%s  src_%s  0  pulse(%s 10p 10p %.4fp %.4fp)\n", n, n, form, width, p
     printf "Rsrc_%s  src_%s  drv_%s  %s\n", n, n, n, r }'
 }
 
 data() {  # line
   local line=$1 cycle before after launch
   printf 'Vsrc_%s  src_%s  0  pwl(0 %s' "$line" "$line" "$([ "${bits[$line,-1]}" = 1 ] && echo '{vdd}' || echo 0)"
-  for ((cycle = 0; cycle < cycles; cycle++)); do
+  for ((cycle = 0; cycle < record; cycle++)); do
     before=${bits[$line,$((cycle - 1))]}
     after=${bits[$line,$cycle]}
     if [ "$before" = "$after" ]; then continue; fi
@@ -185,12 +196,12 @@ deck() {
   echo "Vip     vdd     0  {vdd}"
   echo "Vbench  vbench  0  {vdd}"
   echo
-  echo "* clocks and data, $source_ohm Ohm then a kit buffer"
-  clock ckh  "$start_ps" "$period_ps"
-  clock ckhb "$(awk -v s="$start_ps" -v h="$half_ps" 'BEGIN { print s + h }')" "$period_ps"
+  echo "* clocks and data, $source_ohm Ohm then a kit buffer, quarter-rate phases high $duty %"
+  clock ckh  "$start_ps" "$period_ps" 50
+  clock ckhb "$(awk -v s="$start_ps" -v h="$half_ps" 'BEGIN { print s + h }')" "$period_ps" 50
   for phase in 0 1 2 3; do
     clock "clk$((phase * 90))" "$(awk -v s="$start_ps" -v a="$ck0_after_ps" -v u="$ui_ps" -v k="$phase" \
-      'BEGIN { print s + a + k * u }')" "$half_ps"
+      'BEGIN { print s + a + k * u }')" "$half_ps" "$duty"
   done
   for line in "${lines[@]}"; do data "$line"; done
   for name in ckh ckhb clk0 clk90 clk180 clk270 "${lines[@]}"; do
@@ -227,7 +238,7 @@ deck() {
   fi
 
   echo ".include \"$run/nodeset.sp\""
-  echo ".tran 5p ${stop_ps}p"
+  echo ".tran 5p $(awk -v s="$start_ps" -v p="$period_ps" -v n="$record" 'BEGIN { printf "%.1f", s + n * p + 150 }')p"
   echo ".control"
   echo "set wr_vecnames"
   echo "set wr_singlescale"
@@ -244,7 +255,7 @@ deck() {
       vectors+=" ${plane}_$tap ${plane}_${tap}b"
     done
   done
-  echo "wrdata $run/waves.txt $vectors"
+  echo "wrdata $folder/waves.txt $vectors"
   echo ".endc"
   echo ".end"
 }
@@ -253,12 +264,12 @@ deck() {
 # Simulation
 # ------------------------------------------------------------------------------
 
-simulate() {  # name
+simulate() {  # deck path without .sp
   TIMEFORMAT='%U %S'
-  { time ngspice -b "$run/$1.sp" > "$run/$1.log" 2>&1; } 2> "$run/$1.cpu" \
-    || { echo "ngspice failed on $1, see $run/$1.log" >&2; exit 1; }
-  if grep -qiE 'error|timestep too small|singular matrix' "$run/$1.log"; then
-    echo "ngspice reported a failure on $1, see $run/$1.log" >&2
+  { time ngspice -b "$1.sp" > "$1.log" 2>&1; } 2> "$1.cpu" \
+    || { echo "ngspice failed on $1.sp, see $1.log" >&2; exit 1; }
+  if grep -qiE 'error|timestep too small|singular matrix' "$1.log"; then
+    echo "ngspice reported a failure on $1.sp, see $1.log" >&2
     exit 1
   fi
 }
@@ -269,14 +280,32 @@ simulate() {  # name
 # voltages seed the full operating point.
 cd "$run"
 for mode in serializer drivers full; do deck "$mode" > "$run/$mode.sp"; done
-simulate serializer
-simulate drivers
+simulate "$run/serializer"
+simulate "$run/drivers"
 for mode in serializer drivers; do
   awk -f "$root/benches/op_nodeset.awk" "$run/op_$mode.raw" || { echo "operating point of $mode unreadable" >&2; exit 1; }
 done | awk -F= '!seen[$1]++' > "$run/nodeset.sp"
-simulate full
+simulate "$run/full"
 [ -s "$run/waves.txt" ] || { echo "ngspice wrote no waveforms" >&2; exit 1; }
-cpu_s=$(cat "$run"/serializer.cpu "$run"/drivers.cpu "$run"/full.cpu | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
+
+# The duty cases start from the same operating point, which holds only while
+# every clock source starts at the level that it has at 50 %.
+sources_at_zero() {
+  awk '$1 ~ /^Vsrc_/ { sub(/pwl\(0 /, "pwl( "); sub(/pulse\(/, "pulse( "); print $1, $5 }' "$1"
+}
+for case in "${duty_cases[@]}"; do
+  duty=$case record=$duty_cycles folder=$run/duty$case
+  mkdir -p "$folder"
+  deck full > "$folder/full.sp"
+  [ "$(sources_at_zero "$folder/full.sp")" = "$(sources_at_zero "$run/full.sp")" ] \
+    || { echo "a clock source starts at another level at $case % duty" >&2; exit 1; }
+  simulate "$folder/full"
+  [ -s "$folder/waves.txt" ] || { echo "ngspice wrote no waveforms at $case % duty" >&2; exit 1; }
+done
+cpu_files=("$run"/serializer.cpu "$run"/drivers.cpu "$run"/full.cpu)
+duty_cpu_files=()
+for case in "${duty_cases[@]}"; do duty_cpu_files+=("$run/duty$case/full.cpu"); done
+cpu_s=$(cat "${cpu_files[@]}" "${duty_cpu_files[@]}" | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -290,4 +319,21 @@ echo "load_segments_per_output = 7"
 echo "load_lsb_inverter_fins = $load_fins"
 echo "load_tap_select_sized = $([ "$size_tap_select" = yes ] && echo 1 || echo 0)"
 echo "load_predriver_sized = $([ "$size_predriver" = yes ] && echo 1 || echo 0)"
+
+# Duty cases on the short record
+for case in "${duty_cases[@]}"; do
+  folder=$run/duty$case
+  "$tool" --start "${measure_ps}e-12" "$folder/waves.txt" > "$folder/figures.txt" 2> "$folder/tool.log" \
+    || { echo "window-margin could not measure the $case % case, see $folder/tool.log" >&2; exit 1; }
+  for name in crossing_spread crossing_both_edges tap_skew order_errors; do
+    unit=_ps
+    if [ "$name" = order_errors ]; then unit=""; fi
+    value=$(awk -v name="$name$unit" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' \
+      "$folder/figures.txt") || { echo "$name$unit is missing from the $case % case" >&2; exit 1; }
+    echo "${name}_duty$case$unit = $value"
+  done
+done
+if [ ${#duty_cases[@]} -gt 0 ]; then
+  echo "duty_cpu_s = $(cat "${duty_cpu_files[@]}" | awk '{ total += $1 + $2 } END { printf "%.1f", total }')"
+fi
 echo "cpu_s = $cpu_s"
