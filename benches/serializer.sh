@@ -12,14 +12,15 @@ cells=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 mkdir -p "$run"
 
 # --cycles N runs a shorter record for the window crossings and skews alone,
-# as bench mismatch does. Below six cycles the margins are cut short by the
-# record's end and mean nothing. Without it the bench also runs the four
+# as bench blocks and bench mismatch do, on a pattern of its own (below).
+# Below six cycles the margins are cut short by the record's end and mean
+# nothing. Without it the bench also runs the four
 # quarter-rate phases at each duty cycle of duty_cases, on a short record.
 cycles=6           # clk_half cycles simulated
 duty_cases=(47 53)
 if [ $# -gt 0 ]; then
-  [ $# = 2 ] && [ "$1" = --cycles ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 3 )) \
-    || { echo "usage: serializer.sh [--cycles N], N at least 3" >&2; exit 1; }
+  [ $# = 2 ] && [ "$1" = --cycles ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 5 )) \
+    || { echo "usage: serializer.sh [--cycles N], N at least 5" >&2; exit 1; }
   cycles=$2
   duty_cases=()
 fi
@@ -94,7 +95,6 @@ done
 # edges of every output within two of these cycles, and only from the fifth
 # cycle on do two whole ones reach the outputs after the settling time.
 if (( $# > 0 )); then
-  (( cycles >= 5 )) || { echo "a short record needs at least five cycles" >&2; exit 1; }
   for ((cycle = -1; cycle < cycles; cycle++)); do
     for line in "${lines[@]}"; do
       symbol=${line:2:1}
