@@ -170,7 +170,7 @@ No  Failing case                                 Severity  Fix                  
 30  The FIR chosen on the lane's 168 PRBS7       serious   The model chooses the FIR and the sampling phase on    Rows prbs15_eye_height and prbs15_eye_width in bench
     symbols reads 0.25 UI over a PRBS15                    its far-end eye over a whole PRBS15 period, and the    blocks at every corner; test_link's known answer whose
     period at tt                                           lane runs its record with that FIR                     record and PRBS15 choices differ.
-33  Rising and falling 4:1 crossings differ by   serious   Both stacks of a window open on the rise of one        Rows window_crossing_both_edges at 50 % duty and at 47
+33  Rising and falling 4:1 crossings differ by   serious   Both stacks of a window open on the rise of one        Rows crossing_spread_both_edges at 50 % duty and at 47
     about 6 ps at ss, hidden by a spread row               phase, the pull-up through its local complement        and 53 % in bench serializer at every corner; mux4_edge,
     that keeps the edges apart                                                                                    the window margins and latch_capture_order rerun.
 34  Mismatch drawn afresh in every deck, so      serious   One threshold a device and seed, keyed by its place    The draw check at the start of bench mismatch (the lane
