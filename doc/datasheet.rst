@@ -49,7 +49,12 @@ ck0 .. ck270        3 GHz        retime_latch and mux4, 83.3 ps apart
 ==================  ===========  ==================================================
 
 The ck0 rising edge must follow the ckh rising edge by 220 ps at the
-serializer pins.
+serializer pins. Each quarter-rate phase passes a phase_splitter, which gives
+the phase and its local complement from the same rising input edge. The 4:1
+muxes time both edges of every window from these rises alone, so the duty
+cycle of the phases moves no output edge. The retiming latches take the
+opposite phase as their complement, because a duty error moves only their
+margins.
 
 2.3 Serializer
 --------------
@@ -82,14 +87,20 @@ CPU time (s)                             238      323      294      240 (budget)
 Symbols out of order                     0        0        0        0
 =======================================  =======  =======  =======  ==========
 
-The crossing spread misses at ss and ff. The 4:1 output crossing moves by up
-to 3 ps with the symbol two before, and at ss the buffered phases stay high
-about 5 ps longer than low, so a rising crossing leads a falling one.
+The crossing spread of each edge apart still misses at ss and ff, because the
+4:1 output crossing moves by up to 3 ps with the symbol two before. The
+spread of rising and falling crossings together is the figure that the
+receiver sees, and it meets its 3 ps budget at every corner. Bench serializer
+also runs the four quarter-rate phases at 47 % and at 53 % duty, the error
+entered at the clock sources ahead of the kit buffers, on a three-cycle
+record.
 
-The serializer holds 620 transistors: 8 latch_mux2 (22 each), 28 retime_latch
+The serializer holds 640 transistors: 8 latch_mux2 (22 each), 28 retime_latch
 (6 each), 6 mux4 (42 each, with eight 1-fin resets that clear the floating
-stack nodes) and 6 clock_buffer (4 each). Its latches are dynamic, because no
-latch holds for more than 333 ps.
+stack nodes), 2 clock_buffer (4 each), 4 phase_splitter (8 each) and a 4-fin
+dummy inverter on each of ck0 and ck180, which carry fewer latch gates than
+ck90 and ck270. Its latches are dynamic, because no latch holds for more than
+333 ps.
 
 3. Driver
 =========
@@ -245,8 +256,10 @@ search lies within one code of its own null, and the bench lists these cases.
 The lane bench first runs the steps of bench blocks in a folder of its own:
 the conductance tables, the comparator entries, the logic on the link model,
 the driver at the codes found and the isolated-symbol run that gives the
-far-end pulses. The link model then chooses the FIR on its own far-end eye of
-the lane's symbols. The lane sends 168 PRBS7 symbols (start state 127) through
+far-end pulses, and a five-cycle serializer run that gives the model the
+timing of every tap stream. The link model then chooses the FIR and its
+sampling phase on its own far-end eye over a whole PRBS15 period, because the
+lane's record does not exercise the channel's 100 UI memory. The lane sends 168 PRBS7 symbols (start state 127) through
 every block, the pads, the channel and the receiver, at the codes, tap
 selects and FIR found, with the calibration front end in the deck and switched
 off. It compares at least 140 symbols after 12 symbols of settling, starts
