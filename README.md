@@ -36,43 +36,54 @@ their own sources.
 
 The logic finds the trim codes on the link model, which bench blocks builds at
 each corner from its own transistor runs, and the model chooses the FIR on its
-own far-end eye over a whole PRBS15 period, with the serializer's timing. Bench blocks measures the driver at those codes, and bench
-lane runs the whole transistor lane at the codes, tap selects and FIR found.
-The table below gives the typical figures. Each comes from the transistor
-schematic unless it says model, and no layout is drawn.
+own far-end eye over a whole PRBS15 period, with the serializer's timing.
+Bench blocks measures the driver at those codes, and bench lane runs the whole transistor lane at the codes, tap selects and FIR found.
+The table below gives the figures at each corner from the clean-clone CI run
+of `bash .ci/run` on commit 3bf9f0b. Each comes from the transistor
+schematic unless it says model, and no layout is drawn. In that run bench
+blocks passed its time-out under the load of other runs on the machine, so
+its figures are those of bench lane's own block steps, which run the same
+commands.
 
-| Figure | tt | Limit | Run |
-|---|---|---|---|
-| Bit errors, PRBS7 through the lane | 0 of 310 bits | 0, at least 254 bits | `signoff sim signoff/lufrel.toml lane --corner tt` |
-| Far-end eye height, smallest of three | 63.3 mV | at least 15 mV | same |
-| Far-end eye width at the slicer thresholds | 0.44 UI | at least 0.30 UI | same |
-| Model's eye height against the lane's (model) | 1.6 % | at most 20 % | same |
-| Energy, IP supply with clock buffers | 0.232 pJ/bit | at most 0.6 pJ/bit | same |
-| FIR chosen by the model | [0 16 -4]/20 | | same |
-| Codes found by the logic (model) | 31, 31, 31, 31 | about 32, 8 to spare | `signoff sim signoff/lufrel.toml blocks --corner tt` |
-| Calibration and trim time (model) | 6.2 us | at most 100 us | same |
-| Swing into 100 Ohm, FFE off | 0.700 Vppd | at least 0.38 Vppd | same |
-| Level ratio | 0.989 | at least 0.95 | same |
-| Output impedance per side, four levels | 50.5 to 52.6 Ohm | 45 to 55 Ohm | same |
-| Differential return loss, 0.1 to 6 GHz | 10.6 dB | at least 10 dB | same |
-| Largest tap error at [-3 14 -3]/20 | 0.010 | at most 0.03 | same |
-| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-15.9 | at most 10^-12 (stretch) | same |
-| Driver capacitance at each pad | 129 fF | at most 80 fF (budget) | same |
-| IBIS-AMI eye height against the lane's (model on the IBIS view) | 0.68 % | at most 20 % | `signoff sim signoff/lufrel.toml lane --corner tt` |
-| AMI pulse response against the link model's (model) | 1.28 % of peak | at most 5 % | `signoff sim signoff/lufrel.toml blocks --corner tt` |
-| IBIS waveforms against a rerun of their bench | 0.000 mV | at most 5 mV | `signoff sim signoff/lufrel.toml views --corner tt` |
-| Level ratio, worst of 10 mismatch seeds | 0.9655 | at least 0.95 | `signoff sim signoff/lufrel.toml mismatch --corner tt` |
-| Output impedance over 10 mismatch seeds | 49.6 to 52.8 Ohm | 45 to 55 Ohm | same |
-| Far-end eye width, worst mismatch seed (model) | 0.406 UI | at least 0.30 UI | same |
-| Logic bench failures of 35 cases | 0 | 0 | `signoff sim signoff/lufrel.toml logic` |
-| Routing violations of the logic | 0 | 0 | `signoff sim signoff/lufrel.toml flow` |
-| Worst slack at the slow and fast Liberty corners, 5 % derate | 0.027 ns, 0.023 ns (hold) | at least 0 | same |
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Bit errors, PRBS7 through the lane | 0 of 310 | 0 of 308 | 0 of 310 | 0, at least 254 bits | lane |
+| Far-end eye height, smallest of three | 64.2 mV | 58.6 mV | 67.5 mV | at least 15 mV | lane |
+| Far-end eye width at the slicer thresholds | 0.48 UI | 0.47 UI | 0.50 UI | at least 0.30 UI | lane |
+| Model's eye height against the lane's (model) | 1.6 % | 2.4 % | 1.2 % | at most 20 % | lane |
+| IBIS-AMI eye height against the lane's (model on the IBIS view) | 9.2 % | 0.9 % | 3.0 % | at most 20 % | lane |
+| Energy, IP supply with clock buffers | 0.234 pJ/bit | 0.210 pJ/bit | 0.268 pJ/bit | at most 0.6 pJ/bit at tt | lane |
+| FIR chosen by the model on PRBS15 | [0 15 -5]/20 | [0 15 -5]/20 | [0 15 -5]/20 | | blocks steps |
+| Far-end eye on the lane's record at that FIR (model) | 63.2 mV, 0.48 UI | 59.1 mV, 0.47 UI | 64.6 mV, 0.50 UI | | blocks steps |
+| Far-end eye over a PRBS15 period (model) | 47.6 mV, 0.36 UI | 42.7 mV, 0.33 UI | 50.5 mV, 0.36 UI | at least 15 mV, 0.30 UI | blocks steps |
+| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-18.0 | 10^-18.3 | 10^-16.8 | at most 10^-12 (stretch) | blocks steps |
+| Codes found by the logic (model) | 31 31 31 31 | 51 47 51 47 | 19 19 19 19 | about 32, 8 to spare | blocks steps |
+| Calibration and trim time (model) | 6.2 us | 6.2 us | 6.2 us | at most 100 us | blocks steps |
+| Swing into 100 Ohm, FFE off | 0.700 Vppd | 0.669 Vppd | 0.733 Vppd | at least 0.38 Vppd | blocks steps |
+| Level ratio | 0.989 | 0.983 | 0.993 | at least 0.95 | blocks steps |
+| Output impedance per side, four levels | 50.5 to 52.6 Ohm | 50.2 to 53.8 Ohm | 50.2 to 52.0 Ohm | 45 to 55 Ohm | blocks steps |
+| Differential return loss, 0.1 to 6 GHz | 10.6 dB | 10.5 dB | 10.5 dB | at least 10 dB | blocks steps |
+| Largest tap error at [-3 14 -3]/20 | 0.010 | 0.011 | 0.010 | at most 0.03 | blocks steps |
+| Driver capacitance at each pad | 129 fF | 133 fF | 134 fF | at most 80 fF (budget) | blocks steps |
+| AMI pulse response against the link model's (model) | 1.6 % | 1.9 % | 1.3 % | at most 5 % of peak | blocks steps |
+| 4:1 crossing spread, rising and falling together, 50 % duty | 2.50 ps | 2.75 ps | 2.91 ps | at most 3 ps (budget) | serializer |
+| Same, phases at 47 % and 53 % duty (three-cycle record) | 2.51, 2.20 ps | 0.85, 1.21 ps | 2.37, 1.64 ps | at most 3 ps (budget) | serializer |
+| 4:1 crossing spread, each edge apart | 1.78 ps | 2.66 ps | 2.00 ps | at most 2 ps (budget) | serializer |
+| Level ratio, worst of 10 mismatch seeds | 0.984 | | | at least 0.95 | mismatch |
+| Output impedance over 10 mismatch seeds | 49.6 to 52.8 Ohm | | | 45 to 55 Ohm | mismatch |
+| Far-end eye width, worst mismatch seed (model) | 0.47 UI | | | at least 0.30 UI | mismatch |
+| Logic bench failures of 35 cases | 0 | | | 0 | logic |
+| Routing violations of the logic | 0 | | | 0 | flow |
+| Worst slack at the slow and fast Liberty corners, 5 % derate | 0.027, 0.023 ns (hold) | | | at least 0 | flow |
 
 The datasheet (doc/datasheet.rst) gives every row at every corner, and
 signoff/pending lists every row that is not met, with its best figure. The
-driver capacitance, the window crossing spread at ss and ff, the segment skew
-at ff, the tap skew over the mismatch seeds and the CPU time of the lane, the
-mismatch seeds, the flow and the whole CI miss budgets of the plan.
+driver capacitance, the window crossing spread of each edge apart at ss and
+ff, the segment skew at ff, the tap skew over the mismatch seeds and the CPU
+time of bench blocks, the lane, the serializer, the mismatch seeds, the flow
+and the whole CI miss budgets of the plan. The pad inductor, the code
+register, the replicas' own code lines, impedance tracking, the view kit, the
+data modes and the logic's gate-level checks are not built yet.
 
 ## 3. Use
 
