@@ -73,27 +73,36 @@ cycles and at the late end on odd cycles, and loads each 4:1 output with its
 real next stage: the seven tap selects and pre-drivers of one side's group,
 with the LSB streams' load inverters. It reports the worst window and each
 edge on its own. Its figures are listed in the following table (bench
-serializer in the clean-clone CI run of ``bash .ci/run`` on commit 4c52783, one run a corner).
+serializer in the clean-clone CI run of ``bash .ci/run`` on commit 3bf9f0b,
+one run a corner, transistor schematic).
 
-=======================================  =======  =======  =======  ==========
-Figure                                   tt       ss       ff       Budget
-=======================================  =======  =======  =======  ==========
-Smallest margin before a window (UI)     1.69     1.55     1.75     0.5
-Smallest margin after a window (UI)      1.27     1.36     1.21     0.5
-Slowest mux4 edge, 20-80 % (ps)          14.4     19.3     12.7     25
-Tap skew (ps)                            0.79     1.95     0.96     2
-Window-to-window crossing spread (ps)    1.80     3.83     2.16     2
-CPU time (s)                             238      323      294      240 (budget)
-Symbols out of order                     0        0        0        0
-=======================================  =======  =======  =======  ==========
+=========================================  =======  =======  =======  ==========
+Figure                                     tt       ss       ff       Budget
+=========================================  =======  =======  =======  ==========
+Smallest margin before a window (UI)       1.58     1.41     1.67     0.5
+Smallest margin after a window (UI)        1.24     1.32     1.20     0.5
+Slowest mux4 edge, 20-80 % (ps)            13.8     18.0     12.6     25
+Tap skew (ps)                              0.37     1.30     0.56     2
+Crossing spread, each edge apart (ps)      1.78     2.66     2.00     2
+Crossing spread, both edges (ps)           2.50     2.75     2.91     3
+Both edges, phases at 47 % duty (ps)       2.51     0.85     2.37     3
+Both edges, phases at 53 % duty (ps)       2.20     1.21     1.64     3
+CPU time (s)                               558      549      539      240 (budget)
+CPU time of the two duty cases (s)         263      221      239      360
+Symbols out of order                       0        0        0        0
+=========================================  =======  =======  =======  ==========
 
 The crossing spread of each edge apart still misses at ss and ff, because the
 4:1 output crossing moves by up to 3 ps with the symbol two before. The
 spread of rising and falling crossings together is the figure that the
-receiver sees, and it meets its 3 ps budget at every corner. Bench serializer
-also runs the four quarter-rate phases at 47 % and at 53 % duty, the error
-entered at the clock sources ahead of the kit buffers, on a three-cycle
-record.
+receiver sees, and it meets its 3 ps budget at every corner. Before the phase
+splitters it read 8.7 ps at ss, where the rising crossings led the falling
+ones by about 6 ps.
+
+Bench serializer also runs the four quarter-rate phases at 47 % and at 53 %
+duty, the error entered at the clock sources ahead of the kit buffers. These
+cases run a three-cycle record, which carries fewer symbol histories than the
+six-cycle record at 50 % duty, so their spreads read smaller.
 
 The serializer holds 640 transistors: 8 latch_mux2 (22 each), 28 retime_latch
 (6 each), 6 mux4 (42 each, with eight 1-fin resets that clear the floating
