@@ -282,47 +282,61 @@ latency and sampling phase. Energy is taken from the IP supply alone, clock
 buffers and the front end's leakage included.
 
 The lane figures are listed in the following table (bench lane in the
-clean-clone CI run of ``bash .ci/run`` on commit 4c52783, one run a corner at each wire scale;
-``signoff sim signoff/lufrel.toml lane --corner X`` printed the same figures
-before it). Figures come from the transistor schematic unless they say model.
+clean-clone CI run of ``bash .ci/run`` on commit 3bf9f0b, one run a corner at
+each wire scale). Figures come from the transistor schematic unless they say
+model. The model's eye over a PRBS15 period is the one on which it chose the
+FIR, beside its eye on the lane's own record.
 
 =====================================  ============  ============  ============  ================
 Figure                                 tt            ss            ff            Limit
 =====================================  ============  ============  ============  ================
 Codes found (model)                    31 31 31 31   51 47 51 47   19 19 19 19
-FIR chosen (model), twentieths         [0 16 -4]     [0 15 -5]     [0 16 -4]
+FIR chosen (model), twentieths         [0 15 -5]     [0 15 -5]     [0 15 -5]
 Bit errors                             0             0             0             0
 Bits checked                           310           308           310           at least 254
-Eye height (mV)                        63.3          55.1          67.1          at least 15
-Eye width (UI)                         0.44          0.45          0.42          at least 0.30
-Eye height (model, mV)                 64.3          59.0          67.5
-Model against the lane (%)             1.6           7.1           0.6           at most 20
-IBIS-AMI against the lane (%)          0.7           0.7           1.2           at most 20
-Energy (pJ/bit)                        0.232         0.211         0.266         at most 0.6 (tt)
-Eye height, wire loads doubled (mV)    62.7          53.6          66.8          at least 15
-Model against the lane, doubled (%)    0.9           11.1          0.0           at most 20
-IBIS-AMI against lane, doubled (%)     0.2           3.5           0.8           at most 20
-CPU time of the lane deck (s)          1071          1020          1121          900 (budget)
-CPU time of the block steps (s)        379           348           391           1500 with the deck
+Eye height (mV)                        64.2          58.6          67.5          at least 15
+Eye width (UI)                         0.48          0.47          0.50          at least 0.30
+Eye height (model, mV)                 63.1          60.0          66.7
+PRBS15 eye height (model, mV)          47.6          42.7          50.5          at least 15
+PRBS15 eye width (model, UI)           0.36          0.33          0.36          at least 0.30
+Model against the lane (%)             1.6           2.4           1.2           at most 20
+IBIS-AMI against the lane (%)          9.2           0.9           3.0           at most 20
+Energy (pJ/bit)                        0.234         0.210         0.268         at most 0.6 (tt)
+Eye height, wire loads doubled (mV)    63.3          56.8          67.0          at least 15
+Model against the lane, doubled (%)    1.2           3.5           1.9           at most 20
+IBIS-AMI against lane, doubled (%)     7.8           2.3           3.8           at most 20
+CPU time of the lane deck (s)          1224          1166          1230          900 (budget)
+CPU time of the block steps (s)        666           656           708           1500 with the deck
 =====================================  ============  ============  ============  ================
 
-The eye meets the plan's target of 30 mV and 0.40 UI at every corner. The
-model reads the ss eye 7 to 11 % more open than the lane, where the serializer's
-window crossings spread most (section 2.3). The CPU times move with the load
-that other benches put on the machine, and up to twelve benches, the flow's
-eight threads and three mismatch seeds ran at once there. The
-far-end eyes of the CI run are drawn in doc/plots/lane_eye_tt.png,
-lane_eye_ss.png and lane_eye_ff.png (``benches/plot_eye.sh`` on each run).
+The eye on the lane's record meets the plan's target of 30 mV and 0.40 UI at
+every corner. The FIR chosen on the record alone, [0 16 -4]/20 at tt, read
+0.25 UI over a PRBS15 period, so the model now chooses on that period. The
+model reads the eye within 2.4 % of the lane at wire scale 1 and within 3.5 %
+at wire scale 2, against 7.1 % and 11.1 % at ss before the phase splitters.
+The CPU times move with the load that other benches put on the machine, and
+up to twelve benches, the flow's eight threads and three mismatch seeds ran at
+once there. The far-end eyes of the CI run are drawn in
+doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png
+(``benches/plot_eye.sh`` on each run).
 
-The link model estimates the error rate from its statistical eye: the
-Gaussian tails of 1 mV rms noise and 1 ps rms jitter on the intersymbol
-interference of each of 32,767 PRBS15 symbols, at the FIR it chose. Bench
-blocks printed 10^-15.9, 10^-27.2 and 10^-18.8 at tt, ss and ff on its own
-pulses, against the stretch target of 10^-12. The bathtub at tt is drawn in
-doc/plots/bathtub_tt.png from the committed tt tables and pulses. It is 0.156
-UI wide in phase and 17 mV wide in slicer offset at 10^-12, and its lowest
-point lies 0.06 UI after the sampling phase that the model chose for the
-largest eye height.
+The error rate is a statistical estimate on the link model, not a count of
+errors. Each far-end sample carries 1 mV rms Gaussian noise, and its tail
+beyond each neighbouring slicer threshold is averaged over a 1 ps rms Gaussian
+timing offset of that symbol's sampling instant, on the wave interpolated
+between samples. The wave covers one whole PRBS15 period sent repeatedly, so
+each symbol sees the intersymbol interference of the full period, and each tap
+stream's edges carry the window, tap, P-to-N and rise-to-fall offsets that a
+five-cycle serializer run measures at that corner. The slicer thresholds lie
+midway between the level means at the sampling phase chosen on the same eye,
+and Gray mapping counts each slip to a neighbouring level as one bit error of
+the two a symbol carries. Bench lane's block steps printed 10^-18.0, 10^-18.3
+and 10^-16.8 at tt, ss and ff in the CI run, against the stretch target of
+10^-12. The bathtub at tt is drawn in doc/plots/bathtub_tt.png from that run's
+tt block steps (``benches/plot_bathtub.sh``). It is 0.20 UI wide in phase and
+22.5 mV wide in slicer offset at 10^-12, and its lowest point lies about
+0.06 UI after the sampling phase that the model chose for the largest eye
+height.
 
 7. Doubled wire loads
 =====================
