@@ -452,32 +452,40 @@ doc/plots/flow_routed.png.
 ============
 
 Bench mismatch draws a threshold shift of 15 mV sigma on every device of the
-transistor schematic for each of 10 fixed seeds at tt. For each seed it runs
-the comparator, the conductance tables, the logic's searches on the link
-model, the driver levels at the codes found and a short serializer record,
-and the model gives the far-end eye width on the tt pulses with that seed's
-window edges. The figures over the seeds are listed in the following table
-(bench mismatch in the clean-clone CI run of ``bash .ci/run`` on commit
-4c52783, which printed the same figures as ``signoff sim signoff/lufrel.toml
-mismatch --corner tt`` on commit 53cf538, and ``make sweep-mismatch`` on 50
-seeds, whose record is doc/sweep_mismatch.txt).
+transistor schematic for each of 10 fixed seeds at tt. Each device takes its
+shift from a hash of the seed and its place in the part (the lane top and the
+front end), computed in the netlist's own expressions, so every deck of a seed
+sees the same part: the comparator, the conductance tables, the driver levels
+and trim state at the codes found, and a five-cycle serializer record. The
+logic searches on the link model, and the model gives the far-end eye on the
+tt pulses with that seed's window, tap, P-to-N and rise-to-fall timing. The
+bench starts with a check that the lane deck and a deck of the separate blocks
+draw the same value on every device that both hold at one seed, and other
+values at the next. The figures over the seeds are listed in the following
+table (bench mismatch in the clean-clone CI run of ``bash .ci/run`` on commit
+3bf9f0b, transistor schematic, eye from the model).
 
-========================================  ==============  ==============  ==========
-Figure, worst over the seeds              10 seeds        49 of 50 seeds  Limit
-========================================  ==============  ==============  ==========
-Threshold sigma applied (mV)              15.0            15.0            15
-Level ratio after trim                    0.9655          0.964           0.95
-Output impedance (Ohm)                    49.6 to 52.8    48.8 to 53.3    45 to 55
-Far-end eye width (model, UI)             0.406           0.406           0.30
-Tap skew (ps)                             4.33            5.49            4 (budget)
-P-to-N skew (ps)                          2.90            3.33            4 (budget)
-CPU time a seed (s)                       217 to 284      203 to 322      90 (budget)
-CPU time of the bench (s)                 2655
-========================================  ==============  ==============  ==========
+========================================  ==============  ==========
+Figure, worst over the seeds              10 seeds        Limit
+========================================  ==============  ==========
+Threshold sigma drawn (mV)                15.0            15
+Level ratio after trim                    0.984           0.95
+Output impedance (Ohm)                    49.6 to 52.8    45 to 55
+Far-end eye width (model, UI)             0.47            0.30
+Far-end eye height (model, mV)            57.6
+Tap skew (ps)                             5.81            4 (budget)
+P-to-N skew (ps)                          2.47            4 (budget)
+CPU time a seed (s)                       347 to 442      90 (budget)
+CPU time of the bench (s)                 3926
+========================================  ==============  ==========
 
-Comparator offsets over the 10 seeds run from -24.4 to +28.2 mV, and the trim
-takes codes 41 to 87. Seed 25 of the sweep stopped on the ratio-trim state,
-whose cold operating point did not converge, so 49 seeds finished.
+``make sweep-mismatch`` was not run again on this bench. Its record,
+doc/sweep_mismatch.txt, holds the earlier bench, which drew every deck afresh
+(49 of 50 seeds, level ratio at least 0.964, impedance 48.8 to 53.3 Ohm, model
+eye width at least 0.406 UI, tap skew up to 5.49 ps). Seed 25 stopped there on
+the ratio-trim state, whose cold operating point stalled in source stepping.
+Every drawn driver state now starts from the same state's operating point
+without draws, and the sweep's trial of seeds 25 and 26 finished.
 
 11. Specification rows
 ======================
