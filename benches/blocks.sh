@@ -322,11 +322,21 @@ if [ $model_ready = 1 ]; then
     grep '^crossing_cells_missing = ' "$work/serializer.txt" \
         || fail "the serializer run printed no count of missing crossings; see $work/serializer.txt"
 
+    # A model that refuses the timing leaves its own rows without figures,
+    # which fails them, and the bench goes on so that the driver's figures
+    # stand. A serializer fault that the model refuses then still shows in
+    # tap_error.
+    model_link=ok
     { time "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" \
         --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" \
-        > "$work/model_link.txt" 2> "$work/model_link.err"; } 2> "$work/cpu_model.txt" \
-        || fail "the link model failed on the pulses; see $work/model_link.err"
+        > "$work/model_link.txt" 2> "$work/model_link.err"; } 2> "$work/cpu_model.txt" || model_link=failed
     cat "$work/model_link.err" >&2
+fi
+if [ $model_ready = 1 ] && [ $model_link = failed ]; then
+    echo "blocks: the link model failed on the pulses, so its figures and the AMI pulse are left out; see $work/model_link.err" >&2
+    echo "model_link_failed = 1"
+elif [ $model_ready = 1 ]; then
+    echo "model_link_failed = 0"
     grep -vxF -f "$work/model_codes.txt" "$work/model_link.txt" || true
 
     # AMI library, loaded as a simulator loads it, on the same pulses and FIR
