@@ -496,3 +496,25 @@ with the new draws, seed 38 on level 1. No single cell type was at fault, and
 gmin stepping solved both in about 50 s. Every drawn state now starts from the
 same state's operating point without draws, which converged directly on all
 100 states of seeds 1 to 50 tried.
+
+6.32 Bench blocks passed its time-out
+-------------------------------------
+
+With its five-cycle serializer run, bench blocks takes about 610 to 650 CPU s
+a corner. In the clean-clone CI run on commit 3bf9f0b it ran beside the six
+lane points, the flow's eight threads, bench mismatch, a mismatch sweep and
+the crossed corners, and passed its 15-minute time-out at every corner, so
+none of its rows had a figure. A rerun of the three corners alone finished
+with every row as before. The bench's time-out is now 45 minutes.
+
+6.33 The link model refused the timing of a planted seam fault
+---------------------------------------------------------------
+
+With the pre-cursor latch of MSB lane 3 on the early latch's phase, the
+serializer sends that lane a group early, and the link model refuses the
+serializer's timing because a crossing lies half a UI or more from the mean.
+Bench blocks then stopped with an error, and every row of the bench lost its
+figure, tap_error among them, so the fault that tap_error must catch went
+uncaught. A failed model step now leaves only the model's rows and the AMI
+pulse without figures, which fails them, and the bench prints the driver's
+figures with model_link_failed = 1.
