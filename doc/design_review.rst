@@ -186,3 +186,29 @@ No  Failing case                                 Severity  Fix                  
 
 Findings 31, 32, 35, 36, 38 to 43, 45 and 46 of that review are not built
 yet and stand in signoff/pending.
+
+6. Change to the plan after the lane on traffic
+===============================================
+
+The plan's block table gains one leaf, and two leaves change their ports. The
+four quarter-rate phases pass a phase_splitter each instead of a
+clock_buffer, which now serves ckh and ckhb alone. The change is listed in
+the following table in the plan's terms.
+
+==============  ================================================  ===============================================================
+Block           Ports                                             Function
+==============  ================================================  ===============================================================
+phase_splitter  a y yb vdd vss                                    true and complement of one quarter-rate phase, both edges
+                                                                  taken from the rise of a (two inverters for y, an always-on
+                                                                  transmission gate and one inverter for yb)
+mux4            d0 d1 d2 d3 ck0 ck90 ck180 ck270 ck0b ck90b       quarter-rate 4:1 mux whose window j opens on the rise of
+                ck180b ck270b q qb vdd vss                        ck(90j) (pull-down) and the fall of ck(90j)b (pull-up) and
+                                                                  closes on the rise of ck(90(j+1)) and the fall of its
+                                                                  complement; the middle-node resets act while ck(90j) is low
+clock_buffer    a y vdd vss                                       buffer of the half-rate clocks ckh and ckhb
+==============  ================================================  ===============================================================
+
+The retiming latches keep the opposite phase as their complement, because a
+duty error moves only their margins. Two 4-fin dummy inverters load ck0 and
+ck180 as the early latches load ck90 and ck270. The serializer grows from 620
+to 640 transistors.
