@@ -518,3 +518,23 @@ figure, tap_error among them, so the fault that tap_error must catch went
 uncaught. A failed model step now leaves only the model's rows and the AMI
 pulse without figures, which fails them, and the bench prints the driver's
 figures with model_link_failed = 1.
+
+6.34 A serializer operating point failed at ss on lvt and rvt devices
+---------------------------------------------------------------------
+
+While the 4:1 mux was resized, the serializer-only operating point at ss
+failed through gmin and source stepping, at 460 to 580 CPU s each time, with
+lvt devices in the mux4 pull-down stacks, with an rvt pmos in the mux4 first
+inverter, and with dummy gates whose drain, source and body sat on one rail
+(a singular matrix). The mux4 stays slvt throughout, and the dummy load is an
+inverter with its own output node.
+
+6.35 The phase splitter's compensation was set at the hot ss corner
+-------------------------------------------------------------------
+
+With symmetric stacks, rising 4:1 crossings led falling ones by 2.9 ps at ss
+and by under 0.6 ps at tt and ff, because the pull-up stack slows most when
+hot. The splitter's true side is rvt and its complement side slvt, which
+brings the spread of both edges to 2.50, 2.75 and 2.91 ps at tt, ss and ff.
+At ss and 0 °C the same compensation leaves rising crossings 1.7 ps after
+falling ones, and the spread of both edges reads 3.35 ps there (make crossed).
