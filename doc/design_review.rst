@@ -212,3 +212,21 @@ The retiming latches keep the opposite phase as their complement, because a
 duty error moves only their margins. Two 4-fin dummy inverters load ck0 and
 ck180 as the early latches load ck90 and ck270. The serializer grows from 620
 to 640 transistors.
+
+The change was given, with the requirements and the plan, to one fresh
+reviewer, who worked duty cycles of 47 % and 53 % through the netlists by
+hand and ran no simulation. The table below lists its three findings.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+47  The lane-3 handover latches overlap by       serious   None needed: retime_latch is a clocked-inverter        Bench serializer's 47 % and 53 % duty runs: 0 symbols
+    10 ps at 47 % or 53 % duty, which a          if a      (C2MOS) latch, which the overlap of its clock and      out of order at tt, ss and ff (order_errors_duty47 and
+    transmission-gate latch would race through   TG latch  complement cannot race through                         order_errors_duty53).
+48  The lane capture latches on ck270 keep       minor     None. The duty error moves only the retiming           Not measured: the duty runs' three-cycle record reads
+    0.38 UI of hold at 53 % duty, under the                margins, and the 50 % margins read at least 1.20 UI    order and crossings, not margins. Listed in
+    plan's 0.5 UI                                                                                                 signoff/pending.
+49  The middle-node resets and the clock         minor     None. The skew between y and yb is set on purpose to   The spread of both edges at 47 % and 53 % duty, which
+    devices beside x overlap for the y to yb               meet the crossings, so duty still reaches x through    holds this effect: 0.85 to 2.51 ps against 3 ps.
+    skew, so duty reaches x through load                   load and charge sharing
+==  ===========================================  ========  =====================================================  ==========================================================
