@@ -14,8 +14,8 @@ mkdir -p "$run"
 # --cycles N runs a shorter record for the window crossings and skews alone,
 # as bench blocks and bench mismatch do, on a pattern of its own (below).
 # Below six cycles the margins are cut short by the record's end and mean
-# nothing. Without it the bench also runs the four
-# quarter-rate phases at each duty cycle of duty_cases, on a short record.
+# nothing. Without it the bench also runs the four quarter-rate phases at
+# each duty cycle of duty_cases, on a short record.
 cycles=6           # clk_half cycles simulated
 duty_cases=(47 53)
 if [ $# -gt 0 ]; then
