@@ -32,7 +32,8 @@ reg_rdata                                 out        16        register read, co
 tx_word                                   in         32        mission data when the pattern is data
 rx_word                                   in         32        checker input on clk_word, symbols in tx_word order
 line                                      out        16        latch mux inputs, launched on the clk_half rise
-code_mpu, code_mpd, code_lpu, code_lpd    out        6         trim codes, active high, bit 0 the smallest leg
+code_mpu, code_mpd, code_lpu, code_lpd    out        6         driver trim codes, active high, bit 0 the smallest leg
+code_rpu, code_rpd                        out        6         replica codes, searched apart from the driver's
 msel, lsel                                out        14        tap selects, bits 2k and 2k+1 are sel0 and sel1 of segment k
 cmp_trim                                  out        7         comparator offset trim, 64 at reset
 sense_sel, sense_swap                     out        2, 1      sensed pair and input swap
@@ -56,7 +57,7 @@ twentieths. Its select bits (sel0, sel1) are main (0, 0), pre (1, 0) and
 post (0, 1). The pair (1, 1) is never driven: a register write that holds it
 is stored as main for that segment.
 
-At reset the codes are 32, ``cmp_trim`` is 64, ``line``, ``sense_sel``,
+At reset the driver and replica codes are 32, ``cmp_trim`` is 64, ``line``, ``sense_sel``,
 ``sense_swap``, ``cmp_strobe``, ``cal_enable``, ``cal_done`` and
 ``cal_error`` are 0, and ``msel`` and ``lsel`` hold the reset value of FIR_M
 and FIR_L.
@@ -87,8 +88,9 @@ output polarity (section 2). The outputs are sampled at the end of the
 strobe's high half, after the synchronisers, and a decision counts only when
 they differ. The offset left after step 0 lies within one trim step.
 
-The replicas take ``code_mpu`` and ``code_mpd``. Replica A has its pull-up on
-and its pull-down off, and replica B has both on.
+The replicas take ``code_rpu`` and ``code_rpd``, which no driver segment
+reads. Replica A has its pull-up on and its pull-down off, and replica B has
+both on.
 
 1.3 Sequence
 ------------
@@ -109,12 +111,18 @@ Step  Name           sense_sel  Code searched                          First nod
 ====  =============  =========  =====================================  ====================================
 0     offset trim    0          cmp_trim, 7 bits                       lower cmp_trim
 1     self-test      3          none, levels 3 and 0, both swaps       expected at level 3, wrong at level 0
-2     pull-up        1          code_mpu = code_lpu                    lower the pull-up codes
-3     pull-down      2          code_mpd = code_lpd                    raise the pull-down codes
+2     pull-up        1          code_rpu                               lower the pull-up code
+3     pull-down      2          code_rpd                               raise the pull-down code
 4     ratio trim     3          t, 6 bits, t - 32 added to both LSB    lower t
                                 codes
 5     mission        none       none                                   none
 ====  =============  =========  =====================================  ====================================
+
+Steps 2 and 3 search on the replica lines alone. On the last decision of
+step 2 the driver takes the code found as ``code_mpu`` and ``code_lpu``, and
+on the last decision of step 3 as ``code_mpd`` and ``code_lpd``, so the pads
+carry no trial code of these steps. Step 4 then searches the driver's LSB
+codes on the pads.
 
 The self-test expects ``cmp_q`` high with the swap low and low with it high
 at level 3, and the reverse at level 0. A comparator stuck at either level or
@@ -145,7 +153,34 @@ Cause  Meaning
 6      no valid decision (cmp_q equal to cmp_qb) within TIMEOUT strobes
 =====  ===========================================================
 
-1.4 Registers
+1.4 Impedance tracking
+----------------------
+
+Tracking runs in mission mode once TRACK enables it and the sequence has
+ended with ``cal_done`` high and ``cal_error`` low. One interval after that,
+and then one interval after the start of each pass, a pass raises
+``cal_enable`` and repeats steps 0, 2 and 3 on the replicas. It never repeats
+the self-test or the ratio trim, which drive the pads. The pattern, the lines
+and the tap selects do not change during a pass, and STATUS keeps the
+sequence's own result with step 5.
+
+A pass that ends well moves each driver code by at most one step on one
+clk_word edge. ``code_mpu`` moves toward the step 2 code and ``code_mpd``
+toward the step 3 code, and ``code_lpu`` and ``code_lpd`` move by the same
+step as their MSB codes, so that they keep the offset that the ratio trim
+found. Each code is held within 0 to 63. A pass that ends at a rail or
+without a valid decision within TIMEOUT strobes leaves the driver codes as
+they were, and TRACK_STATUS records its cause with the codes of section 1.3.
+``cal_enable`` falls at the end of every pass.
+
+The front end and the replicas draw about 9.8 mW while on. A pass at the
+reset SETTLE and TIMEOUT lasts at most 6952 clk_word cycles (31 decisions,
+each after up to 15 missed strobes), so the interval has a floor of 278 units
+of 1024 cycles, which keeps tracking under 0.01 pJ/bit at 24 Gb/s. A longer
+SETTLE or TIMEOUT lengthens the pass, and the interval should then grow with
+it.
+
+1.5 Registers
 -------------
 
 The registers are listed in the following table. Fields not named read 0.
@@ -164,7 +199,13 @@ Address  Name          Access  Fields
 0x08     TIMEOUT       rw      [15:0] strobes allowed for one valid decision, reset 16
 0x09     CHECK_ERRORS  ro      [15:0] checker bit errors, saturating, cleared on a pattern change
 0x0A     CHECK_STATUS  ro      [0] locked, [1] all-zero stream
+0x0B     TRACK         rw      [0] tracking enable, reset 0, [15:1] interval in 1024 clk_word cycles, floor and reset 278
+0x0C     TRACK_STATUS  ro      [7:0] passes ended (wraps), [8] last pass good, [12:9] cause of the last failed pass, [13] pass running
+0x0D     REPLICA       ro      [5:0] code_rpu, [13:8] code_rpd
 =======  ============  ======  ================================================================
+
+A value written to the interval of TRACK below 278 is stored, read back and
+used as 278.
 
 The reset value of FIR_M and FIR_L is the setting [-3 14 -3]/20 (0x0099):
 segments 0 and 2 (3/20) on pre, segments 1 and 3 (3/20) on post and segments

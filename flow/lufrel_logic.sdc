@@ -31,7 +31,8 @@ set_timing_derate -late  1.05
 
 set data_inputs  [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_write tx_word[*] rx_word[*]}]
 set comparator   [get_ports {cmp_q cmp_qb}]
-set word_outputs [get_ports {reg_rdata[*] code_mpu[*] code_mpd[*] code_lpu[*] code_lpd[*] msel[*] lsel[*] \
+set word_outputs [get_ports {reg_rdata[*] code_mpu[*] code_mpd[*] code_lpu[*] code_lpd[*] \
+                              code_rpu[*] code_rpd[*] msel[*] lsel[*] \
                               cmp_trim[*] sense_sel[*] sense_swap cmp_strobe cal_enable cal_done cal_error}]
 set lines        [get_ports {line[*]}]
 

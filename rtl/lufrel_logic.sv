@@ -21,6 +21,8 @@ module lufrel_logic (
   output logic [5:0]  code_mpd,
   output logic [5:0]  code_lpu,
   output logic [5:0]  code_lpd,
+  output logic [5:0]  code_rpu,
+  output logic [5:0]  code_rpd,
   output logic [13:0] msel,
   output logic [13:0] lsel,
 
@@ -51,6 +53,12 @@ module lufrel_logic (
   logic [15:0] check_errors;
   logic        check_locked;
   logic        check_all_zero;
+  logic        track_enable;
+  logic [14:0] track_interval;
+  logic [7:0]  track_passes;
+  logic        track_good;
+  logic [3:0]  track_cause;
+  logic        tracking;
 
   lufrel_registers u_registers (
     .clk            (clk_word),
@@ -67,16 +75,24 @@ module lufrel_logic (
     .code_mpd       (code_mpd),
     .code_lpu       (code_lpu),
     .code_lpd       (code_lpd),
+    .code_rpu       (code_rpu),
+    .code_rpd       (code_rpd),
     .cmp_trim       (cmp_trim),
     .check_errors   (check_errors),
     .check_locked   (check_locked),
     .check_all_zero (check_all_zero),
+    .track_passes   (track_passes),
+    .track_good     (track_good),
+    .track_cause    (track_cause),
+    .tracking       (tracking),
     .cal_start      (cal_start),
     .pattern        (pattern),
     .fir_m          (fir_m),
     .fir_l          (fir_l),
     .settle         (settle),
-    .timeout        (timeout)
+    .timeout        (timeout),
+    .track_enable   (track_enable),
+    .track_interval (track_interval)
   );
 
   // PRBS generators and checker
@@ -123,31 +139,59 @@ module lufrel_logic (
     .q     (cmp_sync)
   );
 
-  // Sequencer
+  // Sequencer and tracking
   logic [1:0] drive;
+  logic       track_request;
+  logic       pass_end;
+  logic       pass_good;
+  logic [3:0] pass_cause;
 
   lufrel_sequencer u_sequencer (
+    .clk           (clk_word),
+    .rst_n         (rst_n),
+    .start         (cal_start),
+    .track_request (track_request),
+    .settle        (settle),
+    .timeout       (timeout),
+    .cmp_q         (cmp_sync[0]),
+    .cmp_qb        (cmp_sync[1]),
+    .code_mpu      (code_mpu),
+    .code_mpd      (code_mpd),
+    .code_lpu      (code_lpu),
+    .code_lpd      (code_lpd),
+    .code_rpu      (code_rpu),
+    .code_rpd      (code_rpd),
+    .cmp_trim      (cmp_trim),
+    .sense_sel     (sense_sel),
+    .sense_swap    (sense_swap),
+    .cmp_strobe    (cmp_strobe),
+    .drive         (drive),
+    .cal_enable    (cal_enable),
+    .cal_done      (cal_done),
+    .cal_error     (cal_error),
+    .cause         (cause),
+    .step          (step),
+    .tracking      (tracking),
+    .pass_end      (pass_end),
+    .pass_good     (pass_good),
+    .pass_cause    (pass_cause)
+  );
+
+  lufrel_tracking u_tracking (
     .clk        (clk_word),
     .rst_n      (rst_n),
-    .start      (cal_start),
-    .settle     (settle),
-    .timeout    (timeout),
-    .cmp_q      (cmp_sync[0]),
-    .cmp_qb     (cmp_sync[1]),
-    .code_mpu   (code_mpu),
-    .code_mpd   (code_mpd),
-    .code_lpu   (code_lpu),
-    .code_lpd   (code_lpd),
-    .cmp_trim   (cmp_trim),
-    .sense_sel  (sense_sel),
-    .sense_swap (sense_swap),
-    .cmp_strobe (cmp_strobe),
-    .drive      (drive),
-    .cal_enable (cal_enable),
+    .enable     (track_enable),
+    .interval   (track_interval),
     .cal_done   (cal_done),
     .cal_error  (cal_error),
-    .cause      (cause),
-    .step       (step)
+    .tracking   (tracking),
+    .pass_end   (pass_end),
+    .pass_good  (pass_good),
+    .pass_cause (pass_cause),
+    .request    (track_request),
+    .passes     (track_passes),
+    .last_good  (track_good),
+    .last_cause (track_cause)
   );
 
   // Data path

@@ -8,6 +8,7 @@ module lufrel_sequencer (
   input  logic        rst_n,
 
   input  logic        start,
+  input  logic        track_request,
   input  logic [15:0] settle,
   input  logic [15:0] timeout,
   input  logic        cmp_q,
@@ -17,6 +18,8 @@ module lufrel_sequencer (
   output logic [5:0]  code_mpd,
   output logic [5:0]  code_lpu,
   output logic [5:0]  code_lpd,
+  output logic [5:0]  code_rpu,
+  output logic [5:0]  code_rpd,
   output logic [6:0]  cmp_trim,
   output logic [1:0]  sense_sel,
   output logic        sense_swap,
@@ -26,7 +29,12 @@ module lufrel_sequencer (
   output logic        cal_done,
   output logic        cal_error,
   output logic [3:0]  cause,
-  output logic [3:0]  step
+  output logic [3:0]  step,
+
+  output logic        tracking,
+  output logic        pass_end,
+  output logic        pass_good,
+  output logic [3:0]  pass_cause
 );
 
   // Steps
@@ -87,14 +95,22 @@ module lufrel_sequencer (
   logic        armed_q, armed_d;
   logic [15:0] miss_q, miss_d;
   logic [2:0]  strobe_count_q;
+  logic [3:0]  step_q;
+  logic        tracking_d;
 
   logic [5:0]  code_mpu_d, code_mpd_d, code_lpu_d, code_lpd_d;
+  logic [5:0]  code_rpu_d, code_rpd_d;
   logic [6:0]  cmp_trim_d;
   logic [1:0]  sense_sel_d;
   logic        sense_swap_d;
   logic [1:0]  drive_d;
   logic        cal_enable_d, cal_done_d, cal_error_d;
   logic [3:0]  cause_d;
+  logic        pass_end_d, pass_good_d;
+  logic [3:0]  pass_cause_d;
+
+  // STATUS shows mission while a tracking pass runs
+  assign step = tracking ? StepMission : step_q;
 
   // Strobe timing
   // The strobe is high while the count is 1 to 4. The first flop of the
@@ -124,7 +140,7 @@ module lufrel_sequencer (
   always_comb begin
     resolved = 1'b0;
     lower    = 1'b0;
-    case (step)
+    case (step_q)
       StepOffset: begin
         resolved = 1'b1;
         lower    = above;
@@ -133,7 +149,7 @@ module lufrel_sequencer (
         resolved = sense_swap;
         // A disagreeing pair keeps the bit
         if (first_q == above) begin
-          lower = (step == StepPullDown) ? !above : above;
+          lower = (step_q == StepPullDown) ? !above : above;
         end
       end
       default: ;
@@ -142,7 +158,7 @@ module lufrel_sequencer (
 
   assign bit_mask    = 7'd1 << bit_q;
   assign trial_taken = lower ? (trial_q & ~bit_mask) : trial_q;
-  assign search_top  = (step == StepOffset) ? 7'd127 : 7'd63;
+  assign search_top  = (step_q == StepOffset) ? 7'd127 : 7'd63;
 
   // Ratio trim offset t - 32 on both LSB codes
   function automatic logic signed [7:0] lsb_code(logic [5:0] msb_code, logic [5:0] t);
@@ -167,10 +183,17 @@ module lufrel_sequencer (
   assign final_out_of_range = (final_pu < 0) || (final_pu > 63) ||
                               (final_pd < 0) || (final_pd > 63);
 
+  // Entry of a tracking pass and end of a search
+  logic pass_start;
+  logic search_end;
+
+  assign pass_start = (phase_q == PhaseMission) && track_request && (strobe_count_q == 3'd7);
+  assign search_end = (phase_q == PhaseDecide) && sample && armed_q && valid && resolved && (bit_q == 3'd0);
+
   // Next state
   always_comb begin
     phase_d      = phase_q;
-    step_d       = step;
+    step_d       = step_q;
     bit_d        = bit_q;
     pair_d       = pair_q;
     first_d      = first_q;
@@ -186,6 +209,10 @@ module lufrel_sequencer (
     cal_done_d   = cal_done;
     cal_error_d  = cal_error;
     cause_d      = cause;
+    tracking_d   = tracking;
+    pass_end_d   = 1'b0;
+    pass_good_d  = 1'b0;
+    pass_cause_d = CauseNone;
 
     case (phase_q)
       PhaseStart: begin
@@ -204,6 +231,22 @@ module lufrel_sequencer (
           cal_done_d   = 1'b0;
           cal_error_d  = 1'b0;
           cause_d      = CauseNone;
+        end
+      end
+
+      // Steps 0, 2 and 3 on the replicas, with the data running
+      PhaseMission: begin
+        if (pass_start) begin
+          phase_d      = PhaseSettle;
+          step_d       = StepOffset;
+          bit_d        = 3'd6;
+          trial_d      = TrimMid;
+          wait_d       = '0;
+          short_d      = 1'b0;
+          sense_sel_d  = SenseHalf;
+          sense_swap_d = 1'b0;
+          cal_enable_d = 1'b1;
+          tracking_d   = 1'b1;
         end
       end
 
@@ -234,7 +277,7 @@ module lufrel_sequencer (
           short_d = 1'b0;
           phase_d = PhaseSettle;
 
-          case (step)
+          case (step_q)
             StepOffset: ;
 
             StepSelfTest: begin
@@ -286,19 +329,26 @@ module lufrel_sequencer (
               trial_d = trial_taken | (bit_mask >> 1);
             end else if ((trial_taken == '0) || (trial_taken == search_top)) begin
               phase_d = PhaseError;
-              case (step)
+              case (step_q)
                 StepOffset:   cause_d = CauseOffset;
                 StepPullUp:   cause_d = CausePullUp;
                 StepPullDown: cause_d = CausePullDown;
                 default:      cause_d = CauseRatio;
               endcase
             end else begin
-              case (step)
+              case (step_q)
                 StepOffset: begin
-                  step_d      = StepSelfTest;
-                  pair_d      = 2'd0;
-                  sense_sel_d = SensePads;
-                  drive_d     = DriveLevel3;
+                  if (tracking) begin
+                    step_d      = StepPullUp;
+                    bit_d       = 3'd5;
+                    trial_d     = {1'b0, CodeMid};
+                    sense_sel_d = SenseNodeA;
+                  end else begin
+                    step_d      = StepSelfTest;
+                    pair_d      = 2'd0;
+                    sense_sel_d = SensePads;
+                    drive_d     = DriveLevel3;
+                  end
                 end
                 StepPullUp: begin
                   step_d      = StepPullDown;
@@ -307,11 +357,18 @@ module lufrel_sequencer (
                   sense_sel_d = SenseNodeB;
                 end
                 StepPullDown: begin
-                  step_d      = StepRatio;
-                  bit_d       = 3'd5;
-                  trial_d     = {1'b0, CodeMid};
-                  sense_sel_d = SensePads;
-                  drive_d     = DriveTrim;
+                  if (tracking) begin
+                    step_d      = StepMission;
+                    phase_d     = PhaseMission;
+                    pass_end_d  = 1'b1;
+                    pass_good_d = 1'b1;
+                  end else begin
+                    step_d      = StepRatio;
+                    bit_d       = 3'd5;
+                    trial_d     = {1'b0, CodeMid};
+                    sense_sel_d = SensePads;
+                    drive_d     = DriveTrim;
+                  end
                 end
                 default: begin
                   if (final_out_of_range) begin
@@ -331,6 +388,16 @@ module lufrel_sequencer (
       default: ;
     endcase
 
+    // A failed pass leaves the start-up status and the driver codes as they were
+    if (tracking && phase_d == PhaseError) begin
+      phase_d      = PhaseMission;
+      step_d       = StepMission;
+      pass_end_d   = 1'b1;
+      pass_good_d  = 1'b0;
+      pass_cause_d = cause_d;
+      cause_d      = cause;
+    end
+
     // Leaving the sequence
     if (phase_d == PhaseError) begin
       cal_error_d  = 1'b1;
@@ -339,6 +406,7 @@ module lufrel_sequencer (
       sense_swap_d = 1'b0;
       drive_d      = DriveMission;
     end else if (phase_d == PhaseMission) begin
+      tracking_d   = 1'b0;
       cal_done_d   = 1'b1;
       cal_enable_d = 1'b0;
       sense_sel_d  = SenseHalf;
@@ -347,22 +415,50 @@ module lufrel_sequencer (
     end
 
     if (start) begin
-      phase_d = PhaseStart;
+      phase_d    = PhaseStart;
+      tracking_d = 1'b0;
+      pass_end_d = 1'b0;
     end
   end
 
   // Codes of the search
   // The last decision of a step writes its code while the next step loads
-  // its own mid-code.
+  // its own mid-code. Steps 2 and 3 search on the replica lines alone. At
+  // start-up the driver takes each search's result on its last decision, and
+  // a tracking pass moves the driver only on its last decision, by one step.
   logic [6:0] search_code;
 
-  assign search_code = (step_d == step) ? trial_d : trial_taken;
+  assign search_code = (step_d == step_q) ? trial_d : trial_taken;
+
+  // One step toward the code found
+  function automatic logic signed [7:0] toward(logic [5:0] code, logic [5:0] target);
+    if (target > code) begin
+      return 8'sd1;
+    end else if (target < code) begin
+      return -8'sd1;
+    end
+    return 8'sd0;
+  endfunction
+
+  function automatic logic [5:0] moved(logic [5:0] code, logic signed [7:0] delta);
+    return clamp_code($signed({2'b0, code}) + delta);
+  endfunction
+
+  logic              pass_update;
+  logic signed [7:0] step_pu;
+  logic signed [7:0] step_pd;
+
+  assign pass_update = tracking && pass_end_d && pass_good_d;
+  assign step_pu     = toward(code_mpu, code_rpu);
+  assign step_pd     = toward(code_mpd, trial_taken[5:0]);
 
   always_comb begin
     code_mpu_d = code_mpu;
     code_mpd_d = code_mpd;
     code_lpu_d = code_lpu;
     code_lpd_d = code_lpd;
+    code_rpu_d = code_rpu;
+    code_rpd_d = code_rpd;
     cmp_trim_d = cmp_trim;
 
     if (phase_q == PhaseStart) begin
@@ -370,19 +466,31 @@ module lufrel_sequencer (
       code_mpd_d = CodeMid;
       code_lpu_d = CodeMid;
       code_lpd_d = CodeMid;
+      code_rpu_d = CodeMid;
+      code_rpd_d = CodeMid;
+      cmp_trim_d = TrimMid;
+    end else if (pass_start) begin
+      code_rpu_d = CodeMid;
+      code_rpd_d = CodeMid;
       cmp_trim_d = TrimMid;
     end else if (phase_q == PhaseDecide) begin
-      case (step)
+      case (step_q)
         StepOffset: begin
           cmp_trim_d = search_code;
         end
         StepPullUp: begin
-          code_mpu_d = search_code[5:0];
-          code_lpu_d = search_code[5:0];
+          code_rpu_d = search_code[5:0];
+          if (search_end && !tracking) begin
+            code_mpu_d = search_code[5:0];
+            code_lpu_d = search_code[5:0];
+          end
         end
         StepPullDown: begin
-          code_mpd_d = search_code[5:0];
-          code_lpd_d = search_code[5:0];
+          code_rpd_d = search_code[5:0];
+          if (search_end && !tracking) begin
+            code_mpd_d = search_code[5:0];
+            code_lpd_d = search_code[5:0];
+          end
         end
         StepRatio: begin
           code_lpu_d = clamp_code(lsb_code(code_mpu, search_code[5:0]));
@@ -390,13 +498,21 @@ module lufrel_sequencer (
         end
         default: ;
       endcase
+
+      // Tracking step of the driver, on one clk_word edge
+      if (pass_update) begin
+        code_mpu_d = moved(code_mpu, step_pu);
+        code_lpu_d = moved(code_lpu, step_pu);
+        code_mpd_d = moved(code_mpd, step_pd);
+        code_lpd_d = moved(code_lpd, step_pd);
+      end
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase_q        <= PhaseStart;
-      step           <= StepOffset;
+      step_q         <= StepOffset;
       bit_q          <= 3'd6;
       pair_q         <= 2'd0;
       first_q        <= 1'b0;
@@ -410,6 +526,8 @@ module lufrel_sequencer (
       code_mpd       <= CodeMid;
       code_lpu       <= CodeMid;
       code_lpd       <= CodeMid;
+      code_rpu       <= CodeMid;
+      code_rpd       <= CodeMid;
       cmp_trim       <= TrimMid;
       sense_sel      <= SenseHalf;
       sense_swap     <= 1'b0;
@@ -419,9 +537,13 @@ module lufrel_sequencer (
       cal_done       <= 1'b0;
       cal_error      <= 1'b0;
       cause          <= CauseNone;
+      tracking       <= 1'b0;
+      pass_end       <= 1'b0;
+      pass_good      <= 1'b0;
+      pass_cause     <= CauseNone;
     end else begin
       phase_q        <= phase_d;
-      step           <= step_d;
+      step_q         <= step_d;
       bit_q          <= bit_d;
       pair_q         <= pair_d;
       first_q        <= first_d;
@@ -435,6 +557,8 @@ module lufrel_sequencer (
       code_mpd       <= code_mpd_d;
       code_lpu       <= code_lpu_d;
       code_lpd       <= code_lpd_d;
+      code_rpu       <= code_rpu_d;
+      code_rpd       <= code_rpd_d;
       cmp_trim       <= cmp_trim_d;
       sense_sel      <= sense_sel_d;
       sense_swap     <= sense_swap_d;
@@ -444,6 +568,10 @@ module lufrel_sequencer (
       cal_done       <= cal_done_d;
       cal_error      <= cal_error_d;
       cause          <= cause_d;
+      tracking       <= tracking_d;
+      pass_end       <= pass_end_d;
+      pass_good      <= pass_good_d;
+      pass_cause     <= pass_cause_d;
     end
   end
 

@@ -205,8 +205,8 @@ int AnalogModel::null_ratio(int code_mpu, int code_mpd, double shift_v) const {
 AnalogModel::Targets AnalogModel::targets(const AnalogInputs& inputs) const {
     Targets target{0.0, 0.0, 0.0};
     if (inputs.cal_enable) {
-        target.a = node_a(inputs.codes.mpu);
-        target.b = node_b(inputs.codes.mpu, inputs.codes.mpd);
+        target.a = node_a(inputs.replica.pu);
+        target.b = node_b(inputs.replica.pu, inputs.replica.pd);
     }
     target.pads = pad_differential(inputs.codes, inputs.msel, inputs.lsel, inputs.msb_high, inputs.lsb_high);
     return target;

@@ -65,6 +65,7 @@ LogicOutputs LogicLoop::outputs() const {
     const auto& top = *logic_->top;
     LogicOutputs out;
     out.codes      = {int(top.code_mpu), int(top.code_mpd), int(top.code_lpu), int(top.code_lpd)};
+    out.replica    = {int(top.code_rpu), int(top.code_rpd)};
     out.cmp_trim   = int(top.cmp_trim);
     out.sense_sel  = int(top.sense_sel);
     out.sense_swap = top.sense_swap != 0;
@@ -82,6 +83,7 @@ AnalogInputs LogicLoop::analog_inputs() const {
     const LogicOutputs out = outputs();
     AnalogInputs inputs;
     inputs.codes      = out.codes;
+    inputs.replica    = out.replica;
     inputs.cmp_trim   = out.cmp_trim;
     inputs.sense_sel  = out.sense_sel;
     inputs.sense_swap = out.sense_swap;

@@ -133,7 +133,7 @@ int main(int argc, char** argv) {
 
     // node A below VDD/2 at code 10, against either swap
     inputs.cmp_trim   = 62;
-    inputs.codes.mpu  = 10;
+    inputs.replica.pu = 10;
     inputs.sense_sel  = 1;
     live.settle(inputs);
     CHECK(!live.strobe(inputs).q);
@@ -145,7 +145,7 @@ int main(int argc, char** argv) {
     inputs.cal_enable = true;
 
     // settling of one time constant
-    inputs.codes.mpu = 20;
+    inputs.replica.pu = 20;
     live.advance(inputs, settings.settle_tau_s);
     const double start = kVdd * 0.01 / 0.03 - kVdd / 2;
     CHECK(check::near(live.sensed(inputs), start * std::exp(-1.0), 1e-6));

@@ -23,6 +23,7 @@ module prbs_bench;
   logic [31:0] rx_word   = '0;
   logic [15:0] line;
   logic [5:0]  code_mpu, code_mpd, code_lpu, code_lpd;
+  logic [5:0]  code_rpu, code_rpd;
   logic [13:0] msel, lsel;
   logic [6:0]  cmp_trim;
   logic [1:0]  sense_sel;
@@ -34,7 +35,7 @@ module prbs_bench;
     .clk_word, .clk_half, .rst_n,
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .tx_word, .rx_word, .line,
-    .code_mpu, .code_mpd, .code_lpu, .code_lpd, .msel, .lsel,
+    .code_mpu, .code_mpd, .code_lpu, .code_lpd, .code_rpu, .code_rpd, .msel, .lsel,
     .cmp_trim, .sense_sel, .sense_swap, .cmp_strobe, .cmp_q(1'b0), .cmp_qb(1'b0),
     .cal_enable, .cal_done, .cal_error
   );

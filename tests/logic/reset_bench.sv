@@ -23,6 +23,7 @@ module reset_bench;
   logic [31:0] rx_word   = '0;
   logic [15:0] line;
   logic [5:0]  code_mpu, code_mpd, code_lpu, code_lpd;
+  logic [5:0]  code_rpu, code_rpd;
   logic [13:0] msel, lsel;
   logic [6:0]  cmp_trim;
   logic [1:0]  sense_sel;
@@ -36,7 +37,7 @@ module reset_bench;
     .clk_word, .clk_half, .rst_n,
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .tx_word, .rx_word, .line,
-    .code_mpu, .code_mpd, .code_lpu, .code_lpd, .msel, .lsel,
+    .code_mpu, .code_mpd, .code_lpu, .code_lpd, .code_rpu, .code_rpd, .msel, .lsel,
     .cmp_trim, .sense_sel, .sense_swap, .cmp_strobe, .cmp_q, .cmp_qb,
     .cal_enable, .cal_done, .cal_error
   );
@@ -59,15 +60,15 @@ module reset_bench;
   end
 
   // Unknown output bits, counted at every clk_half fall while counting
-  localparam int Outputs = 16 + 16 + 4 * 6 + 2 * 14 + 7 + 2 + 1 + 1 + 3;
+  localparam int Outputs = 16 + 16 + 6 * 6 + 2 * 14 + 7 + 2 + 1 + 1 + 3;
 
   logic [Outputs-1:0] outputs;
   bit                 counting = 1'b0;
   int                 unknowns = 0;
   int                 samples  = 0;
 
-  assign outputs = {reg_rdata, line, code_mpu, code_mpd, code_lpu, code_lpd, msel, lsel,
-                    cmp_trim, sense_sel, sense_swap, cmp_strobe, cal_enable, cal_done, cal_error};
+  assign outputs = {reg_rdata, line, code_mpu, code_mpd, code_lpu, code_lpd, code_rpu, code_rpd,
+                    msel, lsel, cmp_trim, sense_sel, sense_swap, cmp_strobe, cal_enable, cal_done, cal_error};
 
   always @(negedge clk_half) begin
     if (counting) begin

@@ -25,6 +25,7 @@ module sequencer_bench;
   logic [31:0] rx_word   = '0;
   logic [15:0] line;
   logic [5:0]  code_mpu, code_mpd, code_lpu, code_lpd;
+  logic [5:0]  code_rpu, code_rpd;
   logic [13:0] msel, lsel;
   logic [6:0]  cmp_trim;
   logic [1:0]  sense_sel;
@@ -38,7 +39,7 @@ module sequencer_bench;
     .clk_word, .clk_half, .rst_n,
     .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .tx_word, .rx_word, .line,
-    .code_mpu, .code_mpd, .code_lpu, .code_lpd, .msel, .lsel,
+    .code_mpu, .code_mpd, .code_lpu, .code_lpd, .code_rpu, .code_rpd, .msel, .lsel,
     .cmp_trim, .sense_sel, .sense_swap, .cmp_strobe, .cmp_q, .cmp_qb,
     .cal_enable, .cal_done, .cal_error
   );
@@ -77,14 +78,15 @@ module sequencer_bench;
   realtime last_change = 0;
   realtime last_swap   = 0;
 
-  always @(code_mpu, code_mpd, code_lpu, code_lpd, cmp_trim, sense_sel) last_change = $realtime;
+  always @(code_rpu, code_rpd, cmp_trim, sense_sel) last_change = $realtime;
+  always @(code_mpu, code_mpd, code_lpu, code_lpd) if (sense_sel == 2'd3) last_change = $realtime;
   always @(line, msel, lsel) if (sense_sel == 2'd3) last_change = $realtime;
   always @(sense_swap) last_swap = $realtime;
 
   function automatic real node_mv();
     case (sense_sel)
-      2'd1: return (real'(code_mpu) - threshold_a + 0.5) * 2.2;
-      2'd2: return (threshold_b - real'(code_mpd) - 0.5) * 2.2;
+      2'd1: return (real'(code_rpu) - threshold_a + 0.5) * 2.2;
+      2'd2: return (threshold_b - real'(code_rpd) - 0.5) * 2.2;
       2'd3: begin
         if (fault == FaultPadsOpen) return 0.0;
         if (line == 16'hffff && msel == 0 && lsel == 0) return 250.0;
@@ -115,8 +117,8 @@ module sequencer_bench;
       // Pairs of settled decisions on the same code that disagree
       if (!sense_swap) begin
         plain_above = decision;
-        plain_codes = {code_mpu, code_mpd};
-      end else if (plain_codes == {code_mpu, code_mpd} && plain_above == decision) begin
+        plain_codes = {code_rpu, code_rpd};
+      end else if (plain_codes == {code_rpu, code_rpd} && plain_above == decision) begin
         disagreements++;
       end
     end

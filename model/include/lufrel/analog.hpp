@@ -25,10 +25,17 @@ struct Codes {
     int lpd = 32;
 };
 
+// Codes of the replica lines, which the searches drive apart from the driver
+struct ReplicaCodes {
+    int pu = 32;
+    int pd = 32;
+};
+
 // Logic outputs that the analog side reads. The plane shares are the part of
 // each plane's eight lines that are high.
 struct AnalogInputs {
     Codes codes;
+    ReplicaCodes replica;
     int cmp_trim     = 64;
     int sense_sel    = 0;
     bool sense_swap  = false;

@@ -34,12 +34,16 @@ enum Register : int {
     kTimeout     = 0x08,
     kCheckErrors = 0x09,
     kCheckStatus = 0x0A,
+    kTrack       = 0x0B,
+    kTrackStatus = 0x0C,
+    kReplica     = 0x0D,
 };
 
 enum Pattern : unsigned { kPatternData = 0, kPatternPrbs7 = 1, kPatternPrbs15 = 2 };
 
 struct LogicOutputs {
     Codes codes;
+    ReplicaCodes replica;
     int cmp_trim     = 0;
     int sense_sel    = 0;
     bool sense_swap  = false;
