@@ -109,6 +109,11 @@ module lufrel_sequencer (
   logic        pass_end_d, pass_good_d;
   logic [3:0]  pass_cause_d;
 
+  // The end of a pass reaches the tracking status on the edge that ends it
+  assign pass_end   = pass_end_d;
+  assign pass_good  = pass_good_d;
+  assign pass_cause = pass_cause_d;
+
   // STATUS shows mission while a tracking pass runs
   assign step = tracking ? StepMission : step_q;
 
@@ -538,9 +543,6 @@ module lufrel_sequencer (
       cal_error      <= 1'b0;
       cause          <= CauseNone;
       tracking       <= 1'b0;
-      pass_end       <= 1'b0;
-      pass_good      <= 1'b0;
-      pass_cause     <= CauseNone;
     end else begin
       phase_q        <= phase_d;
       step_q         <= step_d;
@@ -569,9 +571,6 @@ module lufrel_sequencer (
       cal_error      <= cal_error_d;
       cause          <= cause_d;
       tracking       <= tracking_d;
-      pass_end       <= pass_end_d;
-      pass_good      <= pass_good_d;
-      pass_cause     <= pass_cause_d;
     end
   end
 

@@ -7,6 +7,7 @@
 #include <cstdarg>
 #include <cstdio>
 #include <cstdlib>
+#include <deque>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -305,22 +306,33 @@ void fault_cases(Record& record, const Corner& corner) {
     }
 }
 
-void pattern_cases(const Settings& settings, Record& record, const Corner& corner) {
+// Far-end pulses and the FIR that the model chooses on them
+struct DataLink {
+    lufrel::LinkPulses pulses;
+    lufrel::FirChoice fir;
+};
+
+DataLink data_link(const Settings& settings, Record& record) {
     using namespace lufrel;
     const Pulse msb = read_pulse(settings.pulse_msb), lsb = read_pulse(settings.pulse_lsb);
     if (msb.group != "msb" || lsb.group != "lsb" || msb.end != "far" || lsb.end != "far")
         throw std::runtime_error("pulse files must be the far-end msb and lsb groups, in that order");
-    const LinkPulses pulses{main_response(msb), main_response(lsb)};
-    const FirChoice fir = choose_fir(PeriodicLink(pulses, prbs15_period()));
-    record.figure("fir_pre", fir.best.setting.pre);
-    record.figure("fir_post", fir.best.setting.post);
-    record.figure("model_prbs15_eye_height_mv", fir.best.eye.height_min * 1e3);
+    DataLink link{LinkPulses{main_response(msb), main_response(lsb)}, {}};
+    link.fir = choose_fir(PeriodicLink(link.pulses, prbs15_period()));
+    record.figure("fir_pre", link.fir.best.setting.pre);
+    record.figure("fir_post", link.fir.best.setting.post);
+    record.figure("model_prbs15_eye_height_mv", link.fir.best.eye.height_min * 1e3);
+    return link;
+}
 
+void pattern_cases(const Settings& settings, const DataLink& link, Record& record, const Corner& corner) {
+    using namespace lufrel;
+    const FirChoice& fir = link.fir;
     AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
     LogicLoop loop(model);
     loop.reset();
     const CalibrationRun cal = loop.calibrate();
-    FarEndSlicer slicer(pulses, fir.best.sample(), fir.best.eye.threshold);
+    FarEndSlicer slicer(link.pulses, fir.best.sample(), fir.best.eye.threshold);
     const unsigned select = selects_of(fir.best.setting);
     loop.write(kFirM, select);
     loop.write(kFirL, select);
@@ -360,6 +372,314 @@ void pattern_cases(const Settings& settings, Record& record, const Corner& corne
     record.figure("checker_errors_max", double(worst_errors));
 }
 
+// ------------------------------------------------------------------------------
+// Impedance tracking
+// ------------------------------------------------------------------------------
+
+// Interval floor of TRACK, units of 1024 clk_word cycles
+constexpr unsigned kTrackEnable = 1u;
+constexpr long kIntervalFloor   = 278;
+constexpr long kIntervalCycles  = kIntervalFloor * 1024;
+constexpr long kPassLimit       = 20000;
+
+struct TrackStatus {
+    int passes   = 0;
+    bool good    = false;
+    int cause    = 0;
+    bool running = false;
+};
+
+TrackStatus track_status(lufrel::LogicLoop& loop) {
+    const unsigned value = loop.read(lufrel::kTrackStatus);
+    return {int(value & 0xffu), ((value >> 8) & 1u) != 0, int((value >> 9) & 0xfu), ((value >> 13) & 1u) != 0};
+}
+
+// Replica conductances scaled, as a drift of the part would move them
+lufrel::BlockTable drifted(const lufrel::BlockTable& blocks, double pull_up, double pull_down) {
+    lufrel::BlockTable table = blocks;
+    for (double& g : table.tables.at("g_rep_pu"))
+        g *= pull_up;
+    for (double& g : table.tables.at("g_rep_pd"))
+        g *= pull_down;
+    return table;
+}
+
+// Serial bits checked as they leave against the PRBS7 recurrence, across
+// every read, so that a break anywhere in the run shows
+class SerialStream {
+public:
+    void take(lufrel::LogicLoop& loop) {
+        static const int first[4] = {0, 0, 1, 1}, second[4] = {0, 1, 1, 0};
+        for (int level : loop.sent()) {
+            push(first[level]);
+            push(second[level]);
+        }
+        loop.clear_sent();
+    }
+    std::size_t bits       = 0;
+    std::size_t mismatches = 0;
+
+private:
+    void push(int bit) {
+        if (history_.size() == 7) {
+            mismatches += std::size_t((history_[0] ^ history_[1]) != bit);
+            ++bits;
+            history_.pop_front();
+        }
+        history_.push_back(bit);
+    }
+    std::deque<int> history_;
+};
+
+// An LSB code moves with its MSB code unless it is held at a rail.
+bool lsb_follows(int lsb_before, int lsb_step, int msb_step) {
+    const int wanted = lsb_before + msb_step;
+    return lsb_step == msb_step || (lsb_step == 0 && (wanted < 0 || wanted > 63));
+}
+
+// Codes and pass state after every clk_word cycle of a tracking run
+struct Watch {
+    lufrel::Codes driver;
+    lufrel::ReplicaCodes replica;
+    unsigned msel = 0, lsel = 0;
+    bool running        = false;
+    bool done           = false;
+    long cycle          = 0;
+    long done_cycle     = -1;
+    long last_start     = -1;
+    int starts          = 0;
+    int ends            = 0;
+    int started_early   = 0;  // a pass began before a good sequence ended
+    int updates         = 0;  // cycles in which a driver code moved
+    int moves_in_pass   = 0;  // driver moved in a cycle other than a pass's last
+    int moves_over_one  = 0;  // a driver code moved by more than one step
+    int lsb_apart       = 0;  // an LSB code did not keep its offset
+    int replica_trials  = 0;  // replica moves during passes
+    int select_changes  = 0;  // tap selects moved during a pass
+};
+
+void observe(lufrel::LogicLoop& loop, Watch& watch) {
+    const lufrel::LogicOutputs out = loop.outputs();
+    const bool running             = track_status(loop).running;
+    const bool ended               = watch.running && !running;
+    const lufrel::Codes& was       = watch.driver;
+    const int mpu = out.codes.mpu - was.mpu, mpd = out.codes.mpd - was.mpd;
+    const int lpu = out.codes.lpu - was.lpu, lpd = out.codes.lpd - was.lpd;
+    if (watch.done && (mpu != 0 || mpd != 0 || lpu != 0 || lpd != 0)) {
+        ++watch.updates;
+        if (!ended)
+            ++watch.moves_in_pass;
+        if (std::max({std::abs(mpu), std::abs(mpd), std::abs(lpu), std::abs(lpd)}) > 1)
+            ++watch.moves_over_one;
+        if (!lsb_follows(was.lpu, lpu, mpu) || !lsb_follows(was.lpd, lpd, mpd))
+            ++watch.lsb_apart;
+    }
+    if (running && !watch.running) {
+        ++watch.starts;
+        watch.last_start = watch.cycle;
+        if (!out.cal_done || out.cal_error)
+            ++watch.started_early;
+    }
+    if (ended)
+        ++watch.ends;
+    if ((running || ended) && (out.replica.pu != watch.replica.pu || out.replica.pd != watch.replica.pd))
+        ++watch.replica_trials;
+    if ((running || ended) && (out.msel != watch.msel || out.lsel != watch.lsel))
+        ++watch.select_changes;
+    if (out.cal_done && !out.cal_error && !watch.done)
+        watch.done_cycle = watch.cycle;
+    watch.done    = out.cal_done && !out.cal_error;
+    watch.driver  = out.codes;
+    watch.replica = out.replica;
+    watch.msel    = out.msel;
+    watch.lsel    = out.lsel;
+    watch.running = running;
+}
+
+// Cycles until the condition holds or the limit passes; true when it held.
+bool run_until(lufrel::LogicLoop& loop, Watch& watch, SerialStream* stream, long limit,
+               const std::function<bool()>& until) {
+    for (long n = 0; n < limit; ++n) {
+        if (until())
+            return true;
+        loop.cycle();
+        watch.cycle = loop.cycles();
+        observe(loop, watch);
+        if (stream != nullptr && (watch.cycle & 1023) == 0)
+            stream->take(loop);
+    }
+    return until();
+}
+
+std::string codes_of(const lufrel::Codes& codes) {
+    return text("%d %d %d %d", codes.mpu, codes.mpd, codes.lpu, codes.lpd);
+}
+
+// Tracking enabled during a sequence that cannot succeed: no pass may run
+// and every code stays at its reset value.
+void tracking_without_calibration(Record& record, const Corner& corner) {
+    lufrel::AnalogSettings silent = lufrel::AnalogModel::settings_of(corner.blocks);
+    silent.comparator             = lufrel::ComparatorFault::equal_outputs;
+    lufrel::AnalogModel model(corner.blocks, silent);
+    lufrel::LogicLoop loop(model);
+    loop.reset();
+    loop.write(lufrel::kTrack, kTrackEnable | (kIntervalFloor << 1));
+    Watch watch;
+    int moved = 0, enabled = 0;
+    run_until(loop, watch, nullptr, 2 * kIntervalCycles + kPassLimit, [&] {
+        const lufrel::LogicOutputs out = loop.outputs();
+        moved += int(out.codes.mpu != 32 || out.codes.mpd != 32 || out.codes.lpu != 32 || out.codes.lpd != 32 ||
+                     out.replica.pu != 32 || out.replica.pd != 32);
+        enabled += int(out.cal_error && out.cal_enable);
+        return false;
+    });
+    const lufrel::LogicOutputs out = loop.outputs();
+    const TrackStatus status       = track_status(loop);
+    const bool ok = out.cal_error && !out.cal_done && watch.starts == 0 && status.passes == 0 && !status.running &&
+                    moved == 0 && enabled == 0;
+    record.add("tracking enabled before a calibration that fails", ok,
+               text("%ld cycles, error %d, passes started %d, TRACK_STATUS passes %d, cycles with a code off 32 %d, "
+                    "cycles with the blocks on after the error %d",
+                    watch.cycle, int(out.cal_error), watch.starts, status.passes, moved, enabled));
+}
+
+void tracking_cases(const DataLink& link, Record& record, const Corner& corner) {
+    using namespace lufrel;
+    tracking_without_calibration(record, corner);
+
+    // Tracking enabled from reset, with an interval below the floor
+    AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
+    LogicLoop loop(model);
+    loop.reset();
+    loop.write(kTrack, kTrackEnable | (1u << 1));
+    const unsigned track = loop.read(kTrack);
+    record.add("tracking interval below the floor", track == (kTrackEnable | unsigned(kIntervalFloor << 1)),
+               text("wrote interval 1, read back %u", track >> 1));
+
+    // Start-up, whose pull-up and pull-down searches run on the replica lines
+    Watch watch;
+    int mpu_moves = 0, mpd_moves = 0, replica_moves = 0;
+    Codes before = loop.outputs().codes;
+    ReplicaCodes replica_before = loop.outputs().replica;
+    run_until(loop, watch, nullptr, kSequenceLimitCycles, [&] {
+        const LogicOutputs out = loop.outputs();
+        mpu_moves += int(out.codes.mpu != before.mpu);
+        mpd_moves += int(out.codes.mpd != before.mpd);
+        replica_moves += int(out.replica.pu != replica_before.pu || out.replica.pd != replica_before.pd);
+        before         = out.codes;
+        replica_before = out.replica;
+        return out.cal_done || out.cal_error;
+    });
+    const LogicOutputs found = loop.outputs();
+    const bool startup_ok    = found.cal_done && !found.cal_error && mpu_moves <= 1 && mpd_moves <= 1 &&
+                            replica_moves >= 10 && found.codes.mpu == found.replica.pu &&
+                            found.codes.mpd == found.replica.pd;
+    record.add("start-up searches on the replica lines", startup_ok,
+               text("driver codes %s, replica codes %d %d, code_mpu moved %d times and code_mpd %d times while the "
+                    "replica lines moved %d times",
+                    codes_of(found.codes).c_str(), found.replica.pu, found.replica.pd, mpu_moves, mpd_moves,
+                    replica_moves));
+
+    // Data through the far end, PRBS7 checked by the logic and by the serial stream
+    FarEndSlicer slicer(link.pulses, link.fir.best.sample(), link.fir.best.eye.threshold);
+    const unsigned select = selects_of(link.fir.best.setting);
+    loop.write(kFirM, select);
+    loop.write(kFirL, select);
+    loop.attach(&slicer);
+    loop.write(kControl, kPatternPrbs7 << 1);
+    loop.cycle(8);
+    loop.clear_sent();
+    SerialStream stream;
+
+    // First pass, in which the comparator falls silent in the pull-up search
+    const long first_limit = watch.done_cycle + kIntervalCycles + kPassLimit - watch.cycle;
+    const bool first = run_until(loop, watch, &stream, first_limit, [&] { return watch.running; });
+    const long first_start = watch.last_start - watch.done_cycle;
+    record.add("tracking waits for a good sequence and one interval", first && watch.started_early == 0 &&
+                                                                          first_start >= kIntervalCycles &&
+                                                                          first_start <= kIntervalCycles + 16,
+               text("first pass %ld cycles after cal_done, interval %ld cycles, passes before cal_done %d",
+                    first_start, kIntervalCycles, watch.started_early));
+
+    run_until(loop, watch, &stream, 1500, [] { return false; });
+    const Codes held                = loop.outputs().codes;
+    const unsigned start_status     = loop.read(kStatus);
+    AnalogSettings silent           = AnalogModel::settings_of(corner.blocks);
+    silent.comparator               = ComparatorFault::equal_outputs;
+    model                           = AnalogModel(corner.blocks, silent);
+    const bool ended                = run_until(loop, watch, &stream, kPassLimit, [&] { return !watch.running; });
+    const TrackStatus failed        = track_status(loop);
+    const LogicOutputs after_failed = loop.outputs();
+    model                           = AnalogModel(corner.blocks, AnalogModel::settings_of(corner.blocks));
+    stream.take(loop);
+    const unsigned errors  = loop.read(kCheckErrors);
+    const unsigned checker = loop.read(kCheckStatus);
+    const bool silent_ok = ended && failed.passes == 1 && !failed.good && failed.cause == 6 &&
+                           after_failed.codes.mpu == held.mpu && after_failed.codes.mpd == held.mpd &&
+                           after_failed.codes.lpu == held.lpu && after_failed.codes.lpd == held.lpd &&
+                           after_failed.cal_done && !after_failed.cal_error && !after_failed.cal_enable &&
+                           loop.read(kStatus) == start_status && errors == 0 && (checker & 1u) != 0 &&
+                           stream.mismatches == 0 && watch.select_changes == 0;
+    record.add("comparator silent during a tracking pass", silent_ok,
+               text("passes %d, good %d, cause %d, driver codes %s held at %s, done %d, error %d, STATUS 0x%03x "
+                    "before 0x%03x, checker errors %u, locked %u, %zu serial bits, %zu off PRBS7",
+                    failed.passes, int(failed.good), failed.cause, codes_of(after_failed.codes).c_str(),
+                    codes_of(held).c_str(), int(after_failed.cal_done), int(after_failed.cal_error),
+                    loop.read(kStatus), start_status, errors, checker & 1u, stream.bits, stream.mismatches));
+
+    // Target moved by a drift of the replicas, followed one step a pass
+    const BlockTable moved = drifted(corner.blocks, 0.95, 1.05);
+    model                  = AnalogModel(moved, AnalogModel::settings_of(moved));
+    const int target_pu    = reference_search([&](int c) { return model.node_a(c) > model.half(); });
+    const int target_pd    = reference_search([&](int c) { return model.node_b(target_pu, c) < model.half(); });
+    const Codes start      = loop.outputs().codes;
+    const int distance     = std::max(std::abs(target_pu - start.mpu), std::abs(target_pd - start.mpd));
+    int stepped_wrong      = 0;
+    Codes last             = start;
+    std::string steps;
+    ReplicaCodes found_last;
+    for (int pass = 1; pass <= distance + 1; ++pass) {
+        run_until(loop, watch, &stream, kIntervalCycles + kPassLimit, [&] { return watch.running; });
+        run_until(loop, watch, &stream, kPassLimit, [&] { return !watch.running; });
+
+        // One step nearer the codes this pass found, until the driver is there
+        const Codes now     = loop.outputs().codes;
+        found_last          = loop.outputs().replica;
+        const auto expected = [](int code, int target) { return code + int(target > code) - int(target < code); };
+        stepped_wrong += int(now.mpu != expected(last.mpu, found_last.pu) || now.mpd != expected(last.mpd, found_last.pd));
+        steps += text("%s%d %d", pass == 1 ? "" : ", ", now.mpu, now.mpd);
+        last = now;
+    }
+    stream.take(loop);
+    const TrackStatus status = track_status(loop);
+    const unsigned replica   = loop.read(kReplica);
+    const unsigned moved_errors = loop.read(kCheckErrors);
+    const bool steps_ok = stepped_wrong == 0 && watch.moves_over_one == 0 && watch.moves_in_pass == 0 &&
+                          watch.lsb_apart == 0 && status.good && last.mpu == found_last.pu &&
+                          last.mpd == found_last.pd && std::abs(found_last.pu - target_pu) <= 1 &&
+                          std::abs(found_last.pd - target_pd) <= 1 && distance >= 3 &&
+                          last.lpu - last.mpu == start.lpu - start.mpu && last.lpd - last.mpd == start.lpd - start.mpd;
+    record.add("tracking steps toward a moved target", steps_ok,
+               text("from %s to targets %d %d over %d passes (MSB codes %s), final %s, moves over one step %d, "
+                    "moves other than at a pass end %d, LSB moves apart %d, wrong steps %d",
+                    codes_of(start).c_str(), target_pu, target_pd, distance + 1, steps.c_str(),
+                    codes_of(last).c_str(), watch.moves_over_one, watch.moves_in_pass, watch.lsb_apart,
+                    stepped_wrong));
+    const bool trials_ok = watch.moves_in_pass == 0 && watch.replica_trials >= 10 * (watch.ends - 1) &&
+                           (replica & 0x3fu) == unsigned(found_last.pu) &&
+                           ((replica >> 8) & 0x3fu) == unsigned(found_last.pd);
+    record.add("replica trial codes kept off the driver", trials_ok,
+               text("%d replica moves in %d passes, driver moves inside a pass %d, REPLICA 0x%04x",
+                    watch.replica_trials, watch.ends, watch.moves_in_pass, replica));
+    const bool data_ok = moved_errors == 0 && stream.mismatches == 0 && watch.select_changes == 0 &&
+                         (loop.read(kCheckStatus) & 1u) != 0;
+    record.add("data unbroken through the tracking passes", data_ok,
+               text("%ld cycles, checker errors %u, %zu serial bits, %zu off PRBS7, select changes in passes %d",
+                    watch.cycle, moved_errors, stream.bits, stream.mismatches, watch.select_changes));
+    record.figure("track_passes", watch.ends);
+    record.figure("track_checker_errors", moved_errors);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -392,7 +712,9 @@ int main(int argc, char** argv) {
         std::map<std::string, Corner> corners;
         calibration_cases(settings, record, corners);
         fault_cases(record, corners.at("tt"));
-        pattern_cases(settings, record, corners.at("tt"));
+        const DataLink link = data_link(settings, record);
+        pattern_cases(settings, link, record, corners.at("tt"));
+        tracking_cases(link, record, corners.at("tt"));
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n';
         return 1;
