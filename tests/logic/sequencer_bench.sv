@@ -165,6 +165,26 @@ module sequencer_bench;
     strobe_seen = cmp_strobe;
   end
 
+  // Driver code moves, each timed against the clk_word rise and the pass end
+  realtime word_rise  = 0;
+  realtime pass_end   = -1;
+  realtime code_move  = -1;
+  int      move_times;
+  int      moves_off_edge;
+  int      replica_moves;
+
+  always @(posedge clk_word) word_rise = $realtime;
+  always @(negedge dut.tracking) pass_end = $realtime;
+  always @(code_rpu, code_rpd) if (dut.tracking) replica_moves++;
+
+  always @(code_mpu, code_mpd, code_lpu, code_lpd) begin
+    if ($realtime != word_rise) moves_off_edge++;
+    if ($realtime != code_move) begin
+      move_times++;
+      code_move = $realtime;
+    end
+  end
+
   // Register port
   task automatic write_reg(input logic [5:0] addr, input logic [15:0] data);
     @(negedge clk_word);
@@ -273,7 +293,9 @@ module sequencer_bench;
 
   initial begin
     int          timeout_cycles;
+    int          track_start;
     logic [15:0] value;
+    logic [23:0] driver_before;
 
     // Ideal comparator, nominal and offset parts
     run_case("ideal",            0.0, 32, 30, 33, FaultNone, 0, 0);
@@ -346,6 +368,50 @@ module sequencer_bench;
              cmp_trim, code_mpu, code_mpd, code_lpu);
     check("restart", cal_done && near(real'(code_mpu), 28.5) && near(real'(code_mpd), 35.5)
           && near(real'(code_lpu) - code_mpu + 32, 30.5), "restart did not converge");
+
+    // Tracking pass at the interval floor, with the targets moved by 3 and -2 codes
+    cases++;
+    fault         = FaultNone;
+    offset_mv     = 0.0;
+    threshold_a   = 32;
+    threshold_b   = 30;
+    threshold_t   = 33;
+    settle_cycles = 150;
+    reset_device();
+    wait_sequence(40000);
+    write_reg(6'h0b, 16'h0003);
+    read_reg(6'h0b, value);
+    check("track_floor", value == {15'd278, 1'b1}, "interval below the floor not read back as 278");
+    driver_before  = {code_mpu, code_mpd, code_lpu, code_lpd};
+    threshold_a    = 35;
+    threshold_b    = 28;
+    move_times     = 0;
+    moves_off_edge = 0;
+    replica_moves  = 0;
+    cycles         = 0;
+    while (!dut.tracking && cycles < 290000) begin
+      @(posedge clk_word);
+      cycles++;
+    end
+    track_start = cycles;
+    while (dut.tracking && cycles < 310000) begin
+      @(posedge clk_word);
+      cycles++;
+    end
+    repeat (2) @(posedge clk_word);
+    read_reg(6'h0c, value);
+    $display("case %-22s start %0d end %0d status 0x%04h codes %0d %0d %0d %0d from %0d %0d %0d %0d replica %0d %0d",
+             "track_pass", track_start, cycles, value, code_mpu, code_mpd, code_lpu, code_lpd,
+             driver_before[23:18], driver_before[17:12], driver_before[11:6], driver_before[5:0], code_rpu, code_rpd);
+    check("track_pass", track_start >= 278 * 1024 && cycles < 310000 && value[13:8] == 6'b000001 &&
+          value[7:0] == 8'd1, "no good pass after one interval");
+    check("track_pass", code_rpu == 34 && code_rpd == 27, "replica codes not at the moved targets");
+    check("track_pass", {code_mpu, code_mpd, code_lpu, code_lpd} ==
+          {driver_before[23:18] + 6'd1, driver_before[17:12] - 6'd1, driver_before[11:6] + 6'd1, driver_before[5:0] - 6'd1},
+          "driver codes not one step toward the targets");
+    check("track_pass", move_times == 1 && moves_off_edge == 0 && code_move == pass_end,
+          "driver codes not moved together on the clk_word rise that ends the pass");
+    check("track_pass", replica_moves >= 10, "replica lines did not search");
 
     // Control case, a model that needs more settling than SETTLE gives
     settle_margin = 250;
