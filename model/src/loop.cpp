@@ -232,6 +232,7 @@ CalibrationRun LogicLoop::calibrate() {
     run.cause              = int((status >> 2) & 0xfu);
     run.step               = int((status >> 6) & 0xfu);
     run.codes              = out.codes;
+    run.replica            = out.replica;
     run.cmp_trim           = out.cmp_trim;
     run.cycles             = cycles_ - released_;
     run.time_us            = double(run.cycles) * kWordPeriod * 1e6;

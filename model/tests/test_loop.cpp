@@ -49,6 +49,9 @@ int main(int argc, char** argv) {
     CHECK(loop.read(lufrel::kCodesM) == (32u | (34u << 8)));
     CHECK(loop.read(lufrel::kCodesL) == (34u | (36u << 8)));
     CHECK(loop.read(lufrel::kTrim) == 64u);
+    CHECK(run.replica.pu == 32 && run.replica.pd == 34);
+    CHECK(loop.read(lufrel::kReplica) == (32u | (34u << 8)));
+    CHECK(loop.read(lufrel::kTrack) == (278u << 1) && loop.read(lufrel::kTrackStatus) == 0u);
     CHECK(!loop.outputs().cal_enable);
 
     // training trace from the reset codes to the codes found, in time order

@@ -152,13 +152,14 @@ std::vector<Figure> run(const Settings& settings) {
     if (cal.done && !cal.error)
         figures.push_back({"model_cal_time_us", cal.time_us});
 
-    // sensed nodes at the codes found
+    // sensed nodes at the codes found, the replicas at their own
+    const ReplicaCodes& replica = cal.replica;
     figures.push_back({"model_residual_offset_mv", analog.residual_offset(cal.cmp_trim) * 1e3});
-    figures.push_back({"model_node_a_mv", (analog.node_a(codes.mpu) - analog.half()) * 1e3});
-    figures.push_back({"model_node_b_mv", (analog.node_b(codes.mpu, codes.mpd) - analog.half()) * 1e3});
+    figures.push_back({"model_node_a_mv", (analog.node_a(replica.pu) - analog.half()) * 1e3});
+    figures.push_back({"model_node_b_mv", (analog.node_b(replica.pu, replica.pd) - analog.half()) * 1e3});
     figures.push_back({"model_trim_diff_mv", analog.trim_differential(codes) * 1e3});
     figures.push_back({"model_null_code_mpu", double(analog.null_pull_up())});
-    figures.push_back({"model_null_code_mpd", double(analog.null_pull_down(codes.mpu))});
+    figures.push_back({"model_null_code_mpd", double(analog.null_pull_down(replica.pu))});
     figures.push_back({"model_null_ratio", double(analog.null_ratio(codes.mpu, codes.mpd))});
 
     // Codes that each input polarity alone would find, the comparator's
@@ -168,7 +169,7 @@ std::vector<Figure> run(const Settings& settings) {
     for (const auto& [swap, shift] : {std::pair<const char*, double>{"low", -residual}, {"high", residual}}) {
         const std::string tail = std::string("_swap_") + swap;
         figures.push_back({"model_pull_up_code" + tail, double(analog.null_pull_up(shift))});
-        figures.push_back({"model_pull_down_code" + tail, double(analog.null_pull_down(codes.mpu, shift))});
+        figures.push_back({"model_pull_down_code" + tail, double(analog.null_pull_down(replica.pu, shift))});
         figures.push_back({"model_ratio_code" + tail, double(analog.null_ratio(codes.mpu, codes.mpd, shift))});
     }
 

@@ -71,6 +71,7 @@ struct CalibrationRun {
     int cause       = 0;
     int step        = 0;
     Codes codes;
+    ReplicaCodes replica;
     int cmp_trim    = 0;
     long cycles     = 0;
     double time_us  = 0.0;
