@@ -650,10 +650,8 @@ void tracking_cases(const DataLink& link, Record& record, const Corner& corner) 
         steps += text("%s%d %d", pass == 1 ? "" : ", ", now.mpu, now.mpd);
         last = now;
     }
-    stream.take(loop);
     const TrackStatus status = track_status(loop);
     const unsigned replica   = loop.read(kReplica);
-    const unsigned moved_errors = loop.read(kCheckErrors);
     const bool steps_ok = stepped_wrong == 0 && watch.moves_over_one == 0 && watch.moves_in_pass == 0 &&
                           watch.lsb_apart == 0 && status.good && last.mpu == found_last.pu &&
                           last.mpd == found_last.pd && std::abs(found_last.pu - target_pu) <= 1 &&
@@ -671,6 +669,25 @@ void tracking_cases(const DataLink& link, Record& record, const Corner& corner) 
     record.add("replica trial codes kept off the driver", trials_ok,
                text("%d replica moves in %d passes, driver moves inside a pass %d, REPLICA 0x%04x",
                     watch.replica_trials, watch.ends, watch.moves_in_pass, replica));
+
+    // A pull-up target past the top code, whose pass ends at a rail
+    const BlockTable weak = drifted(corner.blocks, 0.3, 1.0);
+    model                 = AnalogModel(weak, AnalogModel::settings_of(weak));
+    const Codes kept      = loop.outputs().codes;
+    run_until(loop, watch, &stream, kIntervalCycles + kPassLimit, [&] { return watch.running; });
+    run_until(loop, watch, &stream, kPassLimit, [&] { return !watch.running; });
+    const TrackStatus rail = track_status(loop);
+    const Codes after_rail = loop.outputs().codes;
+    const bool rail_ok     = !rail.good && rail.cause == 3 && rail.passes == status.passes + 1 &&
+                         codes_of(after_rail) == codes_of(kept) && loop.outputs().cal_done &&
+                         !loop.outputs().cal_error && loop.outputs().replica.pu == 63;
+    record.add("tracking pass at a rail", rail_ok,
+               text("passes %d, good %d, cause %d, driver codes %s held at %s, replica pull-up %d", rail.passes,
+                    int(rail.good), rail.cause, codes_of(after_rail).c_str(), codes_of(kept).c_str(),
+                    loop.outputs().replica.pu));
+
+    stream.take(loop);
+    const unsigned moved_errors = loop.read(kCheckErrors);
     const bool data_ok = moved_errors == 0 && stream.mismatches == 0 && watch.select_changes == 0 &&
                          (loop.read(kCheckStatus) & 1u) != 0;
     record.add("data unbroken through the tracking passes", data_ok,
