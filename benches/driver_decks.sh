@@ -41,7 +41,7 @@ figure() {
 # ==============================================================================
 # Each leg group of one side is built from its segments with every data
 # device on, and its pad held at VDD/2, so VDD/2 lies across every network.
-# One loop walks the 64 codes on all groups at once.
+# One DC sweep walks the 64 codes on all groups at once.
 
 group_sizes() {
     case $1 in
@@ -50,15 +50,32 @@ group_sizes() {
     esac
 }
 
+# The codes come from one swept source, each bit a floor function of it, so
+# that a DC sweep walks the 64 codes and each code starts from the last one's
+# solution. An op for each code solved from cold took about 0.6 CPU s a code,
+# the sweep about 0.06 s, with the same conductances to five digits.
+#
+# With a temperature apart from the corner's, the tables go into
+# blocks_<T>c.txt from a copy of the header at that temperature, and their
+# figures carry the suffix _at_<T>c.
 measure_tables() {
+    local at=${1:-$temp} name=tables out=$work/blocks.txt deck_header=$header suffix=""
     replica=0
     grep -qi '^\.subckt replica_leg ' "$netlist" && replica=1
     networks="g_mpu,g_mpd,g_lpu,g_lpd"
     [ $replica = 1 ] && networks="$networks,g_rep_pu,g_rep_pd"
+    if [ "$at" != "$temp" ]; then
+        name=tables_${at}c
+        out=$work/blocks_${at}c.txt
+        suffix=_at_${at}c
+        deck_header=$work/header_${at}c.spice
+        [ "$(grep -ci '^\.temp ' "$header")" = 1 ] || fail "$header holds no single .temp line to move to $at C"
+        sed "s/^\.[tT][eE][mM][pP] .*/.temp $at/" "$header" > "$deck_header"
+    fi
 
     {
-        echo "* Lufrel leg groups: conductance against code"
-        echo ".include $header"
+        echo "* Lufrel leg groups: conductance against code at $at C"
+        echo ".include $deck_header"
         echo ".include $netlist"
         echo ".option abstol=1e-10"
         # Gmin stepping on the replica's merged devices takes about 1 CPU s a code,
@@ -69,12 +86,14 @@ measure_tables() {
         echo "Vhalf half 0 {vdd/2}"
         echo "Vhigh high 0 {vdd}"
         echo "Vlow  low  0 0"
+        echo "Vcode code_sweep 0 0"
         echo
         echo "* codes, static through $code_tie_ohm Ohm; the pull-up switches take the inverted code"
         for bit in 0 1 2 3 4 5; do
-            echo "Vpu$bit src_pu$bit 0 0"
+            value="(floor((v(code_sweep)+0.5)/$(( 1 << bit )))-2*floor((v(code_sweep)+0.5)/$(( 2 << bit ))))"
+            echo "Bpu$bit src_pu$bit 0 V=(1-$value)*$vdd"
             echo "Rpu$bit src_pu$bit pu_en$bit $code_tie_ohm"
-            echo "Vpd$bit src_pd$bit 0 0"
+            echo "Bpd$bit src_pd$bit 0 V=$value*$vdd"
             echo "Rpd$bit src_pd$bit pd_en$bit $code_tie_ohm"
         done
         enables="pu_en0 pu_en1 pu_en2 pu_en3 pu_en4 pu_en5 pd_en0 pd_en1 pd_en2 pd_en3 pd_en4 pd_en5"
@@ -108,41 +127,30 @@ measure_tables() {
         echo
         echo ".control"
         echo "set num_threads=1"
-        echo "let code = 0"
-        echo "let high = $vdd"
-        echo "while code < 64"
-        echo "  let rest = code"
-        echo "  let bit = 0"
-        echo "  while bit < 6"
-        echo "    let value = rest - 2 * floor(rest / 2)"
-        echo "    let rest = floor(rest / 2)"
-        echo "    let low_active = (1 - value) * high"
-        echo "    let high_active = value * high"
-        echo "    alter vpu\$&bit dc = \$&low_active"
-        echo "    alter vpd\$&bit dc = \$&high_active"
-        echo "    let bit = bit + 1"
-        echo "  end"
-        echo "  op"
+        echo "dc vcode 0 63 1"
+        echo "let row = 0"
+        echo "while row < 64"
+        echo "  let code = v(code_sweep)[row]"
         # Current into each network, positive when it conducts.
         senses="mpu mpd lpu lpd"
         [ $replica = 1 ] && senses="$senses rpu rpd"
         line='  echo "@@g $&code'
         for sense in $senses; do
-            echo "  let i_$sense = i(vsense_$sense)"
+            echo "  let i_$sense = i(vsense_$sense)[row]"
             line="$line \$&i_$sense"
         done
         echo "$line\""
-        echo "  let code = code + 1"
+        echo "  let row = row + 1"
         echo "end"
         echo ".endc"
         echo ".end"
-    } > "$work/tables.sp"
-    simulate tables
-    "$tool" tables --log "$work/tables.log" --networks "$networks" --volts "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
-        --corner "$corner" --vdd "$vdd" --temp "$temp" --ref-ohm "$ref_ohm" --load-ohm $(( 2 * load_ohm )) \
-        --out "$work/blocks.txt" > "$work/tables.txt" || fail "cannot build the conductance tables"
-    cat "$work/tables.txt"
-    echo "replica_rows = $(( replica * 64 ))"
+    } > "$work/$name.sp"
+    simulate "$name"
+    "$tool" tables --log "$work/$name.log" --networks "$networks" --volts "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+        --corner "$corner" --vdd "$vdd" --temp "$at" --ref-ohm "$ref_ohm" --load-ohm $(( 2 * load_ohm )) \
+        --out "$out" > "$work/$name.txt" || fail "cannot build the conductance tables at $at C"
+    sed "s/^\([a-z0-9_]*\) =/\1$suffix =/" "$work/$name.txt"
+    echo "replica_rows$suffix = $(( replica * 64 ))"
 }
 
 # ==============================================================================

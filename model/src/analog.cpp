@@ -156,6 +156,23 @@ double AnalogModel::trim_differential(const Codes& codes) const {
     return pad_differential(codes, msel, 0u, 0.0, 1.0);
 }
 
+double AnalogModel::side_impedance(const Codes& codes, int level) const {
+    if (level < 0 || level > 3)
+        throw std::invalid_argument("PAM4 level " + std::to_string(level) + " is outside 0 to 3");
+    const double msb = (level >> 1) != 0 ? conductance(mpu_, codes.mpu) : conductance(mpd_, codes.mpd);
+    const double lsb = (level & 1) != 0 ? conductance(lpu_, codes.lpu) : conductance(lpd_, codes.lpd);
+    return 1.0 / (msb + lsb);
+}
+
+void AnalogModel::retable(const BlockTable& blocks) {
+    rep_pu_ = blocks.table("g_rep_pu");
+    rep_pd_ = blocks.table("g_rep_pd");
+    mpu_    = blocks.table("g_mpu");
+    mpd_    = blocks.table("g_mpd");
+    lpu_    = blocks.table("g_lpu");
+    lpd_    = blocks.table("g_lpd");
+}
+
 double AnalogModel::residual_offset(int cmp_trim) const {
     return settings_.cmp_offset_v + double(cmp_trim - kTrimMid) * trim_step_;
 }

@@ -1045,6 +1045,15 @@ void FarEndSlicer::set_selects(unsigned msel, unsigned lsel) {
     lsel_ = lsel;
     msb_  = cursors(pulses_.msb, setting_of(msel));
     lsb_  = cursors(pulses_.lsb, setting_of(lsel));
+
+    // each level's cursors summed once, the four levels of a cursor side by side
+    const std::size_t length = std::max(msb_.size(), lsb_.size());
+    level_cursors_.assign(4 * length, 0.0);
+    for (std::size_t i = 0; i < length; ++i)
+        for (int level = 0; level < 4; ++level)
+            level_cursors_[4 * i + std::size_t(level)] =
+                (double(level >> 1) - 0.5) * (i < msb_.size() ? msb_[i] : 0.0) +
+                (double(level & 1) - 0.5) * (i < lsb_.size() ? lsb_[i] : 0.0);
 }
 
 void FarEndSlicer::push(int level) {
@@ -1053,23 +1062,34 @@ void FarEndSlicer::push(int level) {
     sent_.push_back(level);
 }
 
+// Symbols older than every cursor are dropped in blocks, so that a long run
+// keeps a bounded history.
 bool FarEndSlicer::pop(int& level) {
     if (msb_.empty())
         throw std::logic_error("slicer has no selects yet");
     const long k = long(decided_);
-    if (k - first_ >= long(sent_.size()))
+    if (k - first_ >= dropped_ + long(sent_.size()))
         return false;
-    double v = 0.0;
-    for (std::size_t i = 0; i < std::max(msb_.size(), lsb_.size()); ++i) {
-        const long j  = k - first_ - long(i);
-        const int l   = j >= 0 ? sent_[std::size_t(j)] : 0;
-        v += (double(l >> 1) - 0.5) * (i < msb_.size() ? msb_[i] : 0.0) +
-             (double(l & 1) - 0.5) * (i < lsb_.size() ? lsb_[i] : 0.0);
-    }
+    const long length = long(level_cursors_.size() / 4);
+    const long newest = k - first_;
+    const long sent   = std::min(length, newest + 1);
+    const int* last   = sent_.data() + (newest - dropped_);
+    const double* sum = level_cursors_.data();
+    double v          = 0.0;
+    for (long i = 0; i < sent; ++i)
+        v += sum[4 * i + last[-i]];
+    for (long i = sent; i < length; ++i)
+        v += sum[4 * i];
     level = 0;
     for (double threshold : threshold_)
         level += v > threshold ? 1 : 0;
     ++decided_;
+
+    const long oldest = k + 1 - first_ - long(kHistoryKept);
+    if (oldest - dropped_ >= long(kHistoryKept)) {
+        sent_.erase(sent_.begin(), sent_.begin() + (oldest - dropped_));
+        dropped_ = oldest;
+    }
     return true;
 }
 

@@ -2,6 +2,7 @@
 // lufrel_link.cpp
 // Calibration on the Verilated logic, FIR choice and far-end link
 // ==============================================================================
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -19,6 +20,7 @@
 #include "lufrel/loop.hpp"
 #include "lufrel/mismatch.hpp"
 #include "lufrel/prbs.hpp"
+#include "lufrel/ramp.hpp"
 #include "lufrel/symbols.hpp"
 
 namespace {
@@ -47,6 +49,8 @@ struct Settings {
     lufrel::FirSetting fir;
     lufrel::LaneConvention lane;
     std::string serializer;
+    std::string ramp_cold, ramp_hot, ramp_levels, ramp_out;
+    double ramp_ms = 0.0;
 };
 
 void write_calibration(const std::string& path, const std::vector<Figure>& lines) {
@@ -105,6 +109,117 @@ void write_bathtub(const std::string& path, const lufrel::Bathtub& bathtub, cons
     out.close();
     if (!out)
         throw std::runtime_error("cannot write bathtub file " + path);
+}
+
+// ------------------------------------------------------------------------------
+// Temperature ramp
+// ------------------------------------------------------------------------------
+
+void write_codes(const std::string& path, const lufrel::Codes& codes, double temp) {
+    write_calibration(path, {{"code_mpu", double(codes.mpu)},
+                             {"code_mpd", double(codes.mpd)},
+                             {"code_lpu", double(codes.lpu)},
+                             {"code_lpd", double(codes.lpd)},
+                             {"ramp_temp_c", temp}});
+}
+
+// Both directions, calibrated at one end and ramped to the other. The
+// impedance of each level is scaled by its transistor-to-table ratio at the
+// corner's own temperature and codes. Codes held at the calibration give the
+// figure with tracking off. Each direction that does not start at the
+// corner's own temperature writes the codes it held on passing it.
+std::vector<Figure> ramp_figures(const Settings& settings, const lufrel::AnalogModel& own, const lufrel::Codes& codes,
+                                 const lufrel::LinkPulses& pulses, const lufrel::PeriodicEye& chosen,
+                                 double own_temp) {
+    using namespace lufrel;
+    const std::clock_t start = std::clock();
+    const ThermalTables tables(read_blocks(settings.ramp_cold), read_blocks(settings.ramp_hot));
+    AnalogSettings analog = settings.analog;
+    if (!settings.offset_given)
+        analog.cmp_offset_v = own.settings().cmp_offset_v;
+    if (!(own_temp >= tables.cold_temp() && own_temp <= tables.hot_temp()))
+        throw std::runtime_error("the corner's own temperature lies outside the ramp");
+
+    RampSettings ramp;
+    ramp.level_ratio = level_ratios(own, codes, read_figures(settings.ramp_levels));
+    ramp.cycles      = std::lround(settings.ramp_ms * 1e-3 / kWordPeriod);
+    ramp.mark_temp   = own_temp;
+
+    std::vector<Figure> figures;
+    const double range = tables.hot_temp() - tables.cold_temp();
+    figures.push_back({"ramp_ms", settings.ramp_ms});
+    figures.push_back({"ramp_rate_c_per_ms", range / settings.ramp_ms});
+    figures.push_back({"ramp_cycles", double(ramp.cycles)});
+    for (int level = 0; level < 4; ++level)
+        figures.push_back({"ramp_level_ratio_" + std::to_string(level), ramp.level_ratio[std::size_t(level)]});
+
+    Span on, off;
+    double errors = 0.0, passes_min = 1e9, cause_max = 0.0, move_max = 0.0;
+    double interval_us = 0.0;
+    int failed_sequences = 0;
+    for (const bool from_cold : {true, false}) {
+        ramp.from_temp = from_cold ? tables.cold_temp() : tables.hot_temp();
+        ramp.to_temp   = from_cold ? tables.hot_temp() : tables.cold_temp();
+        const RampRun run = run_ramp(tables, analog, pulses, chosen, ramp);
+        const std::string name = "ramp_from_" + std::string(from_cold ? "cold" : "hot") + "_";
+        const CalibrationRun& cal = run.calibration;
+        figures.push_back({name + "cal_done", double(cal.done && !cal.error)});
+        figures.push_back({name + "cal_code_mpu", double(cal.codes.mpu)});
+        figures.push_back({name + "cal_code_mpd", double(cal.codes.mpd)});
+        figures.push_back({name + "cal_code_lpu", double(cal.codes.lpu)});
+        figures.push_back({name + "cal_code_lpd", double(cal.codes.lpd)});
+        if (!cal.done || cal.error) {
+            ++failed_sequences;
+            continue;
+        }
+        figures.push_back({name + "end_code_mpu", double(run.end.mpu)});
+        figures.push_back({name + "end_code_mpd", double(run.end.mpd)});
+        figures.push_back({name + "end_code_lpu", double(run.end.lpu)});
+        figures.push_back({name + "end_code_lpd", double(run.end.lpd)});
+        figures.push_back({name + "impedance_min_ohm", run.impedance.min});
+        figures.push_back({name + "impedance_max_ohm", run.impedance.max});
+        figures.push_back({name + "off_impedance_min_ohm", run.held.min});
+        figures.push_back({name + "off_impedance_max_ohm", run.held.max});
+        figures.push_back({name + "checker_errors", double(run.errors)});
+        figures.push_back({name + "checker_locked", double(run.locked)});
+        figures.push_back({name + "passes", double(run.passes)});
+        figures.push_back({name + "last_pass_good", double(run.last_pass_good)});
+        figures.push_back({name + "track_cause", double(run.cause)});
+        figures.push_back({name + "code_moves", double(run.code_moves)});
+        figures.push_back({name + "largest_move", double(run.largest_move)});
+        on.add(run.impedance);
+        off.add(run.held);
+        errors += double(run.errors) + (run.locked && !run.all_zero ? 0.0 : 1.0);
+        passes_min = std::min(passes_min, double(run.passes));
+        cause_max  = std::max(cause_max, double(run.cause));
+        move_max   = std::max(move_max, double(run.largest_move));
+        if (ramp.from_temp != own_temp) {
+            if (!run.mark_passed)
+                throw std::runtime_error("the ramp never passed the corner's own temperature");
+            if (!settings.ramp_out.empty())
+                write_codes(settings.ramp_out + "/ramp_codes_from_" + (from_cold ? "cold" : "hot") + ".txt",
+                            run.marked, own_temp);
+            figures.push_back({name + "own_temp_code_mpu", double(run.marked.mpu)});
+            figures.push_back({name + "own_temp_code_mpd", double(run.marked.mpd)});
+        }
+        interval_us = double(run.track_reg >> 1) * 1024.0 * kWordPeriod * 1e6;
+    }
+
+    // A direction whose sequence failed leaves the worst figures out, so the rows fail.
+    figures.push_back({"ramp_failed_sequences", double(failed_sequences)});
+    if (failed_sequences == 0) {
+        figures.push_back({"ramp_impedance_min_ohm", on.min});
+        figures.push_back({"ramp_impedance_max_ohm", on.max});
+        figures.push_back({"ramp_off_impedance_min_ohm", off.min});
+        figures.push_back({"ramp_off_impedance_max_ohm", off.max});
+        figures.push_back({"ramp_checker_errors", errors});
+        figures.push_back({"ramp_passes_min", passes_min});
+        figures.push_back({"ramp_interval_us", interval_us});
+        figures.push_back({"ramp_track_cause_max", cause_max});
+        figures.push_back({"ramp_largest_move", move_max});
+    }
+    figures.push_back({"ramp_cpu_s", double(std::clock() - start) / CLOCKS_PER_SEC});
+    return figures;
 }
 
 std::vector<Figure> run(const Settings& settings) {
@@ -247,6 +362,14 @@ std::vector<Figure> run(const Settings& settings) {
             figures.push_back({"checker_errors_prbs15", double(prbs15.errors)});
             figures.push_back({"checker_words", double(settings.loop_words)});
         }
+
+        if (!settings.ramp_cold.empty()) {
+            if (!(cal.done && !cal.error))
+                throw std::runtime_error("the ramp needs the codes at the corner's own temperature, and the sequence "
+                                         "did not end done");
+            const auto ramp = ramp_figures(settings, analog, codes, pulses, chosen, blocks.number("temp"));
+            figures.insert(figures.end(), ramp.begin(), ramp.end());
+        }
     }
 
     calibration.push_back({"cal_done", double(cal.done)});
@@ -282,6 +405,11 @@ int main(int argc, char** argv) {
     arguments.option("lane-skip", "symbols the lane bench never compares", "12");
     arguments.option("lane-samples", "samples of the lane's record from its first launch, UI/64 apart", "11896");
     arguments.option("serializer", "serializer figures whose output crossings time each tap stream's edges", "");
+    arguments.option("ramp-cold", "block table at the cold end of the temperature ramp, with the pulses", "");
+    arguments.option("ramp-hot", "block table at the hot end of the temperature ramp", "");
+    arguments.option("ramp-levels", "level figures of the transistor driver at the codes found", "");
+    arguments.option("ramp-ms", "time of the ramp from one end to the other (ms)", "5");
+    arguments.option("ramp-out", "folder for the codes each ramp held at the corner's own temperature", "");
 
     Settings settings;
     try {
@@ -299,6 +427,18 @@ int main(int argc, char** argv) {
             throw lufrel::UsageError("--serializer needs the pulse files");
         if (settings.pulse_msb.empty() != settings.pulse_lsb.empty())
             throw lufrel::UsageError("--pulse-msb and --pulse-lsb go together");
+        settings.ramp_cold   = arguments.text("ramp-cold");
+        settings.ramp_hot    = arguments.text("ramp-hot");
+        settings.ramp_levels = arguments.text("ramp-levels");
+        settings.ramp_out    = arguments.text("ramp-out");
+        settings.ramp_ms     = arguments.number("ramp-ms");
+        if (settings.ramp_cold.empty() != settings.ramp_hot.empty() ||
+            settings.ramp_cold.empty() != settings.ramp_levels.empty())
+            throw lufrel::UsageError("--ramp-cold, --ramp-hot and --ramp-levels go together");
+        if (!settings.ramp_cold.empty() && settings.pulse_msb.empty())
+            throw lufrel::UsageError("the ramp needs the pulse files");
+        if (!(settings.ramp_ms > 0.0))
+            throw lufrel::UsageError("--ramp-ms must be positive");
         settings.offset_given = !arguments.text("cmp-offset-v").empty();
         if (settings.offset_given)
             settings.analog.cmp_offset_v = arguments.number("cmp-offset-v");

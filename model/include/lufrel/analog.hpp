@@ -67,6 +67,14 @@ public:
     double trim_differential(const Codes& codes) const;
     double residual_offset(int cmp_trim) const;
 
+    // Impedance of side P at a level with every segment on the main stream,
+    // from the tables at VDD/2. Side N at level k is side P at level 3 - k.
+    double side_impedance(const Codes& codes, int level) const;
+
+    // New conductance tables, as at another temperature, with the nodes kept
+    // where they have settled and the comparator as it was.
+    void retable(const BlockTable& blocks);
+
     // Codes nearest each node's target, searched over the table. A shift
     // moves the target, as a comparator offset does for one input polarity.
     int null_pull_up(double shift_v = 0.0) const;

@@ -280,13 +280,17 @@ public:
 private:
     std::vector<double> cursors(const std::vector<double>& main, const FirSetting& setting) const;
 
+    static constexpr std::size_t kHistoryKept = 1u << 16;
+
     const LinkPulses& pulses_;
     long sample_;
     std::array<double, 3> threshold_;
     unsigned msel_ = ~0u, lsel_ = ~0u;
     long first_ = 0;
     std::vector<double> msb_, lsb_;
+    std::vector<double> level_cursors_;
     std::vector<int> sent_;
+    long dropped_        = 0;
     std::size_t decided_ = 0;
 };
 
