@@ -1075,11 +1075,20 @@ bool FarEndSlicer::pop(int& level) {
     const long sent   = std::min(length, newest + 1);
     const int* last   = sent_.data() + (newest - dropped_);
     const double* sum = level_cursors_.data();
-    double v          = 0.0;
-    for (long i = 0; i < sent; ++i)
-        v += sum[4 * i + last[-i]];
-    for (long i = sent; i < length; ++i)
-        v += sum[4 * i];
+    // Four partial sums, because one chain of adds waits on each add.
+    double part[4] = {0.0, 0.0, 0.0, 0.0};
+    long i         = 0;
+    for (; i + 4 <= sent; i += 4) {
+        part[0] += sum[4 * i + last[-i]];
+        part[1] += sum[4 * i + 4 + last[-i - 1]];
+        part[2] += sum[4 * i + 8 + last[-i - 2]];
+        part[3] += sum[4 * i + 12 + last[-i - 3]];
+    }
+    for (; i < sent; ++i)
+        part[0] += sum[4 * i + last[-i]];
+    for (; i < length; ++i)
+        part[1] += sum[4 * i];
+    const double v = (part[0] + part[1]) + (part[2] + part[3]);
     level = 0;
     for (double threshold : threshold_)
         level += v > threshold ? 1 : 0;
