@@ -59,6 +59,11 @@ symbols=24
 # in each window from five clk_half cycles on.
 serializer_cycles=5
 
+# The ramp crosses 0 to 105 C in 5 ms, about 13 tracking intervals at the
+# interval floor. A die under a full power step warms over milliseconds to
+# seconds, so 21 C a ms is far faster than any part meets.
+ramp_ms=5
+
 # leg, comparator and level decks shared with bench mismatch
 parents=$root/circuits/parents
 # shellcheck source=benches/driver_decks.sh
@@ -83,6 +88,30 @@ if [ -n "$held" ]; then
 else
     measure_comparator
 fi
+
+# ==============================================================================
+# Tables at the other ends of the temperature range
+# ==============================================================================
+# The ramp runs between the specification's temperature ends. Each end apart
+# from the corner's own takes leg tables of its own, with the comparator
+# entries of the corner's temperature: every tracking pass trims the
+# comparator again, and the model keeps one offset.
+
+ramp_cold=0
+ramp_hot=105
+ramp_steps=""
+declare -A ramp_table=()
+for end in $ramp_cold $ramp_hot; do
+    if awk -v a="$end" -v b="$temp" 'BEGIN { exit !(a == b) }'; then
+        ramp_table[$end]=$work/blocks.txt
+    elif [ -z "$held" ]; then
+        measure_tables "$end"
+        grep -E '^cmp_[a-z_]+ = ' "$work/blocks.txt" >> "$work/blocks_${end}c.txt" \
+            || fail "the table holds no comparator entries to copy to $end C"
+        ramp_table[$end]=$work/blocks_${end}c.txt
+        ramp_steps+=" tables_${end}c"
+    fi
+done
 
 # ==============================================================================
 # Codes
@@ -327,8 +356,11 @@ if [ $model_ready = 1 ]; then
     # stand. A serializer fault that the model refuses then still shows in
     # tap_error.
     model_link=ok
+    # The link run also ramps the temperature both ways with tracking on.
     { time "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" \
         --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" \
+        --ramp-cold "${ramp_table[$ramp_cold]}" --ramp-hot "${ramp_table[$ramp_hot]}" \
+        --ramp-levels "$work/levels.txt" --ramp-ms $ramp_ms --ramp-out "$work" \
         > "$work/model_link.txt" 2> "$work/model_link.err"; } 2> "$work/cpu_model.txt" || model_link=failed
     cat "$work/model_link.err" >&2
 fi
@@ -351,13 +383,55 @@ elif [ $model_ready = 1 ]; then
 fi
 
 # ==============================================================================
+# Driver levels at the codes that tracking held
+# ==============================================================================
+# Each ramp that does not start at the corner's temperature wrote the codes it
+# held on passing it, and the level deck measures the driver there.
+
+ramp_cpu=""
+if [ $model_ready = 1 ] && [ $model_link = ok ]; then
+    ramp_levels_min=""
+    ramp_levels_max=""
+    for direction in cold hot; do
+        codes_file=$work/ramp_codes_from_$direction.txt
+        [ -f "$codes_file" ] || continue
+        folder=$work/ramp_levels_from_$direction
+        mkdir -p "$folder"
+        cp "$work/blocks.txt" "$folder/blocks.txt"
+        read_codes "$codes_file"
+        work_kept=$work
+        work=$folder
+        measure_levels > "$folder/figures.txt"
+        work=$work_kept
+        for group in mpu mpd lpu lpd; do
+            echo "ramp_transistor_from_${direction}_code_$group = ${code[$group]}"
+        done
+        low=$(figure zout_min_ohm "$folder/levels.txt")
+        high=$(figure zout_max_ohm "$folder/levels.txt")
+        [ -n "$low" ] && [ -n "$high" ] || fail "the level deck at the codes of the ramp from $direction printed no impedance"
+        echo "ramp_transistor_from_${direction}_impedance_min_ohm = $low"
+        echo "ramp_transistor_from_${direction}_impedance_max_ohm = $high"
+        ramp_levels_min+=" $low"
+        ramp_levels_max+=" $high"
+        ramp_cpu+=" $folder/cpu_levels.txt $folder/cpu_trim.txt"
+    done
+    [ -n "$ramp_levels_min" ] || fail "no ramp wrote the codes it held at $temp C"
+    echo "ramp_transistor_impedance_min_ohm = $(printf '%s\n' $ramp_levels_min | sort -g | head -n 1)"
+    echo "ramp_transistor_impedance_max_ohm = $(printf '%s\n' $ramp_levels_max | sort -g | tail -n 1)"
+    read_codes "$work/codes.txt"
+fi
+
+# ==============================================================================
 # CPU time
 # ==============================================================================
 
-steps="tables levels lane_ip lane_buffers lane_full linear"
+steps="tables$ramp_steps levels lane_ip lane_buffers lane_full linear"
 [ $model_ready = 1 ] && steps+=" serializer model"
 for step in $steps; do
     echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
 done
-"$tool" cpu --files "$(for step in $steps; do printf '%s ' "$work/cpu_$step.txt"; done)" \
+for file in $ramp_cpu; do
+    echo "cpu_ramp_$(basename "$(dirname "$file")")_$(basename "$file" .txt | sed 's/^cpu_//')_s = $(cat "$file")"
+done
+"$tool" cpu --files "$(for step in $steps; do printf '%s ' "$work/cpu_$step.txt"; done)$ramp_cpu" \
     || fail "cannot add the CPU times"
