@@ -52,8 +52,8 @@ group_sizes() {
 
 # The codes come from one swept source, each bit a floor function of it, so
 # that a DC sweep walks the 64 codes and each code starts from the last one's
-# solution. An op for each code solved from cold took about 0.6 CPU s a code,
-# the sweep about 0.06 s, with the same conductances to five digits.
+# solution. An op for each code solved from cold took about 0.6 CPU s a code
+# at 25 C, the sweep 0.03 to 0.3 s, with the same conductances within 0.02 %.
 #
 # With a temperature apart from the corner's, the tables go into
 # blocks_<T>c.txt from a copy of the header at that temperature, and their
@@ -78,9 +78,10 @@ measure_tables() {
         echo ".include $deck_header"
         echo ".include $netlist"
         echo ".option abstol=1e-10"
-        # Gmin stepping on the replica's merged devices takes about 1 CPU s a code,
-        # source stepping a third of that.
-        [ $replica = 1 ] && echo ".option noopiter gminsteps=0"
+        # Newton from the last code's solution fails at most codes at 0 C, and
+        # then gmin stepping from that solution took 0.3 CPU s a code where
+        # source stepping from zero took 1 s.
+        [ $replica = 1 ] && echo ".option noopiter"
         echo
         echo "Vip   vdd  0 {vdd}"
         echo "Vhalf half 0 {vdd/2}"
