@@ -21,7 +21,9 @@
 #include "lufrel/link.hpp"
 #include "lufrel/loop.hpp"
 #include "lufrel/prbs.hpp"
+#include "lufrel/ramp.hpp"
 #include "lufrel/symbols.hpp"
+#include "lufrel/thermal.hpp"
 
 namespace {
 
@@ -33,6 +35,7 @@ constexpr double kTimeLimitUs = 100.0;
 struct Settings {
     std::string tables, pulse_msb, pulse_lsb;
     long prbs7_words = 0, prbs15_words = 0;
+    double ramp_ms   = 0.0;
 };
 
 class Record {
@@ -360,15 +363,76 @@ void pattern_cases(const Settings& settings, Record& record, const Corner& corne
     record.figure("checker_errors_max", double(worst_errors));
 }
 
+// ------------------------------------------------------------------------------
+// Temperature ramp with tracking
+// ------------------------------------------------------------------------------
+// The tt tables at 0 and 105 C, calibrated at one end and ramped to the other
+// while PRBS15 runs through the checker. Tracking must bring every code within
+// one of what start-up calibration finds at the far end, one step a pass,
+// with the LSB codes keeping their offset and no checker error. The impedance
+// is the tables' own, with no level ratio.
+void ramp_cases(const Settings& settings, Record& record) {
+    using namespace lufrel;
+    const BlockTable cold = read_blocks(settings.tables + "/blocks_tt_0c.txt");
+    const BlockTable hot  = read_blocks(settings.tables + "/blocks_tt_105c.txt");
+    const ThermalTables tables(cold, hot);
+    const Pulse msb = read_pulse(settings.pulse_msb), lsb = read_pulse(settings.pulse_lsb);
+    const LinkPulses pulses{main_response(msb), main_response(lsb)};
+    const FirChoice fir = choose_fir(PeriodicLink(pulses, prbs15_period()));
+
+    RampSettings ramp;
+    ramp.cycles    = std::lround(settings.ramp_ms * 1e-3 / kWordPeriod);
+    ramp.mark_temp = tables.hot_temp();
+    record.figure("ramp_ms", settings.ramp_ms);
+
+    Span on, off;
+    long errors = 0;
+    for (const bool from_cold : {true, false}) {
+        ramp.from_temp = from_cold ? tables.cold_temp() : tables.hot_temp();
+        ramp.to_temp   = from_cold ? tables.hot_temp() : tables.cold_temp();
+        const BlockTable& far = from_cold ? hot : cold;
+        const AnalogSettings analog = AnalogModel::settings_of(cold);
+        const RampRun run           = run_ramp(tables, analog, pulses, fir.best, ramp);
+        const CalibrationRun there  = calibrate(far, AnalogModel::settings_of(far));
+        const Codes& end            = run.end;
+        const Codes& start          = run.calibration.codes;
+        const long intervals        = ramp.cycles / (1024L * long(run.track_reg >> 1));
+        const bool reached = std::abs(end.mpu - there.codes.mpu) <= 1 && std::abs(end.mpd - there.codes.mpd) <= 1;
+        const bool offset  = end.lpu - end.mpu == start.lpu - start.mpu && end.lpd - end.mpd == start.lpd - start.mpd;
+        const bool ok = run.calibration.done && !run.calibration.error && there.done && run.locked && !run.all_zero &&
+                        run.errors == 0 && run.passes >= intervals - 1 && run.last_pass_good && run.cause == 0 &&
+                        run.largest_move == 1 && reached && offset && run.impedance.min >= 45.0 &&
+                        run.impedance.max <= 55.0;
+        record.add(text("ramp with tracking on, %g to %g C", ramp.from_temp, ramp.to_temp), ok,
+                   text("codes %d %d %d %d to %d %d %d %d, start-up calibration there %d %d, %d passes, last good %d, "
+                        "cause %d, largest move %d, checker locked %d errors %u, impedance %.2f to %.2f Ohm "
+                        "(held codes %.2f to %.2f)",
+                        start.mpu, start.mpd, start.lpu, start.lpd, end.mpu, end.mpd, end.lpu, end.lpd,
+                        there.codes.mpu, there.codes.mpd, run.passes, int(run.last_pass_good), run.cause,
+                        run.largest_move, int(run.locked), run.errors, run.impedance.min, run.impedance.max,
+                        run.held.min, run.held.max));
+        on.add(run.impedance);
+        off.add(run.held);
+        errors += long(run.errors) + (run.locked ? 0 : 1);
+    }
+    record.figure("ramp_checker_errors", double(errors));
+    record.figure("ramp_table_impedance_min_ohm", on.min);
+    record.figure("ramp_table_impedance_max_ohm", on.max);
+    record.figure("ramp_off_table_impedance_min_ohm", off.min);
+    record.figure("ramp_off_table_impedance_max_ohm", off.max);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     lufrel::Arguments arguments;
-    arguments.option("tables", "folder of blocks_tt.txt, blocks_ss.txt and blocks_ff.txt");
+    arguments.option("tables", "folder of blocks_tt.txt, blocks_ss.txt, blocks_ff.txt, and blocks_tt_0c.txt and "
+                               "blocks_tt_105c.txt for the ramp");
     arguments.option("pulse-msb", "far-end pulse file of the MSB group");
     arguments.option("pulse-lsb", "far-end pulse file of the LSB group");
     arguments.option("prbs7-words", "clk_word cycles of each PRBS7 case", "512");
     arguments.option("prbs15-words", "clk_word cycles of the PRBS15 case, two periods and more", "4200");
+    arguments.option("ramp-ms", "time of each temperature ramp from one end to the other (ms)", "5");
 
     Settings settings;
     try {
@@ -378,8 +442,11 @@ int main(int argc, char** argv) {
         settings.pulse_lsb    = arguments.text("pulse-lsb");
         settings.prbs7_words  = arguments.integer("prbs7-words");
         settings.prbs15_words = arguments.integer("prbs15-words");
+        settings.ramp_ms      = arguments.number("ramp-ms");
         if (settings.prbs7_words < 64 || settings.prbs15_words < 4200)
             throw lufrel::UsageError("PRBS7 needs 64 words and PRBS15 4200");
+        if (!(settings.ramp_ms >= 1.0))
+            throw lufrel::UsageError("a ramp needs 1 ms and more, so that tracking runs at least twice");
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n' << arguments.usage(kProgram);
         return 2;
@@ -393,6 +460,7 @@ int main(int argc, char** argv) {
         calibration_cases(settings, record, corners);
         fault_cases(record, corners.at("tt"));
         pattern_cases(settings, record, corners.at("tt"));
+        ramp_cases(settings, record);
     } catch (const std::exception& problem) {
         std::cerr << kProgram << ": " << problem.what() << '\n';
         return 1;

@@ -43,3 +43,22 @@ fi
 # ------------------------------------------------------------------------------
 
 "$bin/lufrel-model-cases" --folder "$out" --channel-run "$scratch/channel_pulses.txt"
+
+# ------------------------------------------------------------------------------
+# Ramp tables
+# ------------------------------------------------------------------------------
+# The typical table at the ends of the temperature range, every conductance
+# scaled as the transistor tables move at tt: 1.4 % up at 0 C, 4.2 % down at
+# 105 C.
+
+ramp_end() {
+    local temp=$1 scale=$2
+    awk -v temp="$temp" -v scale="$scale" '
+        NR == 1 { printf "# Synthetic table, not a simulation, made by tests/cases/model/generate.sh from blocks_tt.txt at %s C, every conductance times %s\n", temp, scale; next }
+        /^#/ { next }
+        $1 == "temp" && $2 == "=" { print "temp = " temp; next }
+        $1 ~ /^g_/ { printf "%s %s %.9g\n", $1, $2, $3 * scale; next }
+        { print }' "$out/blocks_tt.txt" > "$out/blocks_tt_${temp}c.txt"
+}
+ramp_end 0 1.014
+ramp_end 105 0.958
