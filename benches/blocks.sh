@@ -414,6 +414,8 @@ if [ $model_ready = 1 ] && [ $model_link = ok ]; then
         ramp_levels_min+=" $low"
         ramp_levels_max+=" $high"
         ramp_cpu+=" $folder/cpu_levels.txt $folder/cpu_trim.txt"
+        echo "cpu_ramp_levels_from_${direction}_s = $(cat "$folder/cpu_levels.txt" "$folder/cpu_trim.txt" \
+            | awk '{ total += $1 } END { printf "%.3f", total }')"
     done
     [ -n "$ramp_levels_min" ] || fail "no ramp wrote the codes it held at $temp C"
     echo "ramp_transistor_impedance_min_ohm = $(printf '%s\n' $ramp_levels_min | sort -g | head -n 1)"
@@ -429,9 +431,6 @@ steps="tables$ramp_steps levels lane_ip lane_buffers lane_full linear"
 [ $model_ready = 1 ] && steps+=" serializer model"
 for step in $steps; do
     echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
-done
-for file in $ramp_cpu; do
-    echo "cpu_ramp_$(basename "$(dirname "$file")")_$(basename "$file" .txt | sed 's/^cpu_//')_s = $(cat "$file")"
 done
 "$tool" cpu --files "$(for step in $steps; do printf '%s ' "$work/cpu_$step.txt"; done)$ramp_cpu" \
     || fail "cannot add the CPU times"
