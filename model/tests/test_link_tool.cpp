@@ -179,6 +179,42 @@ int main(int argc, char** argv) {
         CHECK(written.count("cal_time_us") == 0 && written.count("cal_error") == 1 && written.at("cal_error") == 1);
     }
 
+    // Ramp both ways on the stand-in tables at 0 and 105 C. Every level deck
+    // impedance at 50 Ohm makes each level's ratio 50 Ohm over the table's,
+    // so the held codes read 50 Ohm at the corner's temperature.
+    const std::string levels = scratch + "/levels.txt";
+    std::ofstream(levels) << "zout_p_level0_ohm = 50\nzout_n_level0_ohm = 50\nzout_p_level1_ohm = 50\n"
+                             "zout_n_level1_ohm = 50\n";
+    const std::string ramp = tables + pulses + " --fir 0/0 --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-hot " +
+                             cases + "/blocks_tt_105c.txt --ramp-ms 1";
+    const auto ramped = check::run(link + ramp + " --ramp-levels " + levels + " --ramp-out " + scratch, scratch);
+    CHECK(ramped.status == 0 && ramped.figure("ramp_cycles") == 750000 && ramped.figure("ramp_rate_c_per_ms") == 105);
+    CHECK(ramped.figure("ramp_checker_errors") == 0 && ramped.figure("ramp_failed_sequences") == 0);
+    CHECK(ramped.figure("ramp_passes_min") >= 1 && ramped.figure("ramp_largest_move") == 1);
+    CHECK(ramped.figure("ramp_level_ratio_0") > 0.9 && ramped.figure("ramp_level_ratio_0") < 1.1);
+    CHECK(ramped.figure("ramp_impedance_min_ohm") <= ramped.figure("ramp_impedance_max_ohm"));
+    CHECK(ramped.figure("ramp_off_impedance_min_ohm") < ramped.figure("ramp_impedance_min_ohm"));
+    CHECK(ramped.figure("ramp_off_impedance_max_ohm") > ramped.figure("ramp_impedance_max_ohm"));
+    CHECK(ramped.figure("ramp_interval_us") > 300.0 && ramped.figure("ramp_interval_us") < 400.0);
+    for (const char* end : {"cold", "hot"}) {
+        const auto held = read_calibration(scratch + "/ramp_codes_from_" + end + ".txt");
+        CHECK(held.count("code_mpu") == 1 && held.count("code_lpd") == 1 && held.count("ramp_temp_c") == 1);
+        CHECK(held.count("ramp_temp_c") == 1 && held.at("ramp_temp_c") == 25);
+    }
+
+    // ramp inputs missing, garbled or alone
+    const std::string lacking = scratch + "/levels_lacking.txt";
+    std::ofstream(lacking) << "zout_p_level0_ohm = 50\nzout_n_level0_ohm = 50\nzout_p_level1_ohm = 50\n";
+    CHECK(check::run(link + ramp + " --ramp-levels " + lacking, scratch).status == 1);
+    CHECK(check::run(link + ramp + " --ramp-levels " + scratch + "/absent.txt", scratch).status == 1);
+    CHECK(check::run(link + ramp + " --ramp-levels " + levels + " --ramp-ms 0", scratch).status == 2);
+    CHECK(check::run(link + tables + pulses + " --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-levels " + levels,
+                     scratch).status == 2);
+    CHECK(check::run(link + tables + " --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-hot " + cases +
+                         "/blocks_tt_105c.txt --ramp-levels " + levels, scratch).status == 2);
+    CHECK(check::run(link + tables + pulses + " --fir 0/0 --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-hot " +
+                         cases + "/blocks_ss.txt --ramp-levels " + levels, scratch).status == 1);
+
     // missing or garbled inputs fail
     CHECK(check::run(link + " --blocks " + scratch + "/absent.txt", scratch).status == 1);
     CHECK(check::run(link + tables + " --pulse-msb " + cases + "/pulse_lsb_far.txt --pulse-lsb " + cases +
