@@ -50,6 +50,14 @@ const std::vector<double>& BlockTable::table(const std::string& name) const {
     return found->second;
 }
 
+void require_entries(const BlockTable& blocks) {
+    for (const char* name : kScalars)
+        blocks.number(name);
+    for (const char* name : kTables)
+        if (blocks.table(name).size() != std::size_t(kCodes))
+            throw std::runtime_error(blocks.path + ": table " + name + " does not hold 64 rows");
+}
+
 BlockTable read_blocks(const std::string& path) {
     std::ifstream in(path);
     if (!in)

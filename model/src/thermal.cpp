@@ -4,6 +4,7 @@
 // ==============================================================================
 #include "lufrel/thermal.hpp"
 
+#include <iterator>
 #include <stdexcept>
 #include <string>
 
@@ -17,14 +18,14 @@ ThermalTables::ThermalTables(const BlockTable& first, const BlockTable& second)
         throw std::runtime_error(pair + " hold different corners");
     if (!(hot_temp() > cold_temp()))
         throw std::runtime_error(pair + " are both at " + std::to_string(cold_temp()) + " C");
-    if (cold_.scalars.size() != hot_.scalars.size() || cold_.tables.size() != hot_.tables.size())
-        throw std::runtime_error(pair + " hold different entries");
-    for (const auto& [name, value] : cold_.scalars)
-        if (!hot_.has(name))
-            throw std::runtime_error(hot_.path + ": entry " + name + " is missing");
-    for (const auto& [name, rows] : cold_.tables)
-        if (hot_.table(name).size() != rows.size())
-            throw std::runtime_error(pair + " give table " + name + " different lengths");
+    require_entries(cold_);
+    require_entries(hot_);
+    for (auto entry = cold_.scalars.begin(); entry != cold_.scalars.end();)
+        entry = hot_.has(entry->first) ? std::next(entry) : cold_.scalars.erase(entry);
+    for (auto entry = cold_.tables.begin(); entry != cold_.tables.end();)
+        entry = hot_.tables.count(entry->first) != 0 && hot_.tables.at(entry->first).size() == entry->second.size()
+                    ? std::next(entry)
+                    : cold_.tables.erase(entry);
 }
 
 BlockTable ThermalTables::at(double temp) const {

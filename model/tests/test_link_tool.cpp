@@ -205,15 +205,23 @@ int main(int argc, char** argv) {
     // ramp inputs missing, garbled or alone
     const std::string lacking = scratch + "/levels_lacking.txt";
     std::ofstream(lacking) << "zout_p_level0_ohm = 50\nzout_n_level0_ohm = 50\nzout_p_level1_ohm = 50\n";
-    CHECK(check::run(link + ramp + " --ramp-levels " + lacking, scratch).status == 1);
-    CHECK(check::run(link + ramp + " --ramp-levels " + scratch + "/absent.txt", scratch).status == 1);
+    // A ramp that cannot run prints none of its figures and leaves the link's.
+    auto refused = [](const check::Run& run) {
+        return run.status == 0 && run.figures.count("ramp_failed") == 1 && run.figures.at("ramp_failed") == 1.0 &&
+               run.figures.count("ramp_impedance_max_ohm") == 0 && run.figures.count("ramp_checker_errors") == 0 &&
+               run.figures.count("model_prbs15_eye_height_mv") == 1;
+    };
+    CHECK(ramped.figure("ramp_failed") == 0);
+    CHECK(refused(check::run(link + ramp + " --ramp-levels " + lacking, scratch)));
+    CHECK(refused(check::run(link + ramp + " --ramp-levels " + scratch + "/absent.txt", scratch)));
     CHECK(check::run(link + ramp + " --ramp-levels " + levels + " --ramp-ms 0", scratch).status == 2);
     CHECK(check::run(link + tables + pulses + " --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-levels " + levels,
                      scratch).status == 2);
     CHECK(check::run(link + tables + " --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-hot " + cases +
                          "/blocks_tt_105c.txt --ramp-levels " + levels, scratch).status == 2);
-    CHECK(check::run(link + tables + pulses + " --fir 0/0 --ramp-cold " + cases + "/blocks_tt_0c.txt --ramp-hot " +
-                         cases + "/blocks_ss.txt --ramp-levels " + levels, scratch).status == 1);
+    CHECK(refused(check::run(link + tables + pulses + " --fir 0/0 --ramp-cold " + cases +
+                             "/blocks_tt_0c.txt --ramp-hot " + cases + "/blocks_ss.txt --ramp-levels " + levels,
+                             scratch)));
 
     // missing or garbled inputs fail
     CHECK(check::run(link + " --blocks " + scratch + "/absent.txt", scratch).status == 1);

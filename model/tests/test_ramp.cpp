@@ -86,6 +86,14 @@ int main(int argc, char** argv) {
     missing.scalars["cmp_offset_mv"] = 0.0;
     CHECK(throws<std::runtime_error>([&] { lufrel::ThermalTables entries(cold, missing); }));
     CHECK(throws<std::out_of_range>([&] { thermal.at(105.5); }));
+
+    // entries of one table alone are left out, as the own table's levels
+    lufrel::BlockTable levelled = hot;
+    levelled.scalars["trim_diff_v"] = 1e-3;
+    levelled.tables["level_v"]      = std::vector<double>(4, 0.1);
+    const lufrel::ThermalTables partial(cold, levelled);
+    CHECK(!partial.at(50.0).has("trim_diff_v") && partial.at(50.0).tables.count("level_v") == 0);
+    CHECK(check::near(partial.at(105.0).table("g_lpd")[3], hot.table("g_lpd")[3], 1e-15));
     CHECK(throws<std::out_of_range>([&] { thermal.at(-0.5); }));
 
     // ------------------------------------------------------------------------

@@ -363,12 +363,20 @@ std::vector<Figure> run(const Settings& settings) {
             figures.push_back({"checker_words", double(settings.loop_words)});
         }
 
+        // A ramp that cannot run leaves its figures out, which fails its rows,
+        // and the link's own figures stand.
         if (!settings.ramp_cold.empty()) {
-            if (!(cal.done && !cal.error))
-                throw std::runtime_error("the ramp needs the codes at the corner's own temperature, and the sequence "
-                                         "did not end done");
-            const auto ramp = ramp_figures(settings, analog, codes, pulses, chosen, blocks.number("temp"));
-            figures.insert(figures.end(), ramp.begin(), ramp.end());
+            try {
+                if (!(cal.done && !cal.error))
+                    throw std::runtime_error("the ramp needs the codes at the corner's own temperature, and the "
+                                             "sequence did not end done");
+                const auto ramp = ramp_figures(settings, analog, codes, pulses, chosen, blocks.number("temp"));
+                figures.insert(figures.end(), ramp.begin(), ramp.end());
+                figures.push_back({"ramp_failed", 0.0});
+            } catch (const std::exception& problem) {
+                std::cerr << kProgram << ": the ramp failed: " << problem.what() << '\n';
+                figures.push_back({"ramp_failed", 1.0});
+            }
         }
     }
 

@@ -31,4 +31,7 @@ struct BlockTable {
 // entry that is absent.
 BlockTable read_blocks(const std::string& path);
 
+// Throws std::runtime_error naming the first required entry that is absent.
+void require_entries(const BlockTable& blocks);
+
 }  // namespace lufrel

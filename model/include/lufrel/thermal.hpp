@@ -9,9 +9,11 @@
 namespace lufrel {
 
 // Two block tables of one corner at two temperatures, every table row and
-// every scalar linear in temperature between them. The order of the two
-// tables does not matter. Throws std::runtime_error when the corners differ,
-// the temperatures are equal, or an entry of one is missing from the other.
+// every scalar that both hold linear in temperature between them. Entries of
+// one alone, such as the levels that bench blocks adds at the corner's own
+// temperature, are left out. The order of the two tables does not matter.
+// Throws std::runtime_error when the corners differ, the temperatures are
+// equal, or a required entry is missing from either.
 class ThermalTables {
 public:
     ThermalTables(const BlockTable& first, const BlockTable& second);
