@@ -88,6 +88,12 @@ RampRun run_ramp(const ThermalTables& tables, const AnalogSettings& analog_setti
     run.track_reg = loop.read(kTrack);
 
     // ramp
+    auto measure = [&](const Codes& codes) {
+        run.impedance.add(level_impedances(analog, codes, settings.level_ratio));
+        for (int level = 0; level < 4; ++level)
+            run.by_level[std::size_t(level)].add(analog.side_impedance(codes, level) *
+                                                 settings.level_ratio[std::size_t(level)]);
+    };
     Codes now         = loop.outputs().codes;
     double temp       = settings.from_temp;
     const double span = settings.to_temp - settings.from_temp;
@@ -105,7 +111,7 @@ RampRun run_ramp(const ThermalTables& tables, const AnalogSettings& analog_setti
                 mark(temp, next);
             temp = next;
             analog.retable(tables.at(temp));
-            run.impedance.add(level_impedances(analog, now, settings.level_ratio));
+            measure(now);
             run.held.add(level_impedances(analog, held, settings.level_ratio));
         }
         if (n == settings.cycles)
@@ -116,7 +122,7 @@ RampRun run_ramp(const ThermalTables& tables, const AnalogSettings& analog_setti
             ++run.code_moves;
             run.largest_move = std::max(run.largest_move, largest_change(after, now));
             now              = after;
-            run.impedance.add(level_impedances(analog, now, settings.level_ratio));
+            measure(now);
         }
     }
     run.cycles = settings.cycles;

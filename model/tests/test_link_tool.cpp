@@ -195,6 +195,11 @@ int main(int argc, char** argv) {
     CHECK(ramped.figure("ramp_impedance_min_ohm") <= ramped.figure("ramp_impedance_max_ohm"));
     CHECK(ramped.figure("ramp_off_impedance_min_ohm") < ramped.figure("ramp_impedance_min_ohm"));
     CHECK(ramped.figure("ramp_off_impedance_max_ohm") > ramped.figure("ramp_impedance_max_ohm"));
+    for (const char* level : {"0", "1", "2", "3"}) {
+        const std::string name = std::string("ramp_level") + level + "_impedance_";
+        CHECK(ramped.figure(name + "min_ohm") >= ramped.figure("ramp_impedance_min_ohm"));
+        CHECK(ramped.figure(name + "max_ohm") <= ramped.figure("ramp_impedance_max_ohm"));
+    }
     CHECK(ramped.figure("ramp_interval_us") > 300.0 && ramped.figure("ramp_interval_us") < 400.0);
     for (const char* end : {"cold", "hot"}) {
         const auto held = read_calibration(scratch + "/ramp_codes_from_" + end + ".txt");

@@ -209,6 +209,13 @@ int main(int argc, char** argv) {
         CHECK(run.passes >= 3 && run.last_pass_good && run.cause == 0);
         CHECK(run.largest_move == 1 && run.code_moves >= 2);
         CHECK(run.mark_passed);
+        double level_low = 1e9, level_high = 0.0;
+        for (const auto& level : run.by_level) {
+            level_low  = std::min(level_low, level.min);
+            level_high = std::max(level_high, level.max);
+        }
+        CHECK(level_low == run.impedance.min && level_high == run.impedance.max);
+        CHECK(run.by_level[0].max != run.by_level[1].max);
         CHECK(run.impedance.max < run.held.max || !from_cold);
         CHECK(run.impedance.min > run.held.min || from_cold);
     }

@@ -3,6 +3,7 @@
 // Calibration on the Verilated logic, FIR choice and far-end link
 // ==============================================================================
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -126,7 +127,8 @@ void write_codes(const std::string& path, const lufrel::Codes& codes, double tem
 // Both directions, calibrated at one end and ramped to the other. The
 // impedance of each level is scaled by its transistor-to-table ratio at the
 // corner's own temperature and codes. Codes held at the calibration give the
-// figure with tracking off. Each direction that does not start at the
+// figure with tracking off. Each level's figures hold side P at that level
+// and side N at the mirror level. Each direction that does not start at the
 // corner's own temperature writes the codes it held on passing it.
 std::vector<Figure> ramp_figures(const Settings& settings, const lufrel::AnalogModel& own, const lufrel::Codes& codes,
                                  const lufrel::LinkPulses& pulses, const lufrel::PeriodicEye& chosen,
@@ -154,6 +156,7 @@ std::vector<Figure> ramp_figures(const Settings& settings, const lufrel::AnalogM
         figures.push_back({"ramp_level_ratio_" + std::to_string(level), ramp.level_ratio[std::size_t(level)]});
 
     Span on, off;
+    std::array<Span, 4> by_level;
     double errors = 0.0, passes_min = 1e9, cause_max = 0.0, move_max = 0.0;
     double interval_us = 0.0;
     int failed_sequences = 0;
@@ -189,6 +192,8 @@ std::vector<Figure> ramp_figures(const Settings& settings, const lufrel::AnalogM
         figures.push_back({name + "largest_move", double(run.largest_move)});
         on.add(run.impedance);
         off.add(run.held);
+        for (std::size_t level = 0; level < 4; ++level)
+            by_level[level].add(run.by_level[level]);
         errors += double(run.errors) + (run.locked && !run.all_zero ? 0.0 : 1.0);
         passes_min = std::min(passes_min, double(run.passes));
         cause_max  = std::max(cause_max, double(run.cause));
@@ -210,6 +215,11 @@ std::vector<Figure> ramp_figures(const Settings& settings, const lufrel::AnalogM
     if (failed_sequences == 0) {
         figures.push_back({"ramp_impedance_min_ohm", on.min});
         figures.push_back({"ramp_impedance_max_ohm", on.max});
+        for (int level = 0; level < 4; ++level) {
+            const std::string name = "ramp_level" + std::to_string(level) + "_impedance_";
+            figures.push_back({name + "min_ohm", by_level[std::size_t(level)].min});
+            figures.push_back({name + "max_ohm", by_level[std::size_t(level)].max});
+        }
         figures.push_back({"ramp_off_impedance_min_ohm", off.min});
         figures.push_back({"ramp_off_impedance_max_ohm", off.max});
         figures.push_back({"ramp_checker_errors", errors});

@@ -60,6 +60,7 @@ struct RampRun {
     Codes marked;
     bool mark_passed     = false;
     Span impedance;      // codes as they stand, at every table step and code move
+    std::array<Span, 4> by_level;  // the same, side P at each level (side N at the mirror level)
     Span held;           // calibration codes over the same temperatures
     long code_moves      = 0;
     int largest_move     = 0;  // largest change of one code in one move
