@@ -43,14 +43,14 @@ std::array<double, 4> level_ratios(const AnalogModel& analog, const Codes& codes
                                    const std::map<std::string, double>& levels);
 
 struct RampSettings {
-    double from_temp = 0.0;
-    double to_temp   = 105.0;
-    long cycles      = 0;     // clk_word cycles from one end to the other
-    long step_cycles = 1024;  // the tables move on every so many cycles
-    long lock_cycles = 4200;  // PRBS15 through the checker before the ramp starts
-    bool tracking    = true;
-    unsigned interval = 0;    // tracking interval register, raised by the logic to its floor
-    double mark_temp  = 0.0;  // temperature whose passing codes are kept
+    double from_temp  = 0.0;
+    double to_temp    = 105.0;
+    long cycles       = 0;     // clk_word cycles from one end to the other
+    long step_cycles  = 1024;  // the tables move on every so many cycles
+    long lock_cycles  = 4200;  // PRBS15 through the checker before the ramp starts
+    bool tracking     = true;
+    unsigned interval = 0;     // tracking interval register, raised by the logic to its floor
+    double mark_temp  = 0.0;   // temperature whose passing codes are kept
     std::array<double, 4> level_ratio{1.0, 1.0, 1.0, 1.0};
 };
 
@@ -58,20 +58,20 @@ struct RampRun {
     CalibrationRun calibration;
     Codes end;
     Codes marked;
-    bool mark_passed     = false;
-    Span impedance;      // codes as they stand, at every table step and code move
-    std::array<Span, 4> by_level;  // the same, side P at each level (side N at the mirror level)
-    Span held;           // calibration codes over the same temperatures
-    long code_moves      = 0;
-    int largest_move     = 0;  // largest change of one code in one move
-    bool locked          = false;
-    bool all_zero        = false;
-    unsigned errors      = 0;
-    unsigned track_reg   = 0;
-    int passes           = 0;
-    bool last_pass_good  = false;
-    int cause            = 0;
-    long cycles          = 0;
+    bool mark_passed = false;
+    Span impedance;                 // codes as they stand, at every table step and code move
+    std::array<Span, 4> by_level;   // the same, side P at each level and side N at the mirror level
+    Span held;                      // calibration codes over the same temperatures
+    long code_moves     = 0;
+    int largest_move    = 0;        // largest change of one code in one move
+    bool locked         = false;
+    bool all_zero       = false;
+    unsigned errors     = 0;
+    unsigned track_reg  = 0;
+    int passes          = 0;
+    bool last_pass_good = false;
+    int cause           = 0;
+    long cycles         = 0;
 };
 
 // Calibrates at from_temp with the start-up sequence, sends PRBS15 through
