@@ -538,3 +538,41 @@ hot. The splitter's true side is rvt and its complement side slvt, which
 brings the spread of both edges to 2.50, 2.75 and 2.91 ps at tt, ss and ff.
 At ss and 0 °C the same compensation leaves rising crossings 1.7 ps after
 falling ones, and the spread of both edges reads 3.35 ps there (make crossed).
+
+7. Driver over temperature and passives
+=======================================
+
+7.1 The tracking status lagged the pass by one cycle
+----------------------------------------------------
+
+The first tracking status register took the pass's end from the sequencer's
+registered running bit, so the count of passes still read 0 in the cycle in
+which the running bit fell. The pass end is now taken from the sequencer's
+next-state logic, and both update on the same clk_word edge.
+
+7.2 The cold leg tables fell back to source stepping
+----------------------------------------------------
+
+The leg tables at 0 °C were first taken by one DC sweep over the 64 codes
+with gmin stepping off. Newton failed from the previous code at most codes,
+and each point then started again by source stepping from zero, 58 CPU s for
+the table at tt. Gmin stepping from the previous solution brings the table to
+14 to 21 CPU s.
+
+7.3 A table entry of one temperature stopped the whole link run
+---------------------------------------------------------------
+
+At ss the corner's table also holds the level and trim-state entries that
+the level deck writes, which the table at the other temperature lacks. The
+first interpolating class refused the pair, and its exception ended the link
+run, so every model row at ss lost its figure. Only the entries that both
+tables hold are now interpolated, and a ramp that cannot run prints
+ramp_failed = 1 and leaves the link's own figures standing.
+
+7.4 The far-end slicer grew with the ramp
+-----------------------------------------
+
+The model's far-end slicer kept every symbol sent and summed its cursors in
+one dependent chain, about 10 µs a clk_word cycle and about 240 MB for one
+ramp. It now keeps a history as long as the pulse response and sums
+precomputed level terms, about 2.5 times faster with the same link output.
