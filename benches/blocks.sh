@@ -24,7 +24,7 @@ for file in circuits/parents/serializer.sp circuits/parents/driver_side.sp circu
             benches/channel.sp benches/op_nodeset.awk benches/serializer.sh; do
     [ -f "$file" ] || fail "$file is missing"
 done
-for cell in sst_segment tap_select predriver latch_mux2 retime_latch mux4 clock_buffer BUFx4_ASAP7_75t_R; do
+for cell in sst_segment pad_inductor tap_select predriver latch_mux2 retime_latch mux4 clock_buffer BUFx4_ASAP7_75t_R; do
     grep -qi "^\.subckt $cell " "$netlist" || fail "cell $cell is not in $netlist"
 done
 mkdir -p "$work"
@@ -237,6 +237,7 @@ lane_deck() {
     echo "set wr_singlescale"
     echo "tran $tstep $stop"
     echo "wrdata $work/tap.txt v(padp) v(padn) i(vout_p) i(vout_n) v(rx_p) v(rx_n)"
+    echo "wrdata $work/node.txt v(xlane.node_p) v(xlane.node_n) i(vout_p) i(vout_n)"
     echo ".endc"
     echo ".end"
 }
@@ -255,26 +256,36 @@ simulate lane_full
 # Far end: the channel alone, driven by each side's source
 # ==============================================================================
 # The channel takes about 100 UI to settle, too long for the transistor run.
-# Each side's open-circuit source is taken from the run through its level-0
-# impedance, and each group's part of it drives the linear channel alone, with
-# pads and receiver, for 114 UI. A third copy, driven by the whole source,
-# must reproduce the transistor pads and far end over the transistor run.
+# Each side's open-circuit source is taken at its driver node, ahead of the
+# pad inductor, from the run through the driver's own level-0 impedance, and
+# each group's part of it drives the linear channel alone, through the pad
+# inductor, with pads and receiver, for 114 UI. A third copy, driven by the
+# whole source, must reproduce the transistor pads and far end over the
+# transistor run. The pad current is the inductor's, and the thevenin step
+# reads the node voltages under the pads' names.
 
-zout_p=$(figure zout_p_level0_ohm "$work/levels.txt")
-zout_n=$(figure zout_n_level0_ohm "$work/levels.txt")
-"$tool" thevenin --wave "$work/tap.txt" --ohm-p "$zout_p" --ohm-n "$zout_n" --spacing "$spacing" --ui $ui \
+read -r zout_p zout_n <<< "$(awk 'NR == 2 { print $2, $4 }' "$work/ac_node_level0.txt")"
+[[ ${zout_p:-} =~ ^[0-9.eE+-]+$ && ${zout_n:-} =~ ^[0-9.eE+-]+$ ]] \
+    || fail "cannot read the driver's own level-0 impedance in $work/ac_node_level0.txt"
+sed '1s/v(xlane\.node_p)/v(padp)/; 1s/v(xlane\.node_n)/v(padn)/' "$work/node.txt" > "$work/node_wave.txt"
+grep -q 'v(padp).*v(padn)' <(head -1 "$work/node_wave.txt") || fail "the lane run wrote no driver node voltages"
+"$tool" thevenin --wave "$work/node_wave.txt" --ohm-p "$zout_p" --ohm-n "$zout_n" --spacing "$spacing" --ui $ui \
     --out "$work/sources.inc" > "$work/thevenin.txt" || fail "cannot take the driver sources from the lane run"
 source_start=$(figure source_start_s "$work/thevenin.txt")
 linear_stop=$(awk -v l="$lsb_origin" -v u="$ui" 'BEGIN { printf "%.6g", l + 114 * u }')
 {
     echo "* Lufrel channel alone, driven by the driver sources of the lane run"
+    echo ".include $header"
+    echo ".include $netlist"
     echo ".include $root/benches/channel.sp"
     echo ".include $work/sources.inc"
     for copy in full msb lsb; do
         echo
         echo "* copy $copy"
-        echo "Rth_${copy}_p  th_${copy}_p   near_${copy}_p $zout_p"
-        echo "Rth_${copy}_n  th_${copy}_n   near_${copy}_n $zout_n"
+        echo "Rth_${copy}_p  th_${copy}_p   node_${copy}_p $zout_p"
+        echo "Rth_${copy}_n  th_${copy}_n   node_${copy}_n $zout_n"
+        echo "Xinductor_${copy}_p node_${copy}_p near_${copy}_p pad_inductor"
+        echo "Xinductor_${copy}_n node_${copy}_n near_${copy}_n pad_inductor"
         echo "Cpad_${copy}_np near_${copy}_p 0 ${pad_ff}f"
         echo "Cpad_${copy}_nn near_${copy}_n 0 ${pad_ff}f"
         echo "Xchannel_$copy near_${copy}_p near_${copy}_n far_${copy}_p far_${copy}_n 0 channel"

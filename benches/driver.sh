@@ -179,7 +179,8 @@ self_test() {
     return 0
 }
 
-if [ "${1:-}" = "--self-test" ]; then
+part=${1:-levels}
+if [ "$part" = "--self-test" ]; then
     self_test "${TMPDIR:-/tmp}/driver_self_test.$$"
     echo "driver.sh: self-test passed" >&2
     exit 0
@@ -192,9 +193,10 @@ fi
 [ -n "${SIGNOFF_HEADER:-}" ] && [ -s "$SIGNOFF_HEADER" ] || fail "SIGNOFF_HEADER is not a readable file"
 [ -n "${SIGNOFF_NETLIST:-}" ] && [ -s "$SIGNOFF_NETLIST" ] || fail "SIGNOFF_NETLIST is not a readable file"
 [ -n "${SIGNOFF_DIR:-}" ] || fail "SIGNOFF_DIR is not set"
+case $part in levels|calibrated) ;; *) fail "part '$part' is neither levels nor calibrated" ;; esac
 PARENT=$ROOT/circuits/parents/driver_side.sp
 [ -s "$PARENT" ] || fail "missing $PARENT"
-for cell in tap_select predriver sst_segment; do
+for cell in tap_select predriver sst_segment pad_inductor; do
     grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST" || fail "cell $cell is not in $SIGNOFF_NETLIST"
 done
 mkdir -p "$SIGNOFF_DIR" || fail "cannot create $SIGNOFF_DIR"
@@ -203,6 +205,68 @@ VDD=$(awk -F= 'tolower($1) ~ /^\.param +vdd *$/ { gsub(/ /, "", $2); print $2 }'
 self_test "$SIGNOFF_DIR/self_test"
 
 grep -qi "^\.subckt $BUFFER " "$SIGNOFF_NETLIST" || fail "kit cell $BUFFER is not in $SIGNOFF_NETLIST"
+
+# ------------------------------------------------------------------------------
+# Calibrated impedance and return loss
+# ------------------------------------------------------------------------------
+# The codes come as in bench blocks: leg and replica tables, the comparator's
+# entries from the front end, and the logic on the link model. The levels,
+# impedance and return loss are then read at those codes. The plan's goal of
+# 12 dB is printed as a margin beside the specification's figure.
+
+GOAL_DB=12
+
+calibrated() {
+    root=$ROOT
+    bin=${LUFREL_BIN:-$ROOT/build/bin}
+    tool=$bin/lufrel-driver
+    work=$SIGNOFF_DIR
+    header=$SIGNOFF_HEADER
+    netlist=$SIGNOFF_NETLIST
+    parents=$ROOT/circuits/parents
+    vdd=$VDD
+    corner=${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}
+    temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
+    ref_ohm=$(awk -v s="${SIGNOFF_REF_SCALE:?SIGNOFF_REF_SCALE is not set}" 'BEGIN { printf "%.6g", 50 * s }')
+    [ -x "$tool" ] || fail "$tool is missing; run 'make build' first"
+    for cell in replica_leg strongarm sense_switch ref_ladder; do
+        grep -qi "^\.subckt $cell " "$SIGNOFF_NETLIST" || fail "cell $cell is not in $SIGNOFF_NETLIST"
+    done
+    # shellcheck source=benches/driver_decks.sh
+    source "$ROOT/benches/driver_decks.sh"
+
+    echo "ref_ohm = $ref_ohm"
+    echo "load_ohm = $(( 2 * load_ohm ))"
+    echo "pad_cap_bench_ff = $pad_ff"
+    measure_tables
+    measure_comparator
+
+    local model=$bin/lufrel-link
+    if [ -x "$model" ] && grep -q '^g_rep_pu ' "$work/blocks.txt" && grep -q '^cmp_offset_v ' "$work/blocks.txt"; then
+        "$model" --blocks "$work/blocks.txt" --calibration "$work/calibration.txt" > "$work/model_codes.txt" \
+            || fail "the link model failed; see $work/model_codes.txt"
+        cp "$work/calibration.txt" "$work/codes.txt"
+        echo "codes_source = model"
+    else
+        "$tool" codes --blocks "$work/blocks.txt" --out "$work/codes.txt" > "$work/codes_table.txt" \
+            || fail "cannot find the codes on the tables"
+        echo "codes_source = table"
+    fi
+    read_codes "$work/codes.txt"
+    for group in mpu mpd lpu lpd; do
+        echo "code_$group = ${code[$group]}"
+    done
+
+    measure_levels
+    local loss
+    loss=$(figure return_loss_db "$work/levels.txt")
+    check "the return loss" "${loss:-}"
+    echo "return_loss_goal_db = $GOAL_DB"
+    echo "return_loss_goal_margin_db = $(awk -v l="$loss" -v g=$GOAL_DB 'BEGIN { printf "%.2f", l - g }')"
+
+    times > "$SIGNOFF_DIR/times.txt"
+    echo "cpu_s = $(awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$SIGNOFF_DIR/times.txt")"
+}
 
 # ------------------------------------------------------------------------------
 # Deck parts
@@ -368,7 +432,8 @@ deck_nodesets() {
             }
         }'
     done
-    echo ".nodeset v(pad_$side)=$pad"
+    echo ".nodeset v(drv_$side)=$pad"
+    [ "$mode" = ac ] || echo ".nodeset v(pad_$side)=$pad"
 }
 
 # One driver side with its buffers, selects and codes.
@@ -376,7 +441,7 @@ deck_side() {
     local mode=$1 side=$2 group k b stream
     echo
     echo "* side $side"
-    printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s" \
+    printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post drv_%s" \
         $side $side $side $side $side $side $side $side
     for group in m l; do
         for k in 0 1 2 3 4 5 6; do printf " %ssel%s_0 %ssel%s_1" $group $k $group $k; done
@@ -385,6 +450,7 @@ deck_side() {
         for b in 0 1 2 3 4 5; do printf " %s%s" $group $b; done
     done
     echo " vdd 0 driver_side"
+    [ "$mode" = ac ] || echo "Xinductor_$side drv_$side pad_$side pad_inductor"
     for stream in $streams; do
         echo "Xbuf_${side}_$stream 0 vdd_bench buf_${side}_$stream ${side}_$stream $BUFFER"
         echo "Rsrc_${side}_$stream src_${side}_$stream buf_${side}_$stream $SOURCE_OHM"
@@ -497,8 +563,9 @@ write_deck() {
             deck_nodesets "$mode" p "$level" "${pad_voltage[$level]}"
             deck_statics "$mode"
             echo
-            echo "* pad P held by a source at the level, bench capacitance left out"
-            echo "Vforce_p pad_p 0 dc ${pad_voltage[$level]} ac 1"
+            echo "* driver node P held by a source at the level; pad inductor and bench"
+            echo "* capacitance left out"
+            echo "Vforce_p drv_p 0 dc ${pad_voltage[$level]} ac 1"
         else
             deck_side "$mode" n
             deck_statics "$mode"
@@ -542,7 +609,13 @@ check() {
     done
 }
 
-# Levels first: the admittance deck holds pad P at the levels found here.
+if [ "$part" = calibrated ]; then
+    calibrated
+    exit 0
+fi
+
+# Levels first: the admittance deck holds driver node P at the pad levels
+# found here, a few mV from its own through the inductor's resistance.
 run_deck levels levels
 log=$SIGNOFF_DIR/levels/log
 declare -a dif pad_voltage

@@ -204,7 +204,10 @@ statics() {
 # sweep feeds 1 A into pad P and draws it from pad N, and its operating point,
 # kept as a plot of its own, gives the pad voltages. The sweep's 1 MHz point
 # gives each side's impedance, and the band from 0.1 to 6 GHz the differential
-# return loss with the pads.
+# return loss with the pad inductors and pads. Each driver node's voltage over
+# the current into it gives the driver's own impedance, and from it the
+# driver's capacitance. The sweep takes 40 points a decade, because the pi
+# section of driver, inductor and pad ripples the return loss within the band.
 # The load reaches each pad through a 1 H choke, which holds the DC level and
 # leaves the driver and pads alone in the sweep.
 #
@@ -254,7 +257,7 @@ driver_netlist() {
         echo "* side $side"
         key=""
         [ "$kind" = undrawn ] || key=$(part_key "xside_$side")
-        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side%s\n" \
+        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post drv_%s %s%s vdd 0 driver_side%s\n" \
             $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports" "$key"
         for stream in $streams; do
             echo "Vsrc_${side}_$stream src_${side}_$stream 0 0"
@@ -264,6 +267,12 @@ driver_netlist() {
     done
     echo
     statics main
+    echo
+    echo "* series pad inductors, each behind an ammeter at its driver node"
+    echo "Vnode_p  node_p drv_p  0"
+    echo "Vnode_n  node_n drv_n  0"
+    echo "Xinductor_p node_p pad_p pad_inductor"
+    echo "Xinductor_n node_n pad_n pad_inductor"
     echo
     echo "* pads, load through the choke and sweep sources"
     echo "Cpad_p   pad_p  0      ${pad_ff}f"
@@ -297,12 +306,17 @@ state_sources() {
 # AC sweep of a level, its operating point kept as a plot of its own
 level_sweep() {
     local level=$1
-    echo "ac dec 10 1e6 6e9"
+    echo "ac dec 40 1e6 6e9"
     echo "let zp_re = real(v(pad_p))"
     echo "let zp_im = imag(v(pad_p))"
     echo "let zn_re = -real(v(pad_n))"
     echo "let zn_im = -imag(v(pad_n))"
     echo "wrdata $work/ac_level$level.txt zp_re zp_im zn_re zn_im"
+    echo "let zp_re = real(v(drv_p) / i(vnode_p))"
+    echo "let zp_im = imag(v(drv_p) / i(vnode_p))"
+    echo "let zn_re = real(v(drv_n) / i(vnode_n))"
+    echo "let zn_im = imag(v(drv_n) / i(vnode_n))"
+    echo "wrdata $work/ac_node_level$level.txt zp_re zp_im zn_re zn_im"
     echo "setplot previous"
     echo "echo \"@@plain $level \$&v(pad_p) \$&v(pad_n) \$&v(ctap)\""
 }
@@ -316,7 +330,7 @@ measure_levels() {
     fi
     grep '^@@trim ' "$work/trim.log" >> "$work/levels.log" || fail "the ratio-trim deck printed no pad levels; see $work/trim.log"
     "$tool" driver --log "$work/levels.log" --ac "$work/ac_level" --blocks "$work/blocks.txt" \
-        --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
+        --reference-ohm $(( 2 * load_ohm )) --pad-ff $pad_ff --node-ac "$work/ac_node_level" > "$work/levels.txt" || fail "cannot measure the driver levels; see $work/levels.log"
     cat "$work/levels.txt"
 }
 
@@ -333,7 +347,7 @@ cold_levels() {
         echo "set num_threads=1"
         echo "set wr_vecnames"
         echo "set wr_singlescale"
-        echo "save pad_p pad_n ctap"
+        echo "save pad_p pad_n ctap drv_p drv_n i(vnode_p) i(vnode_n)"
         for level in $levels; do
             state_sources "$level"
             level_sweep "$level"
@@ -393,7 +407,7 @@ seeded_levels() {
                 echo "op"
                 echo "echo \"@@trim \$&v(pad_p) \$&v(pad_n)\""
             else
-                echo "save pad_p pad_n ctap"
+                echo "save pad_p pad_n ctap drv_p drv_n i(vnode_p) i(vnode_n)"
                 level_sweep "$state"
             fi
             echo ".endc"

@@ -77,7 +77,7 @@ Non_n up_gate pu_on vss vss nmos_slvt l=21n nfin=2
 * up_fins: data pmos, on while pu_on is high
 Nup_data up up_gate vdd vdd pmos_slvt l=21n nfin={up_fins}
 + asej={up_fins*ja} adej={up_fins*ja} psej={up_fins*jp+jq} pdej={up_fins*jp+jq}
-Rup_base up node {up_unit/base_share*res_scale}
+Rup_base up legs {up_unit/base_share*res_scale}
 
 * up_swK: trim switches, enabled by a low gate
 Nup_sw0 up pu_en0 up_leg0 vdd pmos_slvt l=21n nfin={up_sw0}
@@ -94,12 +94,12 @@ Nup_sw5 up pu_en5 up_leg5 vdd pmos_slvt l=21n nfin={up_sw5}
 + asej={up_sw5*ja} adej={up_sw5*ja} psej={up_sw5*jp+jq} pdej={up_sw5*jp+jq}
 
 * trim legs, switch resistance taken out
-Rup_trim0 up_leg0 node {(up_unit/step_share/1  - up_sw_ohm/up_sw0)*res_scale}
-Rup_trim1 up_leg1 node {(up_unit/step_share/2  - up_sw_ohm/up_sw1)*res_scale}
-Rup_trim2 up_leg2 node {(up_unit/step_share/4  - up_sw_ohm/up_sw2)*res_scale}
-Rup_trim3 up_leg3 node {(up_unit/step_share/8  - up_sw_ohm/up_sw3)*res_scale}
-Rup_trim4 up_leg4 node {(up_unit/step_share/16 - up_sw_ohm/up_sw4)*res_scale}
-Rup_trim5 up_leg5 node {(up_unit/step_share/32 - up_sw_ohm/up_sw5)*res_scale}
+Rup_trim0 up_leg0 legs {(up_unit/step_share/1  - up_sw_ohm/up_sw0)*res_scale}
+Rup_trim1 up_leg1 legs {(up_unit/step_share/2  - up_sw_ohm/up_sw1)*res_scale}
+Rup_trim2 up_leg2 legs {(up_unit/step_share/4  - up_sw_ohm/up_sw2)*res_scale}
+Rup_trim3 up_leg3 legs {(up_unit/step_share/8  - up_sw_ohm/up_sw3)*res_scale}
+Rup_trim4 up_leg4 legs {(up_unit/step_share/16 - up_sw_ohm/up_sw4)*res_scale}
+Rup_trim5 up_leg5 legs {(up_unit/step_share/32 - up_sw_ohm/up_sw5)*res_scale}
 
 * ------------------------------------------------------------------------------
 * Pull-down network
@@ -107,7 +107,7 @@ Rup_trim5 up_leg5 node {(up_unit/step_share/32 - up_sw_ohm/up_sw5)*res_scale}
 * dn_fins: data nmos, on while pd_on is high
 Ndn_data dn pd_on vss vss nmos_slvt l=21n nfin={dn_fins}
 + asej={dn_fins*ja} adej={dn_fins*ja} psej={dn_fins*jp+jq} pdej={dn_fins*jp+jq}
-Rdn_base dn node {dn_unit/base_share*res_scale}
+Rdn_base dn legs {dn_unit/base_share*res_scale}
 
 * dn_swK: trim switches, enabled by a high gate
 Ndn_sw0 dn pd_en0 dn_leg0 vss nmos_slvt l=21n nfin={dn_sw0}
@@ -124,16 +124,27 @@ Ndn_sw5 dn pd_en5 dn_leg5 vss nmos_slvt l=21n nfin={dn_sw5}
 + asej={dn_sw5*ja} adej={dn_sw5*ja} psej={dn_sw5*jp+jq} pdej={dn_sw5*jp+jq}
 
 * trim legs, switch resistance taken out
-Rdn_trim0 dn_leg0 node {(dn_unit/step_share/1  - dn_sw_ohm/dn_sw0)*res_scale}
-Rdn_trim1 dn_leg1 node {(dn_unit/step_share/2  - dn_sw_ohm/dn_sw1)*res_scale}
-Rdn_trim2 dn_leg2 node {(dn_unit/step_share/4  - dn_sw_ohm/dn_sw2)*res_scale}
-Rdn_trim3 dn_leg3 node {(dn_unit/step_share/8  - dn_sw_ohm/dn_sw3)*res_scale}
-Rdn_trim4 dn_leg4 node {(dn_unit/step_share/16 - dn_sw_ohm/dn_sw4)*res_scale}
-Rdn_trim5 dn_leg5 node {(dn_unit/step_share/32 - dn_sw_ohm/dn_sw5)*res_scale}
+Rdn_trim0 dn_leg0 legs {(dn_unit/step_share/1  - dn_sw_ohm/dn_sw0)*res_scale}
+Rdn_trim1 dn_leg1 legs {(dn_unit/step_share/2  - dn_sw_ohm/dn_sw1)*res_scale}
+Rdn_trim2 dn_leg2 legs {(dn_unit/step_share/4  - dn_sw_ohm/dn_sw2)*res_scale}
+Rdn_trim3 dn_leg3 legs {(dn_unit/step_share/8  - dn_sw_ohm/dn_sw3)*res_scale}
+Rdn_trim4 dn_leg4 legs {(dn_unit/step_share/16 - dn_sw_ohm/dn_sw4)*res_scale}
+Rdn_trim5 dn_leg5 legs {(dn_unit/step_share/32 - dn_sw_ohm/dn_sw5)*res_scale}
+
+* ------------------------------------------------------------------------------
+* Pad inductor resistance
+* ------------------------------------------------------------------------------
+* The driver reaches its pad through the series pad inductor, whose
+* resistance adds to the calibrated network. This resistor is that of
+* pad_inductor at 0.5 nH and a Q of 10 at 6 GHz, scaled as it is, so the
+* search sets network and inductor together to the reference.
+.param inductor_ohm = {2*3.14159265*6e9*0.5n/10}
+Rinductor legs node {inductor_ohm*res_scale}
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+Cw_legs    legs    vss {0.15f*wire_scale}
 Cw_up_gate up_gate vss {0.15f*wire_scale}
 Cw_up      up      vss {0.15f*wire_scale}
 Cw_up_leg0 up_leg0 vss {0.15f*wire_scale}

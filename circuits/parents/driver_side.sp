@@ -176,6 +176,9 @@ Nload_l_post_n l_post_load l_post vss vss nmos_slvt l=21n nfin={load_fins}
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+* The pad net joins the 196 resistor ends of the 14 segments (7 pull-up and
+* 7 pull-down legs each), and each end reaches it by a wire of its own.
+Cw_pad      pad      vss {196*0.15f*wire_scale}
 Cw_mpu_n0   mpu_n0   vss {0.15f*wire_scale}
 Cw_mpu_n1   mpu_n1   vss {0.15f*wire_scale}
 Cw_mpu_n2   mpu_n2   vss {0.15f*wire_scale}

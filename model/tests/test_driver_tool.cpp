@@ -46,6 +46,21 @@ int main(int argc, char** argv) {
     CHECK(check::near(run.figure("zout_p_level2_ohm"), 54.0, 1e-3));
     CHECK(driver("four/levels_three.log", "four/ac_level").status != 0);
 
+    // Behind the pad inductor the driver's capacitance is read at its node,
+    // with no pad taken out: P 120 fF and N 100 fF at level 0, P 80 fF and N
+    // 130 fF at level 1. The pad sweeps still give the return loss.
+    const auto behind = [&](const std::string& node) {
+        return check::run(tool + " driver --log " + cases + "/levels.log --ac " + cases + "/ac_level --node-ac " +
+                              cases + "/node/" + node, scratch);
+    };
+    run = behind("ac_node_level");
+    CHECK(run.status == 0);
+    CHECK(check::near(run.figure("pad_cap_ff"), 130.0, 0.01));
+    CHECK(check::near(run.figure("return_loss_db"), 20.0 * std::log10(3.0), 0.01));
+    CHECK(check::near(run.figure("zout_p_level0_ohm"), 48.0, 1e-3));
+    CHECK(behind("ac_node_garbled").status != 0);
+    CHECK(behind("no_such_node").status != 0);
+
     // garbled, short and misplaced inputs fail
     CHECK(driver("levels_garbled.log", "ac_level").status != 0);
     CHECK(driver("levels_one.log", "ac_level").status != 0);

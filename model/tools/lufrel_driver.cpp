@@ -321,6 +321,25 @@ int held_codes(int argc, char** argv) {
 // low enough that the pads and the load choke do not touch it.
 constexpr double kImpedanceHz = 1.5e6;
 
+// Largest capacitance of either side over the band, from each driver's own
+// impedance at its node.
+double node_capacitance(const std::string& path, double low, double high) {
+    const auto sweep      = lufrel::read_wrdata(path);
+    const auto& frequency = sweep.time();
+    const auto &zp_re = sweep.column("zp_re"), &zp_im = sweep.column("zp_im");
+    const auto &zn_re = sweep.column("zn_re"), &zn_im = sweep.column("zn_im");
+    double largest = -INFINITY;
+    for (std::size_t k = 0; k < frequency.size(); ++k) {
+        if (frequency[k] < low * (1.0 - 1e-6) || frequency[k] > high * (1.0 + 1e-6))
+            continue;
+        for (const auto& side : {std::complex<double>(zp_re[k], zp_im[k]), std::complex<double>(zn_re[k], zn_im[k])})
+            largest = std::max(largest, lufrel::shunt_capacitance(side, frequency[k]));
+    }
+    if (!std::isfinite(largest))
+        throw std::runtime_error(path + " holds no point in the band");
+    return largest;
+}
+
 int driver(int argc, char** argv) {
     lufrel::Arguments arguments;
     arguments.option("log", "ngspice log with @@plain level, pad P, pad N and centre tap at levels 0 and 1 "
@@ -330,6 +349,9 @@ int driver(int argc, char** argv) {
     arguments.option("low", "lowest frequency of the return-loss band (Hz)", "1e8");
     arguments.option("high", "highest frequency of the return-loss band (Hz)", "6e9");
     arguments.option("pad-ff", "bench pad capacitance at each pad, taken out of the driver's (fF)", "200");
+    arguments.option("node-ac", "path prefix of each driver's own impedance at its node, behind the pad inductor "
+                                "(PREFIX0.txt and on, one a level); the driver's capacitance is read there, "
+                                "with no pad taken out", "");
     arguments.option("blocks", "blocks table to extend with the levels", "");
     arguments.parse(argc, argv);
 
@@ -348,6 +370,7 @@ int driver(int argc, char** argv) {
     // and 0 unless they are measured, as sides with mismatch need.
     std::array<double, 4> difference{};
     std::vector<double> impedance;
+    const bool behind_inductor = !arguments.text("node-ac").empty();
     double worst_loss = INFINITY, largest_cap = -INFINITY;
     std::ostringstream extra;
     for (int level = 0; level < measured; ++level) {
@@ -368,10 +391,14 @@ int driver(int argc, char** argv) {
             if (frequency[k] < arguments.number("low") * (1.0 - 1e-6) ||
                 frequency[k] > arguments.number("high") * (1.0 + 1e-6))
                 continue;
-            for (const auto& side : {std::complex<double>(zp_re[k], zp_im[k]), std::complex<double>(zn_re[k], zn_im[k])})
-                largest_cap = std::max(largest_cap, lufrel::shunt_capacitance(side, frequency[k]) -
-                                                        arguments.number("pad-ff") * 1e-15);
+            if (!behind_inductor)
+                for (const auto& side : {std::complex<double>(zp_re[k], zp_im[k]), std::complex<double>(zn_re[k], zn_im[k])})
+                    largest_cap = std::max(largest_cap, lufrel::shunt_capacitance(side, frequency[k]) -
+                                                            arguments.number("pad-ff") * 1e-15);
         }
+        if (behind_inductor)
+            largest_cap = std::max(largest_cap, node_capacitance(arguments.text("node-ac") + std::to_string(level) + ".txt",
+                                                                 arguments.number("low"), arguments.number("high")));
         const double loss = lufrel::worst_return_loss_db(frequency, z, arguments.number("reference-ohm"),
                                                          arguments.number("low"), arguments.number("high"));
         worst_loss = std::min(worst_loss, loss);
