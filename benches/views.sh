@@ -137,8 +137,10 @@ set_level() {
 # ------------------------------------------------------------------------------
 # Static deck: V-I tables and pad admittance
 # ------------------------------------------------------------------------------
-# A source holds pad P. At each state the admittance is taken with the pad at
-# VDD/2, then the pad is swept over the grid, a step past each end.
+# A source holds pad_p, the driver node of side P. At each state the
+# admittance is taken with the node at VDD/2, then the node is swept over the
+# grid, a step past each end. The admittance gives C_comp, the driver's own
+# capacitance at its node.
 
 pulldown_from=$(calc "$grid_low - $grid_step")
 pulldown_to=$(calc "$grid_high + $grid_step")
@@ -178,9 +180,9 @@ pullup_to=$(calc "$vdd - $grid_low + $grid_step")
 # ------------------------------------------------------------------------------
 # Edge deck: V-t tables into the fixture
 # ------------------------------------------------------------------------------
-# The pad rises at rise_at and falls at fall_at, into 50 Ohm to VSS and then
-# to VDD. The pad carries the driver alone: the 200 fF pad and ESD
-# capacitance belongs to the channel model.
+# The driver node rises at rise_at and falls at fall_at, into 50 Ohm to VSS
+# and then to VDD. It carries the driver alone: the series pad inductor, the
+# 200 fF pad and ESD and the package route lie beyond it.
 
 {
     side_netlist "edges into the fixture"

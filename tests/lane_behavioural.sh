@@ -19,7 +19,8 @@ cat > "$work/header.spice" <<EOT
 .param vdd=0.7
 .param res_scale=1.0 cap_scale=1.0 wire_scale=1.0 ref_scale=1.0
 EOT
-cat "$root"/tests/standins/*.sp > "$work/cells.spice"
+# The pad inductor holds no transistor, so it takes part as it is.
+cat "$root"/tests/standins/*.sp "$root/circuits/pad_inductor.sp" > "$work/cells.spice"
 
 cd "$root"
 SPICE_USERINIT_DIR="$work/init" SIGNOFF_DIR="$work" SIGNOFF_HEADER="$work/header.spice" \

@@ -572,8 +572,11 @@ void write_ibis(const Model& model, const std::string& path) {
     // Model
     out << "|\n[Model]         " << model.model << '\n';
     out << "Model_type      " << model.model_type << '\n';
-    out << "C_comp          " << format(corners[typ].c_comp) << "   " << format(corners[min].c_comp) << "   "
-        << format(corners[max].c_comp) << '\n';
+    // C_comp's min and max columns hold the smallest and largest of the three
+    // corners, which need not be the slow and fast corners of the tables.
+    const auto c_comp_order = std::minmax({corners[typ].c_comp, corners[min].c_comp, corners[max].c_comp});
+    out << "C_comp          " << format(corners[typ].c_comp) << "   " << format(c_comp_order.first) << "   "
+        << format(c_comp_order.second) << '\n';
     if (model.vmeas > 0)
         out << "Vmeas = " << format(model.vmeas) << '\n';
     out << "|\n| variable      typ            min            max\n";

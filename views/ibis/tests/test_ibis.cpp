@@ -157,7 +157,6 @@ int main(int argc, char** argv) {
         const std::string column = "column " + std::to_string(c);
         expect(a.corner == b.corner && a.codes == b.codes, column + " corner and codes");
         expect(near(a.vdd, b.vdd, 1e-9) && near(a.temperature, b.temperature, 1e-9), column + " ranges");
-        expect(near(a.c_comp, b.c_comp, 1e-20), column + " C_comp");
         expect(same_curve(a.pulldown, b.pulldown, 1e-9), column + " pulldown");
         expect(same_curve(a.pullup, b.pullup, 1e-9), column + " pullup");
         expect(a.gnd_clamp.x.empty() && a.power_clamp.x.empty(), column + " no clamps");
@@ -176,6 +175,23 @@ int main(int argc, char** argv) {
         }
     }
 
+    // C_comp: typ from the typ corner, min and max the smallest and largest
+    // of the three, whichever corners give them
+    expect(near(read.corners[typ].c_comp, 120e-15, 1e-20) && near(read.corners[min].c_comp, 120e-15, 1e-20)
+               && near(read.corners[max].c_comp, 140e-15, 1e-20),
+           "C_comp 120, 130 and 140 fF written as 120, 120 and 140 fF");
+    {
+        Model reversed = known_model();
+        reversed.corners[typ].c_comp = 130e-15;
+        reversed.corners[min].c_comp = 150e-15;
+        reversed.corners[max].c_comp = 110e-15;
+        write_ibis(reversed, scratch + "/reversed.ibs");
+        const Model m = read_ibis(scratch + "/reversed.ibs");
+        expect(near(m.corners[typ].c_comp, 130e-15, 1e-20) && near(m.corners[min].c_comp, 110e-15, 1e-20)
+                   && near(m.corners[max].c_comp, 150e-15, 1e-20),
+               "C_comp 130, 150 and 110 fF written as 130, 110 and 150 fF");
+    }
+
     // Interpolation
     const Curve ramp = edge(20e-12, 0, 1, 40e-12);
     expect(near(interpolate(ramp, 30e-12), 0.25, 1e-9), "interpolation within a table");
@@ -184,7 +200,7 @@ int main(int argc, char** argv) {
     // Scale letters and NA
     const std::string text = slurp(path);
     {
-        const std::string scaled = replace_first(text, "C_comp          1.2e-13   1.3e-13   1.4e-13",
+        const std::string scaled = replace_first(text, "C_comp          1.2e-13   1.2e-13   1.4e-13",
                                                  "C_comp          120fF   NA   0.14pF");
         spill(scratch + "/scaled.ibs", scaled);
         const Model m = read_ibis(scratch + "/scaled.ibs");

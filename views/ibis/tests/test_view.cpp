@@ -59,6 +59,10 @@ int main(int argc, char** argv) {
         expect(model.pin_p == "txp" && model.pin_n == "txn", "diff pin pair txp and txn");
         expect(model.executable == "liblufrel_tx_ami.so" && model.ami_file == "lufrel_tx.ami", "algorithmic model");
 
+        expect(model.corners[min].c_comp <= model.corners[typ].c_comp
+                   && model.corners[max].c_comp >= model.corners[typ].c_comp,
+               "C_comp min no larger than typ and max no smaller");
+
         for (int c = 0; c < 3; ++c) {
             const Corner& corner = model.corners[c];
             const std::string column = std::string("column ") + corners[c];

@@ -126,7 +126,12 @@ int compare(int argc, char** argv) {
                                largest_difference(column->pulldown, run.pulldown));
     print("vt_max_diff_mv", vt * 1e3, "%.3f");
     print("vi_max_diff_ua", vi * 1e6, "%.2f");
-    print("c_comp_diff_ff", std::fabs(column->c_comp - run.c_comp) * 1e15, "%.2f");
+    // The min and max C_comp columns are the smallest and largest of the
+    // corners, so a run other than typ is held to lie within them.
+    double c_comp_diff = std::fabs(column->c_comp - run.c_comp);
+    if (column != &model.corners[typ])
+        c_comp_diff = std::max({0.0, model.corners[min].c_comp - run.c_comp, run.c_comp - model.corners[max].c_comp});
+    print("c_comp_diff_ff", c_comp_diff * 1e15, "%.2f");
     return 0;
 }
 
@@ -191,11 +196,13 @@ int write(int argc, char** argv) {
         "The streams reach the tap selects through kit buffer cells at a 20 ps",
         "edge, every segment on the main stream (FFE off). The serializer is",
         "left out. The PAM4 levels and the FIR are in the algorithmic model.",
-        "C_comp is the driver's own pad capacitance, Im(Y)/w averaged over",
-        "0.1 to 6 GHz with the pad at VDD/2, driving high and low. The 200 fF",
-        "pad and ESD capacitance of each pad belongs to the channel model and",
-        "is in neither C_comp nor the waveforms. The package route is also in",
-        "the channel model, so the package is zero.",
+        "Each pin is the driver node. C_comp is the driver's own capacitance",
+        "there, Im(Y)/w averaged over 0.1 to 6 GHz with the node at VDD/2,",
+        "driving high and low, and its min and max are the smallest and the",
+        "largest of the three corners. The series pad inductor, the 200 fF",
+        "pad and ESD capacitance of each pad and the package route lie",
+        "beyond the driver node, in neither C_comp nor the tables, and the",
+        "package is zero.",
         "The ramp is 20 to 80 % into 50 Ohm, rising to VSS and falling to VDD.",
         "Each waveform starts at the stimulus edge, 1 ps a row.",
     };
