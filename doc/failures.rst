@@ -576,3 +576,20 @@ The model's far-end slicer kept every symbol sent and summed its cursors in
 one dependent chain, about 10 µs a clk_word cycle and about 240 MB for one
 ramp. It now keeps a history as long as the pulse response and sums
 precomputed level terms, about 2.5 times faster with the same link output.
+
+7.5 Thévenin sources at the pad missed the inductor's voltage
+-------------------------------------------------------------
+
+Bench blocks builds the far-end pulses from Thévenin sources of the driver
+and linear copies of the channel. Once the series inductor sits between the
+driver and its pad, a source taken at the pad leaves out the inductor's
+voltage, about 0.13 V on a 20 ps edge. The sources are now taken at the
+driver node, and the linear copies carry the inductor.
+
+7.6 A 0.4 nH pad inductor left little of the return-loss goal
+-------------------------------------------------------------
+
+With 0.4 nH the worst crossing, ss transistors with fast passives and
+doubled wires, read 12.74 dB, 0.74 dB over the plan's 12 dB goal. With
+0.5 nH the same crossing reads 14.26 dB (bench driver_calibrated), and the
+inductor is now 0.5 nH.
