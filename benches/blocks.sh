@@ -207,7 +207,7 @@ lane_deck() {
         echo
         echo "Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270"
         echo "+ $sel_ports"
-        echo "+ $code_ports side_p side_n vdd 0 lane_top"
+        echo "+ $code_ports code_clk side_p side_n vdd 0 lane_top"
         echo
         echo "* ammeters, pads, channel and receiver (bench parts, never scaled)"
         echo "Vout_p   side_p padp   0"

@@ -301,8 +301,11 @@ deck_head() {
     echo ".include $PARENT"
     # The current tolerance is raised from 1 pA to 0.1 nA, because the gate
     # leakage of the models holds Newton near 1 pA and costs about ten
-    # iterations a time step.
-    echo ".option abstol=1e-10"
+    # iterations a time step. The code registers' master nodes have no DC path
+    # at the operating point, so every node gets 1 GOhm to ground. Where the
+    # nodesets leave Newton short, gmin stepping fails on those nodes after
+    # minutes and source stepping solves in seconds.
+    echo ".option abstol=1e-10 rshunt=1e9 gminsteps=0"
     echo
     echo "* supplies"
     echo "Vip    vdd       0 {vdd}"
@@ -356,6 +359,21 @@ deck_nodesets() {
             echo ".nodeset v(xside_$side.${group}_n$b)=$x"
         done
     done
+    # code registers with code_clk low: each master holds its input d, and
+    # the pull-down registers take the inverted code
+    for group in mpu mpd lpu lpd; do
+        awk -v code="$CODE" -v vdd="$VDD" -v reg="xside_$side.x${group}_register" -v side="xside_$side" -v group=$group 'BEGIN {
+            printf ".nodeset v(%s.clkb)=%s v(%s.clkd)=0\n", reg, vdd, reg
+            for (b = 0; b < 6; b++) {
+                bit = int(code / 2 ^ b) % 2
+                d = group ~ /pd$/ ? 1 - bit : bit
+                printf ".nodeset v(%s.m%d)=%s v(%s.mb%d)=%s v(%s.s%d)=%s v(%s.b%d)=%s\n",
+                    reg, b, d * vdd, reg, b, (1 - d) * vdd, reg, b, (1 - d) * vdd, reg, b, d * vdd
+                if (group ~ /pd$/)
+                    printf ".nodeset v(%s.%s_n%d)=%s v(%s.%s_en%d)=%s\n", side, group, b, d * vdd, side, group, b, bit * vdd
+            }
+        }'
+    done
     for stream in $streams; do
         if (( $(stream_bit "$side" "$stream" "$level") )); then x=$VDD; else x=0; fi
         awk -v x="$x" -v vdd="$VDD" -v buffer="xbuf_${side}_$stream" -v net="${side}_$stream" 'BEGIN {
@@ -384,7 +402,7 @@ deck_side() {
     for group in mpu mpd lpu lpd; do
         for b in 0 1 2 3 4 5; do printf " %s%s" $group $b; done
     done
-    echo " vdd 0 driver_side"
+    echo " code_clk vdd 0 driver_side"
     for stream in $streams; do
         echo "Xbuf_${side}_$stream 0 vdd_bench buf_${side}_$stream ${side}_$stream $BUFFER"
         echo "Rsrc_${side}_$stream src_${side}_$stream buf_${side}_$stream $SOURCE_OHM"
@@ -413,6 +431,8 @@ deck_statics() {
             echo "Rcode_$group$b $level $group$b $TIE_OHM"
         done
     done
+    # code registers' clock held low, which passes the codes at DC
+    echo "Rcode_clk low code_clk $TIE_OHM"
 }
 
 deck_load() {

@@ -195,6 +195,8 @@ statics() {
             done
         done
     done
+    # code registers' clock held low, which passes the codes at DC
+    echo "Rcode_clk 0 code_clk $code_tie_ohm"
 }
 
 # ==============================================================================
@@ -254,7 +256,7 @@ driver_netlist() {
         echo "* side $side"
         key=""
         [ "$kind" = undrawn ] || key=$(part_key "xside_$side")
-        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%s vdd 0 driver_side%s\n" \
+        printf "Xside_%s %s_m_main %s_m_pre %s_m_post %s_l_main %s_l_pre %s_l_post pad_%s %s%scode_clk vdd 0 driver_side%s\n" \
             $side $side $side $side $side $side $side $side "$sel_ports" "$code_ports" "$key"
         for stream in $streams; do
             echo "Vsrc_${side}_$stream src_${side}_$stream 0 0"

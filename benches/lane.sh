@@ -186,6 +186,9 @@ declare -A selects=([m]=$msel [l]=$lsel)
         done
     done
 
+    # code registers' clock held low, which passes the codes at DC
+    printf 'Rcode_clk vss_bench code_clk 1k\n'
+
     for bit in 0 1 2 3 4 5 6; do
         printf 'Vcmp_trim%d cmp_trim%d vss_bench %s\n' "$bit" "$bit" "$([ $(( (cmp_trim >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
     done
@@ -273,7 +276,7 @@ EOT
 * lane
 Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270
 + $sel_ports
-+ $code_ports padp padn vdd 0 lane_top
++ $code_ports code_clk padp padn vdd 0 lane_top
 
 * calibration front end, switched off as in mission mode: enable, strobe and
 * sense selects low, the comparator trim and the replica codes as calibration

@@ -164,10 +164,10 @@ check_deck() {
     done
     echo "Vip vdd 0 {vdd}"
     if [ "$deck" = lane ]; then
-        echo "Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270 $sel_ports $code_ports padp padn vdd 0 lane_top"
+        echo "Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270 $sel_ports $code_ports code_clk padp padn vdd 0 lane_top"
         echo "Xfrontend $front_ports vdd 0 cal_frontend"
     else
-        echo "Xside_p $stream_ports pad_p $sel_ports$code_ports vdd 0 driver_side$(part_key xside_p)"
+        echo "Xside_p $stream_ports pad_p $sel_ports$code_ports code_clk vdd 0 driver_side$(part_key xside_p)"
         echo "Xmpu4 gate pad_mpu $segment_ports vdd 0 sst_segment size=8$(part_key xmpu4)"
         echo "Xrep_pu pad_rpu high low $segment_ports vdd 0 replica_leg$(part_key xrep_pu)"
         echo "Xrep_pd pad_rpd low high $segment_ports vdd 0 replica_leg$(part_key xrep_pd)"

@@ -104,13 +104,15 @@ side_netlist() {
     echo "Vbench vdd_bench 0 {vdd}"
     echo
     echo "* side P, streams through kit buffers"
-    echo "Xside_p p_m_main p_m_pre p_m_post p_l_main p_l_pre p_l_post pad_p $sel_ports$code_ports vdd 0 driver_side"
+    echo "Xside_p p_m_main p_m_pre p_m_post p_l_main p_l_pre p_l_post pad_p $sel_ports$code_ports code_clk vdd 0 driver_side"
     for stream in $streams; do
         echo "Rsrc_$stream src_$stream buf_$stream $stream_source_ohm"
         echo "Xbuf_$stream 0 vdd_bench buf_$stream p_$stream $buffer"
     done
     echo
-    echo "* static codes and selects, every segment on the main stream"
+    echo "* static codes and selects, every segment on the main stream, code"
+    echo "* registers' clock held low, which passes the codes at DC"
+    echo "Rcode_clk 0 code_clk $code_tie_ohm"
     for group in m l; do
         for net in pu pd; do
             for bit in 0 1 2 3 4 5; do

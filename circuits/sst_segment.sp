@@ -43,6 +43,9 @@
 * Trim switches: 5 pmos and 3.75 nmos fins a unit on leg 5, halved on each
 * lower leg down to one fin. Fewer fins widen the impedance spread over the
 * levels at ss, more add pad capacitance.
+* Each data edge swings the switch channels by about 0.4 V and kicks the
+* code lines through the switch gates. The code register's buffer on each
+* line holds the kick, so the lines carry no decoupling capacitors here.
 .param up_sw0 = {max(1, nint(5*size/32))}
 .param up_sw1 = {max(1, nint(5*size/16))}
 .param up_sw2 = {max(1, nint(5*size/8))}
@@ -119,28 +122,6 @@ Rdn_trim2 dn_leg2 pad {(dn_unit/step_share/4  - dn_sw_ohm/dn_sw2)*res_scale}
 Rdn_trim3 dn_leg3 pad {(dn_unit/step_share/8  - dn_sw_ohm/dn_sw3)*res_scale}
 Rdn_trim4 dn_leg4 pad {(dn_unit/step_share/16 - dn_sw_ohm/dn_sw4)*res_scale}
 Rdn_trim5 dn_leg5 pad {(dn_unit/step_share/32 - dn_sw_ohm/dn_sw5)*res_scale}
-
-* ------------------------------------------------------------------------------
-* Code line decoupling
-* ------------------------------------------------------------------------------
-* Each data edge swings the switch channels by about 0.4 V and kicks the
-* static code lines through the switch gates. Without these capacitors the
-* MSB leg 5 line rose 0.24 V at tt and settled with a 40 ps time constant,
-* so the switches lost gate drive after every edge and the level impedance
-* read up to 1.5 Ohm apart on the two sides. 4 fF a switch fin holds the
-* kick near 6 mV, which the code inverters remove in about 2 ns.
-Cdec_pu0 pu_en0 vss {up_sw0*4f*cap_scale}
-Cdec_pu1 pu_en1 vss {up_sw1*4f*cap_scale}
-Cdec_pu2 pu_en2 vss {up_sw2*4f*cap_scale}
-Cdec_pu3 pu_en3 vss {up_sw3*4f*cap_scale}
-Cdec_pu4 pu_en4 vss {up_sw4*4f*cap_scale}
-Cdec_pu5 pu_en5 vss {up_sw5*4f*cap_scale}
-Cdec_pd0 pd_en0 vss {dn_sw0*4f*cap_scale}
-Cdec_pd1 pd_en1 vss {dn_sw1*4f*cap_scale}
-Cdec_pd2 pd_en2 vss {dn_sw2*4f*cap_scale}
-Cdec_pd3 pd_en3 vss {dn_sw3*4f*cap_scale}
-Cdec_pd4 pd_en4 vss {dn_sw4*4f*cap_scale}
-Cdec_pd5 pd_en5 vss {dn_sw5*4f*cap_scale}
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -9,7 +9,7 @@
 + msel5_0 msel5_1 msel6_0 msel6_1 lsel0_0 lsel0_1 lsel1_0 lsel1_1 lsel2_0
 + lsel2_1 lsel3_0 lsel3_1 lsel4_0 lsel4_1 lsel5_0 lsel5_1 lsel6_0 lsel6_1 mpu0
 + mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 lpu0 lpu1 lpu2 lpu3
-+ lpu4 lpu5 lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 padp padn vdd vss
++ lpu4 lpu5 lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 code_clk padp padn vdd vss
 
 * serializer
 Xserializer dm0_0 dm0_1 dm1_0 dm1_1 dm2_0 dm2_1 dm3_0 dm3_1 dl0_0 dl0_1 dl1_0
@@ -23,7 +23,7 @@ Xside_p m_main m_preb m_postb l_main l_preb l_postb padp msel0_0 msel0_1
 + msel5_1 msel6_0 msel6_1 lsel0_0 lsel0_1 lsel1_0 lsel1_1 lsel2_0 lsel2_1
 + lsel3_0 lsel3_1 lsel4_0 lsel4_1 lsel5_0 lsel5_1 lsel6_0 lsel6_1 mpu0 mpu1
 + mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 lpu0 lpu1 lpu2 lpu3 lpu4
-+ lpu5 lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss driver_side
++ lpu5 lpd0 lpd1 lpd2 lpd3 lpd4 lpd5 code_clk vdd vss driver_side
 
 * pad N: mirror on the complement streams
 Xside_n m_mainb m_pre m_post l_mainb l_pre l_post padn msel0_0 msel0_1 msel1_0
@@ -31,7 +31,7 @@ Xside_n m_mainb m_pre m_post l_mainb l_pre l_post padn msel0_0 msel0_1 msel1_0
 + msel6_0 msel6_1 lsel0_0 lsel0_1 lsel1_0 lsel1_1 lsel2_0 lsel2_1 lsel3_0
 + lsel3_1 lsel4_0 lsel4_1 lsel5_0 lsel5_1 lsel6_0 lsel6_1 mpu0 mpu1 mpu2 mpu3
 + mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 lpu0 lpu1 lpu2 lpu3 lpu4 lpu5 lpd0
-+ lpd1 lpd2 lpd3 lpd4 lpd5 vdd vss driver_side
++ lpd1 lpd2 lpd3 lpd4 lpd5 code_clk vdd vss driver_side
 
 * stream wires
 Cw_m_pre    m_pre    vss {0.15f*wire_scale}
