@@ -310,16 +310,6 @@ latency=0.55e-9
 # Deck parts
 # ------------------------------------------------------------------------------
 
-# Logic value of one stream of one side for a symbol level. Pre and post
-# streams come inverted and side N takes the complement.
-stream_bit() {
-    local side=$1 stream=$2 level=$3 bit
-    case $stream in m_*) bit=$(( level >> 1 )) ;; *) bit=$(( level & 1 )) ;; esac
-    case $stream in *_pre|*_post) bit=$(( 1 - bit )) ;; esac
-    [ "$side" = n ] && bit=$(( 1 - bit ))
-    echo $bit
-}
-
 # PWL of one stream from the symbols file: main carries symbol k in UI k, pre
 # symbol k+1 and post symbol k-1. Symbol 0 stands before the record.
 stream_source() {
@@ -526,10 +516,10 @@ for name in $cases; do
     echo "${name}_near_fit_floor_mv = $case_floor"
     echo "${name}_cpu_s = $(cat "$work/cpu_$name.txt")"
     errors=$(( errors + ${case_errors%.*} ))
-    eye=$(awk -v a="$eye" -v b="$case_eye" 'BEGIN { print (a == "" || b < a) ? b : a }')
-    spread=$(awk -v a="$spread" -v b="$case_spread" 'BEGIN { print b > a ? b : a }')
-    excursion=$(awk -v a="$excursion" -v b="$case_excursion" 'BEGIN { print b > a ? b : a }')
-    floor=$(awk -v a="$floor" -v b="$case_floor" 'BEGIN { print b > a ? b : a }')
+    eye=$(awk -v a="$eye" -v b="$case_eye" 'BEGIN { print ((a == "" || b < a) ? b : a) }')
+    spread=$(awk -v a="$spread" -v b="$case_spread" 'BEGIN { print (b > a ? b : a) }')
+    excursion=$(awk -v a="$excursion" -v b="$case_excursion" 'BEGIN { print (b > a ? b : a) }')
+    floor=$(awk -v a="$floor" -v b="$case_floor" 'BEGIN { print (b > a ? b : a) }')
 done
 
 echo "selects = $selects"
