@@ -47,27 +47,28 @@
 * ------------------------------------------------------------------------------
 * Clock phases
 * ------------------------------------------------------------------------------
-* 3 and 2 fins: about 30 fins of transfer and keeper gates on each phase
-Nclkb_p clkb clk vdd vdd pmos_slvt l=21n nfin={3}
-+ asej={3*ja} adej={3*ja} psej={3*jp+jq} pdej={3*jp+jq}
-Nclkb_n clkb clk vss vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-* 3 and 2 fins: same load as clkb
-Nclkd_p clkd clkb vdd vdd pmos_slvt l=21n nfin={3}
-+ asej={3*ja} adej={3*ja} psej={3*jp+jq} pdej={3*jp+jq}
-Nclkd_n clkd clkb vss vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 and 6 fins: about 66 fins of transfer and keeper gates on each phase
+Nclkb_p clkb clk vdd vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nclkb_n clkb clk vss vss nmos_slvt l=21n nfin={6}
++ asej={6*ja} adej={6*ja} psej={6*jp+jq} pdej={6*jp+jq}
+* 8 and 6 fins: same load as clkb
+Nclkd_p clkd clkb vdd vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nclkd_n clkd clkb vss vss nmos_slvt l=21n nfin={6}
++ asej={6*ja} adej={6*ja} psej={6*jp+jq} pdej={6*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Bit 0
 * ------------------------------------------------------------------------------
 * master switch, open while clk is high
-* 2 fins: leak about 0.8 nA at ss and 0 C, above the 0.7 nA that a 1 GOhm
-* shunt draws from m0
-Nm0_p d0 clkb m0 vdd pmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nm0_n d0 clkd m0 vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 fins: their leakage holds m0 within 0.06 V of d0 at ff and 0 C against
+* the leakage of the next gate and a 1 GOhm shunt to ground; 2 fins left
+* it at 0.32 V there
+Nm0_p d0 clkb m0 vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nm0_n d0 clkd m0 vss nmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
 * 3 and 2 fins: drives the slave switch and the first buffer, rising and
 * falling steps matched
 Nmb0_p mb0 m0 vdd vdd pmos_slvt l=21n nfin={3}
@@ -104,12 +105,13 @@ Nq0_n q0 b0 vss vss nmos_slvt l=21n nfin={out_n0}
 * Bit 1
 * ------------------------------------------------------------------------------
 * master switch, open while clk is high
-* 2 fins: leak about 0.8 nA at ss and 0 C, above the 0.7 nA that a 1 GOhm
-* shunt draws from m1
-Nm1_p d1 clkb m1 vdd pmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nm1_n d1 clkd m1 vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 fins: their leakage holds m1 within 0.06 V of d1 at ff and 0 C against
+* the leakage of the next gate and a 1 GOhm shunt to ground; 2 fins left
+* it at 0.32 V there
+Nm1_p d1 clkb m1 vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nm1_n d1 clkd m1 vss nmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
 * 3 and 2 fins: drives the slave switch and the first buffer, rising and
 * falling steps matched
 Nmb1_p mb1 m1 vdd vdd pmos_slvt l=21n nfin={3}
@@ -146,12 +148,13 @@ Nq1_n q1 b1 vss vss nmos_slvt l=21n nfin={out_n1}
 * Bit 2
 * ------------------------------------------------------------------------------
 * master switch, open while clk is high
-* 2 fins: leak about 0.8 nA at ss and 0 C, above the 0.7 nA that a 1 GOhm
-* shunt draws from m2
-Nm2_p d2 clkb m2 vdd pmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nm2_n d2 clkd m2 vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 fins: their leakage holds m2 within 0.06 V of d2 at ff and 0 C against
+* the leakage of the next gate and a 1 GOhm shunt to ground; 2 fins left
+* it at 0.32 V there
+Nm2_p d2 clkb m2 vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nm2_n d2 clkd m2 vss nmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
 * 3 and 2 fins: drives the slave switch and the first buffer, rising and
 * falling steps matched
 Nmb2_p mb2 m2 vdd vdd pmos_slvt l=21n nfin={3}
@@ -188,12 +191,13 @@ Nq2_n q2 b2 vss vss nmos_slvt l=21n nfin={out_n2}
 * Bit 3
 * ------------------------------------------------------------------------------
 * master switch, open while clk is high
-* 2 fins: leak about 0.8 nA at ss and 0 C, above the 0.7 nA that a 1 GOhm
-* shunt draws from m3
-Nm3_p d3 clkb m3 vdd pmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nm3_n d3 clkd m3 vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 fins: their leakage holds m3 within 0.06 V of d3 at ff and 0 C against
+* the leakage of the next gate and a 1 GOhm shunt to ground; 2 fins left
+* it at 0.32 V there
+Nm3_p d3 clkb m3 vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nm3_n d3 clkd m3 vss nmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
 * 3 and 2 fins: drives the slave switch and the first buffer, rising and
 * falling steps matched
 Nmb3_p mb3 m3 vdd vdd pmos_slvt l=21n nfin={3}
@@ -230,12 +234,13 @@ Nq3_n q3 b3 vss vss nmos_slvt l=21n nfin={out_n3}
 * Bit 4
 * ------------------------------------------------------------------------------
 * master switch, open while clk is high
-* 2 fins: leak about 0.8 nA at ss and 0 C, above the 0.7 nA that a 1 GOhm
-* shunt draws from m4
-Nm4_p d4 clkb m4 vdd pmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nm4_n d4 clkd m4 vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 fins: their leakage holds m4 within 0.06 V of d4 at ff and 0 C against
+* the leakage of the next gate and a 1 GOhm shunt to ground; 2 fins left
+* it at 0.32 V there
+Nm4_p d4 clkb m4 vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nm4_n d4 clkd m4 vss nmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
 * 3 and 2 fins: drives the slave switch and the first buffer, rising and
 * falling steps matched
 Nmb4_p mb4 m4 vdd vdd pmos_slvt l=21n nfin={3}
@@ -272,12 +277,13 @@ Nq4_n q4 b4 vss vss nmos_slvt l=21n nfin={out_n4}
 * Bit 5
 * ------------------------------------------------------------------------------
 * master switch, open while clk is high
-* 2 fins: leak about 0.8 nA at ss and 0 C, above the 0.7 nA that a 1 GOhm
-* shunt draws from m5
-Nm5_p d5 clkb m5 vdd pmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
-Nm5_n d5 clkd m5 vss nmos_slvt l=21n nfin={2}
-+ asej={2*ja} adej={2*ja} psej={2*jp+jq} pdej={2*jp+jq}
+* 8 fins: their leakage holds m5 within 0.06 V of d5 at ff and 0 C against
+* the leakage of the next gate and a 1 GOhm shunt to ground; 2 fins left
+* it at 0.32 V there
+Nm5_p d5 clkb m5 vdd pmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
+Nm5_n d5 clkd m5 vss nmos_slvt l=21n nfin={8}
++ asej={8*ja} adej={8*ja} psej={8*jp+jq} pdej={8*jp+jq}
 * 3 and 2 fins: drives the slave switch and the first buffer, rising and
 * falling steps matched
 Nmb5_p mb5 m5 vdd vdd pmos_slvt l=21n nfin={3}
