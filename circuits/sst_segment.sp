@@ -44,8 +44,9 @@
 * lower leg down to one fin. Fewer fins widen the impedance spread over the
 * levels at ss, more add pad capacitance.
 * Each data edge swings the switch channels by about 0.4 V and kicks the
-* code lines through the switch gates. The code register's buffer on each
-* line holds the kick, so the lines carry no decoupling capacitors here.
+* code lines through the switch gates, up to 0.15 V at tt. The code
+* register's buffer, scaled to each line, brings it back within about 15 ps,
+* inside the edge, so the lines carry no decoupling capacitors here.
 .param up_sw0 = {max(1, nint(5*size/32))}
 .param up_sw1 = {max(1, nint(5*size/16))}
 .param up_sw2 = {max(1, nint(5*size/8))}
