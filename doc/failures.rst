@@ -593,3 +593,26 @@ With 0.4 nH the worst crossing, ss transistors with fast passives and
 doubled wires, read 12.74 dB, 0.74 dB over the plan's 12 dB goal. With
 0.5 nH the same crossing reads 14.26 dB (bench driver_calibrated), and the
 inductor is now 0.5 nH.
+
+7.7 A code register's master lost its code at ff and 0 °C
+---------------------------------------------------------
+
+With 2-fin master transfer gates, the master node of a register holding a
+high code sat at 0.32 V at ff and 0 °C against the benches' 1 GΩ shunts, and
+source stepping failed on the code-step deck. Transfer gates of 8 fins hold
+the node at 0.68 V of 0.735 V.
+
+7.8 Gmin stepping settled a code register on the wrong code
+-----------------------------------------------------------
+
+On a register alone at ff, gmin stepping ended with q at VDD while d was at
+VDD, the wrong state for an inverting register. No deck that holds a code
+register uses gmin stepping for its operating point, and bench driver now
+goes from a failed Newton start to source stepping.
+
+7.9 Bench driver timed out in gmin stepping
+-------------------------------------------
+
+With the code registers in the driver, the ac deck at level 2 and the FFE
+deck fell back from Newton, and gmin stepping then ran for minutes until the
+bench's time-out. Source stepping solves them in 10 and 31 CPU s.
