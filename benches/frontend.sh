@@ -115,7 +115,7 @@ EOF
         echo "Rsrc_$b src_$b $b $SOURCE_OHM"
     done
     for b in cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6 \
-             mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5; do
+             rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5; do
         echo "Vsrc_$b src_$b 0 0"
         echo "Rsrc_$b src_$b $b $CODE_OHM"
     done
@@ -138,7 +138,7 @@ Cload_qb cmp_qb 0 ${LOAD_FF}f
 
 Xfront cal_enable cmp_strobe sense_sel0 sense_sel1 sense_swap
 + cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6
-+ mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5
++ rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5
 + pad_p pad_n ref cmp_q cmp_qb vdd 0 cal_frontend
 EOF
     [ "${1:-}" = seed ] && return
@@ -397,15 +397,15 @@ deck_control() {
     set_level sense_sel1 0
     echo "let code = 0"
     echo "let pd_code = 32"
-    set_code mpd pd_code 6
-    search_nodes mpu 1
+    set_code rpd pd_code 6
+    search_nodes rpu 1
     echo "let pu_code = code"
     echo "echo @@ node_a_code \$&pu_code"
     echo "let trial = pu_code - 1"
-    node_at ref mpu trial below
+    node_at ref rpu trial below
     echo "let trial = pu_code + 1"
-    node_at ref mpu trial above
-    node_at ref mpu pu_code at
+    node_at ref rpu trial above
+    node_at ref rpu pu_code at
     echo "echo @@ node_a_below_mv \$&below"
     echo "echo @@ node_a_at_mv \$&at"
     echo "echo @@ node_a_above_mv \$&above"
@@ -434,16 +434,16 @@ deck_control() {
     echo "* pull-down search: node B against VDD/2, pull-up at the code found"
     set_level sense_sel0 0
     set_level sense_sel1 "$VDD"
-    set_code mpu pu_code 6
+    set_code rpu pu_code 6
     echo "let code = 0"
-    search_nodes mpd 0
+    search_nodes rpd 0
     echo "let pd_code = code"
     echo "echo @@ node_b_code \$&pd_code"
     echo "let trial = pd_code - 1"
-    node_at xfront.node_b mpd trial below
+    node_at xfront.node_b rpd trial below
     echo "let trial = pd_code + 1"
-    node_at xfront.node_b mpd trial above
-    node_at xfront.node_b mpd pd_code at
+    node_at xfront.node_b rpd trial above
+    node_at xfront.node_b rpd pd_code at
     echo "echo @@ node_b_below_mv \$&below"
     echo "echo @@ node_b_at_mv \$&at"
     echo "echo @@ node_b_above_mv \$&above"

@@ -279,9 +279,19 @@ Xlane $data_ports ckh ckhb ck0 ck90 ck180 ck270
 * sense selects low, the comparator trim and the replica codes as calibration
 * left them. Its sense switch hangs on the pads and its leakage is in i(vip).
 Xfrontend 0 0 0 0 0 $cmp_trim_ports
-+ mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5
++ rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5
 + padp padn ref cmp_q cmp_qb vdd 0 cal_frontend
 Rref ref 0 {50*ref_scale}
+
+* Calibration leaves the replica codes at the MSB pull-up and pull-down codes
+* it found, so the replica lines take those values.
+$(for net in pu pd; do
+    for bit in 0 1 2 3 4 5; do
+        printf 'Vr%s%d src_r%s%d vss_bench %s\n' $net $bit $net $bit \
+            "$([ $(( (${code[m$net]} >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
+        printf 'Rr%s%d src_r%s%d r%s%d 1k\n' $net $bit $net $bit $net $bit
+    done
+done)
 
 * pads, channel and receiver (bench parts, never scaled)
 Cpad_np  padp 0 200f

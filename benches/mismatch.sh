@@ -150,7 +150,7 @@ done
 data_ports=$(for plane in m l; do for latch in 0 1 2 3; do printf 'd%s%d_0 d%s%d_1 ' "$plane" "$latch" "$plane" "$latch"; done; done)
 stream_ports="m_main m_pre m_post l_main l_pre l_post"
 front_ports="0 0 0 0 0 $(for bit in 0 1 2 3 4 5 6; do printf 'cmp_trim%d ' $bit; done)"
-front_ports+="$(for net in mpu mpd; do for bit in 0 1 2 3 4 5; do printf '%s%d ' $net $bit; done; done)padp padn ref cmp_q cmp_qb"
+front_ports+="$(for net in rpu rpd; do for bit in 0 1 2 3 4 5; do printf '%s%d ' $net $bit; done; done)padp padn ref cmp_q cmp_qb"
 segment_ports="$(for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s_en%d ' $net $bit; done; done)"
 probe=xlane.xside_p.xm4_segment.$(awk 'tolower($1) == ".subckt" { inside = (tolower($2) == "sst_segment") }
     inside && /^[Nn]/ { print tolower($1); exit }' "$check/cells.sp")

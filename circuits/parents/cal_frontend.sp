@@ -5,7 +5,7 @@
 
 .subckt cal_frontend cal_enable cmp_strobe sense_sel0 sense_sel1 sense_swap
 + cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 cmp_trim6
-+ mpu0 mpu1 mpu2 mpu3 mpu4 mpu5 mpd0 mpd1 mpd2 mpd3 mpd4 mpd5
++ rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5
 + pad_p pad_n ref cmp_q cmp_qb vdd vss
 
 .param ja=1.08e-15 jp=54e-9 jq=80e-9
@@ -32,29 +32,32 @@ Nstr_n  strobe   strobe_n   vss      vss nmos_lvt l=21n nfin=2 asej={2*ja} adej=
 * ------------------------------------------------------------------------------
 * The replica pull-up switches are pmos and take the inverted code.
 * 1 fin each: static, two switch gates each
-Nmpu_n0_p mpu_n0 mpu0 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n0_n mpu_n0 mpu0 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n1_p mpu_n1 mpu1 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n1_n mpu_n1 mpu1 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n2_p mpu_n2 mpu2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n2_n mpu_n2 mpu2 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n3_p mpu_n3 mpu3 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n3_n mpu_n3 mpu3 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n4_p mpu_n4 mpu4 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n4_n mpu_n4 mpu4 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n5_p mpu_n5 mpu5 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
-Nmpu_n5_n mpu_n5 mpu5 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n0_p rpu_n0 rpu0 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n0_n rpu_n0 rpu0 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n1_p rpu_n1 rpu1 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n1_n rpu_n1 rpu1 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n2_p rpu_n2 rpu2 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n2_n rpu_n2 rpu2 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n3_p rpu_n3 rpu3 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n3_n rpu_n3 rpu3 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n4_p rpu_n4 rpu4 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n4_n rpu_n4 rpu4 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n5_p rpu_n5 rpu5 vdd vdd pmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
+Nrpu_n5_n rpu_n5 rpu5 vss vss nmos_lvt l=21n nfin=1 asej={1*ja} adej={1*ja} psej={1*jp+jq} pdej={1*jp+jq}
 
 * ------------------------------------------------------------------------------
 * Replicas
 * ------------------------------------------------------------------------------
+* The replicas take code lines of their own, apart from the driver's, so
+* that no trial code of a search reaches the pads.
+
 * Replica A: pull-up only, against the reference at node A
-Xreplica_a ref cal_enable vss mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
-+ mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss replica_leg
+Xreplica_a ref cal_enable vss rpu_n0 rpu_n1 rpu_n2 rpu_n3 rpu_n4 rpu_n5
++ rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 vdd vss replica_leg
 
 * Replica B: pull-up and pull-down, same codes
-Xreplica_b node_b cal_enable cal_enable mpu_n0 mpu_n1 mpu_n2 mpu_n3 mpu_n4 mpu_n5
-+ mpd0 mpd1 mpd2 mpd3 mpd4 mpd5 vdd vss replica_leg
+Xreplica_b node_b cal_enable cal_enable rpu_n0 rpu_n1 rpu_n2 rpu_n3 rpu_n4 rpu_n5
++ rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 vdd vss replica_leg
 
 * ------------------------------------------------------------------------------
 * Reference, sensing and comparator
@@ -72,12 +75,12 @@ Xcmp inp inn strobe cmp_trim0 cmp_trim1 cmp_trim2 cmp_trim3 cmp_trim4 cmp_trim5 
 Cw_strobe_n strobe_n vss {0.15f*wire_scale}
 Cw_strobe_m strobe_m vss {0.15f*wire_scale}
 Cw_strobe   strobe   vss {0.15f*wire_scale}
-Cw_mpu_n0   mpu_n0   vss {0.15f*wire_scale}
-Cw_mpu_n1   mpu_n1   vss {0.15f*wire_scale}
-Cw_mpu_n2   mpu_n2   vss {0.15f*wire_scale}
-Cw_mpu_n3   mpu_n3   vss {0.15f*wire_scale}
-Cw_mpu_n4   mpu_n4   vss {0.15f*wire_scale}
-Cw_mpu_n5   mpu_n5   vss {0.15f*wire_scale}
+Cw_rpu_n0   rpu_n0   vss {0.15f*wire_scale}
+Cw_rpu_n1   rpu_n1   vss {0.15f*wire_scale}
+Cw_rpu_n2   rpu_n2   vss {0.15f*wire_scale}
+Cw_rpu_n3   rpu_n3   vss {0.15f*wire_scale}
+Cw_rpu_n4   rpu_n4   vss {0.15f*wire_scale}
+Cw_rpu_n5   rpu_n5   vss {0.15f*wire_scale}
 Cw_ref      ref      vss {0.15f*wire_scale}
 Cw_node_b   node_b   vss {0.15f*wire_scale}
 Cw_half     half     vss {0.15f*wire_scale}
