@@ -70,7 +70,7 @@ NUMBER='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
 # Flip point of each search from its decisions, one line "case search swap
 # volts" each. Log lines are "@@ decision CASE SEARCH SWAP KNOB DEC". With
 # swap low a decision of 1 puts node A above the tap, and the knob raises
-# node A, so decisions rise with the knob; with swap high they fall. The flip
+# node A, so decisions rise with the knob. With swap high they fall. The flip
 # lies between the highest knob read below and the lowest read above. A
 # search without both, with crossed reads, or with a failed decision fails.
 flip_points() {

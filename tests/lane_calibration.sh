@@ -102,6 +102,13 @@ else
         expect "lpu$bit" "$([ $(( (30 >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
         expect "lpd$bit" "$([ $(( (41 >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)"
     done
+    # the replica lines at the MSB codes, in the deck
+    for bit in 0 1 2 3 4 5; do
+        grep -q "^Vrpu$bit src_rpu$bit vss_bench $([ $(( (29 >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)\$" \
+            "$work/model/lane_full.sp" || miss "model: replica line rpu$bit is not at code 29"
+        grep -q "^Vrpd$bit src_rpd$bit vss_bench $([ $(( (35 >> bit) & 1 )) = 1 ] && echo "{vdd}" || echo 0)\$" \
+            "$work/model/lane_full.sp" || miss "model: replica line rpd$bit is not at code 35"
+    done
     for pair in 0:0:0 1:0:0 2:1:0 3:0:0 4:0:1 5:0:0 6:0:0; do
         IFS=: read -r segment first second <<< "$pair"
         expect "msel${segment}_0" "$([ "$first" = 1 ] && echo "{vdd}" || echo 0)"
