@@ -1342,8 +1342,13 @@ supply_case() {
         || fail "cannot read node A in the drive record"
     [[ ${phase_low:-} =~ $NUMBER && ${phase_high:-} =~ $NUMBER ]] || fail "no strobe phases from the drive record"
 
-    # Quiet: the driver's pins held at their values before the pattern.
-    declare -g -A centre=([0]=0 [1]=0)
+    # Quiet: the driver's pins held at their values before the pattern. The
+    # searches centre on the knob that brings node A to the tap in the main
+    # deck, node_a_at_mv over a gain of about one half, because at ff a code
+    # step is 8 mV.
+    declare -g -A centre
+    centre[0]=$(awk -v a="$NODE_A_AT_MV" 'BEGIN { printf "%.6e", -2 * a * 1e-3 }')
+    centre[1]=${centre[0]}
     schedule 2e-9 "$QUIET_HALVINGS" 0 > "$SUPPLY_RUN/quiet_schedule.txt"
     END_TIME=$(awk 'END { printf "%.6e", $3 + 2e-9 }' "$SUPPLY_RUN/quiet_schedule.txt")
     {
@@ -1513,6 +1518,7 @@ done
 TRIM=$(value trim_code)
 PU=$(value node_a_code)
 PD=$(value node_b_code)
+NODE_A_AT_MV=$(value node_a_at_mv)
 before=$cpu
 if ! (supply_case && supply_figures > "$run/supply_figures.txt"); then
     echo "frontend.sh: the shared-supply case failed, so its figures are not printed" >&2
