@@ -479,13 +479,26 @@ CPU time a seed (s)                       347 to 442      90 (budget)
 CPU time of the bench (s)                 3926
 ========================================  ==============  ==========
 
-``make sweep-mismatch`` was not run again on this bench. Its record,
-doc/sweep_mismatch.txt, holds the earlier bench, which drew every deck afresh
-(49 of 50 seeds, level ratio at least 0.964, impedance 48.8 to 53.3 Ohm, model
-eye width at least 0.406 UI, tap skew up to 5.49 ps). Seed 25 stopped there on
-the ratio-trim state, whose cold operating point stalled in source stepping.
-Every drawn driver state now starts from the same state's operating point
-without draws, and the sweep's trial of seeds 25 and 26 finished.
+``make sweep-mismatch`` ran the same bench on 50 seeds at tt on commit
+f151dba, before the code registers, the pad inductor and the replica code
+lines, and all 50 seeds finished. Its record is doc/sweep_mismatch.txt, and
+its worst figures over the 50 seeds are listed in the following table
+(transistor schematic, eye from the model).
+
+========================================  ==============  ==========
+Figure, worst over the seeds              50 seeds        Limit
+========================================  ==============  ==========
+Level ratio after trim                    0.967           0.95
+Output impedance (Ohm)                    49.5 to 53.3    45 to 55
+Far-end eye width (model, UI)             0.44            0.30
+Far-end eye height (model, mV)            54.2
+Tap skew (ps)                             5.81            4 (budget)
+P-to-N skew (ps)                          2.47            4 (budget)
+CPU time a seed (s)                       332 to 423      90 (budget)
+========================================  ==============  ==========
+
+The tap skew exceeds the plan's 4 ps on 29 of the 50 seeds, and stands in
+signoff/pending.
 
 11. Specification rows
 ======================
