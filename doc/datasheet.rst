@@ -494,7 +494,7 @@ Far-end eye width (model, UI)             0.44            0.30
 Far-end eye height (model, mV)            54.2
 Tap skew (ps)                             5.81            4 (budget)
 P-to-N skew (ps)                          2.47            4 (budget)
-CPU time a seed (s)                       332 to 423      90 (budget)
+CPU time a seed (s)                       272 to 423      90 (budget)
 ========================================  ==============  ==========
 
 The tap skew exceeds the plan's 4 ps on 29 of the 50 seeds, and stands in
