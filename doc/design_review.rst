@@ -184,8 +184,9 @@ No  Failing case                                 Severity  Fix                  
     mux by 10 ps                                                                                                  entered at the clock sources ahead of the kit buffers.
 ==  ===========================================  ========  =====================================================  ==========================================================
 
-Findings 31, 32, 35, 36, 38 to 43, 45 and 46 of that review are not built
-yet and stand in signoff/pending.
+Findings 31, 32, 42, 43 and 45 are covered in section 7. Findings 35, 36,
+38 to 41 and 46 of that review are not built yet and stand in
+signoff/pending.
 
 6. Change to the plan after the lane on traffic
 ===============================================
@@ -230,3 +231,85 @@ No  Failing case                                 Severity  Fix                  
     devices beside x overlap for the y to yb               meet the crossings, so duty still reaches x through    holds this effect: 0.85 to 2.51 ps against 3 ps.
     skew, so duty reaches x through load                   load and charge sharing
 ==  ===========================================  ========  =====================================================  ==========================================================
+
+7. Findings on the driver over temperature and passives
+========================================================
+
+The findings below on the driver's impedance over temperature, its code
+steps and its return loss are numbered as in the review of the calibrated
+lane (Design review of the transmitter plan, section 5). The table below
+lists them with the run or test that covers each.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+31  Return loss under 10 dB at ss transistors    serious   The pad net carries its wire load, and a series        Rows return_loss_cross_fast_passives and
+    with fast passives and doubled wires                   pad inductor of 0.5 nH sits between the driver node    return_loss_cross_slow_passives, each also with doubled
+                                                           and the 200 fF pad and ESD; bench driver_calibrated    wires, in bench driver_calibrated at every corner's
+                                                           finds the codes at each crossing                       crossings; the return-loss rows at the locked corners.
+32  Impedance leaves 45 to 55 Ohm when the part  serious   Impedance tracking in mission mode: the replica steps  Rows ramp_impedance_low and _high and ramp_checker_errors
+    runs at the other temperature end                      0, 2 and 3 rerun, and the driver codes follow one      (model on transistor tables at both temperature ends) and
+                                                           step a pass                                            ramp_codes_impedance_low and _high (transistors at the
+                                                                                                                  codes reached) in bench blocks; the logic bench's ramp
+                                                                                                                  case; the planted tracking_self_test fault.
+42  Tracking would search on the driver's own    serious   Replica code lines code_rpu and code_rpd and search    Logic bench cases: driver codes never move by more than
+    code lines                                             registers of their own                                 one step in a pass, never take a trial code, and hold
+                                                                                                                  through a silent comparator and a pass that ends at a
+                                                                                                                  rail; bench frontend at the replica lines.
+43  A binary code step glitches the driver       serious   Each group's codes taken into a code register beside   Rows code_step_bit_errors and code_step_eye_height in
+    for 3.3 ns                                             the driver on one clock edge, through buffers scaled   bench codestep (31 to 32, 32 to 31 and 47 to 48 inside a
+                                                           to each line                                           PRBS7 record through the channel) at every corner.
+45  Return loss, capacitance and transistor      serious   As finding 31                                          As finding 31; driver_pad_capacitance stays pending.
+    share contradict
+==  ===========================================  ========  =====================================================  ==========================================================
+
+The shared-supply case of bench frontend puts the driver, carrying data, and
+the front end on one supply network, and row supply_flip_shift holds the
+node-A flip point within 1 mV of its place with data quiet.
+
+8. Change to the plan for the driver over temperature and passives
+==================================================================
+
+The blocks that the plan lists for tracking, clean code steps and the
+compensated pad are built as follows. The changes are listed in the
+following table in the plan's terms.
+
+=============  ==============================================  ===============================================================
+Block          Ports                                           Function
+=============  ==============================================  ===============================================================
+code_register  d0 d1 d2 d3 d4 d5 clk q0 q1 q2 q3 q4 q5 vdd     one group's six code bits, taken on the fall of clk_word, half
+               vss (load)                                      a clk_word after the logic launches them on the rise; the
+                                                               outputs are inverted and drive the switches through two
+                                                               buffer stages scaled by load, the switch fins of line 5; the
+                                                               master holds by charge and the slave is static with a clocked
+                                                               keeper, and with clk held low the master follows d
+driver_side    as before, with code_clk after lpd5             four code registers (loads 200, 151, 100 and 76 fins); the
+                                                               pull-up codes enter as they come, the pull-down codes through
+                                                               one inverter each; the pad net carries 196 wire stubs of
+                                                               0.15 fF times wire_scale, one for each resistor end
+pad_inductor   node pad                                        0.5 nH with 1.885 Ohm in series (a Q of 10 at 6 GHz); the
+                                                               inductance follows cap_scale and the resistance res_scale
+replica_leg    as before                                       the pad inductor's resistance in series at its node
+cal_frontend   rpu0..rpu5 and rpd0..rpd5 for the codes         the replicas on the replica code lines
+=============  ==============================================  ===============================================================
+
+The logic's register block gains three registers, which are listed in the
+following table.
+
+=======  ============  ===================================================================================
+Address  Name          Fields
+=======  ============  ===================================================================================
+0x0b     TRACK         bit 0 enable; bits 15 to 1 the interval in units of 1024 clk_word cycles, at least 278
+0x0c     TRACK_STATUS  passes completed (bits 7 to 0), last pass good (8), cause of the last failure (12 to
+                       9), pass running (13)
+0x0d     REPLICA       replica codes, pull-up in bits 5 to 0 and pull-down in bits 13 to 8
+=======  ============  ===================================================================================
+
+The interval's floor of 278 units holds the longest pass at the reset SETTLE
+and TIMEOUT values, 6,952 clk_word cycles, at 9.8 mW to 0.00997 pJ/bit. A
+pass starts only after a good start-up calibration. The driver codes move on
+the clk_word rise that ends a good pass, and the code registers take them on
+the next fall. The 50 Ohm reference returns to VSS through a pin of its own,
+which carries no driver current. The shared-supply case gives the die four
+VDD and four VSS pins of 1 nH and 100 mOhm each, and 200 pF of on-die
+decoupling with 100 mOhm in series.
