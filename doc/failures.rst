@@ -616,3 +616,35 @@ goes from a failed Newton start to source stepping.
 With the code registers in the driver, the ac deck at level 2 and the FFE
 deck fell back from Newton, and gmin stepping then ran for minutes until the
 bench's time-out. Source stepping solves them in 10 and 31 CPU s.
+
+7.10 Ground bounce moved the node-A flip point
+----------------------------------------------
+
+In the shared-supply case, with the 50 Ohm reference returned to board
+ground beside the driver's ground pins, node A took half of the die's ground
+bounce against the VDD/2 tap, and its flip point moved 2.71 mV with data
+running at tt. The reference now returns to VSS through a pin of its own,
+which carries no driver current, and the flip moves 0.32 mV.
+
+7.11 The driver's operating point with the FIR selects set stalled
+------------------------------------------------------------------
+
+The driver deck of the shared-supply case spent about a minute in gmin
+stepping when its operating point was taken with the FIR's tap selects set.
+The deck now starts with every segment on the main stream and switches the
+selects between 20 and 40 ps.
+
+7.12 Coarse steps hid most of the ground ripple
+-----------------------------------------------
+
+Transient steps of up to 10 ps read 21 mV of ground ripple in the
+shared-supply case where steps of 2 ps read 60 mV. The driver deck runs with
+2 ps steps.
+
+7.13 Two awk slips in the supply measurements
+---------------------------------------------
+
+In mawk an array element indexed by an unset variable is stored under an
+empty key, and a printf whose argument holds an unparenthesised
+comparison writes to a file named by its right side. The measurement
+self-tests caught both, and the expressions are now explicit.
