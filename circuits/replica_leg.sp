@@ -17,7 +17,7 @@
 * change to the segment's shares, fin resistances or sizes must be made
 * here too.
 .param size       = 60
-.param leg_ohm    = {3000/size}
+.param leg_ohm    = {60*(50 - 1.885)/size}
 .param base_share = 0.408
 .param step_share = 0.0185
 .param mid_share  = {base_share + 32*step_share}

@@ -11,13 +11,15 @@
 * ------------------------------------------------------------------------------
 * Network values
 * ------------------------------------------------------------------------------
-* size counts twentieths of the LSB group. One size unit is 3000 Ohm for a
-* whole network at code 32, transistors included. Between data drain and pad
+* size counts twentieths of the LSB group. One size unit is 2887 Ohm for a
+* whole network at code 32, transistors included, so that a side of 60 units
+* (48.1 Ohm) and the pad inductor's 1.885 Ohm in series make 50 Ohm and the
+* codes found keep their range. Between data drain and pad
 * the base leg gives 0.408 of the code-32 conductance and each code step
 * 0.0185 more. The data device is not trimmed, so the whole network spans
 * 0.44 to 1.47 of its code-32 conductance at tt, which ss needs because the
 * transistor share grows there.
-.param leg_ohm    = {3000/size}
+.param leg_ohm    = {60*(50 - 1.885)/size}
 .param base_share = 0.408
 .param step_share = 0.0185
 .param mid_share  = {base_share + 32*step_share}
