@@ -31,8 +31,8 @@ set_timing_derate -late  1.05
 
 set data_inputs  [get_ports {rst_n reg_addr[*] reg_wdata[*] reg_write tx_word[*] rx_word[*]}]
 set comparator   [get_ports {cmp_q cmp_qb}]
-set word_outputs [get_ports {reg_rdata[*] code_mpu[*] code_mpd[*] code_lpu[*] code_lpd[*] \
-                              code_rpu[*] code_rpd[*] msel[*] lsel[*] \
+set driver_codes [get_ports {code_mpu[*] code_mpd[*] code_lpu[*] code_lpd[*]}]
+set word_outputs [get_ports {reg_rdata[*] code_rpu[*] code_rpd[*] msel[*] lsel[*] \
                               cmp_trim[*] sense_sel[*] sense_swap cmp_strobe cal_enable cal_done cal_error}]
 set lines        [get_ports {line[*]}]
 
@@ -58,6 +58,11 @@ set_false_path -from $comparator
 
 set_output_delay -clock clk_word -max 400 $word_outputs
 set_output_delay -clock clk_word -min 0   $word_outputs
+
+# The driver's code registers take the codes on the clk_word fall, half a
+# period after their launch; 100 ps covers the registers' setup and route.
+set_output_delay -clock clk_word -clock_fall -max 100 $driver_codes
+set_output_delay -clock clk_word -clock_fall -min 0   $driver_codes
 
 # The serializer's latch muxes take the lines on the next clk_half rise. Each
 # line must arrive 40 ps to 500 ps after the rise that launched it, counted
