@@ -290,6 +290,8 @@ driver_side    as before, with code_clk after lpd5             four code registe
 pad_inductor   node pad                                        0.5 nH with 1.885 Ohm in series (a Q of 10 at 6 GHz); the
                                                                inductance follows cap_scale and the resistance res_scale
 replica_leg    as before                                       the pad inductor's resistance in series at its node
+sst_segment    as before                                       each network at code 32 is 48.1 Ohm a side, so that the pad
+                                                               inductor's 1.885 Ohm in series makes 50 Ohm
 cal_frontend   rpu0..rpu5 and rpd0..rpd5 for the codes         the replicas on the replica code lines
 =============  ==============================================  ===============================================================
 
@@ -313,3 +315,34 @@ the next fall. The 50 Ohm reference returns to VSS through a pin of its own,
 which carries no driver current. The shared-supply case gives the die four
 VDD and four VSS pins of 1 nH and 100 mOhm each, and 200 pF of on-die
 decoupling with 100 mOhm in series.
+
+The change was given, with the requirements and the plan, to one fresh
+reviewer, who worked cases through it by hand and with short calculations
+and ran no simulation. The table below lists its eight findings and what was
+done with each.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+50  A master that follows d while clk is low     serious   None needed in the circuit: the master is open while   Bench codestep, whose code clock rises as the codes
+    closes on the rise, the edge on which the    (text)    clk is high and closes on the fall, half a period      change and whose registers take them on the fall: 0 bit
+    logic launches the codes, and a step could             after the launch. The table above said otherwise and   errors at tt, ss and ff.
+    stand as code 63 or 0 for 1.33 ns                      is corrected
+51  With clk_word stopped low the slave passes   minor     None. clk_word runs whenever data is sent, and with    Benches with static codes hold clk low and read the
+    a charge-held master node                              clk held low the master node settles to d through      codes at the operating point.
+                                                           its switch's leakage
+52  The inductor's resistance costs 2.9 to 4.5   serious   Each network is 48.1 Ohm at code 32, so network and    Bench blocks and bench driver_calibrated after the
+    codes at ss and tracking may reach code 63             inductor make 50 Ohm                                   change; trim_code_spare_ss stays in signoff/pending.
+53  An LSB code that would leave 0 to 63 at      minor     Not changed: the LSB code is held at the rail, which   Listed in signoff/pending (tracking_lsb_rail).
+    the kept offset is clamped, which moves                moves the level ratio by about 0.02 a held step
+    the level ratio
+54  The interval floor holds only at the reset   minor     Not changed                                            Listed in signoff/pending (tracking_floor_settings).
+    SETTLE and TIMEOUT values
+55  The code lines' half-period path to the      minor     The flow times the driver's code lines to the          Bench flow's slack rows.
+    register is not constrained                            clk_word fall with 100 ps for setup and route
+56  Buffers sized for line 5 on every line       minor     None needed: each line's buffers are scaled to that    Bench codestep's line spread (listed in signoff/pending
+    would let line 0 switch early                          line's load, halved for each lower line                as code_line_spread).
+57  V-I tables taken at the pad would count the  minor     The views take C_comp at the driver node; the view     Listed in signoff/pending with the view kit.
+    inductor's resistance twice once the kit's             kit, which adds the package file, must take the V-I
+    package file holds the inductor                        tables at the driver node as well
+==  ===========================================  ========  =====================================================  ==========================================================
