@@ -648,3 +648,13 @@ In mawk an array element indexed by an unset variable is stored under an
 empty key, and a printf whose argument holds an unparenthesised
 comparison writes to a file named by its right side. The measurement
 self-tests caught both, and the expressions are now explicit.
+
+7.14 The pad inductor's resistance used up trim codes
+-----------------------------------------------------
+
+With the pad inductor's 1.885 Ohm in series, the networks still gave 50 Ohm
+at code 32, so the codes found rose to 34 at tt and 55 and 51 at ss, four
+codes less to spare at ss, where tracking must also follow the drift from
+0 °C. Each network at code 32 is now 48.1 Ohm a side, so network and
+inductor make 50 Ohm; at ss with slow passives bench driver_calibrated then
+finds codes 52 and 48.
