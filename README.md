@@ -25,11 +25,12 @@ their own sources.
  --------------- | ---------> latch_mux2 x8 ---> retime_latch x28 ---> mux4 x6 --------+
  PRBS, Gray map, |  (RTL 2:1)   (ckh, ckhb)      (ck0..ck270)         (ck0..ck270)     |
  registers,      |                                                                     v
- sequencer       |      pad P <--- sst_segment <--- predriver <--- tap_select   x14 a side
-    ^            |      pad N <--- (7 MSB + 7 LSB segments, trim codes, tap selects)
+ sequencer,      |  pad_inductor <--- sst_segment <--- predriver <--- tap_select   x14 a side
+ tracking        |  (P and N)         (7 MSB + 7 LSB segments, tap selects)
+    ^       codes|---> code_register x4 a side (clk_word fall) ---> trim switches
     |            |        |
     |            |        +---> 200 fF pads ---> channel (8 dB at 6 GHz) ---> receiver, 50 Ohm a side
-    +-- cmp_q <--|-- strongarm <-- sense_switch <-- ref_ladder, replica_leg x2, pads
+    +-- cmp_q <--|-- strongarm <-- sense_switch <-- ref_ladder, replica_leg x2 (replica codes), pads
 ```
 
 ## 2. Results
@@ -81,9 +82,9 @@ signoff/pending lists every row that is not met, with its best figure. The
 driver capacitance, the window crossing spread of each edge apart at ss and
 ff, the segment skew at ff, the tap skew over the mismatch seeds and the CPU
 time of bench blocks, the lane, the serializer, the mismatch seeds, the flow
-and the whole CI miss budgets of the plan. The pad inductor, the code
-register, the replicas' own code lines, impedance tracking, the view kit, the
-data modes and the logic's gate-level checks are not built yet.
+and the whole CI miss budgets of the plan, and the model's temperature ramp
+at ss reads 55.10 Ohm at its worst against 55 Ohm. The view kit, the data
+modes and the logic's gate-level checks are not built yet.
 
 ## 3. Use
 
@@ -103,8 +104,11 @@ that `signoff sim` prints, and ends with a table of the figures the lane
 printed. It fails when a run does not finish, when a bit is
 wrong, or when a row is missed that signoff/pending does not hold open.
 
-`make serializer` and `make driver` run those block benches at tt, and
-`make plots` redraws the channel plots, the far-end eye at each corner from
+`make serializer` and `make driver` run those block benches at tt. Bench
+codestep steps the driver's codes across their worst carries under PRBS
+data, bench driver_calibrated finds the codes and reads the return loss at
+the passive crossings, and bench frontend also runs the front end and the
+driver on one supply network. `make plots` redraws the channel plots, the far-end eye at each corner from
 the last whole sign-off and the model's bathtub (it needs gnuplot and
 ImageMagick). `make crossed` runs the shortest bench
 of each block at the crossed corners (doc/crossed_corners.rst), `make
