@@ -139,40 +139,43 @@ Segment  Size        Tap                      Select (sel0 sel1)
 4, 5, 6  4, 4, 6/20  main                     0 0
 =======  ==========  =======================  ==================
 
-Trim codes are active high with bit 0 first. The driver side inverts the
-pull-up codes once for its seven segments, because the pull-up switches are
-pmos.
+Trim codes are active high with bit 0 first. Each group's codes pass a code
+register beside the driver (section 3.1).
 
 Bench blocks measures the driver at the codes that the logic finds on the
-link model, with both sides, the 200 fF pads and 50 Ohm a side. The taps are
-read from the near-end response to isolated MSB and LSB symbols sent through
-the transistor serializer and both sides. Its figures are listed in the
-following table (bench blocks in the clean-clone CI run of ``bash .ci/run`` on commit 4c52783,
-one run a corner).
+link model, with both sides, the pad inductors, the 200 fF pads and 50 Ohm a
+side. The taps are read from the near-end response to isolated MSB and LSB
+symbols sent through the transistor serializer and both sides. Its figures
+are listed in the following table (bench blocks in the clean-clone CI run of
+``bash .ci/run`` on commit 63ca9ec, one run a corner).
 
 ============================================  =============  =============  =============  ============
 Figure                                        tt             ss             ff             Limit
 ============================================  =============  =============  =============  ============
-Codes found, pull-up and pull-down (model)    31, 31         51, 47         19, 19         8 spare
+Codes found, pull-up and pull-down (model)    31, 31         52, 48         19, 19         8 spare
 Calibration and trim time (model, us)         6.2            6.2            6.2            100
-Swing into 100 Ohm, FFE off (Vppd)            0.700          0.669          0.733          0.38
-Level ratio                                   0.989          0.983          0.993          0.95
-Output impedance a side (Ohm)                 50.5 to 52.6   50.2 to 53.8   50.2 to 52.0   45 to 55
-Return loss, 0.1 to 6 GHz (dB)                10.6           10.5           10.5           10
-Largest tap error                             0.010          0.011          0.010          0.03
-Driver capacitance at a pad (fF)              129            133            134            80 (budget)
-Error rate, 1 ps and 1 mV rms (model, log10)  -15.9          -27.2          -18.8          -12 (stretch)
-CPU time in the CI run (s)                    340            309            355            360 (budget)
+Swing into 100 Ohm, FFE off (Vppd)            0.701          0.669          0.737          0.38
+Level ratio                                   0.987          0.978          0.992          0.95
+Output impedance a side (Ohm)                 50.5 to 52.8   50.2 to 54.2   49.7 to 51.7   45 to 55
+Return loss, 0.1 to 6 GHz (dB)                18.2           18.9           17.0           10
+Largest tap error                             0.020          0.019          0.020          0.03
+Driver capacitance at its node (fF)           160            169            165            80 (budget)
+Error rate, 1 ps and 1 mV rms (model, log10)  -18.6          -19.9          -18.5          -12 (stretch)
+CPU time in the CI run (s)                    733            721            758            360 (budget)
 ============================================  =============  =============  =============  ============
 
-The driver capacitance misses its budget, because an enabled trim switch shows its gate to the pad and the leg nets add
-27 fF of wire, and the return loss keeps about 0.5 dB of margin. Each driver
-side holds 590 transistors. Bench driver, at code 32, reads a segment skew of
-1.65, 1.75 and 2.01 ps at tt, ss and ff against a budget of 2 ps.
+The driver capacitance misses its budget, because an enabled trim switch
+shows its gate to the pad, the leg nets add 27 fF of wire and the pad net
+another 29 fF. The pad inductor holds the return loss instead (section 3.2).
+Each driver side holds 942 transistors, 352 of them in its four code
+registers. Bench driver, at code 32, reads a segment skew of 1.65, 1.79 and
+2.02 ps at tt, ss and ff against a budget of 2 ps (CI run on commit
+63ca9ec).
 
 The impedance drifts with temperature when the codes are held, as listed in
 the following table (``make sweep-temperature``: bench blocks at tt, codes
-found at one temperature and held at the other, transistor schematic).
+found at one temperature and held at the other, transistor schematic, on the
+driver before its code registers and pad inductor).
 
 =========  ==============  ===========  ======================  ======================  ===========
 Supply     Codes held      From, to     Impedance found (Ohm)   Impedance held (Ohm)    Ratio drift
@@ -185,8 +188,113 @@ Supply     Codes held      From, to     Impedance found (Ohm)   Impedance held (
 
 Held codes move the impedance by 2.0 to 2.9 Ohm over the 105 °C span, and the
 level ratio by at most 0.0006. Codes held from 0 °C read up to 55.5 Ohm at
-105 °C and 0.665 V, over the 55 Ohm limit, so a part that warms by 100 °C
-after calibration must calibrate again.
+105 °C and 0.665 V, over the 55 Ohm limit, so the logic tracks the
+impedance in mission mode (section 3.3).
+
+3.1 Code registers and code steps
+---------------------------------
+
+Each group's six code bits pass a code register beside the driver, which
+takes them on the fall of clk_word, half a period after the logic launches
+them on its rise. The register's outputs are inverted and drive the trim
+switches through two buffer stages scaled to each line's load, so that every
+bit of a step switches within a few picoseconds of the others. The pull-up
+codes enter the registers as they come, and the pull-down codes through one
+inverter each. No capacitor holds the code lines: a data edge kicks an
+enabled line by up to 0.15 V through the switch gates, and the line's buffer
+pulls it back within about 15 ps. Each driver side now holds 942
+transistors.
+
+Bench codestep sends PRBS7 data at the FIR [0 15 -5]/20 through both driver
+sides, the pad inductors, the pads and the channel, and steps the codes
+across the carries 31 to 32 and back and 47 to 48 inside the record. Its
+figures are listed in the following table (bench codestep in the clean-clone
+CI run of ``bash .ci/run`` on commit 63ca9ec, transistor schematic).
+
+==============================================  ========  ========  ========  ============
+Figure                                          tt        ss        ff        Limit
+==============================================  ========  ========  ========  ============
+Bit errors from the step on                     0         0         0         0
+Far-end eye height through the steps (mV)       79.3      65.4      94.0      15
+Spread of the code lines' switching (ps)        8.7       11.0      7.5       a few
+Near-end level excursion at the steps (mV)      9.8       11.0      9.2
+Same, elsewhere in the record (mV)              5.7       7.4       5.9
+CPU time in the CI run (s)                      411       374       411       180 (budget)
+==============================================  ========  ========  ========  ============
+
+3.2 Pad inductor and return loss at the passive crossings
+---------------------------------------------------------
+
+A series inductor of 0.5 nH sits between each driver node and its 200 fF pad
+and ESD, with 1.885 Ohm in series for a Q of 10 at 6 GHz. The kit has no
+inductor, so it is an ideal inductance whose value follows cap_scale and
+whose resistance follows res_scale. Each network at code 32 is 48.1 Ohm a
+side, so that network and inductor make 50 Ohm, and each replica carries the
+inductor's resistance. The pad net carries 196 wire stubs, one for each
+resistor end. Bench driver_calibrated finds the codes at each passive
+crossing as bench blocks does, and reads the differential return loss from
+0.1 to 6 GHz there. Resistors and capacitors are spread against the
+transistors, 0.8 and 0.9 at ss, 1.2 and 1.1 at ff, and both ways at tt. Its
+figures are listed in the following table (bench driver_calibrated in the
+clean-clone CI run of ``bash .ci/run`` on commit 63ca9ec, transistor
+schematic, worst of the four levels).
+
+=============================  =========  ===============  ================  ===============  ========
+Corner, resistors, capacitors  Codes      Impedance (Ohm)  Return loss (dB)  Driver cap (fF)  CPU (s)
+                                                           wires x1, x2      wires x1, x2
+=============================  =========  ===============  ================  ===============  ========
+tt, 0.8, 0.9                   22, 21     50.8 to 54.1     16.2, 14.6        164, 215         77, 84
+tt, 1.2, 1.1                   40, 40     50.1 to 52.1     20.1, 17.9        166, 220         98, 85
+ss, 0.8, 0.9                   31, 28     50.5 to 55.3     15.7, 14.2        166, 218         51, 56
+ff, 1.2, 1.1                   35, 36     50.1 to 51.2     20.6, 18.1        167, 219         96, 102
+=============================  =========  ===============  ================  ===============  ========
+
+The return loss keeps at least 2.2 dB over the plan's 12 dB goal at every
+crossing with doubled wires, against the specification's 10 dB. At ss with
+fast passives the impedance reaches 55.3 Ohm at its worst level, where the
+transistors' share of the network is largest; no row of the specification
+holds the impedance at a passive crossing, and signoff/pending lists it.
+
+3.3 Impedance tracking
+----------------------
+
+When its register enables it, the logic runs a tracking pass at every
+interval after a good start-up calibration. A pass switches the front end on,
+repeats the comparator trim and both replica searches on the replica code
+lines, and moves each driver code at most one step toward the code found, on
+one clk_word edge. The LSB codes keep their offset from the MSB codes. A pass
+never runs the self-test or the ratio trim, which drive the pads, and a
+failed pass leaves the driver codes and sets its cause in the status
+register. The interval's floor, 278 units of 1024 clk_word cycles, keeps
+tracking under 0.01 pJ/bit.
+
+Bench blocks also takes the leg tables at the corner's other temperature end,
+both ends at tt. The model interpolates them in temperature, calibrates at
+one end on the logic, and ramps to the other end in 5 ms (21 °C a
+millisecond, 13 passes at the floor) while PRBS15 runs through the checker.
+The same ramp with the codes held gives the impedance without tracking, and
+the transistors are measured at the corner's own temperature at the codes
+that tracking reached from the other end. The figures are listed in the
+following table (bench blocks in the clean-clone CI run of ``bash .ci/run``
+on commit 63ca9ec; ramp figures from the model on the transistor tables,
+worst of both directions, every level and both sides).
+
+============================================  ==============  ==============  ==============  ==========
+Figure                                        tt              ss              ff              Limit
+============================================  ==============  ==============  ==============  ==========
+Ramp with tracking on (Ohm)                   49.8 to 53.6    49.9 to 55.1    49.4 to 52.7    45 to 55
+Ramp with tracking off (Ohm)                  47.6 to 55.8    46.3 to 57.9    47.9 to 53.6
+Checker errors over both ramps                0               0               0               0
+Codes reached, from 0 °C and from 105 °C      34 33, 31 31    52 48, 45 44    21 21, 19 19
+Transistors at the codes reached (Ohm)        50.5 to 53.1    50.2 to 54.2    50.1 to 52.0    45 to 55
+============================================  ==============  ==============  ==============  ==========
+
+Tracking keeps the impedance inside 45 to 55 Ohm at tt and ff, where the held
+codes leave it at tt. At ss the ramp from 0 °C reads 55.10 Ohm at its worst,
+one tracking step behind the temperature at levels 1 and 2, which read 11 %
+above the tables there, and this row stands in signoff/pending. The codes
+reached lie within one step of those that start-up calibration finds at that
+end.
 
 4. Channel and bench
 ====================
@@ -348,19 +456,19 @@ and blocks at each corner and wire scale, with the six lane runs of section
 6). Every figure comes from the transistor schematic, and the codes from the
 logic on the model.
 
-====================================  ===========  ===========  ===========  ============
-Figure, wire_scale 1 and 2            tt           ss           ff           Limit
-====================================  ===========  ===========  ===========  ============
-Far-end eye height (mV)               63.3, 62.7   55.1, 53.6   67.1, 66.8   15
-Far-end eye width (UI)                0.44, 0.44   0.45, 0.45   0.42, 0.42   0.30
-Return loss (dB)                      10.6, 10.3   10.5, 10.1   10.5, 10.1   10
-Driver capacitance at a pad (fF)      129, 148     133, 153     134, 156     80 (budget)
-Tap error                             0.010, 0.012 0.011, 0.013 0.010, 0.011 0.03
-Window crossing spread (ps)           1.80, 1.83   3.83, 4.75   2.16, 2.04   2 (budget)
-Tap skew (ps)                         0.79, 0.87   1.95, 2.77   0.96, 0.98   2 (budget)
-Segment skew (ps)                     1.65, 3.07   1.75, 4.57   2.01, 2.07   2 (budget)
-Slowest 4:1 edge (ps)                 14.4, 15.0   19.3, 20.0   12.7, 13.0   25 (budget)
-====================================  ===========  ===========  ===========  ============
+====================================  =============  =============  =============  ============
+Figure, wire_scale 1 and 2            tt             ss             ff             Limit
+====================================  =============  =============  =============  ============
+Far-end eye height (mV)               63.3, 62.7     55.1, 53.6     67.1, 66.8     15
+Far-end eye width (UI)                0.44, 0.44     0.45, 0.45     0.42, 0.42     0.30
+Return loss (dB)                      10.6, 10.3     10.5, 10.1     10.5, 10.1     10
+Driver capacitance at a pad (fF)      129, 148       133, 153       134, 156       80 (budget)
+Tap error                             0.010, 0.012   0.011, 0.013   0.010, 0.011   0.03
+Window crossing spread (ps)           1.80, 1.83     3.83, 4.75     2.16, 2.04     2 (budget)
+Tap skew (ps)                         0.79, 0.87     1.95, 2.77     0.96, 0.98     2 (budget)
+Segment skew (ps)                     1.65, 3.07     1.75, 4.57     2.01, 2.07     2 (budget)
+Slowest 4:1 edge (ps)                 14.4, 15.0     19.3, 20.0     12.7, 13.0     25 (budget)
+====================================  =============  =============  =============  ============
 
 The codes found, the impedance at the four levels, the level ratio and the
 front end's figures do not move with the wire loads. The lane and its return

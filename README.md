@@ -49,24 +49,28 @@ commands.
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through the lane | 0 of 310 | 0 of 308 | 0 of 310 | 0, at least 254 bits | lane |
-| Far-end eye height, smallest of three | 64.2 mV | 58.6 mV | 67.5 mV | at least 15 mV | lane |
-| Far-end eye width at the slicer thresholds | 0.48 UI | 0.47 UI | 0.50 UI | at least 0.30 UI | lane |
-| Model's eye height against the lane's (model) | 1.6 % | 2.4 % | 1.2 % | at most 20 % | lane |
-| IBIS-AMI eye height against the lane's (model on the IBIS view) | 9.2 % | 0.9 % | 3.0 % | at most 20 % | lane |
-| Energy, IP supply with clock buffers | 0.234 pJ/bit | 0.210 pJ/bit | 0.268 pJ/bit | at most 0.6 pJ/bit at tt | lane |
-| FIR chosen by the model on PRBS15 | [0 15 -5]/20 | [0 15 -5]/20 | [0 15 -5]/20 | | blocks steps |
-| Far-end eye on the lane's record at that FIR (model) | 63.2 mV, 0.48 UI | 59.1 mV, 0.47 UI | 64.6 mV, 0.50 UI | | blocks steps |
-| Far-end eye over a PRBS15 period (model) | 47.6 mV, 0.36 UI | 42.7 mV, 0.33 UI | 50.5 mV, 0.36 UI | at least 15 mV, 0.30 UI | blocks steps |
-| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-18.0 | 10^-18.3 | 10^-16.8 | at most 10^-12 (stretch) | blocks steps |
-| Codes found by the logic (model) | 31 31 31 31 | 51 47 51 47 | 19 19 19 19 | about 32, 8 to spare | blocks steps |
-| Calibration and trim time (model) | 6.2 us | 6.2 us | 6.2 us | at most 100 us | blocks steps |
-| Swing into 100 Ohm, FFE off | 0.700 Vppd | 0.669 Vppd | 0.733 Vppd | at least 0.38 Vppd | blocks steps |
-| Level ratio | 0.989 | 0.983 | 0.993 | at least 0.95 | blocks steps |
-| Output impedance per side, four levels | 50.5 to 52.6 Ohm | 50.2 to 53.8 Ohm | 50.2 to 52.0 Ohm | 45 to 55 Ohm | blocks steps |
-| Differential return loss, 0.1 to 6 GHz | 10.6 dB | 10.5 dB | 10.5 dB | at least 10 dB | blocks steps |
-| Largest tap error at [-3 14 -3]/20 | 0.010 | 0.011 | 0.010 | at most 0.03 | blocks steps |
-| Driver capacitance at each pad | 129 fF | 133 fF | 134 fF | at most 80 fF (budget) | blocks steps |
-| AMI pulse response against the link model's (model) | 1.6 % | 1.9 % | 1.3 % | at most 5 % of peak | blocks steps |
+| Far-end eye height, smallest of three | 64.1 mV | 58.6 mV | 67.8 mV | at least 15 mV | lane |
+| Far-end eye width at the slicer thresholds | 0.50 UI | 0.48 UI | 0.52 UI | at least 0.30 UI | lane |
+| Model's eye height against the lane's (model) | 2.4 % | 2.7 % | 2.0 % | at most 20 % | lane |
+| IBIS-AMI eye height against the lane's (model on the IBIS view) | 2.1 % | 2.6 % | 2.4 % | at most 20 % | lane |
+| Energy, IP supply with clock buffers | 0.237 pJ/bit | 0.213 pJ/bit | 0.271 pJ/bit | at most 0.6 pJ/bit at tt | lane |
+| FIR chosen by the model on PRBS15 | [0 15 -5]/20 | [0 15 -5]/20 | [0 15 -5]/20 | | blocks |
+| Far-end eye height on the lane's record at that FIR (model) | 62.5 mV | 60.2 mV | 66.4 mV | | lane |
+| Far-end eye over a PRBS15 period (model) | 46.3 mV, 0.34 UI | 43.8 mV, 0.36 UI | 50.2 mV, 0.33 UI | at least 15 mV, 0.30 UI | blocks |
+| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-18.6 | 10^-19.9 | 10^-18.5 | at most 10^-12 (stretch) | blocks |
+| Codes found by the logic (model) | 31 31 31 31 | 52 48 52 48 | 19 19 19 19 | about 32, 8 to spare | blocks |
+| Calibration and trim time (model) | 6.2 us | 6.2 us | 6.2 us | at most 100 us | blocks |
+| Swing into 100 Ohm, FFE off | 0.701 Vppd | 0.669 Vppd | 0.737 Vppd | at least 0.38 Vppd | blocks |
+| Level ratio | 0.987 | 0.978 | 0.992 | at least 0.95 | blocks |
+| Output impedance per side, four levels | 50.5 to 52.8 Ohm | 50.2 to 54.2 Ohm | 49.7 to 51.7 Ohm | 45 to 55 Ohm | blocks |
+| Impedance over a 0 to 105 °C ramp, tracking on (model) | 49.8 to 53.6 Ohm | 49.9 to 55.1 Ohm | 49.4 to 52.7 Ohm | 45 to 55 Ohm | blocks |
+| Same ramp, codes held (model) | 47.6 to 55.8 Ohm | 46.3 to 57.9 Ohm | 47.9 to 53.6 Ohm | | blocks |
+| Checker errors over both ramps (model) | 0 | 0 | 0 | 0 | blocks |
+| Impedance at the codes that tracking reached | 50.5 to 53.1 Ohm | 50.2 to 54.2 Ohm | 50.1 to 52.0 Ohm | 45 to 55 Ohm | blocks |
+| Differential return loss, 0.1 to 6 GHz | 18.2 dB | 18.9 dB | 17.0 dB | at least 10 dB | blocks |
+| Largest tap error at [-3 14 -3]/20 | 0.020 | 0.019 | 0.020 | at most 0.03 | blocks |
+| Driver capacitance at its node | 160 fF | 169 fF | 165 fF | at most 80 fF (budget) | blocks |
+| AMI pulse response against the link model's (model) | 1.7 % | 1.9 % | 1.3 % | at most 5 % of peak | blocks |
 | 4:1 crossing spread, rising and falling together, 50 % duty | 2.50 ps | 2.75 ps | 2.91 ps | at most 3 ps (budget) | serializer |
 | Same, phases at 47 % and 53 % duty (three-cycle record) | 2.51, 2.20 ps | 0.85, 1.21 ps | 2.37, 1.64 ps | at most 3 ps (budget) | serializer |
 | 4:1 crossing spread, each edge apart | 1.78 ps | 2.66 ps | 2.00 ps | at most 2 ps (budget) | serializer |
