@@ -390,7 +390,7 @@ latency and sampling phase. Energy is taken from the IP supply alone, clock
 buffers and the front end's leakage included.
 
 The lane figures are listed in the following table (bench lane in the
-clean-clone CI run of ``bash .ci/run`` on commit 3bf9f0b, one run a corner at
+clean-clone CI run of ``bash .ci/run`` on commit 63ca9ec, one run a corner at
 each wire scale). Figures come from the transistor schematic unless they say
 model. The model's eye over a PRBS15 period is the one on which it chose the
 FIR, beside its eye on the lane's own record.
@@ -398,33 +398,33 @@ FIR, beside its eye on the lane's own record.
 =====================================  ============  ============  ============  ================
 Figure                                 tt            ss            ff            Limit
 =====================================  ============  ============  ============  ================
-Codes found (model)                    31 31 31 31   51 47 51 47   19 19 19 19
+Codes found (model)                    31 31 31 31   52 48 52 48   19 19 19 19
 FIR chosen (model), twentieths         [0 15 -5]     [0 15 -5]     [0 15 -5]
 Bit errors                             0             0             0             0
 Bits checked                           310           308           310           at least 254
-Eye height (mV)                        64.2          58.6          67.5          at least 15
-Eye width (UI)                         0.48          0.47          0.50          at least 0.30
-Eye height (model, mV)                 63.1          60.0          66.7
-PRBS15 eye height (model, mV)          47.6          42.7          50.5          at least 15
-PRBS15 eye width (model, UI)           0.36          0.33          0.36          at least 0.30
-Model against the lane (%)             1.6           2.4           1.2           at most 20
-IBIS-AMI against the lane (%)          9.2           0.9           3.0           at most 20
-Energy (pJ/bit)                        0.234         0.210         0.268         at most 0.6 (tt)
-Eye height, wire loads doubled (mV)    63.3          56.8          67.0          at least 15
-Model against the lane, doubled (%)    1.2           3.5           1.9           at most 20
-IBIS-AMI against lane, doubled (%)     7.8           2.3           3.8           at most 20
-CPU time of the lane deck (s)          1224          1166          1230          900 (budget)
-CPU time of the block steps (s)        666           656           708           1500 with the deck
+Eye height (mV)                        64.1          58.6          67.8          at least 15
+Eye width (UI)                         0.50          0.48          0.52          at least 0.30
+Eye height (model, mV)                 62.5          60.2          66.4
+PRBS15 eye height (model, mV)          46.3          43.8          50.2          at least 15
+PRBS15 eye width (model, UI)           0.34          0.36          0.33          at least 0.30
+Model against the lane (%)             2.4           2.7           2.0           at most 20
+IBIS-AMI against the lane (%)          2.1           2.6           2.4           at most 20
+Energy (pJ/bit)                        0.237         0.213         0.271         at most 0.6 (tt)
+Eye height, wire loads doubled (mV)    63.1          57.0          @FFW2E@          at least 15
+Model against the lane, doubled (%)    3.3           3.7           @FFW2M@           at most 20
+IBIS-AMI against lane, doubled (%)     4.1           0.3           @FFW2A@           at most 20
+CPU time of the lane deck (s)          1559          1493          1602          900 (budget)
+CPU time of the block steps (s)        799           770           773           1500 with the deck
 =====================================  ============  ============  ============  ================
 
 The eye on the lane's record meets the plan's target of 30 mV and 0.40 UI at
 every corner. The FIR chosen on the record alone, [0 16 -4]/20 at tt, read
 0.25 UI over a PRBS15 period, so the model now chooses on that period. The
-model reads the eye within 2.4 % of the lane at wire scale 1 and within 3.5 %
-at wire scale 2, against 7.1 % and 11.1 % at ss before the phase splitters.
-The CPU times move with the load that other benches put on the machine, and
-up to twelve benches, the flow's eight threads and three mismatch seeds ran at
-once there. The far-end eyes of the CI run are drawn in
+model reads the eye within 2.7 % of the lane at wire scale 1 and within
+@W2MAX@ % at wire scale 2. The code registers grew each driver side from 590 to
+942 transistors, and the lane deck's CPU time grew with them. The CPU times
+move with the load that other benches put on the machine, and eight benches
+ran at once there. The far-end eyes of the CI run are drawn in
 doc/plots/lane_eye_tt.png, lane_eye_ss.png and lane_eye_ff.png
 (``benches/plot_eye.sh`` on each run).
 
@@ -438,13 +438,13 @@ stream's edges carry the window, tap, P-to-N and rise-to-fall offsets that a
 five-cycle serializer run measures at that corner. The slicer thresholds lie
 midway between the level means at the sampling phase chosen on the same eye,
 and Gray mapping counts each slip to a neighbouring level as one bit error of
-the two a symbol carries. Bench lane's block steps printed 10^-18.0, 10^-18.3
-and 10^-16.8 at tt, ss and ff in the CI run, against the stretch target of
-10^-12. The bathtub at tt is drawn in doc/plots/bathtub_tt.png from that run's
-tt block steps (``benches/plot_bathtub.sh``). It is 0.20 UI wide in phase and
-22.5 mV wide in slicer offset at 10^-12, and its lowest point lies about
-0.06 UI after the sampling phase that the model chose for the largest eye
-height.
+the two a symbol carries. Bench blocks printed 10^-18.6, 10^-19.9 and
+10^-18.5 at tt, ss and ff in the CI run on commit 63ca9ec, against the stretch
+target of 10^-12. The bathtub at tt is drawn in doc/plots/bathtub_tt.png from
+that run's bench blocks at tt (``benches/plot_bathtub.sh``). It is 0.19 UI
+wide in phase and 24.5 mV wide in slicer offset at 10^-12, and its lowest
+point lies about 0.06 UI after the sampling phase that the model chose for
+the largest eye height.
 
 7. Doubled wire loads
 =====================

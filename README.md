@@ -40,11 +40,12 @@ each corner from its own transistor runs, and the model chooses the FIR on its
 own far-end eye over a whole PRBS15 period, with the serializer's timing.
 Bench blocks measures the driver at those codes, and bench lane runs the whole transistor lane at the codes, tap selects and FIR found.
 The table below gives the figures at each corner from the clean-clone CI run
-of `bash .ci/run` on commit 3bf9f0b. Each comes from the transistor
-schematic unless it says model, and no layout is drawn. In that run bench
-blocks passed its time-out under the load of other runs on the machine, so
-its figures are those of bench lane's own block steps, which run the same
-commands.
+of `bash .ci/run` on commit 63ca9ec. Each comes from the transistor
+schematic unless it says model, and no layout is drawn. The return loss at
+the passive crossings spreads resistors and capacitors against the
+transistors (0.8 and 0.9 for fast passives, 1.2 and 1.1 for slow), and the
+temperature ramp runs 0 to 105 °C in 5 ms both ways on the model with the
+transistor tables of both ends.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -68,18 +69,21 @@ commands.
 | Checker errors over both ramps (model) | 0 | 0 | 0 | 0 | blocks |
 | Impedance at the codes that tracking reached | 50.5 to 53.1 Ohm | 50.2 to 54.2 Ohm | 50.1 to 52.0 Ohm | 45 to 55 Ohm | blocks |
 | Differential return loss, 0.1 to 6 GHz | 18.2 dB | 18.9 dB | 17.0 dB | at least 10 dB | blocks |
+| Return loss at the passive crossings, wires x1 and x2 | 16.2, 14.6 dB (fast), 20.1, 17.9 dB (slow) | 15.7, 14.2 dB (fast passives) | 20.6, 18.1 dB (slow passives) | at least 10 dB | driver_calibrated |
+| Bit errors through code steps 31-32-31 and 47-48 under PRBS7 | 0 | 0 | 0 | 0 | codestep |
+| Far-end eye height through the code steps | 79.3 mV | 65.4 mV | 94.0 mV | at least 15 mV | codestep |
 | Largest tap error at [-3 14 -3]/20 | 0.020 | 0.019 | 0.020 | at most 0.03 | blocks |
 | Driver capacitance at its node | 160 fF | 169 fF | 165 fF | at most 80 fF (budget) | blocks |
 | AMI pulse response against the link model's (model) | 1.7 % | 1.9 % | 1.3 % | at most 5 % of peak | blocks |
 | 4:1 crossing spread, rising and falling together, 50 % duty | 2.50 ps | 2.75 ps | 2.91 ps | at most 3 ps (budget) | serializer |
 | Same, phases at 47 % and 53 % duty (three-cycle record) | 2.51, 2.20 ps | 0.85, 1.21 ps | 2.37, 1.64 ps | at most 3 ps (budget) | serializer |
 | 4:1 crossing spread, each edge apart | 1.78 ps | 2.66 ps | 2.00 ps | at most 2 ps (budget) | serializer |
-| Level ratio, worst of 10 mismatch seeds | 0.984 | | | at least 0.95 | mismatch |
-| Output impedance over 10 mismatch seeds | 49.6 to 52.8 Ohm | | | 45 to 55 Ohm | mismatch |
+| Level ratio, worst of 10 mismatch seeds | 0.981 | | | at least 0.95 | mismatch |
+| Output impedance over 10 mismatch seeds | 49.6 to 53.0 Ohm | | | 45 to 55 Ohm | mismatch |
 | Far-end eye width, worst mismatch seed (model) | 0.47 UI | | | at least 0.30 UI | mismatch |
-| Logic bench failures of 35 cases | 0 | | | 0 | logic |
+| Logic bench failures of 46 cases | 0 | | | 0 | logic |
 | Routing violations of the logic | 0 | | | 0 | flow |
-| Worst slack at the slow and fast Liberty corners, 5 % derate | 0.027, 0.023 ns (hold) | | | at least 0 | flow |
+| Worst slack at the slow and fast Liberty corners, 5 % derate | 0.037, 0.023 ns | | | at least 0 | flow |
 
 The datasheet (doc/datasheet.rst) gives every row at every corner, and
 signoff/pending lists every row that is not met, with its best figure. The
