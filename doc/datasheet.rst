@@ -336,8 +336,8 @@ near mid-code and ±95 mV over the range). The logic's sequencer trims the
 comparator, tests it on the pads, searches the pull-up and pull-down codes on
 the replicas and trims the LSB codes in the ratio-trim state, as section 1.3
 of doc/interfaces.rst states. The front end bench's figures are listed in the
-following table (bench frontend in the clean-clone CI run of ``bash .ci/run`` on commit 4c52783,
-one run a corner).
+following table (bench frontend in the clean-clone CI run of ``bash .ci/run``
+on commit 63ca9ec, one run a corner).
 
 ========================================  =======  =======  =======  ==========
 Figure                                    tt       ss       ff       Limit
@@ -349,20 +349,39 @@ Wrong decisions at ±1 mV, of 8            0        0        0        0
 Kickback on the ladder tap (mV)           0.21     0.17     0.28     0.5
 Node A within one code of its flip        yes      yes      yes      yes
 Node B within one code of its flip        yes      yes      yes      yes
-CPU time (s)                              215      165      187
+Node-A flip moved by data (mV)            0.19     0.06     0.19     1
+Supply ripple, VDD to VSS (mV p-p)        5.4      2.8      12.8
+CPU time (s)                              506      557      453
 ========================================  =======  =======  =======  ==========
 
 The offset left after trim can reach one trim step (1.06 to 1.41 mV near
 mid-code at ff), because the search stops on the code below the flip. The
 figures above are met only because the offset at code 64 lies near zero.
 
+The replicas sit on code lines of their own, which the logic searches apart
+from the driver's codes. The shared-supply case puts both driver sides,
+toggling a 24-UI pattern at the FIR [-3 14 -3]/20, and the front end on one
+supply network: four VDD and four VSS pins of 1 nH and 100 mOhm each, and
+200 pF of on-die decoupling with 100 mOhm in series, a bench part. The 50 Ohm
+reference returns to VSS through a pin of its own. The node-A flip point is
+searched in both input polarities with data quiet and with data running, the
+strobe at the two phases where node A strays furthest from the tap, and the
+row holds the larger shift within the comparator's residual offset of 1 mV.
+The searches run against the driver's recorded pin currents and pad voltages,
+averaged over 20 ps, which reproduce the drive deck's VDD to VSS within 0.7 %
+but lose ground spikes narrower than 20 ps, as signoff/pending states.
+
 The logic and its bench close the loops around the link model with the
 transistor tables and far-end pulses that bench blocks wrote at tt, ss and ff
 (tests/cases/model/transistor, collected by its own script from the runs that
-its first lines name; ``signoff sim signoff/lufrel.toml logic``). Its 35 cases pass: nominal calibration at each
+its first lines name; ``signoff sim signoff/lufrel.toml logic``). Its 46 cases pass: nominal calibration at each
 corner, comparator offsets up to ±64 mV, a comparator stuck at either level,
 with swapped or equal outputs, the reference open and shorted, and PRBS7 to
-PRBS15 and back with the checker and an independent serial check. The whole
+PRBS15 and back with the checker and an independent serial check, and the
+tracking cases: a comparator that falls silent in a pass, a pass that ends at
+a rail, tracking enabled before a calibration, a moving target that the
+driver codes follow one step a pass, no trial code on the driver, and a
+temperature ramp both ways on the tt tables at 0 and 105 °C. The whole
 sequence takes 4,648 clk_word cycles (6.2 us, model). At ±64 mV the final
 codes at ss and ff lie up to 3 codes from the offset-free codes, although each
 search lies within one code of its own null, and the bench lists these cases.
@@ -410,9 +429,9 @@ PRBS15 eye width (model, UI)           0.34          0.36          0.33         
 Model against the lane (%)             2.4           2.7           2.0           at most 20
 IBIS-AMI against the lane (%)          2.1           2.6           2.4           at most 20
 Energy (pJ/bit)                        0.237         0.213         0.271         at most 0.6 (tt)
-Eye height, wire loads doubled (mV)    63.1          57.0          @FFW2E@          at least 15
-Model against the lane, doubled (%)    3.3           3.7           @FFW2M@           at most 20
-IBIS-AMI against lane, doubled (%)     4.1           0.3           @FFW2A@           at most 20
+Eye height, wire loads doubled (mV)    63.1          57.0          67.2          at least 15
+Model against the lane, doubled (%)    3.3           3.7           2.6           at most 20
+IBIS-AMI against lane, doubled (%)     4.1           0.3           5.9           at most 20
 CPU time of the lane deck (s)          1559          1493          1602          900 (budget)
 CPU time of the block steps (s)        799           770           773           1500 with the deck
 =====================================  ============  ============  ============  ================
@@ -421,7 +440,7 @@ The eye on the lane's record meets the plan's target of 30 mV and 0.40 UI at
 every corner. The FIR chosen on the record alone, [0 16 -4]/20 at tt, read
 0.25 UI over a PRBS15 period, so the model now chooses on that period. The
 model reads the eye within 2.7 % of the lane at wire scale 1 and within
-@W2MAX@ % at wire scale 2. The code registers grew each driver side from 590 to
+3.7 % at wire scale 2. The code registers grew each driver side from 590 to
 942 transistors, and the lane deck's CPU time grew with them. The CPU times
 move with the load that other benches put on the machine, and eight benches
 ran at once there. The far-end eyes of the CI run are drawn in
