@@ -504,19 +504,21 @@ The IBIS file views/lufrel.ibs is generated from the transistor schematic by
 Kit buffer cells stand in for the serializer, and every segment takes the main
 stream. The driver has no high-impedance state, so the V-I tables hold each
 side's whole pin current from -VDD to 2 VDD and no clamp table is given.
-C_comp is the driver's own capacitance at the pad, and the 200 fF pad and the
-package route stay in the channel model. The view's figures are listed in the
-following table (``make views``, run once on commit 26a160e, transistor
-schematic).
+Each pin is the driver node. C_comp is the driver's own capacitance there,
+its min and max columns the smallest and largest of the three corners, and
+the pad inductor, the 200 fF pad and the package route stay in the channel
+model. The view's figures are listed in the following table (bench views in
+the clean-clone CI run of ``bash .ci/run`` on commit 63ca9ec, at the codes and
+on the tables that ``make views`` wrote, transistor schematic).
 
 ========================================  ============  ============  ============
 Figure                                    typ (tt)      min (ss)      max (ff)
 ========================================  ============  ============  ============
-Codes (pull-up and pull-down, MSB, LSB)   31 31 31 31   51 47 51 47   19 19 19 19
-C_comp (fF)                               126.4         128.8         131.9
-Impedance, pull-up and pull-down (Ohm)    53.0, 52.6    54.3, 54.0    51.5, 52.5
-Rise and fall, 20 to 80 % (ps)            7.7, 8.7      9.0, 10.1     7.5, 8.6
-CPU time of the bench (s)                 55            49            67
+Codes (pull-up and pull-down, MSB, LSB)   31 31 31 31   52 48 52 48   19 19 19 19
+C_comp at the corner (fF)                 156.9         165.2         161.8
+Impedance, pull-up and pull-down (Ohm)    51.3, 50.9    52.5, 52.1    49.7, 50.6
+Rise and fall, 20 to 80 % (ps)            9.1, 9.8      10.4, 11.4    8.7, 9.5
+CPU time of the bench (s)                 95            80            102
 ========================================  ============  ============  ============
 
 Bench views runs again in sign-off at each corner and holds the committed
@@ -538,10 +540,10 @@ response through the channel with the link model's (row ami_pulse). Bench lane
 drives the channel from the IBIS file's V-t tables and C_comp, filters the
 lane's own symbols through the library and reads the far-end eye on the lane's
 record, latency and sampling phase (row ami_agreement). In the clean-clone CI
-run of ``bash .ci/run`` on commit 4c52783 the AMI pulse response lay within
-1.28, 1.50 and 0.97 % of the peak of the link model's at tt, ss and ff, and the
-IBIS-AMI eye height within 0.68, 0.67 and 1.20 % of the transistor lane's
-(0.23, 3.45 and 0.82 % with the wire loads doubled).
+run of ``bash .ci/run`` on commit 63ca9ec the AMI pulse response lay within
+1.69, 1.85 and 1.29 % of the peak of the link model's at tt, ss and ff, and the
+IBIS-AMI eye height within 2.1, 2.6 and 2.4 % of the transistor lane's (4.1,
+0.3 and 5.9 % with the wire loads doubled).
 
 9. Logic implementation
 =======================
@@ -554,7 +556,7 @@ enter only through the synchroniser, on a false path. Bench flow reads the
 routing violations, the derate as the timer wrote the constraints back and the
 worst setup and hold slack at each corner with that corner alone loaded. Its
 figures are listed in the following table (bench flow in the clean-clone CI
-run of ``bash .ci/run`` on commit 4c52783, the flow's placed and routed layout
+run of ``bash .ci/run`` on commit 63ca9ec, the flow's placed and routed layout
 with the kit's Liberty timing; the line arrivals come from ``signoff sim
 signoff/lufrel.toml flow`` on commit 49c24ab, which printed the same slack).
 
@@ -563,14 +565,17 @@ Figure                                slow           fast           Limit
 ====================================  =============  =============  ==========
 Routing violations                    0                             0
 Derate, early and late (%)            5                             at least 5
-Worst setup slack (ns)                0.106          0.185          at least 0
-Worst hold slack (ns)                 0.027          0.023          at least 0
+Worst setup slack (ns)                0.121          0.248          at least 0
+Worst hold slack (ns)                 0.037          0.023          at least 0
 Line arrival after clk_half (ps)      163 latest     74 earliest    40 to 500
 ====================================  =============  =============  ==========
 
 The flow's corners are the kit's Liberty corners, 0.63 V at 100 °C and 0.77 V
 at 25 °C, which lie outside the specification's supply and temperature. The
-flow took 1,931 CPU s and 990 s of wall time on eight threads in the CI run,
+driver's code lines are timed to the clk_word fall, where the code registers
+take them. The flow took 2,550 CPU s and 1,224 s of wall time in the CI run
+on commit 63ca9ec, with 3,176 cells after synthesis, and 1,931 CPU s and
+990 s of wall time on eight threads on commit 4c52783,
 and 1,636 CPU s on one thread with 1,197 s of them in detailed routing,
 against the plan's 10 CPU minutes. The routed block is drawn in
 doc/plots/flow_routed.png.
@@ -590,20 +595,20 @@ bench starts with a check that the lane deck and a deck of the separate blocks
 draw the same value on every device that both hold at one seed, and other
 values at the next. The figures over the seeds are listed in the following
 table (bench mismatch in the clean-clone CI run of ``bash .ci/run`` on commit
-3bf9f0b, transistor schematic, eye from the model).
+63ca9ec, transistor schematic, eye from the model).
 
 ========================================  ==============  ==========
 Figure, worst over the seeds              10 seeds        Limit
 ========================================  ==============  ==========
 Threshold sigma drawn (mV)                15.0            15
-Level ratio after trim                    0.984           0.95
-Output impedance (Ohm)                    49.6 to 52.8    45 to 55
+Level ratio after trim                    0.981           0.95
+Output impedance (Ohm)                    49.6 to 53.0    45 to 55
 Far-end eye width (model, UI)             0.47            0.30
 Far-end eye height (model, mV)            57.6
 Tap skew (ps)                             5.81            4 (budget)
 P-to-N skew (ps)                          2.47            4 (budget)
-CPU time a seed (s)                       347 to 442      90 (budget)
-CPU time of the bench (s)                 3926
+CPU time a seed (s)                       at most 413     90 (budget)
+CPU time of the bench (s)                 3963
 ========================================  ==============  ==========
 
 ``make sweep-mismatch`` ran the same bench on 50 seeds at tt on commit
