@@ -428,9 +428,15 @@ if [ $model_ready = 1 ] && [ $model_link = ok ]; then
         echo "cpu_ramp_levels_from_${direction}_s = $(cat "$folder/cpu_levels.txt" "$folder/cpu_trim.txt" \
             | awk '{ total += $1 } END { printf "%.3f", total }')"
     done
-    [ -n "$ramp_levels_min" ] || fail "no ramp wrote the codes it held at $temp C"
-    echo "ramp_transistor_impedance_min_ohm = $(printf '%s\n' $ramp_levels_min | sort -g | head -n 1)"
-    echo "ramp_transistor_impedance_max_ohm = $(printf '%s\n' $ramp_levels_max | sort -g | tail -n 1)"
+    # A ramp that could not run, as after a failed calibration, leaves the
+    # rows at the held codes without figures, which fails them, and the
+    # bench goes on so that the calibration's own rows stand.
+    if [ -n "$ramp_levels_min" ]; then
+        echo "ramp_transistor_impedance_min_ohm = $(printf '%s\n' $ramp_levels_min | sort -g | head -n 1)"
+        echo "ramp_transistor_impedance_max_ohm = $(printf '%s\n' $ramp_levels_max | sort -g | tail -n 1)"
+    else
+        echo "blocks: no ramp wrote the codes it held at $temp C, so the levels at those codes are left out; see $work/model_link.txt" >&2
+    fi
     read_codes "$work/codes.txt"
 fi
 
