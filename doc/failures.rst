@@ -658,3 +658,14 @@ codes less to spare at ss, where tracking must also follow the drift from
 0 °C. Each network at code 32 is now 48.1 Ohm a side, so network and
 inductor make 50 Ohm; at ss with slow passives bench driver_calibrated then
 finds codes 52 and 48.
+
+7.15 A failed calibration stopped bench blocks at the ramp
+----------------------------------------------------------
+
+With the planted comparator_swapped fault, the calibration ends in error, so
+neither temperature ramp runs and no ramp writes the codes it held. Bench
+blocks then stopped with an error, every row of the bench lost its figure,
+and calibration_time gave no value instead of a failure, so the clean-clone
+CI run on commit 63ca9ec did not count the fault as caught. A ramp that could
+not run now leaves only the rows at the held codes without figures, and the
+bench goes on.
