@@ -21,17 +21,21 @@ for file in "$tables"/blocks_tt.txt "$tables"/blocks_ss.txt "$tables"/blocks_ff.
 done
 
 # ------------------------------------------------------------------------------
-# Reset test in Icarus
+# Reset test on the RTL and the gate netlist
 # ------------------------------------------------------------------------------
 
-# The test exits 1 when it counts unknown outputs, and then its figure stands.
+# The test exits 1 when it counts unknown outputs or a sequence that does not
+# end, and then its figures stand.
 TIMEFORMAT=%U
 status=0
 { time bash "$reset_test" "$work/reset" > "$work/reset.log" 2>&1 || status=$?; } 2> "$work/cpu_reset.txt"
 [ "$status" -le 1 ] || fail "the reset test did not run; see $work/reset.log"
-reset_figures=$(grep -E '^reset_[a-z]+ = [0-9]+$' "$work/reset.log" || true)
-[ "$(printf '%s\n' "$reset_figures" | grep -c '^reset_unknowns = ')" = 1 ] \
-    || fail "the reset test printed no single 'reset_unknowns = N' line; see $work/reset.log"
+reset_figures=$(grep -E '^reset_[a-z_]+ = [0-9]+$' "$work/reset.log" || true)
+for name in unknowns unknowns_rtl unknowns_gate cases failures; do
+    [ "$(printf '%s\n' "$reset_figures" | grep -c "^reset_$name = ")" = 1 ] \
+        || fail "the reset test printed no single 'reset_$name = N' line; see $work/reset.log"
+done
+reset_figure() { printf '%s\n' "$reset_figures" | sed -n "s/^reset_$1 = //p"; }
 
 # ------------------------------------------------------------------------------
 # Cases around the model
@@ -42,10 +46,16 @@ reset_figures=$(grep -E '^reset_[a-z]+ = [0-9]+$' "$work/reset.log" || true)
 { time "$bin/lufrel-logic-bench" --tables "$tables" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
     > "$work/cases.log" 2> "$work/cases.err"; } 2> "$work/cpu_cases.txt" \
     || fail "the logic cases did not run; see $work/cases.err"
-grep -q '^failures = [0-9]*$' "$work/cases.log" || fail "the logic cases printed no failure count; see $work/cases.log"
+case_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/cases.log")
+case_count=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$work/cases.log")
+[ -n "$case_failures" ] || fail "the logic cases printed no failure count; see $work/cases.log"
+[ -n "$case_count" ] || fail "the logic cases printed no case count; see $work/cases.log"
 
-cat "$work/cases.log"
+# The reset test's sequence-end cases count with the cases around the model
+grep -vE '^(failures|cases) = ' "$work/cases.log"
 echo "$reset_figures"
+echo "failures = $((case_failures + $(reset_figure failures)))"
+echo "cases = $((case_count + $(reset_figure cases)))"
 synthetic=0
 for file in "$tables"/blocks_tt.txt "$tables"/blocks_ss.txt "$tables"/blocks_ff.txt "$pulse_msb" "$pulse_lsb"; do
     head -n 1 "$file" | grep -qE 'not a simulation|stand-in' && synthetic=1

@@ -79,6 +79,36 @@ module reset_bench;
     end
   end
 
+  // Sequence end after each release of reset
+  // With a decision at every strobe the start-up sequence takes 4648
+  // clk_word cycles from the release (47 decisions), so done or error must
+  // show within the bound. A reset before the bound starts the count again.
+  localparam int EndBound = 5000;
+
+  bit waiting        = 1'b0;
+  int since_release  = 0;
+  int ends           = 0;
+  int stalls         = 0;
+  int end_cycles_max = 0;
+
+  always @(posedge clk_word) begin
+    if (rst_n !== 1'b1) begin
+      waiting       = 1'b1;
+      since_release = 0;
+    end else if (waiting) begin
+      since_release++;
+      if (cal_done === 1'b1 || cal_error === 1'b1) begin
+        ends++;
+        if (since_release > end_cycles_max) end_cycles_max = since_release;
+        waiting = 1'b0;
+      end else if (since_release >= EndBound) begin
+        stalls++;
+        waiting = 1'b0;
+        $display("sequence not ended %0d cycles after reset", since_release);
+      end
+    end
+  end
+
   task automatic write_reg(input logic [5:0] addr, input logic [15:0] data);
     @(negedge clk_word);
     writing   = 1'b1;
@@ -114,6 +144,10 @@ module reset_bench;
     $display("reset_outputs = %0d", Outputs);
     $display("reset_samples = %0d", samples);
     $display("reset_unknowns = %0d", unknowns);
+    $display("reset_bound_cycles = %0d", EndBound);
+    $display("reset_end_cycles = %0d", end_cycles_max);
+    $display("reset_ends = %0d", ends);
+    $display("reset_stalls = %0d", stalls);
     $finish;
   end
 
