@@ -8,7 +8,7 @@ module prbs_bench;
 
   // Clocks, 750 MHz and 1.5 GHz with aligned rises
   logic clk_word = 1'b0;
-  logic clk_half = 1'b0;
+  logic clk_half = 1'b1;
   logic rst_n    = 1'b0;
 
   always #(333.333) clk_half = ~clk_half;

@@ -10,7 +10,7 @@ module sequencer_bench;
   localparam real WordPs = 1333.332;
 
   logic clk_word = 1'b0;
-  logic clk_half = 1'b0;
+  logic clk_half = 1'b1;
   logic rst_n    = 1'b0;
 
   always #(333.333) clk_half = ~clk_half;
