@@ -109,11 +109,23 @@ module lufrel_registers (
   end
 
   // Reads
+  // STATUS reads as cleared while a start is on its way to the sequencer, so
+  // that a read just after the write never shows the last sequence's result.
+  logic       status_done;
+  logic       status_error;
+  logic [3:0] status_cause;
+  logic [3:0] status_step;
+
+  assign status_done  = cal_done && !cal_start;
+  assign status_error = cal_error && !cal_start;
+  assign status_cause = cal_start ? 4'd0 : cause;
+  assign status_step  = cal_start ? 4'd0 : step;
+
   always_comb begin
     reg_rdata = '0;
     case (reg_addr)
       AddrControl:     reg_rdata = {13'b0, pattern, 1'b0};
-      AddrStatus:      reg_rdata = {6'b0, step, cause, cal_error, cal_done};
+      AddrStatus:      reg_rdata = {6'b0, status_step, status_cause, status_error, status_done};
       AddrCodesM:      reg_rdata = {2'b0, code_mpd, 2'b0, code_mpu};
       AddrCodesL:      reg_rdata = {2'b0, code_lpd, 2'b0, code_lpu};
       AddrTrim:        reg_rdata = {9'b0, cmp_trim};

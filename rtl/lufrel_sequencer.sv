@@ -419,10 +419,15 @@ module lufrel_sequencer (
       drive_d      = DriveMission;
     end
 
+    // A start clears the status on the edge that takes it
     if (start) begin
-      phase_d    = PhaseStart;
-      tracking_d = 1'b0;
-      pass_end_d = 1'b0;
+      phase_d     = PhaseStart;
+      step_d      = StepOffset;
+      tracking_d  = 1'b0;
+      pass_end_d  = 1'b0;
+      cal_done_d  = 1'b0;
+      cal_error_d = 1'b0;
+      cause_d     = CauseNone;
     end
   end
 

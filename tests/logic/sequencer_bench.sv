@@ -349,6 +349,18 @@ module sequencer_bench;
     check("timeout_4", timeout_cycles >= 152 + 3 * 8 && timeout_cycles <= 152 + 6 * 8,
           "time-out not after four strobes");
 
+    // A start after an error clears the error and its cause at once
+    cases++;
+    write_reg(6'h00, 16'h0001);
+    read_reg(6'h01, value);
+    check("start_after_error", value[9:0] == '0, "STATUS not cleared on the write of the start");
+    @(posedge clk_word);
+    #1;
+    read_reg(6'h01, value);
+    check("start_after_error", !cal_error && !cal_done && value[9:0] == '0,
+          "cal_error or the cause still set on the edge after the start");
+    $display("case %-22s status 0x%04h", "start_after_error", value);
+
     // Restart by cal_start after a finished sequence, with a longer SETTLE
     cases++;
     fault         = FaultNone;
@@ -361,6 +373,12 @@ module sequencer_bench;
     write_reg(6'h07, 16'd300);
     settle_cycles = 300;
     write_reg(6'h00, 16'h0001);
+    read_reg(6'h01, value);
+    check("restart", value[9:0] == '0, "STATUS not cleared on the write of the start");
+    @(posedge clk_word);
+    #1;
+    read_reg(6'h01, value);
+    check("restart", !cal_done && !cal_error && value[9:0] == '0, "cal_done still set on the edge after the start");
     repeat (10) @(posedge clk_word);
     check("restart", !cal_done && cal_enable, "cal_start did not restart the sequence");
     wait_sequence(40000);
