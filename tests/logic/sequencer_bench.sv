@@ -49,7 +49,9 @@ module sequencer_bench;
   // Comparator model
   // Each sensed node is an ideal function of its code, whose flip lies
   // between threshold - 1 and threshold. A strobe taken before the inputs
-  // have settled gives the wrong decision.
+  // have settled gives the wrong decision. The strobe runs on through the
+  // settling time, so only the strobes whose decision the sequencer takes,
+  // those armed in its decide phase (2), count as taken or unsettled.
   typedef enum int {
     FaultNone,
     FaultSilent,
@@ -105,14 +107,16 @@ module sequencer_bench;
     realtime rise;
     real     input_mv;
     logic    decision;
+    logic    taken;
     rise = $realtime;
-    strobe_count++;
     #10;
     input_mv = sense_swap ? -node_mv() : node_mv();
     decision = (input_mv + (real'(cmp_trim) - 64.0) * trim_step_mv - offset_mv) > 0.0;
+    taken = (dut.u_sequencer.phase_q == 3'd2) && dut.u_sequencer.armed_q;
+    if (taken) strobe_count++;
     if ((rise - last_change < settle_cycles * WordPs - 1.0) || (rise - last_swap < 8 * WordPs - 1.0)) begin
       decision = !decision;
-      unsettled_strobes++;
+      if (taken) unsettled_strobes++;
     end else if (sense_sel != 2'd0 && sense_sel != 2'd3) begin
       // Pairs of settled decisions on the same code that disagree
       if (!sense_swap) begin
@@ -250,6 +254,7 @@ module sequencer_bench;
     fault             = f;
     settle_cycles     = 150 + settle_margin;
     unsettled_strobes = 0;
+    strobe_count      = 0;
     disagreements     = 0;
     reset_device();
     wait_sequence(40000);
@@ -262,7 +267,10 @@ module sequencer_bench;
     $sformat(detail, "cycles %0d done %0d error %0d cause %0d step %0d trim %0d (%.1f) mpu %0d mpd %0d lpu %0d lpd %0d",
              cycles, cal_done, cal_error, status[5:2], status[9:6], cmp_trim, trim_target,
              code_mpu, code_mpd, code_lpu, code_lpd);
-    $display("case %-22s %s", name, detail);
+    $display("case %-22s %s unsettled %0d of %0d", name, detail, unsettled_strobes, strobe_count);
+    if (settle_margin == 0) begin
+      check(name, unsettled_strobes == 0, "strobe taken before the inputs settled");
+    end
     if (expect_cause == 0) begin
       check(name, cal_done && !cal_error && status[1:0] == 2'b01, "sequence did not finish");
       check(name, status[9:6] == 4'd5 && status[5:2] == 4'd0, "status not mission");
@@ -431,10 +439,14 @@ module sequencer_bench;
           "driver codes not moved together on the clk_word rise that ends the pass");
     check("track_pass", replica_moves >= 10, "replica lines did not search");
 
-    // Control case, a model that needs more settling than SETTLE gives
-    settle_margin = 250;
+    // Control case, a model that needs one cycle more than the sequencer gives
+    // The sequencer takes a strobe 154 cycles after a code moves at SETTLE =
+    // 150, so each offset decision after the first, whose trim has sat at
+    // mid-code since reset, must count as unsettled.
+    settle_margin = 5;
     run_case("settle_too_short",  0.0, 32, 30, 33, FaultNone, 1, 0);
-    check("settle_too_short", unsettled_strobes > 0, "model never saw an unsettled strobe");
+    check("settle_too_short", strobe_count == 7 && unsettled_strobes == 6,
+          "model did not see the offset decisions after the first as unsettled");
 
     check("strobe_shape", strobe_shape_errors == 0, "strobe not four cycles high and four low");
 
