@@ -128,9 +128,10 @@ void LogicLoop::cycle(long count) {
                     level = decided_.front();
                     decided_.pop_front();
                 }
-                rx_word_ = pack_word(levels);
+                rx_word_ = pack_word(levels) ^ flips_;
+                flips_   = 0;
             }
-            top.rx_word = rx_word_;
+            top.rx_word = zero_ ? 0u : rx_word_;
         }
 
         // clk_word and clk_half rise together, then clk_half alone

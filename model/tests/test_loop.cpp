@@ -75,6 +75,17 @@ int main(int argc, char** argv) {
     CHECK(good.locked && good.errors == 0 && !good.all_zero);
     CHECK(good.sent.size() == 16 * 257);
 
+    // three flipped bits count three errors, and a far end held at zero is flagged
+    loop.inject(0x80010004u);
+    loop.cycle(4);
+    CHECK(loop.read(lufrel::kCheckErrors) == 3u && loop.read(lufrel::kCheckStatus) == 1u);
+    loop.hold_zero(true);
+    loop.cycle(4);
+    CHECK(loop.read(lufrel::kCheckStatus) == 2u);
+    loop.hold_zero(false);
+    loop.cycle(4);
+    CHECK(loop.read(lufrel::kCheckStatus) == 1u);
+
     // a middle threshold above level 3 slices wrong symbols, which the checker sees
     lufrel::AnalogModel second_model(blocks, lufrel::AnalogModel::settings_of(blocks));
     lufrel::LogicLoop second(second_model);

@@ -3,6 +3,7 @@
 // Self-checking cases of the logic around the model
 // ==============================================================================
 #include <algorithm>
+#include <bitset>
 #include <cmath>
 #include <cstdarg>
 #include <cstdio>
@@ -373,6 +374,72 @@ void pattern_cases(const Settings& settings, const DataLink& link, Record& recor
         record.figure(std::string("serial_mismatches_") + step.figure, double(serial.mismatches));
     }
     record.figure("checker_errors_max", double(worst_errors));
+}
+
+// ------------------------------------------------------------------------------
+// Checker counts
+// ------------------------------------------------------------------------------
+
+// Bit flips in the fed-back PRBS7 stream must be counted one for one, and a
+// far end held at zero must be flagged and never lock the checker.
+void checker_cases(const DataLink& link, Record& record, const Corner& corner) {
+    using namespace lufrel;
+    AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
+    LogicLoop loop(model);
+    loop.reset();
+    const CalibrationRun cal = loop.calibrate();
+    FarEndSlicer slicer(link.pulses, link.fir.best.sample(), link.fir.best.eye.threshold);
+    const unsigned select = selects_of(link.fir.best.setting);
+    loop.write(kFirM, select);
+    loop.write(kFirL, select);
+    loop.attach(&slicer);
+    const PatternRun clean = run_pattern(loop, kPatternPrbs7, 256);
+
+    // Flips of 1, 2, 3 and 8 bits in separate words, 8 being the most a word
+    // may carry without losing lock, then 9 in one word, which loses it
+    const std::uint32_t kept[] = {0x00000001u, 0x00010100u, 0x80008001u, 0x11111111u};
+    const std::uint32_t lost   = 0x000001ffu;
+    auto bits                  = [](std::uint32_t mask) { return unsigned(std::bitset<32>(mask).count()); };
+    unsigned injected          = 0;
+    const unsigned before      = loop.read(kCheckErrors);
+    for (const std::uint32_t mask : kept) {
+        loop.inject(mask);
+        loop.cycle(3);
+        injected += bits(mask);
+    }
+    const bool held = (loop.read(kCheckStatus) & 3u) == 1u;
+    loop.inject(lost);
+    loop.cycle();
+    injected += bits(lost);
+    const bool dropped = (loop.read(kCheckStatus) & 3u) == 0u;
+    loop.cycle(8);
+    const unsigned counted = loop.read(kCheckErrors) - before;
+    const bool relocked    = (loop.read(kCheckStatus) & 3u) == 1u;
+    record.add("checker count of injected flips",
+               cal.done && clean.locked && clean.errors == 0 && held && dropped && relocked && counted == injected,
+               text("clean run locked %d errors %u, injected %u, counted %u, lock kept %d, lost on 9 %d, relocked %d",
+                    int(clean.locked), clean.errors, injected, counted, int(held), int(dropped), int(relocked)));
+    record.figure("checker_flips_injected", injected);
+    record.figure("checker_flips_counted", counted);
+
+    // A locked checker fed zeros loses lock and flags the stream
+    loop.hold_zero(true);
+    loop.cycle(10);
+    const unsigned zero_status = loop.read(kCheckStatus);
+    loop.hold_zero(false);
+    loop.cycle(10);
+    const unsigned back_status = loop.read(kCheckStatus);
+    record.add("checker fed zeros while locked", zero_status == 2u && back_status == 1u,
+               text("status 0x%x on zeros and 0x%x after them, expected 0x2 and 0x1", zero_status, back_status));
+
+    // Zeros from a pattern change never lock it
+    loop.hold_zero(true);
+    const PatternRun zeros = run_pattern(loop, kPatternPrbs15, 40);
+    loop.hold_zero(false);
+    record.add("checker fed zeros from the start", !zeros.locked && zeros.lock_cycles < 0 && zeros.all_zero &&
+                                                       zeros.errors == 0,
+               text("locked %d after %ld words, all-zero %d, errors %u", int(zeros.locked), zeros.lock_cycles,
+                    int(zeros.all_zero), zeros.errors));
 }
 
 // ------------------------------------------------------------------------------
@@ -798,6 +865,7 @@ int main(int argc, char** argv) {
         fault_cases(record, corners.at("tt"));
         const DataLink link = data_link(settings, record);
         pattern_cases(settings, link, record, corners.at("tt"));
+        checker_cases(link, record, corners.at("tt"));
         tracking_cases(link, record, corners.at("tt"));
         ramp_cases(settings, record);
     } catch (const std::exception& problem) {

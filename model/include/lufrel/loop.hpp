@@ -107,6 +107,10 @@ public:
     void attach(FarEndSlicer* slicer);
     std::uint32_t rx_word() const { return rx_word_; }
 
+    // Bits flipped in the next word fed back, and a far end held at zero
+    void inject(std::uint32_t flips) { flips_ = flips; }
+    void hold_zero(bool zero) { zero_ = zero; }
+
     long cycles() const { return cycles_; }
     long strobes() const { return strobes_; }
 
@@ -122,6 +126,8 @@ private:
     std::deque<int> decided_;
     bool feeding_          = false;
     std::uint32_t rx_word_ = 0;
+    std::uint32_t flips_   = 0;
+    bool zero_             = false;
     std::vector<int> sent_;
     bool strobe_   = false;
     long cycles_   = 0;
