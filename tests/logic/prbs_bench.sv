@@ -85,10 +85,15 @@ module prbs_bench;
 
   logic [31:0] word;
 
+  // The first zero word replaces the one the locked checker expects, so it
+  // costs that word's ones.
+  int  zero_lost  = -1;
+
   always @(posedge clk_word) begin
     word = loop_word;
     for (int i = 0; i < flip_bits; i++) word[(7 * i + 3) % 32] = ~word[(7 * i + 3) % 32];
     flip_bits = 0;
+    if (zero_rx && zero_lost < 0) zero_lost = $countones(word);
     rx_word <= zero_rx ? 32'h0 : word;
   end
 
@@ -287,8 +292,9 @@ module prbs_bench;
     read_reg(6'h0a, value);
     check("prbs7_all_zero", value[1:0] == 2'b10, "all-zero stream not flagged, or still locked");
     read_reg(6'h09, value);
-    $display("prbs7_all_zero: errors %0d after the zero words", value);
-    check("prbs7_all_zero_errors", value > 16'd8, "zero words counted no errors");
+    $display("prbs7_all_zero: errors %0d after the zero words, %0d expected", value, 8 + zero_lost);
+    check("prbs7_all_zero_errors", zero_lost > 0 && value == 16'(8 + zero_lost),
+          "zero words not counted as the ones of the word that broke lock");
     zero_rx = 1'b0;
     repeat (10) @(posedge clk_word);
     read_reg(6'h0a, value);
