@@ -5,6 +5,7 @@
 #include "lufrel/ami_model.hpp"
 
 #include <cctype>
+#include <charconv>
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
@@ -103,14 +104,15 @@ std::string Parameters::text(const std::string& name) const {
 
 long Parameters::integer(const std::string& name) const {
     const std::string value = text(name);
-    std::size_t used = 0;
-    long number      = 0;
-    try {
-        number = std::stol(value, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != value.size())
+    // from_chars rather than stol: stol binds glibc's newest strtol symbol,
+    // which older hosts lack
+    const char* first = value.data();
+    const char* last  = value.data() + value.size();
+    if (last - first > 1 && *first == '+' && std::isdigit(static_cast<unsigned char>(first[1])))
+        ++first;
+    long number       = 0;
+    const auto result = std::from_chars(first, last, number);
+    if (first == last || result.ec != std::errc() || result.ptr != last)
         throw std::runtime_error("AMI parameters: " + name + " = '" + value + "' is not a whole number");
     return number;
 }
