@@ -36,7 +36,7 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pyibis-ami==10.0.0
 
-unit: build venv
+unit: build venv kit
 	ctest --test-dir $(CMAKE) --output-on-failure -j $(JOBS)
 
 signoff: build
@@ -80,6 +80,34 @@ views: build
 	done
 	$(BIN)/lufrel-ibis write --command "make views" --out views/lufrel.ibs \
 	    --typ $(VIEWS_RUNS)/tt/spec/views/tt --min $(VIEWS_RUNS)/ss/spec/views/ss --max $(VIEWS_RUNS)/ff/spec/views/ff
+
+# ------------------------------------------------------------------------------
+# View kit
+# ------------------------------------------------------------------------------
+
+# One folder that a board team takes whole: the .ibs, the .ami and the AMI
+# library under the names that the .ibs gives them, the package's four-port
+# file and the kit's text, which names the runs behind the figures.
+.PHONY: kit
+
+KIT := $(BUILD)/kit
+
+kit: build
+	rm -rf $(KIT)
+	mkdir -p $(KIT)
+	set -e; \
+	files=$$(awk '$$1 == "Executable" && $$2 == "Linux_gcc_64" { print $$3, $$4 }' views/lufrel.ibs); \
+	set -- $$files; \
+	[ $$# -eq 2 ] || { echo "kit: views/lufrel.ibs names no single Linux_gcc_64 library" >&2; exit 1; }; \
+	cp $(BIN)/liblufrel_tx_ami.so $(KIT)/$$1; \
+	cp views/lufrel_tx.ami $(KIT)/$$2
+	cp views/lufrel.ibs $(KIT)/
+	$(BIN)/lufrel-kit package --elements views/ibis/package.txt --out $(KIT)/lufrel_package.s4p
+	set -e; \
+	commit=$$(git log -1 --format='%h of %cs' -- views/lufrel.ibs); \
+	git diff --quiet HEAD -- views/lufrel.ibs || commit="$$commit, with changes not committed"; \
+	$(BIN)/lufrel-kit readme --template views/kit/README.txt --ibs views/lufrel.ibs --ibs-commit "$$commit" \
+	    --ami views/lufrel_tx.ami --elements views/ibis/package.txt --out $(KIT)/README.txt
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside check
