@@ -17,7 +17,12 @@ ref_scale=${SIGNOFF_REF_SCALE:?SIGNOFF_REF_SCALE is not set}
 part=${1:-blocks}
 
 fail() { echo "blocks: $*" >&2; exit 1; }
-[ "$part" = blocks ] || fail "part '$part' is not built; only 'blocks' is"
+# Part lane is the block steps of bench lane: the same steps with no
+# temperature ramp, whose rows belong to bench blocks alone.
+case $part in
+    blocks|lane) ;;
+    *) fail "part '$part' is unknown; 'blocks' runs every step, 'lane' every step but the temperature ramp" ;;
+esac
 tool=$bin/lufrel-driver
 [ -x "$tool" ] || fail "$tool is missing; run 'make build' first"
 for file in circuits/parents/serializer.sp circuits/parents/driver_side.sp circuits/parents/lane_top.sp \
@@ -101,7 +106,9 @@ ramp_cold=0
 ramp_hot=105
 ramp_steps=""
 declare -A ramp_table=()
-for end in $ramp_cold $ramp_hot; do
+ramp_ends="$ramp_cold $ramp_hot"
+[ "$part" = lane ] && ramp_ends=""
+for end in $ramp_ends; do
     if awk -v a="$end" -v b="$temp" 'BEGIN { exit !(a == b) }'; then
         ramp_table[$end]=$work/blocks.txt
     elif [ -z "$held" ]; then
@@ -140,6 +147,21 @@ elif [ $model_ready = 1 ]; then
     cat "$work/model_codes.txt"
     cp "$work/calibration.txt" "$work/codes.txt"
     echo "codes_source = model"
+    # A sequence that ended in error leaves the driver no calibrated codes,
+    # so nothing measured at its codes would be a figure of the part: the
+    # bench prints the calibration's own figures and stops, and every row at
+    # the codes then fails for want of its figure.
+    cal_done=$(figure cal_done "$work/model_codes.txt")
+    cal_error=$(figure cal_error "$work/model_codes.txt")
+    [[ $cal_done =~ ^[01]$ && $cal_error =~ ^[01]$ ]] \
+        || fail "the link model printed no cal_done and cal_error of 0 or 1; see $work/model_codes.txt"
+    if [ "$cal_done" != 1 ] || [ "$cal_error" != 0 ]; then
+        echo "blocks: the calibration did not finish (cal_done $cal_done, cal_error $cal_error, cause $(figure cause "$work/model_codes.txt")), so the driver is not measured at its codes" >&2
+        for step in tables comparator; do
+            [ -f "$work/cpu_$step.txt" ] && echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
+        done
+        exit 0
+    fi
 else
     "$tool" codes --blocks "$work/blocks.txt" --out "$work/codes.txt" > "$work/codes_table.txt" \
         || fail "cannot find the codes on the tables"
@@ -368,10 +390,11 @@ if [ $model_ready = 1 ]; then
     # tap_error.
     model_link=ok
     # The link run also ramps the temperature both ways with tracking on.
+    ramp_options=()
+    [ "$part" = blocks ] && ramp_options=(--ramp-cold "${ramp_table[$ramp_cold]}" --ramp-hot "${ramp_table[$ramp_hot]}"
+                                          --ramp-levels "$work/levels.txt" --ramp-ms $ramp_ms --ramp-out "$work")
     { time "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" \
-        --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" \
-        --ramp-cold "${ramp_table[$ramp_cold]}" --ramp-hot "${ramp_table[$ramp_hot]}" \
-        --ramp-levels "$work/levels.txt" --ramp-ms $ramp_ms --ramp-out "$work" \
+        --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" "${ramp_options[@]}" \
         > "$work/model_link.txt" 2> "$work/model_link.err"; } 2> "$work/cpu_model.txt" || model_link=failed
     cat "$work/model_link.err" >&2
 fi
@@ -400,7 +423,7 @@ fi
 # held on passing it, and the level deck measures the driver there.
 
 ramp_cpu=""
-if [ $model_ready = 1 ] && [ $model_link = ok ]; then
+if [ "$part" = blocks ] && [ $model_ready = 1 ] && [ $model_link = ok ]; then
     ramp_levels_min=""
     ramp_levels_max=""
     for direction in cold hot; do

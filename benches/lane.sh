@@ -57,8 +57,9 @@ samples=$(awk -v t="$stop" -v a="$ckh_first" -v p="$period" -v b="$launch_early"
 # Block benches and link model at this corner
 # ------------------------------------------------------------------------------
 # Benches share no results, so the model part runs bench blocks in a folder
-# of its own. The link model then calibrates on its tables and chooses the
-# FIR on this lane's own symbols and record.
+# of its own, less the temperature ramp, whose rows are bench blocks' alone.
+# The link model then calibrates on its tables and chooses the FIR on this
+# lane's own symbols and record.
 
 calibration=${LANE_CALIBRATION:-}
 pulse_msb=${LANE_PULSE_MSB:-}
@@ -67,9 +68,9 @@ if [ "$part" = model ]; then
     [ -x "$bin/lufrel-link" ] || fail "$bin/lufrel-link is missing; run 'make build' first"
     blocks=$work/blocks
     mkdir -p "$blocks"
-    say "bench blocks in $blocks: tables, codes, driver and isolated-symbol pulses"
+    say "bench blocks in $blocks: tables, codes, driver and isolated-symbol pulses, with no temperature ramp"
     TIMEFORMAT=%U
-    { time SIGNOFF_DIR=$blocks bash "$root/benches/blocks.sh" blocks > "$blocks/figures.txt" 2> "$blocks/stderr.txt"; } \
+    { time SIGNOFF_DIR=$blocks bash "$root/benches/blocks.sh" lane > "$blocks/figures.txt" 2> "$blocks/stderr.txt"; } \
         2> "$work/cpu_blocks.txt" || { cat "$blocks/stderr.txt" >&2; fail "bench blocks failed; see $blocks/figures.txt"; }
     say "bench blocks done in $(cat "$work/cpu_blocks.txt") CPU s"
     [ -f "$blocks/calibration.txt" ] \
