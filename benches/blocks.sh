@@ -61,8 +61,8 @@ symbols=24
 
 # The model refuses a timing table with a crossing missing, and the serializer
 # bench's short record gives every 4:1 output a rising and a falling crossing
-# in each window from five clk_half cycles on.
-serializer_cycles=5
+# in each window, early and late, from four clk_half cycles on.
+serializer_cycles=4
 
 # The ramp crosses 0 to 105 C in 5 ms, about 13 tracking intervals at the
 # interval floor. A die under a full power step warms over milliseconds to

@@ -36,19 +36,20 @@ mkdir -p "$run"
 # ------------------------------------------------------------------------------
 # The tt far-end pulses of bench blocks are reused, so the eye moves with the
 # codes' levels only through the calibration, and with each seed's windows.
-# The serializer runs its short record of five clk_half cycles, enough for a
+# The serializer runs its short record of four clk_half cycles, enough for a
 # rising and a falling crossing of every output in every window after its
-# 1.4 ns of settling, not for the margins.
+# first cycle, not for the margins.
 
 # MISMATCH_SEEDS replaces the ten fixed seeds, as the sweep of fifty does,
-# and MISMATCH_WORKERS the number of seeds that run at once.
+# and MISMATCH_WORKERS the number of seeds that run at once, which is
+# otherwise the core count that sign-off gives the bench.
 seeds=${MISMATCH_SEEDS:-1 2 3 4 5 6 7 8 9 10}
-workers=${MISMATCH_WORKERS:-3}
+workers=${MISMATCH_WORKERS:-${OMP_NUM_THREADS:-1}}
 [[ $seeds =~ ^[0-9\ ]+$ ]] && [ -n "${seeds// /}" ] || fail "MISMATCH_SEEDS '$seeds' is not a list of seeds"
 [[ $workers =~ ^[1-9][0-9]*$ ]] || fail "MISMATCH_WORKERS '$workers' is not a count"
 [ $# = 0 ] || fail "mismatch.sh takes no argument; set MISMATCH_SEEDS"
 vt_sigma_mv=15
-serializer_cycles=5
+serializer_cycles=4
 ref_ohm=$(awk -v s="$ref_scale" 'BEGIN { printf "%.6g", 50 * s }')
 # shellcheck source=benches/driver_decks.sh
 source "$root/benches/driver_decks.sh"

@@ -12,28 +12,30 @@ cells=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 mkdir -p "$run"
 
 # --cycles N runs a shorter record for the window crossings and skews alone,
-# as bench blocks and bench mismatch do, on a pattern of its own (below).
-# Below six cycles the margins are cut short by the record's end and mean
-# nothing. Without it the bench also runs the four quarter-rate phases at
+# as bench blocks and bench mismatch do, on a pattern of its own (below),
+# read from the second clk_half cycle on. Below six cycles the margins are
+# cut short by the record's end and mean nothing. Without it the bench also runs the four quarter-rate phases at
 # each duty cycle of duty_cases, on a short record.
 cycles=6           # clk_half cycles simulated
 duty_cases=(47 53)
 if [ $# -gt 0 ]; then
-  [ $# = 2 ] && [ "$1" = --cycles ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 5 )) \
-    || { echo "usage: serializer.sh [--cycles N], N at least 5" >&2; exit 1; }
+  [ $# = 2 ] && [ "$1" = --cycles ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 4 )) \
+    || { echo "usage: serializer.sh [--cycles N], N at least 4" >&2; exit 1; }
   cycles=$2
   duty_cases=()
 fi
+short_record=$(( $# > 0 ))
 
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
 
-start_ps=100       # first ckh rise at the source
+start_ps=150       # first ckh rise at the source, every clock edge 30 ps or more from time 0
 ck0_after_ps=220   # ck0 rise after ckh rise
 early_ps=45        # data launch on even cycles, 40 ps at the pins
 late_ps=505        # data launch on odd cycles, 500 ps at the pins
-measure_ps=1400    # settling time before anything is measured
+measure_ps=1450    # settling time before anything is measured
+max_step_ps=2      # largest time step of the transient
 duty_cycles=3      # clk_half cycles of a duty case, enough for its crossings
 source_ohm=100
 gate_ff=1.39       # sst_segment data gates a size unit, 14 pmos and 11 nmos fins
@@ -91,10 +93,14 @@ done
 
 # A short record sends 0101 0101 and 1010 1010 on alternate cycles instead.
 # The PRBS7 leaves some output without a rise or a fall in some window until
-# nine cycles, and the link model needs every one. Each window opens on both
-# edges of every output within two of these cycles, and only from the fifth
-# cycle on do two whole ones reach the outputs after the settling time.
-if (( $# > 0 )); then
+# nine cycles, and the link model needs every one. Three cycles of this
+# pattern give every output both edges, early and late, in every window.
+# From the second cycle on the seeded operating point has settled: read from
+# 685 ps after the first clk_half rise, a five-cycle record at tt, ss and ff
+# gives crossings within 0.07 ps of those read from 1.3 ns after it, so the
+# short record starts there and ends after four cycles.
+if (( short_record )); then
+  measure_ps=835
   for ((cycle = -1; cycle < cycles; cycle++)); do
     for line in "${lines[@]}"; do
       symbol=${line:2:1}
@@ -125,27 +131,41 @@ record=$cycles     # clk_half cycles in the deck
 folder=$run        # where the deck writes its waveforms
 
 # A clock's rise stays where it is at every duty cycle, and its fall moves.
+# Clocks and data are smooth in time and set no breakpoints, as the lane's
+# clocks. After each corner of a PULSE or PWL source ngspice cuts its step to
+# a tenth and restarts at first order: on the short record those restarts
+# made 60 % of the time points, most of them under 0.1 ps, while between them
+# steps of 5 ps moved crossings by up to 0.8 ps against a 0.5 ps run. Smooth
+# sources with steps of at most 2 ps keep every crossing of the short record
+# within 0.3 ps of that run at tt, in 35 % less CPU. Each tanh edge crosses
+# mid-rail where the 10 ps ramp did, with its 10 to 90 % time; a clock high d
+# of its period is tanh(k * (sin(w * (t - t0)) - cos(pi * d))), whose two
+# edges are equally steep.
 clock() {  # name, first rise in ps, period in ps, high time in percent
   awk -v n="$1" -v t="$2" -v p="$3" -v d="$4" -v r="$source_ohm" 'BEGIN {
+    pi = 3.14159265358979
     while (t > p) t -= p
-    high = p * d / 100
-    if (t > p - high) form = sprintf("{vdd} 0 %.4fp", t - (p - high)); else form = sprintf("0 {vdd} %.4fp", t)
-    width = (t > p - high) ? p - high - 10 : high - 10
-    printf "Vsrc_%s  src_%s  0  pulse(%s 10p 10p %.4fp %.4fp)\n", n, n, form, width, p
-    printf "Rsrc_%s  src_%s  drv_%s  %s\n", n, n, n, r }'
+    level = cos(pi * d / 100)
+    skew = atan2(level, sqrt(1 - level * level))
+    steepness = 2 * atanh(0.8) / 8 * p / (2 * pi) / sqrt(1 - level * level)
+    printf "Bsrc_%s  src_%s  0  V = {vdd} / 2 * (1 + tanh(%.6g * (sin(%.10g * (time - %.6g)) - %.6g)))\n",
+      n, n, steepness, 2 * pi / (p * 1e-12), (t + 5 - skew * p / (2 * pi)) * 1e-12, level
+    printf "Rsrc_%s  src_%s  drv_%s  %s\n", n, n, n, r }
+    function atanh(x) { return 0.5 * log((1 + x) / (1 - x)) }'
 }
 
 data() {  # line
   local line=$1 cycle before after launch
-  printf 'Vsrc_%s  src_%s  0  pwl(0 %s' "$line" "$line" "$([ "${bits[$line,-1]}" = 1 ] && echo '{vdd}' || echo 0)"
+  printf 'Bsrc_%s  src_%s  0  V = {vdd} / 2 * (1 %s' "$line" "$line" "$([ "${bits[$line,-1]}" = 1 ] && echo '+ 1' || echo '- 1')"
   for ((cycle = 0; cycle < record; cycle++)); do
     before=${bits[$line,$((cycle - 1))]}
     after=${bits[$line,$cycle]}
     if [ "$before" = "$after" ]; then continue; fi
     launch=$early_ps
     if (( cycle % 2 )); then launch=$late_ps; fi
-    awk -v s="$start_ps" -v p="$period_ps" -v c="$cycle" -v l="$launch" -v b="$before" -v a="$after" \
-      'BEGIN { t = s + c * p + l; printf " %.4fp %s %.4fp %s", t - 5, (b ? "{vdd}" : 0), t + 5, (a ? "{vdd}" : 0) }'
+    awk -v s="$start_ps" -v p="$period_ps" -v c="$cycle" -v l="$launch" -v a="$after" 'BEGIN {
+        printf " %s (1 + tanh((time - %.6g) / %.6g))", (a ? "+" : "-"), (s + c * p + l) * 1e-12, 8e-12 / (2 * atanh(0.8)) }
+      function atanh(x) { return 0.5 * log((1 + x) / (1 - x)) }'
   done
   echo ")"
   echo "Rsrc_$line  src_$line  drv_$line  $source_ohm"
@@ -253,7 +273,7 @@ deck() {
   fi
 
   echo ".include \"$run/nodeset.sp\""
-  echo ".tran 5p $(awk -v s="$start_ps" -v p="$period_ps" -v n="$record" 'BEGIN { printf "%.1f", s + n * p + 150 }')p"
+  echo ".tran ${max_step_ps}p $(awk -v s="$start_ps" -v p="$period_ps" -v n="$record" 'BEGIN { printf "%.1f", s + n * p + 150 }')p"
   echo ".control"
   echo "set wr_vecnames"
   echo "set wr_singlescale"
@@ -306,7 +326,11 @@ simulate "$run/full"
 # The duty cases start from the same operating point, which holds only while
 # every clock source starts at the level that it has at 50 %.
 sources_at_zero() {
-  awk '$1 ~ /^Vsrc_/ { sub(/pwl\(0 /, "pwl( "); sub(/pulse\(/, "pulse( "); print $1, $5 }' "$1"
+  awk '$1 ~ /^Bsrc_/ {
+    if (match($0, /tanh\([^ ]+ \* \(sin\([^ ]+ \* \(time - [^)]+\)\) - [^)]+\)\)/)) {
+      split(substr($0, RSTART, RLENGTH), word, /[ ()*]+/)
+      print $1, (sin(word[4] * (0 - word[7])) > word[9] ? "high" : "low")
+    } else print $1, $11 }' "$1"
 }
 for case in "${duty_cases[@]}"; do
   duty=$case record=$duty_cycles folder=$run/duty$case
