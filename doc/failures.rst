@@ -669,3 +669,105 @@ and calibration_time gave no value instead of a failure, so the clean-clone
 CI run on commit 63ca9ec did not count the fault as caught. A ramp that could
 not run now leaves only the rows at the held codes without figures, and the
 bench goes on.
+
+8. Views, logic checks and CI time
+==================================
+
+8.1 The AMI library needed a newer C library than a board team's host
+---------------------------------------------------------------------
+
+The library linked the C++ runtime and libgcc statically, and their archives
+bound glibc 2.35 and 2.36 symbols (_dl_find_object, arc4random), while
+std::stol bound glibc 2.38's __isoc23_strtol. The library now links both
+dynamically, keeps every symbol but the three AMI entry points local through
+a version script, and parses numbers with std::from_chars. Its newest needs
+are now glibc 2.14 and GLIBCXX 3.4.21, and test ami.library_symbols holds
+them at or below glibc 2.28 and GLIBCXX 3.4.25.
+
+8.2 The serializer's own record left crossing cells empty
+---------------------------------------------------------
+
+Bench serializer's PRBS7 record leaves 22 of the 96 crossing cells of single
+outputs empty, so the AMI jitter could not be taken from them. The jitter is
+taken from the early and late crossings by window, polarity and edge, which
+every record fills.
+
+8.3 The RTL reset test could not see a flop with no reset
+---------------------------------------------------------
+
+With the reset of one sequencer flop removed in a scratch copy, the RTL reset
+test still counted no unknown output, because a case default held the X out
+of sight. The reset test now also runs on the Yosys gate netlist with its
+simulation cells, where the same copy shows 15,437 unknowns, and it requires
+the sequence to end, done or in error, within 5,000 clk_word cycles of each
+reset release on both netlists.
+
+8.4 The Icarus benches ran clk_half on the wrong edge
+-----------------------------------------------------
+
+The benches started clk_half low, so its rises fell on clk_word's falls, and
+the PRBS bench's line decoder worked only through a same-time race at that
+fall. Both clocks now start high and rise together, as the benches' comments
+said.
+
+8.5 The unsettled-strobe check could never fail
+-----------------------------------------------
+
+The sequencer bench counted every strobe, including those that the sequencer
+ignores, so the ideal case alone counted 532 "unsettled" strobes of 580 and
+the check only asked for more than none in the short-settling case. It now
+counts the strobes whose decision the sequencer takes, requires none of them
+unsettled wherever settling is long enough, and sets its control case one
+cycle short of the settling that the sequencer gives.
+
+8.6 A start left the last result readable
+-----------------------------------------
+
+After a start, cal_done, cal_error and the cause of the last sequence stayed
+set for up to eight cycles. A start now clears them on the edge that takes
+it, and STATUS reads cleared while the start is on its way.
+
+8.7 Breakpoint restarts and long steps in the serializer decks
+--------------------------------------------------------------
+
+The serializer decks' PULSE clocks and PWL data set a breakpoint at each
+corner of each edge, and after each one ngspice cut its step to a tenth and
+restarted: 1,464 of the short record's 2,458 time points were under 0.1 ps.
+Between them the steps grew to 5 ps, and the crossings read up to 0.83 ps
+off a run with steps of 0.5 ps, the crossing spread 1.45 ps against 1.11 ps.
+The clocks and data are now smooth tanh edges with the same mid-rail times
+and 10 to 90 % times, with steps of at most 2 ps: the short record's
+crossings lie within 0.3 ps of the 0.5 ps run at tt (all four decks taken on
+the same tt cells), in about 35 % less CPU.
+On the full record, bench serializer in signoff sim on commit 3ded669 then
+reads a crossing spread of 1.41, 2.67 and 1.19 ps at tt, ss and ff (2.00 ps
+at ff before), so the ss figure is the serializer's own.
+
+8.8 A smooth clock started in the middle of its fall
+----------------------------------------------------
+
+With the quarter-rate phases at 53 % duty, the fall of one phase moved to
+1.7 ps after time 0, so that phase started half way between the rails and
+the duty case could not share the 50 % operating point. The first clk_half
+rise moved from 100 ps to 150 ps, which puts every clock edge at least 30 ps
+from time 0 at each duty case.
+
+8.9 The clean-clone CI passed its 120 minutes
+---------------------------------------------
+
+After bench blocks learned to go on past a ramp that could not run, the
+planted comparator fault let it measure the driver, the isolated symbols and
+the serializer at codes left by a failed calibration, at every corner, after
+the whole sign-off had already taken about 109 minutes. The CI of that
+commit ran out of time. Bench blocks now stops after a calibration that does
+not finish, because no figure at its codes would be one of the part, and its
+rows at the codes then fail for want of a figure. At ss with the fault
+planted the bench ends in about a minute.
+
+8.10 Bench mismatch ran three seeds on one core
+-----------------------------------------------
+
+Bench mismatch ran three seeds at once by default, on the one core that
+sign-off gives each bench. It now runs as many seeds at once as the cores it
+is given. Its ten seeds then run one after another, which makes it the
+longest bench of the CI.
