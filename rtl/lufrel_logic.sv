@@ -44,6 +44,9 @@ module lufrel_logic (
   // Registers
   logic        cal_start;
   logic [1:0]  pattern;
+  logic        binary;
+  logic        precode;
+  logic        nrz;
   logic [13:0] fir_m;
   logic [13:0] fir_l;
   logic [15:0] settle;
@@ -87,6 +90,9 @@ module lufrel_logic (
     .tracking       (tracking),
     .cal_start      (cal_start),
     .pattern        (pattern),
+    .binary         (binary),
+    .precode        (precode),
+    .nrz            (nrz),
     .fir_m          (fir_m),
     .fir_l          (fir_l),
     .settle         (settle),
@@ -105,6 +111,7 @@ module lufrel_logic (
     .clk    (clk_word),
     .rst_n  (rst_n),
     .enable (pattern == PatternPrbs7),
+    .nrz    (nrz),
     .word   (prbs7_word)
   );
 
@@ -114,6 +121,7 @@ module lufrel_logic (
     .clk    (clk_word),
     .rst_n  (rst_n),
     .enable (pattern == PatternPrbs15),
+    .nrz    (nrz),
     .word   (prbs15_word)
   );
 
@@ -121,6 +129,9 @@ module lufrel_logic (
     .clk      (clk_word),
     .rst_n    (rst_n),
     .pattern  (pattern),
+    .binary   (binary),
+    .precode  (precode),
+    .nrz      (nrz),
     .rx_word  (rx_word),
     .locked   (check_locked),
     .all_zero (check_all_zero),
@@ -202,6 +213,9 @@ module lufrel_logic (
     .clk         (clk_word),
     .rst_n       (rst_n),
     .pattern     (pattern),
+    .binary      (binary),
+    .precode     (precode),
+    .nrz         (nrz),
     .tx_word     (tx_word),
     .prbs7_word  (prbs7_word),
     .prbs15_word (prbs15_word),

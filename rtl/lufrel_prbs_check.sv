@@ -7,6 +7,9 @@ module lufrel_prbs_check (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [1:0]  pattern,
+  input  logic        binary,
+  input  logic        precode,
+  input  logic        nrz,
   input  logic [31:0] rx_word,
   output logic        locked,
   output logic        all_zero,
@@ -20,20 +23,41 @@ module lufrel_prbs_check (
   logic        active;
   logic        prbs15;
   logic [1:0]  pattern_q;
+  logic [2:0]  mode_q;
   logic        changed;
 
   assign active  = (pattern == PatternPrbs7) || (pattern == PatternPrbs15);
   assign prbs15  = (pattern == PatternPrbs15);
-  assign changed = (pattern != pattern_q);
+  assign changed = (pattern != pattern_q) || ({nrz, precode, binary} != mode_q);
 
-  // Serial order of the received word
+  // Received levels, each packed as its Gray pair
+  logic [1:0]  level      [16];
+  logic [1:0]  decoded    [16];
+  logic [1:0]  last_level_q;
+  logic [31:0] serial_pam4;
+  logic [15:0] serial_nrz;
   logic [31:0] serial;
+  logic [31:0] valid;
 
+  // Precoding undone by x(k) = y(k) + y(k-1) mod 4, then the map undone
   always_comb begin
     for (int unsigned k = 0; k < 16; k++) begin
-      serial[2*k]   = rx_word[2*k+1];
-      serial[2*k+1] = rx_word[2*k];
+      level[k] = {rx_word[2*k+1], rx_word[2*k+1] ^ rx_word[2*k]};
     end
+
+    for (int unsigned k = 0; k < 16; k++) begin
+      if (precode) begin
+        decoded[k] = level[k] + ((k == 0) ? last_level_q : level[k-1]);
+      end else begin
+        decoded[k] = level[k];
+      end
+      serial_pam4[2*k]   = decoded[k][1];
+      serial_pam4[2*k+1] = binary ? decoded[k][0] : (decoded[k][1] ^ decoded[k][0]);
+      serial_nrz[k]      = level[k][1];
+    end
+
+    serial = nrz ? {16'b0, serial_nrz} : serial_pam4;
+    valid  = nrz ? 32'h0000ffff : 32'hffffffff;
   end
 
   // Prediction from the received bits, used to acquire lock
@@ -76,9 +100,9 @@ module lufrel_prbs_check (
   logic [5:0]  track_count;
   logic        word_zero;
 
-  assign acquire_diff = serial ^ predicted;
-  assign track_diff   = serial ^ local_line[46:15];
-  assign word_zero    = (rx_word == '0);
+  assign acquire_diff = (serial ^ predicted) & valid;
+  assign track_diff   = (serial ^ local_line[46:15]) & valid;
+  assign word_zero    = (serial == '0);
 
   always_comb begin
     acquire_count = '0;
@@ -93,6 +117,12 @@ module lufrel_prbs_check (
   logic        acquire;
   logic        lose;
   logic [16:0] errors_sum;
+  logic [14:0] received_next;
+  logic [14:0] local_next;
+
+  // NRZ brings 16 bits a word
+  assign received_next = nrz ? received_line[30:16] : received_line[46:32];
+  assign local_next    = nrz ? local_line[30:16] : local_line[46:32];
 
   assign acquire    = active && !locked && received_valid_q && !word_zero && (acquire_count == '0);
   assign lose       = locked && (word_zero || (track_count > 6'(LossErrors)));
@@ -101,6 +131,8 @@ module lufrel_prbs_check (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pattern_q        <= '0;
+      mode_q           <= '0;
+      last_level_q     <= '0;
       received_q       <= '0;
       received_valid_q <= 1'b0;
       local_q          <= '0;
@@ -108,7 +140,9 @@ module lufrel_prbs_check (
       all_zero         <= 1'b0;
       errors           <= '0;
     end else begin
-      pattern_q <= pattern;
+      pattern_q    <= pattern;
+      mode_q       <= {nrz, precode, binary};
+      last_level_q <= level[15];
 
       if (changed || !active) begin
         received_q       <= '0;
@@ -118,16 +152,16 @@ module lufrel_prbs_check (
         all_zero         <= 1'b0;
         errors           <= '0;
       end else begin
-        received_q       <= serial[31:17];
+        received_q       <= received_next;
         received_valid_q <= 1'b1;
         all_zero         <= word_zero;
 
         if (acquire) begin
           locked  <= 1'b1;
-          local_q <= serial[31:17];
+          local_q <= received_next;
         end else if (locked) begin
           locked  <= !lose;
-          local_q <= local_line[46:32];
+          local_q <= local_next;
           errors  <= errors_sum[16] ? 16'hffff : errors_sum[15:0];
         end
       end

@@ -9,6 +9,7 @@ module lufrel_prbs_gen #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
+  input  logic        nrz,
   output logic [31:0] word
 );
 
@@ -28,11 +29,12 @@ module lufrel_prbs_gen #(
     serial = history[Order+31:Order];
   end
 
-  // Serial bit 2k on word bit 2k+1, so each symbol sends the PRBS in order
+  // Serial bit 2k on word bit 2k+1, so each symbol sends the PRBS in order.
+  // NRZ takes 16 bits a word, serial bit k on both bits of symbol k.
   always_comb begin
     for (int unsigned k = 0; k < 16; k++) begin
-      word[2*k+1] = serial[2*k];
-      word[2*k]   = serial[2*k+1];
+      word[2*k+1] = nrz ? serial[k] : serial[2*k];
+      word[2*k]   = nrz ? serial[k] : serial[2*k+1];
     end
   end
 
@@ -40,6 +42,8 @@ module lufrel_prbs_gen #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state_q <= Seed;
+    end else if (enable && nrz) begin
+      state_q <= history[Order+15:16];
     end else if (enable) begin
       state_q <= history[Order+31:32];
     end else begin

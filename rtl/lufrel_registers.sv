@@ -33,6 +33,9 @@ module lufrel_registers (
 
   output logic        cal_start,
   output logic [1:0]  pattern,
+  output logic        binary,
+  output logic        precode,
+  output logic        nrz,
   output logic [13:0] fir_m,
   output logic [13:0] fir_l,
   output logic [15:0] settle,
@@ -83,6 +86,9 @@ module lufrel_registers (
     if (!rst_n) begin
       cal_start      <= 1'b0;
       pattern        <= 2'd0;
+      binary         <= 1'b0;
+      precode        <= 1'b0;
+      nrz            <= 1'b0;
       fir_m          <= FirReset;
       fir_l          <= FirReset;
       settle         <= SettleReset;
@@ -93,7 +99,12 @@ module lufrel_registers (
       cal_start      <= reg_write && (reg_addr == AddrControl) && reg_wdata[0];
       if (reg_write) begin
         case (reg_addr)
-          AddrControl: pattern <= reg_wdata[2:1];
+          AddrControl: begin
+            pattern <= reg_wdata[2:1];
+            binary  <= reg_wdata[3];
+            precode <= reg_wdata[4];
+            nrz     <= reg_wdata[5];
+          end
           AddrFirM:    fir_m   <= legal_selects(reg_wdata[13:0]);
           AddrFirL:    fir_l   <= legal_selects(reg_wdata[13:0]);
           AddrSettle:  settle  <= reg_wdata;
@@ -112,7 +123,7 @@ module lufrel_registers (
   always_comb begin
     reg_rdata = '0;
     case (reg_addr)
-      AddrControl:     reg_rdata = {13'b0, pattern, 1'b0};
+      AddrControl:     reg_rdata = {10'b0, nrz, precode, binary, pattern, 1'b0};
       AddrStatus:      reg_rdata = {6'b0, step, cause, cal_error, cal_done};
       AddrCodesM:      reg_rdata = {2'b0, code_mpd, 2'b0, code_mpu};
       AddrCodesL:      reg_rdata = {2'b0, code_lpd, 2'b0, code_lpu};

@@ -1,6 +1,6 @@
 // ==============================================================================
 // lufrel_tx_path.sv
-// Word source, Gray mapping, driver states and tap selects
+// Word source, mapping, precoder, driver states and tap selects
 // ==============================================================================
 
 module lufrel_tx_path (
@@ -8,6 +8,9 @@ module lufrel_tx_path (
   input  logic        rst_n,
 
   input  logic [1:0]  pattern,
+  input  logic        binary,
+  input  logic        precode,
+  input  logic        nrz,
   input  logic [31:0] tx_word,
   input  logic [31:0] prbs7_word,
   input  logic [31:0] prbs15_word,
@@ -44,15 +47,38 @@ module lufrel_tx_path (
     endcase
   end
 
-  // Gray mapping
+  // Mapping and precoding
   logic [15:0] mapped_msb;
   logic [15:0] mapped_lsb;
+  logic [15:0] coded_msb;
+  logic [15:0] coded_lsb;
+  logic [15:0] data_msb;
+  logic [15:0] data_lsb;
 
   lufrel_gray_map u_gray_map (
+    .binary    (binary),
     .word      (word),
     .level_msb (mapped_msb),
     .level_lsb (mapped_lsb)
   );
+
+  lufrel_precoder u_precoder (
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .enable  (precode && !nrz),
+    .in_msb  (mapped_msb),
+    .in_lsb  (mapped_lsb),
+    .out_msb (coded_msb),
+    .out_lsb (coded_lsb)
+  );
+
+  // NRZ sets both level bits from the first bit of each pair, levels 0 and 3 only
+  always_comb begin
+    for (int unsigned k = 0; k < 16; k++) begin
+      data_msb[k] = nrz ? word[2*k+1] : coded_msb[k];
+      data_lsb[k] = nrz ? word[2*k+1] : coded_lsb[k];
+    end
+  end
 
   // Driver state
   logic [15:0] level_msb_d;
@@ -81,8 +107,8 @@ module lufrel_tx_path (
         lsel_d      = SelectMain;
       end
       default: begin
-        level_msb_d = mapped_msb;
-        level_lsb_d = mapped_lsb;
+        level_msb_d = data_msb;
+        level_lsb_d = data_lsb;
         msel_d      = fir_m;
         lsel_d      = fir_l;
       end

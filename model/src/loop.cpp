@@ -195,7 +195,7 @@ unsigned LogicLoop::read(int address) {
 }
 
 void LogicLoop::start() {
-    write(kControl, (read(kControl) & 0x6u) | 1u);
+    write(kControl, (read(kControl) & kControlMode) | 1u);
     released_ = cycles_ - 1;
     strobes_  = 0;
 }
@@ -244,10 +244,10 @@ CalibrationRun LogicLoop::calibrate() {
 // Patterns
 // ------------------------------------------------------------------------------
 
-PatternRun run_pattern(LogicLoop& loop, unsigned pattern, long cycles) {
+PatternRun run_pattern(LogicLoop& loop, unsigned pattern, long cycles, unsigned mode) {
     PatternRun run;
     const std::size_t before = loop.sent().size();
-    loop.write(kControl, (pattern & 3u) << 1);
+    loop.write(kControl, ((pattern & 3u) << 1) | (mode & (kControlBinary | kControlPrecode | kControlNrz)));
     for (long n = 0; n < cycles; ++n) {
         loop.cycle();
         if (run.lock_cycles < 0 && (loop.read(kCheckStatus) & 1u) != 0)

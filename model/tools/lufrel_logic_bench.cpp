@@ -376,6 +376,174 @@ void pattern_cases(const Settings& settings, const DataLink& link, Record& recor
 }
 
 // ------------------------------------------------------------------------------
+// Data modes
+// ------------------------------------------------------------------------------
+
+// Bits in line order from the levels sent in a mode, by the bench's own
+// decoder: x(k) = y(k) + y(k-1) mod 4 when precoded, y(-1) being the symbol
+// sent before the first, then the map undone. NRZ carries one bit a symbol.
+std::vector<int> mode_bits(const std::vector<int>& levels, unsigned mode, int previous, std::size_t& off_levels) {
+    using namespace lufrel;
+    std::vector<int> bits;
+    off_levels = 0;
+    for (int level : levels) {
+        if (mode & kControlNrz) {
+            off_levels += std::size_t(level != 0 && level != 3);
+            bits.push_back(level >> 1);
+            continue;
+        }
+        const int data = (mode & kControlPrecode) ? (level + previous) & 3 : level;
+        previous       = level;
+        bits.push_back(data >> 1);
+        bits.push_back((mode & kControlBinary) ? (data & 1) : ((data >> 1) ^ (data & 1)));
+    }
+    return bits;
+}
+
+// The bench's own precoder and map, y(k) = x(k) - y(k-1) mod 4.
+std::vector<int> mode_levels(const std::vector<int>& bits, unsigned mode) {
+    std::vector<int> levels;
+    int previous = 0;
+    for (std::size_t n = 0; n + 1 < bits.size(); n += 2) {
+        const int level = (mode & lufrel::kControlBinary) ? 2 * bits[n] + bits[n + 1]
+                                                          : 2 * bits[n] + (bits[n] ^ bits[n + 1]);
+        previous        = (mode & lufrel::kControlPrecode) ? (level - previous + 4) & 3 : level;
+        levels.push_back(previous);
+    }
+    return levels;
+}
+
+// Each decoder must undo the bench's own encoder of its mode and fail on the
+// neighbouring modes' streams.
+void check_the_mode_decoders() {
+    using namespace lufrel;
+    Prbs prbs(7);
+    const std::vector<int> bits = prbs.bits(2 * 300);
+    const unsigned modes[]      = {0, kControlBinary, kControlPrecode, kControlPrecode | kControlBinary};
+    for (unsigned sent : modes)
+        for (unsigned read : modes) {
+            std::size_t off = 0;
+            const SerialCheck check = check_serial(mode_bits(mode_levels(bits, sent), read, 0, off), 7);
+            if ((check.mismatches == 0) != (sent == read))
+                throw std::logic_error(text("the mode decoder of mode %u reads a stream of mode %u %s", read, sent,
+                                            sent == read ? "with errors" : "as clean"));
+        }
+}
+
+// Longest run of one level in a stream.
+std::size_t longest_run(const std::vector<int>& levels, int level) {
+    std::size_t run = 0, longest = 0;
+    for (int value : levels) {
+        run     = value == level ? run + 1 : 0;
+        longest = std::max(longest, run);
+    }
+    return longest;
+}
+
+void mode_cases(const Settings& settings, const DataLink& link, Record& record, const Corner& corner) {
+    using namespace lufrel;
+    const FirChoice& fir  = link.fir;
+    const unsigned select = selects_of(fir.best.setting);
+    const std::size_t settle = 8 * 16;
+
+    const auto judge = [&](const std::string& name, const PatternRun& run, unsigned mode, int order,
+                           const std::vector<int>& all_sent, std::size_t first, bool extra, const std::string& more) {
+        const std::size_t skip = std::min(settle, all_sent.size() - first);
+        const std::vector<int> levels(all_sent.begin() + long(first + skip), all_sent.end());
+        std::size_t off_levels = 0;
+        const SerialCheck serial =
+            check_serial(mode_bits(levels, mode, all_sent[first + skip - 1], off_levels), order);
+        const long period   = (1L << order) - 1;
+        const bool order_ok = serial.bits >= std::size_t(2 * period) && serial.mismatches == 0 && serial.periodic &&
+                              serial.ones_in_period == (period + 1) / 2 && off_levels == 0;
+        const bool ok = extra && run.locked && run.errors == 0 && !run.all_zero && order_ok;
+        record.add("mode " + name, ok,
+                   text("locked %d after %ld words, checker errors %u, all-zero %d, %zu serial bits, %zu off the "
+                        "independent generator and decoder, %ld ones a period, %zu symbols off levels 0 and 3",
+                        int(run.locked), run.lock_cycles, run.errors, int(run.all_zero), serial.bits,
+                        serial.mismatches, serial.ones_in_period, off_levels) + more);
+        return ok ? 0L : 1L + long(run.errors);
+    };
+
+    // Mode changes each way around a calibrated loop
+    {
+        AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
+        LogicLoop loop(model);
+        loop.reset();
+        const CalibrationRun cal = loop.calibrate();
+        FarEndSlicer slicer(link.pulses, fir.best.sample(), fir.best.eye.threshold);
+        loop.write(kFirM, select);
+        loop.write(kFirL, select);
+        loop.attach(&slicer);
+
+        struct Step {
+            const char* name;
+            unsigned pattern;
+            unsigned mode;
+            int order;
+            long words;
+        };
+        const Step steps[] = {
+            {"binary prbs15", kPatternPrbs15, kControlBinary, 15, settings.prbs15_words},
+            {"gray precoded prbs15", kPatternPrbs15, kControlPrecode, 15, settings.prbs15_words},
+            {"binary precoded prbs7", kPatternPrbs7, kControlBinary | kControlPrecode, 7, settings.prbs7_words},
+            {"nrz prbs7", kPatternPrbs7, kControlNrz, 7, settings.prbs7_words},
+            {"nrz prbs15", kPatternPrbs15, kControlNrz, 15, settings.prbs15_words},
+            {"gray precoded prbs7 after nrz", kPatternPrbs7, kControlPrecode, 7, settings.prbs7_words},
+            {"gray prbs7 after precoded", kPatternPrbs7, 0, 7, settings.prbs7_words},
+        };
+        long failed = 0;
+        for (const auto& step : steps) {
+            const PatternRun run = run_pattern(loop, step.pattern, step.words, step.mode);
+            const unsigned control = loop.read(kControl);
+            const bool held        = control == ((step.pattern << 1) | step.mode);
+            failed += judge(step.name, run, step.mode, step.order, loop.sent(), run.first, cal.done && held,
+                            text(", CONTROL reads 0x%02x", control));
+        }
+        record.figure("mode_failures", double(failed));
+    }
+
+    // Start written with a mode, and the self-test's constant levels unprecoded.
+    // The replica steps send the data between the pad steps, so the checker
+    // locks and counts errors while calibration interrupts the stream; only
+    // the errors after calibration are judged.
+    {
+        AnalogModel model(corner.blocks, AnalogModel::settings_of(corner.blocks));
+        LogicLoop loop(model);
+        loop.reset();
+        FarEndSlicer slicer(link.pulses, fir.best.sample(), fir.best.eye.threshold);
+        loop.write(kFirM, select);
+        loop.write(kFirL, select);
+        loop.attach(&slicer);
+        const std::size_t first = loop.sent().size();
+        const unsigned mode     = kControlPrecode | kControlBinary;
+        loop.write(kControl, 1u | (kPatternPrbs15 << 1) | mode);
+        const CalibrationRun cal = loop.calibrate();
+        const std::vector<int> during(loop.sent().begin() + long(first), loop.sent().end());
+        const std::size_t run3 = longest_run(during, 3), run0 = longest_run(during, 0);
+
+        PatternRun run;
+        run.first = loop.sent().size();
+        const unsigned interrupted = loop.read(kCheckErrors);
+        for (long n = 0; n < settings.prbs15_words; ++n) {
+            loop.cycle();
+            if (run.lock_cycles < 0 && (loop.read(kCheckStatus) & 1u) != 0)
+                run.lock_cycles = n + 1;
+        }
+        const unsigned status  = loop.read(kCheckStatus);
+        run.locked             = (status & 1u) != 0;
+        run.all_zero           = (status & 2u) != 0;
+        run.errors             = loop.read(kCheckErrors) - interrupted;
+        const unsigned control = loop.read(kControl);
+        const bool ok = cal.done && control == ((kPatternPrbs15 << 1) | mode) && run3 >= 2048 && run0 >= 2048;
+        judge("start written with binary precoded prbs15", run, mode, 15, loop.sent(), run.first, ok,
+              text(", %s, CONTROL reads 0x%02x, longest runs of level 3 and 0 during calibration %zu and %zu, "
+                   "%u errors counted while calibration interrupted the stream",
+                   codes_text(cal).c_str(), control, run3, run0, interrupted));
+    }
+}
+
+// ------------------------------------------------------------------------------
 // Impedance tracking
 // ------------------------------------------------------------------------------
 
@@ -793,11 +961,13 @@ int main(int argc, char** argv) {
     Record record;
     try {
         check_the_order_check();
+        check_the_mode_decoders();
         std::map<std::string, Corner> corners;
         calibration_cases(settings, record, corners);
         fault_cases(record, corners.at("tt"));
         const DataLink link = data_link(settings, record);
         pattern_cases(settings, link, record, corners.at("tt"));
+        mode_cases(settings, link, record, corners.at("tt"));
         tracking_cases(link, record, corners.at("tt"));
         ramp_cases(settings, record);
     } catch (const std::exception& problem) {

@@ -41,6 +41,12 @@ enum Register : int {
 
 enum Pattern : unsigned { kPatternData = 0, kPatternPrbs7 = 1, kPatternPrbs15 = 2 };
 
+// CONTROL bits beside START and PATTERN (bits 2 and 1)
+constexpr unsigned kControlBinary  = 1u << 3;
+constexpr unsigned kControlPrecode = 1u << 4;
+constexpr unsigned kControlNrz     = 1u << 5;
+constexpr unsigned kControlMode    = 0x3eu;  // pattern and mode, kept by a start
+
 struct LogicOutputs {
     Codes codes;
     ReplicaCodes replica;
@@ -140,7 +146,8 @@ struct PatternRun {
     std::vector<int> sent;
 };
 
-PatternRun run_pattern(LogicLoop& loop, unsigned pattern, long cycles);
+// mode holds the CONTROL mode bits (kControlBinary, kControlPrecode, kControlNrz).
+PatternRun run_pattern(LogicLoop& loop, unsigned pattern, long cycles, unsigned mode = 0);
 
 // Word packing of the interface: symbol k takes bits 2k+1 (first) and 2k.
 std::uint32_t pack_word(const int (&levels)[16]);
