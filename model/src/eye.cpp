@@ -39,21 +39,28 @@ void check_span(const SampledWave& wave, std::size_t level_count, const SymbolSp
         throw std::runtime_error("compared span runs outside the sampled waveform");
 }
 
-// Every group must hold a symbol, or a threshold and an eye go undefined.
-void check_groups(const std::vector<int>& levels, const SymbolSpan& span) {
+// Every group must hold a symbol, or a threshold and an eye go undefined. NRZ
+// must fill groups 0 and 3 and leave 1 and 2 empty.
+void check_groups(const std::vector<int>& levels, const SymbolSpan& span, Signalling signalling) {
     std::array<std::size_t, 4> count{};
     for (std::size_t k = span.first; k < span.end; ++k) {
         if (levels[k] < 0 || levels[k] > 3)
             throw std::runtime_error("symbol " + std::to_string(k) + " has level " + std::to_string(levels[k]));
         ++count[std::size_t(levels[k])];
     }
-    for (std::size_t level = 0; level < count.size(); ++level)
-        if (count[level] == 0)
+    const bool nrz = signalling == Signalling::nrz;
+    for (std::size_t level = 0; level < count.size(); ++level) {
+        const bool used = !nrz || level == 0 || level == 3;
+        if (used && count[level] == 0)
             throw std::runtime_error("level group " + std::to_string(level) + " has no symbol among the " +
                                      std::to_string(span.count()) + " compared");
+        if (!used && count[level] != 0)
+            throw std::runtime_error("NRZ stream holds " + std::to_string(count[level]) + " symbols at level " +
+                                     std::to_string(level));
+    }
 }
 
-// Mean of each level group at one phase; check_groups has found every group filled.
+// Mean of each filled level group at one phase, 0 for an empty one.
 std::array<double, 4> level_means(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span,
                                   int phase) {
     std::array<double, 4> mean{};
@@ -63,8 +70,13 @@ std::array<double, 4> level_means(const SampledWave& wave, const std::vector<int
         ++count[std::size_t(levels[k])];
     }
     for (std::size_t level = 0; level < mean.size(); ++level)
-        mean[level] /= double(count[level]);
+        mean[level] = count[level] ? mean[level] / double(count[level]) : 0.0;
     return mean;
+}
+
+// Slicer threshold of eye e, midway between its adjacent level means.
+double eye_threshold(const std::array<double, 4>& mean, std::size_t e, Signalling signalling) {
+    return signalling == Signalling::nrz ? 0.5 * (mean[0] + mean[3]) : 0.5 * (mean[e] + mean[e + 1]);
 }
 
 // Contiguous run of phases around a start, wrapping across the UI.
@@ -183,9 +195,11 @@ namespace {
 
 // Eye at a phase, or at the middle of the widest plateau of the smallest
 // opening when the phase is negative.
-Eye eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int fixed_phase) {
+// In NRZ the empty groups 1 and 2 leave every eye between groups 0 and 3.
+Eye eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int fixed_phase,
+           Signalling signalling) {
     check_span(wave, levels.size(), span);
-    check_groups(levels, span);
+    check_groups(levels, span, signalling);
     const int phases = wave.samples_per_ui;
 
     Eye eye;
@@ -238,7 +252,7 @@ Eye eye_at(const SampledWave& wave, const std::vector<int>& levels, const Symbol
     // thresholds, heights and widths there
     const auto mean = level_means(wave, levels, span, eye.phase);
     for (std::size_t e = 0; e < std::size_t(kEyes); ++e) {
-        const double threshold = 0.5 * (mean[e] + mean[e + 1]);
+        const double threshold = eye_threshold(mean, e, signalling);
         const auto held        = run_around(eye.phase, phases, [&](int p) {
             return bottom[std::size_t(p)][e] < threshold && threshold < top[std::size_t(p)][e];
         });
@@ -258,14 +272,16 @@ Eye eye_at(const SampledWave& wave, const std::vector<int>& levels, const Symbol
 
 }  // namespace
 
-Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span) {
-    return eye_at(wave, levels, span, -1);
+Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span,
+                Signalling signalling) {
+    return eye_at(wave, levels, span, -1, signalling);
 }
 
-Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int phase) {
+Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int phase,
+                   Signalling signalling) {
     if (phase < 0 || phase >= wave.samples_per_ui)
         throw std::invalid_argument("sampling phase " + std::to_string(phase) + " outside the UI");
-    return eye_at(wave, levels, span, phase);
+    return eye_at(wave, levels, span, phase, signalling);
 }
 
 // ------------------------------------------------------------------------------
@@ -276,7 +292,7 @@ Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vecto
                             const SymbolSpan& span) {
     const std::vector<int> levels = levels_of(sent);
     check_span(wave, levels.size(), span);
-    check_groups(levels, span);
+    check_groups(levels, span, Signalling::pam4);
     if (phase < 0 || phase >= wave.samples_per_ui)
         throw std::invalid_argument("sampling phase outside the UI");
 

@@ -451,11 +451,27 @@ std::vector<Symbol> prbs15_period() {
     return prbs_symbols(prbs, prbs.period());
 }
 
+std::vector<Symbol> prbs15_mode_period(DataMode mode) {
+    Prbs prbs(15);
+    const std::size_t bits = mode == DataMode::nrz ? prbs.period() : 2 * std::size_t(prbs.period());
+    std::vector<int> stream = prbs.bits(bits);
+    std::vector<Symbol> symbols = mode_symbols(stream, mode);
+    if (precoded(mode) && symbols.back().level != 0) {
+        const std::vector<Symbol> second = mode_symbols(stream, mode, symbols.back().level);
+        symbols.insert(symbols.end(), second.begin(), second.end());
+    }
+    return symbols;
+}
+
 PeriodicLink::PeriodicLink(const LinkPulses& pulses, const std::vector<Symbol>& period,
-                           const SerializerTiming& timing)
-    : pulses_(pulses), timed_(!timing.zero()) {
+                           const SerializerTiming& timing, Signalling signalling)
+    : pulses_(pulses), timed_(!timing.zero()), signalling_(signalling) {
     if (period.empty())
         throw std::invalid_argument("no symbol to send");
+    if (signalling == Signalling::nrz)
+        for (const auto& symbol : period)
+            if (symbol.level != 0 && symbol.level != 3)
+                throw std::invalid_argument("an NRZ period holds level " + std::to_string(symbol.level));
     if (pulses.msb.empty() || pulses.lsb.empty())
         throw std::invalid_argument("a group has no pulse response");
     const int runs = timed_ ? kWindows : 1;
@@ -621,7 +637,7 @@ PeriodicEye peak_window_eye(const PeriodicLink& link, const FirSetting& setting,
     result.window  = link.peak(setting) - half;
     wave.resize(link.symbols() * std::size_t(kUi) + std::size_t(kUi));
     link.wave(setting, result.window - half, wave);
-    result.eye     = measure_eye({wave, kSamplesPerUi, half}, link.levels(), {0, link.symbols()});
+    result.eye     = measure_eye({wave, kSamplesPerUi, half}, link.levels(), {0, link.symbols()}, link.signalling());
     return result;
 }
 
@@ -633,7 +649,8 @@ PeriodicEye periodic_eye(const PeriodicLink& link, const FirSetting& setting) {
     const PeriodicEye first = peak_window_eye(link, setting, wave);
     PeriodicEye result      = first;
     result.window           = first.window - half + first.eye.phase;
-    result.eye = measure_eye_at({wave, kSamplesPerUi, first.eye.phase}, link.levels(), {0, link.symbols()}, int(half));
+    result.eye = measure_eye_at({wave, kSamplesPerUi, first.eye.phase}, link.levels(), {0, link.symbols()}, int(half),
+                                link.signalling());
     return result;
 }
 
@@ -734,7 +751,7 @@ double ln_tail_bound(double x) { return x <= 0.0 ? 0.0 : -0.5 * x * x - std::log
 class RateEstimator {
 public:
     RateEstimator(const std::vector<double>& wave, const std::vector<int>& levels, double noise_rms,
-                  double jitter_rms);
+                  double jitter_rms, Signalling signalling);
 
     std::array<double, 3> thresholds(long sample) const;
     double log10_ber(long sample, const std::array<double, 3>& threshold, double* worst_margin) const;
@@ -762,6 +779,7 @@ private:
 
     const std::vector<double>& wave_;
     const std::vector<int>& levels_;
+    Signalling signalling_;
     double noise_;
     double jitter_  = 0.0;
     long reach_     = 0;  // samples gathered either side
@@ -771,8 +789,8 @@ private:
 };
 
 RateEstimator::RateEstimator(const std::vector<double>& wave, const std::vector<int>& levels, double noise_rms,
-                             double jitter_rms)
-    : wave_(wave), levels_(levels), noise_(noise_rms), jitter_(jitter_rms) {
+                             double jitter_rms, Signalling signalling)
+    : wave_(wave), levels_(levels), signalling_(signalling), noise_(noise_rms), jitter_(jitter_rms) {
     check_noise(noise_rms, jitter_rms);
     if (wave.size() != levels.size() * std::size_t(kUi) || levels.empty())
         throw std::invalid_argument("the periodic wave does not hold one UI a symbol");
@@ -782,9 +800,14 @@ RateEstimator::RateEstimator(const std::vector<double>& wave, const std::vector<
             throw std::invalid_argument("PAM4 level " + std::to_string(level) + " is outside 0 to 3");
         ++count[std::size_t(level)];
     }
-    for (std::size_t level = 0; level < 4; ++level)
-        if (count[level] == 0)
+    const bool nrz = signalling == Signalling::nrz;
+    for (std::size_t level = 0; level < 4; ++level) {
+        const bool used = !nrz || level == 0 || level == 3;
+        if (used && count[level] == 0)
             throw std::runtime_error("level group " + std::to_string(level) + " has no symbol in the period");
+        if (!used && count[level] != 0)
+            throw std::invalid_argument("an NRZ period holds level " + std::to_string(level));
+    }
 
     reach_ = 2;
     if (jitter_rms == 0.0)
@@ -840,7 +863,9 @@ std::array<double, 3> RateEstimator::thresholds(long sample) const {
     }
     std::array<double, 3> threshold{};
     for (std::size_t e = 0; e < 3; ++e)
-        threshold[e] = 0.5 * (mean[e] / double(count[e]) + mean[e + 1] / double(count[e + 1]));
+        threshold[e] = signalling_ == Signalling::nrz
+                           ? 0.5 * (mean[0] / double(count[0]) + mean[3] / double(count[3]))
+                           : 0.5 * (mean[e] / double(count[e]) + mean[e + 1] / double(count[e + 1]));
     return threshold;
 }
 
@@ -958,7 +983,8 @@ double RateEstimator::log10_ber(long sample, const std::array<double, 3>& thresh
         gather(sample, tail->symbol, local);
         total = log_add(total, ln_exact(local, levels_[std::size_t(tail->symbol)], tail->upper, threshold, cutoff));
     }
-    return (total - std::log(2.0 * double(count))) / std::log(10.0);
+    const double bits = signalling_ == Signalling::nrz ? double(count) : 2.0 * double(count);
+    return (total - std::log(bits)) / std::log(10.0);
 }
 
 }  // namespace
@@ -967,7 +993,7 @@ ErrorRate estimate_error_rate(const PeriodicLink& link, const FirSetting& settin
                               double jitter_rms) {
     check_noise(noise_rms, jitter_rms);
     const auto wave = link.wave(setting, 0, link.symbols() * std::size_t(kUi));
-    const RateEstimator estimator(wave, link.levels(), noise_rms, jitter_rms);
+    const RateEstimator estimator(wave, link.levels(), noise_rms, jitter_rms, link.signalling());
     ErrorRate rate;
     rate.noise_rms  = noise_rms;
     rate.jitter_rms = jitter_rms;
@@ -983,7 +1009,7 @@ Bathtub estimate_bathtub(const PeriodicLink& link, const FirSetting& setting, lo
     if (!(slicer_span > 0.0) || slicer_steps < 1)
         throw std::invalid_argument("the slicer span must be positive and hold at least one step");
     const auto wave = link.wave(setting, 0, link.symbols() * std::size_t(kUi));
-    const RateEstimator estimator(wave, link.levels(), noise_rms, jitter_rms);
+    const RateEstimator estimator(wave, link.levels(), noise_rms, jitter_rms, link.signalling());
 
     Bathtub bathtub;
     bathtub.centre.noise_rms  = noise_rms;

@@ -74,4 +74,71 @@ std::vector<Symbol> read_symbols(const std::string& path) {
     return symbols;
 }
 
+// ------------------------------------------------------------------------------
+// Data modes
+// ------------------------------------------------------------------------------
+
+const char* mode_name(DataMode mode) {
+    switch (mode) {
+    case DataMode::gray: return "gray";
+    case DataMode::binary: return "binary";
+    case DataMode::gray_precoded: return "precoded";
+    case DataMode::binary_precoded: return "binary_precoded";
+    case DataMode::nrz: return "nrz";
+    }
+    throw std::invalid_argument("unknown data mode");
+}
+
+bool precoded(DataMode mode) { return mode == DataMode::gray_precoded || mode == DataMode::binary_precoded; }
+
+namespace {
+
+bool binary_map(DataMode mode) { return mode == DataMode::binary || mode == DataMode::binary_precoded; }
+
+}  // namespace
+
+std::vector<Symbol> mode_symbols(const std::vector<int>& bits, DataMode mode, int previous) {
+    for (int bit : bits)
+        if (bit != 0 && bit != 1)
+            throw std::invalid_argument("bit value " + std::to_string(bit) + " is not 0 or 1");
+    std::vector<Symbol> symbols;
+    if (mode == DataMode::nrz) {
+        for (int bit : bits)
+            symbols.push_back({3 * bit, bit, bit});
+        return symbols;
+    }
+    if (bits.size() % 2 != 0)
+        throw std::invalid_argument("PAM4 needs an even count of bits, not " + std::to_string(bits.size()));
+    for (std::size_t n = 0; n < bits.size(); n += 2) {
+        const int first = bits[n], second = bits[n + 1];
+        const int data  = binary_map(mode) ? 2 * first + second : level_from_bits(first, second);
+        previous        = precoded(mode) ? (data - previous + 4) % 4 : data;
+        symbols.push_back({previous, first, second});
+    }
+    return symbols;
+}
+
+std::vector<int> mode_bits(const std::vector<int>& levels, DataMode mode, int previous) {
+    std::vector<int> bits;
+    for (int level : levels) {
+        if (level < 0 || level > 3)
+            throw std::invalid_argument("level " + std::to_string(level) + " is outside 0 to 3");
+        if (mode == DataMode::nrz) {
+            bits.push_back(level >> 1);
+            continue;
+        }
+        const int data = precoded(mode) ? (level + previous) % 4 : level;
+        previous       = level;
+        if (binary_map(mode)) {
+            bits.push_back(data >> 1);
+            bits.push_back(data & 1);
+        } else {
+            const BitPair pair = bits_from_level(data);
+            bits.push_back(pair.first);
+            bits.push_back(pair.second);
+        }
+    }
+    return bits;
+}
+
 }  // namespace lufrel

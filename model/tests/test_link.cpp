@@ -575,6 +575,111 @@ int main(int argc, char** argv) {
     CHECK(closed.figures.count("model_eye_error_pct") == 0);
 
     // ------------------------------------------------------------------------
+    // Data modes
+    // ------------------------------------------------------------------------
+    using lufrel::DataMode;
+    const auto levels_in = [](const std::vector<lufrel::Symbol>& sent) { return lufrel::levels_of(sent); };
+
+    // Gray data 3 1 2 0 3 3 precoded from 0 by y(k) = x(k) - y(k-1) mod 4
+    const std::vector<int> pairs{1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0};
+    CHECK(levels_in(lufrel::mode_symbols(pairs, DataMode::gray)) == (std::vector<int>{3, 1, 2, 0, 3, 3}));
+    CHECK(levels_in(lufrel::mode_symbols(pairs, DataMode::gray_precoded)) == (std::vector<int>{3, 2, 0, 0, 3, 0}));
+    CHECK(levels_in(lufrel::mode_symbols(pairs, DataMode::gray_precoded, 1)) == (std::vector<int>{2, 3, 3, 1, 2, 1}));
+    CHECK(levels_in(lufrel::mode_symbols(pairs, DataMode::binary)) == (std::vector<int>{2, 1, 3, 0, 2, 2}));
+    CHECK(levels_in(lufrel::mode_symbols(pairs, DataMode::binary_precoded)) ==
+          (std::vector<int>{2, 3, 0, 0, 2, 0}));
+    CHECK(lufrel::mode_bits({3, 2, 0, 0, 3, 0}, DataMode::gray_precoded) == pairs);
+    CHECK(lufrel::mode_bits({3, 2, 0, 0, 3, 0}, DataMode::gray) != pairs);
+    CHECK(levels_in(lufrel::mode_symbols({1, 0, 1, 1, 0}, DataMode::nrz)) == (std::vector<int>{3, 0, 3, 3, 0}));
+    CHECK(lufrel::mode_bits({3, 0, 3, 3, 0}, DataMode::nrz) == (std::vector<int>{1, 0, 1, 1, 0}));
+    {
+        lufrel::Prbs source(15);
+        const std::vector<int> bits = source.bits(2 * 4000);
+        bool round_trip_modes = true;
+        for (DataMode mode : {DataMode::gray, DataMode::binary, DataMode::gray_precoded, DataMode::binary_precoded,
+                              DataMode::nrz})
+            round_trip_modes = round_trip_modes &&
+                               lufrel::mode_bits(levels_in(lufrel::mode_symbols(bits, mode, 2)), mode, 2) == bits;
+        CHECK(round_trip_modes);
+    }
+    bool odd_rejected = false, bit_rejected = false, level_rejected = false;
+    try {
+        lufrel::mode_symbols({1, 0, 1}, DataMode::gray);
+    } catch (const std::invalid_argument&) {
+        odd_rejected = true;
+    }
+    try {
+        lufrel::mode_symbols({1, 2}, DataMode::nrz);
+    } catch (const std::invalid_argument&) {
+        bit_rejected = true;
+    }
+    try {
+        lufrel::mode_bits({0, 4}, DataMode::gray);
+    } catch (const std::invalid_argument&) {
+        level_rejected = true;
+    }
+    CHECK(odd_rejected && bit_rejected && level_rejected);
+
+    // Mode periods: Gray as the PAM4 period, NRZ on levels 0 and 3 alone,
+    // Gray precoding back at 0 after one period and binary after two
+    const auto nrz_period = lufrel::prbs15_mode_period(DataMode::nrz);
+    std::array<std::size_t, 4> nrz_count{};
+    for (const auto& symbol : nrz_period)
+        ++nrz_count[std::size_t(symbol.level)];
+    CHECK(nrz_period.size() == 32767 && nrz_count[1] == 0 && nrz_count[2] == 0);
+    CHECK(nrz_count[3] == 16384 && nrz_count[0] == 16383);
+    CHECK(levels_in(lufrel::prbs15_mode_period(DataMode::gray)) == levels_in(lufrel::prbs15_period()));
+    const auto precoded_period = lufrel::prbs15_mode_period(DataMode::gray_precoded);
+    CHECK(precoded_period.size() == 32767 && precoded_period.back().level == 0);
+    const auto binary_precoded_period = lufrel::prbs15_mode_period(DataMode::binary_precoded);
+    CHECK(binary_precoded_period.size() == 2 * 32767 && binary_precoded_period.back().level == 0);
+
+    // NRZ on the ideal channel: levels 0 and 3 at -0.15 and 0.15 V, one
+    // threshold at 0, a tail of 5 sigma on every bit
+    {
+        const lufrel::PeriodicLink two_level(ideal, nrz_period, {}, lufrel::Signalling::nrz);
+        const auto nrz_choice = lufrel::choose_fir(two_level);
+        CHECK(nrz_choice.best.setting == (lufrel::FirSetting{0, 0}));
+        CHECK(check::near(nrz_choice.best.eye.height_min, 0.3, 1e-6));
+        CHECK(check::near(nrz_choice.best.eye.threshold[0], 0.0, 1e-9));
+        CHECK(check::near(nrz_choice.best.eye.threshold[2], 0.0, 1e-9));
+        const auto nrz_rate = lufrel::estimate_error_rate(two_level, {0, 0}, nrz_choice.best.sample(), 30e-3, 0.0);
+        CHECK(check::near(nrz_rate.log10_ber, std::log10(q_tail(5.0)), 1e-3));
+        CHECK(check::near(nrz_rate.worst_margin, 0.15, 1e-6));
+
+        bool four_rejected = false, nrz_rejected = false;
+        try {
+            lufrel::PeriodicLink wrong(ideal, lufrel::prbs15_period(), {}, lufrel::Signalling::nrz);
+        } catch (const std::invalid_argument&) {
+            four_rejected = true;
+        }
+        try {
+            lufrel::PeriodicLink wrong(ideal, nrz_period);
+            lufrel::periodic_eye(wrong, {0, 0});
+        } catch (const std::runtime_error& problem) {
+            nrz_rejected = std::string(problem.what()).find("level group 1") != std::string::npos;
+        }
+        CHECK(four_rejected && nrz_rejected);
+    }
+
+    // A post-cursor of a tenth: PAM4 takes post 2/20 at 0.15 (2/3 x 0.9 -
+    // 2 x 0.02) = 84 mV, NRZ no FIR at 0.15 (2 - 2 x 0.1) = 270 mV
+    {
+        std::vector<double> tail_msb = rectangle(0.2, 10 * kUi), tail_lsb = rectangle(0.1, 10 * kUi);
+        for (int n = 11 * kUi; n < 12 * kUi; ++n) {
+            tail_msb[std::size_t(n)] = 0.02;
+            tail_lsb[std::size_t(n)] = 0.01;
+        }
+        const lufrel::LinkPulses tail{tail_msb, tail_lsb};
+        const auto four = lufrel::choose_fir(lufrel::PeriodicLink(tail, lufrel::prbs15_period()));
+        const auto two  = lufrel::choose_fir(lufrel::PeriodicLink(tail, nrz_period, {}, lufrel::Signalling::nrz));
+        CHECK(four.best.setting == (lufrel::FirSetting{0, 2}));
+        CHECK(check::near(four.best.eye.height_min, 0.084, 1e-6));
+        CHECK(two.best.setting == (lufrel::FirSetting{0, 0}));
+        CHECK(check::near(two.best.eye.height_min, 0.27, 1e-6));
+    }
+
+    // ------------------------------------------------------------------------
     // Pulse files
     // ------------------------------------------------------------------------
     const auto far = first_order(0.2, 7 * kUi, tau);

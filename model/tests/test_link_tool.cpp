@@ -44,8 +44,10 @@ int main(int argc, char** argv) {
     const std::string link = argv[1], cases = argv[2], scratch = argv[3];
     const std::string tables = " --blocks " + cases + "/blocks_tt.txt";
     const std::string pulses = " --pulse-msb " + cases + "/pulse_msb_far.txt --pulse-lsb " + cases + "/pulse_lsb_far.txt";
+    // The precoded and NRZ modes are chosen on the nominal run alone, to keep the test short.
     const std::string transistor = " --blocks " + cases + "/transistor/blocks_tt.txt --pulse-msb " + cases +
-                                   "/transistor/pulse_msb_far.txt --pulse-lsb " + cases + "/transistor/pulse_lsb_far.txt";
+                                   "/transistor/pulse_msb_far.txt --pulse-lsb " + cases +
+                                   "/transistor/pulse_lsb_far.txt --modes none";
 
     // nominal: codes, FIR and time in the calibration file
     const auto nominal = check::run(link + tables + pulses + " --calibration " + scratch + "/nominal.txt", scratch);
@@ -78,6 +80,17 @@ int main(int argc, char** argv) {
     CHECK(nominal.figure("pulse_codes_differ") == 0);
     CHECK(nominal.figure("model_prbs15_eye_height_mv") > 0.0 && nominal.figure("model_prbs15_symbols") == 32767);
     CHECK(nominal.figure("fir_pre") == file.at("fir_pre") && nominal.figure("fir_post") == file.at("fir_post"));
+
+    // precoded and NRZ modes on their own traffic, left out on request
+    CHECK(nominal.figure("model_prbs15_symbols_precoded") == 32767 && nominal.figure("model_prbs15_symbols_nrz") == 32767);
+    CHECK(nominal.figures.count("fir_pre_precoded") == 1 && nominal.figures.count("fir_post_nrz") == 1);
+    CHECK(nominal.figure("model_prbs15_eye_height_mv_precoded") > 0.0);
+    CHECK(nominal.figure("model_prbs15_eye_height_mv_nrz") > nominal.figure("model_prbs15_eye_height_mv"));
+    CHECK(nominal.figure("model_ber_log10_nrz") < nominal.figure("model_ber_log10"));
+    const auto without = check::run(link + tables + pulses + " --modes none", scratch);
+    CHECK(without.status == 0 && without.figures.count("model_prbs15_eye_height_mv_nrz") == 0);
+    CHECK(without.figure("model_prbs15_eye_height_mv") == nominal.figure("model_prbs15_eye_height_mv"));
+    CHECK(check::run(link + tables + " --modes some", scratch).status == 2);
 
     // the error rate states its method on stderr, and the bathtub needs the pulses
     CHECK(nominal.err.find("model_ber_log10 is an estimate") != std::string::npos);

@@ -47,6 +47,7 @@ struct Settings {
     double jitter_s   = 0.0;
     long loop_words   = 0;
     bool fir_fixed    = false;
+    bool modes        = true;
     lufrel::FirSetting fir;
     lufrel::LaneConvention lane;
     std::string serializer;
@@ -360,6 +361,29 @@ std::vector<Figure> run(const Settings& settings) {
             figures.push_back({"model_bathtub_slicer_mv", bathtub_width(bathtub.slicer, kBathtubLimit) * 1e3});
         }
 
+        // FIR of the precoded and NRZ modes, each on its own PRBS15 traffic
+        const std::clock_t modes_start = std::clock();
+        for (const DataMode mode : {DataMode::gray_precoded, DataMode::nrz}) {
+            if (!settings.modes)
+                break;
+            const Signalling signalling = mode == DataMode::nrz ? Signalling::nrz : Signalling::pam4;
+            const PeriodicLink own(pulses, prbs15_mode_period(mode), lane.timing, signalling);
+            const PeriodicEye eye  = settings.fir_fixed ? periodic_eye(own, settings.fir) : choose_fir(own).best;
+            const std::string tail = std::string("_") + mode_name(mode);
+            figures.push_back({"fir_pre" + tail, double(eye.setting.pre)});
+            figures.push_back({"fir_post" + tail, double(eye.setting.post)});
+            figures.push_back({"model_prbs15_eye_height_mv" + tail, eye.eye.height_min * 1e3});
+            figures.push_back({"model_prbs15_eye_width_ui" + tail, eye.eye.width_min_ui});
+            figures.push_back({"model_prbs15_symbols" + tail, double(own.symbols())});
+            if (mode == DataMode::nrz) {
+                const ErrorRate nrz = estimate_error_rate(own, eye.setting, eye.sample(), settings.noise_v,
+                                                          settings.jitter_s);
+                figures.push_back({"model_ber_log10" + tail, nrz.log10_ber});
+            }
+        }
+        if (settings.modes)
+            figures.push_back({"model_mode_fir_choice_cpu_s", double(std::clock() - modes_start) / CLOCKS_PER_SEC});
+
         if (cal.done && !cal.error) {
             FarEndSlicer slicer(pulses, chosen.sample(), chosen.eye.threshold);
             loop.write(kFirM, select);
@@ -420,6 +444,8 @@ int main(int argc, char** argv) {
     arguments.option("jitter-ps", "rms jitter of the error-rate estimate (ps)", "1");
     arguments.option("loop-words", "clk_word cycles of PRBS7, then of PRBS15, fed back to the checker", "4200");
     arguments.option("fir", "tap setting 'PRE/POST' in twentieths, or 'choose' for the best of the 66", "choose");
+    arguments.option("modes", "'all' to choose the FIR of the precoded and NRZ modes on their own traffic too, "
+                              "or 'none'", "all");
     arguments.option("lane-symbols", "PRBS7 symbols of the lane bench", "168");
     arguments.option("lane-skip", "symbols the lane bench never compares", "12");
     arguments.option("lane-samples", "samples of the lane's record from its first launch, UI/64 apart", "11896");
@@ -482,6 +508,10 @@ int main(int argc, char** argv) {
             settings.fir_fixed = true;
             settings.fir       = {pre, post};
         }
+        const std::string modes      = arguments.text("modes");
+        if (modes != "all" && modes != "none")
+            throw lufrel::UsageError("--modes takes all or none");
+        settings.modes               = modes == "all";
         settings.lane.skip           = std::size_t(arguments.integer("lane-skip"));
         settings.lane.samples        = std::size_t(arguments.integer("lane-samples"));
         if (!(settings.noise_v > 0.0) || settings.jitter_s < 0.0 || settings.loop_words < 1)

@@ -15,6 +15,10 @@ namespace lufrel {
 constexpr int kSamplesPerUi = 64;
 constexpr int kEyes         = 3;
 
+// NRZ sends levels 0 and 3 alone, and its one eye between them fills all
+// three entries of an Eye, so that a slicer with three thresholds decides 0 or 3.
+enum class Signalling { pam4, nrz };
+
 // Symbol k owns samples offset + k * samples_per_ui + phase, phase = 0 .. samples_per_ui-1.
 struct SampledWave {
     const std::vector<double>& samples;
@@ -60,11 +64,14 @@ struct Eye {
     std::vector<std::array<double, kEyes>> height_by_phase;
 };
 
-// Throws std::runtime_error on a level group with no symbol or a span outside the samples.
-Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span);
+// Throws std::runtime_error on a level group with no symbol (in NRZ, on a
+// symbol at level 1 or 2, or no symbol at 0 or 3) or a span outside the samples.
+Eye measure_eye(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span,
+                Signalling signalling = Signalling::pam4);
 
 // Same eye at a sampling phase given from elsewhere, 0 .. samples_per_ui-1.
-Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int phase);
+Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, const SymbolSpan& span, int phase,
+                   Signalling signalling = Signalling::pam4);
 
 struct Decisions {
     std::array<double, 4> mean{};

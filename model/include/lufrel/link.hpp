@@ -140,6 +140,12 @@ ModelEye lane_eye(const LinkPulses& pulses, const FirSetting& setting, const std
 // One period of PRBS15 from the generator's reset state, 32767 symbols.
 std::vector<Symbol> prbs15_period();
 
+// A period of PRBS15 as a data mode sends it, 32767 symbols in PAM4 (two
+// bits a symbol) and in NRZ (one bit a symbol). Precoding starts from the
+// precoder's reset state 0 and runs for two periods when the precoder does
+// not come back to 0 after one, so that the stream repeats.
+std::vector<Symbol> prbs15_mode_period(DataMode mode);
+
 // Far-end response of each of the six tap streams to a symbol period sent
 // over and over, so that every symbol sees the ISI of the whole period. Sample
 // n lies n samples after symbol 0 leaves on the main stream, and the wave
@@ -147,9 +153,12 @@ std::vector<Symbol> prbs15_period();
 // because a period of odd length starts each run in another window.
 class PeriodicLink {
 public:
-    PeriodicLink(const LinkPulses& pulses, const std::vector<Symbol>& period, const SerializerTiming& timing = {});
+    // Throws std::invalid_argument on an NRZ period with a level other than 0 or 3.
+    PeriodicLink(const LinkPulses& pulses, const std::vector<Symbol>& period, const SerializerTiming& timing = {},
+                 Signalling signalling = Signalling::pam4);
 
     std::size_t symbols() const { return levels_.size(); }
+    Signalling signalling() const { return signalling_; }
     const std::vector<int>& levels() const { return levels_; }
 
     // count samples from sample first on, wrapping over the period, or as
@@ -165,7 +174,8 @@ private:
 
     LinkPulses pulses_;
     std::vector<int> levels_;
-    bool timed_ = false;
+    bool timed_              = false;
+    Signalling signalling_   = Signalling::pam4;
     std::array<std::vector<float>, 6> streams_;  // single precision halves the memory of four periods
 };
 
@@ -225,7 +235,9 @@ double eye_error_pct(double model_height, double lane_height);
 // adds the Gaussian tail of rms noise beyond each neighbouring threshold,
 // averaged over a Gaussian offset of rms jitter of its sampling instant, on
 // the wave interpolated between samples. The slicer lies midway between the
-// level means at the sample. Gray mapping makes each slip one bit error.
+// level means at the sample. Gray mapping makes each slip one bit error. In
+// NRZ one threshold lies midway between levels 0 and 3, and a slip is the
+// error of the symbol's one bit.
 struct ErrorRate {
     double log10_ber     = 0.0;
     double worst_margin  = 0.0;

@@ -30,4 +30,27 @@ void write_symbols(std::ostream& out, const std::vector<Symbol>& symbols, int or
 // Throws std::runtime_error naming the file and line on anything malformed.
 std::vector<Symbol> read_symbols(const std::string& path);
 
+// ------------------------------------------------------------------------------
+// Data modes of the logic
+// ------------------------------------------------------------------------------
+
+enum class DataMode { gray, binary, gray_precoded, binary_precoded, nrz };
+
+// gray, binary, precoded, binary_precoded, nrz
+const char* mode_name(DataMode mode);
+bool precoded(DataMode mode);
+
+// Symbols of a bit stream as the logic sends them. PAM4 takes bits 2k and
+// 2k+1 as symbol k's first and second bit through the Gray or binary map and,
+// when precoded, sends y(k) = x(k) - y(k-1) mod 4 from y(-1) = previous. NRZ
+// sends bit k on both level bits of symbol k, levels 0 and 3. first and
+// second hold the data bits, the one bit twice in NRZ. Throws
+// std::invalid_argument on an odd bit count in PAM4 or a bit other than 0 or 1.
+std::vector<Symbol> mode_symbols(const std::vector<int>& bits, DataMode mode, int previous = 0);
+
+// Data bits back from the levels sent, x(k) = y(k) + y(k-1) mod 4 when
+// precoded, and in NRZ the upper level bit. Throws std::invalid_argument on a
+// level outside 0 to 3.
+std::vector<int> mode_bits(const std::vector<int>& levels, DataMode mode, int previous = 0);
+
 }  // namespace lufrel
