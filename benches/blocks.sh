@@ -390,11 +390,13 @@ if [ $model_ready = 1 ]; then
     # tap_error.
     model_link=ok
     # The link run also ramps the temperature both ways with tracking on.
-    ramp_options=()
-    [ "$part" = blocks ] && ramp_options=(--ramp-cold "${ramp_table[$ramp_cold]}" --ramp-hot "${ramp_table[$ramp_hot]}"
-                                          --ramp-levels "$work/levels.txt" --ramp-ms $ramp_ms --ramp-out "$work")
+    # The lane's block steps leave out the ramp and the other data modes,
+    # whose rows are bench blocks' alone.
+    model_options=(--modes none)
+    [ "$part" = blocks ] && model_options=(--modes all --ramp-cold "${ramp_table[$ramp_cold]}" --ramp-hot "${ramp_table[$ramp_hot]}"
+                                           --ramp-levels "$work/levels.txt" --ramp-ms $ramp_ms --ramp-out "$work")
     { time "$model" --blocks "$work/blocks.txt" --pulse-msb "$work/pulse_msb_far.txt" \
-        --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" "${ramp_options[@]}" \
+        --pulse-lsb "$work/pulse_lsb_far.txt" --serializer "$work/serializer_crossings.txt" "${model_options[@]}" \
         > "$work/model_link.txt" 2> "$work/model_link.err"; } 2> "$work/cpu_model.txt" || model_link=failed
     cat "$work/model_link.err" >&2
 fi

@@ -89,7 +89,7 @@ if [ "$part" = model ]; then
     # streams, as in bench blocks, so that the FIR is the one blocks chose.
     [ -s "$blocks/serializer_crossings.txt" ] || fail "bench blocks left no serializer crossings in $blocks"
     say "link model: calibration on the logic, FIR on a PRBS15 period with the serializer's timing"
-    "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
+    "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" --modes none \
         --serializer "$blocks/serializer_crossings.txt" \
         --calibration "$calibration" --lane-symbols "$symbols" --lane-skip "$skip" --lane-samples "$samples" \
         > "$work/link.txt" || fail "the link model failed; see $work/link.txt"

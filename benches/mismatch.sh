@@ -262,7 +262,7 @@ run_seed() {
         "$work/serializer.txt" > "$work/windows.txt" || fail "the serializer run of seed $seed printed no crossing"
 
     # codes through the logic, and the eye with this seed's windows
-    { time "$bin/lufrel-link" --blocks "$work/blocks.txt" --pulse-msb "$pulses/pulse_msb_far.txt" \
+    { time "$bin/lufrel-link" --blocks "$work/blocks.txt" --pulse-msb "$pulses/pulse_msb_far.txt" --modes none \
         --pulse-lsb "$pulses/pulse_lsb_far.txt" --serializer "$work/windows.txt" \
         --calibration "$work/calibration.txt" > "$work/model.txt" 2> "$work/model.err"; } 2> "$work/cpu_model.txt" \
         || fail "the link model failed on seed $seed; see $work/model.err"
