@@ -184,9 +184,8 @@ No  Failing case                                 Severity  Fix                  
     mux by 10 ps                                                                                                  entered at the clock sources ahead of the kit buffers.
 ==  ===========================================  ========  =====================================================  ==========================================================
 
-Findings 31, 32, 42, 43 and 45 are covered in section 7. Findings 35, 36,
-38 to 41 and 46 of that review are not built yet and stand in
-signoff/pending.
+Findings 31, 32, 42, 43 and 45 are covered in section 7, and findings 35,
+36, 38 to 41 and 46 in section 9.
 
 6. Change to the plan after the lane on traffic
 ===============================================
@@ -346,3 +345,48 @@ No  Failing case                                 Severity  Fix                  
     inductor's resistance twice once the kit's             kit, which adds the package file, must take the V-I
     package file holds the inductor                        tables at the driver node as well
 ==  ===========================================  ========  =====================================================  ==========================================================
+
+9. Findings on the views, the logic's checks and CI time
+========================================================
+
+The findings below on the views that a board team uses, the logic's checks,
+the data modes and the CI's time are numbered as in the review of the
+calibrated lane (Design review of the transmitter plan, section 5). The
+table below lists them with the run or test that covers each, or the item of
+signoff/pending that holds what is still open.
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix                                                    Covered by
+==  ===========================================  ========  =====================================================  ==========================================================
+35  Views that a board team cannot load as       serious   ``make kit`` builds build/kit with the .ibs, the .ami  ctest ami.library_symbols (no need above glibc 2.28 or
+    delivered                                              and the library under the names the .ibs gives, the    GLIBCXX 3.4.25, three exports), views.ibis.c_comp_order,
+                                                           package's four-port file and a text naming the runs;   views.kit.package and views.kit.package_netlists (closed
+                                                           the library links the C++ runtime dynamically and      forms and an ngspice AC run), ami.parameter_file and
+                                                           exports only its three entry points; the .ami carries  views.kit.pyibisami (pyibis-ami 10.0.0 loads the kit
+                                                           Tx_DCD and Tx_Dj from bench serializer's runs          with no warning and runs AMI_Init from its library).
+36  AMI rows checked against the model's own     serious   Not built: the AMI rows still run the project's own    Listed in signoff/pending (view_kit).
+    arithmetic                                             loader on the link model's pulses and the lane's phase
+38  Reset test blind to hidden state             minor     The reset test also runs on the Yosys gate netlist     Row logic_reset on both netlists; the planted fault
+                                                           with its simulation cells and requires the sequence    sequencer_phase_reset, which removes the phase
+                                                           to end, done or in error, within 5,000 clk_word        register's reset; a start clears the last result, and
+                                                           cycles of each reset release                           the sequencer bench's unsettled-strobe check can fail.
+39  No skew allowed between the two logic        minor     The clock source's skew between clk_word and           Rows flow_slack_slow and flow_slack_fast.
+    clocks                                                 clk_half is set as clock uncertainty between them in
+                                                           the SDC
+40  Flow report reads only the router's count    minor     The flow report reads the antenna, slew, capacitance   Row flow_violations on the full count; ctest cases of
+                                                           and fanout violations and the unconstrained            the flow report with each kind alone and a garbled
+                                                           endpoints, and route_violations sums every kind; the   report.
+                                                           flow runs on the cores that sign-off gives it
+41  The whole CI past its budget                 minor     Bench blocks stops after a calibration that does not   Listed in signoff/pending (ci_time_budget and the
+                                                           finish; the lane's block steps run no temperature      benches' CPU budgets), with each bench's CPU time.
+                                                           ramp and no other data mode; the serializer decks
+                                                           run smooth sources with steps of at most 2 ps and
+                                                           the short record four cycles
+46  NRZ through the Gray map is not NRZ          serious   Binary map, 1/(1+D) mod 4 precoding and NRZ are        Logic bench cases per mode, each against the bench's
+                                                           settings of the control register; NRZ sets both        own generator and decoder, with mode changes both ways
+                                                           level bits after the map, and the precoder sits        and a start written with a mode; rows
+                                                           ahead of the drive states; the model chooses each      prbs15_eye_height_nrz, _width_nrz, _height_precoded and
+                                                           mode's FIR on its own traffic with a two-level eye     _width_precoded (model) in bench blocks at every corner;
+                                                           for NRZ                                                make lane-nrz is not built (signoff/pending, data_modes).
+==  ===========================================  ========  =====================================================  ==========================================================
+
