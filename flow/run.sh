@@ -9,14 +9,14 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 sdc=${FLOW_SDC:-$root/flow/lufrel_logic.sdc}
 
-# The flow takes every core of the machine, whatever the bench's own
-# environment says; FLOW_CORES sets fewer while the machine is shared.
-# nproc would follow the bench's OMP_NUM_THREADS of 1.
-cores=${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}
+# Cores as sign-off gives them to the bench, in NUM_CORES or else
+# OMP_NUM_THREADS; a run by hand takes the machine unless FLOW_CORES is set.
+cores=${FLOW_CORES:-${NUM_CORES:-${OMP_NUM_THREADS:-$(getconf _NPROCESSORS_ONLN)}}}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the OpenROAD flow"
 [ -f "$sdc" ] || fail "$sdc is missing"
+[[ "$cores" =~ ^[1-9][0-9]*$ ]] || fail "core count '$cores' is not a whole number"
 
 flow() {
     make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" \
