@@ -32,10 +32,12 @@ status=0
 # so it is the one the timer applied.
 
 "$bin/flow-report" \
-    --route-log "$logs/5_2_route.log" \
-    --slow      "$reports/6_corner_slow.slack" \
-    --fast      "$reports/6_corner_fast.slack" \
-    --sdc       "$reports/6_corner_slow.sdc" \
-    --times     "$work/time.txt" > "$work/figures.txt" \
+    --route-log   "$logs/5_2_route.log" \
+    --slow        "$reports/6_corner_slow.slack" \
+    --fast        "$reports/6_corner_fast.slack" \
+    --slow-checks "$reports/6_corner_slow.checks" \
+    --fast-checks "$reports/6_corner_fast.checks" \
+    --sdc         "$reports/6_corner_slow.sdc" \
+    --times       "$work/time.txt" > "$work/figures.txt" \
     || fail "the flow's reports could not be read"
 cat "$work/figures.txt"

@@ -49,8 +49,10 @@ set_input_delay -clock clk_word -max 400 $comparator
 set_input_delay -clock clk_word -min 100 $comparator
 
 # The comparator settles at any time against clk_word, and its outputs enter
-# only through the two-flop synchroniser.
-set_false_path -from $comparator
+# only through the two-flop synchroniser, so no hold is checked. Setup still
+# is, so the wire to the first flop stays short and leaves the synchroniser
+# its resolution time.
+set_false_path -hold -from $comparator
 
 # ------------------------------------------------------------------------------
 # Outputs

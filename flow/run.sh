@@ -52,6 +52,23 @@ report_worst_slack -max
 report_worst_slack -min
 sta::redirect_file_end
 write_sdc $name.sdc
+
+# Checks beside the router's count, each printed even when zero. The fanout
+# count crashes OpenROAD unless the fanout limit was looked up first.
+sta::max_fanout_check_limit
+set antenna     [check_antennas]
+set slew        [sta::max_slew_violation_count]
+set capacitance [sta::max_capacitance_violation_count]
+set fanout      [sta::max_fanout_violation_count]
+
+set checks [open $name.checks w]
+puts $checks "antenna violating nets $antenna"
+puts $checks "max slew violations $slew"
+puts $checks "max capacitance violations $capacitance"
+puts $checks "max fanout violations $fanout"
+puts $checks "check_setup -unconstrained_endpoints"
+close $checks
+check_setup -verbose -unconstrained_endpoints >> $name.checks
 TCL
 
 for corner in slow fast; do

@@ -7,6 +7,8 @@ current_design lufrel_logic
 ###############################################################################
 create_clock -name clk_word -period 1333.3340 [get_ports {clk_word}]
 create_clock -name clk_half -period 666.6670 [get_ports {clk_half}]
+set_clock_uncertainty -from [get_clocks {clk_word}] -to [get_clocks {clk_half}] 20.0000
+set_clock_uncertainty -from [get_clocks {clk_half}] -to [get_clocks {clk_word}] 20.0000
 ###############################################################################
 # Environment
 ###############################################################################
