@@ -39,6 +39,10 @@ set lines        [get_ports {line[*]}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
 set_load 2.0 [all_outputs]
 
+# The kit's Liberty sets no fanout limit, so the fanout check would pass any
+# net; 32 loads is where the reset and enable trees get buffered.
+set_max_fanout 32 [current_design]
+
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------

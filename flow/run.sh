@@ -55,7 +55,9 @@ write_sdc $name.sdc
 
 # Checks beside the router's count, each printed even when zero. The fanout
 # count crashes OpenROAD unless the fanout limit was looked up first.
-sta::max_fanout_check_limit
+if {[sta::max_fanout_check_limit] >= 1e30} {
+    error "no fanout limit is set, so the fanout check has nothing to check"
+}
 set antenna     [check_antennas]
 set slew        [sta::max_slew_violation_count]
 set capacitance [sta::max_capacitance_violation_count]
