@@ -18,6 +18,16 @@ set half_period 666.667
 create_clock -name clk_word -period $word_period [get_ports clk_word]
 create_clock -name clk_half -period $half_period [get_ports clk_half]
 
+# The divider drives clk_word and clk_half on separate pins, each through its
+# own output stage, and states up to 20 ps of skew between them. It is held
+# as uncertainty between the clocks both ways, so the 2:1 stage keeps it.
+set clock_skew 20
+
+foreach {from to} {clk_word clk_half clk_half clk_word} {
+    set_clock_uncertainty -from $from -to $to -setup $clock_skew
+    set_clock_uncertainty -from $from -to $to -hold  $clock_skew
+}
+
 # ------------------------------------------------------------------------------
 # Derates
 # ------------------------------------------------------------------------------
