@@ -18,6 +18,16 @@ set half_period 666.667
 create_clock -name clk_word -period $word_period [get_ports clk_word]
 create_clock -name clk_half -period $half_period [get_ports clk_half]
 
+# The divider drives clk_word and clk_half on separate pins, each through its
+# own output stage, and states up to 20 ps of skew between them. It is held
+# as uncertainty between the clocks both ways, so the 2:1 stage keeps it.
+set clock_skew 20
+
+foreach {from to} {clk_word clk_half clk_half clk_word} {
+    set_clock_uncertainty -from $from -to $to -setup $clock_skew
+    set_clock_uncertainty -from $from -to $to -hold  $clock_skew
+}
+
 # ------------------------------------------------------------------------------
 # Derates
 # ------------------------------------------------------------------------------
@@ -39,6 +49,10 @@ set lines        [get_ports {line[*]}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs]
 set_load 2.0 [all_outputs]
 
+# The kit's Liberty sets no fanout limit, so the fanout check would pass any
+# net; 32 loads is where the reset and enable trees get buffered.
+set_max_fanout 32 [current_design]
+
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
@@ -49,8 +63,10 @@ set_input_delay -clock clk_word -max 400 $comparator
 set_input_delay -clock clk_word -min 100 $comparator
 
 # The comparator settles at any time against clk_word, and its outputs enter
-# only through the two-flop synchroniser.
-set_false_path -from $comparator
+# only through the two-flop synchroniser, so no hold is checked. Setup still
+# is, so the wire to the first flop stays short and leaves the synchroniser
+# its resolution time.
+set_false_path -hold -from $comparator
 
 # ------------------------------------------------------------------------------
 # Outputs

@@ -9,14 +9,14 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=${FLOW_WORK:-$root/build/flow}
 sdc=${FLOW_SDC:-$root/flow/lufrel_logic.sdc}
 
-# The flow takes every core of the machine, whatever the bench's own
-# environment says; FLOW_CORES sets fewer while the machine is shared.
-# nproc would follow the bench's OMP_NUM_THREADS of 1.
-cores=${FLOW_CORES:-$(getconf _NPROCESSORS_ONLN)}
+# Cores as sign-off gives them to the bench, in NUM_CORES or else
+# OMP_NUM_THREADS; a run by hand takes the machine unless FLOW_CORES is set.
+cores=${FLOW_CORES:-${NUM_CORES:-${OMP_NUM_THREADS:-$(getconf _NPROCESSORS_ONLN)}}}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the OpenROAD flow"
 [ -f "$sdc" ] || fail "$sdc is missing"
+[[ "$cores" =~ ^[1-9][0-9]*$ ]] || fail "core count '$cores' is not a whole number"
 
 flow() {
     make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" \
@@ -52,6 +52,25 @@ report_worst_slack -max
 report_worst_slack -min
 sta::redirect_file_end
 write_sdc $name.sdc
+
+# Checks beside the router's count, each printed even when zero. The fanout
+# count crashes OpenROAD unless the fanout limit was looked up first.
+if {[sta::max_fanout_check_limit] >= 1e30} {
+    error "no fanout limit is set, so the fanout check has nothing to check"
+}
+set antenna     [check_antennas]
+set slew        [sta::max_slew_violation_count]
+set capacitance [sta::max_capacitance_violation_count]
+set fanout      [sta::max_fanout_violation_count]
+
+set checks [open $name.checks w]
+puts $checks "antenna violating nets $antenna"
+puts $checks "max slew violations $slew"
+puts $checks "max capacitance violations $capacitance"
+puts $checks "max fanout violations $fanout"
+puts $checks "check_setup -unconstrained_endpoints"
+close $checks
+check_setup -verbose -unconstrained_endpoints >> $name.checks
 TCL
 
 for corner in slow fast; do
