@@ -28,6 +28,16 @@ status=0
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+# A flow that stopped at the floorplan for want of the derate leaves the rows
+# after it without figures, which fails them.
+
+if [ -f "$flow_work/stopped.txt" ]; then
+    [ -s "$flow_work/constraints.txt" ] || fail "the flow stopped and read no constraints; see $work/flow.log"
+    cat "$flow_work/constraints.txt"
+    echo "flow: $(cat "$flow_work/stopped.txt")" >&2
+    exit 0
+fi
+
 # The derate is read from the SDC as the slow corner's session wrote it back,
 # so it is the one the timer applied.
 

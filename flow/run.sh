@@ -6,6 +6,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+bin=${LUFREL_BIN:-$root/build/bin}
 work=${FLOW_WORK:-$root/build/flow}
 sdc=${FLOW_SDC:-$root/flow/lufrel_logic.sdc}
 
@@ -16,6 +17,7 @@ cores=${FLOW_CORES:-${NUM_CORES:-${OMP_NUM_THREADS:-$(getconf _NPROCESSORS_ONLN)
 fail() { echo "flow: $*" >&2; exit 1; }
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the OpenROAD flow"
 [ -f "$sdc" ] || fail "$sdc is missing"
+[ -x "$bin/flow-report" ] || fail "$bin/flow-report is missing; run 'make build' first"
 [[ "$cores" =~ ^[1-9][0-9]*$ ]] || fail "core count '$cores' is not a whole number"
 
 flow() {
@@ -30,6 +32,20 @@ flow() {
 
 rm -rf "$work"
 mkdir -p "$work"
+flow floorplan
+
+# The flow stops at the floorplan when the constraints, as the timer wrote
+# them back, carry less than the 5 % derate that the logic is timed with:
+# slack on them would not be the part's, and routing takes most of the
+# flow's time. flow.sh then prints the derate alone.
+derate=$("$bin/flow-report" --constraints "$work/results/asap7/lufrel_logic/base/2_floorplan.sdc") \
+    || fail "the floorplan's constraints could not be read"
+echo "$derate" > "$work/constraints.txt"
+if awk -v line="$derate" 'BEGIN { split(line, word, " "); exit !(word[1] == "derate_pct" && word[3] + 0 < 5) }'; then
+    echo "the constraints carry $derate, under 5 %, so the flow stopped at the floorplan" | tee "$work/stopped.txt" >&2
+    exit 0
+fi
+
 flow finish
 
 # ------------------------------------------------------------------------------

@@ -313,13 +313,30 @@ Times times(const std::string& text, const std::string& source) {
 // ------------------------------------------------------------------------------
 
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    // The constraints alone, as the floorplan's session wrote them back
+    if (!args.empty() && args[0] == "--constraints") {
+        if (args.size() != 2) {
+            err << "usage: flow-report --constraints SDC\n";
+            return 2;
+        }
+        try {
+            const double derate = derate_percent(slurp(args[1]), args[1]);
+            out << std::fixed << std::setprecision(2) << "derate_pct = " << derate << '\n';
+        } catch (const std::exception& error) {
+            err << "flow-report: " << error.what() << '\n';
+            return 1;
+        }
+        return 0;
+    }
+
     static const std::vector<std::string> names = {"--route-log", "--slow",  "--fast",       "--slow-checks",
                                                    "--fast-checks", "--sdc", "--times"};
     std::map<std::string, std::string> paths;
     for (std::size_t i = 0; i < args.size(); i += 2) {
         if (std::find(names.begin(), names.end(), args[i]) == names.end() || i + 1 >= args.size()) {
             err << "usage: flow-report --route-log LOG --slow REPORT --fast REPORT --slow-checks REPORT "
-                   "--fast-checks REPORT --sdc SDC [--times FILE]\n";
+                   "--fast-checks REPORT --sdc SDC [--times FILE]\n"
+                   "       flow-report --constraints SDC\n";
             return 2;
         }
         paths[args[i]] = args[i + 1];

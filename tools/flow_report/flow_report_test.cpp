@@ -144,6 +144,25 @@ void no_derate() {
     expect(out.str().find("clock_skew_ps = 0.0\n") != std::string::npos, "an SDC without skew reads 0 ps");
 }
 
+void constraints() {
+    std::ostringstream out, err;
+    expect(flow::run({"--constraints", cases + "/final.sdc"}, out, err) == 0, "the constraints alone run: " + err.str());
+    expect(out.str() == "derate_pct = 5.00\n", "the constraints alone print the derate of 5 %, got " + out.str());
+
+    std::ostringstream out_none, err_none;
+    expect(flow::run({"--constraints", cases + "/no_derate.sdc"}, out_none, err_none) == 0, "constraints with no derate run");
+    expect(out_none.str() == "derate_pct = 0.00\n", "constraints with no derate read 0 %, got " + out_none.str());
+
+    std::ostringstream out_missing, err_missing;
+    expect(flow::run({"--constraints", cases + "/absent.sdc"}, out_missing, err_missing) == 1,
+           "missing constraints fail");
+    expect(out_missing.str().empty(), "missing constraints print no figure");
+
+    std::ostringstream out_extra, err_extra;
+    expect(flow::run({"--constraints", cases + "/final.sdc", "--sdc"}, out_extra, err_extra) == 2,
+           "a stray argument after the constraints fails");
+}
+
 void missing_file() {
     std::ostringstream out, err;
     const int status = flow::run(reports("slow.checks", "fast.checks", "absent.log"), out, err);
@@ -316,7 +335,7 @@ int main(int argc, char** argv) {
         {"units", units},               {"slack", slack},         {"derates", derates},
         {"routes", routes},             {"timing", timing},
         {"kinds", kinds},               {"garbled", garbled},     {"checks", checks},
-        {"skew", skew}};
+        {"skew", skew},                 {"constraints", constraints}};
     if (argc != 3 || tests.count(argv[1]) == 0) {
         std::cerr << "usage: flow-report-test TEST CASES_DIR\n";
         return 2;
