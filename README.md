@@ -126,7 +126,9 @@ sweep-temperature` measures the driver with codes held between 0 and 105 °C,
 doc/sweep_mismatch.txt, and
 `make rtl-lint` and `make rtl-test` check the logic in Verilator, Yosys and
 Icarus. `make views` regenerates the IBIS file from bench views at tt, ss and
-ff, `make flow` takes the logic through the OpenROAD flow and draws the routed
+ff, `make kit` puts the IBIS file, the AMI parameter file and library, the
+package's four-port file and a text on their use in build/kit for a board
+team, `make flow` takes the logic through the OpenROAD flow and draws the routed
 block, and `make datasheet-rows` writes the datasheet's table of rows from the
 last whole sign-off.
 
