@@ -188,8 +188,9 @@ The registers are listed in the following table. Fields not named read 0.
 =======  ============  ======  ================================================================
 Address  Name          Access  Fields
 =======  ============  ======  ================================================================
-0x00     CONTROL       rw      [0] cal_start (reads 0), [2:1] pattern: 0 data, 1 PRBS7, 2 PRBS15, 3 data
-0x01     STATUS        ro      [0] cal_done, [1] cal_error, [5:2] cause, [9:6] step
+0x00     CONTROL       rw      [0] cal_start (reads 0), [2:1] pattern: 0 data, 1 PRBS7, 2 PRBS15, 3 data,
+                               [3] binary map, [4] 1/(1+D) precoding, [5] NRZ (over bits 3 and 4)
+0x01     STATUS        ro      [0] cal_done, [1] cal_error, [5:2] cause, [9:6] step, all 0 while a start waits
 0x02     CODES_M       ro      [5:0] code_mpu, [13:8] code_mpd
 0x03     CODES_L       ro      [5:0] code_lpu, [13:8] code_lpd
 0x04     TRIM          ro      [6:0] cmp_trim
@@ -197,7 +198,7 @@ Address  Name          Access  Fields
 0x06     FIR_L         rw      [13:0] mission lsel, same reset value
 0x07     SETTLE        rw      [15:0] clk_word cycles of settling, reset 150 (200 ns)
 0x08     TIMEOUT       rw      [15:0] strobes allowed for one valid decision, reset 16
-0x09     CHECK_ERRORS  ro      [15:0] checker bit errors, saturating, cleared on a pattern change
+0x09     CHECK_ERRORS  ro      [15:0] checker bit errors, saturating, cleared on a pattern or mode change
 0x0A     CHECK_STATUS  ro      [0] locked, [1] all-zero stream
 0x0B     TRACK         rw      [0] tracking enable, reset 0, [15:1] interval in 1024 clk_word cycles, floor and reset 278
 0x0C     TRACK_STATUS  ro      [7:0] passes ended (wraps), [8] last pass good, [12:9] cause of the last failed pass, [13] pass running
@@ -210,6 +211,23 @@ used as 278.
 The reset value of FIR_M and FIR_L is the setting [-3 14 -3]/20 (0x0099):
 segments 0 and 2 (3/20) on pre, segments 1 and 3 (3/20) on post and segments
 4 to 6 (14/20) on main.
+
+A start clears cal_done, cal_error, the cause and the step on the clk_word
+edge that takes it.
+
+1.6 Data modes
+--------------
+
+Bits 3 to 5 of CONTROL set the data mode, and the reset value 0 is
+Gray-mapped PAM4. With bit 3 the bit pairs 00, 01, 10 and 11 give levels 0 to
+3 in order. With bit 4 each symbol y(k) is sent as x(k) - y(k-1) mod 4 after
+either map, y(k-1) being the last symbol sent, and the checker undoes it as
+x(k) = y(k) + y(k-1) mod 4. With bit 5 each word carries 16 bits, bit 2k+1 of
+the word sets both level bits of symbol k, so that only levels 0 and 3 are
+sent at 12 Gb/s, and the checker compares 16 bits a word. The precoder sits
+ahead of the drive-state selection, so the self-test's and the trim's
+constant levels are never precoded. The checker restarts on every change of
+pattern or mode.
 
 2. Block tables
 ===============
