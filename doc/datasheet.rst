@@ -72,7 +72,12 @@ The serializer bench switches the data at the early end of the window on even
 cycles and at the late end on odd cycles, and loads each 4:1 output with its
 real next stage: the seven tap selects and pre-drivers of one side's group,
 with the LSB streams' load inverters. It reports the worst window and each
-edge on its own. Its figures are listed in the following table (bench
+edge on its own. Its clocks and data are smooth tanh edges with the ramps'
+mid-rail times and 10 to 90 % times, which set no breakpoints, and its
+steps are at most 2 ps: on the short record at tt every crossing then lies
+within 0.3 ps of a run with 0.5 ps steps, where the former ramps with steps
+of up to 5 ps read crossings up to 0.83 ps off and a crossing spread of
+1.45 ps against 1.11 ps. Its figures are listed in the following table (bench
 serializer in the clean-clone CI run of ``bash .ci/run`` on commit 3bf9f0b,
 one run a corner, transistor schematic).
 
@@ -545,6 +550,35 @@ run of ``bash .ci/run`` on commit 63ca9ec the AMI pulse response lay within
 IBIS-AMI eye height within 2.1, 2.6 and 2.4 % of the transistor lane's (4.1,
 0.3 and 5.9 % with the wire loads doubled).
 
+8.1 View kit
+------------
+
+``make kit`` writes build/kit, the folder that a board team takes whole. It
+holds lufrel.ibs, lufrel_tx.ami and liblufrel_tx_ami.so under the names that
+the .ibs gives them, lufrel_package.s4p and README.txt. The four-port file
+runs from each pin's driver node to its package pin, through the pad
+inductor (0.5 nH with 1.885 Ohm in series), the 200 fF pad and ESD and the
+package route of the channel model, from DC to 40 GHz in steps of 10 MHz.
+It is computed by chain matrices from the element values in
+views/ibis/package.txt and agrees with an ngspice AC run of the same
+subcircuits to 1e-5 (ctest views.kit.package_netlists). README.txt says what
+each file is, names the runs behind the .ibs and the .ami, and tells how to
+connect the pins, the package file and the board's route.
+
+The library links the host's C++ runtime and exports only AMI_Init,
+AMI_GetWave and AMI_Close. Its newest needs are glibc 2.14, GLIBCXX 3.4.21,
+CXXABI 1.3.9 and GCC 3.0, and ctest ami.library_symbols fails it on any need
+above glibc 2.28 or GLIBCXX 3.4.25. The .ami states its modulation (PAM4)
+and carries the transmitter's jitter at each corner as Tx_DCD, half the
+serializer's mean offset of rising against falling data edges, and Tx_Dj,
+half the spread of its four windows' offsets, which its generator takes from
+the bench serializer runs committed in views/ami. Tx_Rj is the link model's
+assumed 1 ps rms and was not measured. pyibis-ami 10.0.0 parses the kit's
+.ibs and .ami with no warning and runs AMI_Init from its library in ctest
+views.kit.pyibisami. The AMI rows still run the project's own loader on the
+link model's pulses, and the .ami's FIR values are still typed; both stand
+in signoff/pending (view_kit).
+
 9. Logic implementation
 =======================
 
@@ -569,6 +603,19 @@ Worst setup slack (ns)                0.121          0.248          at least 0
 Worst hold slack (ns)                 0.037          0.023          at least 0
 Line arrival after clk_half (ps)      163 latest     74 earliest    40 to 500
 ====================================  =============  =============  ==========
+
+The flow runs on the cores that sign-off gives the bench, one in sign-off.
+clk_word and clk_half leave the clock source on separate pins, each through
+its own output stage, and the source is taken to hold them within 20 ps of
+each other; the constraints set that skew as clock uncertainty between the
+two clocks, both ways, for setup and hold. No divider netlist is drawn, so
+the 20 ps is a stated figure and not a measured one. Bench flow counts every
+kind of violation in route_violations: the router's, antenna violations, max
+slew, capacitance and fanout violations at both corners (with a fanout limit
+of 32 loads, since the kit's Liberty sets none) and unconstrained endpoints.
+The flow stops at its floorplan when the constraints, as the timer wrote them
+back, carry less than the 5 % derate, and bench flow then prints the derate
+alone.
 
 The flow's corners are the kit's Liberty corners, 0.63 V at 100 °C and 0.77 V
 at 25 °C, which lie outside the specification's supply and temperature. The
