@@ -635,7 +635,8 @@ transistor schematic for each of 10 fixed seeds at tt. Each device takes its
 shift from a hash of the seed and its place in the part (the lane top and the
 front end), computed in the netlist's own expressions, so every deck of a seed
 sees the same part: the comparator, the conductance tables, the driver levels
-and trim state at the codes found, and a five-cycle serializer record. The
+and trim state at the codes found, and a four-cycle serializer record. The
+seeds run one after another on the one core that sign-off gives the bench. The
 logic searches on the link model, and the model gives the far-end eye on the
 tt pulses with that seed's window, tap, P-to-N and rise-to-fall timing. The
 bench starts with a check that the lane deck and a deck of the separate blocks
