@@ -21,7 +21,8 @@ seeds=${MISMATCH_SEEDS:-$(seq -s ' ' 1 50)}
 read -r -a seed_list <<< "$seeds"
 
 # Runs of 12 seeds, the last taking a remainder of one or two, so that each
-# stays within the bench's time-out and each round of three seeds is full.
+# stays within the bench's time-out on the one core that sign-off gives it.
+# Three runs go at once.
 batches=()
 for ((at = 0; at < ${#seed_list[@]}; at += size)); do
     size=12
@@ -37,8 +38,7 @@ log=$out/runs.log
 # Record
 # ------------------------------------------------------------------------------
 
-# The record is written again after each run, so that it holds the runs
-# done so far.
+# The record is written once every run has ended.
 write_record() {
     local runs=$1 seed batch spans=""
     ran=()
@@ -61,7 +61,7 @@ write_record() {
         echo "Mismatch sweep of ${#seed_list[@]} seeds at tt"
         echo
         echo "The runs were 'make sweep-mismatch', ${#batches[@]} runs of 'signoff sim $config mismatch --corner tt'"
-        echo "on seeds $spans, $workers seeds at a time, on commit"
+        echo "on seeds $spans, $workers runs at a time, one core each, on commit"
         echo "$(git rev-parse --short HEAD). $runs of the ${#batches[@]} runs are done. The first started $started and the"
         echo "last ended $(date -u '+%Y-%m-%d %H:%M UTC'), $SECONDS s of wall time. Each seed draws one threshold"
         echo "shift of 15 mV sigma for every device of the transistor schematic, which keeps it in every deck of the"
@@ -100,28 +100,35 @@ write_record() {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# The runs go one after another. signoff sim exits 1 when a row misses as
-# well as when the bench fails. The bench runs every seed before it fails on
-# one, so the seeds that ran are read from their folders either way.
+# Up to three runs go at once, each on the one core that sign-off gives it.
+# signoff sim exits 1 when a row misses as well as when the bench fails. The
+# bench runs every seed before it fails on one, so the seeds that ran are read
+# from their folders either way.
 
 started=$(date -u '+%Y-%m-%d %H:%M UTC')
 SECONDS=0
 : > "$log"
-statuses=""
-runs=0
 declare -A folder
 for batch in "${batches[@]}"; do
     first=${batch%% *}
     for seed in $batch; do
         folder[$seed]=$out/seeds$first/spec/mismatch/tt
     done
-    echo "MISMATCH_SEEDS=\"$batch\" MISMATCH_WORKERS=$workers signoff sim $config mismatch --corner tt --out $out/seeds$first" >> "$log"
-    MISMATCH_SEEDS="$batch" MISMATCH_WORKERS=$workers signoff sim "$config" mismatch --corner tt \
-        --out "$out/seeds$first" >> "$log" 2>&1
-    statuses+=" $?"
-    runs=$(( runs + 1 ))
-    write_record $runs
+    while [ "$(jobs -rp | wc -l)" -ge "$workers" ]; do
+        wait -n || true
+    done
+    echo "MISMATCH_SEEDS=\"$batch\" signoff sim $config mismatch --corner tt --out $out/seeds$first" >> "$log"
+    ( MISMATCH_SEEDS="$batch" signoff sim "$config" mismatch --corner tt --out "$out/seeds$first" \
+        > "$out/seeds$first.log" 2>&1; echo $? > "$out/seeds$first.status" ) &
 done
+wait
+statuses=""
+for batch in "${batches[@]}"; do
+    first=${batch%% *}
+    cat "$out/seeds$first.log" >> "$log"
+    statuses+=" $(cat "$out/seeds$first.status" 2>/dev/null || echo none)"
+done
+write_record ${#batches[@]}
 cat "$record"
 [ ${#ran[@]} -gt 0 ] || fail "no seed finished; see $log"
 [ ${#failed[@]} = 0 ] || fail "seeds ${failed[*]} failed"
