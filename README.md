@@ -40,7 +40,7 @@ each corner from its own transistor runs, and the model chooses the FIR on its
 own far-end eye over a whole PRBS15 period, with the serializer's timing.
 Bench blocks measures the driver at those codes, and bench lane runs the whole transistor lane at the codes, tap selects and FIR found.
 The table below gives the figures at each corner from the clean-clone CI run
-of `bash .ci/run` on commit 63ca9ec. Each comes from the transistor
+of `bash .ci/run` on commit ae102c3. Each comes from the transistor
 schematic unless it says model, and no layout is drawn. The return loss at
 the passive crossings spreads resistors and capacitors against the
 transistors (0.8 and 0.9 for fast passives, 1.2 and 1.1 for slow), and the
@@ -57,8 +57,10 @@ transistor tables of both ends.
 | Energy, IP supply with clock buffers | 0.237 pJ/bit | 0.213 pJ/bit | 0.271 pJ/bit | at most 0.6 pJ/bit at tt | lane |
 | FIR chosen by the model on PRBS15 | [0 15 -5]/20 | [0 15 -5]/20 | [0 15 -5]/20 | | blocks |
 | Far-end eye height on the lane's record at that FIR (model) | 62.5 mV | 60.2 mV | 66.4 mV | | lane |
-| Far-end eye over a PRBS15 period (model) | 46.3 mV, 0.34 UI | 43.8 mV, 0.36 UI | 50.2 mV, 0.33 UI | at least 15 mV, 0.30 UI | blocks |
-| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-18.6 | 10^-19.9 | 10^-18.5 | at most 10^-12 (stretch) | blocks |
+| Far-end eye over a PRBS15 period (model) | 46.4 mV, 0.36 UI | 43.5 mV, 0.36 UI | 50.3 mV, 0.36 UI | at least 15 mV, 0.30 UI | blocks |
+| Same, Gray map with 1/(1+D) precoding (model) | 45.6 mV, 0.31 UI | 43.7 mV, 0.39 UI | 48.8 mV, 0.33 UI | at least 15 mV, 0.30 UI | blocks |
+| Same, NRZ at 12 Gb/s, FIR [0 16 -4]/20 (model) | 234 mV, 0.84 UI | 224 mV, 0.84 UI | 247 mV, 0.84 UI | at least 15 mV, 0.30 UI | blocks |
+| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-18.8 | 10^-19.0 | 10^-19.5 | at most 10^-12 (stretch) | blocks |
 | Codes found by the logic (model) | 31 31 31 31 | 52 48 52 48 | 19 19 19 19 | about 32, 8 to spare | blocks |
 | Calibration and trim time (model) | 6.2 us | 6.2 us | 6.2 us | at most 100 us | blocks |
 | Swing into 100 Ohm, FFE off | 0.701 Vppd | 0.669 Vppd | 0.737 Vppd | at least 0.38 Vppd | blocks |
@@ -75,24 +77,25 @@ transistor tables of both ends.
 | Largest tap error at [-3 14 -3]/20 | 0.020 | 0.019 | 0.020 | at most 0.03 | blocks |
 | Driver capacitance at its node | 160 fF | 169 fF | 165 fF | at most 80 fF (budget) | blocks |
 | AMI pulse response against the link model's (model) | 1.7 % | 1.9 % | 1.3 % | at most 5 % of peak | blocks |
-| 4:1 crossing spread, rising and falling together, 50 % duty | 2.50 ps | 2.75 ps | 2.91 ps | at most 3 ps (budget) | serializer |
-| Same, phases at 47 % and 53 % duty (three-cycle record) | 2.51, 2.20 ps | 0.85, 1.21 ps | 2.37, 1.64 ps | at most 3 ps (budget) | serializer |
-| 4:1 crossing spread, each edge apart | 1.78 ps | 2.66 ps | 2.00 ps | at most 2 ps (budget) | serializer |
+| 4:1 crossing spread, rising and falling together, 50 % duty | 2.28 ps | 2.89 ps | 2.10 ps | at most 3 ps (budget) | serializer |
+| Same, phases at 47 % and 53 % duty (three-cycle record) | 1.67, 1.60 ps | 1.02, 1.17 ps | 1.57, 1.66 ps | at most 3 ps (budget) | serializer |
+| 4:1 crossing spread, each edge apart | 1.41 ps | 2.67 ps | 1.19 ps | at most 2 ps (budget) | serializer |
 | Level ratio, worst of 10 mismatch seeds | 0.981 | | | at least 0.95 | mismatch |
 | Output impedance over 10 mismatch seeds | 49.6 to 53.0 Ohm | | | 45 to 55 Ohm | mismatch |
 | Far-end eye width, worst mismatch seed (model) | 0.47 UI | | | at least 0.30 UI | mismatch |
-| Logic bench failures of 46 cases | 0 | | | 0 | logic |
-| Routing violations of the logic | 0 | | | 0 | flow |
-| Worst slack at the slow and fast Liberty corners, 5 % derate | 0.037, 0.023 ns | | | at least 0 | flow |
+| Logic bench failures of 59 cases | 0 | | | 0 | logic |
+| Unknown outputs after reset, RTL and gate netlist | 0 | | | 0 | logic |
+| Violations of the logic: router, antenna, slew, capacitance, fanout, unconstrained | 0 | | | 0 | flow |
+| Worst slack at the slow and fast Liberty corners, 5 % derate, 20 ps clock skew | 0.027, 0.022 ns | | | at least 0 | flow |
 
 The datasheet (doc/datasheet.rst) gives every row at every corner, and
 signoff/pending lists every row that is not met, with its best figure. The
-driver capacitance, the window crossing spread of each edge apart at ss and
-ff, the segment skew at ff, the tap skew over the mismatch seeds and the CPU
-time of bench blocks, the lane, the serializer, the mismatch seeds, the flow
-and the whole CI miss budgets of the plan, and the model's temperature ramp
-at ss reads 55.10 Ohm at its worst against 55 Ohm. The view kit, the data
-modes and the logic's gate-level checks are not built yet.
+driver capacitance, the window crossing spread of each edge apart at ss, the
+segment skew at ff, the tap skew over the mismatch seeds and the CPU time of
+bench blocks, the lane, the serializer, the mismatch seeds, the flow and the
+whole CI miss budgets of the plan, and the model's temperature ramp at ss
+reads 55.10 Ohm at its worst against 55 Ohm. The AMI rows computed from the
+view kit alone and the transistor lane in NRZ mode are not built yet.
 
 ## 3. Use
 
@@ -105,8 +108,8 @@ make lane      # whole transistor lane at tt (and at tt with doubled wire loads)
 make check     # build, unit tests, then the whole sign-off
 ```
 
-`make lane` takes about 30 minutes, since its two runs go in parallel and
-each needs some 28 CPU minutes: bench blocks and the link model first, then
+`make lane` takes about 35 minutes, since its two runs go in parallel and
+each needs some 32 CPU minutes: bench blocks and the link model first, then
 the lane itself. It names each step of each run as it starts, passes on all
 that `signoff sim` prints, and ends with a table of the figures the lane
 printed. It fails when a run does not finish, when a bit is
