@@ -78,31 +78,32 @@ steps are at most 2 ps: on the short record at tt every crossing then lies
 within 0.3 ps of a run with 0.5 ps steps, where the former ramps with steps
 of up to 5 ps read crossings up to 0.83 ps off and a crossing spread of
 1.45 ps against 1.11 ps. Its figures are listed in the following table (bench
-serializer in the clean-clone CI run of ``bash .ci/run`` on commit 3bf9f0b,
+serializer in the clean-clone CI run of ``bash .ci/run`` on commit ae102c3,
 one run a corner, transistor schematic).
 
 =========================================  =======  =======  =======  ==========
 Figure                                     tt       ss       ff       Budget
 =========================================  =======  =======  =======  ==========
-Smallest margin before a window (UI)       1.58     1.41     1.67     0.5
-Smallest margin after a window (UI)        1.24     1.32     1.20     0.5
-Slowest mux4 edge, 20-80 % (ps)            13.8     18.0     12.6     25
-Tap skew (ps)                              0.37     1.30     0.56     2
-Crossing spread, each edge apart (ps)      1.78     2.66     2.00     2
-Crossing spread, both edges (ps)           2.50     2.75     2.91     3
-Both edges, phases at 47 % duty (ps)       2.51     0.85     2.37     3
-Both edges, phases at 53 % duty (ps)       2.20     1.21     1.64     3
-CPU time (s)                               558      549      539      240 (budget)
-CPU time of the two duty cases (s)         263      221      239      360
+Smallest margin before a window (UI)       1.58     1.40     1.67     0.5
+Smallest margin after a window (UI)        1.25     1.32     1.20     0.5
+Slowest mux4 edge, 20-80 % (ps)            13.6     17.6     11.8     25
+Tap skew (ps)                              0.36     1.33     0.25     2
+Crossing spread, each edge apart (ps)      1.41     2.67     1.19     2
+Crossing spread, both edges (ps)           2.28     2.89     2.10     3
+Both edges, phases at 47 % duty (ps)       1.67     1.02     1.57     3
+Both edges, phases at 53 % duty (ps)       1.60     1.17     1.66     3
+CPU time (s)                               311      320      324      240 (budget)
 Symbols out of order                       0        0        0        0
 =========================================  =======  =======  =======  ==========
 
-The crossing spread of each edge apart still misses at ss and ff, because the
-4:1 output crossing moves by up to 3 ps with the symbol two before. The
-spread of rising and falling crossings together is the figure that the
-receiver sees, and it meets its 3 ps budget at every corner. Before the phase
-splitters it read 8.7 ps at ss, where the rising crossings led the falling
-ones by about 6 ps.
+The crossing spread of each edge apart still misses at ss, because the 4:1
+output crossing moves by up to 3 ps with the symbol two before. With the
+former ramps and steps of up to 5 ps it read 2.66 ps at ss and 2.00 ps at ff
+in the clean-clone CI run on commit 63ca9ec, so the ff miss was the
+simulation's and the ss miss is the serializer's. The spread of rising and
+falling crossings together is the figure that the receiver sees, and it
+meets its 3 ps budget at every corner. Before the phase splitters it read
+8.7 ps at ss, where the rising crossings led the falling ones by about 6 ps.
 
 Bench serializer also runs the four quarter-rate phases at 47 % and at 53 %
 duty, the error entered at the clock sources ahead of the kit buffers. These
@@ -545,7 +546,7 @@ response through the channel with the link model's (row ami_pulse). Bench lane
 drives the channel from the IBIS file's V-t tables and C_comp, filters the
 lane's own symbols through the library and reads the far-end eye on the lane's
 record, latency and sampling phase (row ami_agreement). In the clean-clone CI
-run of ``bash .ci/run`` on commit 63ca9ec the AMI pulse response lay within
+run of ``bash .ci/run`` on commit ae102c3 the AMI pulse response lay within
 1.69, 1.85 and 1.29 % of the peak of the link model's at tt, ss and ff, and the
 IBIS-AMI eye height within 2.1, 2.6 and 2.4 % of the transistor lane's (4.1,
 0.3 and 5.9 % with the wire loads doubled).
@@ -586,21 +587,22 @@ flow/run.sh takes the logic through the stock OpenROAD flow of the kit to a
 routed block, with the slow and fast Liberty corners, a derate of 5 % early
 and late and the constraints of flow/lufrel_logic.sdc. The sixteen lines must
 arrive 40 ps to 500 ps after the clk_half rise, and the comparator outputs
-enter only through the synchroniser, on a false path. Bench flow reads the
-routing violations, the derate as the timer wrote the constraints back and the
+enter only through the synchroniser, on a false path. Bench flow reads every
+kind of violation, the derate as the timer wrote the constraints back and the
 worst setup and hold slack at each corner with that corner alone loaded. Its
 figures are listed in the following table (bench flow in the clean-clone CI
-run of ``bash .ci/run`` on commit 63ca9ec, the flow's placed and routed layout
+run of ``bash .ci/run`` on commit ae102c3, the flow's placed and routed layout
 with the kit's Liberty timing; the line arrivals come from ``signoff sim
-signoff/lufrel.toml flow`` on commit 49c24ab, which printed the same slack).
+signoff/lufrel.toml flow`` on commit 49c24ab).
 
 ====================================  =============  =============  ==========
 Figure                                slow           fast           Limit
 ====================================  =============  =============  ==========
-Routing violations                    0                             0
+Violations of every kind              0                             0
 Derate, early and late (%)            5                             at least 5
-Worst setup slack (ns)                0.121          0.248          at least 0
-Worst hold slack (ns)                 0.037          0.023          at least 0
+Clock skew, clk_word to clk_half      20 ps                         stated
+Worst setup slack (ns)                0.027          0.211          at least 0
+Worst hold slack (ns)                 0.037          0.022          at least 0
 Line arrival after clk_half (ps)      163 latest     74 earliest    40 to 500
 ====================================  =============  =============  ==========
 
@@ -620,12 +622,49 @@ alone.
 The flow's corners are the kit's Liberty corners, 0.63 V at 100 °C and 0.77 V
 at 25 °C, which lie outside the specification's supply and temperature. The
 driver's code lines are timed to the clk_word fall, where the code registers
-take them. The flow took 2,550 CPU s and 1,224 s of wall time in the CI run
-on commit 63ca9ec, with 3,176 cells after synthesis, and 1,931 CPU s and
-990 s of wall time on eight threads on commit 4c52783,
-and 1,636 CPU s on one thread with 1,197 s of them in detailed routing,
-against the plan's 10 CPU minutes. The routed block is drawn in
+take them. The flow took 2,063 CPU s and 2,072 s of wall time on its one core
+in the CI run on commit ae102c3, against the plan's 10 CPU minutes, and
+2,550 CPU s on eight threads on commit 63ca9ec. The routed block is drawn in
 doc/plots/flow_routed.png.
+
+9.1 Reset test and data modes
+-----------------------------
+
+The reset test runs the logic in Icarus on the RTL and on the Yosys gate
+netlist with Yosys's simulation cells, where a flop with no reset shows as
+unknown. After each reset release it counts unknown outputs over 110 outputs
+and 15,227 samples and requires the sequence to end, done or in error,
+within 5,000 clk_word cycles; a whole start-up sequence with a decision at
+every strobe takes 4,648. In the clean-clone CI run on commit ae102c3 both
+netlists showed no unknown output and ended their sequence after 1,480
+cycles, in error, as the bench's random comparator makes it. The planted
+fault sequencer_phase_reset, which removes the phase register's reset, showed
+15,438 unknowns on the gate netlist in signoff sim on commit 9def8b2 with the
+patch applied.
+
+The control register's bits 3 to 5 set the data mode (doc/interfaces.rst,
+section 1.6), with nothing changed in the transistors. The logic bench checks
+each mode against a generator and a decoder of its own, with mode changes
+both ways and a start written together with a mode, and finds that the
+self-test's and trim's constant levels stay unprecoded. The model chooses
+the FIR for each mode on that mode's own PRBS15 period, with a two-level eye
+and error rate in NRZ. Its figures are listed in the following table (bench
+blocks in the clean-clone CI run of ``bash .ci/run`` on commit ae102c3,
+model on the transistor pulses and serializer timing).
+
+=========================================  ==============  ==============  ==============  =============
+Figure over a PRBS15 period                tt              ss              ff              Limit
+=========================================  ==============  ==============  ==============  =============
+Gray-mapped PAM4, FIR                      [0 15 -5]/20    [0 15 -5]/20    [0 15 -5]/20
+Gray-mapped PAM4, eye                      46.4 mV, 0.36   43.5 mV, 0.36   50.3 mV, 0.36   15 mV, 0.30
+Precoded PAM4, FIR                         [0 15 -5]/20    [0 15 -5]/20    [0 15 -5]/20
+Precoded PAM4, eye                         45.6 mV, 0.31   43.7 mV, 0.39   48.8 mV, 0.33   15 mV, 0.30
+NRZ at 12 Gb/s, FIR                        [0 16 -4]/20    [0 16 -4]/20    [0 16 -4]/20
+NRZ at 12 Gb/s, eye                        234 mV, 0.84    224 mV, 0.84    247 mV, 0.84    15 mV, 0.30
+=========================================  ==============  ==============  ==============  =============
+
+Eye widths are in UI. The precoded eye at tt, 0.31 UI, is the narrowest of
+the three modes' eyes. The transistor lane has not run in NRZ mode.
 
 10. Mismatch
 ============
@@ -643,7 +682,7 @@ bench starts with a check that the lane deck and a deck of the separate blocks
 draw the same value on every device that both hold at one seed, and other
 values at the next. The figures over the seeds are listed in the following
 table (bench mismatch in the clean-clone CI run of ``bash .ci/run`` on commit
-63ca9ec, transistor schematic, eye from the model).
+ae102c3, transistor schematic, eye from the model).
 
 ========================================  ==============  ==========
 Figure, worst over the seeds              10 seeds        Limit
@@ -652,11 +691,11 @@ Threshold sigma drawn (mV)                15.0            15
 Level ratio after trim                    0.981           0.95
 Output impedance (Ohm)                    49.6 to 53.0    45 to 55
 Far-end eye width (model, UI)             0.47            0.30
-Far-end eye height (model, mV)            57.6
-Tap skew (ps)                             5.81            4 (budget)
-P-to-N skew (ps)                          2.47            4 (budget)
-CPU time a seed (s)                       at most 413     90 (budget)
-CPU time of the bench (s)                 3963
+Far-end eye height (model, mV)            57.7
+Tap skew (ps)                             5.80            4 (budget)
+P-to-N skew (ps)                          2.39            4 (budget)
+CPU time a seed (s)                       at most 298     90 (budget)
+CPU time of the bench (s)                 2566
 ========================================  ==============  ==========
 
 ``make sweep-mismatch`` ran the same bench on 50 seeds at tt on commit
