@@ -398,8 +398,8 @@ search lies within one code of its own null, and the bench lists these cases.
 The lane bench first runs the steps of bench blocks in a folder of its own:
 the conductance tables, the comparator entries, the logic on the link model,
 the driver at the codes found and the isolated-symbol run that gives the
-far-end pulses, and a five-cycle serializer run that gives the model the
-timing of every tap stream. The link model then chooses the FIR and its
+far-end pulses, and a four-cycle serializer run that gives the model the
+timing of every tap stream, with no temperature ramp and no other data mode. The link model then chooses the FIR and its
 sampling phase on its own far-end eye over a whole PRBS15 period, because the
 lane's record does not exercise the channel's 100 UI memory. The lane sends 168 PRBS7 symbols (start state 127) through
 every block, the pads, the channel and the receiver, at the codes, tap
@@ -415,7 +415,7 @@ latency and sampling phase. Energy is taken from the IP supply alone, clock
 buffers and the front end's leakage included.
 
 The lane figures are listed in the following table (bench lane in the
-clean-clone CI run of ``bash .ci/run`` on commit 63ca9ec, one run a corner at
+clean-clone CI run of ``bash .ci/run`` on commit ae102c3, one run a corner at
 each wire scale). Figures come from the transistor schematic unless they say
 model. The model's eye over a PRBS15 period is the one on which it chose the
 FIR, beside its eye on the lane's own record.
@@ -430,16 +430,16 @@ Bits checked                           310           308           310          
 Eye height (mV)                        64.1          58.6          67.8          at least 15
 Eye width (UI)                         0.50          0.48          0.52          at least 0.30
 Eye height (model, mV)                 62.5          60.2          66.4
-PRBS15 eye height (model, mV)          46.3          43.8          50.2          at least 15
-PRBS15 eye width (model, UI)           0.34          0.36          0.33          at least 0.30
+PRBS15 eye height (model, mV)          46.4          43.5          50.3          at least 15
+PRBS15 eye width (model, UI)           0.36          0.36          0.36          at least 0.30
 Model against the lane (%)             2.4           2.7           2.0           at most 20
 IBIS-AMI against the lane (%)          2.1           2.6           2.4           at most 20
 Energy (pJ/bit)                        0.237         0.213         0.271         at most 0.6 (tt)
 Eye height, wire loads doubled (mV)    63.1          57.0          67.2          at least 15
 Model against the lane, doubled (%)    3.3           3.7           2.6           at most 20
 IBIS-AMI against lane, doubled (%)     4.1           0.3           5.9           at most 20
-CPU time of the lane deck (s)          1559          1493          1602          900 (budget)
-CPU time of the block steps (s)        799           770           773           1500 with the deck
+CPU time of the lane deck (s)          1274          1249          1315          900 (budget)
+CPU time of the block steps (s)        638           626           645           1500 with the deck
 =====================================  ============  ============  ============  ================
 
 The eye on the lane's record meets the plan's target of 30 mV and 0.40 UI at
@@ -460,7 +460,7 @@ timing offset of that symbol's sampling instant, on the wave interpolated
 between samples. The wave covers one whole PRBS15 period sent repeatedly, so
 each symbol sees the intersymbol interference of the full period, and each tap
 stream's edges carry the window, tap, P-to-N and rise-to-fall offsets that a
-five-cycle serializer run measures at that corner. The slicer thresholds lie
+four-cycle serializer run measures at that corner. The slicer thresholds lie
 midway between the level means at the sampling phase chosen on the same eye,
 and Gray mapping counts each slip to a neighbouring level as one bit error of
 the two a symbol carries. Bench blocks printed 10^-18.6, 10^-19.9 and
