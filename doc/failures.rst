@@ -771,3 +771,31 @@ Bench mismatch ran three seeds at once by default, on the one core that
 sign-off gives each bench. It now runs as many seeds at once as the cores it
 is given. Its ten seeds then run one after another, which makes it the
 longest bench of the CI.
+
+8.11 The comparator's false path left two endpoints unconstrained
+----------------------------------------------------------------
+
+The constraints cut every path from the comparator outputs, so the check for
+unconstrained endpoints found the synchroniser's two first flops with no
+setup check at all. The false path now covers hold alone, and setup stays
+checked, which also keeps the wire to the synchroniser short.
+
+8.12 The fanout count crashed the timer and had nothing to count
+----------------------------------------------------------------
+
+The timer's count of fanout violations crashed unless the fanout limit had
+been looked up first in the same session, and the kit's Liberty sets no
+fanout limit, so the count would have been zero whatever the netlist. The
+corner session now looks the limit up first and stops when none is set, and
+the constraints set 32 loads. The routed block then had ten nets over it,
+with up to 73 loads, which the flow now repairs during placement.
+
+8.13 A start written with a mode counted errors during calibration
+------------------------------------------------------------------
+
+The first logic bench case that writes a start together with a data mode
+found 29 checker errors. The replica steps send data between the pad steps,
+so the checker locks during calibration and counts errors each time a
+constant-level step interrupts the stream, and its count clears only on a
+change of pattern or mode. The checker was right; the case now judges the
+errors counted after calibration and prints those counted during it.
