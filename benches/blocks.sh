@@ -18,10 +18,11 @@ part=${1:-blocks}
 
 fail() { echo "blocks: $*" >&2; exit 1; }
 # Part lane is the block steps of bench lane: the same steps with no
-# temperature ramp, whose rows belong to bench blocks alone.
+# temperature ramp and no other data mode, whose rows belong to bench blocks
+# alone.
 case $part in
     blocks|lane) ;;
-    *) fail "part '$part' is unknown; 'blocks' runs every step, 'lane' every step but the temperature ramp" ;;
+    *) fail "part '$part' is unknown; 'blocks' runs every step, 'lane' every step but the ramp and the other data modes" ;;
 esac
 tool=$bin/lufrel-driver
 [ -x "$tool" ] || fail "$tool is missing; run 'make build' first"
