@@ -13,7 +13,7 @@ bin=${LUFREL_BIN:-$root/build/bin}
 
 fail() { echo "sweep_mismatch: $*" >&2; exit 1; }
 [ -x "$bin/lufrel-mismatch" ] || fail "$bin/lufrel-mismatch is missing; run 'make build' first"
-workers=3
+workers=4
 
 # MISMATCH_SEEDS replaces the fifty seeds, for a trial of the sweep.
 seeds=${MISMATCH_SEEDS:-$(seq -s ' ' 1 50)}
@@ -22,7 +22,7 @@ read -r -a seed_list <<< "$seeds"
 
 # Runs of 12 seeds, the last taking a remainder of one or two, so that each
 # stays within the bench's time-out on the one core that sign-off gives it.
-# Three runs go at once.
+# The four runs go at once.
 batches=()
 for ((at = 0; at < ${#seed_list[@]}; at += size)); do
     size=12
@@ -100,7 +100,7 @@ write_record() {
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-# Up to three runs go at once, each on the one core that sign-off gives it.
+# Up to four runs go at once, each on the one core that sign-off gives it.
 # signoff sim exits 1 when a row misses as well as when the bench fails. The
 # bench runs every seed before it fails on one, so the seeds that ran are read
 # from their folders either way.
