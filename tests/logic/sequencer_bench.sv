@@ -305,153 +305,159 @@ module sequencer_bench;
     logic [15:0] value;
     logic [23:0] driver_before;
 
-    // Ideal comparator, nominal and offset parts
-    run_case("ideal",            0.0, 32, 30, 33, FaultNone, 0, 0);
-    ideal_cycles = cycles;
-    run_case("offset_plus_21",  21.0, 17, 20, 30, FaultNone, 0, 0);
-    run_case("offset_minus_21", -21.0, 52, 48, 35, FaultNone, 0, 0);
-    run_case("offset_plus_42",  42.0, 40, 25, 28, FaultNone, 0, 0);
-    run_case("offset_minus_42", -42.0, 25, 40, 38, FaultNone, 0, 0);
-    run_case("offset_plus_64",  64.0, 55, 52, 31, FaultNone, 0, 0);
-    run_case("offset_minus_64", -64.0, 14, 17, 34, FaultNone, 0, 0);
-    run_case("edge_codes",      88.0,  2, 62, 33, FaultNone, 0, 0);
+    // The tracking pass waits a whole interval at the floor, about three
+    // quarters of the bench's time, so +tracking runs it alone beside the
+    // other cases.
+    if (!$test$plusargs("tracking")) begin
+      // Ideal comparator, nominal and offset parts
+      run_case("ideal",            0.0, 32, 30, 33, FaultNone, 0, 0);
+      ideal_cycles = cycles;
+      run_case("offset_plus_21",  21.0, 17, 20, 30, FaultNone, 0, 0);
+      run_case("offset_minus_21", -21.0, 52, 48, 35, FaultNone, 0, 0);
+      run_case("offset_plus_42",  42.0, 40, 25, 28, FaultNone, 0, 0);
+      run_case("offset_minus_42", -42.0, 25, 40, 38, FaultNone, 0, 0);
+      run_case("offset_plus_64",  64.0, 55, 52, 31, FaultNone, 0, 0);
+      run_case("offset_minus_64", -64.0, 14, 17, 34, FaultNone, 0, 0);
+      run_case("edge_codes",      88.0,  2, 62, 33, FaultNone, 0, 0);
 
-    // A coarse trim leaves 1.9 mV, so pairs near the flip disagree
-    trim_step_mv = 4.0;
-    run_case("coarse_trim",      1.9, 32, 30, 33, FaultNone, 0, 0);
-    check("coarse_trim", disagreements > 0, "no disagreeing pair");
-    $display("case %-22s %0d disagreeing pairs", "coarse_trim", disagreements);
-    trim_step_mv = 1.5;
+      // A coarse trim leaves 1.9 mV, so pairs near the flip disagree
+      trim_step_mv = 4.0;
+      run_case("coarse_trim",      1.9, 32, 30, 33, FaultNone, 0, 0);
+      check("coarse_trim", disagreements > 0, "no disagreeing pair");
+      $display("case %-22s %0d disagreeing pairs", "coarse_trim", disagreements);
+      trim_step_mv = 1.5;
 
-    // Comparator faults
-    run_case("silent",           0.0, 32, 30, 33, FaultSilent,      6, 0);
-    run_case("stuck_0",          0.0, 32, 30, 33, FaultStuck0,      1, 0);
-    run_case("stuck_1",          0.0, 32, 30, 33, FaultStuck1,      1, 0);
-    run_case("swapped_outputs",  0.0, 32, 30, 33, FaultSwapped,     1, 0);
-    run_case("pads_open",        0.0, 32, 30, 33, FaultPadsOpen,    2, 1);
-    run_case("silent_node_a",    0.0, 32, 30, 33, FaultSilentNodeA, 6, 2);
+      // Comparator faults
+      run_case("silent",           0.0, 32, 30, 33, FaultSilent,      6, 0);
+      run_case("stuck_0",          0.0, 32, 30, 33, FaultStuck0,      1, 0);
+      run_case("stuck_1",          0.0, 32, 30, 33, FaultStuck1,      1, 0);
+      run_case("swapped_outputs",  0.0, 32, 30, 33, FaultSwapped,     1, 0);
+      run_case("pads_open",        0.0, 32, 30, 33, FaultPadsOpen,    2, 1);
+      run_case("silent_node_a",    0.0, 32, 30, 33, FaultSilentNodeA, 6, 2);
 
-    // Searches at a rail
-    run_case("pull_up_high",     0.0, 70, 30, 33, FaultNone, 3, 2);
-    run_case("pull_up_low",      0.0, -5, 30, 33, FaultNone, 3, 2);
-    run_case("pull_down_high",   0.0, 32, 70, 33, FaultNone, 4, 3);
-    run_case("pull_down_low",    0.0, 32, -5, 33, FaultNone, 4, 3);
-    run_case("ratio_high",       0.0, 32, 30, 80, FaultNone, 5, 4);
-    run_case("ratio_lsb_range",  0.0, 55, 30, 45, FaultNone, 5, 4);
+      // Searches at a rail
+      run_case("pull_up_high",     0.0, 70, 30, 33, FaultNone, 3, 2);
+      run_case("pull_up_low",      0.0, -5, 30, 33, FaultNone, 3, 2);
+      run_case("pull_down_high",   0.0, 32, 70, 33, FaultNone, 4, 3);
+      run_case("pull_down_low",    0.0, 32, -5, 33, FaultNone, 4, 3);
+      run_case("ratio_high",       0.0, 32, 30, 80, FaultNone, 5, 4);
+      run_case("ratio_lsb_range",  0.0, 55, 30, 45, FaultNone, 5, 4);
 
-    // Time-out count of a silent comparator, TIMEOUT = 4
-    cases++;
-    offset_mv = 0.0;
-    fault     = FaultSilent;
-    reset_device();
-    write_reg(6'h08, 16'd4);
-    read_reg(6'h08, value);
-    check("timeout_register", value == 16'd4, "TIMEOUT not written");
-    write_reg(6'h00, 16'h0001);
-    strobe_count = 0;
-    wait_sequence(40000);
-    timeout_cycles = cycles;
-    read_reg(6'h01, value);
-    $display("case %-22s cycles %0d cause %0d", "timeout_4", cycles, value[5:2]);
-    check("timeout_4", cal_error && value[5:2] == 4'd6, "no time-out");
-    check("timeout_4", timeout_cycles >= 152 + 3 * 8 && timeout_cycles <= 152 + 6 * 8,
-          "time-out not after four strobes");
+      // Time-out count of a silent comparator, TIMEOUT = 4
+      cases++;
+      offset_mv = 0.0;
+      fault     = FaultSilent;
+      reset_device();
+      write_reg(6'h08, 16'd4);
+      read_reg(6'h08, value);
+      check("timeout_register", value == 16'd4, "TIMEOUT not written");
+      write_reg(6'h00, 16'h0001);
+      strobe_count = 0;
+      wait_sequence(40000);
+      timeout_cycles = cycles;
+      read_reg(6'h01, value);
+      $display("case %-22s cycles %0d cause %0d", "timeout_4", cycles, value[5:2]);
+      check("timeout_4", cal_error && value[5:2] == 4'd6, "no time-out");
+      check("timeout_4", timeout_cycles >= 152 + 3 * 8 && timeout_cycles <= 152 + 6 * 8,
+            "time-out not after four strobes");
 
-    // A start after an error clears the error and its cause at once
-    cases++;
-    write_reg(6'h00, 16'h0001);
-    read_reg(6'h01, value);
-    check("start_after_error", value[9:0] == '0, "STATUS not cleared on the write of the start");
-    @(posedge clk_word);
-    #1;
-    read_reg(6'h01, value);
-    check("start_after_error", !cal_error && !cal_done && value[9:0] == '0,
-          "cal_error or the cause still set on the edge after the start");
-    $display("case %-22s status 0x%04h", "start_after_error", value);
-
-    // Restart by cal_start after a finished sequence, with a longer SETTLE
-    cases++;
-    fault         = FaultNone;
-    offset_mv     = 10.0;
-    threshold_a   = 29;
-    threshold_b   = 36;
-    threshold_t   = 31;
-    reset_device();
-    wait_sequence(40000);
-    write_reg(6'h07, 16'd300);
-    settle_cycles = 300;
-    write_reg(6'h00, 16'h0001);
-    read_reg(6'h01, value);
-    check("restart", value[9:0] == '0, "STATUS not cleared on the write of the start");
-    @(posedge clk_word);
-    #1;
-    read_reg(6'h01, value);
-    check("restart", !cal_done && !cal_error && value[9:0] == '0, "cal_done still set on the edge after the start");
-    repeat (10) @(posedge clk_word);
-    check("restart", !cal_done && cal_enable, "cal_start did not restart the sequence");
-    wait_sequence(40000);
-    $display("case %-22s cycles %0d trim %0d mpu %0d mpd %0d lpu %0d", "restart_settle_300", cycles,
-             cmp_trim, code_mpu, code_mpd, code_lpu);
-    check("restart", cal_done && near(real'(code_mpu), 28.5) && near(real'(code_mpd), 35.5)
-          && near(real'(code_lpu) - code_mpu + 32, 30.5), "restart did not converge");
-
-    // Tracking pass at the interval floor, with the targets moved by 3 and -2 codes
-    cases++;
-    fault         = FaultNone;
-    offset_mv     = 0.0;
-    threshold_a   = 32;
-    threshold_b   = 30;
-    threshold_t   = 33;
-    settle_cycles = 150;
-    reset_device();
-    wait_sequence(40000);
-    write_reg(6'h0b, 16'h0003);
-    read_reg(6'h0b, value);
-    check("track_floor", value == {15'd278, 1'b1}, "interval below the floor not read back as 278");
-    driver_before  = {code_mpu, code_mpd, code_lpu, code_lpd};
-    threshold_a    = 35;
-    threshold_b    = 28;
-    move_times     = 0;
-    moves_off_edge = 0;
-    replica_moves  = 0;
-    cycles         = 0;
-    while (!dut.tracking && cycles < 290000) begin
+      // A start after an error clears the error and its cause at once
+      cases++;
+      write_reg(6'h00, 16'h0001);
+      read_reg(6'h01, value);
+      check("start_after_error", value[9:0] == '0, "STATUS not cleared on the write of the start");
       @(posedge clk_word);
-      cycles++;
-    end
-    track_start = cycles;
-    while (dut.tracking && cycles < 310000) begin
-      @(posedge clk_word);
-      cycles++;
-    end
-    repeat (2) @(posedge clk_word);
-    read_reg(6'h0c, value);
-    $display("case %-22s start %0d end %0d status 0x%04h codes %0d %0d %0d %0d from %0d %0d %0d %0d replica %0d %0d",
-             "track_pass", track_start, cycles, value, code_mpu, code_mpd, code_lpu, code_lpd,
-             driver_before[23:18], driver_before[17:12], driver_before[11:6], driver_before[5:0], code_rpu, code_rpd);
-    check("track_pass", track_start >= 278 * 1024 && cycles < 310000 && value[13:8] == 6'b000001 &&
-          value[7:0] == 8'd1, "no good pass after one interval");
-    check("track_pass", code_rpu == 34 && code_rpd == 27, "replica codes not at the moved targets");
-    check("track_pass", {code_mpu, code_mpd, code_lpu, code_lpd} ==
-          {driver_before[23:18] + 6'd1, driver_before[17:12] - 6'd1, driver_before[11:6] + 6'd1, driver_before[5:0] - 6'd1},
-          "driver codes not one step toward the targets");
-    check("track_pass", move_times == 1 && moves_off_edge == 0 && code_move == pass_end,
-          "driver codes not moved together on the clk_word rise that ends the pass");
-    check("track_pass", replica_moves >= 10, "replica lines did not search");
+      #1;
+      read_reg(6'h01, value);
+      check("start_after_error", !cal_error && !cal_done && value[9:0] == '0,
+            "cal_error or the cause still set on the edge after the start");
+      $display("case %-22s status 0x%04h", "start_after_error", value);
 
-    // Control case, a model that needs one cycle more than the sequencer gives
-    // The sequencer takes a strobe 154 cycles after a code moves at SETTLE =
-    // 150, so each offset decision after the first, whose trim has sat at
-    // mid-code since reset, must count as unsettled.
-    settle_margin = 5;
-    run_case("settle_too_short",  0.0, 32, 30, 33, FaultNone, 1, 0);
-    check("settle_too_short", strobe_count == 7 && unsettled_strobes == 6,
-          "model did not see the offset decisions after the first as unsettled");
+      // Restart by cal_start after a finished sequence, with a longer SETTLE
+      cases++;
+      fault         = FaultNone;
+      offset_mv     = 10.0;
+      threshold_a   = 29;
+      threshold_b   = 36;
+      threshold_t   = 31;
+      reset_device();
+      wait_sequence(40000);
+      write_reg(6'h07, 16'd300);
+      settle_cycles = 300;
+      write_reg(6'h00, 16'h0001);
+      read_reg(6'h01, value);
+      check("restart", value[9:0] == '0, "STATUS not cleared on the write of the start");
+      @(posedge clk_word);
+      #1;
+      read_reg(6'h01, value);
+      check("restart", !cal_done && !cal_error && value[9:0] == '0, "cal_done still set on the edge after the start");
+      repeat (10) @(posedge clk_word);
+      check("restart", !cal_done && cal_enable, "cal_start did not restart the sequence");
+      wait_sequence(40000);
+      $display("case %-22s cycles %0d trim %0d mpu %0d mpd %0d lpu %0d", "restart_settle_300", cycles,
+               cmp_trim, code_mpu, code_mpd, code_lpu);
+      check("restart", cal_done && near(real'(code_mpu), 28.5) && near(real'(code_mpd), 35.5)
+            && near(real'(code_lpu) - code_mpu + 32, 30.5), "restart did not converge");
+
+      // Control case, a model that needs one cycle more than the sequencer gives
+      // The sequencer takes a strobe 154 cycles after a code moves at SETTLE =
+      // 150, so each offset decision after the first, whose trim has sat at
+      // mid-code since reset, must count as unsettled.
+      settle_margin = 5;
+      run_case("settle_too_short",  0.0, 32, 30, 33, FaultNone, 1, 0);
+      check("settle_too_short", strobe_count == 7 && unsettled_strobes == 6,
+            "model did not see the offset decisions after the first as unsettled");
+
+      $display("sequence_cycles = %0d", ideal_cycles);
+      $display("sequence_time_us = %.3f", ideal_cycles / 750.0);
+    end else begin
+      // Tracking pass at the interval floor, with the targets moved by 3 and -2 codes
+      cases++;
+      fault         = FaultNone;
+      offset_mv     = 0.0;
+      threshold_a   = 32;
+      threshold_b   = 30;
+      threshold_t   = 33;
+      settle_cycles = 150;
+      reset_device();
+      wait_sequence(40000);
+      write_reg(6'h0b, 16'h0003);
+      read_reg(6'h0b, value);
+      check("track_floor", value == {15'd278, 1'b1}, "interval below the floor not read back as 278");
+      driver_before  = {code_mpu, code_mpd, code_lpu, code_lpd};
+      threshold_a    = 35;
+      threshold_b    = 28;
+      move_times     = 0;
+      moves_off_edge = 0;
+      replica_moves  = 0;
+      cycles         = 0;
+      while (!dut.tracking && cycles < 290000) begin
+        @(posedge clk_word);
+        cycles++;
+      end
+      track_start = cycles;
+      while (dut.tracking && cycles < 310000) begin
+        @(posedge clk_word);
+        cycles++;
+      end
+      repeat (2) @(posedge clk_word);
+      read_reg(6'h0c, value);
+      $display("case %-22s start %0d end %0d status 0x%04h codes %0d %0d %0d %0d from %0d %0d %0d %0d replica %0d %0d",
+               "track_pass", track_start, cycles, value, code_mpu, code_mpd, code_lpu, code_lpd,
+               driver_before[23:18], driver_before[17:12], driver_before[11:6], driver_before[5:0], code_rpu, code_rpd);
+      check("track_pass", track_start >= 278 * 1024 && cycles < 310000 && value[13:8] == 6'b000001 &&
+            value[7:0] == 8'd1, "no good pass after one interval");
+      check("track_pass", code_rpu == 34 && code_rpd == 27, "replica codes not at the moved targets");
+      check("track_pass", {code_mpu, code_mpd, code_lpu, code_lpd} ==
+            {driver_before[23:18] + 6'd1, driver_before[17:12] - 6'd1, driver_before[11:6] + 6'd1, driver_before[5:0] - 6'd1},
+            "driver codes not one step toward the targets");
+      check("track_pass", move_times == 1 && moves_off_edge == 0 && code_move == pass_end,
+            "driver codes not moved together on the clk_word rise that ends the pass");
+      check("track_pass", replica_moves >= 10, "replica lines did not search");
+    end
 
     check("strobe_shape", strobe_shape_errors == 0, "strobe not four cycles high and four low");
 
-    $display("sequence_cycles = %0d", ideal_cycles);
-    $display("sequence_time_us = %.3f", ideal_cycles / 750.0);
     $display("sequencer_cases = %0d", cases);
     $display("sequencer_failures = %0d", failures);
     $finish;
