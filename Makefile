@@ -82,6 +82,20 @@ views: build
 	    --typ $(VIEWS_RUNS)/tt/spec/views/tt --min $(VIEWS_RUNS)/ss/spec/views/ss --max $(VIEWS_RUNS)/ff/spec/views/ff
 
 # ------------------------------------------------------------------------------
+# AMI parameter file
+# ------------------------------------------------------------------------------
+
+# The jitter comes from the bench serializer runs and the FIR from the bench
+# blocks runs recorded in views/ami, one file a corner.
+.PHONY: ami-file
+
+ami-file: build
+	$(BIN)/lufrel-ami-file --template views/ami/lufrel_tx.ami.in \
+	    --typ views/ami/serializer_tt.txt --min views/ami/serializer_ss.txt --max views/ami/serializer_ff.txt \
+	    --fir-typ views/ami/blocks_tt.txt --fir-min views/ami/blocks_ss.txt --fir-max views/ami/blocks_ff.txt \
+	    --rj-ps 1 --out views/lufrel_tx.ami
+
+# ------------------------------------------------------------------------------
 # View kit
 # ------------------------------------------------------------------------------
 
@@ -93,21 +107,7 @@ views: build
 KIT := $(BUILD)/kit
 
 kit: build
-	rm -rf $(KIT)
-	mkdir -p $(KIT)
-	set -e; \
-	files=$$(awk '$$1 == "Executable" && $$2 == "Linux_gcc_64" { print $$3, $$4 }' views/lufrel.ibs); \
-	set -- $$files; \
-	[ $$# -eq 2 ] || { echo "kit: views/lufrel.ibs names no single Linux_gcc_64 library" >&2; exit 1; }; \
-	cp $(BIN)/liblufrel_tx_ami.so $(KIT)/$$1; \
-	cp views/lufrel_tx.ami $(KIT)/$$2
-	cp views/lufrel.ibs $(KIT)/
-	$(BIN)/lufrel-kit package --elements views/ibis/package.txt --out $(KIT)/lufrel_package.s4p
-	set -e; \
-	commit=$$(git log -1 --format='%h of %cs' -- views/lufrel.ibs); \
-	git diff --quiet HEAD -- views/lufrel.ibs || commit="$$commit, with changes not committed"; \
-	$(BIN)/lufrel-kit readme --template views/kit/README.txt --ibs views/lufrel.ibs --ibs-commit "$$commit" \
-	    --ami views/lufrel_tx.ami --elements views/ibis/package.txt --out $(KIT)/README.txt
+	bash views/kit/assemble.sh $(BIN) $(KIT)
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside check

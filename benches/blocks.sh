@@ -408,14 +408,18 @@ elif [ $model_ready = 1 ]; then
     echo "model_link_failed = 0"
     grep -vxF -f "$work/model_codes.txt" "$work/model_link.txt" || true
 
-    # AMI library, loaded as a simulator loads it, on the same pulses and FIR
-    ami=$bin/lufrel-ami
-    library=$bin/liblufrel_tx_ami.so
-    [ -x "$ami" ] && [ -f "$library" ] || fail "$ami or $library is missing; run 'make build' first"
-    fir="$(figure fir_pre "$work/model_link.txt")/$(figure fir_post "$work/model_link.txt")"
-    levels="$(for level in 0 1 2 3; do figure "level${level}_v" "$work/levels.txt"; done | tr '\n' ' ')"
-    "$ami" pulse --library "$library" --pulse-msb "$work/pulse_msb_far.txt" --pulse-lsb "$work/pulse_lsb_far.txt" \
-        --fir "$fir" --levels "$levels" > "$work/ami_pulse.txt" || fail "the AMI pulse step failed; see $work/ami_pulse.txt"
+    # The view kit, as make kit builds it, and nothing else of the project
+    # gives the channel: pyibis-ami runs its library on the IBIS sources
+    # through its package file, the board route and this bench's receiver.
+    # The library's pulse at the kit's FIR for this corner is held against
+    # the link model's far-end pulse at that FIR.
+    TIMEFORMAT=%U
+    { time { bash "$root/views/kit/assemble.sh" "$bin" "$work/kit" \
+        && bash "$root/views/ami/tools/kit_flow.sh" pulse "$work/kit" "$corner" "$work/ami_pulse" "${pad_ff}e-15" \
+            "$load_ohm" "${tap_pf}e-12" --pulse-msb "$work/pulse_msb_far.txt" --pulse-lsb "$work/pulse_lsb_far.txt"; } \
+        > "$work/ami_pulse.txt" 2> "$work/ami_pulse.err"; } 2> "$work/cpu_ami.txt" \
+        || fail "the AMI pulse from the view kit failed; see $work/ami_pulse.err"
+    cat "$work/ami_pulse.err" >&2
     cat "$work/ami_pulse.txt"
 fi
 
@@ -472,6 +476,7 @@ fi
 
 steps="tables$ramp_steps levels lane_ip lane_buffers lane_full linear"
 [ $model_ready = 1 ] && steps+=" serializer model"
+[ -f "$work/cpu_ami.txt" ] && steps+=" ami"
 for step in $steps; do
     echo "cpu_${step}_s = $(cat "$work/cpu_$step.txt")"
 done

@@ -68,33 +68,39 @@ C8    b   gnd  {csec}
 * The package route is 20 mm at 45 Ohm and the board route 50 mm at 50 Ohm,
 * with the via between them. Sections of 0.625 mm are 4.1 and 4.2 ps long, so
 * a 20 GHz wavelength spans 12 of them. The board skin resistance was tuned for
-* 8.0 dB of differential loss at 6 GHz.
+* 8.0 dB of differential loss at 6 GHz. The package route and the board route
+* with its via are subcircuits of their own, because the view kit carries the
+* package in its four-port file and a board team adds the board route.
 
-.subckt channel_route in out gnd
-.param sec       = 0.625     $ mm
+.param sec = 0.625     $ mm
+
+.subckt package_route in out gnd
 .param pkg_z0    = 45
 .param pkg_tpd   = 6.5p      $ s/mm
 .param pkg_rdc   = 0.05      $ Ohm/mm
 .param pkg_rskin = 0.45      $ Ohm/mm at 1 GHz
 .param pkg_tand  = 0.022
+
+* 32 sections
+Xpkg1   in   p1   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
+Xpkg2   p1   p2   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
+Xpkg3   p2   p3   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
+Xpkg4   p3   out  gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
+.ends package_route
+
+.subckt board_route in out gnd
 .param brd_z0    = 50
 .param brd_tpd   = 6.67p     $ s/mm
 .param brd_rdc   = 0.02      $ Ohm/mm
 .param brd_rskin = 0.367     $ Ohm/mm at 1 GHz
 .param brd_tand  = 0.027
 
-* package route, 32 sections
-Xpkg1   in   p1   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
-Xpkg2   p1   p2   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
-Xpkg3   p2   p3   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
-Xpkg4   p3   v1   gnd  rlgc_cell z0={pkg_z0} tpd={pkg_tpd} len={sec} rdc={pkg_rdc} rskin={pkg_rskin} tand={pkg_tand}
-
 * via
-Lvia1   v1   v2   0.2n
+Lvia1   in   v2   0.2n
 Cvia    v2   gnd  0.25p
 Lvia2   v2   b0   0.2n
 
-* board route, 80 sections
+* 80 sections
 Xbrd1   b0   b1   gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rdc} rskin={brd_rskin} tand={brd_tand}
 Xbrd2   b1   b2   gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rdc} rskin={brd_rskin} tand={brd_tand}
 Xbrd3   b2   b3   gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rdc} rskin={brd_rskin} tand={brd_tand}
@@ -105,6 +111,11 @@ Xbrd7   b6   b7   gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rd
 Xbrd8   b7   b8   gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rdc} rskin={brd_rskin} tand={brd_tand}
 Xbrd9   b8   b9   gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rdc} rskin={brd_rskin} tand={brd_tand}
 Xbrd10  b9   out  gnd  rlgc_cell z0={brd_z0} tpd={brd_tpd} len={sec} rdc={brd_rdc} rskin={brd_rskin} tand={brd_tand}
+.ends board_route
+
+.subckt channel_route in out gnd
+Xpackage  in   pin  gnd  package_route
+Xboard    pin  out  gnd  board_route
 .ends channel_route
 
 * ------------------------------------------------------------------------------

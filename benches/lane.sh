@@ -383,63 +383,34 @@ measured=0
 # ------------------------------------------------------------------------------
 # IBIS-AMI prediction
 # ------------------------------------------------------------------------------
-# The IBIS file's column of this corner gives each pin an open-circuit source
-# behind its output resistance, with C_comp at the pin, from its two V-t
-# tables of each edge. One linear run takes pin P rising and pin N falling
-# through the bench's pads, channel and receiver, and the derivative of that
-# far-end step is the analog impulse response. The library's GetWave sends
-# the lane's symbols at the lane's selects and the MSB-to-LSB ratio of the
-# block steps' static levels, and the eye is read on the lane's symbols at its
-# sampling phase. Without an IBIS file no figure is printed, so the row fails.
+# The view kit, as make kit builds it, gives the channel from its IBIS
+# sources, C_comp and package file, with the board route and this lane's
+# receiver. pyibis-ami runs the kit's library with the .ami's parameters for
+# this corner on the lane's symbols, and the prediction's eye at its own best
+# phase is held against the lane's. The figure at the lane's phase is printed
+# beside it. Without an IBIS file no figure is printed, so the row fails.
 
 ami_prediction() {
-    local ibis=$1 corner=$2 levels
-    levels="$(for level in 0 1 2 3; do
-        awk -v name="level${level}_v" '$1 == name && $2 == "=" { print $3 }' "$blocks/figures.txt"
-    done | tr '\n' ' ')"
-    "$bin/lufrel-ami" source --ibis "$ibis" --corner "$corner" --out "$work/ibis_source.inc" > "$work/ami.txt" || return 1
-    cat > "$work/ibis_step.sp" <<EOT
-* Lufrel channel driven by the IBIS-derived driver sources
-.include $root/benches/channel.sp
-.include $work/ibis_source.inc
-
-* pads, channel and receiver (bench parts, never scaled)
-Cpad_np  padp   0      200f
-Cpad_nn  padn   0      200f
-Xchannel padp   padn   rx_p rx_n 0 channel
-Cpad_fp  rx_p   0      200f
-Cpad_fn  rx_n   0      200f
-Rrx_p    rx_p   rx_tap 50
-Rrx_n    rx_n   rx_tap 50
-Crx_tap  rx_tap 0      10p
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-tran 1p 9.6n
-wrdata $work/ibis_step.txt v(rx_p) v(rx_n)
-.endc
-.end
-EOT
-    ngspice -b "$work/ibis_step.sp" > "$work/ibis_step.log" 2>&1 || return 1
-    ! grep -Eqi '^(error|fatal)|timestep too small|simulation interrupted|aborted|singular matrix' "$work/ibis_step.log" \
-        || return 1
-    [ -s "$work/ibis_step.txt" ] || return 1
-    "$bin/lufrel-ami" eye --library "$bin/liblufrel_tx_ami.so" --step "$work/ibis_step.txt" --wave "$work/far.txt" \
-        --symbols "$work/symbols.txt" --pos "v(rx_p)" --neg "v(rx_n)" --origin "$first_launch" --ui "$ui" \
-        --skip "$skip" --msel "$msel" --lsel "$lsel" --levels "$levels" >> "$work/ami.txt" || return 1
+    local corner=$1
+    bash "$root/views/kit/assemble.sh" "$bin" "$work/kit" 2> "$work/ami.err" || return 1
+    bash "$root/views/ami/tools/kit_flow.sh" eye "$work/kit" "$corner" "$work/ami" 200e-15 50 10e-12 \
+        --wave "$work/far.txt" --symbols "$work/symbols.txt" --pos "v(rx_p)" --neg "v(rx_n)" \
+        --origin "$first_launch" --ui "$ui" --skip "$skip" > "$work/ami.txt" 2>> "$work/ami.err" || return 1
 }
 
 ami_status=0
 if [ "$part" = model ]; then
-    ibis=${LANE_IBIS:-$root/views/lufrel.ibs}
-    if [ -f "$ibis" ]; then
-        say "IBIS-AMI prediction from $ibis and the AMI library"
-        ami_prediction "$ibis" "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}" || ami_status=1
+    if [ -f "$root/views/lufrel.ibs" ]; then
+        say "IBIS-AMI prediction from the view kit in $work/kit"
+        TIMEFORMAT=%U
+        { time ami_prediction "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}"; } 2> "$work/cpu_ami.txt" || ami_status=1
+        cat "$work/ami.err" >&2
         cat "$work/ami.txt"
+        if [ $ami_status = 0 ]; then
+            echo "cpu_ami_s = $(cat "$work/cpu_ami.txt")"
+        fi
     else
-        say "no IBIS file $ibis, so the IBIS-AMI prediction is not made and ami_eye_error_pct is not printed"
+        say "no IBIS file views/lufrel.ibs, so the IBIS-AMI prediction is not made and ami_eye_error_pct is not printed"
     fi
 fi
 
@@ -463,4 +434,4 @@ echo "rx_load_ohm = 50"
 echo "rx_tap_pf = 10"
 echo "pad_cap_ff = 200"
 [ $measured = 0 ] || fail "the far-end measurement failed; see the lines above"
-[ $ami_status = 0 ] || fail "the IBIS-AMI prediction failed; see $work/ami.txt and $work/ibis_step.log"
+[ $ami_status = 0 ] || fail "the IBIS-AMI prediction failed; see $work/ami.err"

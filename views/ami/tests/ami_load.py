@@ -18,22 +18,35 @@ def fail(text):
     sys.exit(1)
 
 
+def recorded(path):
+    """fir_pre and fir_post of a bench blocks record"""
+    taps = {}
+    for line in open(path, encoding="utf-8"):
+        words = line.split()
+        if len(words) == 3 and words[0] in ("fir_pre", "fir_post") and words[1] == "=":
+            taps[words[0]] = int(words[2])
+    if len(taps) != 2:
+        fail(f"{path} holds no fir_pre and fir_post")
+    return taps
+
+
 def main():
-    if len(sys.argv) != 3:
-        fail("usage: ami_load.py LIBRARY AMI_FILE")
-    library, ami_file = sys.argv[1:]
+    if len(sys.argv) != 6:
+        fail("usage: ami_load.py LIBRARY AMI_FILE BLOCKS_TT BLOCKS_SS BLOCKS_FF")
+    library, ami_file = sys.argv[1:3]
+    records = dict(zip(("typ", "min", "max"), (recorded(path) for path in sys.argv[3:6])))
 
     # parameter file, at each corner
     with open(ami_file, encoding="utf-8") as text:
         config = AMIParamConfigurator(text.read())
     if config.ami_parsing_errors:
         fail(f"{ami_file}: {config.ami_parsing_errors}")
-    expected_post = {"typ": 4, "min": 5, "max": 4}
-    for corner, post in expected_post.items():
+    for corner, taps in records.items():
         config.sim_corner = corner
         params = config.input_ami_params
-        if params["chosen_post"] != post or params["tap_setting"] != "chosen":
-            fail(f"corner {corner}: parameters sent are {params}")
+        if (params["chosen_pre"], params["chosen_post"]) != (taps["fir_pre"], taps["fir_post"]) \
+                or params["tap_setting"] != "chosen":
+            fail(f"corner {corner}: parameters sent are {params}, the record {taps}")
     config.sim_corner = "typ"
     params = config.input_ami_params
     ratio = params["msb_lsb_ratio"]

@@ -5,6 +5,7 @@
 
 #include "lufrel/package.hpp"
 
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -222,6 +223,89 @@ void write_touchstone(const std::string& path, const std::vector<std::string>& c
     out.close();
     if (!out)
         throw std::runtime_error("cannot write " + path);
+}
+
+Touchstone read_touchstone(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open file");
+
+    Touchstone result;
+    std::vector<double> numbers;
+    std::vector<int> number_line;
+    bool options = false;
+    int line_number = 0;
+    for (std::string line; std::getline(file, line);) {
+        ++line_number;
+        const std::string where = path + ":" + std::to_string(line_number) + ": ";
+        const auto bang = line.find('!');
+        if (bang != std::string::npos)
+            line.erase(bang);
+        std::istringstream words(line);
+        std::string word;
+        if (!(words >> word))
+            continue;
+
+        // option line
+        if (word[0] == '#') {
+            if (options)
+                throw std::runtime_error(where + "a second option line");
+            std::vector<std::string> fields;
+            if (word.size() > 1)
+                fields.push_back(word.substr(1));
+            while (words >> word)
+                fields.push_back(word);
+            for (auto& field : fields)
+                for (auto& c : field)
+                    c = char(std::toupper(static_cast<unsigned char>(c)));
+            if (fields.size() != 5 || fields[0] != "HZ" || fields[1] != "S" || fields[2] != "RI" || fields[3] != "R")
+                throw std::runtime_error(where + "the option line must read '# Hz S RI R Z0'");
+            char* end = nullptr;
+            result.reference_ohm = std::strtod(fields[4].c_str(), &end);
+            if (*end != '\0' || !(result.reference_ohm > 0) || !std::isfinite(result.reference_ohm))
+                throw std::runtime_error(where + "reference resistance '" + fields[4] + "' is not a positive number");
+            options = true;
+            continue;
+        }
+        if (!options)
+            throw std::runtime_error(where + "data before the option line");
+
+        // data
+        do {
+            char* end = nullptr;
+            errno = 0;
+            const double value = std::strtod(word.c_str(), &end);
+            if (end == word.c_str() || *end != '\0' || errno != 0 || !std::isfinite(value))
+                throw std::runtime_error(where + "'" + word + "' is not a number");
+            numbers.push_back(value);
+            number_line.push_back(line_number);
+        } while (words >> word);
+    }
+    if (!options)
+        throw std::runtime_error(path + ": no option line");
+
+    // one frequency and 16 complex values a point
+    constexpr std::size_t kPoint = 33;
+    if (numbers.size() % kPoint != 0)
+        throw std::runtime_error(path + ": " + std::to_string(numbers.size()) +
+                                 " numbers, not a whole number of four-port matrices");
+    for (std::size_t first = 0; first < numbers.size(); first += kPoint) {
+        const double hertz = numbers[first];
+        if (!(hertz >= 0) || (!result.hertz.empty() && hertz <= result.hertz.back()))
+            throw std::runtime_error(path + ":" + std::to_string(number_line[first]) + ": frequency " +
+                                     std::to_string(hertz) + " does not rise");
+        FourPort matrix{};
+        for (int row = 0; row < 4; ++row)
+            for (int column = 0; column < 4; ++column) {
+                const std::size_t at = first + 1 + std::size_t(2 * (4 * row + column));
+                matrix[std::size_t(row)][std::size_t(column)] = Complex(numbers[at], numbers[at + 1]);
+            }
+        result.hertz.push_back(hertz);
+        result.data.push_back(matrix);
+    }
+    if (result.hertz.size() < 2)
+        throw std::runtime_error(path + ": fewer than two frequencies");
+    return result;
 }
 
 }  // namespace lufrel::package

@@ -67,4 +67,16 @@ FourPort four_port(const TwoPort& p, const TwoPort& n);
 void write_touchstone(const std::string& path, const std::vector<std::string>& comments,
                       const std::vector<double>& hertz, const std::vector<FourPort>& data, double z0);
 
+// A four-port Touchstone 1.1 file in Hz, S and RI, as a simulator reads it
+struct Touchstone {
+    double reference_ohm = 0;
+    std::vector<double> hertz;
+    std::vector<FourPort> data;
+};
+
+// Throws std::runtime_error with the file and line on a missing file or
+// option line, another format, a garbled number, an incomplete matrix, fewer
+// than two frequencies or frequencies that do not rise.
+Touchstone read_touchstone(const std::string& path);
+
 }  // namespace lufrel::package
