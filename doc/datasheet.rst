@@ -541,15 +541,7 @@ PAM4 symbol into its MSB and LSB bits and drives the two groups with their own
 cursors and shares, which is exact. AMI_Init returns one linear impulse
 response, which is exact only when both groups share their cursors and the
 ratio is 2, so it applies the swing-weighted mean of the two groups' cursors.
-Bench blocks loads the library as a simulator does and compares its pulse
-response through the channel with the link model's (row ami_pulse). Bench lane
-drives the channel from the IBIS file's V-t tables and C_comp, filters the
-lane's own symbols through the library and reads the far-end eye on the lane's
-record, latency and sampling phase (row ami_agreement). In the clean-clone CI
-run of ``bash .ci/run`` on commit ae102c3 the AMI pulse response lay within
-1.69, 1.85 and 1.29 % of the peak of the link model's at tt, ss and ff, and the
-IBIS-AMI eye height within 2.1, 2.6 and 2.4 % of the transistor lane's (4.1,
-0.3 and 5.9 % with the wire loads doubled).
+Both AMI rows are computed from the view kit alone, as section 8.2 describes.
 
 8.1 View kit
 ------------
@@ -576,9 +568,75 @@ half the spread of its four windows' offsets, which its generator takes from
 the bench serializer runs committed in views/ami. Tx_Rj is the link model's
 assumed 1 ps rms and was not measured. pyibis-ami 10.0.0 parses the kit's
 .ibs and .ami with no warning and runs AMI_Init from its library in ctest
-views.kit.pyibisami. The AMI rows still run the project's own loader on the
-link model's pulses, and the .ami's FIR values are still typed; both stand
-in signoff/pending (view_kit).
+views.kit.pyibisami. The chosen FIR at each corner is written by the same
+generator from the bench blocks records in views/ami (blocks_tt.txt,
+blocks_ss.txt and blocks_ff.txt), each of which names its run. The ss and ff
+records take the FIR of the clean-clone CI run on commit ae102c3. The
+MSB-to-LSB ratios are still typed, which stands in signoff/pending
+(view_kit). ``make ami-file`` writes views/lufrel_tx.ami again from the
+records, and ctest ami.parameter_file fails when the committed file differs.
+
+8.2 IBIS-AMI checks from the kit
+--------------------------------
+
+Both AMI rows read only the kit's files, the board route of
+benches/channel.sp (subcircuit board_route, the via and 50 mm of board) and
+the bench's receiver, as a board team would. Each bench builds its own kit
+folder by the recipe of ``make kit`` (views/kit/assemble.sh) and runs
+views/ami/tools/kit_flow.sh on it. Each pin's edge source is solved from its
+two V-t tables of the corner's column as an open-circuit voltage behind a
+resistance, with C_comp at the driver node. An ngspice AC run of the board
+route with the receiver (200 fF pads, 50 Ohm from each pin to the centre tap
+and 10 pF there) gives the load at the package pins on the grid of
+lufrel_package.s4p. lufrel-ami-kit solves the driver and pin nodes of both
+pins through the four-port file at each frequency, and the inverse transform
+of the band up to 40 GHz gives the far-end step and its derivative, the
+channel's impulse response. pyibis-ami 10.0.0 then opens the library that the
+.ibs names through its own loader (pyibisami.ami.model.AMIModel) with the
+.ami's parameters for the corner, and runs AMI_Init on that response and
+AMI_GetWave on the stimuli. Python is used for that step alone
+(views/ami/tools/kit_ami.py).
+
+Row ami_pulse (bench blocks) first aligns the kit's pulse with no FIR on the
+link model's far-end pulse with every segment on the main cursor, both
+groups summed, by least squares to 1/32 of a sample. At that one shift the
+library's pulse on the kit's channel, from AMI_Init and from AMI_GetWave on
+one level-3 symbol, is compared with the link model's pulse at the .ami's FIR
+for the corner, and the figure is the largest difference over 114 UI in
+percent of the link model's peak. A library that scales or moves its output
+therefore shows in full. Row ami_agreement (bench lane) sends the lane's own
+symbols through AMI_GetWave and the kit's channel, aligns the prediction on
+its own and reads its eye at its own best phase with the lane's eye
+definition. The figure at the lane's sampling phase is printed beside it
+(ami_eye_error_lane_phase_pct).
+
+The figures at tt are listed in the following table (bench lane in ``signoff
+sim`` on commit 8e44c00 at wire scales 1 and 2, with its own block steps,
+model pulses and transistor schematic lane).
+
+=================================================  ==============  ==============  ============
+Figure                                             wire scale 1    wire scale 2    Limit
+=================================================  ==============  ==============  ============
+Kit source resistance, P and N (Ohm)               48.86, 48.88    48.86, 48.88
+Kit far-end swing (mV)                             681.1           681.1
+Kit pulse with no FIR against the model (%)        1.61            1.42
+AMI pulse at [0 15 -5]/20 against the model (%)    1.49            1.20            at most 5
+IBIS-AMI eye height, own phase (mV)                62.60           62.60
+Lane eye height (mV)                               64.07           63.12
+IBIS-AMI against the lane, own phase (%)           2.29            0.83            at most 20
+IBIS-AMI against the lane, lane's phase (%)        3.71            4.20
+pyibis-ami warnings                                0               0
+CPU time of the kit's flow, pulse and eye (s)      2.5, 2.2        3.1, 3.0
+=================================================  ==============  ==============  ============
+
+The flow run alone on the tt pulses of bench blocks in ``signoff sim`` (commit
+21af414 with the flow added) reads the same 1.49 %, and that bench run read
+1.52 % with the .ami's earlier typed FIR of [0 16 -4]/20. On the lane's
+channel the kit's far-end step agrees within 6.3 mV of its 681 mV swing, at
+the edge, with an ngspice transient of the same IBIS sources, pad inductor,
+pads, channel and receiver (a check run once at tt, not in CI). The ctest
+cases views.kit.channel, views.kit.tool and views.kit.flow hold the flow's
+steps to known answers and fail it on a kit with a file missing or garbled.
 
 9. Logic implementation
 =======================
