@@ -39,7 +39,7 @@ $(VENV)/bin/python:
 unit: build venv kit
 	ctest --test-dir $(CMAKE) --output-on-failure -j $(JOBS)
 
-signoff: build
+signoff: build venv
 	signoff run $(CONFIG)
 
 check: unit signoff
@@ -50,7 +50,7 @@ check: unit signoff
 
 # The lane prints each step, then a table of its figures. It ends well when
 # it ran with no bit error and every row left open stands in signoff/pending.
-lane: build
+lane: build venv
 	bash benches/show_lane.sh $(CONFIG) tt
 
 serializer: build
@@ -118,7 +118,7 @@ kit: build
 # target fails when any run misses a row or stops.
 .PHONY: crossed
 
-crossed: build
+crossed: build venv
 	bash benches/crossed.sh $(CONFIG) $(BUILD)/crossed
 
 # ------------------------------------------------------------------------------
@@ -130,7 +130,7 @@ crossed: build
 # goes to build/sweep_temperature/table.txt, failed runs included.
 .PHONY: sweep-temperature
 
-sweep-temperature: build
+sweep-temperature: build venv
 	bash benches/sweep_temperature.sh $(CONFIG) $(BUILD)/sweep_temperature
 
 # ------------------------------------------------------------------------------
@@ -158,7 +158,7 @@ sweep-mismatch: build
 BENCHES    ?= serializer driver frontend blocks lane
 SWEEP_RUNS ?=
 
-sweep-wires: build
+sweep-wires: build venv
 	bash benches/sweep_wires.sh --config $(CONFIG) --out $(BUILD)/sweep_wires \
 	    $(foreach run,$(SWEEP_RUNS),--runs-from $(run)) $(BENCHES)
 
