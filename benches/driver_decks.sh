@@ -77,7 +77,11 @@ measure_tables() {
         echo "* Lufrel leg groups: conductance against code at $at C"
         echo ".include $deck_header"
         echo ".include $netlist"
-        echo ".option abstol=1e-10"
+        # Gmin stepping from cold met a singular matrix on a replica's gate
+        # node or a switch's inner node on 3 of 50 mismatch seeds, so every
+        # node gets 1 GOhm to ground, as in the other decks (under 1 nA
+        # against milliamps of leg current).
+        echo ".option abstol=1e-10 rshunt=1e9"
         # Newton from the last code's solution fails at most codes at 0 C, and
         # then gmin stepping from that solution took 0.3 CPU s a code where
         # source stepping from zero took 1 s.
