@@ -757,24 +757,29 @@ CPU time of the bench (s)                 2566
 ========================================  ==============  ==========
 
 ``make sweep-mismatch`` ran the same bench on 50 seeds at tt on commit
-f151dba, before the code registers, the pad inductor and the replica code
-lines, and all 50 seeds finished. Its record is doc/sweep_mismatch.txt, and
-its worst figures over the 50 seeds are listed in the following table
-(transistor schematic, eye from the model).
+21af414, four one-core runs at once in 3,631 s of wall time. Its record is
+doc/sweep_mismatch.txt. Seeds 15, 30 and 39 stopped, because gmin stepping in
+the leg tables deck met a singular matrix, which the bench counts as a fault.
+The worst figures over the 47 seeds that finished are listed in the following
+table (transistor schematic, eye from the model).
 
 ========================================  ==============  ==========
-Figure, worst over the seeds              50 seeds        Limit
+Figure, worst over the seeds              47 seeds        Limit
 ========================================  ==============  ==========
-Level ratio after trim                    0.967           0.95
-Output impedance (Ohm)                    49.5 to 53.3    45 to 55
+Level ratio after trim                    0.965           0.95
+Output impedance (Ohm)                    49.5 to 54.0    45 to 55
 Far-end eye width (model, UI)             0.44            0.30
-Far-end eye height (model, mV)            54.2
-Tap skew (ps)                             5.81            4 (budget)
-P-to-N skew (ps)                          2.47            4 (budget)
-CPU time a seed (s)                       272 to 423      90 (budget)
+Far-end eye height (model, mV)            54.3
+Tap skew (ps)                             5.80            4 (budget)
+P-to-N skew (ps)                          2.39            4 (budget)
+CPU time a seed (s)                       197 to 299      90 (budget)
 ========================================  ==============  ==========
 
-The tap skew exceeds the plan's 4 ps on 29 of the 50 seeds, and stands in
+The tables deck now gives every node 1 GOhm to ground, as the other decks
+do. With it, seeds 15, 30 and 39 finished in a run of bench mismatch on those
+three seeds alone (level ratio 0.965 at worst, impedance 49.6 to 53.4 Ohm, eye
+width 0.45 UI at worst). The whole sweep was not rerun after that change. The
+tap skew exceeds the plan's 4 ps on 26 of the 47 seeds, and stands in
 signoff/pending.
 
 11. Specification rows
