@@ -799,3 +799,28 @@ so the checker locks during calibration and counts errors each time a
 constant-level step interrupts the stream, and its count clears only on a
 change of pattern or mode. The checker was right; the case now judges the
 errors counted after calibration and prints those counted during it.
+
+8.14 The lane's IBIS-AMI channel left out the pad inductor
+----------------------------------------------------------
+
+The lane's earlier IBIS-AMI prediction drove the IBIS sources straight into
+the 200 fF pad, so the series pad inductor and the package route that the
+transistor lane carries were missing from its channel. The prediction now
+builds its channel from the kit alone, through the kit's Touchstone file of
+the inductor, pad and package, and the board route.
+
+8.15 Three mismatch seeds stopped in the leg tables deck
+--------------------------------------------------------
+
+The fifty-seed sweep on commit 21af414 lost seeds 15, 30 and 39. Gmin
+stepping from cold met a singular matrix on a replica's gate node or a
+switch's inner node, which no other element held at DC, and the bench counts
+that warning as a fault. The tables deck now gives every node 1 GOhm to
+ground, as the other decks do, and the three seeds then finished.
+
+8.16 A bench script edited while its run was reading it
+-------------------------------------------------------
+
+Bash reads a script as it runs, so an edit to bench blocks during a run of
+it went into that run's later steps. Benches are now run from a snapshot of
+the tree that no one edits while they run.
