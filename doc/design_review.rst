@@ -364,8 +364,12 @@ No  Failing case                                 Severity  Fix                  
                                                            the library links the C++ runtime dynamically and      forms and an ngspice AC run), ami.parameter_file and
                                                            exports only its three entry points; the .ami carries  views.kit.pyibisami (pyibis-ami 10.0.0 loads the kit
                                                            Tx_DCD and Tx_Dj from bench serializer's runs          with no warning and runs AMI_Init from its library).
-36  AMI rows checked against the model's own     serious   Not built: the AMI rows still run the project's own    Listed in signoff/pending (view_kit).
-    arithmetic                                             loader on the link model's pulses and the lane's phase
+36  AMI rows checked against the model's own     serious   The IBIS-AMI flow reads only the kit and the board     Rows ami_pulse (bench blocks) and ami_agreement (bench
+    arithmetic                                             route: the channel from the .ibs V-t tables and        lane, with the figure at the lane's phase printed
+                                                           C_comp through the kit's Touchstone file, the library  beside it); ctest views.kit.channel, views.kit.tool and
+                                                           run by pyibis-ami's loader, and the eye read at its    views.kit.flow (a line of known delay and loss, a
+                                                           own best phase; the .ami's FIR and ratio come from     factor of 2 and a one-UI shift, best phase in both
+                                                           recorded bench blocks runs                             orders, seven missing or garbled kit files).
 38  Reset test blind to hidden state             minor     The reset test also runs on the Yosys gate netlist     Row logic_reset on both netlists; the planted fault
                                                            with its simulation cells and requires the sequence    sequencer_phase_reset, which removes the phase
                                                            to end, done or in error, within 5,000 clk_word        register's reset; a start clears the last result, and
