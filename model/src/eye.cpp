@@ -289,18 +289,19 @@ Eye measure_eye_at(const SampledWave& wave, const std::vector<int>& levels, cons
 // ------------------------------------------------------------------------------
 
 Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vector<Symbol>& sent,
-                            const SymbolSpan& span) {
+                            const SymbolSpan& span, Signalling signalling) {
     const std::vector<int> levels = levels_of(sent);
     check_span(wave, levels.size(), span);
-    check_groups(levels, span, Signalling::pam4);
+    check_groups(levels, span, signalling);
     if (phase < 0 || phase >= wave.samples_per_ui)
         throw std::invalid_argument("sampling phase outside the UI");
 
     Decisions decisions;
     decisions.mean = level_means(wave, levels, span, phase);
     for (std::size_t e = 0; e < std::size_t(kEyes); ++e)
-        decisions.threshold[e] = 0.5 * (decisions.mean[e] + decisions.mean[e + 1]);
+        decisions.threshold[e] = eye_threshold(decisions.mean, e, signalling);
 
+    const bool nrz = signalling == Signalling::nrz;
     for (std::size_t k = span.first; k < span.end; ++k) {
         const double value = wave.samples[sample_index(wave, k, phase)];
         int decided        = 0;
@@ -308,11 +309,16 @@ Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vecto
             decided += value > threshold ? 1 : 0;
         decisions.level.push_back(decided);
 
+        if (nrz) {
+            const int bit = mode_bits({decided}, DataMode::nrz).front();
+            decisions.bit_errors += std::size_t(bit != sent[k].first);
+            continue;
+        }
         const BitPair bits = bits_from_level(decided);
         decisions.bit_errors += std::size_t(bits.first != sent[k].first) + std::size_t(bits.second != sent[k].second);
     }
     decisions.symbols_checked = span.count();
-    decisions.bits_checked    = 2 * span.count();
+    decisions.bits_checked    = (nrz ? 1 : 2) * span.count();
     return decisions;
 }
 

@@ -141,4 +141,57 @@ std::vector<int> mode_bits(const std::vector<int>& levels, DataMode mode, int pr
     return bits;
 }
 
+void write_nrz_symbols(std::ostream& out, const std::vector<Symbol>& symbols, int order, std::uint32_t state) {
+    out << "# nrz prbs" << order << " state " << state << " symbols " << symbols.size()
+        << " order: symbol k = prbs bit k on both level bits, symbol 0 sent first, levels 0 and 3,"
+        << " columns index level first second\n";
+    for (std::size_t k = 0; k < symbols.size(); ++k)
+        out << k << ' ' << symbols[k].level << ' ' << symbols[k].first << ' ' << symbols[k].second << '\n';
+}
+
+std::vector<Symbol> read_nrz_symbols(const std::string& path) {
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open symbols file " + path);
+
+    std::vector<Symbol> symbols;
+    std::string line;
+    std::size_t line_number = 0;
+    bool named = false;
+    while (std::getline(in, line)) {
+        ++line_number;
+        const std::string where = path + " line " + std::to_string(line_number);
+        const auto start        = line.find_first_not_of(" \t\r");
+        if (start == std::string::npos)
+            continue;
+        if (!named) {
+            if (line.compare(start, 6, "# nrz ") != 0)
+                throw std::runtime_error(where + ": an NRZ symbols file starts with '# nrz', and this one does not");
+            named = true;
+            continue;
+        }
+        if (line[start] == '#')
+            continue;
+
+        std::istringstream fields(line);
+        long index = 0, level = 0, first = 0, second = 0;
+        std::string extra;
+        if (!(fields >> index >> level >> first >> second) || (fields >> extra))
+            throw std::runtime_error(where + ": expected four integers 'index level first second'");
+        if (index != static_cast<long>(symbols.size()))
+            throw std::runtime_error(where + ": index " + std::to_string(index) + " out of sequence");
+        if (level != 0 && level != 3)
+            throw std::runtime_error(where + ": NRZ level " + std::to_string(level) + " is not 0 or 3");
+        if (first != level / 3 || second != level / 3)
+            throw std::runtime_error(where + ": bits " + std::to_string(first) + " " + std::to_string(second) +
+                                     " do not both give level " + std::to_string(level));
+        symbols.push_back({int(level), int(first), int(second)});
+    }
+    if (in.bad())
+        throw std::runtime_error("cannot read symbols file " + path);
+    if (symbols.empty())
+        throw std::runtime_error("symbols file " + path + " holds no symbol");
+    return symbols;
+}
+
 }  // namespace lufrel

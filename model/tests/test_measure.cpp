@@ -72,6 +72,44 @@ Trace pam4_steps(const std::vector<lufrel::Symbol>& symbols, const std::array<do
     return trace;
 }
 
+// NRZ symbols of PRBS7 bits, one bit a symbol
+std::vector<lufrel::Symbol> nrz_prbs7(std::size_t count) {
+    lufrel::Prbs prbs(7, 127);
+    return lufrel::mode_symbols(prbs.bits(count), lufrel::DataMode::nrz);
+}
+
+// Two levels with linear edges of 0.2 UI, the falling ones at the start of
+// the UI and the rising ones rise_delay later.
+Trace nrz_steps(const std::vector<lufrel::Symbol>& symbols, double low, double high, double rise_delay, double stop,
+                const std::map<std::size_t, int>& forced = {}) {
+    const double edge = 0.2 * kUi;
+    const auto level  = [&](std::size_t k) {
+        const auto found = forced.find(k);
+        return (found == forced.end() ? symbols[k].level : found->second) == 3 ? high : low;
+    };
+
+    Trace trace;
+    const auto add = [&](double t, double v) {
+        if (t <= stop + 1e-18) {
+            trace.time.push_back(t);
+            trace.differential.push_back(v);
+        }
+    };
+    for (std::size_t k = 0; k < symbols.size(); ++k) {
+        const double start    = double(k) * kUi;
+        const double previous = level(k > 0 ? k - 1 : 0);
+        const double delay    = level(k) > previous ? rise_delay : 0.0;
+        add(start, previous);
+        add(start + delay, previous);
+        add(start + delay + edge, level(k));
+    }
+    add(double(symbols.size()) * kUi, level(symbols.size() - 1));
+    if (trace.time.back() < stop)
+        add(stop, trace.differential.back());
+    trace.supply.assign(trace.time.size(), -2.5e-3);
+    return trace;
+}
+
 double pulse(double t) {
     const double width = 0.5 * kUi, peak = 3.0 * kUi;
     const auto bump    = [&](double centre) { return std::exp(-std::pow((t - centre) / width, 2)); };
@@ -112,6 +150,19 @@ check::Run measure(const Setup& setup, const std::string& wave, const std::strin
                           " --pos 'v(rx_p)' --neg 'v(rx_n)' --supply 'i(vdd)' --vdd 0.7 --ui 83.333e-12 --skip 8" +
                           extra,
                       setup.scratch);
+}
+
+void write_nrz_symbols(const std::string& path, const std::vector<lufrel::Symbol>& symbols) {
+    std::ofstream out(path);
+    lufrel::write_nrz_symbols(out, symbols, 7, 127);
+}
+
+check::Run nrz_run(const Setup& setup, double low, double high, double rise_delay,
+                   const std::map<std::size_t, int>& forced = {}, const std::string& extra = "") {
+    const auto symbols = nrz_prbs7(200);
+    write_nrz_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", nrz_steps(symbols, low, high, rise_delay, 200.0 * kUi, forced));
+    return measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt", " --mode nrz" + extra);
 }
 
 check::Run steps_run(const Setup& setup, const std::array<double, 4>& volts, double delay,
@@ -361,6 +412,107 @@ void pulse_response(const Setup& setup) {
 }
 
 // ------------------------------------------------------------------------------
+// NRZ
+// ------------------------------------------------------------------------------
+
+// Levels -80 and +120 mV, threshold +20 mV. Falling edges cross it 0.1 UI into
+// their UI and rising ones, 0.3 UI late, at 0.4 UI, so the eye at the
+// threshold stays open from 0.4 UI to 0.1 UI into the next, 0.7 UI. Both
+// edges are done from 0.5 to 1 UI, which holds the full 200 mV.
+void nrz_ideal(const Setup& setup) {
+    const auto run = nrz_run(setup, -0.08, 0.12, 0.3 * kUi);
+    CHECK(run.status == 0);
+    CHECK(check::near(run.figure("eye_height_mv"), 200.0, 1e-3));
+    CHECK(check::near(run.figure("eye_threshold_mv"), 20.0, 1e-3));
+    CHECK(check::near(run.figure("eye_width_ui"), 0.7, 1.01 / 64));
+    CHECK(run.figure("eye_width_gap_ui") >= run.figure("eye_width_ui"));
+    CHECK(run.figure("sample_phase_ui") > 0.5 && run.figure("sample_phase_ui") < 1.0);
+    CHECK(run.figure("bit_errors") == 0);
+    CHECK(run.figure("symbols_checked") == 191);
+    CHECK(run.figure("bits_checked") == 191);
+    CHECK(check::near(run.figure("energy_pj_bit"), 1.75e-3 * kUi * 1e12, 1e-6));
+    CHECK(run.out.find("eye_height_mv_0") == std::string::npos);
+    CHECK(figures_only(run));
+
+    // the late edge on the falling side gives the same eye
+    const auto symbols = nrz_prbs7(200);
+    auto flipped       = symbols;
+    for (auto& symbol : flipped)
+        symbol = {3 - symbol.level, 1 - symbol.first, 1 - symbol.second};
+    write_nrz_symbols(setup.scratch + "/symbols.txt", flipped);
+    auto trace = nrz_steps(symbols, -0.08, 0.12, 0.3 * kUi, 200.0 * kUi);
+    for (auto& value : trace.differential)
+        value = 0.04 - value;
+    write_wave(setup.scratch + "/wave.txt", trace);
+    const auto mirrored = measure(setup, setup.scratch + "/wave.txt", setup.scratch + "/symbols.txt", " --mode nrz");
+    CHECK(mirrored.status == 0);
+    CHECK(check::near(mirrored.figure("eye_height_mv"), 200.0, 1e-3));
+    CHECK(check::near(mirrored.figure("eye_width_ui"), 0.7, 1.01 / 64));
+    CHECK(mirrored.figure("bit_errors") == 0);
+
+    // eye table with the one threshold
+    const std::string path = setup.scratch + "/eye.txt";
+    const auto tabled = nrz_run(setup, -0.08, 0.12, 0.3 * kUi, {}, " --eye-table " + path);
+    const auto table  = read_eye_table(path);
+    CHECK(tabled.status == 0 && table.parsed && table.blocks.size() == 191);
+    CHECK(table.header.find("threshold_mv 20, columns") != std::string::npos);
+}
+
+// receiver inputs swapped
+void nrz_polarity(const Setup& setup) {
+    const auto symbols = nrz_prbs7(200);
+    write_nrz_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", nrz_steps(symbols, -0.1, 0.1, 0.0, 200.0 * kUi));
+    const auto run = check::run(setup.tool + " --wave " + setup.scratch + "/wave.txt --symbols " + setup.scratch +
+                                    "/symbols.txt --pos 'v(rx_n)' --neg 'v(rx_p)' --supply 'i(vdd)' --vdd 0.7"
+                                    " --ui 83.333e-12 --skip 8 --mode nrz",
+                                setup.scratch);
+    const bool refused = run.status != 0;
+    const bool flagged = run.status == 0 && run.figure("bit_errors") > 20 && run.figure("eye_height_mv") < 0.0;
+    CHECK(refused || flagged);
+}
+
+// Symbol 100 sent at the other level gives one bit wrong, and sits on the
+// other group's level, which closes the eye to exactly 0 mV.
+void nrz_corrupted(const Setup& setup) {
+    const auto symbols = nrz_prbs7(200);
+    const auto run     = nrz_run(setup, -0.1, 0.1, 0.3 * kUi, {{100, 3 - symbols[100].level}});
+    CHECK(run.status == 0);
+    CHECK(run.figure("bit_errors") == 1);
+    CHECK(run.figure("bits_checked") == 191);
+    CHECK(check::near(run.figure("eye_height_mv"), 0.0, 1e-6));
+    CHECK(run.figure("eye_width_ui") == 0.0);
+}
+
+// a missing file, a file of the other mode, a garbled NRZ file, bad options
+void nrz_inputs(const Setup& setup) {
+    const auto symbols = nrz_prbs7(200);
+    write_nrz_symbols(setup.scratch + "/symbols.txt", symbols);
+    write_wave(setup.scratch + "/wave.txt", nrz_steps(symbols, -0.1, 0.1, 0.0, 200.0 * kUi));
+    const std::string wave = setup.scratch + "/wave.txt";
+    CHECK(fails(measure(setup, wave, setup.scratch + "/absent.txt", " --mode nrz"), "cannot open"));
+    CHECK(fails(measure(setup, wave, setup.scratch + "/symbols.txt"), "Gray"));
+    CHECK(fails(measure(setup, wave, setup.cases + "/symbols_nrz_level_1.txt", " --mode nrz"), "is not 0 or 3"));
+    CHECK(fails(measure(setup, wave, setup.cases + "/symbols_nrz_bits.txt", " --mode nrz"), "do not both give"));
+    CHECK(fails(measure(setup, wave, setup.cases + "/symbols_nrz_no_header.txt", " --mode nrz"), "'# nrz'"));
+    CHECK(fails(measure(setup, wave, setup.cases + "/symbols_nrz_ragged.txt", " --mode nrz"), "four integers"));
+
+    // a PAM4 stream read as NRZ
+    const auto pam4 = prbs7(200);
+    {
+        std::ofstream out(setup.scratch + "/pam4.txt");
+        lufrel::write_symbols(out, pam4, 7, 127);
+    }
+    CHECK(fails(measure(setup, wave, setup.scratch + "/pam4.txt", " --mode nrz"), "'# nrz'"));
+
+    for (const std::string extra : {" --mode nrz4", " --mode nrz --pulse-msb a --pulse-lsb b --msel 0 --lsel 0"
+                                                    " --codes '32 32 32 32'"}) {
+        const auto refused = measure(setup, wave, setup.scratch + "/symbols.txt", extra);
+        CHECK(refused.status == 2 && refused.out.empty());
+    }
+}
+
+// ------------------------------------------------------------------------------
 // Inputs that must fail
 // ------------------------------------------------------------------------------
 
@@ -450,6 +602,10 @@ int main(int argc, char** argv) {
         {"short_wave", short_wave},
         {"few_symbols", few_symbols},
         {"empty_group", empty_group},
+        {"nrz_ideal", nrz_ideal},
+        {"nrz_polarity", nrz_polarity},
+        {"nrz_corrupted", nrz_corrupted},
+        {"nrz_inputs", nrz_inputs},
     };
     if (argc != 5 || cases.count(argv[4]) == 0) {
         std::cerr << "usage: test_measure TOOL CASES_DIR SCRATCH_DIR CASE\n";

@@ -111,6 +111,40 @@ int main(int argc, char** argv) {
     CHECK(check::near(pwl_value(deck, "Vdl1_1", 1.3e-9), 0.0, 1e-9));
     CHECK(check::near(pwl_value(deck, "Vdl1_1", 2.0e-9), 0.7, 1e-9));
 
+    // NRZ: PRBS7 bit k on both planes of symbol k, so each MSB source equals its LSB source
+    const auto nrz = check::run(common + " --symbols 64 --mode nrz", scratch);
+    CHECK(nrz.status == 0);
+    CHECK(check::slurp(symbols_path).find("# nrz prbs7 state 127 symbols 64") == 0);
+    const auto sent = lufrel::read_nrz_symbols(symbols_path);
+    CHECK(sent.size() == 64);
+    bool bitwise = sent.size() == 64;
+    for (std::size_t n = 0; n < sent.size() && bitwise; ++n) {
+        bitwise = sent[n].level == 3 * sent[n].first && sent[n].first == sent[n].second;
+        if (n < 7)
+            bitwise = bitwise && sent[n].first == 1;
+        else
+            bitwise = bitwise && sent[n].first == (sent[n - 7].first ^ sent[n - 6].first);
+    }
+    CHECK(bitwise);
+    const std::string nrz_deck = check::slurp(deck_path);
+    CHECK(count_sources(nrz_deck) == 16);
+    std::size_t planes_equal = 0;
+    for (int mux = 0; mux < 4; ++mux)
+        for (int slot = 0; slot < 2; ++slot) {
+            const std::string tail = std::to_string(mux) + "_" + std::to_string(slot);
+            bool equal = true;
+            for (double t = 0.5e-9; t < 6.5e-9; t += 0.05e-9)
+                equal = equal && check::near(pwl_value(nrz_deck, "Vdm" + tail, t), pwl_value(nrz_deck, "Vdl" + tail, t), 1e-9);
+            planes_equal += std::size_t(equal);
+        }
+    CHECK(planes_equal == 8);
+
+    // symbols 0 to 6 are 1 and symbol 7, on latch mux 3 d1, is the first 0, launched at 1 ns
+    CHECK(check::near(pwl_value(nrz_deck, "Vdm0_0", 0.99e-9), 0.0, 1e-9));
+    CHECK(check::near(pwl_value(nrz_deck, "Vdm0_0", 1.05e-9), 0.7, 1e-9));
+    CHECK(check::near(pwl_value(nrz_deck, "Vdl3_0", 1.05e-9), 0.7, 1e-9));
+    CHECK(check::near(pwl_value(nrz_deck, "Vdl3_1", 1.05e-9), 0.0, 1e-9));
+
     // bad arguments
     const std::vector<std::string> bad = {
         common + " --symbols 12",
@@ -119,6 +153,7 @@ int main(int argc, char** argv) {
         common + " --symbols 16 --edge 2Oe-12",
         common + " --symbols 16 --late 700e-12",
         common + " --symbols 16 --spare 1",
+        common + " --symbols 16 --mode pam2",
         tool + " --symbols 16 --period 666.667e-12 --vdd 0.7 --out-deck " + deck_path + " --out-symbols " + symbols_path,
     };
     for (const auto& command : bad) {

@@ -28,6 +28,7 @@ struct Settings {
     std::string wave_path, symbols_path, pos, neg, supply, eye_table_path;
     double vdd = 0.0, ui = 0.0, origin = 0.0, max_latency_ui = 0.0;
     long skip = 0, min_symbols = 0;
+    lufrel::Signalling signalling = lufrel::Signalling::pam4;
     std::string pulse_msb, pulse_lsb;
     unsigned msel = 0, lsel = 0;
     std::vector<int> codes;
@@ -77,7 +78,7 @@ ModelPulses read_link_pulses(const Settings& settings) {
 // One block a compared symbol, from half a UI before the launch edge of its UI
 // to half a UI after the next one. Blocks are cut where the waveform ends.
 void write_eye_table(const std::string& path, const lufrel::SampledWave& wave, const lufrel::SymbolSpan& span,
-                     long sample, long phase, const lufrel::Decisions& decisions) {
+                     long sample, long phase, const std::vector<double>& thresholds) {
     std::ofstream out(path);
     if (!out)
         throw std::runtime_error("cannot write eye table " + path);
@@ -87,7 +88,7 @@ void write_eye_table(const std::string& path, const lufrel::SampledWave& wave, c
     char line[64];
     std::snprintf(line, sizeof line, "%.6g", double(phase) / double(per_ui));
     out << "# symbols " << span.first << " to " << span.end - 1 << ", sample_phase_ui " << line << ", threshold_mv";
-    for (double threshold : decisions.threshold) {
+    for (double threshold : thresholds) {
         std::snprintf(line, sizeof line, " %.6g", threshold * 1e3);
         out << line;
     }
@@ -119,7 +120,8 @@ Result measure(const Settings& settings) {
     const bool model       = !settings.pulse_msb.empty();
     const ModelPulses pulses = model ? read_link_pulses(settings) : ModelPulses{};
     const FirSetting msb_setting = setting_of(settings.msel), lsb_setting = setting_of(settings.lsel);
-    const auto symbols = read_symbols(settings.symbols_path);
+    const bool nrz     = settings.signalling == Signalling::nrz;
+    const auto symbols = nrz ? read_nrz_symbols(settings.symbols_path) : read_symbols(settings.symbols_path);
     const auto levels  = levels_of(symbols);
     const Waveform wave = read_wrdata(settings.wave_path);
     const auto& time    = wave.time();
@@ -162,8 +164,10 @@ Result measure(const Settings& settings) {
 
     // eye and slicer
     const SampledWave sampled{differential, kSamplesPerUi, alignment.offset};
-    const Eye eye             = measure_eye(sampled, levels, alignment.span);
-    const Decisions decisions = slice_and_compare(sampled, eye.phase, symbols, alignment.span);
+    const Eye eye             = measure_eye(sampled, levels, alignment.span, settings.signalling);
+    const Decisions decisions = slice_and_compare(sampled, eye.phase, symbols, alignment.span, settings.signalling);
+    const auto thresholds     = nrz ? std::vector<double>{decisions.threshold[0]}
+                                    : std::vector<double>(decisions.threshold.begin(), decisions.threshold.end());
 
     // energy over the compared symbols
     const double start = settings.origin + double(alignment.offset + long(alignment.span.first) * kSamplesPerUi) * step;
@@ -173,16 +177,18 @@ Result measure(const Settings& settings) {
     if (!(power > 0.0))
         throw std::runtime_error("supply column " + settings.supply + " delivers no power (mean " +
                                  std::to_string(power * 1e3) + " mW); a source delivering power shows a negative current");
-    const double bit_rate = 2.0 / settings.ui;
+    const double bit_rate = (nrz ? 1.0 : 2.0) / settings.ui;
 
     std::cerr << kProgram << ": correlation " << alignment.correlation << ", symbols " << alignment.span.first
-              << " to " << alignment.span.end - 1 << " compared, thresholds " << decisions.threshold[0] * 1e3 << ' '
-              << decisions.threshold[1] * 1e3 << ' ' << decisions.threshold[2] * 1e3 << " mV\n";
+              << " to " << alignment.span.end - 1 << " compared, " << (nrz ? "NRZ threshold" : "thresholds");
+    for (double threshold : thresholds)
+        std::cerr << ' ' << threshold * 1e3;
+    std::cerr << " mV\n";
 
     const long sample = alignment.offset + eye.phase;
     const long phase  = ((sample % kSamplesPerUi) + kSamplesPerUi) % kSamplesPerUi;
     if (!settings.eye_table_path.empty())
-        write_eye_table(settings.eye_table_path, sampled, alignment.span, sample, phase, decisions);
+        write_eye_table(settings.eye_table_path, sampled, alignment.span, sample, phase, thresholds);
     Result result;
     result.figures = {
         {"latency_ui", double(sample) / kSamplesPerUi},
@@ -190,18 +196,27 @@ Result measure(const Settings& settings) {
         {"eye_height_mv", eye.height_min * 1e3},
         {"eye_width_ui", eye.width_min_ui},
         {"eye_width_gap_ui", eye.width_any_gap_min_ui},
-        {"eye_height_mv_0", eye.height[0] * 1e3},
-        {"eye_height_mv_1", eye.height[1] * 1e3},
-        {"eye_height_mv_2", eye.height[2] * 1e3},
-        {"eye_width_ui_0", eye.width_ui[0]},
-        {"eye_width_ui_1", eye.width_ui[1]},
-        {"eye_width_ui_2", eye.width_ui[2]},
+    };
+
+    // NRZ's one eye fills all three entries, so it prints its threshold instead.
+    if (nrz)
+        result.figures.push_back({"eye_threshold_mv", eye.threshold[0] * 1e3});
+    else
+        result.figures.insert(result.figures.end(), {
+            {"eye_height_mv_0", eye.height[0] * 1e3},
+            {"eye_height_mv_1", eye.height[1] * 1e3},
+            {"eye_height_mv_2", eye.height[2] * 1e3},
+            {"eye_width_ui_0", eye.width_ui[0]},
+            {"eye_width_ui_1", eye.width_ui[1]},
+            {"eye_width_ui_2", eye.width_ui[2]},
+        });
+    result.figures.insert(result.figures.end(), {
         {"symbols_checked", double(decisions.symbols_checked)},
         {"bits_checked", double(decisions.bits_checked)},
         {"bit_errors", double(decisions.bit_errors)},
         {"supply_mw", power * 1e3},
         {"energy_pj_bit", power / bit_rate * 1e12},
-    };
+    });
     if (!model)
         return result;
 
@@ -262,6 +277,7 @@ int main(int argc, char** argv) {
     arguments.option("msel", "MSB tap selects the lane ran, 14-bit decimal", "");
     arguments.option("lsel", "LSB tap selects the lane ran, 14-bit decimal", "");
     arguments.option("codes", "trim codes the lane ran, 'MPU MPD LPU LPD'", "");
+    arguments.option("mode", "pam4, or nrz for a symbols file of levels 0 and 3 and one bit a symbol", "pam4");
 
     // arguments
     Settings settings;
@@ -283,6 +299,10 @@ int main(int argc, char** argv) {
             throw lufrel::UsageError("--vdd and --ui must be positive");
         if (settings.skip < 0 || settings.min_symbols < 1 || settings.max_latency_ui < 0.0)
             throw lufrel::UsageError("--skip and --max-latency-ui must not be negative, --min-symbols must be positive");
+        const std::string mode = arguments.text("mode");
+        if (mode != "pam4" && mode != "nrz")
+            throw lufrel::UsageError("--mode takes pam4 or nrz");
+        settings.signalling = mode == "nrz" ? lufrel::Signalling::nrz : lufrel::Signalling::pam4;
 
         // link model options go together
         settings.pulse_msb = arguments.text("pulse-msb");
@@ -291,6 +311,8 @@ int main(int argc, char** argv) {
         for (const char* name : {"pulse-lsb", "msel", "lsel", "codes"})
             if (arguments.text(name).empty() == model)
                 throw lufrel::UsageError("--pulse-msb, --pulse-lsb, --msel, --lsel and --codes go together");
+        if (model && settings.signalling == lufrel::Signalling::nrz)
+            throw lufrel::UsageError("the link model's eye here is PAM4 alone, so --pulse-msb does not go with --mode nrz");
         if (model) {
             for (const char* name : {"msel", "lsel"}) {
                 const long selects = arguments.integer(name);

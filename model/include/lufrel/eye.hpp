@@ -82,7 +82,9 @@ struct Decisions {
     std::size_t bit_errors      = 0;
 };
 
+// PAM4 decides each symbol's Gray bits, two a symbol. NRZ decides level 0 or 3
+// at the one threshold and compares the NRZ decoder's bit, one a symbol.
 Decisions slice_and_compare(const SampledWave& wave, int phase, const std::vector<Symbol>& sent,
-                            const SymbolSpan& span);
+                            const SymbolSpan& span, Signalling signalling = Signalling::pam4);
 
 }  // namespace lufrel

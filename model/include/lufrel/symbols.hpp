@@ -53,4 +53,12 @@ std::vector<Symbol> mode_symbols(const std::vector<int>& bits, DataMode mode, in
 // level outside 0 to 3.
 std::vector<int> mode_bits(const std::vector<int>& levels, DataMode mode, int previous = 0);
 
+// NRZ symbols file, its first line starting "# nrz", then "index level first
+// second" with the data bit in first and second, as mode_symbols gives them.
+void write_nrz_symbols(std::ostream& out, const std::vector<Symbol>& symbols, int order, std::uint32_t state);
+
+// Throws std::runtime_error naming the file and line on a file without the
+// NRZ first line, a level other than 0 or 3, or bits other than the level's.
+std::vector<Symbol> read_nrz_symbols(const std::string& path);
+
 }  // namespace lufrel
