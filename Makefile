@@ -163,6 +163,78 @@ sweep-wires: build
 	    $(foreach run,$(SWEEP_RUNS),--runs-from $(run)) $(BENCHES)
 
 # ------------------------------------------------------------------------------
+# NRZ lane, outside check
+# ------------------------------------------------------------------------------
+
+# Bench lane at tt and wire_scale 1 with LANE_MODE=nrz, levels 0 and 3 at 12 Gb/s on the FIR
+# that the link model chose for NRZ. signoff sim judges the PAM4 rows on it
+# and finds no model or IBIS-AMI error, so its verdict is not read. The target
+# fails when the lane printed no eye and bit compare, saw a bit error, or its
+# eye is under the specification's 15 mV and 0.30 UI. The record, a failure
+# included, goes to doc/lane_nrz.txt and the run to build/lane_nrz.
+.PHONY: lane-nrz
+
+LANE_NRZ := $(BUILD)/lane_nrz
+LANE_NRZ_FIGURES := eye_height_mv eye_width_ui eye_width_gap_ui eye_threshold_mv sample_phase_ui latency_ui \
+    symbols_checked bits_checked bit_errors energy_pj_bit fir_pre fir_post model_prbs15_eye_height_mv_nrz \
+    model_prbs15_eye_width_ui_nrz code_mpu code_mpd code_lpu code_lpd cpu_s cpu_blocks_s
+
+lane-nrz: SHELL := /bin/bash
+lane-nrz: build
+	rm -rf $(LANE_NRZ)
+	mkdir -p $(LANE_NRZ)
+	@set -u; \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD || commit="$$commit, with changes not committed"; \
+	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
+	TIMEFORMAT='%U %S'; \
+	{ time LANE_MODE=nrz signoff sim $(CONFIG) lane --corner tt --at wire_scale=1 --out $(LANE_NRZ) \
+	    > $(LANE_NRZ)/signoff.log 2>&1; } \
+	    2> $(LANE_NRZ)/time.txt; \
+	status=$$?; \
+	cpu=$$(awk '{ printf "%.0f", $$1 + $$2 }' $(LANE_NRZ)/time.txt); \
+	log=$(LANE_NRZ)/spec/lane/tt_wire_scale_1.0/command.log; \
+	figure() { awk -v name=$$1 '$$1 == name && $$2 == "=" && NF == 3 { value = $$3; count++ } \
+	    END { if (count == 1 && value ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$$/) print value; else exit 1 }' $$log 2> /dev/null; }; \
+	verdict="the lane printed no NRZ eye and bit compare"; \
+	if height=$$(figure eye_height_mv) && width=$$(figure eye_width_ui) && errors=$$(figure bit_errors) \
+	    && bits=$$(figure bits_checked) && grep -q '^data_mode = nrz$$' $$log; then \
+	    verdict=$$(awk -v h=$$height -v w=$$width -v e=$$errors -v b=$$bits 'BEGIN { \
+	        printf "%s bit errors in %s, and the eye of %.1f mV and %.3f UI %s the specification'"'"'s 15 mV and 0.30 UI", \
+	            e, b, h, w, h >= 15 && w >= 0.30 ? "meets" : "misses" }'); \
+	fi; \
+	{ \
+	    echo "NRZ lane at tt"; \
+	    echo; \
+	    echo "The run was 'make lane-nrz', 'LANE_MODE=nrz signoff sim $(CONFIG) lane --corner tt" \
+	        "--at wire_scale=1', on the transistor schematic at commit $$commit. It started $$started," \
+	        "ended $$(date -u '+%Y-%m-%d %H:%M UTC') and took $$cpu CPU seconds on one core. The lane sent" \
+	        "PRBS7 bits as levels 0 and 3 at 12 Gb/s, on the FIR that the link model chose for NRZ on NRZ" \
+	        "PRBS15 traffic. signoff sim exited with $$status on the PAM4 rows, which are not read here." \
+	        "Result: $$verdict." | fmt -w 100; \
+	    echo; \
+	    if [ -f $$log ] && grep -q '^eye_height_mv = ' $$log; then \
+	        echo "The lane printed the following figures. The eye height is taken at the common sampling"; \
+	        echo "phase and the width at the fixed threshold midway between the two level means."; \
+	        echo; \
+	        for name in $(LANE_NRZ_FIGURES); do grep "^$$name = " $$log; done; \
+	    elif [ -f $$log ]; then \
+	        echo "The last lines of the lane's log are the following."; \
+	        echo; \
+	        tail -n 5 $$log | sed "s#$(CURDIR)/##g"; \
+	    else \
+	        echo "The run left no lane log, and the last lines of signoff sim are the following."; \
+	        echo; \
+	        tail -n 5 $(LANE_NRZ)/signoff.log | sed "s#$(CURDIR)/##g"; \
+	    fi; \
+	} > doc/lane_nrz.txt; \
+	cat doc/lane_nrz.txt; \
+	case $$verdict in \
+	    "0 bit errors"*meets*) ;; \
+	    *) echo "lane-nrz: $$verdict; see $$log" >&2; exit 1 ;; \
+	esac
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 

@@ -13,6 +13,7 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 ref_scale=${SIGNOFF_REF_SCALE:-1.0}
 part=${1:-lane}
+data_mode=${LANE_MODE:-pam4}
 
 point=$(basename "$work")
 
@@ -21,6 +22,10 @@ say()  { echo "lane: $point: $*" >&2; }
 case $part in
     lane|model) ;;
     *) fail "part '$part' is unknown; 'lane' runs on LANE_CALIBRATION or fixed codes, 'model' runs bench blocks and the link model first" ;;
+esac
+case $data_mode in
+    pam4|nrz) ;;
+    *) fail "LANE_MODE '$data_mode' is unknown; it takes pam4 (Gray-mapped PAM4) or nrz (levels 0 and 3, one bit a symbol)" ;;
 esac
 for tool in lufrel-stimulus lufrel-measure; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing; run 'make build' first"
@@ -89,15 +94,36 @@ if [ "$part" = model ]; then
     # streams, as in bench blocks, so that the FIR is the one blocks chose.
     [ -s "$blocks/serializer_crossings.txt" ] || fail "bench blocks left no serializer crossings in $blocks"
     say "link model: calibration on the logic, FIR on a PRBS15 period with the serializer's timing"
-    "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" --modes none \
-        --serializer "$blocks/serializer_crossings.txt" \
+    "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
+        --modes "$([ "$data_mode" = nrz ] && echo all || echo none)" --serializer "$blocks/serializer_crossings.txt" \
         --calibration "$calibration" --lane-symbols "$symbols" --lane-skip "$skip" --lane-samples "$samples" \
         > "$work/link.txt" || fail "the link model failed; see $work/link.txt"
-    for name in model_prbs15_eye_height_mv model_prbs15_eye_width_ui; do
+    names="model_prbs15_eye_height_mv model_prbs15_eye_width_ui"
+    [ "$data_mode" = nrz ] && names+=" fir_pre_nrz fir_post_nrz model_prbs15_eye_height_mv_nrz model_prbs15_eye_width_ui_nrz"
+    for name in $names; do
         value=$(awk -v name=$name '$1 == name && $2 == "=" && NF == 3 { print $3; count++ } END { exit count != 1 }' \
             "$work/link.txt") || fail "the link model printed no single $name; see $work/link.txt"
         echo "$name = $value"
+        declare "link_$name=$value"
     done
+
+    # The link model writes the selects of the PAM4 FIR alone, so a second
+    # run at the FIR it chose for NRZ on NRZ traffic writes the NRZ selects.
+    # The logic calibrates the same from reset, and the codes must agree.
+    if [ "$data_mode" = nrz ]; then
+        fir_nrz="$link_fir_pre_nrz/$link_fir_post_nrz"
+        [[ $fir_nrz =~ ^[0-9]+/[0-9]+$ ]] || fail "the link model's NRZ FIR $fir_nrz is not two whole numbers"
+        say "link model: selects of the NRZ FIR $fir_nrz"
+        "$bin/lufrel-link" --blocks "$blocks/blocks.txt" --pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" \
+            --modes none --fir "$fir_nrz" --serializer "$blocks/serializer_crossings.txt" \
+            --calibration "$work/calibration_nrz.txt" --lane-symbols "$symbols" --lane-skip "$skip" --lane-samples "$samples" \
+            > "$work/link_nrz.txt" || fail "the link model failed at the NRZ FIR; see $work/link_nrz.txt"
+        for name in code_mpu code_mpd code_lpu code_lpd cmp_trim; do
+            [ "$(grep "^$name = " "$calibration")" = "$(grep "^$name = " "$work/calibration_nrz.txt")" ] \
+                || fail "the link model's two runs found different $name; see $calibration and $work/calibration_nrz.txt"
+        done
+        calibration=$work/calibration_nrz.txt
+    fi
 fi
 if [ -n "$pulse_msb$pulse_lsb" ] && { [ -z "$pulse_msb" ] || [ -z "$pulse_lsb" ] || [ -z "$calibration" ]; }; then
     fail "LANE_PULSE_MSB and LANE_PULSE_LSB go together, and with LANE_CALIBRATION"
@@ -158,12 +184,12 @@ for selects in $msel $lsel; do
     done
 done
 
-say "stimulus of $symbols PRBS7 symbols, codes ${code[mpu]} ${code[mpd]} ${code[lpu]} ${code[lpd]} and selects $msel $lsel ($source)"
+say "stimulus of $symbols $([ "$data_mode" = nrz ] && echo "NRZ symbols of PRBS7 bits" || echo "PRBS7 symbols"), codes ${code[mpu]} ${code[mpd]} ${code[lpu]} ${code[lpd]} and selects $msel $lsel ($source)"
 first_launch=$(awk -v a="$ckh_first" -v b="$launch_early" -v p="$period" 'BEGIN { print a + p + b }')
 "$bin/lufrel-stimulus" --symbols "$symbols" --state "$state" --period "$period" \
     --first-launch "$first_launch" \
     --late "$(awk -v a="$launch_late" -v b="$launch_early" 'BEGIN { print a - b }')" \
-    --edge "$edge" --vdd "$vdd" --out-deck "$work/data.inc" --out-symbols "$work/symbols.txt"
+    --edge "$edge" --vdd "$vdd" --mode "$data_mode" --out-deck "$work/data.inc" --out-symbols "$work/symbols.txt"
 
 declare -A selects=([m]=$msel [l]=$lsel)
 {
@@ -366,9 +392,12 @@ simulate full "transient to $(awk -v t="$stop" 'BEGIN { print t * 1e9 }') ns wit
 
 # The model's eye is read on the same symbols, record, latency and sampling
 # phase as the lane's. A closed lane eye leaves its error out and fails the
-# run after the other figures.
+# run after the other figures. The model reads PAM4 alone, so NRZ gives the
+# lane's two-level eye and its bit compare against the NRZ decoder.
 model_options=()
-if [ -n "$pulse_msb" ]; then
+if [ "$data_mode" = nrz ]; then
+    say "far-end two-level eye, bit compare against the NRZ decoder and energy"
+elif [ -n "$pulse_msb" ]; then
     model_options=(--pulse-msb "$pulse_msb" --pulse-lsb "$pulse_lsb" --msel "$msel" --lsel "$lsel"
                    --codes "${code[mpu]} ${code[mpd]} ${code[lpu]} ${code[lpd]}")
     say "far-end eye, bit compare, energy and the link model's eye"
@@ -378,7 +407,7 @@ fi
 measured=0
 "$bin/lufrel-measure" --wave "$work/far.txt" --symbols "$work/symbols.txt" \
     --pos "v(rx_p)" --neg "v(rx_n)" --supply "i(vip)" --vdd "$vdd" --ui "$ui" --skip "$skip" \
-    --origin "$first_launch" "${model_options[@]}" || measured=$?
+    --origin "$first_launch" --mode "$data_mode" "${model_options[@]}" || measured=$?
 
 # ------------------------------------------------------------------------------
 # IBIS-AMI prediction
@@ -432,7 +461,9 @@ EOT
 }
 
 ami_status=0
-if [ "$part" = model ]; then
+if [ "$part" = model ] && [ "$data_mode" = nrz ]; then
+    say "the AMI library sends PAM4 alone, so NRZ makes no IBIS-AMI prediction and ami_eye_error_pct is not printed"
+elif [ "$part" = model ]; then
     ibis=${LANE_IBIS:-$root/views/lufrel.ibs}
     if [ -f "$ibis" ]; then
         say "IBIS-AMI prediction from $ibis and the AMI library"
@@ -445,6 +476,7 @@ fi
 
 echo "cpu_s = $(cat "$work"/cpu_ip.txt "$work"/cpu_drivers.txt "$work"/cpu_full.txt | awk '{ total += $1 } END { printf "%.1f", total }')"
 [ "$part" = model ] && echo "cpu_blocks_s = $(cat "$work/cpu_blocks.txt")"
+[ "$data_mode" = nrz ] && echo "data_mode = nrz"
 echo "codes_source = $source"
 for group in mpu mpd lpu lpd; do
     echo "code_$group = ${code[$group]}"
