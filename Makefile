@@ -171,7 +171,7 @@ sweep-wires: build
 # and finds no model or IBIS-AMI error, so its verdict is not read. The target
 # fails when the lane printed no eye and bit compare, saw a bit error, or its
 # eye is under the specification's 15 mV and 0.30 UI. The record, a failure
-# included, goes to doc/lane_nrz.txt and the run to build/lane_nrz.
+# included, goes to doc/lane_nrz.txt and the run to build/lane_nrz/run.
 .PHONY: lane-nrz
 
 LANE_NRZ := $(BUILD)/lane_nrz
@@ -188,12 +188,12 @@ lane-nrz: build
 	git diff --quiet HEAD || commit="$$commit, with changes not committed"; \
 	started=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	TIMEFORMAT='%U %S'; \
-	{ time LANE_MODE=nrz signoff sim $(CONFIG) lane --corner tt --at wire_scale=1 --out $(LANE_NRZ) \
+	{ time LANE_MODE=nrz signoff sim $(CONFIG) lane --corner tt --at wire_scale=1 --out $(LANE_NRZ)/run \
 	    > $(LANE_NRZ)/signoff.log 2>&1; } \
 	    2> $(LANE_NRZ)/time.txt; \
 	status=$$?; \
 	cpu=$$(awk '{ printf "%.0f", $$1 + $$2 }' $(LANE_NRZ)/time.txt); \
-	log=$(LANE_NRZ)/spec/lane/tt_wire_scale_1.0/command.log; \
+	log=$(LANE_NRZ)/run/spec/lane/tt_wire_scale_1.0/command.log; \
 	figure() { awk -v name=$$1 '$$1 == name && $$2 == "=" && NF == 3 { value = $$3; count++ } \
 	    END { if (count == 1 && value ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$$/) print value; else exit 1 }' $$log 2> /dev/null; }; \
 	verdict="the lane printed no NRZ eye and bit compare"; \
