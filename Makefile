@@ -201,8 +201,9 @@ lane-nrz: build
 	    && bits=$$(figure bits_checked) && grep -q '^data_mode = nrz$$' $$log; then \
 	    verdict=$$(awk -v h=$$height -v w=$$width -v e=$$errors -v b=$$bits 'BEGIN { \
 	        printf "%s bit errors in %s, and the eye of %.1f mV and %.3f UI %s the specification'"'"'s 15 mV and 0.30 UI", \
-	            e, b, h, w, h >= 15 && w >= 0.30 ? "meets" : "misses" }'); \
+	            e, b, h, w, (h >= 15 && w >= 0.30) ? "meets" : "misses" }'); \
 	fi; \
+	[ -n "$$verdict" ] || verdict="no verdict could be taken from the lane's figures"; \
 	{ \
 	    echo "NRZ lane at tt"; \
 	    echo; \
