@@ -165,6 +165,17 @@ module lufrel_sequencer (
   assign trial_taken = lower ? (trial_q & ~bit_mask) : trial_q;
   assign search_top  = (step_q == StepOffset) ? 7'd127 : 7'd63;
 
+  // Strong side of the code step
+  // The search ends on the last code whose network is still weaker than its
+  // target. The pull-up and pull-down searches take the code above it, so
+  // that a side sits up to one step below the reference and one step of
+  // tracking lag as the part warms lands inside the range on the high side.
+  logic       search_rail;
+  logic [5:0] strong_code;
+
+  assign search_rail = (trial_taken == '0) || (trial_taken == search_top);
+  assign strong_code = search_rail ? trial_taken[5:0] : trial_taken[5:0] + 6'd1;
+
   // Ratio trim offset t - 32 on both LSB codes
   function automatic logic signed [7:0] lsb_code(logic [5:0] msb_code, logic [5:0] t);
     return $signed({2'b0, msb_code}) + $signed({2'b0, t}) - 8'sd32;
@@ -332,7 +343,7 @@ module lufrel_sequencer (
             if (bit_q != 3'd0) begin
               bit_d   = bit_q - 3'd1;
               trial_d = trial_taken | (bit_mask >> 1);
-            end else if ((trial_taken == '0) || (trial_taken == search_top)) begin
+            end else if (search_rail) begin
               phase_d = PhaseError;
               case (step_q)
                 StepOffset:   cause_d = CauseOffset;
@@ -437,8 +448,10 @@ module lufrel_sequencer (
   // start-up the driver takes each search's result on its last decision, and
   // a tracking pass moves the driver only on its last decision, by one step.
   logic [6:0] search_code;
+  logic [5:0] found_code;
 
   assign search_code = (step_d == step_q) ? trial_d : trial_taken;
+  assign found_code  = (step_d == step_q) ? trial_d[5:0] : strong_code;
 
   // One step toward the code found
   function automatic logic signed [7:0] toward(logic [5:0] code, logic [5:0] target);
@@ -460,7 +473,7 @@ module lufrel_sequencer (
 
   assign pass_update = tracking && pass_end_d && pass_good_d;
   assign step_pu     = toward(code_mpu, code_rpu);
-  assign step_pd     = toward(code_mpd, trial_taken[5:0]);
+  assign step_pd     = toward(code_mpd, strong_code);
 
   always_comb begin
     code_mpu_d = code_mpu;
@@ -489,17 +502,17 @@ module lufrel_sequencer (
           cmp_trim_d = search_code;
         end
         StepPullUp: begin
-          code_rpu_d = search_code[5:0];
+          code_rpu_d = found_code;
           if (search_end && !tracking) begin
-            code_mpu_d = search_code[5:0];
-            code_lpu_d = search_code[5:0];
+            code_mpu_d = found_code;
+            code_lpu_d = found_code;
           end
         end
         StepPullDown: begin
-          code_rpd_d = search_code[5:0];
+          code_rpd_d = found_code;
           if (search_end && !tracking) begin
-            code_mpd_d = search_code[5:0];
-            code_lpd_d = search_code[5:0];
+            code_mpd_d = found_code;
+            code_lpd_d = found_code;
           end
         end
         StepRatio: begin

@@ -58,7 +58,7 @@ int main(int argc, char** argv) {
     for (const char* name : names)
         CHECK(file.count(name) == 1);
     CHECK(file.size() == 13);
-    CHECK(file.count("code_mpu") && file.at("code_mpu") == 32 && file.at("code_lpd") == 36);
+    CHECK(file.count("code_mpu") && file.at("code_mpu") == 33 && file.at("code_lpd") == 38);
     CHECK(file.count("cal_done") && file.at("cal_done") == 1 && file.at("cal_error") == 0);
     CHECK(nominal.figure("model_cal_time_us") > 1.0 && nominal.figure("model_cal_time_us") < 100.0);
     CHECK(nominal.figure("checker_errors") == 0 && nominal.figure("checker_locked") == 1);
@@ -72,7 +72,7 @@ int main(int argc, char** argv) {
         if (!line.empty() && line[0] != '#')
             (first.empty() ? first : last) = line;
     CHECK(first.substr(first.find(' ')) == " 64 32 32 32 32");
-    CHECK(last.substr(last.find(' ')) == " 64 32 34 34 36");
+    CHECK(last.substr(last.find(' ')) == " 64 33 36 35 38");
     const auto unwritable = check::run(link + tables + " --trace " + scratch + "/absent/trace.txt", scratch);
     CHECK(unwritable.status != 0);
     CHECK(nominal.figure("model_eye_height_mv") > 0.0);
@@ -165,7 +165,7 @@ int main(int argc, char** argv) {
 
     // an offset on the comparator is trimmed out
     const auto offset = check::run(link + tables + " --cmp-offset-v 0.042", scratch);
-    CHECK(offset.status == 0 && offset.figure("cmp_trim") == 36 && offset.figure("code_mpu") == 32);
+    CHECK(offset.status == 0 && offset.figure("cmp_trim") == 36 && offset.figure("code_mpu") == 33);
 
     // a sequence in error writes no time, and the tool still exits cleanly
     const auto stuck = check::run(link + tables + " --comparator-fault stuck_low --calibration " + scratch + "/stuck.txt",

@@ -44,20 +44,20 @@ int main(int argc, char** argv) {
     loop.reset();
     const auto run = loop.calibrate();
     CHECK(run.finished && run.done && !run.error && run.cause == 0);
-    CHECK(run.codes.mpu == 32 && run.codes.mpd == 34 && run.codes.lpu == 34 && run.codes.lpd == 36);
+    CHECK(run.codes.mpu == 33 && run.codes.mpd == 36 && run.codes.lpu == 35 && run.codes.lpd == 38);
     CHECK(run.time_us > 1.0 && run.time_us < 20.0);
-    CHECK(loop.read(lufrel::kCodesM) == (32u | (34u << 8)));
-    CHECK(loop.read(lufrel::kCodesL) == (34u | (36u << 8)));
+    CHECK(loop.read(lufrel::kCodesM) == (33u | (36u << 8)));
+    CHECK(loop.read(lufrel::kCodesL) == (35u | (38u << 8)));
     CHECK(loop.read(lufrel::kTrim) == 64u);
-    CHECK(run.replica.pu == 32 && run.replica.pd == 34);
-    CHECK(loop.read(lufrel::kReplica) == (32u | (34u << 8)));
+    CHECK(run.replica.pu == 33 && run.replica.pd == 36);
+    CHECK(loop.read(lufrel::kReplica) == (33u | (36u << 8)));
     CHECK(loop.read(lufrel::kTrack) == (278u << 1) && loop.read(lufrel::kTrackStatus) == 0u);
     CHECK(!loop.outputs().cal_enable);
 
     // training trace from the reset codes to the codes found, in time order
     CHECK(run.trace.size() > 8);
     CHECK(run.trace.front().time_us < 0.01 && run.trace.front().cmp_trim == 64);
-    CHECK(run.trace.back().codes.mpu == 32 && run.trace.back().codes.lpd == 36);
+    CHECK(run.trace.back().codes.mpu == 33 && run.trace.back().codes.lpd == 38);
     CHECK(run.trace.back().time_us <= run.time_us);
     bool ordered = true;
     for (std::size_t k = 1; k < run.trace.size(); ++k)

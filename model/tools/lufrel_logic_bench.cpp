@@ -85,6 +85,10 @@ int reference_search(const std::function<bool(int)>& too_high) {
     return code;
 }
 
+// The pull-up and pull-down searches take the code above the search's last,
+// the first found too high, unless the search ended at a rail.
+int strong_side(int code) { return code == 0 || code == 63 ? code : code + 1; }
+
 struct Reference {
     int pull_up, pull_down, ratio;
 };
@@ -92,8 +96,9 @@ struct Reference {
 // Each step's code from the codes the logic found in the steps before it.
 Reference reference_codes(const lufrel::AnalogModel& model, const lufrel::Codes& found) {
     Reference reference;
-    reference.pull_up   = reference_search([&](int c) { return model.node_a(c) > model.half(); });
-    reference.pull_down = reference_search([&](int c) { return model.node_b(found.mpu, c) < model.half(); });
+    reference.pull_up   = strong_side(reference_search([&](int c) { return model.node_a(c) > model.half(); }));
+    reference.pull_down =
+        strong_side(reference_search([&](int c) { return model.node_b(found.mpu, c) < model.half(); }));
     reference.ratio     = reference_search([&](int t) {
         const lufrel::Codes codes{found.mpu, found.mpd, found.mpu + t - 32, found.mpd + t - 32};
         if (codes.lpu < 0 || codes.lpu > 63 || codes.lpd < 0 || codes.lpd > 63)
@@ -226,6 +231,17 @@ void calibration_cases(const Settings& settings, Record& record, std::map<std::s
         const bool nominal = converged(model, corner.offset_free, corner.offset_free, detail);
         record.add(std::string("nominal ") + name, nominal, detail);
         record.figure(std::string("cal_time_us_") + name, corner.offset_free.time_us);
+
+        // pull-up and pull-down codes the first past their flips
+        const lufrel::Codes& found = corner.offset_free.codes;
+        const double up_at         = model.node_a(found.mpu) - model.half();
+        const double up_below      = model.node_a(found.mpu - 1) - model.half();
+        const double down_at       = model.node_b(found.mpu, found.mpd) - model.half();
+        const double down_below    = model.node_b(found.mpu, found.mpd - 1) - model.half();
+        record.add(std::string("strong side of the step ") + name,
+                   up_at > 0.0 && up_below <= 0.0 && down_at < 0.0 && down_below >= 0.0,
+                   text("codes %d %d, node A %.3f mV at the code and %.3f mV one below, node B %.3f and %.3f mV",
+                        found.mpu, found.mpd, up_at * 1e3, up_below * 1e3, down_at * 1e3, down_below * 1e3));
 
         // comparator offsets
         for (double offset_mv : kOffsetsMv) {
@@ -868,8 +884,9 @@ void tracking_cases(const DataLink& link, Record& record, const Corner& corner) 
     // Target moved by a drift of the replicas, followed one step a pass
     const BlockTable moved = drifted(corner.blocks, 0.95, 1.05);
     model                  = AnalogModel(moved, AnalogModel::settings_of(moved));
-    const int target_pu    = reference_search([&](int c) { return model.node_a(c) > model.half(); });
-    const int target_pd    = reference_search([&](int c) { return model.node_b(target_pu, c) < model.half(); });
+    const int target_pu    = strong_side(reference_search([&](int c) { return model.node_a(c) > model.half(); }));
+    const int target_pd =
+        strong_side(reference_search([&](int c) { return model.node_b(target_pu, c) < model.half(); }));
     const Codes start      = loop.outputs().codes;
     const int distance     = std::max(std::abs(target_pu - start.mpu), std::abs(target_pd - start.mpd));
     int stepped_wrong      = 0;

@@ -21,7 +21,7 @@ namespace {
 
 const char* const kProgram   = "lufrel-model-cases";
 const char* const kGenerator = "made by tests/cases/model/generate.sh";
-const char* const kCodes     = "codes 32 34 34 36";
+const char* const kCodes     = "codes 33 36 35 38";
 constexpr int kRecordUi      = 120;
 
 void write_file(const std::string& path, const std::string& content) {

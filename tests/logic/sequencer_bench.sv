@@ -308,6 +308,8 @@ module sequencer_bench;
     // Ideal comparator, nominal and offset parts
     run_case("ideal",            0.0, 32, 30, 33, FaultNone, 0, 0);
     ideal_cycles = cycles;
+    check("ideal", code_mpu == 6'd32 && code_mpd == 6'd30 && code_rpu == 6'd32 && code_rpd == 6'd30,
+          "pull-up and pull-down codes not the first past the flip");
     run_case("offset_plus_21",  21.0, 17, 20, 30, FaultNone, 0, 0);
     run_case("offset_minus_21", -21.0, 52, 48, 35, FaultNone, 0, 0);
     run_case("offset_plus_42",  42.0, 40, 25, 28, FaultNone, 0, 0);
@@ -431,7 +433,7 @@ module sequencer_bench;
              driver_before[23:18], driver_before[17:12], driver_before[11:6], driver_before[5:0], code_rpu, code_rpd);
     check("track_pass", track_start >= 278 * 1024 && cycles < 310000 && value[13:8] == 6'b000001 &&
           value[7:0] == 8'd1, "no good pass after one interval");
-    check("track_pass", code_rpu == 34 && code_rpd == 27, "replica codes not at the moved targets");
+    check("track_pass", code_rpu == 35 && code_rpd == 28, "replica codes not at the moved targets");
     check("track_pass", {code_mpu, code_mpd, code_lpu, code_lpd} ==
           {driver_before[23:18] + 6'd1, driver_before[17:12] - 6'd1, driver_before[11:6] + 6'd1, driver_before[5:0] - 6'd1},
           "driver codes not one step toward the targets");
