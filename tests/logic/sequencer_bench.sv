@@ -276,8 +276,10 @@ module sequencer_bench;
       check(name, status[9:6] == 4'd5 && status[5:2] == 4'd0, "status not mission");
       check(name, !cal_enable, "calibration blocks left on");
       check(name, near(real'(cmp_trim), trim_target), "offset trim not within one code");
-      check(name, near(real'(code_mpu), a - 0.5), "pull-up code not within one code");
-      check(name, near(real'(code_mpd), b - 0.5), "pull-down code not within one code");
+      // The searches take the first code past the flip, the threshold, and a
+      // residual offset that splits the pair at it leaves one code more.
+      check(name, near(real'(code_mpu), a + 0.5), "pull-up code not within one code");
+      check(name, near(real'(code_mpd), b + 0.5), "pull-down code not within one code");
       check(name, near(real'(code_lpu) - code_mpu + 32, t - 0.5), "ratio offset not within one code");
       check(name, code_lpd - code_mpd == code_lpu - code_mpu, "LSB codes moved apart");
       check(name, codes_m == {2'b0, code_mpd, 2'b0, code_mpu}, "CODES_M wrong");
@@ -312,6 +314,8 @@ module sequencer_bench;
       // Ideal comparator, nominal and offset parts
       run_case("ideal",            0.0, 32, 30, 33, FaultNone, 0, 0);
       ideal_cycles = cycles;
+      check("ideal", code_mpu == 6'd32 && code_mpd == 6'd30 && code_rpu == 6'd32 && code_rpd == 6'd30,
+            "pull-up and pull-down codes not the first past the flip");
       run_case("offset_plus_21",  21.0, 17, 20, 30, FaultNone, 0, 0);
       run_case("offset_minus_21", -21.0, 52, 48, 35, FaultNone, 0, 0);
       run_case("offset_plus_42",  42.0, 40, 25, 28, FaultNone, 0, 0);
@@ -396,7 +400,7 @@ module sequencer_bench;
       wait_sequence(40000);
       $display("case %-22s cycles %0d trim %0d mpu %0d mpd %0d lpu %0d", "restart_settle_300", cycles,
                cmp_trim, code_mpu, code_mpd, code_lpu);
-      check("restart", cal_done && near(real'(code_mpu), 28.5) && near(real'(code_mpd), 35.5)
+      check("restart", cal_done && near(real'(code_mpu), 29.5) && near(real'(code_mpd), 36.5)
             && near(real'(code_lpu) - code_mpu + 32, 30.5), "restart did not converge");
 
       // Control case, a model that needs one cycle more than the sequencer gives
@@ -447,7 +451,7 @@ module sequencer_bench;
                driver_before[23:18], driver_before[17:12], driver_before[11:6], driver_before[5:0], code_rpu, code_rpd);
       check("track_pass", track_start >= 278 * 1024 && cycles < 310000 && value[13:8] == 6'b000001 &&
             value[7:0] == 8'd1, "no good pass after one interval");
-      check("track_pass", code_rpu == 34 && code_rpd == 27, "replica codes not at the moved targets");
+      check("track_pass", code_rpu == 35 && code_rpd == 28, "replica codes not at the moved targets");
       check("track_pass", {code_mpu, code_mpd, code_lpu, code_lpd} ==
             {driver_before[23:18] + 6'd1, driver_before[17:12] - 6'd1, driver_before[11:6] + 6'd1, driver_before[5:0] - 6'd1},
             "driver codes not one step toward the targets");
