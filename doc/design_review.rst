@@ -394,3 +394,31 @@ No  Failing case                                 Severity  Fix                  
                                                            for NRZ                                                make lane-nrz is not built (signoff/pending, data_modes).
 ==  ===========================================  ========  =====================================================  ==========================================================
 
+
+10. Change to the plan: codes on the strong side of the step
+============================================================
+
+Each pull-up and pull-down search of the sequence is a 6-bit binary search
+that ends on the last code whose network is still weaker than its target,
+so that a side sat up to one code step above 50 Ohm. At ss, calibrated at
+0 °C and ramped to 105 °C with tracking on, one step of tracking lag then
+took level 1 to 55.10 Ohm. The plan's steps 2 and 3 and each tracking pass
+now take the code one above the search's last one, the first code past the
+flip, so that a side sits up to one step below its target. A search that
+ends at code 0 or the top code still stops in its error state, and the code
+is not moved there. The number of decisions, and so the sequence time and
+the tracking pass's energy, are unchanged. Step 4 and the offset trim of
+step 0 are unchanged, and the LSB codes keep the offset from the MSB codes
+that step 4 found.
+
+The following table gives the codes and the ramp's impedance range in bench
+blocks before and after the change (model on the transistor tables, signoff
+sim on commits 21af414 and d181691).
+
+======  =============================  ===============================  ===============================
+Corner  Codes before, after            Ramp range before (Ohm)          Ramp range after (Ohm)
+======  =============================  ===============================  ===============================
+tt      31 31, 32 33                   within 45 to 55                  48.34 to 52.28
+ss      52 48, 53 50                   up to 55.10                      48.88 to 54.04
+ff      19 19, 20 21                   within 45 to 55                  48.02 to 50.75
+======  =============================  ===============================  ===============================
