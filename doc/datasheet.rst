@@ -722,7 +722,22 @@ NRZ at 12 Gb/s, eye                        234 mV, 0.84    224 mV, 0.84    247 m
 =========================================  ==============  ==============  ==============  =============
 
 Eye widths are in UI. The precoded eye at tt, 0.31 UI, is the narrowest of
-the three modes' eyes. The transistor lane has not run in NRZ mode.
+the three modes' eyes.
+
+``make lane-nrz`` runs the transistor lane at tt in NRZ mode, on the FIR that
+the model chose for NRZ, and writes its record to doc/lane_nrz.txt. Its one
+run, on commit 8e6cd72 (transistor schematic, 2,004 CPU s on one core),
+gave the figures in the following table.
+
+=========================================  ==============  =============
+Figure of the NRZ lane at tt               Value           Limit
+=========================================  ==============  =============
+FIR                                        [0 16 -4]/20
+Far-end eye height (mV)                    257.2           15
+Far-end eye width (UI)                     0.91            0.30
+Bit errors                                 0 of 155
+Energy at 12 Gb/s (pJ/bit)                 0.41
+=========================================  ==============  =============
 
 10. Mismatch
 ============

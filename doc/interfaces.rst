@@ -286,3 +286,16 @@ A sequence that stops in error writes no ``cal_time_us``, and the lane does
 not run on its codes. The model stops a sequence that has neither finished nor
 stopped in error after 1 ms of logic time, and then writes ``cal_done`` and
 ``cal_error`` as 0 and no ``cal_time_us``.
+
+4. Lane symbols
+===============
+
+The stimulus tool writes the symbols that the lane sends, one symbol a line,
+for the measurement tool to check. In the lane's default PAM4 mode each line
+gives the symbol's index, its level and its two Gray-mapped bits. With
+``LANE_MODE=nrz`` the file's first line starts with ``# nrz``, each line gives
+the index, the level (0 or 3) and the data bit twice, and the measurement
+tool takes ``--mode nrz``. It then reads a two-level eye, with the height at
+the common phase and the width at the one threshold midway between the two
+level means, and counts one bit a symbol. A PAM4 file read as NRZ, or an NRZ
+file read as PAM4, fails.

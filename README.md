@@ -126,7 +126,8 @@ of each block at the crossed corners (doc/crossed_corners.rst), `make
 sweep-wires` runs every bench at both wire scales and corners, `make
 sweep-temperature` measures the driver with codes held between 0 and 105 °C,
 `make sweep-mismatch` runs bench mismatch on 50 seeds and records them in
-doc/sweep_mismatch.txt, and
+doc/sweep_mismatch.txt, `make lane-nrz` runs the transistor lane at tt in NRZ
+mode (about 35 CPU minutes) and records it in doc/lane_nrz.txt, and
 `make rtl-lint` and `make rtl-test` check the logic in Verilator, Yosys and
 Icarus. `make views` regenerates the IBIS file from bench views at tt, ss and
 ff, `make kit` puts the IBIS file, the AMI parameter file and library, the
