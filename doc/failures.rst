@@ -824,3 +824,39 @@ ground, as the other decks do, and the three seeds then finished.
 Bash reads a script as it runs, so an edit to bench blocks during a run of
 it went into that run's later steps. Benches are now run from a snapshot of
 the tree that no one edits while they run.
+
+8.17 One step of tracking lag passed 55 Ohm at ss
+-------------------------------------------------
+
+Calibrated at ss 0 °C and ramped to 105 °C with tracking on, level 1 reached
+55.10 Ohm. Each search ended on the last code whose network was still weaker
+than its target, so a side sat up to one step above 50 Ohm before any lag,
+levels 1 and 2 read 7.8 % above the levels that the replica matches, and one
+step of lag near 96 °C then passed the limit. The searches now take the
+first code past the flip, and the ramp's highest impedance at ss is
+54.04 Ohm.
+
+8.18 The coarse-trim case's window missed the strong-side code
+--------------------------------------------------------------
+
+With the strong-side code the sequencer bench's coarse-trim case, whose
+residual offset of 1.9 mV exceeds half a node step, found a code one above
+its threshold, outside a window centred on the threshold less half a code.
+The decision pair at the flip splits and keeps its bit there, as the plan
+says. The case's window is now centred on the threshold plus half a code.
+
+8.19 An awk comparison inside printf's arguments became a redirection
+---------------------------------------------------------------------
+
+The NRZ lane's record target wrote ``h >= 15`` among printf's arguments,
+which awk read as output to a file named ``= 15``, so the first record's
+result sentence was empty. The comparison now stands in parentheses, and an
+empty verdict is written as such.
+
+8.20 NRZ symbols failed the PAM4 symbols reader
+-----------------------------------------------
+
+An NRZ symbol at level 3 carries the data bit twice, which fails the PAM4
+reader's Gray check of the level against its bits. NRZ symbols therefore go
+in a file of their own, marked on its first line, which each reader refuses
+in the other mode.
