@@ -422,3 +422,35 @@ tt      31 31, 32 33                   within 45 to 55                  48.34 to
 ss      52 48, 53 50                   up to 55.10                      48.88 to 54.04
 ff      19 19, 20 21                   within 45 to 55                  48.02 to 50.75
 ======  =============================  ===============================  ===============================
+
+One fresh reviewer read the specification, the plan and this section alone,
+worked the cases through by hand and ran no simulation. The table below lists
+its six findings with what stands against each. Its step sizes are its own
+estimates from the plan (0.63 Ohm a code at tt, 0.55 at ss, 0.89 at ff).
+
+==  ===========================================  ========  =====================================================  ==========================================================
+No  Failing case                                 Severity  Fix proposed                                           Status
+==  ===========================================  ========  =====================================================  ==========================================================
+50  A decision pair that disagrees keeps its     serious   With strong-side codes a disagreeing pair clears the   Not acted on. The residual offset is under 1 mV against
+    bit, which moves the search's threshold                bit, so the step above lands on that code              2.2 mV a code at tt, so the shift is under half a code;
+    toward the strong side, and the step above                                                                    listed in signoff/pending (strong_side_review).
+    then adds a whole code on the same side
+51  Step 3 searches the pull-down against a      serious   Run step 3 with replica B's pull-up at the search's    Not acted on. Measured in bench blocks on commit d181691
+    pull-up already on the strong side, so the             last weak code, then take the pull-down code above     (model on transistor tables): the ramp from 105 °C to
+    pull-down sits up to two steps low; at ff                                                                     0 °C at ff reads 48.02 Ohm at its lowest, and the
+    cooled from 105 °C the hand bound with a 3 %                                                                  lowest over every ramp and corner is 48.02 Ohm; no
+    level spread is 44.8 Ohm                                                                                      mismatch seed was run at ff; listed in signoff/pending.
+52  "Up to one step below its target" is wrong   minor     Say that the pull-down sits up to two steps below      Stated in doc/interfaces.rst, section 1.3: the pull-down
+    for the pull-down                                      and which code replica B's pull-up carries             is searched against replica B's pull-up at the code
+                                                                                                                  that step 2 found.
+53  Tracking sets the LSB codes from the MSB      minor     A pass fails with its own cause when an LSB code       Listed in signoff/pending (tracking_lsb_rail), as
+    codes with no range check, and a driver                would leave 0 to 63                                    before the change; the ss codes are 53 and 50.
+    can now sit at code 63
+54  The model's check that a node lies within    minor     Restate it as codes c - 1 and c straddling VDD/2      Not acted on. Bench blocks on commit d181691 reads node
+    one code of its flip was written for the               within the residual offset                             A at 0.51, 1.55 and 2.79 mV and node B at -2.35, -1.14
+    weak-side code                                                                                                and -0.63 mV from VDD/2 at tt, ss and ff (model); bench
+                                                                                                                  frontend's check was not rerun before the CI run.
+55  At ff the pull-down can reach 45.7 Ohm at    minor     As findings 50 and 51                                  As finding 51: 48.44 Ohm at ff at the codes found.
+    the calibration temperature by hand,
+    outside the plan's 50 +- 3 Ohm budget
+==  ===========================================  ========  =====================================================  ==========================================================

@@ -120,12 +120,15 @@ Step  Name           sense_sel  Code searched                          First nod
 
 Steps 2 and 3 search on the replica lines alone. Each search ends on the last
 code whose network is still weaker than its target, and the code found is the
-one above it, the first code past the flip, so that a side sits up to one step
-below its target; a search that ends at code 0 or 63 stops in its error state
-instead. The replica line keeps the code found. On the last decision of step 2
-the driver takes it as ``code_mpu`` and ``code_lpu``, and on the last decision
-of step 3 as ``code_mpd`` and ``code_lpd``, so the pads carry no trial code of
-these steps. Step 4 then searches the driver's LSB codes on the pads.
+one above it, the first code past the flip; a search that ends at code 0 or 63
+stops in its error state instead. The replica line keeps the code found. On
+the last decision of step 2 the driver takes it as ``code_mpu`` and
+``code_lpu``, and on the last decision of step 3 as ``code_mpd`` and
+``code_lpd``, so the pads carry no trial code of these steps. The pull-up then
+sits up to one step below 50 Ohm. Step 3 searches the pull-down against
+replica B's pull-up at the code that step 2 found, so the pull-down can sit up
+to two steps below 50 Ohm. Step 4 then searches the driver's LSB codes on the
+pads.
 
 The self-test expects ``cmp_q`` high with the swap low and low with it high
 at level 3, and the reverse at level 0. A comparator stuck at either level or
