@@ -18,6 +18,15 @@ streams="m_main m_pre m_post l_main l_pre l_post"
 # the key of its place in the part, so that it draws as the part does.
 part_key() { :; }
 
+# Bench mismatch sets solver to klu, which its level and trim decks then
+# take in place of ngspice's default sparse solver. The decks without draws
+# keep the sparse solver: KLU stops on a singular matrix in the stepping of a
+# cold operating point.
+solver=${solver:-}
+solver_option() {
+    [ -z "$solver" ] || echo ".option $solver"
+}
+
 sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%d_0 %ssel%d_1 ' "$group" "$segment" "$group" "$segment"; done; done)
 code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
 
@@ -251,6 +260,7 @@ driver_netlist() {
     echo ".include $cells"
     echo ".include $sides"
     echo ".option abstol=1e-10 rshunt=1e9"
+    [ "$kind" = undrawn ] || solver_option
     if [ -n "$nodeset" ]; then
         # From node voltages this close, Newton's first pass solves at once.
         echo ".option gminsteps=0"
@@ -385,27 +395,49 @@ cold_levels() {
 # takes about 50 CPU s. So the deck without draws finds each state's
 # operating point from a cold start, and each state's drawn deck starts from
 # it.
+#
+# The deck without draws depends on the codes alone, so with a folder in
+# nominal_points it runs once for each set of codes and levels, in a folder
+# of its own there, and the seeds that find the same codes take its points.
+# A lock keeps seeds that run at once from writing the same folder.
 seeded_levels() {
-    local levels=$1 state
-    {
-        driver_netlist "operating points without draws" undrawn
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set filetype=ascii"
-        for state in $levels trim; do
-            state_sources "$state"
-            echo "op"
-            echo "write $work/op_$state.raw"
-        done
-        echo ".endc"
-        echo ".end"
-    } > "$work/undrawn.sp"
-    simulate undrawn
+    local levels=$1 state points=$work lock
+    if [ -n "${nominal_points:-}" ]; then
+        points=$nominal_points/codes_${code[mpu]}_${code[mpd]}_${code[lpu]}_${code[lpd]}_levels_${levels// /_}
+        mkdir -p "$points" || fail "cannot create $points"
+        exec {lock}> "$points.lock"
+        flock "$lock" || fail "cannot lock $points"
+    fi
+    if [ ! -s "$points/points_done.txt" ]; then
+        (
+            work=$points
+            header=${nominal_header:-$header}
+            {
+                driver_netlist "operating points without draws" undrawn
+                echo ".control"
+                echo "set num_threads=1"
+                echo "set filetype=ascii"
+                for state in $levels trim; do
+                    state_sources "$state"
+                    echo "op"
+                    echo "write $work/op_$state.raw"
+                done
+                echo ".endc"
+                echo ".end"
+            } > "$work/undrawn.sp"
+            simulate undrawn
+            echo "$levels trim" > "$work/points_done.txt"
+        ) || exit 1
+        [ "$points" = "$work" ] || cp "$points/cpu_undrawn.txt" "$work/cpu_undrawn.txt"
+    else
+        echo 0 > "$work/cpu_undrawn.txt"
+    fi
+    [ -z "${lock:-}" ] || exec {lock}>&-
 
     : > "$work/levels.log"
     for state in $levels trim; do
-        awk -f "$root/benches/op_nodeset.awk" "$work/op_$state.raw" > "$work/nodeset_$state.sp" \
-            || fail "the operating point of state $state is unreadable; see $work/undrawn.log"
+        awk -f "$root/benches/op_nodeset.awk" "$points/op_$state.raw" > "$work/nodeset_$state.sp" \
+            || fail "the operating point of state $state is unreadable; see $points/undrawn.log"
         {
             driver_netlist "state $state from its undrawn operating point" drawn "$work/nodeset_$state.sp"
             [ "$state" = trim ] || echo ".option keepopinfo"

@@ -53,6 +53,13 @@ serializer_cycles=4
 ref_ohm=$(awk -v s="$ref_scale" 'BEGIN { printf "%.6g", 50 * s }')
 # shellcheck source=benches/driver_decks.sh
 source "$root/benches/driver_decks.sh"
+# The serializer's transient and the drawn level and trim decks take KLU.
+# On seeds 1 to 3 it gave the sparse solver's crossings within 0.001 ps and
+# impedances within 0.002 Ohm, in about 13 % less CPU for the transient and
+# 28 % for a level deck. The tables and the comparator keep the sparse
+# solver: KLU saved nothing on the tables and took more gmin stepping and
+# more CPU on the comparator.
+solver=klu
 
 echo "ref_ohm = $ref_ohm"
 echo "load_ohm = $(( 2 * load_ohm ))"
@@ -212,6 +219,23 @@ grep -q '^draw_shared_devices = [1-9]' "$check/count_bench_1.txt" \
     || fail "no device of the bench check deck is called under two names; see $check"
 
 # ==============================================================================
+# Work shared by the seeds
+# ==============================================================================
+# The serializer's two operating points without draws run once, and each
+# seed's serializer run starts from them. The driver decks' operating points
+# without draws depend on the codes alone, and run once for each set of codes
+# that a seed finds (in driver_points).
+
+shared=$run/shared
+rm -rf "$shared"
+mkdir -p "$shared/driver_points"
+TIMEFORMAT=%U
+{ time (SIGNOFF_DIR="$shared/serializer" SIGNOFF_HEADER="$corner_header" SIGNOFF_NETLIST="$corner_netlist" \
+    bash "$root/benches/serializer.sh" --cycles $serializer_cycles --operating-points \
+    > "$shared/serializer.txt" 2> "$shared/serializer.err"); } 2> "$shared/cpu_serializer_points.txt" \
+    || fail "the serializer's operating points without draws failed; see $shared/serializer.err"
+
+# ==============================================================================
 # Seeds
 # ==============================================================================
 # Each seed runs in a folder of its own, up to $workers at once, each worker
@@ -256,7 +280,7 @@ run_seed() {
     TIMEFORMAT=%U
     { time (cd "$work/tree" && SIGNOFF_DIR="$work/serializer" SIGNOFF_HEADER="$header" \
         SIGNOFF_NETLIST="$work/cells_serializer.sp" bash "$root/benches/serializer.sh" --cycles $serializer_cycles \
-        > "$work/serializer.txt" 2> "$work/serializer.err"); } 2> "$work/cpu_serializer.txt" \
+        --from "$shared/serializer" --solver $solver > "$work/serializer.txt" 2> "$work/serializer.err"); } 2> "$work/cpu_serializer.txt" \
         || fail "the serializer run of seed $seed failed; see $work/serializer.err"
     grep -E '^(crossing_|stream_skew|complement_skew|tap_skew|edge_2080)' \
         "$work/serializer.txt" > "$work/windows.txt" || fail "the serializer run of seed $seed printed no crossing"
@@ -270,8 +294,8 @@ run_seed() {
     # levels, impedance and trim state at the codes found, each state from
     # its operating point without draws
     read_codes "$work/calibration.txt"
-    nominal_netlist=$corner_netlist nominal_parents=$root/circuits/parents \
-        measure_levels "0 1 2 3" > "$work/levels_figures.txt"
+    nominal_netlist=$corner_netlist nominal_parents=$root/circuits/parents nominal_header=$corner_header \
+        nominal_points=$shared/driver_points measure_levels "0 1 2 3" > "$work/levels_figures.txt"
 
     # one value a device in every deck, the spread of the draws, and the
     # seed's figures
@@ -338,4 +362,4 @@ done
 
 # CPU time of the whole bench
 "$tool" cpu --files "$(for seed in $seeds; do for step in $steps; do printf '%s ' "$run/seed$seed/cpu_$step.txt"; done; done
-    printf '%s ' "$check"/cpu_*.txt)" || fail "cannot add the CPU times"
+    printf '%s ' "$check"/cpu_*.txt "$shared"/cpu_*.txt)" || fail "cannot add the CPU times"

@@ -16,15 +16,44 @@ mkdir -p "$run"
 # read from the second clk_half cycle on. Below six cycles the margins are
 # cut short by the record's end and mean nothing. Without it the bench also runs the four quarter-rate phases at
 # each duty cycle of duty_cases, on a short record.
+#
+# Bench mismatch runs the two operating points once without draws
+# (--operating-points), and each seed's run starts from them (--from DIR).
+# The drivers deck holds only the kit buffers and bench sources, which draw
+# nothing, so its operating point is taken as it is. The serializer's
+# operating point starts from the node voltages without draws, which spares
+# the gmin stepping of a cold start (17 of 18 CPU s at tt).
 cycles=6           # clk_half cycles simulated
 duty_cases=(47 53)
-if [ $# -gt 0 ]; then
-  [ $# = 2 ] && [ "$1" = --cycles ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 4 )) \
-    || { echo "usage: serializer.sh [--cycles N], N at least 4" >&2; exit 1; }
-  cycles=$2
-  duty_cases=()
-fi
-short_record=$(( $# > 0 ))
+short_record=0
+from=""
+points_only=0
+solver=""
+usage="usage: serializer.sh [--cycles N] [--from DIR] [--operating-points] [--solver klu], N at least 4"
+while [ $# -gt 0 ]; do
+  case $1 in
+    --cycles)
+      [ $# -ge 2 ] && [[ $2 =~ ^[0-9]+$ ]] && (( $2 >= 4 )) || { echo "$usage" >&2; exit 1; }
+      cycles=$2
+      duty_cases=()
+      short_record=1
+      shift 2 ;;
+    --from)
+      [ $# -ge 2 ] && [ -s "$2/op_serializer.raw" ] && [ -s "$2/op_drivers.raw" ] \
+        || { echo "--from takes a folder holding op_serializer.raw and op_drivers.raw" >&2; exit 1; }
+      from=$(cd "$2" && pwd)
+      shift 2 ;;
+    --operating-points)
+      points_only=1
+      shift ;;
+    --solver)
+      [ $# -ge 2 ] && [ "$2" = klu ] || { echo "$usage" >&2; exit 1; }
+      solver=$2
+      shift 2 ;;
+    *)
+      echo "$usage" >&2; exit 1 ;;
+  esac
+done
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -262,6 +291,12 @@ deck() {
   echo "* Held latch nodes and some kit buffer nodes have no DC path, so every"
   echo "* node gets 1 GOhm to ground, under 1 mV of droop on a held node."
   echo ".options rshunt=1e9 abstol=1e-10"
+  # KLU stops on a singular matrix in the gmin stepping of a cold operating
+  # point, so only the transient takes it.
+  [ -z "$solver" ] || [ "$mode" != full ] || echo ".options $solver"
+  if [ "$mode" = serializer ] && [ -n "$from" ]; then
+    echo ".include \"$run/start_serializer.sp\""
+  fi
   if [ "$mode" != full ]; then
     echo ".control"
     echo "op"
@@ -314,9 +349,21 @@ simulate() {  # deck path without .sp
 # shorted drivers and the drivers alone both solve at once, and their node
 # voltages seed the full operating point.
 cd "$run"
+if [ -n "$from" ]; then
+  awk -f "$root/benches/op_nodeset.awk" "$from/op_serializer.raw" > "$run/start_serializer.sp" \
+    || { echo "operating point in $from/op_serializer.raw unreadable" >&2; exit 1; }
+fi
 for mode in serializer drivers full; do deck "$mode" > "$run/$mode.sp"; done
 simulate "$run/serializer"
-simulate "$run/drivers"
+if [ -n "$from" ]; then
+  cp "$from/op_drivers.raw" "$run/op_drivers.raw"
+else
+  simulate "$run/drivers"
+fi
+if (( points_only )); then
+  cat "$run"/*.cpu | awk '{ total += $1 + $2 } END { printf "cpu_s = %.1f\n", total }'
+  exit 0
+fi
 for mode in serializer drivers; do
   awk -f "$root/benches/op_nodeset.awk" "$run/op_$mode.raw" || { echo "operating point of $mode unreadable" >&2; exit 1; }
 done | awk -F= '!seen[$1]++' > "$run/nodeset.sp"
@@ -341,7 +388,8 @@ for case in "${duty_cases[@]}"; do
   simulate "$folder/full"
   [ -s "$folder/waves.txt" ] || { echo "ngspice wrote no waveforms at $case % duty" >&2; exit 1; }
 done
-cpu_files=("$run"/serializer.cpu "$run"/drivers.cpu "$run"/full.cpu)
+cpu_files=("$run"/serializer.cpu "$run"/full.cpu)
+[ -n "$from" ] || cpu_files+=("$run"/drivers.cpu)
 duty_cpu_files=()
 for case in "${duty_cases[@]}"; do duty_cpu_files+=("$run/duty$case/full.cpu"); done
 cpu_s=$(cat "${cpu_files[@]}" "${duty_cpu_files[@]}" | awk '{ total += $1 + $2 } END { printf "%.1f", total }')
