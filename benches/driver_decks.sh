@@ -18,6 +18,10 @@ streams="m_main m_pre m_post l_main l_pre l_post"
 # the key of its place in the part, so that it draws as the part does.
 part_key() { :; }
 
+# Bench mismatch sets code_walk to gray, so that the tables' DC sweep walks
+# the codes in Gray order and each step turns one bit of each code.
+code_walk=${code_walk:-}
+
 # Bench mismatch sets solver to klu, which its level and trim decks then
 # take in place of ngspice's default sparse solver. The decks without draws
 # keep the sparse solver: KLU stops on a singular matrix in the stepping of a
@@ -64,6 +68,11 @@ group_sizes() {
 # solution. An op for each code solved from cold took about 0.6 CPU s a code
 # at 25 C, the sweep 0.03 to 0.3 s, with the same conductances within 0.02 %.
 #
+# In Gray order each step turns one bit, and Newton from the last code's
+# solution fails less often: at seed 1 of bench mismatch the sweep took 1,482
+# iterations against 2,655 in binary order, in about half the CPU, with the
+# same conductances within 6e-6 of their value.
+#
 # With a temperature apart from the corner's, the tables go into
 # blocks_<T>c.txt from a copy of the header at that temperature, and their
 # figures carry the suffix _at_<T>c.
@@ -101,6 +110,9 @@ measure_tables() {
         echo "* codes, static through $code_tie_ohm Ohm; the pull-up switches take the inverted code"
         for bit in 0 1 2 3 4 5; do
             value="(floor((v(code_sweep)+0.5)/$(( 1 << bit )))-2*floor((v(code_sweep)+0.5)/$(( 2 << bit ))))"
+            if [ "$code_walk" = gray ]; then
+                value="abs($value-(floor((v(code_sweep)+0.5)/$(( 2 << bit )))-2*floor((v(code_sweep)+0.5)/$(( 4 << bit )))))"
+            fi
             echo "Bpu$bit src_pu$bit 0 V=(1-$value)*$vdd"
             echo "Rpu$bit src_pu$bit pu_en$bit $code_tie_ohm"
             echo "Bpd$bit src_pd$bit 0 V=$value*$vdd"
@@ -140,7 +152,17 @@ measure_tables() {
         echo "dc vcode 0 63 1"
         echo "let row = 0"
         echo "while row < 64"
-        echo "  let code = v(code_sweep)[row]"
+        if [ "$code_walk" = gray ]; then
+            echo "  let walked = floor(v(code_sweep)[row] + 0.5)"
+            echo "  let code = 0"
+            echo "  let weight = 1"
+            echo "  while weight < 64"
+            echo "    let code = code + weight*abs(floor(walked/weight) - 3*floor(walked/(2*weight)) + 2*floor(walked/(4*weight)))"
+            echo "    let weight = 2*weight"
+            echo "  end"
+        else
+            echo "  let code = v(code_sweep)[row]"
+        fi
         # Current into each network, positive when it conducts.
         senses="mpu mpd lpu lpd"
         [ $replica = 1 ] && senses="$senses rpu rpd"

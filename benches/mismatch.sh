@@ -60,6 +60,7 @@ source "$root/benches/driver_decks.sh"
 # solver: KLU saved nothing on the tables and took more gmin stepping and
 # more CPU on the comparator.
 solver=klu
+code_walk=gray
 
 echo "ref_ohm = $ref_ohm"
 echo "load_ohm = $(( 2 * load_ohm ))"
