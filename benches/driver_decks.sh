@@ -18,6 +18,19 @@ streams="m_main m_pre m_post l_main l_pre l_post"
 # the key of its place in the part, so that it draws as the part does.
 part_key() { :; }
 
+# Bench mismatch sets code_walk to gray, so that the tables' DC sweep walks
+# the codes in Gray order and each step turns one bit of each code.
+code_walk=${code_walk:-}
+
+# Bench mismatch sets solver to klu, which its level and trim decks then
+# take in place of ngspice's default sparse solver. The decks without draws
+# keep the sparse solver: KLU stops on a singular matrix in the stepping of a
+# cold operating point.
+solver=${solver:-}
+solver_option() {
+    [ -z "$solver" ] || echo ".option $solver"
+}
+
 sel_ports=$(for group in m l; do for segment in 0 1 2 3 4 5 6; do printf '%ssel%d_0 %ssel%d_1 ' "$group" "$segment" "$group" "$segment"; done; done)
 code_ports=$(for group in m l; do for net in pu pd; do for bit in 0 1 2 3 4 5; do printf '%s%s%d ' "$group" "$net" "$bit"; done; done; done)
 
@@ -54,6 +67,11 @@ group_sizes() {
 # that a DC sweep walks the 64 codes and each code starts from the last one's
 # solution. An op for each code solved from cold took about 0.6 CPU s a code
 # at 25 C, the sweep 0.03 to 0.3 s, with the same conductances within 0.02 %.
+#
+# In Gray order each step turns one bit, and Newton from the last code's
+# solution fails less often: at seed 1 of bench mismatch the sweep took 1,482
+# iterations against 2,655 in binary order, in about half the CPU, with the
+# same conductances within 6e-6 of their value.
 #
 # With a temperature apart from the corner's, the tables go into
 # blocks_<T>c.txt from a copy of the header at that temperature, and their
@@ -96,6 +114,9 @@ measure_tables() {
         echo "* codes, static through $code_tie_ohm Ohm; the pull-up switches take the inverted code"
         for bit in 0 1 2 3 4 5; do
             value="(floor((v(code_sweep)+0.5)/$(( 1 << bit )))-2*floor((v(code_sweep)+0.5)/$(( 2 << bit ))))"
+            if [ "$code_walk" = gray ]; then
+                value="abs($value-(floor((v(code_sweep)+0.5)/$(( 2 << bit )))-2*floor((v(code_sweep)+0.5)/$(( 4 << bit )))))"
+            fi
             echo "Bpu$bit src_pu$bit 0 V=(1-$value)*$vdd"
             echo "Rpu$bit src_pu$bit pu_en$bit $code_tie_ohm"
             echo "Bpd$bit src_pd$bit 0 V=$value*$vdd"
@@ -135,7 +156,17 @@ measure_tables() {
         echo "dc vcode 0 63 1"
         echo "let row = 0"
         echo "while row < 64"
-        echo "  let code = v(code_sweep)[row]"
+        if [ "$code_walk" = gray ]; then
+            echo "  let walked = floor(v(code_sweep)[row] + 0.5)"
+            echo "  let code = 0"
+            echo "  let weight = 1"
+            echo "  while weight < 64"
+            echo "    let code = code + weight*abs(floor(walked/weight) - 3*floor(walked/(2*weight)) + 2*floor(walked/(4*weight)))"
+            echo "    let weight = 2*weight"
+            echo "  end"
+        else
+            echo "  let code = v(code_sweep)[row]"
+        fi
         # Current into each network, positive when it conducts.
         senses="mpu mpd lpu lpd"
         [ $replica = 1 ] && senses="$senses rpu rpd"
@@ -255,6 +286,7 @@ driver_netlist() {
     echo ".include $cells"
     echo ".include $sides"
     echo ".option abstol=1e-10 rshunt=1e9"
+    [ "$kind" = undrawn ] || solver_option
     if [ -n "$nodeset" ]; then
         # From node voltages this close, Newton's first pass solves at once.
         echo ".option gminsteps=0"
@@ -389,27 +421,49 @@ cold_levels() {
 # takes about 50 CPU s. So the deck without draws finds each state's
 # operating point from a cold start, and each state's drawn deck starts from
 # it.
+#
+# The deck without draws depends on the codes alone, so with a folder in
+# nominal_points it runs once for each set of codes and levels, in a folder
+# of its own there, and the seeds that find the same codes take its points.
+# A lock keeps seeds that run at once from writing the same folder.
 seeded_levels() {
-    local levels=$1 state
-    {
-        driver_netlist "operating points without draws" undrawn
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set filetype=ascii"
-        for state in $levels trim; do
-            state_sources "$state"
-            echo "op"
-            echo "write $work/op_$state.raw"
-        done
-        echo ".endc"
-        echo ".end"
-    } > "$work/undrawn.sp"
-    simulate undrawn
+    local levels=$1 state points=$work lock
+    if [ -n "${nominal_points:-}" ]; then
+        points=$nominal_points/codes_${code[mpu]}_${code[mpd]}_${code[lpu]}_${code[lpd]}_levels_${levels// /_}
+        mkdir -p "$points" || fail "cannot create $points"
+        exec {lock}> "$points.lock"
+        flock "$lock" || fail "cannot lock $points"
+    fi
+    if [ ! -s "$points/points_done.txt" ]; then
+        (
+            work=$points
+            header=${nominal_header:-$header}
+            {
+                driver_netlist "operating points without draws" undrawn
+                echo ".control"
+                echo "set num_threads=1"
+                echo "set filetype=ascii"
+                for state in $levels trim; do
+                    state_sources "$state"
+                    echo "op"
+                    echo "write $work/op_$state.raw"
+                done
+                echo ".endc"
+                echo ".end"
+            } > "$work/undrawn.sp"
+            simulate undrawn
+            echo "$levels trim" > "$work/points_done.txt"
+        ) || exit 1
+        [ "$points" = "$work" ] || cp "$points/cpu_undrawn.txt" "$work/cpu_undrawn.txt"
+    else
+        echo 0 > "$work/cpu_undrawn.txt"
+    fi
+    [ -z "${lock:-}" ] || exec {lock}>&-
 
     : > "$work/levels.log"
     for state in $levels trim; do
-        awk -f "$root/benches/op_nodeset.awk" "$work/op_$state.raw" > "$work/nodeset_$state.sp" \
-            || fail "the operating point of state $state is unreadable; see $work/undrawn.log"
+        awk -f "$root/benches/op_nodeset.awk" "$points/op_$state.raw" > "$work/nodeset_$state.sp" \
+            || fail "the operating point of state $state is unreadable; see $points/undrawn.log"
         {
             driver_netlist "state $state from its undrawn operating point" drawn "$work/nodeset_$state.sp"
             [ "$state" = trim ] || echo ".option keepopinfo"
