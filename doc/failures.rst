@@ -860,3 +860,11 @@ An NRZ symbol at level 3 carries the data bit twice, which fails the PAM4
 reader's Gray check of the level against its bits. NRZ symbols therefore go
 in a file of their own, marked on its first line, which each reader refuses
 in the other mode.
+
+8.21 KLU met singular matrices from cold
+----------------------------------------
+
+With the KLU solver the serializer's cold operating point gave singular-matrix
+warnings during gmin stepping, which the bench counts as a fault. KLU is used
+only in decks that start from given node voltages: the serializer transient
+from the operating point without draws, and the drawn level decks.
