@@ -1,9 +1,12 @@
 // ==============================================================================
 // ami_record.cpp
-// Recorded link model run behind the AMI FIR
+// Recorded bench blocks run behind the AMI FIR and ratio
 // ==============================================================================
 #include "lufrel/ami_record.hpp"
 
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -11,12 +14,14 @@
 
 namespace lufrel::ami {
 
-FirRecord read_fir_record(const std::string& path) {
+BlocksRecord read_blocks_record(const std::string& path) {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error(path + ": cannot open file");
-    FirRecord record;
+    BlocksRecord record;
     std::map<std::string, int> taps;
+    std::map<std::string, double> levels;
+    const std::array<std::string, 4> level_names = {"level0_v", "level1_v", "level2_v", "level3_v"};
     int number = 0;
     for (std::string line; std::getline(file, line);) {
         ++number;
@@ -34,6 +39,15 @@ FirRecord read_fir_record(const std::string& path) {
         std::string name, equals, value, extra;
         if (!(words >> name >> equals >> value) || equals != "=" || (words >> extra))
             throw std::runtime_error(where + "expected NAME = VALUE, got '" + line + "'");
+        if (std::find(level_names.begin(), level_names.end(), name) != level_names.end()) {
+            char* end           = nullptr;
+            const double parsed = std::strtod(value.c_str(), &end);
+            if (end != value.c_str() + value.size() || !std::isfinite(parsed))
+                throw std::runtime_error(where + name + " = '" + value + "' is not a finite number");
+            if (!levels.emplace(name, parsed).second)
+                throw std::runtime_error(where + name + " given twice");
+            continue;
+        }
         if (name != "fir_pre" && name != "fir_post")
             continue;
         std::size_t used = 0;
@@ -53,6 +67,11 @@ FirRecord read_fir_record(const std::string& path) {
     for (const char* name : {"fir_pre", "fir_post"})
         if (!taps.count(name))
             throw std::runtime_error(path + ": no " + name);
+    for (std::size_t k = 0; k < level_names.size(); ++k) {
+        if (!levels.count(level_names[k]))
+            throw std::runtime_error(path + ": no " + level_names[k]);
+        record.levels[k] = levels.at(level_names[k]);
+    }
     record.pre  = taps.at("fir_pre");
     record.post = taps.at("fir_post");
     if (record.pre < 0 || record.pre > 5 || record.post < 0 || record.post > 10)
