@@ -111,12 +111,12 @@ int main(int argc, char** argv) {
             run_lines.push_back(text);
         }
 
-        std::array<BlocksRecord, 3> fir;
+        std::array<BlocksRecord, 3> blocks;
         std::array<double, 3> ratio{};
         for (int c = 0; c < 3; ++c) {
             const std::string path = given.at(std::string("fir-") + columns[c]);
-            fir[std::size_t(c)]    = lufrel::ami::read_blocks_record(path);
-            const BlocksRecord& record = fir[std::size_t(c)];
+            blocks[std::size_t(c)] = lufrel::ami::read_blocks_record(path);
+            const BlocksRecord& record = blocks[std::size_t(c)];
             try {
                 ratio[std::size_t(c)] = lufrel::ami::msb_lsb_ratio(record.levels);
             } catch (const std::invalid_argument& problem) {
@@ -168,10 +168,10 @@ int main(int argc, char** argv) {
                        "measured\"))\n";
             } else if (lines[k] == "@fir@") {
                 ++fir_placed;
-                out << integer_parameter("chosen_pre", {fir[0].pre, fir[1].pre, fir[2].pre},
+                out << integer_parameter("chosen_pre", {blocks[0].pre, blocks[1].pre, blocks[2].pre},
                                          "Pre-cursor that the link model chose, both groups (1/20)")
                     << '\n';
-                out << integer_parameter("chosen_post", {fir[0].post, fir[1].post, fir[2].post},
+                out << integer_parameter("chosen_post", {blocks[0].post, blocks[1].post, blocks[2].post},
                                          "Post-cursor that the link model chose, both groups (1/20)")
                     << '\n';
             } else if (lines[k] == "@ratio@") {
@@ -196,8 +196,8 @@ int main(int argc, char** argv) {
             std::printf("ami_tx_dcd_%s_ps = %.4f\nami_tx_dj_%s_ps = %.4f\nami_fir_pre_%s = %d\nami_fir_post_%s = %d\n"
                         "ami_msb_lsb_ratio_%s = %.4f\n",
                         columns[c], jitter[std::size_t(c)].dcd_seconds * 1e12, columns[c],
-                        jitter[std::size_t(c)].dj_seconds * 1e12, columns[c], fir[std::size_t(c)].pre, columns[c],
-                        fir[std::size_t(c)].post, columns[c], ratio[std::size_t(c)]);
+                        jitter[std::size_t(c)].dj_seconds * 1e12, columns[c], blocks[std::size_t(c)].pre, columns[c],
+                        blocks[std::size_t(c)].post, columns[c], ratio[std::size_t(c)]);
         return 0;
     } catch (const UsageError& problem) {
         std::cerr << "lufrel-ami-file: " << problem.what()
