@@ -570,10 +570,10 @@ assumed 1 ps rms and was not measured. pyibis-ami 10.0.0 parses the kit's
 .ibs and .ami with no warning and runs AMI_Init from its library in ctest
 views.kit.pyibisami. The chosen FIR at each corner is written by the same
 generator from the bench blocks records in views/ami (blocks_tt.txt,
-blocks_ss.txt and blocks_ff.txt), each of which names its run. The ss and ff
-records take the FIR of the clean-clone CI run on commit ae102c3. The
-MSB-to-LSB ratios are still typed, which stands in signoff/pending
-(view_kit). ``make ami-file`` writes views/lufrel_tx.ami again from the
+blocks_ss.txt and blocks_ff.txt), each of which names its run, and so is the
+MSB-to-LSB ratio of each corner, from the four static levels of that run
+(2.0197, 2.0338 and 2.0118 at tt, ss and ff, from runs on commits before the
+codes on the strong side of the step). ``make ami-file`` writes views/lufrel_tx.ami again from the
 records, and ctest ami.parameter_file fails when the committed file differs.
 
 8.2 IBIS-AMI checks from the kit
