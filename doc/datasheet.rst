@@ -78,7 +78,7 @@ steps are at most 2 ps: on the short record at tt every crossing then lies
 within 0.3 ps of a run with 0.5 ps steps, where the former ramps with steps
 of up to 5 ps read crossings up to 0.83 ps off and a crossing spread of
 1.45 ps against 1.11 ps. Its figures are listed in the following table (bench
-serializer in the clean-clone CI run of ``bash .ci/run`` on commit ae102c3,
+serializer in the clean-clone CI run of ``bash .ci/run`` on commit 88f32e2,
 one run a corner, transistor schematic).
 
 =========================================  =======  =======  =======  ==========
@@ -92,7 +92,7 @@ Crossing spread, each edge apart (ps)      1.41     2.67     1.19     2
 Crossing spread, both edges (ps)           2.28     2.89     2.10     3
 Both edges, phases at 47 % duty (ps)       1.67     1.02     1.57     3
 Both edges, phases at 53 % duty (ps)       1.60     1.17     1.66     3
-CPU time (s)                               311      320      324      240 (budget)
+CPU time (s)                               388      406      408      240 (budget)
 Symbols out of order                       0        0        0        0
 =========================================  =======  =======  =======  ==========
 
@@ -242,24 +242,24 @@ crossing as bench blocks does, and reads the differential return loss from
 0.1 to 6 GHz there. Resistors and capacitors are spread against the
 transistors, 0.8 and 0.9 at ss, 1.2 and 1.1 at ff, and both ways at tt. Its
 figures are listed in the following table (bench driver_calibrated in the
-clean-clone CI run of ``bash .ci/run`` on commit 63ca9ec, transistor
+clean-clone CI run of ``bash .ci/run`` on commit 88f32e2, transistor
 schematic, worst of the four levels).
 
 =============================  =========  ===============  ================  ===============  ========
 Corner, resistors, capacitors  Codes      Impedance (Ohm)  Return loss (dB)  Driver cap (fF)  CPU (s)
                                                            wires x1, x2      wires x1, x2
 =============================  =========  ===============  ================  ===============  ========
-tt, 0.8, 0.9                   22, 21     50.8 to 54.1     16.2, 14.6        164, 215         77, 84
-tt, 1.2, 1.1                   40, 40     50.1 to 52.1     20.1, 17.9        166, 220         98, 85
-ss, 0.8, 0.9                   31, 28     50.5 to 55.3     15.7, 14.2        166, 218         51, 56
-ff, 1.2, 1.1                   35, 36     50.1 to 51.2     20.6, 18.1        167, 219         96, 102
+tt, 0.8, 0.9                   23, 23     49.8 to 52.5     16.8, 15.0        163, 214         80, 81
+tt, 1.2, 1.1                   41, 42     48.9 to 51.2     20.8, 18.3        164, 216         87, 77
+ss, 0.8, 0.9                   32, 29     50.0 to 54.8     15.9, 14.3        165, 218         46, 43
+ff, 1.2, 1.1                   36, 38     48.8 to 50.1     21.2, 18.6        167, 220         84, 76
 =============================  =========  ===============  ================  ===============  ========
 
 The return loss keeps at least 2.2 dB over the plan's 12 dB goal at every
 crossing with doubled wires, against the specification's 10 dB. At ss with
-fast passives the impedance reaches 55.3 Ohm at its worst level, where the
-transistors' share of the network is largest; no row of the specification
-holds the impedance at a passive crossing, and signoff/pending lists it.
+fast passives the impedance reaches 54.8 Ohm at its worst level, where the
+transistors' share of the network is largest (55.3 Ohm on commit 63ca9ec,
+before the codes on the strong side of the step).
 
 3.3 Impedance tracking
 ----------------------
@@ -282,25 +282,26 @@ The same ramp with the codes held gives the impedance without tracking, and
 the transistors are measured at the corner's own temperature at the codes
 that tracking reached from the other end. The figures are listed in the
 following table (bench blocks in the clean-clone CI run of ``bash .ci/run``
-on commit 63ca9ec; ramp figures from the model on the transistor tables,
+on commit 88f32e2; ramp figures from the model on the transistor tables,
 worst of both directions, every level and both sides).
 
 ============================================  ==============  ==============  ==============  ==========
 Figure                                        tt              ss              ff              Limit
 ============================================  ==============  ==============  ==============  ==========
-Ramp with tracking on (Ohm)                   49.8 to 53.6    49.9 to 55.1    49.4 to 52.7    45 to 55
-Ramp with tracking off (Ohm)                  47.6 to 55.8    46.3 to 57.9    47.9 to 53.6
+Ramp with tracking on (Ohm)                   48.3 to 52.3    48.9 to 54.0    48.0 to 50.7    45 to 55
+Ramp with tracking off (Ohm)                  46.9 to 54.8    45.8 to 57.4    46.5 to 52.0
 Checker errors over both ramps                0               0               0               0
-Codes reached, from 0 °C and from 105 °C      34 33, 31 31    52 48, 45 44    21 21, 19 19
-Transistors at the codes reached (Ohm)        50.5 to 53.1    50.2 to 54.2    50.1 to 52.0    45 to 55
+Codes reached, from 0 °C and from 105 °C      35 35, 32 33    53 50, 46 45    22 23, 20 21
+Transistors at the codes reached (Ohm)        49.0 to 52.0    49.2 to 53.5    48.4 to 50.0    45 to 55
 ============================================  ==============  ==============  ==============  ==========
 
-Tracking keeps the impedance inside 45 to 55 Ohm at tt and ff, where the held
-codes leave it at tt. At ss the ramp from 0 °C reads 55.10 Ohm at its worst,
-one tracking step behind the temperature at levels 1 and 2, which read 11 %
-above the tables there, and this row stands in signoff/pending. The codes
-reached lie within one step of those that start-up calibration finds at that
-end.
+Tracking keeps the impedance inside 45 to 55 Ohm at every corner, where the
+held codes leave it at ss. The searches take the first code past the flip,
+so a side starts up to one step below its target, and one step of tracking
+lag at levels 1 and 2, which read up to 11 % above the tables at ss, leaves
+the ramp from 0 °C at ss at 54.04 Ohm (55.10 Ohm on commit 63ca9ec with the
+code below the flip). The codes reached lie within one step of those that
+start-up calibration finds at that end.
 
 4. Channel and bench
 ====================
@@ -415,7 +416,7 @@ latency and sampling phase. Energy is taken from the IP supply alone, clock
 buffers and the front end's leakage included.
 
 The lane figures are listed in the following table (bench lane in the
-clean-clone CI run of ``bash .ci/run`` on commit ae102c3, one run a corner at
+clean-clone CI run of ``bash .ci/run`` on commit 88f32e2, one run a corner at
 each wire scale). Figures come from the transistor schematic unless they say
 model. The model's eye over a PRBS15 period is the one on which it chose the
 FIR, beside its eye on the lane's own record.
@@ -423,23 +424,24 @@ FIR, beside its eye on the lane's own record.
 =====================================  ============  ============  ============  ================
 Figure                                 tt            ss            ff            Limit
 =====================================  ============  ============  ============  ================
-Codes found (model)                    31 31 31 31   52 48 52 48   19 19 19 19
+Codes found (model)                    32 33 32 33   53 50 53 50   20 21 20 21
 FIR chosen (model), twentieths         [0 15 -5]     [0 15 -5]     [0 15 -5]
 Bit errors                             0             0             0             0
 Bits checked                           310           308           310           at least 254
-Eye height (mV)                        64.1          58.6          67.8          at least 15
-Eye width (UI)                         0.50          0.48          0.52          at least 0.30
-Eye height (model, mV)                 62.5          60.2          66.4
-PRBS15 eye height (model, mV)          46.4          43.5          50.3          at least 15
+Eye height (mV)                        65.2          59.1          69.1          at least 15
+Eye width (UI)                         0.52          0.48          0.52          at least 0.30
+Eye height (model, mV)                 63.5          60.8          67.7
+PRBS15 eye height (model, mV)          47.5          44.0          51.6          at least 15
 PRBS15 eye width (model, UI)           0.36          0.36          0.36          at least 0.30
-Model against the lane (%)             2.4           2.7           2.0           at most 20
-IBIS-AMI against the lane (%)          2.1           2.6           2.4           at most 20
-Energy (pJ/bit)                        0.237         0.213         0.271         at most 0.6 (tt)
-Eye height, wire loads doubled (mV)    63.1          57.0          67.2          at least 15
-Model against the lane, doubled (%)    3.3           3.7           2.6           at most 20
-IBIS-AMI against lane, doubled (%)     4.1           0.3           5.9           at most 20
-CPU time of the lane deck (s)          1274          1249          1315          900 (budget)
-CPU time of the block steps (s)        638           626           645           1500 with the deck
+Model against the lane (%)             2.7           2.9           2.1           at most 20
+IBIS-AMI against the lane (%)          2.8           0.9           2.9           at most 20
+Same, at the lane's phase (%)          4.2           2.2           4.3
+Energy (pJ/bit)                        0.241         0.216         0.277         at most 0.6 (tt)
+Eye height, wire loads doubled (mV)    64.5          57.4          68.6          at least 15
+Model against the lane, doubled (%)    3.9           3.7           2.7           at most 20
+IBIS-AMI against lane, doubled (%)     1.7           4.0           2.2           at most 20
+CPU time of the lane deck (s)          1191          1170          1241          900 (budget)
+CPU time of the block steps (s)        577           568           593           1500 with the deck
 =====================================  ============  ============  ============  ================
 
 The eye on the lane's record meets the plan's target of 30 mV and 0.40 UI at
@@ -649,7 +651,7 @@ enter only through the synchroniser, on a false path. Bench flow reads every
 kind of violation, the derate as the timer wrote the constraints back and the
 worst setup and hold slack at each corner with that corner alone loaded. Its
 figures are listed in the following table (bench flow in the clean-clone CI
-run of ``bash .ci/run`` on commit ae102c3, the flow's placed and routed layout
+run of ``bash .ci/run`` on commit 88f32e2, the flow's placed and routed layout
 with the kit's Liberty timing; the line arrivals come from ``signoff sim
 signoff/lufrel.toml flow`` on commit 49c24ab).
 
@@ -659,8 +661,8 @@ Figure                                slow           fast           Limit
 Violations of every kind              0                             0
 Derate, early and late (%)            5                             at least 5
 Clock skew, clk_word to clk_half      20 ps                         stated
-Worst setup slack (ns)                0.027          0.211          at least 0
-Worst hold slack (ns)                 0.037          0.022          at least 0
+Worst setup slack (ns)                0.043          0.237          at least 0
+Worst hold slack (ns)                 0.036          0.023          at least 0
 Line arrival after clk_half (ps)      163 latest     74 earliest    40 to 500
 ====================================  =============  =============  ==========
 
@@ -680,8 +682,8 @@ alone.
 The flow's corners are the kit's Liberty corners, 0.63 V at 100 °C and 0.77 V
 at 25 °C, which lie outside the specification's supply and temperature. The
 driver's code lines are timed to the clk_word fall, where the code registers
-take them. The flow took 2,063 CPU s and 2,072 s of wall time on its one core
-in the CI run on commit ae102c3, against the plan's 10 CPU minutes, and
+take them. The flow took 2,044 CPU s and 2,054 s of wall time on its one core
+in the CI run on commit 88f32e2, against the plan's 10 CPU minutes, and
 2,550 CPU s on eight threads on commit 63ca9ec. The routed block is drawn in
 doc/plots/flow_routed.png.
 
@@ -693,7 +695,7 @@ netlist with Yosys's simulation cells, where a flop with no reset shows as
 unknown. After each reset release it counts unknown outputs over 110 outputs
 and 15,227 samples and requires the sequence to end, done or in error,
 within 5,000 clk_word cycles; a whole start-up sequence with a decision at
-every strobe takes 4,648. In the clean-clone CI run on commit ae102c3 both
+every strobe takes 4,648. In the clean-clone CI run on commit 88f32e2 both
 netlists showed no unknown output and ended their sequence after 1,480
 cycles, in error, as the bench's random comparator makes it. The planted
 fault sequencer_phase_reset, which removes the phase register's reset, showed
@@ -707,22 +709,22 @@ both ways and a start written together with a mode, and finds that the
 self-test's and trim's constant levels stay unprecoded. The model chooses
 the FIR for each mode on that mode's own PRBS15 period, with a two-level eye
 and error rate in NRZ. Its figures are listed in the following table (bench
-blocks in the clean-clone CI run of ``bash .ci/run`` on commit ae102c3,
+blocks in the clean-clone CI run of ``bash .ci/run`` on commit 88f32e2,
 model on the transistor pulses and serializer timing).
 
 =========================================  ==============  ==============  ==============  =============
 Figure over a PRBS15 period                tt              ss              ff              Limit
 =========================================  ==============  ==============  ==============  =============
 Gray-mapped PAM4, FIR                      [0 15 -5]/20    [0 15 -5]/20    [0 15 -5]/20
-Gray-mapped PAM4, eye                      46.4 mV, 0.36   43.5 mV, 0.36   50.3 mV, 0.36   15 mV, 0.30
+Gray-mapped PAM4, eye                      47.5 mV, 0.36   44.0 mV, 0.36   51.6 mV, 0.36   15 mV, 0.30
 Precoded PAM4, FIR                         [0 15 -5]/20    [0 15 -5]/20    [0 15 -5]/20
-Precoded PAM4, eye                         45.6 mV, 0.31   43.7 mV, 0.39   48.8 mV, 0.33   15 mV, 0.30
+Precoded PAM4, eye                         46.5 mV, 0.33   44.2 mV, 0.39   50.1 mV, 0.33   15 mV, 0.30
 NRZ at 12 Gb/s, FIR                        [0 16 -4]/20    [0 16 -4]/20    [0 16 -4]/20
-NRZ at 12 Gb/s, eye                        234 mV, 0.84    224 mV, 0.84    247 mV, 0.84    15 mV, 0.30
+NRZ at 12 Gb/s, eye                        237 mV, 0.84    226 mV, 0.84    251 mV, 0.84    15 mV, 0.30
 =========================================  ==============  ==============  ==============  =============
 
-Eye widths are in UI. The precoded eye at tt, 0.31 UI, is the narrowest of
-the three modes' eyes.
+Eye widths are in UI. The precoded eyes at tt and ff, 0.33 UI, are the
+narrowest of the three modes' eyes.
 
 ``make lane-nrz`` runs the transistor lane at tt in NRZ mode, on the FIR that
 the model chose for NRZ, and writes its record to doc/lane_nrz.txt. Its one
@@ -755,20 +757,20 @@ bench starts with a check that the lane deck and a deck of the separate blocks
 draw the same value on every device that both hold at one seed, and other
 values at the next. The figures over the seeds are listed in the following
 table (bench mismatch in the clean-clone CI run of ``bash .ci/run`` on commit
-ae102c3, transistor schematic, eye from the model).
+88f32e2, transistor schematic, eye from the model).
 
 ========================================  ==============  ==========
 Figure, worst over the seeds              10 seeds        Limit
 ========================================  ==============  ==========
 Threshold sigma drawn (mV)                15.0            15
-Level ratio after trim                    0.981           0.95
-Output impedance (Ohm)                    49.6 to 53.0    45 to 55
+Level ratio after trim                    0.964           0.95
+Output impedance (Ohm)                    48.2 to 52.1    45 to 55
 Far-end eye width (model, UI)             0.47            0.30
 Far-end eye height (model, mV)            57.7
 Tap skew (ps)                             5.80            4 (budget)
 P-to-N skew (ps)                          2.39            4 (budget)
-CPU time a seed (s)                       at most 298     90 (budget)
-CPU time of the bench (s)                 2566
+CPU time a seed (s)                       at most 235     90 (budget)
+CPU time of the bench (s)                 1905
 ========================================  ==============  ==========
 
 ``make sweep-mismatch`` ran the same bench on 50 seeds at tt on commit

@@ -40,7 +40,7 @@ each corner from its own transistor runs, and the model chooses the FIR on its
 own far-end eye over a whole PRBS15 period, with the serializer's timing.
 Bench blocks measures the driver at those codes, and bench lane runs the whole transistor lane at the codes, tap selects and FIR found.
 The table below gives the figures at each corner from the clean-clone CI run
-of `bash .ci/run` on commit ae102c3. Each comes from the transistor
+of `bash .ci/run` on commit 88f32e2. Each comes from the transistor
 schematic unless it says model, and no layout is drawn. The return loss at
 the passive crossings spreads resistors and capacitors against the
 transistors (0.8 and 0.9 for fast passives, 1.2 and 1.1 for slow), and the
@@ -50,52 +50,52 @@ transistor tables of both ends.
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Bit errors, PRBS7 through the lane | 0 of 310 | 0 of 308 | 0 of 310 | 0, at least 254 bits | lane |
-| Far-end eye height, smallest of three | 64.1 mV | 58.6 mV | 67.8 mV | at least 15 mV | lane |
-| Far-end eye width at the slicer thresholds | 0.50 UI | 0.48 UI | 0.52 UI | at least 0.30 UI | lane |
-| Model's eye height against the lane's (model) | 2.4 % | 2.7 % | 2.0 % | at most 20 % | lane |
-| IBIS-AMI eye height against the lane's (model on the IBIS view) | 2.1 % | 2.6 % | 2.4 % | at most 20 % | lane |
-| Energy, IP supply with clock buffers | 0.237 pJ/bit | 0.213 pJ/bit | 0.271 pJ/bit | at most 0.6 pJ/bit at tt | lane |
+| Far-end eye height, smallest of three | 65.2 mV | 59.1 mV | 69.1 mV | at least 15 mV | lane |
+| Far-end eye width at the slicer thresholds | 0.52 UI | 0.48 UI | 0.52 UI | at least 0.30 UI | lane |
+| Model's eye height against the lane's (model) | 2.7 % | 2.9 % | 2.1 % | at most 20 % | lane |
+| IBIS-AMI eye height against the lane's, from the view kit alone at its own best phase (pyibis-ami) | 2.8 % | 0.9 % | 2.9 % | at most 20 % | lane |
+| Same, read at the lane's sampling phase | 4.2 % | 2.2 % | 4.3 % | | lane |
+| Energy, IP supply with clock buffers | 0.241 pJ/bit | 0.216 pJ/bit | 0.277 pJ/bit | at most 0.6 pJ/bit at tt | lane |
 | FIR chosen by the model on PRBS15 | [0 15 -5]/20 | [0 15 -5]/20 | [0 15 -5]/20 | | blocks |
-| Far-end eye height on the lane's record at that FIR (model) | 62.5 mV | 60.2 mV | 66.4 mV | | lane |
-| Far-end eye over a PRBS15 period (model) | 46.4 mV, 0.36 UI | 43.5 mV, 0.36 UI | 50.3 mV, 0.36 UI | at least 15 mV, 0.30 UI | blocks |
-| Same, Gray map with 1/(1+D) precoding (model) | 45.6 mV, 0.31 UI | 43.7 mV, 0.39 UI | 48.8 mV, 0.33 UI | at least 15 mV, 0.30 UI | blocks |
-| Same, NRZ at 12 Gb/s, FIR [0 16 -4]/20 (model) | 234 mV, 0.84 UI | 224 mV, 0.84 UI | 247 mV, 0.84 UI | at least 15 mV, 0.30 UI | blocks |
-| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-18.8 | 10^-19.0 | 10^-19.5 | at most 10^-12 (stretch) | blocks |
-| Codes found by the logic (model) | 31 31 31 31 | 52 48 52 48 | 19 19 19 19 | about 32, 8 to spare | blocks |
+| Far-end eye height on the lane's record at that FIR (model) | 63.5 mV | 60.8 mV | 67.7 mV | | lane |
+| Far-end eye over a PRBS15 period (model) | 47.5 mV, 0.36 UI | 44.0 mV, 0.36 UI | 51.6 mV, 0.36 UI | at least 15 mV, 0.30 UI | blocks |
+| Same, Gray map with 1/(1+D) precoding (model) | 46.5 mV, 0.33 UI | 44.2 mV, 0.39 UI | 50.1 mV, 0.33 UI | at least 15 mV, 0.30 UI | blocks |
+| Same, NRZ at 12 Gb/s, FIR [0 16 -4]/20 (model) | 237 mV, 0.84 UI | 226 mV, 0.84 UI | 251 mV, 0.84 UI | at least 15 mV, 0.30 UI | blocks |
+| Error rate at 1 ps and 1 mV rms (model estimate) | 10^-19.0 | 10^-19.4 | 10^-20.0 | at most 10^-12 (stretch) | blocks |
+| Codes found by the logic, strong side of the step (model) | 32 33 32 33 | 53 50 53 50 | 20 21 20 21 | about 32, 8 to spare | blocks |
 | Calibration and trim time (model) | 6.2 us | 6.2 us | 6.2 us | at most 100 us | blocks |
-| Swing into 100 Ohm, FFE off | 0.701 Vppd | 0.669 Vppd | 0.737 Vppd | at least 0.38 Vppd | blocks |
-| Level ratio | 0.987 | 0.978 | 0.992 | at least 0.95 | blocks |
-| Output impedance per side, four levels | 50.5 to 52.8 Ohm | 50.2 to 54.2 Ohm | 49.7 to 51.7 Ohm | 45 to 55 Ohm | blocks |
-| Impedance over a 0 to 105 °C ramp, tracking on (model) | 49.8 to 53.6 Ohm | 49.9 to 55.1 Ohm | 49.4 to 52.7 Ohm | 45 to 55 Ohm | blocks |
-| Same ramp, codes held (model) | 47.6 to 55.8 Ohm | 46.3 to 57.9 Ohm | 47.9 to 53.6 Ohm | | blocks |
+| Swing into 100 Ohm, FFE off | 0.709 Vppd | 0.674 Vppd | 0.749 Vppd | at least 0.38 Vppd | blocks |
+| Level ratio | 0.987 | 0.977 | 0.992 | at least 0.95 | blocks |
+| Output impedance per side, four levels | 49.0 to 51.7 Ohm | 49.2 to 53.5 Ohm | 48.4 to 50.0 Ohm | 45 to 55 Ohm | blocks |
+| Impedance over a 0 to 105 °C ramp, tracking on (model) | 48.3 to 52.3 Ohm | 48.9 to 54.0 Ohm | 48.0 to 50.7 Ohm | 45 to 55 Ohm | blocks |
+| Same ramp, codes held (model) | 46.9 to 54.8 Ohm | 45.8 to 57.4 Ohm | 46.5 to 52.0 Ohm | | blocks |
 | Checker errors over both ramps (model) | 0 | 0 | 0 | 0 | blocks |
-| Impedance at the codes that tracking reached | 50.5 to 53.1 Ohm | 50.2 to 54.2 Ohm | 50.1 to 52.0 Ohm | 45 to 55 Ohm | blocks |
-| Differential return loss, 0.1 to 6 GHz | 18.2 dB | 18.9 dB | 17.0 dB | at least 10 dB | blocks |
-| Return loss at the passive crossings, wires x1 and x2 | 16.2, 14.6 dB (fast), 20.1, 17.9 dB (slow) | 15.7, 14.2 dB (fast passives) | 20.6, 18.1 dB (slow passives) | at least 10 dB | driver_calibrated |
+| Impedance at the codes that tracking reached | 49.0 to 52.0 Ohm | 49.2 to 53.5 Ohm | 48.4 to 50.0 Ohm | 45 to 55 Ohm | blocks |
+| Differential return loss, 0.1 to 6 GHz | 18.4 dB | 19.4 dB | 17.5 dB | at least 10 dB | blocks |
+| Return loss at the passive crossings, wires x1 and x2 | 16.8, 15.0 dB (fast), 20.8, 18.3 dB (slow) | 15.9, 14.3 dB (fast passives) | 21.2, 18.6 dB (slow passives) | at least 10 dB | driver_calibrated |
 | Bit errors through code steps 31-32-31 and 47-48 under PRBS7 | 0 | 0 | 0 | 0 | codestep |
 | Far-end eye height through the code steps | 79.3 mV | 65.4 mV | 94.0 mV | at least 15 mV | codestep |
-| Largest tap error at [-3 14 -3]/20 | 0.020 | 0.019 | 0.020 | at most 0.03 | blocks |
-| Driver capacitance at its node | 160 fF | 169 fF | 165 fF | at most 80 fF (budget) | blocks |
-| AMI pulse response against the link model's (model) | 1.7 % | 1.9 % | 1.3 % | at most 5 % of peak | blocks |
+| Largest tap error at [-3 14 -3]/20 | 0.021 | 0.019 | 0.020 | at most 0.03 | blocks |
+| Driver capacitance at its node | 167 fF | 167 fF | 166 fF | at most 80 fF (budget) | blocks |
+| AMI pulse response from the view kit alone against the link model's (pyibis-ami) | 1.5 % | 2.7 % | 1.1 % | at most 5 % of peak | blocks |
 | 4:1 crossing spread, rising and falling together, 50 % duty | 2.28 ps | 2.89 ps | 2.10 ps | at most 3 ps (budget) | serializer |
 | Same, phases at 47 % and 53 % duty (three-cycle record) | 1.67, 1.60 ps | 1.02, 1.17 ps | 1.57, 1.66 ps | at most 3 ps (budget) | serializer |
 | 4:1 crossing spread, each edge apart | 1.41 ps | 2.67 ps | 1.19 ps | at most 2 ps (budget) | serializer |
-| Level ratio, worst of 10 mismatch seeds | 0.981 | | | at least 0.95 | mismatch |
-| Output impedance over 10 mismatch seeds | 49.6 to 53.0 Ohm | | | 45 to 55 Ohm | mismatch |
+| Level ratio, worst of 10 mismatch seeds | 0.964 | | | at least 0.95 | mismatch |
+| Output impedance over 10 mismatch seeds | 48.2 to 52.1 Ohm | | | 45 to 55 Ohm | mismatch |
 | Far-end eye width, worst mismatch seed (model) | 0.47 UI | | | at least 0.30 UI | mismatch |
-| Logic bench failures of 59 cases | 0 | | | 0 | logic |
+| Logic bench failures of 62 cases | 0 | | | 0 | logic |
 | Unknown outputs after reset, RTL and gate netlist | 0 | | | 0 | logic |
 | Violations of the logic: router, antenna, slew, capacitance, fanout, unconstrained | 0 | | | 0 | flow |
-| Worst slack at the slow and fast Liberty corners, 5 % derate, 20 ps clock skew | 0.027, 0.022 ns | | | at least 0 | flow |
+| Worst slack at the slow and fast Liberty corners, 5 % derate, 20 ps clock skew | 0.036, 0.023 ns | | | at least 0 | flow |
 
 The datasheet (doc/datasheet.rst) gives every row at every corner, and
 signoff/pending lists every row that is not met, with its best figure. The
 driver capacitance, the window crossing spread of each edge apart at ss, the
 segment skew at ff, the tap skew over the mismatch seeds and the CPU time of
 bench blocks, the lane, the serializer, the mismatch seeds, the flow and the
-whole CI miss budgets of the plan, and the model's temperature ramp at ss
-reads 55.10 Ohm at its worst against 55 Ohm. The AMI rows computed from the
-view kit alone and the transistor lane in NRZ mode are not built yet.
+whole CI miss budgets of the plan. `make lane-nrz` ran the transistor lane at
+tt in NRZ mode once: 257 mV and 0.91 UI with no bit error (doc/lane_nrz.txt).
 
 ## 3. Use
 
