@@ -477,19 +477,39 @@ the largest eye height.
 =====================
 
 Nothing analog is drawn on this kit, so every local wire load is doubled
-(wire_scale 2) as the layout step. The margins that move are listed in the
-following table (``make sweep-wires``: benches serializer, driver, frontend
-and blocks at each corner and wire scale, with the six lane runs of section
-6). Every figure comes from the transistor schematic, and the codes from the
-logic on the model.
+(wire_scale 2) as the layout step. Return loss, eye height and driver
+capacitance at both wire scales are listed in the following table (clean-clone
+CI run of ``bash .ci/run`` on commit 88f32e2, transistor schematic, codes
+from the logic on the model). Return loss comes from rows return_loss (bench
+blocks) and return_loss_double_wires (bench lane's block steps), eye height
+from rows eye_height and eye_height_double_wires (bench lane), and driver
+capacitance from bench driver_calibrated at the passive crossings of section
+3.2 (tt both ways).
+
+====================================  ==============  ==============  ==============  ============
+Figure, wire_scale 1 and 2            tt              ss              ff              Limit
+====================================  ==============  ==============  ==============  ============
+Return loss (dB)                      18.40, 16.28    19.36, 17.41    17.45, 15.42    10
+Far-end eye height (mV)               65.2, 64.5      59.1, 57.4      69.1, 68.6      15
+Driver capacitance at a pad (fF)      163 to 164,     165, 218        167, 220        80 (budget)
+                                      214 to 216
+====================================  ==============  ==============  ==============  ============
+
+Doubled wires take 1.95 to 2.12 dB of return loss and leave at least 15.42 dB
+at the corners and 14.28 dB at the passive crossings (ss with fast passives,
+section 3.2). They take 0.6 to 1.7 mV of eye height and add 51 to 53 fF of
+driver capacitance at a pad.
+
+The rows of the next table were measured by ``make sweep-wires`` (benches
+serializer, driver, frontend and blocks at each corner and wire scale, with
+six lane runs) on commit e86bc3b, before the series pad inductor, the pad
+net's wire load and the code registers, and do not describe the part now.
+``make sweep-wires`` has not been run on the part as it now stands.
 
 ====================================  =============  =============  =============  ============
 Figure, wire_scale 1 and 2            tt             ss             ff             Limit
 ====================================  =============  =============  =============  ============
-Far-end eye height (mV)               63.3, 62.7     55.1, 53.6     67.1, 66.8     15
 Far-end eye width (UI)                0.44, 0.44     0.45, 0.45     0.42, 0.42     0.30
-Return loss (dB)                      10.6, 10.3     10.5, 10.1     10.5, 10.1     10
-Driver capacitance at a pad (fF)      129, 148       133, 153       134, 156       80 (budget)
 Tap error                             0.010, 0.012   0.011, 0.013   0.010, 0.011   0.03
 Window crossing spread (ps)           1.80, 1.83     3.83, 4.75     2.16, 2.04     2 (budget)
 Tap skew (ps)                         0.79, 0.87     1.95, 2.77     0.96, 0.98     2 (budget)
@@ -497,11 +517,9 @@ Segment skew (ps)                     1.65, 3.07     1.75, 4.57     2.01, 2.07  
 Slowest 4:1 edge (ps)                 14.4, 15.0     19.3, 20.0     12.7, 13.0     25 (budget)
 ====================================  =============  =============  =============  ============
 
-The codes found, the impedance at the four levels, the level ratio and the
-front end's figures do not move with the wire loads. The lane and its return
-loss hold at every corner, but the return loss keeps only 0.09 dB at ff, about
-5 fF of pad capacitance. The segment skew more than doubles at tt and ss, and
-its cause at doubled wires has not been traced yet.
+On that design the codes found, the impedance at the four levels, the level
+ratio and the front end's figures did not move with the wire loads, and the
+segment skew more than doubled at tt and ss.
 
 8. IBIS and AMI views
 =====================
