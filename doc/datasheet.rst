@@ -500,11 +500,11 @@ at the corners and 14.28 dB at the passive crossings (ss with fast passives,
 section 3.2). They take 0.6 to 1.7 mV of eye height and add 51 to 53 fF of
 driver capacitance at a pad.
 
-The rows of the next table were measured by ``make sweep-wires`` (benches
-serializer, driver, frontend and blocks at each corner and wire scale, with
-six lane runs) on commit e86bc3b, before the series pad inductor, the pad
-net's wire load and the code registers, and do not describe the part now.
-``make sweep-wires`` has not been run on the part as it now stands.
+The rows of the next table were measured once by ``make sweep-wires``
+(benches serializer, driver, frontend and blocks at each corner and wire
+scale, with six lane runs, transistor schematic) on commit e86bc3b, before the
+series pad inductor, the pad net's wire load and the code registers. They do
+not describe the part now, and the sweep has not been run since.
 
 ====================================  =============  =============  =============  ============
 Figure, wire_scale 1 and 2            tt             ss             ff             Limit
